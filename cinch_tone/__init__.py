@@ -1,0 +1,2 @@
+# cinch-tone sizing tool
+__version__ = "0.1.0"

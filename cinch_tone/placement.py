@@ -1,0 +1,194 @@
+# Common-centroid unit map
+import argparse
+import math
+import sys
+
+from cinch_tone import design as design_file
+
+GROUP_LABELS = "ABCDEFGH"
+DUMMY = "."
+
+
+class PlacementError(ValueError):
+    pass
+
+
+def check_allocation(allocation):
+    if not allocation:
+        raise PlacementError("the allocation is empty")
+    if len(allocation) > len(GROUP_LABELS):
+        raise PlacementError(f"at most {len(GROUP_LABELS)} groups can be placed")
+    for index, count in enumerate(allocation):
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise PlacementError(f"group {index + 1} count {count!r} is not an integer")
+        if count <= 0:
+            raise PlacementError(f"group {index + 1} count {count} is not positive")
+
+
+def array_shape(total):
+    # Pick few empty slots and a near-square array; an empty slot becomes a dummy
+    best = None
+    for rows in range(1, total + 1):
+        columns = math.ceil(total / rows)
+        if columns < rows:
+            break
+        cost = rows * columns - total + 2 * (columns - rows)
+        if best is None or cost < best[0]:
+            best = (cost, rows, columns)
+    return best[1], best[2]
+
+
+def slot_order(rows, columns):
+    # Order slot pairs from the centre outwards, by angle within a ring
+    centre_row = (rows - 1) / 2
+    centre_column = (columns - 1) / 2
+    seen = set()
+    pairs = []
+    centre = None
+    for row in range(rows):
+        for column in range(columns):
+            mirror = (rows - 1 - row, columns - 1 - column)
+            if (row, column) in seen:
+                continue
+            seen.add((row, column))
+            seen.add(mirror)
+            dy = row - centre_row
+            dx = column - centre_column
+            if mirror == (row, column):
+                centre = (row, column)
+                continue
+            key = (round(dx * dx + dy * dy, 6), round(math.atan2(dy, dx) % math.pi, 6))
+            pairs.append((key, (row, column), mirror))
+    pairs.sort()
+    return centre, [(first, second) for _, first, second in pairs]
+
+
+def place(allocation, rows=None, columns=None):
+    check_allocation(allocation)
+    total = sum(allocation)
+    if rows is None or columns is None:
+        rows, columns = array_shape(total)
+    if rows * columns < total:
+        raise PlacementError(f"{rows} x {columns} slots cannot hold {total} units")
+    counts = list(allocation) + [rows * columns - total]
+    empty_group = len(allocation)
+    centre, pairs = slot_order(rows, columns)
+    grid = [[None] * columns for _ in range(rows)]
+
+    # Place odd leftovers nearest the centre
+    singles = [group for group, count in enumerate(counts) if count % 2]
+    remaining = list(counts)
+    if centre is not None:
+        if not singles:
+            raise PlacementError("an odd array needs one odd group")
+        group = singles.pop(0)
+        grid[centre[0]][centre[1]] = group
+        remaining[group] -= 1
+    if len(singles) % 2:
+        raise PlacementError("odd groups cannot be paired")
+    while singles:
+        first_group, second_group = singles.pop(0), singles.pop(0)
+        first, second = pairs.pop(0)
+        grid[first[0]][first[1]] = first_group
+        grid[second[0]][second[1]] = second_group
+        remaining[first_group] -= 1
+        remaining[second_group] -= 1
+
+    # Put empty slots on the outermost pairs
+    while remaining[empty_group]:
+        first, second = pairs.pop()
+        grid[first[0]][first[1]] = empty_group
+        grid[second[0]][second[1]] = empty_group
+        remaining[empty_group] -= 2
+
+    # Spread the rest pair by pair, neediest group first
+    total_pairs = [count // 2 for count in remaining]
+    for first, second in pairs:
+        group = max(
+            (g for g in range(len(allocation)) if remaining[g]),
+            key=lambda g: (remaining[g] / 2 / total_pairs[g], -g),
+        )
+        grid[first[0]][first[1]] = group
+        grid[second[0]][second[1]] = group
+        remaining[group] -= 2
+
+    labels = [[DUMMY if cell == empty_group else GROUP_LABELS[cell] for cell in row] for row in grid]
+    return labels
+
+
+def add_dummy_ring(labels, width):
+    if width < 0:
+        raise PlacementError("the dummy ring width is negative")
+    columns = len(labels[0]) + 2 * width
+    edge = [[DUMMY] * columns for _ in range(width)]
+    body = [[DUMMY] * width + row + [DUMMY] * width for row in labels]
+    return edge + body + edge
+
+
+def centroid(labels, label):
+    spots = [(row, column) for row, line in enumerate(labels) for column, cell in enumerate(line) if cell == label]
+    if not spots:
+        raise PlacementError(f"no slot holds group {label}")
+    row = sum(spot[0] for spot in spots) / len(spots)
+    column = sum(spot[1] for spot in spots) / len(spots)
+    return row, column, len(spots)
+
+
+def render(labels):
+    # Print the top row first, as the layout is seen
+    return "\n".join(" ".join(row) for row in reversed(labels))
+
+
+def tcl_map(labels):
+    rows = " ".join("{" + " ".join(row) + "}" for row in labels)
+    return "{" + rows + "}"
+
+
+def from_design(path):
+    design = design_file.load(path)
+    allocation = design["adder"].get("allocation")
+    if not isinstance(allocation, list):
+        raise PlacementError("[adder] allocation is missing or not a list")
+    ring = design_file.adder_value(design, "dummy_ring", int)
+    return add_dummy_ring(place(allocation), ring), allocation
+
+
+def write_tcl(design_path, output):
+    design = design_file.load(design_path)
+    labels, allocation = from_design(design_path)
+    lines = ["# Adder parameters, written by cinch_tone.placement from " + str(design_path)]
+    for key in ("unit_w", "unit_l", "switch_w", "switch_l"):
+        lines.append(f"set {key} {design_file.adder_value(design, key):g}")
+    lines.append(f"set dummy_ring {design_file.adder_value(design, 'dummy_ring', int)}")
+    lines.append("set allocation {" + " ".join(str(count) for count in allocation) + "}")
+    lines.append("set groups {" + " ".join(GROUP_LABELS[: len(allocation)]) + "}")
+    lines.append("set unit_map " + tcl_map(labels))
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cinch-tone placement", description="common-centroid map of the unit array")
+    parser.add_argument("design", help="design/<kit>.toml")
+    parser.add_argument("--tcl", help="write the map and sizes as Tcl for the layout script")
+    args = parser.parse_args(argv)
+    try:
+        labels, allocation = from_design(args.design)
+        print(f"placement: {len(allocation)} groups, {sum(allocation)} units, "
+              f"{len(labels)} x {len(labels[0])} slots with dummies")
+        print(render(labels))
+        print("group  units  centroid row  centroid column")
+        for index in range(len(allocation)):
+            row, column, count = centroid(labels, GROUP_LABELS[index])
+            print(f"{GROUP_LABELS[index]:5}  {count:5}  {row:12.3f}  {column:15.3f}")
+        if args.tcl:
+            write_tcl(args.design, args.tcl)
+            print(f"placement: wrote {args.tcl}")
+    except (PlacementError, design_file.DesignError) as error:
+        print(f"placement: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

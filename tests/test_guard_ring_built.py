@@ -1,0 +1,65 @@
+# Guard ring check on the built layout
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CHECK = ROOT / "layout" / "check_guard_ring.py"
+MAKER = ROOT / "tests" / "cases" / "make_ring_layouts.py"
+CELL = "steering_adder"
+
+# Inner taps of the real layout may hold some transistors once the outer ring is cut.
+REASONS = {
+    "gap_tap": ("tap ring open", "outside the guard ring"),
+    "gap_metal1": ("metal1 ring open",),
+    "ring_removed": ("no guard ring", "tap ring open", "outside the guard ring"),
+    "device_outside": ("outside the guard ring",),
+    "contacts_removed": ("no licon1 along the ring's left side",),
+    "label_missing": ("no VSS label on the ring metal1",),
+    "label_renamed": ("no VSS label on the ring metal1",),
+}
+
+pytestmark = pytest.mark.built
+
+
+def built_gds():
+    path = os.environ.get("CINCH_BUILT_GDS", "")
+    if not path or not Path(path).is_file():
+        pytest.fail(f"CINCH_BUILT_GDS is '{path}', not a built layout: run `make layout` first, "
+                    "then set CINCH_BUILT_GDS=build/sky130/steering_adder.gds")
+    return path
+
+
+def run(command):
+    print("running", " ".join(str(part) for part in command))
+    result = subprocess.run([str(part) for part in command], capture_output=True, text=True, timeout=1200)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def run_check(gds):
+    return run([sys.executable, CHECK, gds, "--cell", CELL, "--kit", "sky130"])
+
+
+def test_built_layout():
+    result = run_check(built_gds())
+    assert result.returncode == 0
+    assert result.stdout.strip().splitlines()[-1] == "guard ring: PASS"
+
+
+def test_built_layout_damaged(tmp_path):
+    # damage the built cell
+    result = run([sys.executable, MAKER, tmp_path, "--damage", built_gds(), "--cell", CELL, "--kit", "sky130"])
+    assert result.returncode == 0, "writing damaged copies of the built layout failed"
+
+    # check each copy fails
+    for case, reasons in REASONS.items():
+        result = run_check(tmp_path / f"{CELL}_{case}.gds")
+        final = result.stdout.strip().splitlines()[-1]
+        assert result.returncode == 1, f"{case}: exit code {result.returncode}"
+        assert final.startswith("guard ring: FAIL "), f"{case}: {final}"
+        assert any(reason in final for reason in reasons), f"{case}: {final}"

@@ -1,0 +1,62 @@
+# Schematic size writer tests
+import pathlib
+import re
+
+import pytest
+
+from cinch_tone import schematic
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KITS = ["sky130"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_schematic_follows_design(kit):
+    path = ROOT / "xschem" / kit / "steering_adder.sch"
+    sizes = schematic.adder_sizes(ROOT / "design" / f"{kit}.toml")
+    text = path.read_text()
+    print(f"{kit}: {len(sizes)} sized instances in {path.name}")
+    assert schematic.write_sizes(text, sizes) == text, "run cinch_tone.schematic on the committed schematic"
+
+
+def test_writer_follows_a_new_allocation(tmp_path):
+    design = tmp_path / "design.toml"
+    design.write_text(
+        (ROOT / "design" / "sky130.toml").read_text().replace("[8, 13, 13, 8]", "[5, 8, 8, 5]")
+    )
+    source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
+    output = tmp_path / "out.sch"
+    assert schematic.main([str(design), str(source), "--output", str(output)]) == 0
+    text = output.read_text()
+    assert re.search(r"name=MU2\n(?:.*\n)*?mult=8\n", text)
+    assert re.search(r"name=MU1\n(?:.*\n)*?mult=5\n", text)
+    assert re.search(r"name=MDUM\n(?:.*\n)*?mult=30\n", text)
+
+
+def test_missing_instance_fails(tmp_path, capsys):
+    source = tmp_path / "adder.sch"
+    text = (ROOT / "xschem" / "sky130" / "steering_adder.sch").read_text()
+    source.write_text(text.replace("name=MSN3", "name=MSX3"))
+    assert schematic.main([str(ROOT / "design" / "sky130.toml"), str(source), "--output", str(tmp_path / "o.sch")]) == 1
+    assert "lacks instance MSN3" in capsys.readouterr().err
+
+
+def test_missing_schematic_fails(tmp_path, capsys):
+    assert schematic.main([str(ROOT / "design" / "sky130.toml"), str(tmp_path / "none.sch")]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_garbled_design_fails(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text("[adder]\nallocation = [8, 13, 13, 8]\nunit_w = \"wide\"\ndummy_ring = 1\n")
+    source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
+    assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
+    assert "not a float" in capsys.readouterr().err
+
+
+def test_three_groups_fail(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text((ROOT / "design" / "sky130.toml").read_text().replace("[8, 13, 13, 8]", "[8, 13, 8]"))
+    source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
+    assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
+    assert "four groups" in capsys.readouterr().err
