@@ -4,10 +4,13 @@ KITS := sky130
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout test check-ring signoff clean
+.PHONY: all setup netlist layout test check-ring signoff clean
 .SECONDARY:
 
 all: netlist layout
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
 netlist: $(foreach kit,$(KITS),build/$(kit)/steering_adder.spice)
 

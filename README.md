@@ -1,0 +1,99 @@
+# cinch-tone
+
+cinch-tone sizes harmonic-cancelling sine generators for on-chip ADC self-test. A generator of this kind sums time-shifted 50% square waves with integer weights, so that chosen harmonics cancel, and low-pass filters the sum. The method is proven on one generator that turns a 20 MHz clock into a differential 2 MHz tone, built on SKY130 and on IHP SG13G2.
+
+The package `cinch_tone` holds the sizing tool. The circuits are drawn by the project at transistor level, as xschem schematics and Magic Tcl layout scripts, and are signed off with the command `signoff`.
+
+## What is built
+
+The first cell is the SKY130 steering adder. It contains 42 unit current sources in four groups of 8, 13, 13 and 8 units, placed as a common-centroid array with a ring of dummies, and one differential switch pair for each group. A p+ guard ring tied to VSS encloses every transistor of the cell.
+
+| port | direction | function |
+|---|---|---|
+| VSS | supply | ground, guard ring and substrate |
+| VBIAS | input | gate bias of the unit sources |
+| D1 to D4 | input | retimed phases, high steers the group current to OP |
+| D1B to D4B | input | complements of D1 to D4, high steers the group current to ON |
+| OP, ON | output | differential current outputs, to the load resistors |
+
+Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with numpy, scipy and sympy | the package `cinch_tone` |
+| pytest | the tests |
+| xschem | schematics and their netlists |
+| Magic | layout, with the kit's device generators |
+| KLayout (Python module `klayout`) | the guard ring check |
+| Netgen, ngspice | used by `signoff` for LVS and simulation |
+| `signoff` | the project's sign-off, installed on the machine |
+| SKY130 and IHP SG13G2 | process kits under `PDK_ROOT` |
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items that all stand in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine, this command installs the Python packages, builds every netlist and layout from source and runs the sign-off:
+
+```
+make setup signoff
+```
+
+This command installs the Python packages and runs the tests:
+
+```
+make setup test
+```
+
+`bash .ci/run` does both, checks the guard rings of the built layouts (`make check-ring`) and prints `signoff/pending`.
+
+## Unit placement
+
+The placement module prints the common-centroid map of the unit array. Each group's units are placed in pairs that are point-symmetric about the array centre, and a group with an odd count puts its single unit next to the centre. The dummies (`.`) fill the outer ring. The top row is printed first.
+
+```
+$ python3 -m cinch_tone.placement design/sky130.toml
+placement: 4 groups, 42 units, 8 x 9 slots with dummies
+. . . . . . . . .
+. C C B B A B B .
+. D C B C D D A .
+. D A B C A C C .
+. C C A B B A D .
+. A D D C B C D .
+. B B A B B C C .
+. . . . . . . . .
+group  units  centroid row  centroid column
+A          8         3.500            4.000
+B         13         3.462            4.000
+C         13         3.538            4.000
+D          8         3.500            4.000
+```
+
+## Sizes
+
+All sizes are held in `design/<kit>.toml`. The schematic writer (`python3 -m cinch_tone.schematic`) writes them into a copy of the schematic before netlisting, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The test suite fails when the committed schematic differs from its sizes.
+
+## Guard ring check
+
+`layout/check_guard_ring.py` confirms in a GDS that a closed ring of p+ tap, contacts and metal1, labelled VSS, encloses every transistor of a cell:
+
+```
+python3 layout/check_guard_ring.py build/sky130/steering_adder.gds --cell steering_adder --kit sky130
+```
+
+Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and it exits non-zero on any failure.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `cinch_tone/` | the Python package |
+| `design/` | sizes, one file for each kit |
+| `xschem/<kit>/` | schematics and symbols |
+| `layout/<kit>/` | Magic Tcl layout scripts |
+| `layout/check_guard_ring.py` | the guard ring check |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tests/` | pytest tests, with own inputs in `tests/cases/` |
+| `doc/` | design review table and reports |
