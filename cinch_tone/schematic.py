@@ -14,21 +14,35 @@ class SchematicError(ValueError):
     pass
 
 
+# Attribute names and units of each kit's transistor symbol
+SYMBOL_ATTRIBUTES = {
+    "sky130": {"width": ("W", ""), "length": ("L", ""), "count": ("mult", "")},
+    "ihp-sg13g2": {"width": ("w", "u"), "length": ("l", "u"), "count": ("m", "")},
+}
+
+
 def adder_sizes(design_path):
     design = design_file.load(design_path)
+    kit = design.get("kit")
+    if kit not in SYMBOL_ATTRIBUTES:
+        raise SchematicError(f"kit {kit!r} has no schematic (known: {', '.join(SYMBOL_ATTRIBUTES)})")
     labels, allocation = placement.from_design(design_path)
     if len(allocation) != 4:
         raise SchematicError(f"the adder schematic has four groups, the design has {len(allocation)}")
-    unit = {"W": design_file.adder_value(design, "unit_w"), "L": design_file.adder_value(design, "unit_l")}
-    switch = {"W": design_file.adder_value(design, "switch_w"), "L": design_file.adder_value(design, "switch_l")}
+    unit = {"width": design_file.adder_value(design, "unit_w"), "length": design_file.adder_value(design, "unit_l")}
+    switch = {"width": design_file.adder_value(design, "switch_w"), "length": design_file.adder_value(design, "switch_l")}
     dummies = sum(row.count(placement.DUMMY) for row in labels)
     sizes = {}
     for group, count in enumerate(allocation, start=1):
-        sizes[f"MU{group}"] = dict(unit, mult=count)
-        sizes[f"MSP{group}"] = dict(switch, mult=1)
-        sizes[f"MSN{group}"] = dict(switch, mult=1)
-    sizes["MDUM"] = dict(unit, mult=dummies)
-    return sizes
+        sizes[f"MU{group}"] = dict(unit, count=count)
+        sizes[f"MSP{group}"] = dict(switch, count=1)
+        sizes[f"MSN{group}"] = dict(switch, count=1)
+    sizes["MDUM"] = dict(unit, count=dummies)
+    attributes = SYMBOL_ATTRIBUTES[kit]
+    return {
+        name: {attributes[key][0]: number(value) + attributes[key][1] for key, value in size.items()}
+        for name, size in sizes.items()
+    }
 
 
 def number(value):
@@ -44,7 +58,7 @@ def write_sizes(text, sizes):
             return match.group(0)
         found.add(name)
         for key, value in sizes[name].items():
-            body, count = re.subn(rf"^{key}=\S+$", f"{key}={number(value)}", body, flags=re.M)
+            body, count = re.subn(rf"^{key}=\S+$", f"{key}={value}", body, flags=re.M)
             if count != 1:
                 raise SchematicError(f"instance {name} has {count} lines for {key}")
         return match.group(0)[: match.start(2) - match.start(0)] + body + "}"
@@ -74,9 +88,8 @@ def main(argv=None):
     output = pathlib.Path(args.output or args.schematic)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
-    print("instance  W      L      mult")
     for name, size in sizes.items():
-        print(f"{name:8}  {number(size['W']):5}  {number(size['L']):5}  {size['mult']}")
+        print(f"{name:8}  " + "  ".join(f"{key}={value}" for key, value in size.items()))
     print(f"write: wrote {output}")
     return 0
 

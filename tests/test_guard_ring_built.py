@@ -1,6 +1,5 @@
 # Guard ring check on the built layout
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -12,13 +11,15 @@ CHECK = ROOT / "layout" / "check_guard_ring.py"
 MAKER = ROOT / "tests" / "cases" / "make_ring_layouts.py"
 CELL = "steering_adder"
 
+KITS = {"sky130": ("sky130", "licon1"), "sg13g2": ("ihp-sg13g2", "Cont")}
+
 # Inner taps of the real layout may hold some transistors once the outer ring is cut.
 REASONS = {
     "gap_tap": ("tap ring open", "outside the guard ring"),
     "gap_metal1": ("metal1 ring open",),
     "ring_removed": ("no guard ring", "tap ring open", "outside the guard ring"),
     "device_outside": ("outside the guard ring",),
-    "contacts_removed": ("no licon1 along the ring's left side",),
+    "contacts_removed": ("no {contact} along the ring's left side",),
     "label_missing": ("no VSS label on the ring metal1",),
     "label_renamed": ("no VSS label on the ring metal1",),
 }
@@ -26,11 +27,10 @@ REASONS = {
 pytestmark = pytest.mark.built
 
 
-def built_gds():
-    path = os.environ.get("CINCH_BUILT_GDS", "")
-    if not path or not Path(path).is_file():
-        pytest.fail(f"CINCH_BUILT_GDS is '{path}', not a built layout: run `make layout` first, "
-                    "then set CINCH_BUILT_GDS=build/sky130/steering_adder.gds")
+def built_gds(folder):
+    path = ROOT / "build" / folder / f"{CELL}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make layout` first")
     return path
 
 
@@ -41,24 +41,29 @@ def run(command):
     return result
 
 
-def run_check(gds):
-    return run([sys.executable, CHECK, gds, "--cell", CELL, "--kit", "sky130"])
+def run_check(gds, kit):
+    return run([sys.executable, CHECK, gds, "--cell", CELL, "--kit", kit])
 
 
-def test_built_layout():
-    result = run_check(built_gds())
+@pytest.mark.parametrize("folder", KITS)
+def test_built_layout(folder):
+    result = run_check(built_gds(folder), KITS[folder][0])
     assert result.returncode == 0
     assert result.stdout.strip().splitlines()[-1] == "guard ring: PASS"
 
 
-def test_built_layout_damaged(tmp_path):
+@pytest.mark.parametrize("folder", KITS)
+def test_built_layout_damaged(tmp_path, folder):
+    kit, contact = KITS[folder]
+
     # damage the built cell
-    result = run([sys.executable, MAKER, tmp_path, "--damage", built_gds(), "--cell", CELL, "--kit", "sky130"])
+    result = run([sys.executable, MAKER, tmp_path, "--damage", built_gds(folder), "--cell", CELL, "--kit", kit])
     assert result.returncode == 0, "writing damaged copies of the built layout failed"
 
     # check each copy fails
     for case, reasons in REASONS.items():
-        result = run_check(tmp_path / f"{CELL}_{case}.gds")
+        reasons = [reason.format(contact=contact) for reason in reasons]
+        result = run_check(tmp_path / f"{CELL}_{case}.gds", kit)
         final = result.stdout.strip().splitlines()[-1]
         assert result.returncode == 1, f"{case}: exit code {result.returncode}"
         assert final.startswith("guard ring: FAIL "), f"{case}: {final}"

@@ -7,7 +7,7 @@ import pytest
 from cinch_tone import schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KITS = ["sky130"]
+KITS = ["sky130", "sg13g2"]
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -48,7 +48,7 @@ def test_missing_schematic_fails(tmp_path, capsys):
 
 def test_garbled_design_fails(tmp_path, capsys):
     design = tmp_path / "design.toml"
-    design.write_text("[adder]\nallocation = [8, 13, 13, 8]\nunit_w = \"wide\"\ndummy_ring = 1\n")
+    design.write_text("kit = \"sky130\"\n[adder]\nallocation = [8, 13, 13, 8]\nunit_w = \"wide\"\ndummy_ring = 1\n")
     source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
     assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
     assert "not a float" in capsys.readouterr().err
@@ -60,3 +60,17 @@ def test_three_groups_fail(tmp_path, capsys):
     source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
     assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
     assert "four groups" in capsys.readouterr().err
+
+
+def test_sg13g2_sizes_carry_units(tmp_path):
+    sizes = schematic.adder_sizes(ROOT / "design" / "sg13g2.toml")
+    assert sizes["MU2"] == {"w": "2u", "l": "4u", "m": "13"}
+    assert sizes["MSP1"]["l"] == "0.5u"
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text((ROOT / "design" / "sky130.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
+    assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
+    assert "kit 'nokit' has no schematic" in capsys.readouterr().err

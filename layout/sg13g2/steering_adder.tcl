@@ -1,0 +1,37 @@
+# SG13G2 steering adder layout
+
+# Device offsets of the kit's sg13_lv_nmos generator, in um
+array set geo {
+    width_extra 0.68 height_extra 0.55
+    diff_low 0.18 strip_low 0.25 switch_diff_low 0.37
+    source_left 0.02 source_right 0.28
+    drain_left 0.40 drain_right 0.66
+    gate_low 0.32 gate_high 0.48 gate_left 0.36 gate_right 0.32
+    gate_pad_x 0.34 gate_pad_y 0.10
+    via1_pad 0.18
+}
+
+# Keep the generator on metal1 and without port labels, so routing and labels stay in the adder
+proc nfet {name x y w l gate_top} {
+    set params [dict merge [sg13g2::sg13_lv_nmos_defaults] \
+        [list w $w l $l nf 1 m 1 guard 0 topc $gate_top botc [expr {1 - $gate_top}] full_metal 1 \
+             viasrc 0 viadrn 0 viagate 0 doports 0]]
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::sg13_lv_nmos $name {*}$params
+    check_size $name $w $l
+}
+
+# Draw a p+ tap under metal1
+proc tap_strip {x1 y1 x2 y2} {
+    rect ptap $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set xc [expr {($x1 + $x2) / 2.0}]
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect ptapc [expr {$x1 + 0.2}] [expr {$yc - 0.08}] [expr {$x2 - 0.2}] [expr {$yc + 0.08}]
+    } else {
+        rect ptapc [expr {$xc - 0.08}] [expr {$y1 + 0.2}] [expr {$xc + 0.08}] [expr {$y2 - 0.2}]
+    }
+}
+
+source [file join [file dirname [info script]] .. steering_adder.tcl]
