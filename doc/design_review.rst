@@ -83,7 +83,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
 Parts already covered
 ---------------------
 
-The steering adder, the first cell built, is covered as follows.
+The steering adder, the first cell built on both kits, is covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +93,9 @@ The steering adder, the first cell built, is covered as follows.
      - covered by
    * - every unit group's count and its centroid within half a pitch of the array centre
      - ``tests/test_placement.py``
-   * - committed schematic follows ``design/sky130.toml``
+   * - committed schematics follow ``design/sky130.toml`` and ``design/sg13g2.toml``
      - ``tests/test_schematic.py``
    * - a closed p+ guard ring on VSS around every transistor of the adder
      - ``tests/test_guard_ring.py`` on drawn cases, ``tests/test_guard_ring_built.py`` on the built layout and damaged copies of it
    * - DRC, LVS and extraction of the adder
-     - ``signoff run signoff/tonegen_sky130.toml`` in CI
+     - ``signoff run signoff/tonegen_sky130.toml`` and ``signoff run signoff/tonegen_sg13g2.toml`` in CI

@@ -6,7 +6,7 @@ The package `cinch_tone` holds the sizing tool. The circuits are drawn by the pr
 
 ## What is built
 
-The first cell is the SKY130 steering adder. It contains 42 unit current sources in four groups of 8, 13, 13 and 8 units, placed as a common-centroid array with a ring of dummies, and one differential switch pair for each group. A p+ guard ring tied to VSS encloses every transistor of the cell.
+The first cell is the steering adder, drawn on both kits. It contains 42 unit current sources in four groups of 8, 13, 13 and 8 units, placed as a common-centroid array with a ring of dummies, and one differential switch pair for each group. A p+ guard ring tied to VSS encloses every transistor of the cell, and a p+ tap under the VSS rail of every row keeps each device close to a substrate tie.
 
 | port | direction | function |
 |---|---|---|
@@ -16,7 +16,14 @@ The first cell is the SKY130 steering adder. It contains 42 unit current sources
 | D1B to D4B | input | complements of D1 to D4, high steers the group current to ON |
 | OP, ON | output | differential current outputs, to the load resistors |
 
-Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each.
+The adder passes DRC, LVS and extraction in `signoff` on both kits. The figures below come from `signoff run signoff/tonegen_<kit>.toml` on the layouts built by `make all`.
+
+| kit | cell size | area | transistors extracted | wiring capacitance |
+|---|---|---|---|---|
+| SKY130 | 48.18 x 41.47 um | 2020.5 um2 | 80 | 282 fF |
+| IHP SG13G2 | 48.28 x 41.45 um | 2006.6 um2 | 80 | 286 fF |
+
+Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are held at the top cell `tonegen`, which is not built yet.
 
 ## Tools
 
@@ -47,7 +54,7 @@ This command installs the Python packages and runs the tests:
 make setup test
 ```
 
-`bash .ci/run` does both, checks the guard rings of the built layouts (`make check-ring`) and prints `signoff/pending`.
+`bash .ci/run` does both for the two kits, checks the guard rings of the built layouts (`make check-ring`) and prints `signoff/pending`.
 
 ## Unit placement
 
@@ -73,7 +80,7 @@ D          8         3.500            4.000
 
 ## Sizes
 
-All sizes are held in `design/<kit>.toml`. The schematic writer (`python3 -m cinch_tone.schematic`) writes them into a copy of the schematic before netlisting, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The test suite fails when the committed schematic differs from its sizes.
+All sizes are held in `design/<kit>.toml`. The files hold first estimates until the sizing step exists. The schematic writer (`python3 -m cinch_tone.schematic`) writes them into a copy of the schematic before netlisting, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The test suite fails when the committed schematic differs from its sizes.
 
 ## Guard ring check
 
@@ -92,7 +99,8 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `cinch_tone/` | the Python package |
 | `design/` | sizes, one file for each kit |
 | `xschem/<kit>/` | schematics and symbols |
-| `layout/<kit>/` | Magic Tcl layout scripts |
+| `layout/steering_adder.tcl` | the adder layout, shared by both kits |
+| `layout/<kit>/` | the kit's device offsets, taps and generator calls for each layout |
 | `layout/check_guard_ring.py` | the guard ring check |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` |
