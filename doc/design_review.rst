@@ -18,12 +18,12 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - A 1.5% load resistor mismatch gives a differential DC term near -40 dBc, so about half of the Monte Carlo samples fail SFDR with a clean spectrum.
      - serious
      - SFDR runs over harmonics 2 to 25 without the DC bin, DC is printed as dc_mv, the yield model draws load mismatch, and the loads are sized for sigma(dR/R) of 0.5% or less.
-     - not built yet (``cinch:fft``, ``cinch:bench:mc``)
+     - ``tests/test_fft.py::test_dc_is_reported_apart_from_sfdr`` for the FFT; the mc bench is not built yet (``cinch:bench:mc``)
    * - R2
      - ngspice's linearize returns 501 points over two periods, and the extra point alone reads HD2 at -51.5 dBc and THD at -46.9 dB on an exact staircase.
      - serious
      - The FFT takes exactly 250 samples a period, sampled at t0 + n x 2 ns, and refuses any other length.
-     - not built yet (``cinch:fft``)
+     - ``tests/test_fft.py::test_window_of_wrong_length_fails``, ``tests/test_fft.py::test_linearized_file_fails`` and ``tests/test_spectrum.py::test_staircase_through_two_isolated_poles``; the ngspice deck of an ideal staircase waits for the benches (``cinch:bench:tone``)
    * - R3
      - A bias of (VDD - VGS)/R and the slow, hot RC product bring the amplitude to 0.215 to 0.22 Vpp at ss_hot, within 1 dB of the 0.2 Vpp limit before extraction.
      - serious
@@ -33,7 +33,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - The second filter capacitor loads the first section, so HD9 reaches -44.6 dBc at SKY130 ff_cold with C2/C1 = 0.5, and a model of two isolated poles is off by up to 7 dB.
      - serious
      - The spectrum module models the whole ladder with the load and extracted capacitance, and C2/C1 is at most 0.1.
-     - not built yet (``cinch:spectrum``)
+     - ``tests/test_spectrum.py::test_ladder_sections_load_each_other``, ``tests/test_spectrum.py::test_ladder_is_not_two_isolated_poles`` and ``tests/test_spectrum.py::test_ladder_against_ngspice``; the ac run of the extracted output_filter waits for that cell (``cinch:layout:sky130``)
    * - R5
      - 22 of the 32 states of a plain five-stage Johnson counter form illegal loops, in which the tone is weak or absent after power-up with EN high.
      - serious
@@ -63,7 +63,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - On a T/10 grid the 9th harmonic is an image of the fundamental, so cancelling 3, 5, 7 and 9 forces every weight to zero.
      - minor
      - The weights module refuses such a request with a plain message and a non-zero exit.
-     - not built yet (``cinch:weights``)
+     - ``tests/test_weights.py::test_refused_requests`` on ``tests/cases/weights_refused.toml`` and ``tests/test_cli.py::test_ninth_on_ten_says_why``
    * - R11
      - Cutting one group's leg costs only 0.6 to 1.7 dB, so the amplitude stays above 0.2 Vpp at SG13G2 ss.
      - minor

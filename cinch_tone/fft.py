@@ -1,0 +1,201 @@
+# Coherent FFT of the output tone
+import argparse
+import dataclasses
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+SAMPLES_PER_PERIOD = 250
+SAMPLE_STEP = 2e-9
+HARMONICS = 25
+THD_HARMONICS = range(2, 10)
+SFDR_HARMONICS = range(2, HARMONICS + 1)
+FLOOR_DBC = -300.0
+STARTUP_TOLERANCE_DB = 1.0
+
+
+class FftError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Figures:
+    harmonics_dbc: dict
+    thd_db: float
+    sfdr_dbc: float
+    spur_harmonic: int
+    dc_mv: float
+    amplitude_vpp: float
+
+    def hd(self, harmonic):
+        return self.harmonics_dbc[harmonic]
+
+    def named(self):
+        values = {"amplitude_vpp": self.amplitude_vpp, "dc_mv": self.dc_mv,
+                  "thd_db": self.thd_db, "sfdr_dbc": self.sfdr_dbc}
+        for harmonic in range(2, HARMONICS + 1):
+            values[f"hd{harmonic}_dbc"] = self.harmonics_dbc[harmonic]
+        return values
+
+
+def decibels(ratio):
+    # Floor exact cancellations
+    if ratio <= 10 ** (FLOOR_DBC / 20):
+        return FLOOR_DBC
+    return 20 * math.log10(ratio)
+
+
+def figures(dc, amplitudes):
+    # Take DC and peak amplitudes in volts
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.shape != (HARMONICS,):
+        raise FftError(f"figures need {HARMONICS} harmonic amplitudes, got {amplitudes.shape}")
+    fundamental = amplitudes[0]
+    if not fundamental > 0:
+        raise FftError("the fundamental is zero, so no harmonic can be given in dBc")
+
+    # Relate harmonics to the fundamental
+    ratios = amplitudes / fundamental
+    harmonics_dbc = {harmonic: decibels(ratios[harmonic - 1]) for harmonic in range(1, HARMONICS + 1)}
+
+    # Sum THD, find the spur
+    distortion = math.sqrt(sum(ratios[harmonic - 1] ** 2 for harmonic in THD_HARMONICS))
+    spur_harmonic = max(SFDR_HARMONICS, key=lambda harmonic: ratios[harmonic - 1])
+    return Figures(
+        harmonics_dbc=harmonics_dbc,
+        thd_db=decibels(distortion),
+        sfdr_dbc=-decibels(ratios[spur_harmonic - 1]),
+        spur_harmonic=spur_harmonic,
+        dc_mv=1e3 * float(dc),
+        amplitude_vpp=2 * float(fundamental),
+    )
+
+
+def table(result):
+    lines = [f"{'quantity':16}{'value':>12}"]
+    lines.append(f"{'amplitude_vpp':16}{result.amplitude_vpp:12.4f}")
+    lines.append(f"{'dc_mv':16}{result.dc_mv:12.3f}")
+    lines.append(f"{'thd_db':16}{result.thd_db:12.2f}")
+    lines.append(f"{'sfdr_dbc':16}{result.sfdr_dbc:12.2f}   largest spur hd{result.spur_harmonic}")
+    for harmonic in range(2, HARMONICS + 1):
+        lines.append(f"{f'hd{harmonic}_dbc':16}{result.harmonics_dbc[harmonic]:12.2f}")
+    return "\n".join(lines)
+
+
+def check_window(samples):
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1:
+        raise FftError(f"the waveform must be one column of samples, got shape {samples.shape}")
+    count = samples.size
+    if count == 0 or count % SAMPLES_PER_PERIOD:
+        raise FftError(
+            f"{count} samples is not a whole number of periods of {SAMPLES_PER_PERIOD} samples; "
+            f"sample at t0 + n x 2 ns with n from 0 to {SAMPLES_PER_PERIOD} x periods - 1, "
+            "leaving out the end point that linearize adds")
+    if not np.all(np.isfinite(samples)):
+        raise FftError("the waveform holds a sample that is not a finite number")
+    return samples, count // SAMPLES_PER_PERIOD
+
+
+def analyse(samples):
+    samples, periods = check_window(samples)
+    spectrum = np.fft.rfft(samples) / samples.size
+
+    # Read each harmonic's bin
+    bins = periods * np.arange(1, HARMONICS + 1)
+    amplitudes = 2 * np.abs(spectrum[bins])
+    return figures(spectrum[0].real, amplitudes)
+
+
+def period_amplitudes(samples):
+    # Measure each period's amplitude
+    samples, periods = check_window(samples)
+    frames = samples.reshape(periods, SAMPLES_PER_PERIOD)
+    fundamentals = np.fft.rfft(frames, axis=1)[:, 1] / SAMPLES_PER_PERIOD
+    return 4 * np.abs(fundamentals)
+
+
+def startup_periods(amplitudes, tolerance_db=STARTUP_TOLERANCE_DB):
+    # Count periods until settled
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.size == 0:
+        raise FftError("start-up needs the amplitude of at least one period")
+    final = amplitudes[-1]
+    if not final > 0:
+        raise FftError("the last period has no fundamental, so the tone never started")
+    with np.errstate(divide="ignore"):
+        deviation = np.abs(20 * np.log10(amplitudes / final))
+    outside = np.flatnonzero(~(deviation <= tolerance_db))
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def load_waveform(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FftError(f"waveform file {path} not found")
+    times = []
+    values = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise FftError(f"{path} line {number}: expected two columns, time and value, got {len(fields)}")
+            try:
+                time, value = float(fields[0]), float(fields[1])
+            except ValueError:
+                # wrdata writes a header line of vector names when wr_vecnames is set.
+                if number == 1 and not any(is_number(field) for field in fields):
+                    continue
+                raise FftError(f"{path} line {number}: {line.strip()!r} is not two numbers") from None
+            times.append(time)
+            values.append(value)
+    if not times:
+        raise FftError(f"{path} holds no samples")
+
+    # Check the 2 ns grid
+    times = np.array(times)
+    expected = times[0] + SAMPLE_STEP * np.arange(times.size)
+    worst = np.max(np.abs(times - expected))
+    if worst > 1e-3 * SAMPLE_STEP:
+        raise FftError(f"{path}: the samples are not on a 2 ns grid from t0 (off by up to {worst:.3g} s)")
+    return times, np.array(values)
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="cinch_tone.fft",
+        description="Coherent FFT of a differential waveform sampled at t0 + n x 2 ns, "
+                    "250 samples for each 500 ns period, with a rectangular window.")
+    parser.add_argument("waveform", help="text file of two columns, time in s and V(OUTP) - V(OUTN) in V")
+    args = parser.parse_args(argv)
+    try:
+        print(f"fft: reading {args.waveform}")
+        times, values = load_waveform(args.waveform)
+        result = analyse(values)
+        amplitudes = period_amplitudes(values)
+        print(f"fft: {values.size} samples, {amplitudes.size} periods from t0 = {times[0]:.4g} s")
+        print(table(result))
+        print(f"{'period':>6}  {'amplitude_vpp':>14}")
+        for index, amplitude in enumerate(amplitudes):
+            print(f"{index:6}  {amplitude:14.5f}")
+        print(f"{'startup_periods':16}{startup_periods(amplitudes):12d}")
+    except FftError as error:
+        print(f"fft: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -56,6 +56,66 @@ make setup test
 
 `bash .ci/run` does both for the two kits, checks the guard rings of the built layouts (`make check-ring`) and prints `signoff/pending`.
 
+## The sizing tool
+
+The command `cinch-tone` is installed with the package. Each subcommand prints its progress and a result table, and exits non-zero with a plain message on a missing or garbled input.
+
+| subcommand | does |
+|---|---|
+| `weights` | exact weights for a set of cancelled harmonics on a T/N grid, their integer allocation, and the reference split beside it |
+| `predict` | each harmonic, THD, SFDR, DC and amplitude of the filtered output, from the allocation, the ladder and the timing and weight errors |
+| `placement` | the common-centroid map of the unit array |
+| `write` | the sizes of `design/<kit>.toml` written into a schematic |
+
+The `weights` subcommand derives the weights with sympy and rounds them to integer units. The allocation is picked for the lowest worst residual of every harmonic that the ideal weights cancel. A request that no weights can meet, such as cancelling the 9th harmonic on a T/10 grid, where the 9th is an image of the fundamental, is refused.
+
+```
+$ cinch-tone weights --grid 10 --cancel 3,5,7 --units 42
+weights: cancelling 3, 5, 7 on a T/10 grid
+weights: phases 1 to 4, each a 50% square wave delayed by k T/10
+weights: the ideal weights cancel 3, 5, 7
+phase  delay   exact weight      weight
+1      1 T/10  (-1 + sqrt(5))/2  0.618034
+2      2 T/10  1                 1.000000
+3      3 T/10  1                 1.000000
+4      4 T/10  (-1 + sqrt(5))/2  0.618034
+weights: searching allocations of 42 units near the ideal ratio
+weights: 6 candidates, picked 8/13/13/8 for the lowest worst residual of 3, 5, 7
+weights: reference split from Digital Harmonic-Cancelling Sinusoidal Signal Synthesis, chapter 7, section 7.3, for comparison only
+allocation   source      units  HD3 dBc  HD5 dBc    HD7 dBc  HD9 dBc  HD11 dBc
+8/13/13/8    cinch-tone  42     -63.9    cancelled  -71.2    -19.1    -20.8
+21/34/34/21  reference   110    -80.6    cancelled  -88.0    -19.1    -20.8
+weights: done
+```
+
+The `predict` subcommand takes the errors in percent: duty-cycle variation (DCV) and static phase error (SPE) of each phase, as a share of the output period, and the weight error (MV) of each group. The output passes through the whole RC ladder, so the second section loads the first. The input file of this example is `tests/cases/predict_8_13_13_8.toml`.
+
+```
+$ cinch-tone predict tests/cases/predict_8_13_13_8.toml
+predict: reading tests/cases/predict_8_13_13_8.toml
+predict: 4 groups 8/13/13/8, 42 units of 2.5 uA
+predict: half circuit R1 3200 ohm, C1 14.300 pF, R2 32000 ohm, C2 1.500 pF
+predict: ladder loss 2.92 dB at 2 MHz, 29.34 dB at 18 MHz
+predict: dcv_percent  +0.2 -0.1 +0.05 +0
+predict: spe_percent  +0.1 +0 -0.15 +0.05
+predict: mv_percent   +0.5 -0.3 +0.2 -0.4
+quantity               value
+amplitude_vpp         0.4973
+dc_mv                 -0.154
+thd_db                -45.04
+sfdr_dbc               45.66   largest spur hd9
+hd2_dbc               -65.21
+hd3_dbc               -55.12
+hd4_dbc               -64.43
+hd5_dbc               -67.63
+hd6_dbc               -70.36
+...
+```
+
+Note that DCV here is the deviation of the duty cycle itself from 50%, which moves both edges of a phase by half of it about the pulse centre. "On-chip generation of high-frequency sinusoidal signals using harmonic cancellation technique" (section 3.2.1) writes the duty cycle as 50% + DCV/2, so its DCV is twice the one used here.
+
+`cinch_tone.fft` is the coherent FFT that the benches will use. It accepts only a whole number of periods of exactly 250 samples each, taken every 2 ns, and leaves the DC bin out of SFDR.
+
 ## Unit placement
 
 The placement module prints the common-centroid map of the unit array. Each group's units are placed in pairs that are point-symmetric about the array centre, and a group with an odd count puts its single unit next to the centre. The dummies (`.`) fill the outer ring. The top row is printed first.
