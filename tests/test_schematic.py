@@ -46,19 +46,25 @@ def test_missing_schematic_fails(tmp_path, capsys):
     assert "not found" in capsys.readouterr().err
 
 
-def test_garbled_design_fails(tmp_path, capsys):
+def write_with_design(tmp_path, text):
     design = tmp_path / "design.toml"
-    design.write_text("kit = \"sky130\"\n[adder]\nallocation = [8, 13, 13, 8]\nunit_w = \"wide\"\ndummy_ring = 1\n")
+    design.write_text(text)
     source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
-    assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
+    return schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")])
+
+
+def sky130_design_with(old, new):
+    return (ROOT / "design" / "sky130.toml").read_text().replace(old, new)
+
+
+def test_garbled_design_fails(tmp_path, capsys):
+    text = "kit = \"sky130\"\n[adder]\nallocation = [8, 13, 13, 8]\nunit_w = \"wide\"\ndummy_ring = 1\n"
+    assert write_with_design(tmp_path, text) == 1
     assert "not a float" in capsys.readouterr().err
 
 
 def test_three_groups_fail(tmp_path, capsys):
-    design = tmp_path / "design.toml"
-    design.write_text((ROOT / "design" / "sky130.toml").read_text().replace("[8, 13, 13, 8]", "[8, 13, 8]"))
-    source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
-    assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
+    assert write_with_design(tmp_path, sky130_design_with("[8, 13, 13, 8]", "[8, 13, 8]")) == 1
     assert "four groups" in capsys.readouterr().err
 
 
@@ -69,8 +75,5 @@ def test_sg13g2_sizes_carry_units(tmp_path):
 
 
 def test_unknown_kit_fails(tmp_path, capsys):
-    design = tmp_path / "design.toml"
-    design.write_text((ROOT / "design" / "sky130.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"'))
-    source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
-    assert schematic.main([str(design), str(source), "--output", str(tmp_path / "o.sch")]) == 1
+    assert write_with_design(tmp_path, sky130_design_with('kit = "sky130"', 'kit = "nokit"')) == 1
     assert "kit 'nokit' has no schematic" in capsys.readouterr().err
