@@ -7,15 +7,21 @@ class DesignError(ValueError):
     pass
 
 
-def load(path):
+def read_toml(path, description, error_class):
     path = pathlib.Path(path)
     if not path.is_file():
-        raise DesignError(f"design file {path} not found")
+        raise error_class(f"{description} {path} not found")
     try:
         with path.open("rb") as handle:
-            design = tomllib.load(handle)
+            return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+        raise error_class(f"{description} {path} is not valid TOML: {error}") from None
+    except UnicodeDecodeError:
+        raise error_class(f"{description} {path} is not text") from None
+
+
+def load(path):
+    design = read_toml(path, "design file", DesignError)
     if "adder" not in design:
         raise DesignError(f"design file {path} has no [adder] table")
     return design

@@ -3,12 +3,11 @@ import argparse
 import dataclasses
 import math
 import numbers
-import pathlib
 import sys
-import tomllib
 
 import numpy as np
 
+from cinch_tone import design as design_file
 from cinch_tone import fft
 
 PERIOD = 500e-9
@@ -235,16 +234,7 @@ def percentages(text):
 
 
 def read_inputs(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SpectrumError(f"input file {path} not found")
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise SpectrumError(f"input file {path} is not valid TOML: {error}") from None
-    except UnicodeDecodeError:
-        raise SpectrumError(f"input file {path} is not text") from None
+    data = design_file.read_toml(path, "input file", SpectrumError)
     for table_name in ("adder", "filter", "errors"):
         if table_name in data and not isinstance(data[table_name], dict):
             raise SpectrumError(f"{path}: {table_name} is not a table")
