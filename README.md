@@ -34,7 +34,8 @@ Every part of the statement of work that is not built yet is listed in `signoff/
 | xschem | schematics and their netlists |
 | Magic | layout, with the kit's device generators |
 | KLayout (Python module `klayout`) | the guard ring check |
-| Netgen, ngspice | used by `signoff` for LVS and simulation |
+| Netgen | used by `signoff` for LVS |
+| ngspice | used by `signoff` for simulation, and by the ladder test of `cinch_tone.spectrum` |
 | `signoff` | the project's sign-off, installed on the machine |
 | SKY130 and IHP SG13G2 | process kits under `PDK_ROOT` |
 
