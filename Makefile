@@ -1,5 +1,6 @@
 # cinch-tone build
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 KITS := sky130 sg13g2
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -11,12 +11,14 @@ COMMANDS = {
     "predict": "harmonics from duty-cycle, phase and weight errors (cinch_tone.spectrum)",
     "placement": "common-centroid map of the unit array (cinch_tone.placement)",
     "write": "write design sizes into a schematic (cinch_tone.schematic)",
+    "pelgrom": "fit mismatch coefficients from ngspice Monte Carlo (cinch_tone.pelgrom)",
 }
 
 DISPATCH = {
     "predict": "cinch_tone.spectrum",
     "placement": "cinch_tone.placement",
     "write": "cinch_tone.schematic",
+    "pelgrom": "cinch_tone.pelgrom",
 }
 
 

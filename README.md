@@ -65,6 +65,7 @@ The command `cinch-tone` is installed with the package. Each subcommand prints i
 |---|---|
 | `weights` | exact weights for a set of cancelled harmonics on a T/N grid, their integer allocation, and the reference split beside it |
 | `predict` | each harmonic, THD, SFDR, DC and amplitude of the filtered output, from the allocation, the ladder and the timing and weight errors |
+| `pelgrom` | Pelgrom coefficients of a kit's NMOS, PMOS and load resistor, fitted from the project's own ngspice Monte Carlo (see `doc/pelgrom.md`) |
 | `placement` | the common-centroid map of the unit array |
 | `write` | the sizes of `design/<kit>.toml` written into a schematic |
 
@@ -165,4 +166,5 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `layout/check_guard_ring.py` | the guard ring check |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` |
+| `cinch_tone/kits/` | Pelgrom coefficients of each kit, written by `cinch-tone pelgrom` |
 | `doc/` | design review table and reports |
