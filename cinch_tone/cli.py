@@ -12,6 +12,8 @@ COMMANDS = {
     "placement": "common-centroid map of the unit array (cinch_tone.placement)",
     "write": "write design sizes into a schematic (cinch_tone.schematic)",
     "pelgrom": "fit mismatch coefficients from ngspice Monte Carlo (cinch_tone.pelgrom)",
+    "corners": "characterise loads, capacitors and bias at the specification's corners (cinch_tone.corners)",
+    "yield": "predict SFDR and THD yield by Monte Carlo on the spectrum model (cinch_tone.yield_model)",
 }
 
 DISPATCH = {
@@ -19,6 +21,8 @@ DISPATCH = {
     "placement": "cinch_tone.placement",
     "write": "cinch_tone.schematic",
     "pelgrom": "cinch_tone.pelgrom",
+    "corners": "cinch_tone.corners",
+    "yield": "cinch_tone.yield_model",
 }
 
 

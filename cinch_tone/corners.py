@@ -1,0 +1,478 @@
+# Corner behaviour of the amplitude and filter parts
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import shutil
+import sys
+import time
+
+import numpy as np
+
+from cinch_tone import design, pelgrom
+
+SIGNOFF_DIRECTORY = pelgrom.ROOT / "signoff"
+CORNER_NAMES = ("tt", "tt_low", "ss_hot", "ff_cold")
+PARTS = ("resistor", "capacitor", "bias")
+
+BIAS_WIDTHS = (1.0, 2.0, 4.0, 8.0)
+BIAS_LENGTH = 4.0
+BIAS_CURRENTS = (2.5e-6, 5e-6, 10e-6)
+SWEEP_STEP = 0.001
+CAPACITOR_SIDES = (5.0, 10.0, 20.0, 40.0)
+REFERENCE_SIDE = 20.0
+RAMP_SLOPE = 1e7
+TRANSIENT_STEP = 1e-9
+TRANSIENT_STOP = 100e-9
+
+# Load per corner
+#   SKY130 tt and tt_low: section tt of sky130.lib.spice.
+#   SKY130 ss_hot: section ss, with parameters_res_high, parameters_cap_high and res_high__cap_high
+#   in place of its nominal files. ff_cold: section ff with the low files in their place.
+#   SG13G2 tt and tt_low: mos_tt of cornerMOSlv.lib, res_typ of cornerRES.lib, cap_typ of cornerCAP.lib.
+#   SG13G2 ss_hot: mos_ss, res_wcs, cap_wcs. ff_cold: mos_ff, res_bcs, cap_bcs.
+# SKY130 pairs its resistor and capacitor corners only with typical transistors (sections hh and ll),
+# and the width of res_high_po follows the transistor corner's poly CD, so the process section is
+# loaded with its passive files swapped, as the project's sign-off does.
+KITS = {
+    "sky130": {
+        "limits": "tonegen_sky130.limits.toml",
+        "library": "libs.tech/combined/sky130.lib.spice",
+        "passives": ("typ", "high", "low"),
+        "capacitor": "sky130_fd_pr__cap_mim_m3_1",
+        "resistor_width": 2.85,
+        "resistor_lengths": (5.0, 10.0, 20.0, 40.0),
+        "reference_length": 20.0,
+    },
+    "sg13g2": {
+        "limits": "tonegen_sg13g2.limits.toml",
+        "folder": "libs.tech/ngspice/models",
+        "passives": ("typ", "wcs", "bcs"),
+        "capacitor": "cap_cmim",
+        "resistor_width": 2.0,
+        "resistor_lengths": (4.0, 8.0, 16.0, 32.0),
+        "reference_length": 16.0,
+    },
+}
+
+QUOTES = "\"'"
+RESISTOR_KEYS = ("ohm_per_square", "end_ohm", "reference_ohm")
+CAPACITOR_KEYS = ("ff_per_um2", "ff_per_um", "reference_ff")
+
+
+class CornersError(ValueError):
+    pass
+
+
+def progress(text):
+    print(f"corners: {text}", flush=True)
+
+
+def kit_setup(name):
+    if name not in KITS:
+        raise CornersError(f"unknown kit {name!r}; the kits are {', '.join(KITS)}")
+    kit = dict(pelgrom.kit_setup(name), **KITS[name])
+    if name == "sky130":
+        library = kit["root"] / kit["library"]
+    else:
+        library = kit["root"] / kit["folder"] / "cornerCAP.lib"
+    if not library.is_file():
+        raise CornersError(f"{library} is missing; the {kit['title']} kit is not installed")
+    return kit
+
+
+def read_corners_of_specification(kit, directory=SIGNOFF_DIRECTORY):
+    path = pathlib.Path(directory) / kit["limits"]
+    specification = design.read_toml(path, "specification", CornersError)
+
+    # Take the three corners
+    found = {}
+    for entry in specification.get("corner", []):
+        name = entry.get("name")
+        if name not in ("tt", "ss_hot", "ff_cold"):
+            continue
+        try:
+            corner = {"process": entry["process"], "vdd": float(entry["vdd"]), "temp": float(entry["temp"]),
+                      "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ")}
+        except (KeyError, TypeError, ValueError):
+            raise CornersError(f"{path}: corner {name} needs process, vdd and temp") from None
+        for part in ("res", "cap"):
+            if corner[part] not in kit["passives"]:
+                raise CornersError(f"{path}: corner {name} has {part} {corner[part]!r}; on {kit['title']} it is "
+                                   f"one of {', '.join(kit['passives'])}")
+        found[name] = corner
+    missing = [name for name in ("tt", "ss_hot", "ff_cold") if name not in found]
+    if missing:
+        raise CornersError(f"{path} has no corner {', '.join(missing)}")
+
+    # Add the low-supply point
+    rows = [entry for entry in specification.get("spec", []) if entry.get("name") == "sfdr_yield"]
+    try:
+        low = float(rows[0]["at"]["vdd"])
+    except (IndexError, KeyError, TypeError, ValueError):
+        raise CornersError(f"{path}: the sfdr_yield row gives no supply in its 'at' table") from None
+    found["tt_low"] = dict(found["tt"], vdd=low)
+    return {name: found[name] for name in CORNER_NAMES}
+
+
+def section_cards(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise CornersError(f"{path} has no section {name}")
+    cards = []
+    for line in match[1].splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".include":
+            cards.append(f".include {path.parent / words[1].strip(QUOTES)}")
+        elif words[0] == ".lib":
+            raise CornersError(f"section {name} of {path} calls another section, which this reader does not follow")
+        else:
+            cards.append(line)
+    return cards
+
+
+def model_cards(kit, corner):
+    if kit["name"] == "sg13g2":
+        folder = kit["root"] / kit["folder"]
+        sections = [("cornerMOSlv.lib", f"mos_{corner['process']}"), ("cornerRES.lib", f"res_{corner['res']}"),
+                    ("cornerCAP.lib", f"cap_{corner['cap']}")]
+        label = ", ".join(f"{file} {section}" for file, section in sections)
+        return [f".lib {folder / file} {section}" for file, section in sections], label
+
+    # Swap the passive files
+    library = kit["root"] / kit["library"]
+    cards = "\n".join(section_cards(library, corner["process"]))
+    label = f"sky130.lib.spice section {corner['process']}"
+    if (corner["res"] == "typ") != (corner["cap"] == "typ"):
+        raise CornersError("SKY130 moves the resistor and capacitor corners together; give both or neither")
+    if corner["res"] != "typ":
+        for nominal, chosen in [("res_nom", f"res_{corner['res']}"), ("cap_nom", f"cap_{corner['cap']}"),
+                                ("res_typical__cap_typical", f"res_{corner['res']}__cap_{corner['cap']}")]:
+            if nominal not in cards:
+                raise CornersError(f"section {corner['process']} of {library} names no file with {nominal}")
+            cards = cards.replace(nominal, chosen)
+        label += (f" with parameters_res_{corner['res']}, parameters_cap_{corner['cap']} and "
+                  f"res_{corner['res']}__cap_{corner['cap']} in place of the nominal files")
+    for line in cards.splitlines():
+        if line.startswith(".include ") and not pathlib.Path(line.split(maxsplit=1)[1]).is_file():
+            raise CornersError(f"{line.split(maxsplit=1)[1]} is missing from the {kit['title']} kit")
+    return cards.splitlines(), label
+
+
+def control_lines(saved, analysis):
+    return [".control", "set num_threads=1", "set filetype=ascii", "save " + " ".join(saved), analysis,
+            "write out.raw", "quit", ".endc", ".end"]
+
+
+# The pelgrom runner reads only currents through sources named vd or vr, in an even count, so
+# every deck here measures currents through such sources, four devices a deck
+def resistor_deck(kit, cards, label, temp):
+    width = kit["resistor_width"]
+    lines = [f"* cinch-tone corners {kit['name']} {kit['resistor']} W {width:g} um, {label}, {temp:g} C"]
+    lines += cards + [f".temp {temp:g}", f"vr rr 0 {pelgrom.RESISTOR_VOLTAGE:g}"]
+    for index, length in enumerate(kit["resistor_lengths"]):
+        lines.append(f"vr{index} rr r{index} 0")
+        lines.append(f"x{index} r{index} 0 0 {kit['resistor']} w={pelgrom.spice_size(kit, width)} "
+                     f"l={pelgrom.spice_size(kit, length)}")
+    saved = [f"i(vr{index})" for index in range(len(kit["resistor_lengths"]))]
+    return "\n".join(lines + control_lines(saved, "op")) + "\n"
+
+
+def capacitor_deck(kit, cards, label, temp):
+    lines = [f"* cinch-tone corners {kit['name']} {kit['capacitor']} squares, {label}, {temp:g} C"]
+    lines += cards + [f".temp {temp:g}", ".options method=gear interp"]
+
+    # Ramp past the window
+    ramp_end = 2 * TRANSIENT_STOP
+    lines.append(f"vc cc 0 pwl(0 0 {ramp_end:g} {RAMP_SLOPE * ramp_end:g})")
+    for index, side in enumerate(CAPACITOR_SIDES):
+        size = pelgrom.spice_size(kit, side)
+        lines.append(f"vd{index} cc c{index} 0")
+        lines.append(f"x{index} c{index} 0 {kit['capacitor']} w={size} l={size}")
+    saved = [f"i(vd{index})" for index in range(len(CAPACITOR_SIDES))]
+    analysis = f"tran {TRANSIENT_STEP:g} {TRANSIENT_STOP:g} 0 {TRANSIENT_STEP:g}"
+    return "\n".join(lines + control_lines(saved, analysis)) + "\n"
+
+
+def bias_deck(kit, cards, label, temp):
+    lines = [f"* cinch-tone corners {kit['name']} diode-connected {kit['nmos']} L {BIAS_LENGTH:g} um, {label}, "
+             f"{temp:g} C"]
+    lines += cards + [f".temp {temp:g}", "vg g 0 0"]
+    for index, width in enumerate(BIAS_WIDTHS):
+        lines.append(f"vd{index} g d{index} 0")
+        lines.append(f"x{index} d{index} d{index} 0 0 {kit['nmos']} w={pelgrom.spice_size(kit, width)} "
+                     f"l={pelgrom.spice_size(kit, BIAS_LENGTH)}")
+    saved = [f"i(vd{index})" for index in range(len(BIAS_WIDTHS))]
+    return "\n".join(lines + control_lines(saved, f"dc vg 0 {kit['supply']:g} {SWEEP_STEP:g}")) + "\n"
+
+
+DECKS = {"resistor": (resistor_deck, False), "capacitor": (capacitor_deck, True), "bias": (bias_deck, True)}
+
+
+def device_count(kit, part):
+    return {"resistor": len(kit["resistor_lengths"]), "capacitor": len(CAPACITOR_SIDES), "bias": len(BIAS_WIDTHS)}[part]
+
+
+def plan_jobs(kit, corners, parts, work):
+    # Share identical decks
+    # The low-supply point thus shares every deck of tt, since no deck here draws from VDD.
+    jobs, uses = {}, {}
+    for name, corner in corners.items():
+        cards, label = model_cards(kit, corner)
+        corner["models"] = label
+        for part in parts:
+            writer, swept = DECKS[part]
+            text = writer(kit, cards, label, corner["temp"])
+            count = device_count(kit, part)
+            if count % 2:
+                raise CornersError(f"the {part} deck holds {count} devices; the runner takes an even count")
+            if text not in jobs:
+                folder = pathlib.Path(work) / f"{name}_{part}"
+                jobs[text] = pelgrom.deck_job(kit, folder, text, count // 2, None, swept)
+            uses[(name, part)] = jobs[text]
+    return list(jobs.values()), uses
+
+
+def resistor_values(kit, currents):
+    width = kit["resistor_width"]
+    lengths = np.array(kit["resistor_lengths"])
+    resistance = pelgrom.RESISTOR_VOLTAGE / currents[0]
+
+    # Fit squares and end resistance
+    squares = lengths / width
+    slope, end = np.polyfit(squares, resistance, 1)
+    reference = float(resistance[list(lengths).index(kit["reference_length"])])
+    worst = float(np.max(np.abs((slope * squares + end) / resistance - 1)))
+    return {"ohm_per_square": float(slope), "end_ohm": float(end), "reference_ohm": reference}, worst
+
+
+def capacitor_values(time_points, currents):
+    late = time_points >= TRANSIENT_STOP / 2
+    if np.count_nonzero(late) < 10:
+        raise CornersError(f"the capacitor ramp holds {np.count_nonzero(late)} samples in its second half")
+    capacitance = 1e15 * np.mean(currents[late], axis=0) / RAMP_SLOPE
+    sides = np.array(CAPACITOR_SIDES)
+
+    # Fit area and perimeter
+    basis = np.column_stack([sides ** 2, 4 * sides]) / capacitance[:, None]
+    (area, perimeter), *_ = np.linalg.lstsq(basis, np.ones(len(sides)), rcond=None)
+    worst = float(np.max(np.abs(basis @ np.array([area, perimeter]) - 1)))
+    reference = float(capacitance[CAPACITOR_SIDES.index(REFERENCE_SIDE)])
+    return {"ff_per_um2": float(area), "ff_per_um": float(perimeter), "reference_ff": reference}, worst
+
+
+def bias_values(kit, gate, currents, label):
+    log_current = np.log(np.maximum(currents, 1e-30))
+    columns = [pelgrom.gate_at_current(gate, log_current, math.log(current), label) for current in BIAS_CURRENTS]
+    return {"vgs_v": np.column_stack(columns).tolist()}, None
+
+
+def extract(kit, part, result, label):
+    sweep, currents = result
+    if part == "resistor":
+        return resistor_values(kit, currents)
+    if part == "capacitor":
+        return capacitor_values(sweep, currents)
+    return bias_values(kit, sweep, currents, label)
+
+
+def run_jobs(jobs, workers):
+    results = {}
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=workers)
+    try:
+        futures = {pool.submit(pelgrom.run_deck, job): job for job in jobs}
+        for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
+            job = futures[future]
+            results[job["folder"]] = future.result()
+            progress(f"{count}/{len(jobs)} done: {pathlib.Path(job['folder']).name}")
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return results
+
+
+def measure(kit_name, work, corner_names=CORNER_NAMES, parts=PARTS, workers=1, limits=SIGNOFF_DIRECTORY):
+    kit = kit_setup(kit_name)
+    if shutil.which("ngspice") is None:
+        raise CornersError("ngspice is not on PATH; the corners cannot be simulated")
+    corners = read_corners_of_specification(kit, limits)
+    corners = {name: corners[name] for name in corner_names}
+    jobs, uses = plan_jobs(kit, corners, parts, work)
+    progress(f"{kit['title']}: {len(jobs)} ngspice runs for {len(corners)} corners, {workers} workers, "
+             f"run folders under {work}")
+
+    # Run the decks
+    try:
+        results = run_jobs(jobs, workers)
+    except pelgrom.PelgromError as error:
+        raise CornersError(str(error)) from None
+
+    # Refuse logged errors
+    for job in jobs:
+        log = pathlib.Path(job["folder"]) / "ngspice.log"
+        errors = [line for line in log.read_text(errors="replace").splitlines() if line.lstrip().startswith("Error")]
+        if errors:
+            raise CornersError(f"ngspice reported {errors[0].strip()!r} in {job['folder']}; see ngspice.log there")
+
+    # Extract each corner's values
+    worst = {}
+    for name, corner in corners.items():
+        for part in parts:
+            label = f"{name} {part}"
+            try:
+                corner[part], residual = extract(kit, part, results[uses[(name, part)]["folder"]], label)
+            except pelgrom.PelgromError as error:
+                raise CornersError(str(error)) from None
+            if residual is not None:
+                worst[part] = max(worst.get(part, 0.0), residual)
+    return kit, corners, worst
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def corners_text(kit, command, corners, worst):
+    width = kit["resistor_width"]
+    lines = [f"# Written by {command}", f'kit = "{kit["name"]}"', "", "[run]", f'command = "{command}"',
+             f'resistor = "{kit["resistor"]}, W {width:g} um, L '
+             f'{" ".join(f"{length:g}" for length in kit["resistor_lengths"])} um at {pelgrom.RESISTOR_VOLTAGE:g} V; '
+             f'R = ohm_per_square x L / W + end_ohm"',
+             f"resistor_width_um = {width:g}", f"reference_length_um = {kit['reference_length']:g}",
+             f"resistor_worst_fit_pct = {100 * worst.get('resistor', 0):.4f}",
+             f'capacitor = "{kit["capacitor"]}, squares of {" ".join(f"{side:g}" for side in CAPACITOR_SIDES)} um, '
+             f'ramp of {RAMP_SLOPE * 1e-6:g} V/us; C = ff_per_um2 x area + ff_per_um x perimeter"',
+             f"reference_side_um = {REFERENCE_SIDE:g}",
+             f"capacitor_worst_fit_pct = {100 * worst.get('capacitor', 0):.4f}",
+             f'bias = "diode-connected {kit["nmos"]}, source and bulk at ground; vgs_v holds a row for each '
+             f'width and a column for each current"',
+             f"bias_widths_um = [{', '.join(f'{width:g}' for width in BIAS_WIDTHS)}]",
+             f"bias_length_um = {BIAS_LENGTH:g}",
+             f"bias_currents_ua = [{', '.join(f'{1e6 * current:g}' for current in BIAS_CURRENTS)}]"]
+    for name, corner in corners.items():
+        lines += ["", f"[corner.{name}]", f'process = "{corner["process"]}"', f'res = "{corner["res"]}"',
+                  f'cap = "{corner["cap"]}"', f"vdd = {corner['vdd']:g}", f"temp = {corner['temp']:g}",
+                  f'models = "{corner["models"]}"']
+        if "resistor" in corner:
+            lines += ["", f"[corner.{name}.resistor]"] + [f"{key} = {number(corner['resistor'][key])}"
+                                                          for key in RESISTOR_KEYS]
+        if "capacitor" in corner:
+            lines += ["", f"[corner.{name}.capacitor]"] + [f"{key} = {number(corner['capacitor'][key])}"
+                                                           for key in CAPACITOR_KEYS]
+        if "bias" in corner:
+            rows = ", ".join("[" + ", ".join(number(value) for value in row) + "]" for row in corner["bias"]["vgs_v"])
+            lines += ["", f"[corner.{name}.bias]", f"vgs_v = [{rows}]"]
+    return "\n".join(lines) + "\n"
+
+
+def positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CornersError(f"{where} = {value!r} is not a finite positive number")
+    return float(value)
+
+
+def read_corners(path):
+    path = pathlib.Path(path)
+    table = design.read_toml(path, "corner file", CornersError)
+    run = table.get("run")
+    if not isinstance(run, dict):
+        raise CornersError(f"corner file {path} has no [run] table")
+    for key in ("bias_widths_um", "bias_currents_ua"):
+        if not isinstance(run.get(key), list) or not run[key]:
+            raise CornersError(f"corner file {path}: [run] has no list {key}")
+        run[key] = [positive(value, f"[run] {key}") for value in run[key]]
+    for key in ("resistor_width_um", "reference_length_um", "reference_side_um", "bias_length_um"):
+        run[key] = positive(run.get(key), f"[run] {key}")
+
+    # Check every corner
+    corners = table.get("corner")
+    if not isinstance(corners, dict):
+        raise CornersError(f"corner file {path} has no [corner] tables")
+    for name in CORNER_NAMES:
+        corner = corners.get(name)
+        if not isinstance(corner, dict):
+            raise CornersError(f"corner file {path} has no corner {name}")
+        for key in ("vdd", "temp"):
+            if isinstance(corner.get(key), bool) or not isinstance(corner.get(key), (int, float)):
+                raise CornersError(f"corner file {path}: corner {name} has no number {key}")
+        positive(corner["vdd"], f"[corner.{name}] vdd")
+        for part, keys in (("resistor", RESISTOR_KEYS), ("capacitor", CAPACITOR_KEYS)):
+            values = corner.get(part)
+            if not isinstance(values, dict):
+                raise CornersError(f"corner file {path}: corner {name} has no {part} table")
+            for key in keys:
+                values[key] = positive(values.get(key), f"[corner.{name}.{part}] {key}")
+        rows = corner.get("bias", {}).get("vgs_v") if isinstance(corner.get("bias"), dict) else None
+        if (not isinstance(rows, list) or len(rows) != len(run["bias_widths_um"])
+                or any(not isinstance(row, list) or len(row) != len(run["bias_currents_ua"]) for row in rows)):
+            raise CornersError(f"corner file {path}: corner {name} has no vgs_v of {len(run['bias_widths_um'])} "
+                               f"rows of {len(run['bias_currents_ua'])}")
+        corner["bias"]["vgs_v"] = [[positive(value, f"[corner.{name}.bias] vgs_v") for value in row] for row in rows]
+    return table
+
+
+def load(kit_name, directory=pelgrom.KITS_DIRECTORY):
+    if kit_name not in KITS:
+        raise CornersError(f"unknown kit {kit_name!r}; the kits are {', '.join(KITS)}")
+    return read_corners(pathlib.Path(directory) / f"{kit_name}_corners.toml")
+
+
+def report(table):
+    run = table["run"]
+    rows = []
+    for name, corner in table["corner"].items():
+        resistor, capacitor = corner["resistor"], corner["capacitor"]
+        rows.append([name, corner["process"], corner["res"], corner["cap"], f"{corner['vdd']:g}",
+                     f"{corner['temp']:g}", f"{resistor['ohm_per_square']:.2f}", f"{resistor['end_ohm']:.1f}",
+                     f"{resistor['reference_ohm']:.1f}", f"{capacitor['ff_per_um2']:.4f}",
+                     f"{capacitor['ff_per_um']:.4f}", f"{capacitor['reference_ff']:.2f}"])
+    pelgrom.print_table(["corner", "process", "res", "cap", "vdd V", "temp C", "ohm/sq", "end ohm",
+                         f"R {run['resistor_width_um']:g}x{run['reference_length_um']:g} ohm", "fF/um2", "fF/um",
+                         f"C {run['reference_side_um']:g}x{run['reference_side_um']:g} fF"], rows)
+    header = ["corner"] + [f"W{width:g}/L{run['bias_length_um']:g} {current:g}uA"
+                           for width in run["bias_widths_um"] for current in run["bias_currents_ua"]]
+    rows = [[name] + [f"{value:.4f}" for row in corner["bias"]["vgs_v"] for value in row]
+            for name, corner in table["corner"].items()]
+    print("VGS of the diode-connected NMOS, V", flush=True)
+    pelgrom.print_table(header, rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cinch-tone corners",
+                                     description="resistor, capacitor and bias VGS at the specification's corners")
+    parser.add_argument("--kit", required=True, help="sky130 or sg13g2")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    parser.add_argument("--work", default=None, help="run folders (default build/corners/<kit>)")
+    parser.add_argument("--kits-dir", default=str(pelgrom.KITS_DIRECTORY), help="where <kit>_corners.toml is written")
+    args = parser.parse_args(argv)
+    try:
+        work = pathlib.Path(args.work) if args.work else pelgrom.ROOT / "build" / "corners" / args.kit
+        workers = max(1, min(args.jobs, os.cpu_count() or 1))
+        command = f"cinch-tone corners --kit {args.kit}"
+        started = time.monotonic()
+
+        # Simulate the corners
+        kit, corners, worst = measure(args.kit, work, workers=workers)
+        seconds = time.monotonic() - started
+        progress(f"worst fit residual: resistor {100 * worst['resistor']:.4f}%, "
+                 f"capacitor {100 * worst['capacitor']:.4f}%")
+
+        # Write and reread the table
+        path = pathlib.Path(args.kits_dir) / f"{args.kit}_corners.toml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(corners_text(kit, command, corners, worst))
+        progress(f"wrote {path}")
+        report(read_corners(path))
+    except (CornersError, pelgrom.PelgromError, OSError) as error:
+        print(f"corners: error: {error}", file=sys.stderr)
+        return 1
+    progress(f"done in {seconds:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
