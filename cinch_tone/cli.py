@@ -14,6 +14,7 @@ COMMANDS = {
     "pelgrom": "fit mismatch coefficients from ngspice Monte Carlo (cinch_tone.pelgrom)",
     "corners": "characterise loads, capacitors and bias at the specification's corners (cinch_tone.corners)",
     "yield": "predict SFDR and THD yield by Monte Carlo on the spectrum model (cinch_tone.yield_model)",
+    "size": "size unit sources, bias, retiming flops and RC ladder against the design targets (cinch_tone.sizing)",
 }
 
 DISPATCH = {
@@ -23,6 +24,7 @@ DISPATCH = {
     "pelgrom": "cinch_tone.pelgrom",
     "corners": "cinch_tone.corners",
     "yield": "cinch_tone.yield_model",
+    "size": "cinch_tone.sizing",
 }
 
 

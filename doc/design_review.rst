@@ -18,7 +18,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - A 1.5% load resistor mismatch gives a differential DC term near -40 dBc, so about half of the Monte Carlo samples fail SFDR with a clean spectrum.
      - serious
      - SFDR runs over harmonics 2 to 25 without the DC bin, DC is printed as dc_mv, the yield model draws load mismatch, and the loads are sized for sigma(dR/R) of 0.5% or less.
-     - ``tests/test_fft.py::test_dc_is_reported_apart_from_sfdr`` for the FFT; the mc bench is not built yet (``cinch:bench:mc``)
+     - ``tests/test_fft.py::test_dc_is_reported_apart_from_sfdr`` for the FFT, ``tests/test_yield_model.py::test_load_mismatch_adds_only_dc`` for the yield model, and the load sizes for 0.5% in the Pelgrom report; the mc bench is not built yet (``cinch:bench:mc``)
    * - R2
      - ngspice's linearize returns 501 points over two periods, and the extra point alone reads HD2 at -51.5 dBc and THD at -46.9 dB on an exact staircase.
      - serious
@@ -28,12 +28,12 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - A bias of (VDD - VGS)/R and the slow, hot RC product bring the amplitude to 0.215 to 0.22 Vpp at ss_hot, within 1 dB of the 0.2 Vpp limit before extraction.
      - serious
      - A VGS-referenced bias with a start-up circuit, a per-corner amplitude table in the tool with extracted capacitance, and tt centred between the extremes.
-     - not built yet (``cinch:bench:tone``, ``cinch:sizing``)
+     - ``tests/test_sizing.py::test_corner_amplitudes_against_ngspice`` and the per-corner amplitude table of ``cinch-tone size`` at tool level; the tone bench at the three corners is not built yet (``cinch:bench:tone``)
    * - R4
      - The second filter capacitor loads the first section, so HD9 reaches -44.6 dBc at SKY130 ff_cold with C2/C1 = 0.5, and a model of two isolated poles is off by up to 7 dB.
      - serious
      - The spectrum module models the whole ladder with the load and extracted capacitance, and C2/C1 is at most 0.1.
-     - ``tests/test_spectrum.py::test_ladder_sections_load_each_other``, ``tests/test_spectrum.py::test_ladder_is_not_two_isolated_poles`` and ``tests/test_spectrum.py::test_ladder_against_ngspice``; the ac run of the extracted output_filter waits for that cell (``cinch:layout:sky130``)
+     - ``tests/test_spectrum.py::test_ladder_sections_load_each_other``, ``tests/test_spectrum.py::test_ladder_is_not_two_isolated_poles``, ``tests/test_spectrum.py::test_ladder_against_ngspice`` and ``tests/test_sizing.py::test_section_ratio_just_past_the_target``; the ac run of the extracted output_filter waits for that cell (``cinch:layout:sky130``)
    * - R5
      - 22 of the 32 states of a plain five-stage Johnson counter form illegal loops, in which the tone is weak or absent after power-up with EN high.
      - serious
@@ -73,7 +73,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - With 40 samples, the binomial sigma of a 90% yield is 4.7%, so a criterion of one sample lies inside the noise.
      - minor
      - The predicted yield must lie inside the 95% binomial interval of the simulated yield.
-     - not built yet (``cinch:study:yield_agreement``)
+     - ``tests/test_yield_model.py::test_interval_at_36_of_40`` for the interval at tool level; the study itself is not built yet (``cinch:study:yield_agreement``)
    * - S1
      - Every bench ramps the supply in 0.2 us, and 50 fF of coupling into a bias node then injects about 0.3 uA, enough to lift the bias loop out of its zero-current state. A dead start-up circuit passes every row, while a supply that rises in 1 ms on a chip leaves the bias at zero and gives no tone. No run covers the slow, cold corner where leakage helps least.
      - serious

@@ -19,17 +19,19 @@ def test_committed_schematic_follows_design(kit):
     assert schematic.write_sizes(text, sizes) == text, "run cinch_tone.schematic on the committed schematic"
 
 
+def with_allocation(text, allocation):
+    return re.sub(r"^allocation = \[.*\]$", f"allocation = {allocation}", text, count=1, flags=re.M)
+
+
 def test_writer_follows_a_new_allocation(tmp_path):
     design = tmp_path / "design.toml"
-    design.write_text(
-        (ROOT / "design" / "sky130.toml").read_text().replace("[8, 13, 13, 8]", "[5, 8, 8, 5]")
-    )
+    design.write_text(with_allocation((ROOT / "design" / "sky130.toml").read_text(), [8, 13, 13, 8]))
     source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
     output = tmp_path / "out.sch"
     assert schematic.main([str(design), str(source), "--output", str(output)]) == 0
     text = output.read_text()
-    assert re.search(r"name=MU2\n(?:.*\n)*?mult=8\n", text)
-    assert re.search(r"name=MU1\n(?:.*\n)*?mult=5\n", text)
+    assert re.search(r"name=MU2\n(?:.*\n)*?mult=13\n", text)
+    assert re.search(r"name=MU1\n(?:.*\n)*?mult=8\n", text)
     assert re.search(r"name=MDUM\n(?:.*\n)*?mult=30\n", text)
 
 
@@ -54,7 +56,9 @@ def write_with_design(tmp_path, text):
 
 
 def sky130_design_with(old, new):
-    return (ROOT / "design" / "sky130.toml").read_text().replace(old, new)
+    text = (ROOT / "design" / "sky130.toml").read_text()
+    assert old in text
+    return text.replace(old, new)
 
 
 def test_garbled_design_fails(tmp_path, capsys):
@@ -64,12 +68,19 @@ def test_garbled_design_fails(tmp_path, capsys):
 
 
 def test_three_groups_fail(tmp_path, capsys):
-    assert write_with_design(tmp_path, sky130_design_with("[8, 13, 13, 8]", "[8, 13, 8]")) == 1
+    text = with_allocation((ROOT / "design" / "sky130.toml").read_text(), [8, 13, 8])
+    assert write_with_design(tmp_path, text) == 1
     assert "four groups" in capsys.readouterr().err
 
 
 def test_sg13g2_sizes_carry_units(tmp_path):
-    sizes = schematic.adder_sizes(ROOT / "design" / "sg13g2.toml")
+    design = tmp_path / "design.toml"
+    text = with_allocation((ROOT / "design" / "sg13g2.toml").read_text(), [8, 13, 13, 8])
+    text = re.sub(r"^unit_w = .*$", "unit_w = 2.0", text, count=1, flags=re.M)
+    text = re.sub(r"^unit_l = .*$", "unit_l = 4.0", text, count=1, flags=re.M)
+    text = re.sub(r"^switch_l = .*$", "switch_l = 0.5", text, count=1, flags=re.M)
+    design.write_text(text)
+    sizes = schematic.adder_sizes(design)
     assert sizes["MU2"] == {"w": "2u", "l": "4u", "m": "13"}
     assert sizes["MSP1"]["l"] == "0.5u"
 

@@ -6,7 +6,7 @@ The package `cinch_tone` holds the sizing tool. The circuits are drawn by the pr
 
 ## What is built
 
-The first cell is the steering adder, drawn on both kits. It contains 42 unit current sources in four groups of 8, 13, 13 and 8 units, placed as a common-centroid array with a ring of dummies, and one differential switch pair for each group. A p+ guard ring tied to VSS encloses every transistor of the cell, and a p+ tap under the VSS rail of every row keeps each device close to a substrate tie.
+The first cell is the steering adder, drawn on both kits. It contains the unit current sources in four groups of a/b/b/a units, placed as a common-centroid array with a ring of dummies, and one differential switch pair for each group. The sizing step chose 26 units of 5/8/8/5 on both kits (see `doc/sizing.md`). A p+ guard ring tied to VSS encloses every transistor of the cell, and a p+ tap under the VSS rail of every row keeps each device close to a substrate tie.
 
 | port | direction | function |
 |---|---|---|
@@ -20,8 +20,8 @@ The adder passes DRC, LVS and extraction in `signoff` on both kits. The figures 
 
 | kit | cell size | area | transistors extracted | wiring capacitance |
 |---|---|---|---|---|
-| SKY130 | 48.18 x 41.47 um | 2020.5 um2 | 80 | 282 fF |
-| IHP SG13G2 | 48.28 x 41.45 um | 2006.6 um2 | 80 | 286 fF |
+| SKY130 | 48.78 x 30.87 um | 1525.8 um2 | 64 | 195 fF |
+| IHP SG13G2 | 59.68 x 31.20 um | 1867.5 um2 | 64 | 211 fF |
 
 Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are held at the top cell `tonegen`, which is not built yet.
 
@@ -66,6 +66,9 @@ The command `cinch-tone` is installed with the package. Each subcommand prints i
 | `weights` | exact weights for a set of cancelled harmonics on a T/N grid, their integer allocation, and the reference split beside it |
 | `predict` | each harmonic, THD, SFDR, DC and amplitude of the filtered output, from the allocation, the ladder and the timing and weight errors |
 | `pelgrom` | Pelgrom coefficients of a kit's NMOS, PMOS and load resistor, fitted from the project's own ngspice Monte Carlo (see `doc/pelgrom.md`) |
+| `corners` | resistance, capacitance and bias VGS of a kit at the specification's corners |
+| `yield` | predicted THD and SFDR yield by Monte Carlo on the spectrum model, with its 95% interval |
+| `size` | every size of the generator against the design targets, written to `design/<kit>.toml` (see `doc/sizing.md`) |
 | `placement` | the common-centroid map of the unit array |
 | `write` | the sizes of `design/<kit>.toml` written into a schematic |
 
@@ -120,29 +123,28 @@ Note that DCV here is the deviation of the duty cycle itself from 50%, which mov
 
 ## Unit placement
 
-The placement module prints the common-centroid map of the unit array. Each group's units are placed in pairs that are point-symmetric about the array centre, and a group with an odd count puts its single unit next to the centre. The dummies (`.`) fill the outer ring. The top row is printed first.
+The placement module prints the common-centroid map of the unit array. Each group's units are placed in pairs that are point-symmetric about the array centre, and a group with an odd count puts its single unit next to the centre. The dummies (`.`) fill the outer ring and every slot that the groups leave empty. The top row is printed first.
 
 ```
 $ python3 -m cinch_tone.placement design/sky130.toml
-placement: 4 groups, 42 units, 8 x 9 slots with dummies
-. . . . . . . . .
-. C C B B A B B .
-. D C B C D D A .
-. D A B C A C C .
-. C C A B B A D .
-. A D D C B C D .
-. B B A B B C C .
-. . . . . . . . .
+placement: 4 groups, 26 units, 7 x 8 slots with dummies
+. . . . . . . .
+. . D A C C . .
+. C B B A D B .
+. B C A D C B .
+. B D A B B C .
+. . C C A D . .
+. . . . . . . .
 group  units  centroid row  centroid column
-A          8         3.500            4.000
-B         13         3.462            4.000
-C         13         3.538            4.000
-D          8         3.500            4.000
+A          5         3.000            3.400
+B          8         3.000            3.500
+C          8         3.000            3.500
+D          5         3.000            3.600
 ```
 
 ## Sizes
 
-All sizes are held in `design/<kit>.toml`. The files hold first estimates until the sizing step exists. The schematic writer (`python3 -m cinch_tone.schematic`) writes them into a copy of the schematic before netlisting, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The test suite fails when the committed schematic differs from its sizes.
+All sizes are held in `design/<kit>.toml`, which `cinch-tone size --kit <kit>` writes. The schematic writer (`python3 -m cinch_tone.schematic`) writes them into a copy of the schematic before netlisting, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The test suite fails when the committed schematic differs from its sizes.
 
 ## Guard ring check
 
