@@ -158,7 +158,7 @@ def write_tcl(design_path, output):
     labels, allocation = from_design(design_path)
     lines = ["# Adder parameters, written by cinch_tone.placement from " + str(design_path)]
     for key in ("unit_w", "unit_l", "switch_w", "switch_l"):
-        lines.append(f"set {key} {design_file.adder_value(design, key):g}")
+        lines.append(f"set {key} {design_file.adder_value(design, key + '_um'):g}")
     lines.append(f"set dummy_ring {design_file.adder_value(design, 'dummy_ring', int)}")
     lines.append("set allocation {" + " ".join(str(count) for count in allocation) + "}")
     lines.append("set groups {" + " ".join(GROUP_LABELS[: len(allocation)]) + "}")

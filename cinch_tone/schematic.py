@@ -17,7 +17,7 @@ class SchematicError(ValueError):
 # Attribute names and units of each kit's transistor symbol
 SYMBOL_ATTRIBUTES = {
     "sky130": {"width": ("W", ""), "length": ("L", ""), "count": ("mult", "")},
-    "ihp-sg13g2": {"width": ("w", "u"), "length": ("l", "u"), "count": ("m", "")},
+    "sg13g2": {"width": ("w", "u"), "length": ("l", "u"), "count": ("m", "")},
 }
 
 
@@ -29,8 +29,8 @@ def adder_sizes(design_path):
     labels, allocation = placement.from_design(design_path)
     if len(allocation) != 4:
         raise SchematicError(f"the adder schematic has four groups, the design has {len(allocation)}")
-    unit = {"width": design_file.adder_value(design, "unit_w"), "length": design_file.adder_value(design, "unit_l")}
-    switch = {"width": design_file.adder_value(design, "switch_w"), "length": design_file.adder_value(design, "switch_l")}
+    unit = {"width": design_file.adder_value(design, "unit_w_um"), "length": design_file.adder_value(design, "unit_l_um")}
+    switch = {"width": design_file.adder_value(design, "switch_w_um"), "length": design_file.adder_value(design, "switch_l_um")}
     dummies = sum(row.count(placement.DUMMY) for row in labels)
     sizes = {}
     for group, count in enumerate(allocation, start=1):

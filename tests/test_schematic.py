@@ -62,7 +62,7 @@ def sky130_design_with(old, new):
 
 
 def test_garbled_design_fails(tmp_path, capsys):
-    text = "kit = \"sky130\"\n[adder]\nallocation = [8, 13, 13, 8]\nunit_w = \"wide\"\ndummy_ring = 1\n"
+    text = "kit = \"sky130\"\n[adder]\nallocation = [8, 13, 13, 8]\nunit_w_um = \"wide\"\ndummy_ring = 1\n"
     assert write_with_design(tmp_path, text) == 1
     assert "not a float" in capsys.readouterr().err
 
@@ -76,9 +76,9 @@ def test_three_groups_fail(tmp_path, capsys):
 def test_sg13g2_sizes_carry_units(tmp_path):
     design = tmp_path / "design.toml"
     text = with_allocation((ROOT / "design" / "sg13g2.toml").read_text(), [8, 13, 13, 8])
-    text = re.sub(r"^unit_w = .*$", "unit_w = 2.0", text, count=1, flags=re.M)
-    text = re.sub(r"^unit_l = .*$", "unit_l = 4.0", text, count=1, flags=re.M)
-    text = re.sub(r"^switch_l = .*$", "switch_l = 0.5", text, count=1, flags=re.M)
+    text = re.sub(r"^unit_w_um = .*$", "unit_w_um = 2.0", text, count=1, flags=re.M)
+    text = re.sub(r"^unit_l_um = .*$", "unit_l_um = 4.0", text, count=1, flags=re.M)
+    text = re.sub(r"^switch_l_um = .*$", "switch_l_um = 0.5", text, count=1, flags=re.M)
     design.write_text(text)
     sizes = schematic.adder_sizes(design)
     assert sizes["MU2"] == {"w": "2u", "l": "4u", "m": "13"}
