@@ -31,7 +31,7 @@ build/%/steering_adder.spice: design/%.toml xschem/%/steering_adder.sch cinch_to
 	    -o build/$* -N steering_adder.spice build/$*/xschem/steering_adder.sch
 	test -s $@
 
-build/%/steering_adder_params.tcl: design/%.toml cinch_tone/placement.py
+build/%/steering_adder_params.tcl: design/%.toml cinch_tone/placement.py cinch_tone/adder_layout.py
 	mkdir -p build/$*
 	$(PYTHON) -m cinch_tone.placement design/$*.toml --tcl $@
 

@@ -5,6 +5,7 @@ import math
 import sys
 
 from cinch_tone import weights as weights_module
+from cinch_tone.table import print_table
 
 COMMANDS = {
     "weights": "exact weights, integer allocation and residual harmonics",
@@ -43,12 +44,6 @@ def dbc(value):
     if value == -math.inf:
         return "cancelled"
     return f"{value:.1f}"
-
-
-def print_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    for line in [header] + rows:
-        print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
 
 
 def run_weights(argv):

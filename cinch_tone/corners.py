@@ -1,20 +1,22 @@
 # Corner behaviour of the amplitude and filter parts
 import argparse
-import concurrent.futures
 import math
 import os
 import pathlib
 import re
-import shutil
 import sys
 import time
 
 import numpy as np
 
-from cinch_tone import design, pelgrom
+from cinch_tone import design, ngspice, pelgrom
+from cinch_tone import kit as kits
+from cinch_tone.table import print_table
 
 SIGNOFF_DIRECTORY = pelgrom.ROOT / "signoff"
 CORNER_NAMES = ("tt", "tt_low", "ss_hot", "ff_cold")
+SPEC_CORNERS = ("tt", "ss_hot", "ff_cold")
+LOW_SUPPLY = "tt_low"
 PARTS = ("resistor", "capacitor", "bias")
 
 BIAS_WIDTHS = (1.0, 2.0, 4.0, 8.0)
@@ -71,9 +73,11 @@ def progress(text):
 
 
 def kit_setup(name):
-    if name not in KITS:
-        raise CornersError(f"unknown kit {name!r}; the kits are {', '.join(KITS)}")
-    kit = dict(pelgrom.kit_setup(name), **KITS[name])
+    kits.check(name, CornersError)
+    try:
+        kit = dict(ngspice.kit_setup(name), **KITS[name])
+    except ngspice.SimulationError as error:
+        raise CornersError(str(error)) from None
     if name == "sky130":
         library = kit["root"] / kit["library"]
     else:
@@ -91,7 +95,7 @@ def read_corners_of_specification(kit, directory=SIGNOFF_DIRECTORY):
     found = {}
     for entry in specification.get("corner", []):
         name = entry.get("name")
-        if name not in ("tt", "ss_hot", "ff_cold"):
+        if name not in SPEC_CORNERS:
             continue
         try:
             corner = {"process": entry["process"], "vdd": float(entry["vdd"]), "temp": float(entry["temp"]),
@@ -103,7 +107,7 @@ def read_corners_of_specification(kit, directory=SIGNOFF_DIRECTORY):
                 raise CornersError(f"{path}: corner {name} has {part} {corner[part]!r}; on {kit['title']} it is "
                                    f"one of {', '.join(kit['passives'])}")
         found[name] = corner
-    missing = [name for name in ("tt", "ss_hot", "ff_cold") if name not in found]
+    missing = [name for name in SPEC_CORNERS if name not in found]
     if missing:
         raise CornersError(f"{path} has no corner {', '.join(missing)}")
 
@@ -113,7 +117,7 @@ def read_corners_of_specification(kit, directory=SIGNOFF_DIRECTORY):
         low = float(rows[0]["at"]["vdd"])
     except (IndexError, KeyError, TypeError, ValueError):
         raise CornersError(f"{path}: the sfdr_yield row gives no supply in its 'at' table") from None
-    found["tt_low"] = dict(found["tt"], vdd=low)
+    found[LOW_SUPPLY] = dict(found["tt"], vdd=low)
     return {name: found[name] for name in CORNER_NAMES}
 
 
@@ -164,12 +168,7 @@ def model_cards(kit, corner):
     return cards.splitlines(), label
 
 
-def control_lines(saved, analysis):
-    return [".control", "set num_threads=1", "set filetype=ascii", "save " + " ".join(saved), analysis,
-            "write out.raw", "quit", ".endc", ".end"]
-
-
-# The pelgrom runner reads only currents through sources named vd or vr, in an even count, so
+# The deck runner reads only currents through sources named vd or vr, in an even count, so
 # every deck here measures currents through such sources, four devices a deck
 def resistor_deck(kit, cards, label, temp):
     width = kit["resistor_width"]
@@ -177,10 +176,10 @@ def resistor_deck(kit, cards, label, temp):
     lines += cards + [f".temp {temp:g}", f"vr rr 0 {pelgrom.RESISTOR_VOLTAGE:g}"]
     for index, length in enumerate(kit["resistor_lengths"]):
         lines.append(f"vr{index} rr r{index} 0")
-        lines.append(f"x{index} r{index} 0 0 {kit['resistor']} w={pelgrom.spice_size(kit, width)} "
-                     f"l={pelgrom.spice_size(kit, length)}")
+        lines.append(f"x{index} r{index} 0 0 {kit['resistor']} w={ngspice.spice_size(kit, width)} "
+                     f"l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vr{index})" for index in range(len(kit["resistor_lengths"]))]
-    return "\n".join(lines + control_lines(saved, "op")) + "\n"
+    return "\n".join(lines + ngspice.control_lines(saved, "op")) + "\n"
 
 
 def capacitor_deck(kit, cards, label, temp):
@@ -191,12 +190,12 @@ def capacitor_deck(kit, cards, label, temp):
     ramp_end = 2 * TRANSIENT_STOP
     lines.append(f"vc cc 0 pwl(0 0 {ramp_end:g} {RAMP_SLOPE * ramp_end:g})")
     for index, side in enumerate(CAPACITOR_SIDES):
-        size = pelgrom.spice_size(kit, side)
+        size = ngspice.spice_size(kit, side)
         lines.append(f"vd{index} cc c{index} 0")
         lines.append(f"x{index} c{index} 0 {kit['capacitor']} w={size} l={size}")
     saved = [f"i(vd{index})" for index in range(len(CAPACITOR_SIDES))]
     analysis = f"tran {TRANSIENT_STEP:g} {TRANSIENT_STOP:g} 0 {TRANSIENT_STEP:g}"
-    return "\n".join(lines + control_lines(saved, analysis)) + "\n"
+    return "\n".join(lines + ngspice.control_lines(saved, analysis)) + "\n"
 
 
 def bias_deck(kit, cards, label, temp):
@@ -205,10 +204,10 @@ def bias_deck(kit, cards, label, temp):
     lines += cards + [f".temp {temp:g}", "vg g 0 0"]
     for index, width in enumerate(BIAS_WIDTHS):
         lines.append(f"vd{index} g d{index} 0")
-        lines.append(f"x{index} d{index} d{index} 0 0 {kit['nmos']} w={pelgrom.spice_size(kit, width)} "
-                     f"l={pelgrom.spice_size(kit, BIAS_LENGTH)}")
+        lines.append(f"x{index} d{index} d{index} 0 0 {kit['nmos']} w={ngspice.spice_size(kit, width)} "
+                     f"l={ngspice.spice_size(kit, BIAS_LENGTH)}")
     saved = [f"i(vd{index})" for index in range(len(BIAS_WIDTHS))]
-    return "\n".join(lines + control_lines(saved, f"dc vg 0 {kit['supply']:g} {SWEEP_STEP:g}")) + "\n"
+    return "\n".join(lines + ngspice.control_lines(saved, f"dc vg 0 {kit['supply']:g} {SWEEP_STEP:g}")) + "\n"
 
 
 DECKS = {"resistor": (resistor_deck, False), "capacitor": (capacitor_deck, True), "bias": (bias_deck, True)}
@@ -233,7 +232,7 @@ def plan_jobs(kit, corners, parts, work):
                 raise CornersError(f"the {part} deck holds {count} devices; the runner takes an even count")
             if text not in jobs:
                 folder = pathlib.Path(work) / f"{name}_{part}"
-                jobs[text] = pelgrom.deck_job(kit, folder, text, count // 2, None, swept)
+                jobs[text] = ngspice.deck_job(kit, folder, text, count // 2, None, swept)
             uses[(name, part)] = jobs[text]
     return list(jobs.values()), uses
 
@@ -281,24 +280,8 @@ def extract(kit, part, result, label):
     return bias_values(kit, sweep, currents, label)
 
 
-def run_jobs(jobs, workers):
-    results = {}
-    pool = concurrent.futures.ProcessPoolExecutor(max_workers=workers)
-    try:
-        futures = {pool.submit(pelgrom.run_deck, job): job for job in jobs}
-        for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
-            job = futures[future]
-            results[job["folder"]] = future.result()
-            progress(f"{count}/{len(jobs)} done: {pathlib.Path(job['folder']).name}")
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-    return results
-
-
 def measure(kit_name, work, corner_names=CORNER_NAMES, parts=PARTS, workers=1, limits=SIGNOFF_DIRECTORY):
     kit = kit_setup(kit_name)
-    if shutil.which("ngspice") is None:
-        raise CornersError("ngspice is not on PATH; the corners cannot be simulated")
     corners = read_corners_of_specification(kit, limits)
     corners = {name: corners[name] for name in corner_names}
     jobs, uses = plan_jobs(kit, corners, parts, work)
@@ -307,16 +290,11 @@ def measure(kit_name, work, corner_names=CORNER_NAMES, parts=PARTS, workers=1, l
 
     # Run the decks
     try:
-        results = run_jobs(jobs, workers)
-    except pelgrom.PelgromError as error:
+        ngspice.require_ngspice("the corners cannot be simulated")
+        results = ngspice.run_jobs(jobs, workers, progress)
+        ngspice.refuse_logged_errors(jobs)
+    except ngspice.SimulationError as error:
         raise CornersError(str(error)) from None
-
-    # Refuse logged errors
-    for job in jobs:
-        log = pathlib.Path(job["folder"]) / "ngspice.log"
-        errors = [line for line in log.read_text(errors="replace").splitlines() if line.lstrip().startswith("Error")]
-        if errors:
-            raise CornersError(f"ngspice reported {errors[0].strip()!r} in {job['folder']}; see ngspice.log there")
 
     # Extract each corner's values
     worst = {}
@@ -416,8 +394,7 @@ def read_corners(path):
 
 
 def load(kit_name, directory=pelgrom.KITS_DIRECTORY):
-    if kit_name not in KITS:
-        raise CornersError(f"unknown kit {kit_name!r}; the kits are {', '.join(KITS)}")
+    kits.check(kit_name, CornersError)
     return read_corners(pathlib.Path(directory) / f"{kit_name}_corners.toml")
 
 
@@ -430,7 +407,7 @@ def report(table):
                      f"{corner['temp']:g}", f"{resistor['ohm_per_square']:.2f}", f"{resistor['end_ohm']:.1f}",
                      f"{resistor['reference_ohm']:.1f}", f"{capacitor['ff_per_um2']:.4f}",
                      f"{capacitor['ff_per_um']:.4f}", f"{capacitor['reference_ff']:.2f}"])
-    pelgrom.print_table(["corner", "process", "res", "cap", "vdd V", "temp C", "ohm/sq", "end ohm",
+    print_table(["corner", "process", "res", "cap", "vdd V", "temp C", "ohm/sq", "end ohm",
                          f"R {run['resistor_width_um']:g}x{run['reference_length_um']:g} ohm", "fF/um2", "fF/um",
                          f"C {run['reference_side_um']:g}x{run['reference_side_um']:g} fF"], rows)
     header = ["corner"] + [f"W{width:g}/L{run['bias_length_um']:g} {current:g}uA"
@@ -438,7 +415,7 @@ def report(table):
     rows = [[name] + [f"{value:.4f}" for row in corner["bias"]["vgs_v"] for value in row]
             for name, corner in table["corner"].items()]
     print("VGS of the diode-connected NMOS, V", flush=True)
-    pelgrom.print_table(header, rows)
+    print_table(header, rows)
 
 
 def main(argv=None):

@@ -1,6 +1,9 @@
 # Design file access
+import math
 import pathlib
 import tomllib
+
+from cinch_tone import kit as kits
 
 
 class DesignError(ValueError):
@@ -37,3 +40,14 @@ def adder_value(design, key, kind=float):
     if kind is int and isinstance(value, int) and not isinstance(value, bool):
         return value
     raise DesignError(f"[adder] {key} = {value!r} is not a {kind.__name__}")
+
+
+def size_value(design, key):
+    value = adder_value(design, key)
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"[adder] {key} = {value!r} is not a positive size")
+    return value
+
+
+def kit_name(design):
+    return kits.check(design.get("kit"), DesignError)

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from cinch_tone.table import format_table
+
 SAMPLES_PER_PERIOD = 250
 SAMPLE_STEP = 2e-9
 HARMONICS = 25
@@ -74,14 +76,11 @@ def figures(dc, amplitudes):
 
 
 def table(result):
-    lines = [f"{'quantity':16}{'value':>12}"]
-    lines.append(f"{'amplitude_vpp':16}{result.amplitude_vpp:12.4f}")
-    lines.append(f"{'dc_mv':16}{result.dc_mv:12.3f}")
-    lines.append(f"{'thd_db':16}{result.thd_db:12.2f}")
-    lines.append(f"{'sfdr_dbc':16}{result.sfdr_dbc:12.2f}   largest spur hd{result.spur_harmonic}")
-    for harmonic in range(2, HARMONICS + 1):
-        lines.append(f"{f'hd{harmonic}_dbc':16}{result.harmonics_dbc[harmonic]:12.2f}")
-    return "\n".join(lines)
+    rows = [["amplitude_vpp", f"{result.amplitude_vpp:.4f}"], ["dc_mv", f"{result.dc_mv:.3f}"],
+            ["thd_db", f"{result.thd_db:.2f}"],
+            ["sfdr_dbc", f"{result.sfdr_dbc:.2f}", f"largest spur hd{result.spur_harmonic}"]]
+    rows += [[f"hd{harmonic}_dbc", f"{result.harmonics_dbc[harmonic]:.2f}"] for harmonic in range(2, HARMONICS + 1)]
+    return format_table(["quantity", "value"], rows, right=(1,))
 
 
 def check_window(samples):
@@ -187,10 +186,9 @@ def main(argv=None):
         amplitudes = period_amplitudes(values)
         print(f"fft: {values.size} samples, {amplitudes.size} periods from t0 = {times[0]:.4g} s")
         print(table(result))
-        print(f"{'period':>6}  {'amplitude_vpp':>14}")
-        for index, amplitude in enumerate(amplitudes):
-            print(f"{index:6}  {amplitude:14.5f}")
-        print(f"{'startup_periods':16}{startup_periods(amplitudes):12d}")
+        print(format_table(["period", "amplitude_vpp"],
+                           [[index, f"{amplitude:.5f}"] for index, amplitude in enumerate(amplitudes)], right=(0, 1)))
+        print(format_table(["quantity", "value"], [["startup_periods", startup_periods(amplitudes)]], right=(1,)))
     except FftError as error:
         print(f"fft: error: {error}", file=sys.stderr)
         return 1

@@ -1,18 +1,18 @@
 # Pelgrom mismatch coefficients
 import argparse
-import concurrent.futures
 import csv
 import math
 import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
 import time
 
 import numpy as np
 from scipy import stats
+
+from cinch_tone import kit as kits
+from cinch_tone import ngspice
+from cinch_tone.table import print_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS_DIRECTORY = pathlib.Path(__file__).resolve().parent / "kits"
@@ -31,32 +31,17 @@ OVERDRIVE = 0.3
 
 MOS_GEOMETRIES = [(0.5, 0.5), (1.0, 0.5), (1.0, 1.0), (4.0, 1.0), (2.0, 2.0), (5.0, 5.0)]
 
-KITS = {
+# Load each kit's mismatch sections
+MODELS = {
     "sky130": {
-        "title": "SKY130",
-        "directory": "sky130A",
-        "supply": 1.8,
         "libraries": [("libs.tech/combined/sky130.lib.spice", "tt_mm")],
         "models": "sky130.lib.spice section tt_mm",
-        "scale": "",
-        "spiceinit": None,
-        "nmos": "sky130_fd_pr__nfet_01v8",
-        "pmos": "sky130_fd_pr__pfet_01v8",
-        "resistor": "sky130_fd_pr__res_high_po",
         "resistor_geometries": [(0.35, 2.0), (0.35, 5.0), (0.35, 20.0), (0.69, 5.0), (0.69, 20.0), (0.69, 50.0)],
     },
     "sg13g2": {
-        "title": "IHP SG13G2",
-        "directory": "ihp-sg13g2",
-        "supply": 1.2,
         "libraries": [("libs.tech/ngspice/models/cornerMOSlv.lib", "mos_tt_mismatch"),
                       ("libs.tech/ngspice/models/cornerRES.lib", "res_typ_mismatch")],
         "models": "cornerMOSlv.lib section mos_tt_mismatch, cornerRES.lib section res_typ_mismatch",
-        "scale": "u",
-        "spiceinit": "libs.tech/ngspice/.spiceinit",
-        "nmos": "sg13_lv_nmos",
-        "pmos": "sg13_lv_pmos",
-        "resistor": "rppd",
         "resistor_geometries": [(0.5, 2.0), (0.5, 5.0), (1.0, 5.0), (1.0, 20.0), (2.0, 10.0), (2.0, 40.0)],
     },
 }
@@ -65,7 +50,6 @@ QUANTITIES = {"vt_mv": "mV um", "beta_pct": "% um", "r_pct": "% um"}
 CSV_FIELDS = ["device", "quantity", "w_um", "l_um", "pairs", "sigma", "seeds"]
 CHECK_FIELDS = ["device", "w_um", "l_um", "pairs", "seeds", "vgs_v", "current_ua", "gm_over_i_per_v",
                 "sigma_di_pct", "sigma_vt_mv", "sigma_beta_pct", "vt_beta_correlation"]
-CURRENT_NAME = re.compile(r"i\(v[dr](\d+)\)")
 
 
 class PelgromError(ValueError):
@@ -77,17 +61,12 @@ def progress(text):
 
 
 def kit_setup(name):
-    if name not in KITS:
-        raise PelgromError(f"unknown kit {name!r}; the kits are {', '.join(KITS)}")
-    kit = dict(KITS[name], name=name)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise PelgromError("PDK_ROOT is not set; it must point at the folder that holds the kits")
-    kit["root"] = pathlib.Path(pdk_root) / kit["directory"]
-    for relative in [path for path, _ in kit["libraries"]] + ([kit["spiceinit"]] if kit["spiceinit"] else []):
-        if not (kit["root"] / relative).is_file():
-            raise PelgromError(f"{kit['root'] / relative} is missing; the {kit['title']} kit is not installed")
-    return kit
+    kits.check(name, PelgromError)
+    try:
+        kit = ngspice.kit_setup(name, [path for path, _ in MODELS[name]["libraries"]])
+    except ngspice.SimulationError as error:
+        raise PelgromError(str(error)) from None
+    return dict(kit, **MODELS[name])
 
 
 def fit_area(geometries, sigmas):
@@ -194,19 +173,8 @@ def fit_sigmas(rows):
     return fits
 
 
-def spice_size(kit, value):
-    return f"{value:g}{kit['scale']}"
-
-
 def library_lines(kit):
     return [f".lib {kit['root'] / path} {section}" for path, section in kit["libraries"]]
-
-
-def control_lines(seed, saved, analysis):
-    # ngspice expands the netlist once under a seed that changes from run to run before this
-    # block starts; seeding and then reloading makes the draw repeatable
-    return [".control", "set num_threads=1", "set filetype=ascii", f"setseed {seed}", "reset",
-            "save " + " ".join(saved), analysis, "write out.raw", "quit", ".endc", ".end"]
 
 
 def mos_deck(kit, polarity, width, length, pairs, seed):
@@ -220,10 +188,10 @@ def mos_deck(kit, polarity, width, length, pairs, seed):
     # Both kits draw mismatch once for each instance, so one deck holds many pairs
     for index in range(2 * pairs):
         lines.append(f"vd{index} dd d{index} 0")
-        lines.append(f"x{index} d{index} g 0 0 {device} w={spice_size(kit, width)} l={spice_size(kit, length)}")
+        lines.append(f"x{index} d{index} g 0 0 {device} w={ngspice.spice_size(kit, width)} l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vd{index})" for index in range(2 * pairs)]
     sweep = f"dc vg 0 {sign * supply:g} {sign * SWEEP_STEP:g}"
-    return "\n".join(lines + control_lines(seed, saved, sweep)) + "\n"
+    return "\n".join(lines + ngspice.control_lines(saved, sweep, seed)) + "\n"
 
 
 def resistor_deck(kit, width, length, pairs, seed):
@@ -233,84 +201,9 @@ def resistor_deck(kit, width, length, pairs, seed):
     lines.append(f"vr rr 0 {RESISTOR_VOLTAGE:g}")
     for index in range(2 * pairs):
         lines.append(f"vr{index} rr r{index} 0")
-        lines.append(f"x{index} r{index} 0 0 {device} w={spice_size(kit, width)} l={spice_size(kit, length)}")
+        lines.append(f"x{index} r{index} 0 0 {device} w={ngspice.spice_size(kit, width)} l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vr{index})" for index in range(2 * pairs)]
-    return "\n".join(lines + control_lines(seed, saved, "op")) + "\n"
-
-
-def read_raw(path, expected, swept):
-    # Read the raw header
-    if not path.is_file():
-        raise PelgromError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    header = {}
-    index = 0
-    while index < len(lines) and lines[index] != "Variables:":
-        key, _, value = lines[index].partition(":")
-        header[key.strip()] = value.strip()
-        index += 1
-    try:
-        variables = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise PelgromError(f"{path}: no variable or point count in the header") from None
-    leading = 1 if swept else 0
-    if variables != expected + leading:
-        raise PelgromError(f"{path}: {variables} variables, expected {expected + leading}")
-    names = []
-    for line in lines[index + 1:index + 1 + variables]:
-        parts = line.split()
-        if len(parts) < 3:
-            raise PelgromError(f"{path}: variable line {line!r} not understood")
-        names.append(parts[1])
-    if len(names) != variables or not all(CURRENT_NAME.fullmatch(name) for name in names[leading:]):
-        raise PelgromError(f"{path}: the saved vectors are not the device currents")
-
-    # Read the values
-    values_at = index + 1 + variables
-    if values_at >= len(lines) or lines[values_at] != "Values:":
-        raise PelgromError(f"{path}: no Values section after the variables")
-    numbers = []
-    for line in lines[values_at + 1:]:
-        parts = line.split()
-        if not parts:
-            continue
-        try:
-            numbers.append(float(parts[-1]))
-        except ValueError:
-            raise PelgromError(f"{path}: value line {line!r} not understood") from None
-    if len(numbers) != variables * points:
-        raise PelgromError(f"{path}: {len(numbers)} values, expected {variables * points}")
-    table = np.array(numbers).reshape(points, variables)
-    if not np.all(np.isfinite(table)):
-        raise PelgromError(f"{path}: values are not finite")
-    order = [int(CURRENT_NAME.fullmatch(name).group(1)) for name in names[leading:]]
-    if sorted(order) != list(range(expected)):
-        raise PelgromError(f"{path}: the device currents are not numbered 0 to {expected - 1}")
-    currents = np.empty((points, expected))
-    currents[:, order] = table[:, leading:]
-    return (table[:, 0] if swept else None), currents
-
-
-def run_deck(job):
-    folder = pathlib.Path(job["folder"])
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.cir").write_text(job["deck"])
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if job["spiceinit"]:
-        shutil.copy(job["spiceinit"], folder / ".spiceinit")
-        environment["PDK"] = job["pdk"]
-    with (folder / "ngspice.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise PelgromError(f"ngspice exited with status {done.returncode} in {folder}; see ngspice.log there")
-    if not (folder / "out.raw").is_file():
-        raise PelgromError(f"ngspice wrote no out.raw in {folder}; see ngspice.log there")
-    sweep, currents = read_raw(folder / "out.raw", 2 * job["pairs"], job["swept"])
-    return sweep, np.abs(currents)
+    return "\n".join(lines + ngspice.control_lines(saved, "op", seed)) + "\n"
 
 
 def lagrange(x_points, y_points, target, derivative=False):
@@ -399,11 +292,6 @@ def current_check(gate, currents, width, length, label):
             "vt_beta_correlation": found["vt_beta_correlation"]}
 
 
-def deck_job(kit, folder, text, pairs, seed, swept):
-    return {"folder": str(folder), "deck": text, "pairs": pairs, "seed": seed, "swept": swept,
-            "spiceinit": str(kit["root"] / kit["spiceinit"]) if kit["spiceinit"] else None, "pdk": kit["directory"]}
-
-
 def plan_jobs(kit, pairs, seed, work):
     plan = []
     for polarity in ("nmos", "pmos"):
@@ -427,7 +315,7 @@ def plan_jobs(kit, pairs, seed, work):
             else:
                 text = resistor_deck(kit, entry["w"], entry["l"], chunk, deck_seed)
             name = f"{entry['device']}_w{entry['w']:g}_l{entry['l']:g}_seed{deck_seed}"
-            job = deck_job(kit, work / name, text, chunk, deck_seed, entry["kind"] == "mos")
+            job = ngspice.deck_job(kit, work / name, text, chunk, deck_seed, entry["kind"] == "mos")
             entry["decks"].append(job)
             jobs.append(job)
     return plan, jobs
@@ -439,23 +327,16 @@ def seed_range(decks):
 
 
 def simulate(kit, pairs, seed, work, workers):
-    if shutil.which("ngspice") is None:
-        raise PelgromError("ngspice is not on PATH; the Monte Carlo cannot run")
     plan, jobs = plan_jobs(kit, pairs, seed, work)
     progress(f"{kit['title']}: {len(jobs)} ngspice runs, {pairs} pairs per geometry, seeds {seed} to "
              f"{seed + len(jobs) - 1}, {workers} workers, run folders under {work}")
 
     # Run the decks in parallel
-    results = {}
-    pool = concurrent.futures.ProcessPoolExecutor(max_workers=workers)
     try:
-        futures = {pool.submit(run_deck, job): job for job in jobs}
-        for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
-            job = futures[future]
-            results[job["folder"]] = future.result()
-            progress(f"{count}/{len(jobs)} done: {pathlib.Path(job['folder']).name}")
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+        ngspice.require_ngspice("the Monte Carlo cannot run")
+        results = ngspice.run_jobs(jobs, workers, progress)
+    except ngspice.SimulationError as error:
+        raise PelgromError(str(error)) from None
 
     # Extract each geometry's sigmas
     sigma_rows, check_rows = [], []
@@ -482,11 +363,13 @@ def simulate(kit, pairs, seed, work, workers):
 def quick_sigmas(kit_name, polarity, width, length, pairs, seed, work):
     # Run one small deck
     kit = kit_setup(kit_name)
-    if shutil.which("ngspice") is None:
-        raise PelgromError("ngspice is not on PATH; the Monte Carlo cannot run")
-    job = deck_job(kit, pathlib.Path(work) / f"{kit[polarity]}_seed{seed}",
-                   mos_deck(kit, polarity, width, length, pairs, seed), pairs, seed, True)
-    gate, currents = run_deck(job)
+    job = ngspice.deck_job(kit, pathlib.Path(work) / f"{kit[polarity]}_seed{seed}",
+                           mos_deck(kit, polarity, width, length, pairs, seed), pairs, seed, True)
+    try:
+        ngspice.require_ngspice("the Monte Carlo cannot run")
+        gate, currents = ngspice.run_deck(job)
+    except ngspice.SimulationError as error:
+        raise PelgromError(str(error)) from None
     return mos_sigmas(gate, currents, width, length, f"{kit[polarity]} W {width:g} L {length:g}")
 
 
@@ -511,12 +394,6 @@ def kit_text(kit, command, pairs, seeds, fits):
               f"worst_residual_pct = {100 * max(map(abs, resistor['residuals'])):.2f}",
               f"geometries = {len(resistor['geometries'])}"]
     return "\n".join(lines) + "\n"
-
-
-def print_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    for line in [header] + rows:
-        print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip(), flush=True)
 
 
 def report(fits, check_rows):

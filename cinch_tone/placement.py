@@ -3,6 +3,7 @@ import argparse
 import math
 import sys
 
+from cinch_tone import adder_layout
 from cinch_tone import design as design_file
 
 GROUP_LABELS = "ABCDEFGH"
@@ -163,6 +164,10 @@ def write_tcl(design_path, output):
     lines.append("set allocation {" + " ".join(str(count) for count in allocation) + "}")
     lines.append("set groups {" + " ".join(GROUP_LABELS[: len(allocation)]) + "}")
     lines.append("set unit_map " + tcl_map(labels))
+    try:
+        lines += adder_layout.tcl_lines(design.get("kit"))
+    except adder_layout.AdderLayoutError as error:
+        raise PlacementError(str(error)) from None
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

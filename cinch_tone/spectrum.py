@@ -78,6 +78,9 @@ def check_allocation(allocation):
         counts.append(int(count))
     if sum(counts) == 0:
         raise SpectrumError("the allocation holds no units")
+    for index, count in enumerate(counts):
+        if count == 0:
+            raise SpectrumError(f"group {index + 1} holds no units; every group needs at least one")
     return counts
 
 

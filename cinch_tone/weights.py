@@ -101,14 +101,9 @@ def check_request(grid, harmonics):
                            f"cancelling it forces the fundamental to zero, so no weights can meet this request "
                            f"(the output filter must attenuate it)")
 
-    # Count real constraints against free weights
-    # On a full Johnson grid every non-image class fits, so this guard holds only if the phase set changes.
+    # Each non-image class costs one zero, or two away from N/2, and all of them together cost N/2 - 2,
+    # which is exactly what the N/2 - 1 phases leave free, so no accepted request runs out of weights.
     classes = sorted({harmonic_class(n, grid) for n in requested})
-    needed = sum(1 if r == grid // 2 else 2 for r in classes)
-    free = grid // 2 - 2
-    if needed > free:
-        raise WeightsError(f"cancelling harmonics {', '.join(map(str, requested))} on the T/{grid} grid takes "
-                           f"{needed} free weights, but its {grid // 2 - 1} phases leave {free}")
     return requested, classes
 
 

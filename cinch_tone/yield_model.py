@@ -4,7 +4,6 @@ import dataclasses
 import math
 import numbers
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -12,6 +11,8 @@ from scipy import stats
 
 from cinch_tone import design as design_file
 from cinch_tone import fft, pelgrom, spectrum
+from cinch_tone import kit as kits
+from cinch_tone.table import print_table
 
 PERIOD = spectrum.PERIOD
 LEVEL = 0.95
@@ -20,7 +21,6 @@ SFDR_MIN_DBC = 45.0
 SAMPLES = 1000
 SEED = 1
 POLARITIES = ("nmos", "pmos")
-KIT_NAME = re.compile(r"[a-z0-9_]+")
 KIT_KEYS = {"nmos": ("a_vt_mv_um", "a_beta_pct_um"), "pmos": ("a_vt_mv_um", "a_beta_pct_um"),
             "resistor": ("a_r_pct_um",)}
 REPORTED_HARMONICS = range(2, 10)
@@ -81,12 +81,8 @@ def mean_spread(values):
 
 
 def read_kit(name, directory=pelgrom.KITS_DIRECTORY):
-    # Find the kit file
-    directory = pathlib.Path(directory)
-    known = sorted(path.stem for path in directory.glob("*.toml"))
-    if not isinstance(name, str) or not KIT_NAME.fullmatch(name) or name not in known:
-        raise YieldError(f"unknown kit {name!r}; the kits are {', '.join(known) or 'none'}")
-    path = directory / f"{name}.toml"
+    kits.check(name, YieldError)
+    path = pathlib.Path(directory) / f"{name}.toml"
     kit = design_file.read_toml(path, "kit file", YieldError)
 
     # Check the coefficients
@@ -310,25 +306,25 @@ and the two load resistors; the unit and load sigmas follow from the kit's
 fitted Pelgrom coefficients, the edge sigma is given. The load mismatch adds
 only DC, which is printed as dc_mv and kept out of SFDR.
 
-TOML file:
-  kit = "sky130"
+The input is a design file written by cinch-tone size (design/<kit>.toml),
+of which these keys are read:
+  kit = "sky130"                   # sky130 or sg13g2
   [adder]
-  allocation = [8, 13, 13, 8]      # units of each group, phases 1 to 4
-  unit_current_ua = 2.5
-  unit_w_um = 2.0                  # unit source, drawn
-  unit_l_um = 4.0
-  unit_gm_over_i_per_v = 9.43      # at the unit current
+  allocation = [5, 8, 8, 5]        # units of each group, phases 1 to 4
+  unit_current_ua = 1.89
+  unit_w_um = 1.0                  # unit source, drawn
+  unit_l_um = 4.7
+  unit_gm_over_i_per_v = 6.93      # at the unit current
   unit_device = "nmos"             # nmos or pmos (default nmos)
-  [flops]
-  edge_sigma_ps = 3.0              # each edge of each retiming flop
+  [flop]
+  edge_sigma_ps = 3.8              # each edge of each retiming flop
   [filter]                         # as for cinch-tone predict, plus the load size
-  r1_ohm = 3200.0
-  r1_w_um = 2.2                    # load resistor, drawn
-  r1_l_um = 21.6
-  r2_ohm = 32000.0
-  c1s_pf = 22.0
-  c2s_pf = 1.2
-  ...                              # c1d_pf, c2d_pf, cl_pf, c1/c2_extracted_pf
+  r1_ohm = 6592.0
+  r1_w_um = 2.85                   # load resistor, drawn
+  r1_l_um = 55.36
+  r2_ohm = 52710.0
+  ...                              # c1s_pf, c1d_pf, c2s_pf, c2d_pf, cl_pf,
+                                   # c1_extracted_pf, c2_extracted_pf
 
 The table gives the share of samples that pass each limit, with its two-sided
 95% Clopper-Pearson interval.
@@ -352,12 +348,12 @@ def read_inputs(path):
     # Read the tables
     data = design_file.read_toml(path, "input file", YieldError)
     tables = {}
-    for name in ("adder", "flops", "filter"):
+    for name in ("adder", "flop", "filter"):
         table = data.get(name)
         if not isinstance(table, dict):
             raise YieldError(f"{path} has no [{name}] table")
         tables[name] = table
-    adder, flops, ladder_table = tables["adder"], tables["flops"], tables["filter"]
+    adder, flop, ladder_table = tables["adder"], tables["flop"], tables["filter"]
 
     # Take the adder and the kit
     kit_name = table_value(data, "kit", str(path), "text")
@@ -371,7 +367,7 @@ def read_inputs(path):
     unit_sigma = unit_sigma_pct(kit, unit["unit_w_um"], unit["unit_l_um"], unit["unit_gm_over_i_per_v"], polarity)
 
     # Take the flops and the ladder
-    edge_sigma_ps = not_negative("[flops] edge_sigma_ps", table_value(flops, "edge_sigma_ps", "[flops]"))
+    edge_sigma_ps = not_negative("[flop] edge_sigma_ps", table_value(flop, "edge_sigma_ps", "[flop]"))
     load = {key: table_value(ladder_table, key, "[filter]") for key in ("r1_w_um", "r1_l_um")}
     load_sigma = load_sigma_pct(kit, load["r1_w_um"], load["r1_l_um"])
     values = {name: table_value(ladder_table, key, "[filter]") * scale
@@ -384,12 +380,6 @@ def read_inputs(path):
             "polarity": polarity, "unit_w": unit["unit_w_um"], "unit_l": unit["unit_l_um"],
             "gm_over_i": unit["unit_gm_over_i_per_v"], "unit_sigma": unit_sigma, "edge_sigma_ps": edge_sigma_ps,
             "load_w": load["r1_w_um"], "load_l": load["r1_l_um"], "load_sigma": load_sigma, "ladder": ladder}
-
-
-def print_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    for line in [header] + rows:
-        print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip(), flush=True)
 
 
 def decibel_text(value):

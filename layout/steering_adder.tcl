@@ -1,6 +1,8 @@
 # Steering adder layout, shared by both kits
-# The kit script sources this file after it sets geo() and defines nfet,
-# tap_strip and via1 for its own kit.
+
+# Read sizes, map and geometry
+# The kit script defines nfet and tap_strip before it sources this file. geo() and the pitches
+# come from cinch_tone.adder_layout, so edit them there and not here.
 source $::env(CINCH_PARAMS)
 units microns
 set gds_out $::env(CINCH_GDS)
@@ -50,7 +52,7 @@ proc check_size {name w l} {
 }
 
 # Check the plan's assumptions
-if {$unit_l < 3.6} {
+if {$unit_l < $unit_l_min} {
     puts stderr "steering_adder: unit L of $unit_l um leaves no room for the five tracks"
     exit 1
 }
@@ -58,8 +60,8 @@ if {$unit_l < 3.6} {
 load steering_adder -silent
 
 # Array pitch and extent
-set pitch_x [expr {max($unit_l + 1.0, 5.0)}]
-set pitch_y [expr {$unit_w + 1.6}]
+set pitch_x [expr {max($unit_l + $column_gap, $column_pitch_min)}]
+set pitch_y [expr {$unit_w + $row_gap}]
 set rows [llength $unit_map]
 set columns [llength [lindex $unit_map 0]]
 set strip_y [expr {$geo(diff_low) + $unit_w / 2.0}]
@@ -69,17 +71,15 @@ set gate_y [expr {($gate_low + $gate_high) / 2.0}]
 set drain_left [expr {$unit_l + $geo(drain_left)}]
 set drain_right [expr {$unit_l + $geo(drain_right)}]
 set pad $geo(via1_pad)
-set ring_width 0.8
 set array_right [expr {($columns - 1) * $pitch_x + $unit_l + $geo(width_extra)}]
-set inner_left -1.0
-set inner_right [expr {$array_right + 1.0}]
-set inner_top [expr {($rows - 1) * $pitch_y + $unit_w + 1.2}]
-set bus_vbias -1.6
-set bus_pitch 1.0
-set switch_y [expr {-6.3 - $switch_w - $geo(height_extra)}]
-set bus_op [expr {$switch_y - 0.8}]
-set bus_on [expr {$switch_y - 1.8}]
-set inner_bottom [expr {$switch_y - 2.6}]
+set inner_left [expr {-$margin_left}]
+set inner_right [expr {$array_right + $margin_right}]
+set inner_top [expr {($rows - 1) * $pitch_y + $unit_w + $margin_top}]
+set bus_vbias [expr {-$bus_vbias_depth}]
+set switch_y [expr {-$switch_row_depth - $switch_w - $geo(height_extra)}]
+set bus_op [expr {$switch_y - $bus_op_depth}]
+set bus_on [expr {$switch_y - $bus_on_depth}]
+set inner_bottom [expr {$switch_y - $margin_bottom}]
 set outer_left [expr {$inner_left - $ring_width}]
 set outer_right [expr {$inner_right + $ring_width}]
 set outer_bottom [expr {$inner_bottom - $ring_width}]
@@ -159,7 +159,7 @@ rect metal3 [expr {$inner_left + 0.2}] [expr {$bus_op - 0.25}] $outer_right [exp
 rect metal3 [expr {$inner_left + 0.2}] [expr {$bus_on - 0.25}] $outer_right [expr {$bus_on + 0.25}]
 
 # Place switch pairs clear of the tracks
-set switch_pitch [expr {$switch_l + 1.8}]
+set switch_pitch [expr {$switch_l + $switch_gap}]
 set x [expr {$inner_left + 0.6}]
 set switch_names {}
 for {set group 1} {$group <= [llength $groups]} {incr group} {

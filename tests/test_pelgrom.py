@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from cinch_tone import pelgrom
+from cinch_tone import ngspice, pelgrom
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -119,8 +119,8 @@ def test_raw_parser_refuses_unparsed_line(tmp_path):
     path = tmp_path / "out.raw"
     path.write_text("Title: test\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(v-sweep)\tvoltage\n"
                     "\t1\ti(vd0)\tcurrent\n\t2\ti(vd1)\tcurrent\nValues:\n 0\t0.0\n\t1.0e-6\n\tgarbled\n")
-    with pytest.raises(pelgrom.PelgromError, match="not understood") as error:
-        pelgrom.read_raw(path, 2, True)
+    with pytest.raises(ngspice.SimulationError, match="not understood") as error:
+        ngspice.read_raw(path, 2, True)
     print(error.value)
 
 

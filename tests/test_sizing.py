@@ -13,7 +13,11 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from cinch_tone import cli, corners, pelgrom, sizing, spectrum
+from cinch_tone import cli, corners, sizing, spectrum, targets, unit_source
+from cinch_tone.bias import Bias, pick_bias
+from cinch_tone.ladder import Capacitor, Filter, Resistor, hd9_dbc, judge_ladder, low_rc_corner
+from cinch_tone.switch import PREFERRED_SWITCH, pick_switch
+from cinch_tone import kit as kits
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -28,14 +32,14 @@ def committed_ladders(kit):
     design = committed(kit)
     parts = design["filter"]
     table = corners.load(kit)["corner"]
-    empty = sizing.Capacitor(0.0, 0)
+    empty = Capacitor(0.0, 0)
     for key in ("c1s_pf", "c2s_pf", "c2d_pf"):
         assert parts[key] == 0, f"{key} is drawn, so this test must learn its geometry"
-    output_filter = sizing.Filter(
-        r1=sizing.Resistor(parts["r1_w_um"], parts["r1_segment_l_um"], parts["r1_segments"]),
-        r2=sizing.Resistor(parts["r2_w_um"], parts["r2_segment_l_um"], parts["r2_segments"]),
-        c1d=sizing.Capacitor(parts["c1d_side_um"], parts["c1d_count"]), c1s=empty, c2d=empty, c2s=empty)
-    ladders = {name: output_filter.ladder(table[name]) for name in sizing.CORNERS}
+    output_filter = Filter(
+        r1=Resistor(parts["r1_w_um"], parts["r1_segment_l_um"], parts["r1_segments"]),
+        r2=Resistor(parts["r2_w_um"], parts["r2_segment_l_um"], parts["r2_segments"]),
+        c1d=Capacitor(parts["c1d_side_um"], parts["c1d_count"]), c1s=empty, c2d=empty, c2s=empty)
+    ladders = {name: output_filter.ladder(table[name]) for name in corners.CORNER_NAMES}
     assert ladders["tt"].r1 == pytest.approx(parts["r1_ohm"], rel=1e-5)
     assert ladders["tt"].c1d * 1e12 == pytest.approx(parts["c1d_pf"], rel=1e-5)
     return design, ladders
@@ -54,7 +58,7 @@ def test_corner_amplitudes_against_ngspice(tmp_path):
     # Write one ideal deck
     lines = ["* sky130 output ladder at each corner, ideal R and C", "vdd vdd 0 dc 1.8"]
     control = [".control", "set num_threads=1", "ac lin 3 1meg 3meg"]
-    for index, name in enumerate(sizing.CORNERS):
+    for index, name in enumerate(corners.CORNER_NAMES):
         ladder = ladders[name]
         drive = fundamental * design["prediction"][name]["unit_current_ua"] * 1e-6
         a, b, p, n = f"ap{index}", f"an{index}", f"op{index}", f"on{index}"
@@ -83,8 +87,8 @@ def test_corner_amplitudes_against_ngspice(tmp_path):
 
     # Compare each corner's amplitude
     found = dict(re.findall(r"^LADDER_PEAK\s+(\S+)\s+(\S+)\s*$", done.stdout, flags=re.MULTILINE))
-    assert sorted(found) == sorted(sizing.CORNERS), f"ngspice printed peaks for {sorted(found)}"
-    for name in sizing.CORNERS:
+    assert sorted(found) == sorted(corners.CORNER_NAMES), f"ngspice printed peaks for {sorted(found)}"
+    for name in corners.CORNER_NAMES:
         simulated = 2 * float(found[name])
         predicted = design["prediction"][name]["amplitude_vpp"]
         difference = 20 * math.log10(simulated / predicted)
@@ -130,7 +134,7 @@ def test_unknown_kit_fails(tmp_path, capsys):
 def ladder_with_hd9(ladder, allocation, target):
     # Stretch R2 to the target
     def excess(log_scale):
-        return sizing.hd9_dbc(dataclasses.replace(ladder, r2=ladder.r2 * math.exp(log_scale)), allocation) - target
+        return hd9_dbc(dataclasses.replace(ladder, r2=ladder.r2 * math.exp(log_scale)), allocation) - target
 
     return dataclasses.replace(ladder, r2=ladder.r2 * math.exp(brentq(excess, -3.0, 3.0, xtol=1e-14)))
 
@@ -141,10 +145,10 @@ def test_hd9_just_past_the_target(hd9, refused):
     allocation = design["adder"]["allocation"]
     tuned = {"tt": ladders["tt"], "ff_cold": ladder_with_hd9(ladders["ff_cold"], allocation, hd9)}
     value = spectrum.predict(allocation, 1e-6, tuned["ff_cold"]).hd(9)
-    failures = sizing.judge_ladder(tuned, allocation, sizing.Targets())
+    failures = judge_ladder(tuned, allocation, targets.Targets())
     print(f"HD9 {value:.4f} dBc at ff_cold: {[failure.text for failure in failures] or 'accepted'}")
     assert value == pytest.approx(hd9, abs=1e-6)
-    assert sizing.low_rc_corner(tuned) == "ff_cold"
+    assert low_rc_corner(tuned) == "ff_cold"
     assert [failure.target for failure in failures] == (["hd9"] if refused else [])
 
 
@@ -153,7 +157,7 @@ def test_section_ratio_just_past_the_target(ratio, refused):
     _, ladders = committed_ladders("sky130")
     ladder = ladders["tt"]
     tuned = dataclasses.replace(ladder, c1d=(ladder.c2 / ratio - ladder.c1s - ladder.c1_extracted) / 2)
-    failures = sizing.judge_ladder({"tt": tuned}, [5, 8, 8, 5], dataclasses.replace(sizing.Targets(), hd9_dbc=0.0))
+    failures = judge_ladder({"tt": tuned}, [5, 8, 8, 5], dataclasses.replace(targets.Targets(), hd9_dbc=0.0))
     print(f"C2/C1 {tuned.c2 / tuned.c1:.5f}: {[failure.text for failure in failures] or 'accepted'}")
     assert [failure.target for failure in failures] == (["section_ratio"] if refused else [])
 
@@ -162,7 +166,7 @@ def test_section_ratio_just_past_the_target(ratio, refused):
 def test_device_law_meets_the_pelgrom_check(kit):
     _, _, laws = sizing.load_inputs(kit)
     with (ROOT / "tests" / "cases" / f"pelgrom_check_{kit}.csv").open() as handle:
-        row = next(entry for entry in csv.DictReader(handle) if entry["device"] == pelgrom.KITS[kit]["nmos"])
+        row = next(entry for entry in csv.DictReader(handle) if entry["device"] == kits.FACTS[kit]["nmos"])
     current = float(row["current_ua"]) * 1e-6
     gm_over_i = float(laws["tt"].gm_over_i(float(row["w_um"]), float(row["l_um"]), current))
     vgs = float(laws["tt"].vgs(float(row["w_um"]), float(row["l_um"]), current))
@@ -173,21 +177,21 @@ def test_device_law_meets_the_pelgrom_check(kit):
 
 
 def unit(width, length, sigma, area):
-    return sizing.Unit(width=width, length=length, gm_over_i=8.0, sigma_pct=sigma, area=area)
+    return unit_source.Unit(width=width, length=length, gm_over_i=8.0, sigma_pct=sigma, area=area)
 
 
 def test_unit_pick_takes_the_smaller_area_in_either_order():
     small, large = unit(1.0, 4.7, 1.32, 1505.8), unit(1.0, 3.6, 1.10, 1520.0)
     for order in ([small, large], [large, small]):
-        picked = sizing.pick_unit(order)
+        picked = unit_source.pick_unit(order)
         print(f"{[entry.area for entry in order]} -> {picked.area}")
         assert picked is small
 
 
 def bias(margin_db, headroom_v, current_ua=5.0):
-    return sizing.Bias(width=8.0, units=4, resistor=None, currents={"tt": current_ua * 1e-6}, vgs={},
+    return Bias(width=8.0, units=4, resistor=None, currents={"tt": current_ua * 1e-6}, vgs={},
                        unit_currents={}, amplitudes={}, amplitude_margin_db=margin_db, headroom_v=headroom_v,
-                       loop={"tt": 0.3}, switch=sizing.PREFERRED_SWITCH)
+                       loop={"tt": 0.3}, switch=PREFERRED_SWITCH)
 
 
 @pytest.mark.parametrize("better, worse", [
@@ -198,7 +202,7 @@ def bias(margin_db, headroom_v, current_ua=5.0):
 ])
 def test_bias_pick_in_either_order(better, worse):
     for order in ([better, worse], [worse, better]):
-        picked = sizing.pick_bias(order)
+        picked = pick_bias(order)
         print(f"margins {[entry.amplitude_margin_db for entry in order]} dB, headroom "
               f"{[entry.headroom_v for entry in order]} V -> {picked.amplitude_margin_db} dB, {picked.headroom_v} V")
         assert picked is better
@@ -210,11 +214,11 @@ def headroom(margin):
 
 @pytest.mark.parametrize("preferred, other, expected", [
     (0.03, 0.08, (3.0, 0.5)),
-    (0.06, 0.30, sizing.PREFERRED_SWITCH),
+    (0.06, 0.30, PREFERRED_SWITCH),
 ])
 def test_switch_pick_in_either_order(preferred, other, expected):
-    entries = [(sizing.PREFERRED_SWITCH, headroom(preferred)), ((3.0, 0.5), headroom(other))]
+    entries = [(PREFERRED_SWITCH, headroom(preferred)), ((3.0, 0.5), headroom(other))]
     for order in (entries, entries[::-1]):
-        picked = sizing.pick_switch(dict(order))
+        picked = pick_switch(dict(order))
         print(f"{[(switch, values['tt']['switch_margin']) for switch, values in order]} -> {picked}")
         assert picked == expected

@@ -1,4 +1,5 @@
 # Weights and rounding tests
+import itertools
 import math
 import pathlib
 import tomllib
@@ -232,3 +233,24 @@ def test_allocation_keeps_harmonics_cancelled_beyond_the_request():
     print(f"T/12 cancelling 3 with 60 units: {weights.label(allocation.groups)}, residuals {allocation.residuals}")
     for harmonic in (5, 7, 9):
         assert allocation.residuals[harmonic] < -50
+
+
+def test_every_accepted_request_fits_its_grid():
+    # Count zeros of every odd set from 3 to 9 on every even grid, then solve the largest
+    for grid in range(weights.SMALLEST_GRID, weights.LARGEST_GRID + 1, 2):
+        accepted = []
+        for size in range(1, 5):
+            for request in itertools.combinations((3, 5, 7, 9), size):
+                try:
+                    requested, classes = weights.check_request(grid, list(request))
+                except weights.WeightsError as error:
+                    assert "image of the fundamental" in str(error)
+                    continue
+                assert sum(1 if r == grid // 2 else 2 for r in classes) <= grid // 2 - 2
+                accepted.append(requested)
+        largest = max(accepted, key=len)
+        result = weights.solve(grid, list(largest))
+        ratios = weights.harmonic_ratios(result.values, grid, largest)
+        print(f"T/{grid}: {len(accepted)} accepted requests fit; {largest} solved, residuals "
+              + ", ".join(f"{ratio:.1e}" for ratio in ratios.values()))
+        assert all(ratio < 1e-9 for ratio in ratios.values())

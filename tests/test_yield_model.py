@@ -222,7 +222,7 @@ def test_sfdr_limit_edge(offset, passed):
 
 def write_inputs(path, kit="sky130", allocation="[8, 13, 13, 8]"):
     lines = [f'kit = "{kit}"', "", "[adder]", f"allocation = {allocation}", "unit_current_ua = 2.5",
-             "unit_w_um = 2.0", "unit_l_um = 4.0", "unit_gm_over_i_per_v = 9.43", "", "[flops]",
+             "unit_w_um = 2.0", "unit_l_um = 4.0", "unit_gm_over_i_per_v = 9.43", "", "[flop]",
              "edge_sigma_ps = 3.0", "", "[filter]", "r1_w_um = 2.2", "r1_l_um = 21.6"]
     lines += [f"{key} = {value!r}" for key, value in FILTER.items()]
     path.write_text("\n".join(lines) + "\n")

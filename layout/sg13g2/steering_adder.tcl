@@ -1,16 +1,5 @@
 # SG13G2 steering adder layout
 
-# Device offsets of the kit's sg13_lv_nmos generator, in um
-array set geo {
-    width_extra 0.68 height_extra 0.55
-    diff_low 0.18 strip_low 0.25 switch_diff_low 0.37
-    source_left 0.02 source_right 0.28
-    drain_left 0.40 drain_right 0.66
-    gate_low 0.32 gate_high 0.48 gate_left 0.36 gate_right 0.32
-    gate_pad_x 0.34 gate_pad_y 0.10
-    via1_pad 0.18
-}
-
 # Keep the generator on metal1 and without port labels, so routing and labels stay in the adder
 proc nfet {name x y w l gate_top} {
     set params [dict merge [sg13g2::sg13_lv_nmos_defaults] \
@@ -34,4 +23,5 @@ proc tap_strip {x1 y1 x2 y2} {
     }
 }
 
+# Source the shared adder last, because it calls nfet and tap_strip
 source [file join [file dirname [info script]] .. steering_adder.tcl]

@@ -1,16 +1,5 @@
 # SKY130 steering adder layout
 
-# Device offsets of the kit's nfet generator, in um
-array set geo {
-    width_extra 0.58 height_extra 0.57
-    diff_low 0.13 strip_low 0.13 switch_diff_low 0.44
-    source_left 0.03 source_right 0.26
-    drain_left 0.32 drain_right 0.55
-    gate_low 0.29 gate_high 0.52 gate_left 0.31 gate_right 0.27
-    gate_pad_x 0.29 gate_pad_y 0.165
-    via1_pad 0.16
-}
-
 proc nfet {name x y w l gate_top} {
     set params [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
         [list w $w l $l nf 1 m 1 guard 0 topc $gate_top botc [expr {1 - $gate_top}] full_metal 1]]
@@ -35,4 +24,5 @@ proc tap_strip {x1 y1 x2 y2} {
     }
 }
 
+# Source the shared adder last, because it calls nfet and tap_strip
 source [file join [file dirname [info script]] .. steering_adder.tcl]

@@ -1,0 +1,153 @@
+# ngspice runs of the sizing tool
+import concurrent.futures
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from cinch_tone import kit as kits
+
+CURRENT_NAME = re.compile(r"i\(v[dr](\d+)\)")
+
+
+class SimulationError(ValueError):
+    pass
+
+
+def kit_setup(name, files=()):
+    # Find the kit and its files
+    kits.check(name, SimulationError)
+    kit = dict(kits.FACTS[name], name=name)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set; it must point at the folder that holds the kits")
+    kit["root"] = pathlib.Path(pdk_root) / kit["directory"]
+    for relative in list(files) + ([kit["spiceinit"]] if kit["spiceinit"] else []):
+        if not (kit["root"] / relative).is_file():
+            raise SimulationError(f"{kit['root'] / relative} is missing; the {kit['title']} kit is not installed")
+    return kit
+
+
+def require_ngspice(purpose):
+    if shutil.which("ngspice") is None:
+        raise SimulationError(f"ngspice is not on PATH; {purpose}")
+
+
+def spice_size(kit, value):
+    return f"{value:g}{kit['scale']}"
+
+
+def control_lines(saved, analysis, seed=None):
+    # ngspice expands the netlist once under a seed that changes from run to run before this
+    # block starts; seeding and then reloading makes the draw repeatable
+    seeding = [f"setseed {seed}", "reset"] if seed is not None else []
+    return [".control", "set num_threads=1", "set filetype=ascii"] + seeding + [
+        "save " + " ".join(saved), analysis, "write out.raw", "quit", ".endc", ".end"]
+
+
+def deck_job(kit, folder, text, pairs, seed, swept):
+    return {"folder": str(folder), "deck": text, "pairs": pairs, "seed": seed, "swept": swept,
+            "spiceinit": str(kit["root"] / kit["spiceinit"]) if kit["spiceinit"] else None, "pdk": kit["directory"]}
+
+
+def read_raw(path, expected, swept):
+    # Read the raw header
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index] != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        variables = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: no variable or point count in the header") from None
+    leading = 1 if swept else 0
+    if variables != expected + leading:
+        raise SimulationError(f"{path}: {variables} variables, expected {expected + leading}")
+    names = []
+    for line in lines[index + 1:index + 1 + variables]:
+        parts = line.split()
+        if len(parts) < 3:
+            raise SimulationError(f"{path}: variable line {line!r} not understood")
+        names.append(parts[1])
+    if len(names) != variables or not all(CURRENT_NAME.fullmatch(name) for name in names[leading:]):
+        raise SimulationError(f"{path}: the saved vectors are not the device currents")
+
+    # Read the values
+    values_at = index + 1 + variables
+    if values_at >= len(lines) or lines[values_at] != "Values:":
+        raise SimulationError(f"{path}: no Values section after the variables")
+    numbers = []
+    for line in lines[values_at + 1:]:
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            numbers.append(float(parts[-1]))
+        except ValueError:
+            raise SimulationError(f"{path}: value line {line!r} not understood") from None
+    if len(numbers) != variables * points:
+        raise SimulationError(f"{path}: {len(numbers)} values, expected {variables * points}")
+    table = np.array(numbers).reshape(points, variables)
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: values are not finite")
+    order = [int(CURRENT_NAME.fullmatch(name).group(1)) for name in names[leading:]]
+    if sorted(order) != list(range(expected)):
+        raise SimulationError(f"{path}: the device currents are not numbered 0 to {expected - 1}")
+    currents = np.empty((points, expected))
+    currents[:, order] = table[:, leading:]
+    return (table[:, 0] if swept else None), currents
+
+
+def run_deck(job):
+    folder = pathlib.Path(job["folder"])
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.cir").write_text(job["deck"])
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if job["spiceinit"]:
+        shutil.copy(job["spiceinit"], folder / ".spiceinit")
+        environment["PDK"] = job["pdk"]
+    with (folder / "ngspice.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with status {done.returncode} in {folder}; see ngspice.log there")
+    if not (folder / "out.raw").is_file():
+        raise SimulationError(f"ngspice wrote no out.raw in {folder}; see ngspice.log there")
+    sweep, currents = read_raw(folder / "out.raw", 2 * job["pairs"], job["swept"])
+    return sweep, np.abs(currents)
+
+
+def run_jobs(jobs, workers, progress=None):
+    # Run one thread a folder
+    results = {}
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers))
+    try:
+        futures = {pool.submit(run_deck, job): job for job in jobs}
+        for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
+            job = futures[future]
+            results[job["folder"]] = future.result()
+            if progress:
+                progress(f"{count}/{len(jobs)} done: {pathlib.Path(job['folder']).name}")
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return results
+
+
+def refuse_logged_errors(jobs):
+    # ngspice exits 0 after some errors, such as a missing model, so its log is read too
+    for job in jobs:
+        log = pathlib.Path(job["folder"]) / "ngspice.log"
+        errors = [line for line in log.read_text(errors="replace").splitlines() if line.lstrip().startswith("Error")]
+        if errors:
+            raise SimulationError(f"ngspice reported {errors[0].strip()!r} in {job['folder']}; see ngspice.log there")

@@ -1,0 +1,36 @@
+# Output paths
+import os
+import pathlib
+
+
+def nearest_existing(path):
+    for candidate in [path] + list(path.parents):
+        if candidate.exists():
+            return candidate
+    return pathlib.Path(".")
+
+
+def check_folder(path, name, error_class):
+    # Refuse a folder that cannot be made
+    path = pathlib.Path(path)
+    existing = nearest_existing(path)
+    if existing == path and not path.is_dir():
+        raise error_class(f"{name} {path} is a file, not a folder")
+    if not existing.is_dir():
+        raise error_class(f"{name} {path} cannot be made, because {existing} is a file")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise error_class(f"{name} {path} cannot be made, because {existing} is not writable")
+    return path
+
+
+def check_file(path, name, error_class, make_folder=True):
+    # Refuse a file that cannot be written
+    path = pathlib.Path(path)
+    if path.is_dir():
+        raise error_class(f"{name} {path} is a folder; give a file name")
+    if not make_folder and not path.parent.is_dir():
+        raise error_class(f"{name} {path} lies in {path.parent}, which is not a folder")
+    check_folder(path.parent, f"the folder of {name}", error_class)
+    if path.exists() and not os.access(path, os.W_OK):
+        raise error_class(f"{name} {path} is not writable")
+    return path

@@ -1,0 +1,177 @@
+# Steering adder geometry tests
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+from cinch_tone import adder_layout, design
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KITS = {
+    "sky130": ("sky130A", PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"),
+    "sg13g2": ("ihp-sg13g2", PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"),
+}
+RING_METAL1 = {"sky130": (68, 20), "sg13g2": (8, 0)}
+
+WHAT_IF = {"allocation": "[8, 13, 13, 8]", "unit_w_um": "2", "unit_l_um": "5",
+           "switch_w_um": "3", "switch_l_um": "1"}
+SHORT_UNIT = {"unit_l_um": "3.59"}
+TOLERANCE_UM = 0.1
+
+
+def committed_design(kit):
+    return ROOT / "design" / f"{kit}.toml"
+
+
+def changed_design(kit, folder, changes):
+    # Copy the committed design with new [adder] lines
+    section = None
+    changed = set()
+    lines = []
+    for line in committed_design(kit).read_text().splitlines():
+        stripped = line.strip()
+        if stripped.startswith("["):
+            section = stripped
+        key = stripped.split("=")[0].strip()
+        if section == "[adder]" and key in changes:
+            line = f"{key} = {changes[key]}"
+            changed.add(key)
+        lines.append(line)
+    assert changed == set(changes), f"the committed {kit} design lacks {set(changes) - changed}"
+    path = folder / f"{kit}_changed.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def design_outline(path):
+    loaded = design.load(path)
+    adder = loaded["adder"]
+    return adder_layout.outline(loaded["kit"], adder["allocation"], adder["unit_w_um"], adder["unit_l_um"],
+                                adder["switch_w_um"], adder["dummy_ring"])
+
+
+def run(command, folder, env=None):
+    print("running", " ".join(str(part) for part in command))
+    result = subprocess.run([str(part) for part in command], cwd=folder, env=env, capture_output=True, text=True,
+                            timeout=600)
+    output = result.stdout + result.stderr
+    lines = [line for line in output.splitlines() if line.startswith(("steering_adder:", "placement:"))]
+    print("\n".join(lines) if result.returncode == 0 else output[-3000:])
+    return result
+
+
+def build(kit, design_path, folder):
+    # Build as the Makefile does
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH, so the adder cannot be built")
+    params = folder / "steering_adder_params.tcl"
+    result = run([sys.executable, "-m", "cinch_tone.placement", design_path, "--tcl", params], ROOT)
+    assert result.returncode == 0, f"placement failed on {design_path}"
+    pdk, magicrc = KITS[kit]
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=pdk, CINCH_PARAMS=params.name,
+               CINCH_GDS="steering_adder.gds")
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, ROOT / "layout" / kit / "steering_adder.tcl"],
+               folder, env)
+
+
+def drawn_sizes(kit, gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    ring = top.dbbox_per_layer(layout.find_layer(*RING_METAL1[kit]))
+    cell = top.dbbox()
+    return (ring.width(), ring.height()), (cell.width(), cell.height())
+
+
+def test_outline_by_hand():
+    # Work the SKY130 adder out by hand
+    # 26 units sit in 5 x 6 slots, 7 x 8 with the dummy ring; pitch 5.7 x 2.6 um. The ring is 0.8 um wide
+    # and its p+ implant reaches 0.125 um further.
+    width = 7 * 5.7 + 4.7 + 0.58 + 2 * 1.0 + 2 * (0.8 + 0.125)
+    switch_y = -6.3 - 2.0 - 0.57
+    height = 6 * 2.6 + 1.0 + 1.2 - (switch_y - 2.6) + 2 * (0.8 + 0.125)
+    print(f"sky130 by hand: {width:.2f} x {height:.2f} um")
+    assert (round(width, 2), round(height, 2)) == (49.03, 31.12)
+    drawn = adder_layout.outline("sky130", [5, 8, 8, 5], 1.0, 4.7, 2.0)
+    print(f"sky130 outline(): {drawn[0]:.2f} x {drawn[1]:.2f} um, {drawn[0] * drawn[1]:.1f} um2")
+    assert drawn == pytest.approx((49.03, 31.12), abs=1e-9)
+
+    # Read the committed SG13G2 design
+    drawn = design_outline(committed_design("sg13g2"))
+    print(f"sg13g2 outline() of the committed design: {drawn[0]:.2f} x {drawn[1]:.2f} um, "
+          f"{drawn[0] * drawn[1]:.1f} um2")
+    assert drawn == pytest.approx((59.74, 31.26), abs=1e-9)
+
+
+def test_outline_broadcasts():
+    lengths, widths = np.meshgrid([3.6, 4.7, 8.0], [1.0, 2.5], indexing="ij")
+    width, height = adder_layout.outline("sg13g2", [5, 8, 8, 5], widths, lengths, 2.0)
+    print(f"outline() over a {lengths.shape} grid gives widths {np.round(width, 2).tolist()}")
+    assert width.shape == height.shape == lengths.shape
+    for index in np.ndindex(lengths.shape):
+        single = adder_layout.outline("sg13g2", [5, 8, 8, 5], widths[index], lengths[index], 2.0)
+        assert (width[index], height[index]) == pytest.approx(single, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["committed", "what_if"])
+@pytest.mark.parametrize("kit", KITS)
+def test_built_size_matches_outline(tmp_path, kit, case):
+    design_path = committed_design(kit) if case == "committed" else changed_design(kit, tmp_path, WHAT_IF)
+    expected = design_outline(design_path)
+    print(f"{kit} {case}: outline() gives {expected[0]:.2f} x {expected[1]:.2f} um")
+
+    # Build and measure the GDS
+    result = build(kit, design_path, tmp_path)
+    assert result.returncode == 0, f"magic failed on the {kit} {case} adder"
+    gds = tmp_path / "steering_adder.gds"
+    assert gds.is_file() and gds.stat().st_size > 0, f"magic wrote no {gds}"
+    ring, cell = drawn_sizes(kit, gds)
+    print(f"{kit} {case}: guard ring drawn {ring[0]:.2f} x {ring[1]:.2f} um, "
+          f"GDS bounding box {cell[0]:.2f} x {cell[1]:.2f} um")
+    assert cell == pytest.approx(expected, abs=TOLERANCE_UM)
+    margin = adder_layout.KITS[kit]["implant_margin"]
+    assert ring == pytest.approx(tuple(size - 2 * margin for size in expected), abs=TOLERANCE_UM)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_short_unit_is_refused(tmp_path, kit):
+    shortest = adder_layout.PITCHES["unit_l_min"]
+    message = "unit L of 3.59 um leaves no room for the five tracks"
+    print(f"{kit}: unit L 3.59 um against the {shortest:g} um minimum")
+    assert 3.59 < shortest
+    adder_layout.outline(kit, [5, 8, 8, 5], 1.0, shortest, 2.0)
+    with pytest.raises(adder_layout.AdderLayoutError) as error:
+        adder_layout.outline(kit, [5, 8, 8, 5], 1.0, 3.59, 2.0)
+    assert str(error.value) == message
+
+    # Let the layout script refuse it too
+    result = build(kit, changed_design(kit, tmp_path, SHORT_UNIT), tmp_path)
+    assert result.returncode != 0, "magic drew a unit shorter than the minimum"
+    refusals = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("steering_adder:")]
+    print(f"{kit}: refused with {refusals}")
+    assert refusals == [f"steering_adder: {message}"]
+    assert not (tmp_path / "steering_adder.gds").exists()
+
+
+def test_unknown_kit(tmp_path):
+    message = "unknown kit 'nokit'; the kits are sky130, sg13g2"
+    for call in (lambda: adder_layout.outline("nokit", [5, 8, 8, 5], 1.0, 4.7, 2.0),
+                 lambda: adder_layout.tcl_lines("nokit")):
+        with pytest.raises(ValueError) as error:
+            call()
+        print(f"refused: {error.value}")
+        assert isinstance(error.value, adder_layout.AdderLayoutError)
+        assert str(error.value) == message
+
+    # Refuse a design file of an unknown kit
+    path = tmp_path / "nokit.toml"
+    path.write_text(committed_design("sky130").read_text().replace('kit = "sky130"', 'kit = "nokit"', 1))
+    result = run([sys.executable, "-m", "cinch_tone.placement", path, "--tcl", tmp_path / "params.tcl"], ROOT)
+    assert result.returncode == 1
+    assert f"placement: error: {message}" in result.stderr.splitlines()
