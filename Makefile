@@ -42,11 +42,12 @@ build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_
 	grep 'steering_adder:' build/$*/steering_adder.magic.log
 	test -s $@
 
+# Show each test's progress lines as it runs
 test:
-	$(PYTHON) -m pytest -q -m "not built" tests
+	$(PYTHON) -m pytest -s -q -m "not built" tests
 
 check-ring: layout
-	$(PYTHON) -m pytest -q -m built tests
+	$(PYTHON) -m pytest -s -q -m built tests
 
 signoff: all
 	for kit in $(KITS); do signoff run signoff/tonegen_$$kit.toml || exit 1; done

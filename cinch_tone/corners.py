@@ -9,11 +9,11 @@ import time
 
 import numpy as np
 
-from cinch_tone import design, ngspice, pelgrom
+from cinch_tone import design, ngspice, paths, pelgrom
 from cinch_tone import kit as kits
 from cinch_tone.table import print_table
 
-SIGNOFF_DIRECTORY = pelgrom.ROOT / "signoff"
+SIGNOFF_DIRECTORY = paths.ROOT / "signoff"
 CORNER_NAMES = ("tt", "tt_low", "ss_hot", "ff_cold")
 SPEC_CORNERS = ("tt", "ss_hot", "ff_cold")
 LOW_SUPPLY = "tt_low"
@@ -427,8 +427,13 @@ def main(argv=None):
     parser.add_argument("--kits-dir", default=str(pelgrom.KITS_DIRECTORY), help="where <kit>_corners.toml is written")
     args = parser.parse_args(argv)
     try:
-        work = pathlib.Path(args.work) if args.work else pelgrom.ROOT / "build" / "corners" / args.kit
-        workers = max(1, min(args.jobs, os.cpu_count() or 1))
+        # Check every input first
+        kit_setup(args.kit)
+        pelgrom.check_counts(args.jobs, None, CornersError)
+        work = pathlib.Path(args.work) if args.work else paths.ROOT / "build" / "corners" / args.kit
+        paths.check_folder(work, "--work", CornersError)
+        paths.check_folder(args.kits_dir, "--kits-dir", CornersError)
+        workers = min(args.jobs, os.cpu_count() or 1)
         command = f"cinch-tone corners --kit {args.kit}"
         started = time.monotonic()
 

@@ -2,6 +2,8 @@
 import os
 import pathlib
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
 
 def nearest_existing(path):
     for candidate in [path] + list(path.parents):
@@ -28,9 +30,11 @@ def check_file(path, name, error_class, make_folder=True):
     path = pathlib.Path(path)
     if path.is_dir():
         raise error_class(f"{name} {path} is a folder; give a file name")
-    if not make_folder and not path.parent.is_dir():
-        raise error_class(f"{name} {path} lies in {path.parent}, which is not a folder")
-    check_folder(path.parent, f"the folder of {name}", error_class)
-    if path.exists() and not os.access(path, os.W_OK):
-        raise error_class(f"{name} {path} is not writable")
+    existing = nearest_existing(path.parent)
+    if not make_folder and existing != path.parent and not existing.is_file():
+        raise error_class(f"{name} {path} lies in {path.parent}, which does not exist")
+    if not existing.is_dir():
+        raise error_class(f"{name} {path} cannot be written, because {existing} is a file")
+    if not os.access(existing, os.W_OK | os.X_OK) or (path.exists() and not os.access(path, os.W_OK)):
+        raise error_class(f"{name} {path} cannot be written here")
     return path

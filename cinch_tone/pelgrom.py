@@ -11,14 +11,18 @@ import numpy as np
 from scipy import stats
 
 from cinch_tone import kit as kits
-from cinch_tone import ngspice
+from cinch_tone import ngspice, paths
 from cinch_tone.table import print_table
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS_DIRECTORY = pathlib.Path(__file__).resolve().parent / "kits"
-CASES_DIRECTORY = ROOT / "tests" / "cases"
+CASES_DIRECTORY = paths.ROOT / "tests" / "cases"
 
 PAIRS_PER_DECK = 250
+
+# Refuse fits from few pairs
+# Below 30 pairs the 95% interval of each sigma spans more than -20% to +34%, wider than the spread
+# between the geometries that the area law is fitted to.
+MIN_PAIRS = 30
 SWEEP_STEP = 0.01
 CHECK_GEOMETRY = (2.0, 4.0)
 CHECK_CURRENT = 2.5e-6
@@ -416,6 +420,13 @@ def report(fits, check_rows):
                  "prediction"], rows)
 
 
+def check_counts(jobs, seed, error_class):
+    if jobs < 1:
+        raise error_class(f"--jobs {jobs} must be at least 1")
+    if seed is not None and seed < 0:
+        raise error_class(f"--seed {seed} must be 0 or more")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cinch-tone pelgrom",
                                      description="fit Pelgrom coefficients from ngspice Monte Carlo of device pairs")
@@ -428,11 +439,17 @@ def main(argv=None):
     parser.add_argument("--cases-dir", default=str(CASES_DIRECTORY), help="where the sigma CSV files are written")
     args = parser.parse_args(argv)
     try:
+        # Check every input first
         kit = kit_setup(args.kit)
-        if args.pairs < 2:
-            raise PelgromError(f"--pairs {args.pairs} is too few; a sigma needs at least two pairs")
-        workers = max(1, min(args.jobs, os.cpu_count() or 1))
-        work = pathlib.Path(args.work) if args.work else ROOT / "build" / "pelgrom" / args.kit
+        if args.pairs < MIN_PAIRS:
+            raise PelgromError(f"--pairs {args.pairs} is too few; a fit needs at least {MIN_PAIRS} pairs of each "
+                               f"geometry")
+        check_counts(args.jobs, args.seed, PelgromError)
+        workers = min(args.jobs, os.cpu_count() or 1)
+        work = pathlib.Path(args.work) if args.work else paths.ROOT / "build" / "pelgrom" / args.kit
+        paths.check_folder(work, "--work", PelgromError)
+        paths.check_folder(args.kits_dir, "--kits-dir", PelgromError)
+        paths.check_folder(args.cases_dir, "--cases-dir", PelgromError)
         command = f"cinch-tone pelgrom --kit {args.kit} --pairs {args.pairs} --seed {args.seed}"
         started = time.monotonic()
 

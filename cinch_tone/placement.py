@@ -1,10 +1,12 @@
 # Common-centroid unit map
 import argparse
 import math
+import pathlib
 import sys
 
-from cinch_tone import adder_layout
+from cinch_tone import adder_layout, paths
 from cinch_tone import design as design_file
+from cinch_tone.table import print_table
 
 GROUP_LABELS = "ABCDEFGH"
 DUMMY = "."
@@ -147,6 +149,8 @@ def tcl_map(labels):
 
 def from_design(path):
     design = design_file.load(path)
+    if "kit" in design:
+        design_file.kit_name(design)
     allocation = design["adder"].get("allocation")
     if not isinstance(allocation, list):
         raise PlacementError("[adder] allocation is missing or not a list")
@@ -154,40 +158,55 @@ def from_design(path):
     return add_dummy_ring(place(allocation), ring), allocation
 
 
-def write_tcl(design_path, output):
+def tcl_text(design_path):
     design = design_file.load(design_path)
+    kit = design_file.kit_name(design)
     labels, allocation = from_design(design_path)
     lines = ["# Adder parameters, written by cinch_tone.placement from " + str(design_path)]
     for key in ("unit_w", "unit_l", "switch_w", "switch_l"):
-        lines.append(f"set {key} {design_file.adder_value(design, key + '_um'):g}")
+        lines.append(f"set {key} {design_file.size_value(design, key + '_um'):g}")
     lines.append(f"set dummy_ring {design_file.adder_value(design, 'dummy_ring', int)}")
     lines.append("set allocation {" + " ".join(str(count) for count in allocation) + "}")
     lines.append("set groups {" + " ".join(GROUP_LABELS[: len(allocation)]) + "}")
     lines.append("set unit_map " + tcl_map(labels))
     try:
-        lines += adder_layout.tcl_lines(design.get("kit"))
+        lines += adder_layout.tcl_lines(kit)
     except adder_layout.AdderLayoutError as error:
         raise PlacementError(str(error)) from None
-    with open(output, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def write_tcl(design_path, output):
+    output = paths.check_file(output, "the Tcl file", PlacementError, make_folder=False)
+    text = tcl_text(design_path)
+    output.write_text(text)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cinch-tone placement", description="common-centroid map of the unit array")
     parser.add_argument("design", help="design/<kit>.toml")
-    parser.add_argument("--tcl", help="write the map and sizes as Tcl for the layout script")
+    parser.add_argument("--tcl", help="write the map and sizes as Tcl for the layout script, into a folder that exists")
     args = parser.parse_args(argv)
     try:
+        # Check every input first
         labels, allocation = from_design(args.design)
+        if args.tcl:
+            paths.check_file(args.tcl, "the Tcl file", PlacementError, make_folder=False)
+            text = tcl_text(args.design)
+
+        # Print the map
         print(f"placement: {len(allocation)} groups, {sum(allocation)} units, "
               f"{len(labels)} x {len(labels[0])} slots with dummies")
         print(render(labels))
-        print("group  units  centroid row  centroid column")
+        rows = []
         for index in range(len(allocation)):
             row, column, count = centroid(labels, GROUP_LABELS[index])
-            print(f"{GROUP_LABELS[index]:5}  {count:5}  {row:12.3f}  {column:15.3f}")
+            rows.append([GROUP_LABELS[index], count, f"{row:.3f}", f"{column:.3f}"])
+        print_table(["group", "units", "centroid row", "centroid column"], rows, right=(1, 2, 3))
+
+        # Write the layout parameters
         if args.tcl:
-            write_tcl(args.design, args.tcl)
+            pathlib.Path(args.tcl).write_text(text)
             print(f"placement: wrote {args.tcl}")
     except (PlacementError, design_file.DesignError) as error:
         print(f"placement: error: {error}", file=sys.stderr)

@@ -5,7 +5,8 @@ import re
 import sys
 
 from cinch_tone import design as design_file
-from cinch_tone import placement
+from cinch_tone import kit as kits
+from cinch_tone import paths, placement, spectrum
 
 INSTANCE = re.compile(r"^C \{[^}]*\} [-\d.]+ [-\d.]+ \d \d \{name=(\S+)\n(.*?)^\}", re.S | re.M)
 
@@ -19,18 +20,25 @@ SYMBOL_ATTRIBUTES = {
     "sky130": {"width": ("W", ""), "length": ("L", ""), "count": ("mult", "")},
     "sg13g2": {"width": ("w", "u"), "length": ("l", "u"), "count": ("m", "")},
 }
+SYMBOL_LIBRARIES = {"sky130": "sky130_fd_pr", "sg13g2": "sg13g2_pr"}
+SYMBOL = re.compile(r"^C \{([^/}]+)/[^}]*\}", re.M)
+
+# Allow the design file's rounding
+# The design file keeps four digits of the tt prediction. Many allocations share the fundamental of
+# 5/8/8/5 within 0.2%, but their HD3 and HD7 move THD by far more than 0.02 dB.
+AMPLITUDE_TOLERANCE = 2e-3
+DECIBEL_TOLERANCE = 0.02
 
 
 def adder_sizes(design_path):
     design = design_file.load(design_path)
-    kit = design.get("kit")
-    if kit not in SYMBOL_ATTRIBUTES:
-        raise SchematicError(f"kit {kit!r} has no schematic (known: {', '.join(SYMBOL_ATTRIBUTES)})")
+    kit = design_file.kit_name(design)
     labels, allocation = placement.from_design(design_path)
     if len(allocation) != 4:
         raise SchematicError(f"the adder schematic has four groups, the design has {len(allocation)}")
-    unit = {"width": design_file.adder_value(design, "unit_w_um"), "length": design_file.adder_value(design, "unit_l_um")}
-    switch = {"width": design_file.adder_value(design, "switch_w_um"), "length": design_file.adder_value(design, "switch_l_um")}
+    unit = {"width": design_file.size_value(design, "unit_w_um"), "length": design_file.size_value(design, "unit_l_um")}
+    switch = {"width": design_file.size_value(design, "switch_w_um"),
+              "length": design_file.size_value(design, "switch_l_um")}
     dummies = sum(row.count(placement.DUMMY) for row in labels)
     sizes = {}
     for group, count in enumerate(allocation, start=1):
@@ -47,6 +55,45 @@ def adder_sizes(design_path):
 
 def number(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def check_schematic_kit(design_path, schematic_path, text):
+    # Name both kits in words
+    kit = design_file.kit_name(design_file.load(design_path))
+    used = {name for name, library in SYMBOL_LIBRARIES.items() if library in SYMBOL.findall(text)}
+    if used and kit not in used:
+        drawn = " and ".join(kits.title(name) for name in sorted(used))
+        raise SchematicError(f"{design_path} is sized for {kits.title(kit)}, but {schematic_path} is drawn with "
+                             f"{drawn} devices")
+    if not used:
+        raise SchematicError(f"{schematic_path} holds no {kits.title(kit)} device "
+                             f"({SYMBOL_LIBRARIES[kit]} symbols)")
+    return kit
+
+
+def check_follows_allocation(design_path):
+    # Recompute the tt figures from the drawn sizes
+    design = design_file.load(design_path)
+    try:
+        adder, parts, expected = design["adder"], design["filter"], design["prediction"]["tt"]
+        values = {name: parts[key] * scale for name, key, scale, required, _ in spectrum.LADDER_INPUTS
+                  if required or key in parts}
+        result = spectrum.predict(adder["allocation"], adder["unit_current_ua"] * 1e-6, spectrum.Ladder(**values))
+        amplitude, hd9, thd = (float(expected[key]) for key in ("amplitude_vpp", "hd9_dbc", "thd_db"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SchematicError(f"{design_path} cannot be checked against its allocation, because [adder], [filter] "
+                             f"or [prediction.tt] is incomplete ({error})") from None
+
+    # Refuse a changed allocation
+    if (abs(result.amplitude_vpp / amplitude - 1) > AMPLITUDE_TOLERANCE or abs(result.hd(9) - hd9) > DECIBEL_TOLERANCE
+            or abs(result.thd_db - thd) > DECIBEL_TOLERANCE):
+        label = "/".join(str(count) for count in adder["allocation"])
+        raise SchematicError(f"{design_path}: the allocation {label} gives {result.amplitude_vpp:.4f} Vpp, HD9 "
+                             f"{result.hd(9):.2f} dBc and THD {result.thd_db:.2f} dB at tt through its filter, where "
+                             f"the file predicts {amplitude:.4f} Vpp, {hd9:.2f} dBc and {thd:.2f} dB, so its sizes no "
+                             f"longer follow its allocation; run cinch-tone size --kit {design['kit']} "
+                             f"--allocation {label}")
+    return result
 
 
 def write_sizes(text, sizes):
@@ -74,20 +121,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cinch-tone write", description="write design sizes into a schematic")
     parser.add_argument("design", help="design/<kit>.toml")
     parser.add_argument("schematic", help="the adder schematic to read")
-    parser.add_argument("--output", help="where to write (default: in place)")
+    parser.add_argument("--output", help="where to write (default build/<kit>/xschem/ with the schematic's name)")
     args = parser.parse_args(argv)
     source = pathlib.Path(args.schematic)
     try:
+        # Check every input first
         if not source.is_file():
             raise SchematicError(f"schematic {source} not found")
         sizes = adder_sizes(args.design)
-        text = write_sizes(source.read_text(), sizes)
-    except (SchematicError, placement.PlacementError, design_file.DesignError) as error:
+        text = source.read_text()
+        kit = check_schematic_kit(args.design, source, text)
+        check_follows_allocation(args.design)
+        text = write_sizes(text, sizes)
+        output = pathlib.Path(args.output) if args.output else paths.ROOT / "build" / kit / "xschem" / source.name
+        paths.check_file(output, "the output schematic", SchematicError)
+
+        # Write the sized copy
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+    except (SchematicError, placement.PlacementError, design_file.DesignError, OSError) as error:
         print(f"write: error: {error}", file=sys.stderr)
         return 1
-    output = pathlib.Path(args.output or args.schematic)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
     for name, size in sizes.items():
         print(f"{name:8}  " + "  ".join(f"{key}={value}" for key, value in size.items()))
     print(f"write: wrote {output}")

@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from cinch_tone import corners, design, pelgrom, report, spectrum, weights, yield_model
+from cinch_tone import corners, design, paths, report, spectrum, weights, yield_model
 from cinch_tone import kit as kits
 from cinch_tone.bias import BIAS_BRANCHES, BIAS_LENGTH_UM, Bias, choose_bias
 from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY, SPEC_CORNERS
@@ -22,7 +22,6 @@ from cinch_tone.targets import (AREA_TARGET_MM2, HEADROOM_MARGIN_V, TIMING_MARGI
                                 progress)
 from cinch_tone.unit_source import UNIT_LENGTHS, UNIT_WIDTHS, Unit, choose_unit
 
-ROOT = pelgrom.ROOT
 CLOCK = spectrum.SLOTS / spectrum.PERIOD
 FIBONACCI_UNITS = (26, 42, 68, 110)
 
@@ -185,7 +184,7 @@ def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets,
 
 
 def read_specification(kit_name):
-    path = ROOT / "signoff" / f"tonegen_{kit_name}.limits.toml"
+    path = paths.ROOT / "signoff" / f"tonegen_{kit_name}.limits.toml"
     table = design.read_toml(path, "specification", SizingError)
     rows = {row.get("name"): row for row in table.get("spec", [])}
     try:
@@ -230,7 +229,18 @@ def binding_failure(tried):
     return ranked[0]
 
 
-def size(kit_name, targets=None, work=None):
+def allocation_argument(text):
+    # Read A/B/B/A
+    parts = text.split("/")
+    if len(parts) != 4 or not all(part.strip().isdigit() for part in parts):
+        raise SizingError(f"--allocation {text!r} is not four whole unit counts written A/B/B/A, e.g. 8/13/13/8")
+    counts = [int(part) for part in parts]
+    if min(counts) < 1:
+        raise SizingError(f"--allocation {text} gives a group no units; every group needs at least one")
+    return counts
+
+
+def size(kit_name, targets=None, work=None, allocation=None):
     targets = targets or Targets()
     kit, kit_table, laws = load_inputs(kit_name)
     specification = read_specification(kit_name)
@@ -239,9 +249,23 @@ def size(kit_name, targets=None, work=None):
              f"{max(law.worst_mv for law in laws.values()):.1f} mV")
 
     # Simulate switches once
-    work = pathlib.Path(work) if work else ROOT / "build" / "sizing" / kit_name
+    work = pathlib.Path(work) if work else paths.ROOT / "build" / "sizing" / kit_name
     curves = simulate_switches(kit_name, kit_table, work)
     progress(f"{len(curves.candidates)} switch sizes simulated at {len(CORNER_NAMES)} corners in {work}")
+
+    # Size a given split
+    if allocation is not None:
+        label = weights.label(allocation)
+        progress(f"what-if: sizing {label} ({sum(allocation)} units) without a search")
+        found = size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets, window)
+        if found.failures:
+            # The mismatch screen runs at two edge spreads, so keep the first miss of each quantity
+            first = {}
+            for failure in found.failures:
+                first.setdefault((failure.target, failure.text.split(" is ")[0]), failure)
+            missed = "; ".join(f"{failure.target}: {failure.text}" for failure in first.values())
+            raise SizingError(f"{label} misses the design targets: {missed}")
+        return found, kit_table, specification
 
     # Try splits from the smallest
     tried = []
@@ -265,22 +289,36 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="sky130 or sg13g2")
     parser.add_argument("--area-mm2", type=float, default=AREA_TARGET_MM2,
                         help=f"area target in mm2 (default {AREA_TARGET_MM2:g})")
+    parser.add_argument("--allocation", help="size this split A/B/B/A instead of searching the Fibonacci splits "
+                                             "(default output build/sizing/<kit>/design_A_B_B_A.toml)")
     parser.add_argument("--output", help="design file to write (default design/<kit>.toml)")
     parser.add_argument("--work", help="ngspice run folders (default build/sizing/<kit>)")
     args = parser.parse_args(argv)
-    command = f"cinch-tone size --kit {args.kit}"
-    if args.area_mm2 != AREA_TARGET_MM2:
-        command += f" --area-mm2 {args.area_mm2:g}"
     started = time.monotonic()
     try:
+        # Check every input first
+        kits.check(args.kit, SizingError)
         if not math.isfinite(args.area_mm2) or args.area_mm2 <= 0:
             raise SizingError(f"the area target {args.area_mm2!r} mm2 is not a positive number")
+        command = f"cinch-tone size --kit {args.kit}"
+        if args.area_mm2 != AREA_TARGET_MM2:
+            command += f" --area-mm2 {args.area_mm2:g}"
+        output = paths.ROOT / "design" / f"{args.kit}.toml"
+        allocation = None
+        if args.allocation is not None:
+            allocation = allocation_argument(args.allocation)
+            command += f" --allocation {weights.label(allocation)}"
+            name = "_".join(str(count) for count in allocation)
+            output = paths.ROOT / "build" / "sizing" / args.kit / f"design_{name}.toml"
+        output = paths.check_file(args.output or output, "--output", SizingError)
+        work = paths.check_folder(args.work or paths.ROOT / "build" / "sizing" / args.kit, "--work", SizingError)
+
+        # Size and report
         targets = Targets(area_mm2=args.area_mm2)
-        found, kit_table, specification = size(args.kit, targets, args.work)
+        found, kit_table, specification = size(args.kit, targets, work, allocation)
         report.report(found, kit_table, specification, targets)
 
         # Write the design file
-        output = pathlib.Path(args.output) if args.output else ROOT / "design" / f"{args.kit}.toml"
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(report.design_text(found, kit_table, command, specification, targets))
         progress(f"wrote {output}")

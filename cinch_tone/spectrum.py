@@ -3,12 +3,14 @@ import argparse
 import dataclasses
 import math
 import numbers
+import re
 import sys
 
 import numpy as np
 
 from cinch_tone import design as design_file
 from cinch_tone import fft
+from cinch_tone import kit as kits
 
 PERIOD = 500e-9
 SLOTS = 10
@@ -218,7 +220,8 @@ TOML file:
 
 A design file written by the sizing step can be given as it is; other keys in
 [adder] and [filter] are ignored. DCV widens or narrows the high pulse about
-its centre. Lists on the command line are comma-separated.
+its centre. Lists on the command line are comma-separated, and may start with
+a minus (--spe-percent -0.1,0,0,0).
 """
 
 
@@ -244,6 +247,8 @@ def read_inputs(path):
     unknown = sorted(set(data.get("errors", {})) - {key for _, key in ERROR_INPUTS})
     if unknown:
         raise SpectrumError(f"{path}: [errors] has unknown keys {', '.join(unknown)}")
+    if "kit" in data:
+        kits.check(data["kit"], SpectrumError)
     return data
 
 
@@ -281,7 +286,23 @@ def gather(args):
     return allocation, unit_current, ladder, errors
 
 
+def join_negative_lists(argv):
+    # Bind a list that starts with a minus to its option, which argparse would take for an option itself
+    options = {"--allocation"} | {f"--{key.replace('_', '-')}" for _, key in ERROR_INPUTS}
+    joined = []
+    index = 0
+    while index < len(argv):
+        if argv[index] in options and index + 1 < len(argv) and re.fullmatch(r"-[\d.].*", argv[index + 1]):
+            joined.append(f"{argv[index]}={argv[index + 1]}")
+            index += 2
+        else:
+            joined.append(argv[index])
+            index += 1
+    return joined
+
+
 def main(argv=None):
+    argv = join_negative_lists(list(sys.argv[1:] if argv is None else argv))
     parser = argparse.ArgumentParser(prog="cinch-tone predict", description=DESCRIPTION,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("inputs", nargs="?", help="TOML file of inputs (see above)")

@@ -24,8 +24,8 @@ def with_allocation(text, allocation):
 
 
 def test_writer_follows_a_new_allocation(tmp_path):
-    design = tmp_path / "design.toml"
-    design.write_text(with_allocation((ROOT / "design" / "sky130.toml").read_text(), [8, 13, 13, 8]))
+    # Take a design that cinch-tone size --allocation 8/13/13/8 wrote
+    design = ROOT / "tests" / "cases" / "sky130_8_13_13_8.toml"
     source = ROOT / "xschem" / "sky130" / "steering_adder.sch"
     output = tmp_path / "out.sch"
     assert schematic.main([str(design), str(source), "--output", str(output)]) == 0
@@ -87,4 +87,18 @@ def test_sg13g2_sizes_carry_units(tmp_path):
 
 def test_unknown_kit_fails(tmp_path, capsys):
     assert write_with_design(tmp_path, sky130_design_with('kit = "sky130"', 'kit = "nokit"')) == 1
-    assert "kit 'nokit' has no schematic" in capsys.readouterr().err
+    assert "unknown kit 'nokit'; the kits are sky130, sg13g2" in capsys.readouterr().err
+
+
+def test_default_output_leaves_the_input(tmp_path, capsys):
+    # Write into build/ when no output is given
+    source = tmp_path / "steering_adder.sch"
+    source.write_text((ROOT / "xschem" / "sky130" / "steering_adder.sch").read_text())
+    before = source.read_text()
+    assert schematic.main([str(ROOT / "design" / "sky130.toml"), str(source)]) == 0
+    printed = capsys.readouterr().out
+    print(printed.splitlines()[-1])
+    written = ROOT / "build" / "sky130" / "xschem" / "steering_adder.sch"
+    assert printed.splitlines()[-1] == f"write: wrote {written}"
+    assert source.read_text() == before
+    assert written.read_text() == before

@@ -222,3 +222,50 @@ def test_switch_pick_in_either_order(preferred, other, expected):
         picked = pick_switch(dict(order))
         print(f"{[(switch, values['tt']['switch_margin']) for switch, values in order]} -> {picked}")
         assert picked == expected
+
+
+def test_what_if_allocation_is_what_size_writes(tmp_path, capsys):
+    # Re-derive every size for 8/13/13/8
+    case = ROOT / "tests" / "cases" / "sky130_8_13_13_8.toml"
+    output = tmp_path / "what_if.toml"
+    status = sizing.main(["--kit", "sky130", "--allocation", "8/13/13/8", "--output", str(output),
+                          "--work", str(tmp_path / "work")])
+    printed = capsys.readouterr()
+    print(printed.out[-1500:])
+    assert status == 0, printed.err
+    assert "what-if: sizing 8/13/13/8" in printed.out
+    assert output.read_text() == case.read_text(), \
+        "run cinch-tone size --kit sky130 --allocation 8/13/13/8 --output tests/cases/sky130_8_13_13_8.toml"
+    written = tomllib.loads(output.read_text())
+    committed_design = committed("sky130")
+    for table, key in [("adder", "unit_current_ua"), ("adder", "unit_l_um"), ("bias", "device_w_um"),
+                       ("filter", "r1_ohm")]:
+        print(f"[{table}] {key}: 5/8/8/5 {committed_design[table][key]}, 8/13/13/8 {written[table][key]}")
+    assert written["adder"]["unit_current_ua"] < committed_design["adder"]["unit_current_ua"]
+
+
+def test_what_if_that_misses_lists_every_target(tmp_path, capsys):
+    output = tmp_path / "what_if.toml"
+    status = sizing.main(["--kit", "sky130", "--allocation", "1/1/1/1", "--output", str(output),
+                          "--work", str(tmp_path / "work")])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert status == 1
+    assert printed.err.startswith("size: error: 1/1/1/1 misses the design targets: mismatch: HD3")
+    assert "yield: " in printed.err
+    assert not output.exists()
+
+
+# Keep a unit in every sized key
+UNITLESS_KEYS = {"allocation", "unit_nf", "dummy_ring", "mirror_ratio", "reference_units", "crossover",
+                 "r_bias_segments", "r1_segments", "r2_segments", "c1d_count"}
+UNIT_ENDINGS = ("_um", "_ua", "_pf", "_ohm", "_v", "_ps", "_pct", "_per_v")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_design_keys_carry_units(kit):
+    design = committed(kit)
+    for table in ("adder", "bias", "filter", "flop"):
+        for key in design[table]:
+            print(f"{kit} [{table}] {key}")
+            assert key in UNITLESS_KEYS or key.endswith(UNIT_ENDINGS), f"[{table}] {key} names no unit"

@@ -284,3 +284,18 @@ def test_unknown_kit_fails(tmp_path, capsys):
     assert "unknown kit 'nokit'" in error
     with pytest.raises(yield_model.YieldError):
         yield_model.read_kit("nokit", pelgrom.KITS_DIRECTORY)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_design_file_gives_the_sized_yield(kit):
+    # Read the design file as cinch-tone yield does
+    path = CASES.parent.parent / "design" / f"{kit}.toml"
+    inputs = yield_model.read_inputs(path)
+    expected = tomllib.loads(path.read_text())["prediction"]
+    result = yield_model.monte_carlo(inputs["allocation"], inputs["unit_current"], inputs["ladder"],
+                                     inputs["unit_sigma"], inputs["edge_sigma_ps"], inputs["load_sigma"])
+    both = result.shares()["both"]
+    print(f"{kit}: yield {both.share:.4f} ({both.low:.4f} to {both.high:.4f}) from {path.name}, "
+          f"size wrote {expected['yield_share']} {expected['yield_interval']}")
+    assert round(both.share, 4) == expected["yield_share"]
+    assert [round(both.low, 4), round(both.high, 4)] == expected["yield_interval"]

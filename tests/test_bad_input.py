@@ -1,0 +1,83 @@
+# Refusals of bad input
+import hashlib
+import pathlib
+import tomllib
+
+import pytest
+
+from cinch_tone import cli
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_input.toml").read_text())
+
+
+def changed_design(kit, changes, folder):
+    # Replace whole lines of the committed design
+    section = ""
+    done = set()
+    lines = []
+    for line in (ROOT / "design" / f"{kit}.toml").read_text().splitlines():
+        if line.startswith("["):
+            section = line.strip("[]") + "."
+        key = section + line.split("=")[0].strip() if "=" in line else None
+        if key in changes:
+            line = f"{line.split('=')[0].strip()} = {changes[key]}"
+            done.add(key)
+        lines.append(line)
+    assert done == set(changes), f"design/{kit}.toml has no line for {sorted(set(changes) - done)}"
+    path = folder / f"{kit}_changed.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def fill(text, places):
+    for name, value in places.items():
+        text = text.replace("{" + name + "}", str(value))
+    return text
+
+
+def snapshot(folder):
+    # Record every file under the folder and the committed designs
+    found = {str(path): hashlib.sha256(path.read_bytes()).hexdigest()
+             for path in sorted(folder.rglob("*")) if path.is_file()}
+    for path in sorted((ROOT / "design").glob("*.toml")):
+        found[str(path)] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return found
+
+
+def prepare(case, tmp_path, monkeypatch):
+    plain = tmp_path / "plain.txt"
+    plain.write_text("a plain file\n")
+    design = changed_design(case.get("kit", "sky130"), case.get("set", {}), tmp_path)
+    places = {"root": ROOT, "tmp": tmp_path, "file": plain, "design": design}
+    monkeypatch.chdir(tmp_path)
+    return [fill(part, places) for part in case["argv"]], places
+
+
+@pytest.mark.parametrize("case", CASES["refused"], ids=lambda case: case["name"])
+def test_refused(case, tmp_path, monkeypatch, capsys):
+    argv, places = prepare(case, tmp_path, monkeypatch)
+    before = snapshot(tmp_path)
+    print(f"{case['name']}: cinch-tone {' '.join(argv)}")
+    status = cli.main(argv)
+    printed = capsys.readouterr()
+    errors = [line for line in printed.err.splitlines() if line.strip()]
+    with capsys.disabled():
+        print(f"{case['name']}: exit {status}, {errors}")
+    assert status != 0
+    assert len(errors) == 1, f"expected one line on stderr, got {errors}"
+    assert fill(case["message"], places) in errors[0]
+    assert ": error: " in errors[0]
+    assert snapshot(tmp_path) == before, "a refused command wrote or changed a file"
+
+
+@pytest.mark.parametrize("case", CASES["accepted"], ids=lambda case: case["name"])
+def test_accepted(case, tmp_path, monkeypatch, capsys):
+    argv, places = prepare(case, tmp_path, monkeypatch)
+    print(f"{case['name']}: cinch-tone {' '.join(argv)}")
+    status = cli.main(argv)
+    printed = capsys.readouterr()
+    with capsys.disabled():
+        print(f"{case['name']}: exit {status}, last line {printed.out.splitlines()[-1:]}, errors {printed.err.strip()!r}")
+    assert status == 0, printed.err
+    assert fill(case["printed"], places) in printed.out.splitlines()
