@@ -192,7 +192,8 @@ def mos_deck(kit, polarity, width, length, pairs, seed):
     # Both kits draw mismatch once for each instance, so one deck holds many pairs
     for index in range(2 * pairs):
         lines.append(f"vd{index} dd d{index} 0")
-        lines.append(f"x{index} d{index} g 0 0 {device} w={ngspice.spice_size(kit, width)} l={ngspice.spice_size(kit, length)}")
+        lines.append(f"x{index} d{index} g 0 0 {device} w={ngspice.spice_size(kit, width)} "
+                     f"l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vd{index})" for index in range(2 * pairs)]
     sweep = f"dc vg 0 {sign * supply:g} {sign * SWEEP_STEP:g}"
     return "\n".join(lines + ngspice.control_lines(saved, sweep, seed)) + "\n"
@@ -205,7 +206,8 @@ def resistor_deck(kit, width, length, pairs, seed):
     lines.append(f"vr rr 0 {RESISTOR_VOLTAGE:g}")
     for index in range(2 * pairs):
         lines.append(f"vr{index} rr r{index} 0")
-        lines.append(f"x{index} r{index} 0 0 {device} w={ngspice.spice_size(kit, width)} l={ngspice.spice_size(kit, length)}")
+        lines.append(f"x{index} r{index} 0 0 {device} w={ngspice.spice_size(kit, width)} "
+                     f"l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vr{index})" for index in range(2 * pairs)]
     return "\n".join(lines + ngspice.control_lines(saved, "op", seed)) + "\n"
 

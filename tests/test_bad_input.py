@@ -78,6 +78,7 @@ def test_accepted(case, tmp_path, monkeypatch, capsys):
     status = cli.main(argv)
     printed = capsys.readouterr()
     with capsys.disabled():
-        print(f"{case['name']}: exit {status}, last line {printed.out.splitlines()[-1:]}, errors {printed.err.strip()!r}")
+        print(f"{case['name']}: exit {status}, last line {printed.out.splitlines()[-1:]}, "
+              f"errors {printed.err.strip()!r}")
     assert status == 0, printed.err
     assert fill(case["printed"], places) in printed.out.splitlines()

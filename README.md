@@ -20,8 +20,8 @@ The adder passes DRC, LVS and extraction in `signoff` on both kits. The figures 
 
 | kit | cell size | area | transistors extracted | wiring capacitance |
 |---|---|---|---|---|
-| SKY130 | 48.78 x 30.87 um | 1525.8 um2 | 64 | 195 fF |
-| IHP SG13G2 | 59.68 x 31.20 um | 1867.5 um2 | 64 | 211 fF |
+| SKY130 | 49.03 x 31.12 um | 1525.8 um2 | 64 | 195 fF |
+| IHP SG13G2 | 59.74 x 31.26 um | 1867.5 um2 | 64 | 211 fF |
 
 Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are held at the top cell `tonegen`, which is not built yet.
 
@@ -33,9 +33,9 @@ Every part of the statement of work that is not built yet is listed in `signoff/
 | pytest | the tests |
 | xschem | schematics and their netlists |
 | Magic | layout, with the kit's device generators |
-| KLayout (Python module `klayout`) | the guard ring check |
+| KLayout (Python module `klayout`) | the guard ring check and the adder size test |
 | Netgen | used by `signoff` for LVS |
-| ngspice | used by `signoff` for simulation, and by the ladder test of `cinch_tone.spectrum` |
+| ngspice | used by `signoff` for simulation, and by the `pelgrom`, `corners` and `size` subcommands and the ladder tests |
 | `signoff` | the project's sign-off, installed on the machine |
 | SKY130 and IHP SG13G2 | process kits under `PDK_ROOT` |
 
@@ -49,7 +49,7 @@ On a fresh machine, this command installs the Python packages, builds every netl
 make setup signoff
 ```
 
-This command installs the Python packages and runs the tests:
+This command installs the Python packages and runs the tests, printing each test's progress lines as it runs:
 
 ```
 make setup test
@@ -59,7 +59,7 @@ make setup test
 
 ## The sizing tool
 
-The command `cinch-tone` is installed with the package. Each subcommand prints its progress and a result table, and exits non-zero with a plain message on a missing or garbled input.
+The command `cinch-tone` is installed with the package. Each subcommand prints its progress and a result table. On a missing or garbled input, an unknown kit or an output path that cannot be written, it prints one line that starts with `<subcommand>: error:`, exits non-zero and writes nothing. The cases that are tried are listed in `tests/cases/bad_input.toml`.
 
 | subcommand | does |
 |---|---|
@@ -67,8 +67,8 @@ The command `cinch-tone` is installed with the package. Each subcommand prints i
 | `predict` | each harmonic, THD, SFDR, DC and amplitude of the filtered output, from the allocation, the ladder and the timing and weight errors |
 | `pelgrom` | Pelgrom coefficients of a kit's NMOS, PMOS and load resistor, fitted from the project's own ngspice Monte Carlo (see `doc/pelgrom.md`) |
 | `corners` | resistance, capacitance and bias VGS of a kit at the specification's corners |
-| `yield` | predicted THD and SFDR yield by Monte Carlo on the spectrum model, with its 95% interval |
-| `size` | every size of the generator against the design targets, written to `design/<kit>.toml` (see `doc/sizing.md`) |
+| `yield` | predicted THD and SFDR yield of a design file by Monte Carlo on the spectrum model, with its 95% interval |
+| `size` | every size of the generator against the design targets, written to `design/<kit>.toml`, or for one given allocation with `--allocation A/B/B/A` (see `doc/sizing.md`) |
 | `placement` | the common-centroid map of the unit array |
 | `write` | the sizes of `design/<kit>.toml` written into a schematic |
 
@@ -104,20 +104,20 @@ predict: ladder loss 2.92 dB at 2 MHz, 29.34 dB at 18 MHz
 predict: dcv_percent  +0.2 -0.1 +0.05 +0
 predict: spe_percent  +0.1 +0 -0.15 +0.05
 predict: mv_percent   +0.5 -0.3 +0.2 -0.4
-quantity               value
-amplitude_vpp         0.4973
-dc_mv                 -0.154
-thd_db                -45.04
-sfdr_dbc               45.66   largest spur hd9
-hd2_dbc               -65.21
-hd3_dbc               -55.12
-hd4_dbc               -64.43
-hd5_dbc               -67.63
-hd6_dbc               -70.36
+quantity         value
+amplitude_vpp   0.4973
+dc_mv           -0.154
+thd_db          -45.04
+sfdr_dbc         45.66  largest spur hd9
+hd2_dbc         -65.21
+hd3_dbc         -55.12
+hd4_dbc         -64.43
+hd5_dbc         -67.63
+hd6_dbc         -70.36
 ...
 ```
 
-Note that DCV here is the deviation of the duty cycle itself from 50%, which moves both edges of a phase by half of it about the pulse centre. "On-chip generation of high-frequency sinusoidal signals using harmonic cancellation technique" (section 3.2.1) writes the duty cycle as 50% + DCV/2, so its DCV is twice the one used here.
+A list that starts with a minus is read as a value (`--spe-percent -0.1,0,0,0`). Note that DCV here is the deviation of the duty cycle itself from 50%, which moves both edges of a phase by half of it about the pulse centre. "On-chip generation of high-frequency sinusoidal signals using harmonic cancellation technique" (section 3.2.1) writes the duty cycle as 50% + DCV/2, so its DCV is twice the one used here.
 
 `cinch_tone.fft` is the coherent FFT that the benches will use. It accepts only a whole number of periods of exactly 250 samples each, taken every 2 ns, and leaves the DC bin out of SFDR.
 
@@ -144,7 +144,36 @@ D          5         3.000            3.600
 
 ## Sizes
 
-All sizes are held in `design/<kit>.toml`, which `cinch-tone size --kit <kit>` writes. The schematic writer (`python3 -m cinch_tone.schematic`) writes them into a copy of the schematic before netlisting, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The test suite fails when the committed schematic differs from its sizes.
+All sizes are held in `design/<kit>.toml`, which `cinch-tone size --kit <kit>` writes. Each key names its unit (`unit_w_um`, `current_ua`, `r1_ohm`), and a key without one is a count. Every subcommand that takes a design reads this one format: `predict`, `yield`, `placement` and `write`.
+
+The schematic writer writes the sizes into a copy of the schematic before netlisting, to `build/<kit>/xschem/` unless you give `--output`, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The writer refuses a design whose allocation was changed by hand: it recomputes the amplitude, HD9 and THD at tt from the allocation and the filter in the file, and these must match the file's own prediction. You get a design for another allocation, with every dependent size derived again, from a what-if run:
+
+```
+cinch-tone size --kit sky130 --allocation 8/13/13/8
+```
+
+which writes `build/sizing/sky130/design_8_13_13_8.toml` unless you give `--output`. The test suite fails when the committed schematic differs from its sizes.
+
+The adder's pitches and each kit generator's offsets are held in `cinch_tone/adder_layout.py`. The placement module writes them into the parameter file that the layout script reads, and the area estimate of the sizing step uses the same numbers, so the estimate equals the drawn cell. A test builds the adder with Magic for the committed and for a what-if design on both kits and holds its bounding box to the estimate within 0.1 um.
+
+## Package
+
+| module | does |
+|---|---|
+| `cli` | the `cinch-tone` command and its subcommands |
+| `weights` | exact weights and integer allocations |
+| `spectrum` | the `predict` subcommand: harmonics of the filtered output from timing and weight errors |
+| `fft` | coherent FFT of a simulated waveform |
+| `pelgrom`, `corners` | the kits' mismatch coefficients and corner tables, from ngspice |
+| `ngspice` | kit set-up, decks, run folders and raw files, shared by `pelgrom`, `corners` and `switch` |
+| `yield_model` | Monte Carlo yield on the spectrum model |
+| `sizing` | the `size` subcommand: split search, what-if runs and the checks of a whole design |
+| `targets` | the design targets and their margins |
+| `device_law`, `ladder`, `bias`, `mismatch`, `unit_source`, `switch`, `area` | one design step each |
+| `report` | the printed tables and the design file that `size` writes |
+| `adder_layout`, `placement` | the adder geometry and the common-centroid map |
+| `schematic` | the `write` subcommand |
+| `design`, `kit`, `paths`, `table` | design file access, the kit list, output paths and the table printer |
 
 ## Guard ring check
 
@@ -164,7 +193,7 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `design/` | sizes, one file for each kit |
 | `xschem/<kit>/` | schematics and symbols |
 | `layout/steering_adder.tcl` | the adder layout, shared by both kits |
-| `layout/<kit>/` | the kit's device offsets, taps and generator calls for each layout |
+| `layout/<kit>/` | the kit's taps and generator calls for each layout |
 | `layout/check_guard_ring.py` | the guard ring check |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` |

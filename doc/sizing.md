@@ -18,6 +18,9 @@ Each run reads the Pelgrom coefficients (`cinch_tone/kits/<kit>.toml`), the corn
 | `--output FILE` | writes the design file elsewhere |
 | `--work FOLDER` | puts the ngspice run folders elsewhere |
 | `--area-mm2 VALUE` | replaces the area target of 0.025 mm2, for what-if runs; the file then records the option in its first line |
+| `--allocation A/B/B/A` | sizes this split alone instead of searching, and writes `build/sizing/<kit>/design_A_B_B_A.toml` unless you give `--output` |
+
+The output file and the run folder are checked before any sizing starts. A folder given as `--output`, or a path under a plain file, is refused with a one-line message, and nothing is written.
 
 When no split meets the targets, the run ends with a plain message that names the binding constraint and writes nothing, for example with `--area-mm2 0.005`:
 
@@ -25,11 +28,11 @@ When no split meets the targets, the run ends with a plain message that names th
 size: error: no Fibonacci split meets the design targets; the binding constraint is area: the area estimate is 0.0187 mm2, above the limit of 0.005 mm2 (split 5/8/8/5)
 ```
 
-After a run, you write the sizes into the committed schematics and rebuild:
+After a run, you write the sizes into the committed schematics and rebuild. Without `--output` the writer leaves its input alone and writes into `build/<kit>/xschem/`.
 
 ```
-python3 -m cinch_tone.schematic design/sky130.toml xschem/sky130/steering_adder.sch
-python3 -m cinch_tone.schematic design/sg13g2.toml xschem/sg13g2/steering_adder.sch
+python3 -m cinch_tone.schematic design/sky130.toml xschem/sky130/steering_adder.sch --output xschem/sky130/steering_adder.sch
+python3 -m cinch_tone.schematic design/sg13g2.toml xschem/sg13g2/steering_adder.sch --output xschem/sg13g2/steering_adder.sch
 make all
 ```
 
@@ -37,6 +40,11 @@ make all
 |---|---|---|---|
 | Z1 | `cinch-tone size --kit sky130` | 6.0 s | 2.8 s |
 | Z2 | `cinch-tone size --kit sg13g2` | 6.7 s | 3.2 s |
+| Z3 | `cinch-tone size --kit sky130`, with the adder outline of `cinch_tone.adder_layout` | 7.3 s | 3.3 s |
+| Z4 | `cinch-tone size --kit sg13g2`, with the same outline | 7.4 s | 3.5 s |
+| W1 | `cinch-tone size --kit sky130 --allocation 8/13/13/8` | 7.2 s | 3.3 s |
+
+Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved (see Area).
 | S1 | `signoff run signoff/tonegen_sky130.toml --only drc,lvs,pex` | 8.9 s | |
 | S2 | `signoff run signoff/tonegen_sg13g2.toml --only drc,lvs,pex` | 14.3 s | |
 
@@ -148,21 +156,39 @@ The edge estimate takes four stages from the clock to the switch gate, each of 6
 
 ## Area
 
-Made by runs Z1 and Z2. The adder follows the pitches of its layout script, and matches the drawn cell (48.78 x 30.87 um on SKY130 and 59.68 x 31.20 um on SG13G2, from `make all`). The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the digital cells 258 transistors with 1.5 um around each, and routing adds a quarter of the rest.
+Made by runs Z3 and Z4. The adder outline comes from `cinch_tone.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2. It equals the drawn cell, 49.03 x 31.12 um on SKY130 and 59.74 x 31.26 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). Runs Z1 and Z2 left the implant out and gave 1506 and 1862 um2 for the adder. The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the digital cells 258 transistors with 1.5 um around each, and routing adds a quarter of the rest.
 
 | part | SKY130 um2 | IHP SG13G2 um2 |
 |---|---|---|
-| steering adder | 1506 | 1862 |
+| steering adder | 1526 | 1867 |
 | load resistors R1 | 551 | 362 |
 | series resistors R2 | 4265 | 2850 |
 | capacitors C1d | 3469 | 4560 |
 | bias resistor | 3782 | 2124 |
 | bias devices | 480 | 457 |
 | counter, flops, drivers | 907 | 725 |
-| routing | 3740 | 3235 |
-| total | 18699 | 16175 |
+| routing | 3745 | 3236 |
+| total | 18724 | 16182 |
 | design target | 25000 | 25000 |
 | specification | 50000 | 50000 |
+
+## What-if runs
+
+A what-if run sizes one split without the search and derives every size that depends on it again. Run W1 sized 8/13/13/8 on SKY130, and its design file is kept as `tests/cases/sky130_8_13_13_8.toml`, which the test suite rewrites and compares. The ladder does not change, because HD9 and C2/C1 do not depend on the split, but the unit current, the unit and the bias do.
+
+| quantity | 5/8/8/5 (run Z3) | 8/13/13/8 (run W1) |
+|---|---|---|
+| unit source W/L | 1 / 4.7 um | 1 / 3.6 um |
+| unit current at tt | 1.894 uA | 1.169 uA |
+| unit sigma(dI/I), limit | 1.321%, 1.330% | 2.233%, 2.511% |
+| bias NMOS W, current at tt | 8 um, 7.576 uA | 4 um, 4.678 uA |
+| HD3 of 99% of samples at ff_cold | -60.03 dBc | -60.92 dBc |
+| amplitude at tt, ss_hot, ff_cold | 0.3593, 0.2651, 0.4526 Vpp | 0.3589, 0.2657, 0.4515 Vpp |
+| supply current at ff_cold | 0.129 mA | 0.118 mA |
+| bias loop margin at tt_low | 57 mV | 61 mV |
+| area | 18724 um2 | 21792 um2 |
+
+The larger split meets the targets with a smaller unit, but its adder is larger, so the search keeps 5/8/8/5.
 
 ## Binding constraints
 
