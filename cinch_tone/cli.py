@@ -2,8 +2,10 @@
 import argparse
 import importlib
 import math
+import os
 import sys
 
+from cinch_tone import arguments
 from cinch_tone import weights as weights_module
 from cinch_tone.table import print_table
 
@@ -47,7 +49,7 @@ def dbc(value):
 
 
 def run_weights(argv):
-    parser = argparse.ArgumentParser(prog="cinch-tone weights",
+    parser = arguments.Parser(prog="cinch-tone weights",
                                      description="exact harmonic-cancelling weights and their integer allocation")
     parser.add_argument("--grid", type=int, required=True, help="N of the T/N time grid (even, N/2 counter stages)")
     parser.add_argument("--cancel", type=harmonic_list, required=True, help="odd harmonics to cancel, e.g. 3,5,7")
@@ -141,8 +143,8 @@ def usage(stream):
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv:
-        print("cinch-tone: error: no subcommand given", file=sys.stderr)
-        usage(sys.stderr)
+        print(f"cinch-tone: error: no subcommand given; the subcommands are {', '.join(COMMANDS)} (see --help)",
+              file=sys.stderr)
         return 2
     command, rest = argv[0], argv[1:]
     if command in ("-h", "--help"):
@@ -152,10 +154,21 @@ def main(argv=None):
         return run_weights(rest)
     if command in DISPATCH:
         return dispatch(command, rest)
-    print(f"cinch-tone: error: unknown subcommand {command!r}", file=sys.stderr)
-    usage(sys.stderr)
+    print(f"cinch-tone: error: unknown subcommand {command!r}; the subcommands are {', '.join(COMMANDS)} "
+          f"(see --help)", file=sys.stderr)
     return 2
 
 
+def run():
+    # Stop quietly when a reader such as head closes the pipe early
+    try:
+        status = main()
+        sys.stdout.flush()
+    except BrokenPipeError:
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        status = 1
+    return status
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run())

@@ -1,5 +1,4 @@
 # Corner behaviour of the amplitude and filter parts
-import argparse
 import math
 import os
 import pathlib
@@ -9,7 +8,7 @@ import time
 
 import numpy as np
 
-from cinch_tone import design, ngspice, paths, pelgrom
+from cinch_tone import arguments, design, ngspice, paths, pelgrom
 from cinch_tone import kit as kits
 from cinch_tone.table import print_table
 
@@ -419,7 +418,7 @@ def report(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cinch-tone corners",
+    parser = arguments.Parser(prog="cinch-tone corners",
                                      description="resistor, capacitor and bias VGS at the specification's corners")
     parser.add_argument("--kit", required=True, help="sky130 or sg13g2")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
@@ -430,8 +429,8 @@ def main(argv=None):
         # Check every input first
         kit_setup(args.kit)
         pelgrom.check_counts(args.jobs, None, CornersError)
-        work = pathlib.Path(args.work) if args.work else paths.ROOT / "build" / "corners" / args.kit
-        paths.check_folder(work, "--work", CornersError)
+        work = paths.ROOT / "build" / "corners" / args.kit if args.work is None else args.work
+        work = paths.check_folder(work, "--work", CornersError)
         paths.check_folder(args.kits_dir, "--kits-dir", CornersError)
         workers = min(args.jobs, os.cpu_count() or 1)
         command = f"cinch-tone corners --kit {args.kit}"

@@ -5,6 +5,9 @@ import tomllib
 
 from cinch_tone import kit as kits
 
+SMALLEST_UM = 0.01
+LARGEST_UM = 10000.0
+
 
 class DesignError(ValueError):
     pass
@@ -12,20 +15,24 @@ class DesignError(ValueError):
 
 def read_toml(path, description, error_class):
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise error_class(f"{description} {path} not found")
     try:
+        if not path.is_file():
+            raise error_class(f"{description} {path} not found")
         with path.open("rb") as handle:
             return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise error_class(f"{description} {path} is not valid TOML: {error}") from None
     except UnicodeDecodeError:
         raise error_class(f"{description} {path} is not text") from None
+    except RecursionError:
+        raise error_class(f"{description} {path} nests too deeply to be read") from None
+    except OSError as error:
+        raise error_class(f"{description} {path} cannot be read ({error.strerror})") from None
 
 
 def load(path):
     design = read_toml(path, "design file", DesignError)
-    if "adder" not in design:
+    if not isinstance(design.get("adder"), dict):
         raise DesignError(f"design file {path} has no [adder] table")
     return design
 
@@ -46,6 +53,8 @@ def size_value(design, key):
     value = adder_value(design, key)
     if not math.isfinite(value) or value <= 0:
         raise DesignError(f"[adder] {key} = {value!r} is not a positive size")
+    if not SMALLEST_UM <= value <= LARGEST_UM:
+        raise DesignError(f"[adder] {key} = {value:g} um is not a drawable size ({SMALLEST_UM:g} to {LARGEST_UM:g} um)")
     return value
 
 

@@ -1,11 +1,12 @@
 # Coherent FFT of the output tone
-import argparse
 import dataclasses
 import math
 import pathlib
 import sys
 
 import numpy as np
+
+from cinch_tone import arguments
 
 from cinch_tone.table import format_table
 
@@ -173,7 +174,7 @@ def is_number(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = arguments.Parser(
         prog="cinch_tone.fft",
         description="Coherent FFT of a differential waveform sampled at t0 + n x 2 ns, "
                     "250 samples for each 500 ns period, with a rectangular window.")

@@ -26,6 +26,8 @@ FACTS = {
 
 
 def check(name, error_class):
+    if name is None:
+        raise error_class(f"no kit is given; the kits are {', '.join(NAMES)}")
     if not isinstance(name, str) or name not in NAMES:
         raise error_class(f"unknown kit {name!r}; the kits are {', '.join(NAMES)}")
     return name

@@ -12,9 +12,17 @@ def nearest_existing(path):
     return pathlib.Path(".")
 
 
-def check_folder(path, name, error_class):
+def given(raw, name, error_class):
+    # Refuse an empty path, which pathlib would read as the working folder
+    text = os.fspath(raw)
+    if not text.strip():
+        raise error_class(f"{name} is empty; give a path")
+    return pathlib.Path(text), text
+
+
+def check_folder(raw, name, error_class):
     # Refuse a folder that cannot be made
-    path = pathlib.Path(path)
+    path, _ = given(raw, name, error_class)
     existing = nearest_existing(path)
     if existing == path and not path.is_dir():
         raise error_class(f"{name} {path} is a file, not a folder")
@@ -25,11 +33,11 @@ def check_folder(path, name, error_class):
     return path
 
 
-def check_file(path, name, error_class, make_folder=True):
+def check_file(raw, name, error_class, make_folder=True):
     # Refuse a file that cannot be written
-    path = pathlib.Path(path)
-    if path.is_dir():
-        raise error_class(f"{name} {path} is a folder; give a file name")
+    path, text = given(raw, name, error_class)
+    if path.is_dir() or text.endswith(("/", os.sep)):
+        raise error_class(f"{name} {text} is a folder; give a file name")
     existing = nearest_existing(path.parent)
     if not make_folder and existing != path.parent and not existing.is_file():
         raise error_class(f"{name} {path} lies in {path.parent}, which does not exist")
@@ -37,4 +45,14 @@ def check_file(path, name, error_class, make_folder=True):
         raise error_class(f"{name} {path} cannot be written, because {existing} is a file")
     if not os.access(existing, os.W_OK | os.X_OK) or (path.exists() and not os.access(path, os.W_OK)):
         raise error_class(f"{name} {path} cannot be written here")
+    return path
+
+
+def write_text(raw, text, name, error_class):
+    # Report a failed write in one line
+    path = pathlib.Path(raw)
+    try:
+        path.write_text(text)
+    except OSError as error:
+        raise error_class(f"{name} {path} could not be written ({error.strerror or error})") from None
     return path

@@ -1,5 +1,4 @@
 # Pelgrom mismatch coefficients
-import argparse
 import csv
 import math
 import os
@@ -10,8 +9,8 @@ import time
 import numpy as np
 from scipy import stats
 
+from cinch_tone import arguments, ngspice, paths
 from cinch_tone import kit as kits
-from cinch_tone import ngspice, paths
 from cinch_tone.table import print_table
 
 KITS_DIRECTORY = pathlib.Path(__file__).resolve().parent / "kits"
@@ -430,7 +429,7 @@ def check_counts(jobs, seed, error_class):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cinch-tone pelgrom",
+    parser = arguments.Parser(prog="cinch-tone pelgrom",
                                      description="fit Pelgrom coefficients from ngspice Monte Carlo of device pairs")
     parser.add_argument("--kit", required=True, help="sky130 or sg13g2")
     parser.add_argument("--pairs", type=int, default=1000, help="device pairs per geometry")
@@ -448,8 +447,8 @@ def main(argv=None):
                                f"geometry")
         check_counts(args.jobs, args.seed, PelgromError)
         workers = min(args.jobs, os.cpu_count() or 1)
-        work = pathlib.Path(args.work) if args.work else paths.ROOT / "build" / "pelgrom" / args.kit
-        paths.check_folder(work, "--work", PelgromError)
+        work = paths.ROOT / "build" / "pelgrom" / args.kit if args.work is None else args.work
+        work = paths.check_folder(work, "--work", PelgromError)
         paths.check_folder(args.kits_dir, "--kits-dir", PelgromError)
         paths.check_folder(args.cases_dir, "--cases-dir", PelgromError)
         command = f"cinch-tone pelgrom --kit {args.kit} --pairs {args.pairs} --seed {args.seed}"

@@ -1,15 +1,15 @@
 # Common-centroid unit map
-import argparse
 import math
-import pathlib
 import sys
 
-from cinch_tone import adder_layout, paths
+from cinch_tone import adder_layout, arguments, paths
 from cinch_tone import design as design_file
 from cinch_tone.table import print_table
 
 GROUP_LABELS = "ABCDEFGH"
 DUMMY = "."
+MAX_UNITS = 10000
+MAX_DUMMY_RING = 4
 
 
 class PlacementError(ValueError):
@@ -26,6 +26,8 @@ def check_allocation(allocation):
             raise PlacementError(f"group {index + 1} count {count!r} is not an integer")
         if count <= 0:
             raise PlacementError(f"group {index + 1} count {count} is not positive")
+    if sum(allocation) > MAX_UNITS:
+        raise PlacementError(f"the allocation holds {sum(allocation)} units, more than {MAX_UNITS}")
 
 
 def array_shape(total):
@@ -155,6 +157,8 @@ def from_design(path):
     if not isinstance(allocation, list):
         raise PlacementError("[adder] allocation is missing or not a list")
     ring = design_file.adder_value(design, "dummy_ring", int)
+    if not 0 <= ring <= MAX_DUMMY_RING:
+        raise PlacementError(f"[adder] dummy_ring = {ring} lies outside 0 to {MAX_DUMMY_RING}")
     return add_dummy_ring(place(allocation), ring), allocation
 
 
@@ -178,19 +182,18 @@ def tcl_text(design_path):
 
 def write_tcl(design_path, output):
     output = paths.check_file(output, "the Tcl file", PlacementError, make_folder=False)
-    text = tcl_text(design_path)
-    output.write_text(text)
+    paths.write_text(output, tcl_text(design_path), "the Tcl file", PlacementError)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cinch-tone placement", description="common-centroid map of the unit array")
+    parser = arguments.Parser(prog="cinch-tone placement", description="common-centroid map of the unit array")
     parser.add_argument("design", help="design/<kit>.toml")
     parser.add_argument("--tcl", help="write the map and sizes as Tcl for the layout script, into a folder that exists")
     args = parser.parse_args(argv)
     try:
         # Check every input first
         labels, allocation = from_design(args.design)
-        if args.tcl:
+        if args.tcl is not None:
             paths.check_file(args.tcl, "the Tcl file", PlacementError, make_folder=False)
             text = tcl_text(args.design)
 
@@ -205,8 +208,8 @@ def main(argv=None):
         print_table(["group", "units", "centroid row", "centroid column"], rows, right=(1, 2, 3))
 
         # Write the layout parameters
-        if args.tcl:
-            pathlib.Path(args.tcl).write_text(text)
+        if args.tcl is not None:
+            paths.write_text(args.tcl, text, "the Tcl file", PlacementError)
             print(f"placement: wrote {args.tcl}")
     except (PlacementError, design_file.DesignError) as error:
         print(f"placement: error: {error}", file=sys.stderr)

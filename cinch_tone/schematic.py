@@ -1,12 +1,12 @@
 # Schematic size writer
-import argparse
+import math
 import pathlib
 import re
 import sys
 
+from cinch_tone import arguments, paths, placement, spectrum
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
-from cinch_tone import paths, placement, spectrum
 
 INSTANCE = re.compile(r"^C \{[^}]*\} [-\d.]+ [-\d.]+ \d \d \{name=(\S+)\n(.*?)^\}", re.S | re.M)
 
@@ -76,13 +76,21 @@ def check_follows_allocation(design_path):
     design = design_file.load(design_path)
     try:
         adder, parts, expected = design["adder"], design["filter"], design["prediction"]["tt"]
-        values = {name: parts[key] * scale for name, key, scale, required, _ in spectrum.LADDER_INPUTS
-                  if required or key in parts}
-        result = spectrum.predict(adder["allocation"], adder["unit_current_ua"] * 1e-6, spectrum.Ladder(**values))
-        amplitude, hd9, thd = (float(expected[key]) for key in ("amplitude_vpp", "hd9_dbc", "thd_db"))
-    except (KeyError, TypeError, ValueError) as error:
-        raise SchematicError(f"{design_path} cannot be checked against its allocation, because [adder], [filter] "
-                             f"or [prediction.tt] is incomplete ({error})") from None
+        values = {name: spectrum.check_value(key, parts[key]) * scale
+                  for name, key, scale, required, _ in spectrum.LADDER_INPUTS if required or key in parts}
+        unit_current = spectrum.check_value("[adder] unit_current_ua", adder["unit_current_ua"], positive=True)
+        result = spectrum.predict(adder["allocation"], unit_current * 1e-6, spectrum.Ladder(**values))
+        amplitude = spectrum.check_value("[prediction.tt] amplitude_vpp", expected["amplitude_vpp"], positive=True)
+        hd9 = finite_number("[prediction.tt] hd9_dbc", expected["hd9_dbc"])
+        thd = finite_number("[prediction.tt] thd_db", expected["thd_db"])
+    except KeyError as error:
+        raise SchematicError(f"{design_path} cannot be checked against its allocation, because it has no "
+                             f"{error.args[0]} in [adder], [filter] or [prediction.tt]") from None
+    except TypeError:
+        raise SchematicError(f"{design_path} cannot be checked against its allocation, because [filter] or "
+                             f"[prediction] is not a table") from None
+    except spectrum.SpectrumError as error:
+        raise SchematicError(f"{design_path}: {error}") from None
 
     # Refuse a changed allocation
     if (abs(result.amplitude_vpp / amplitude - 1) > AMPLITUDE_TOLERANCE or abs(result.hd(9) - hd9) > DECIBEL_TOLERANCE
@@ -94,6 +102,12 @@ def check_follows_allocation(design_path):
                              f"longer follow its allocation; run cinch-tone size --kit {design['kit']} "
                              f"--allocation {label}")
     return result
+
+
+def finite_number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise spectrum.SpectrumError(f"{name} = {value!r} is not a finite number")
+    return float(value)
 
 
 def write_sizes(text, sizes):
@@ -118,7 +132,7 @@ def write_sizes(text, sizes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cinch-tone write", description="write design sizes into a schematic")
+    parser = arguments.Parser(prog="cinch-tone write", description="write design sizes into a schematic")
     parser.add_argument("design", help="design/<kit>.toml")
     parser.add_argument("schematic", help="the adder schematic to read")
     parser.add_argument("--output", help="where to write (default build/<kit>/xschem/ with the schematic's name)")
@@ -129,16 +143,19 @@ def main(argv=None):
         if not source.is_file():
             raise SchematicError(f"schematic {source} not found")
         sizes = adder_sizes(args.design)
-        text = source.read_text()
+        try:
+            text = source.read_text()
+        except UnicodeDecodeError:
+            raise SchematicError(f"schematic {source} is not text") from None
         kit = check_schematic_kit(args.design, source, text)
         check_follows_allocation(args.design)
         text = write_sizes(text, sizes)
-        output = pathlib.Path(args.output) if args.output else paths.ROOT / "build" / kit / "xschem" / source.name
-        paths.check_file(output, "the output schematic", SchematicError)
+        output = args.output if args.output is not None else paths.ROOT / "build" / kit / "xschem" / source.name
+        output = paths.check_file(output, "the output schematic", SchematicError)
 
         # Write the sized copy
         output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(text)
+        paths.write_text(output, text, "the output schematic", SchematicError)
     except (SchematicError, placement.PlacementError, design_file.DesignError, OSError) as error:
         print(f"write: error: {error}", file=sys.stderr)
         return 1

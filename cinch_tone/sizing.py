@@ -1,14 +1,14 @@
 # Sizing of the tone generator
-import argparse
 import dataclasses
 import math
 import pathlib
+import re
 import sys
 import time
 
 import numpy as np
 
-from cinch_tone import corners, design, paths, report, spectrum, weights, yield_model
+from cinch_tone import arguments, corners, design, paths, placement, report, spectrum, weights, yield_model
 from cinch_tone import kit as kits
 from cinch_tone.bias import BIAS_BRANCHES, BIAS_LENGTH_UM, Bias, choose_bias
 from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY, SPEC_CORNERS
@@ -232,11 +232,15 @@ def binding_failure(tried):
 def allocation_argument(text):
     # Read A/B/B/A
     parts = text.split("/")
-    if len(parts) != 4 or not all(part.strip().isdigit() for part in parts):
+    if len(parts) != 4 or not all(re.fullmatch(r"[0-9]+", part) for part in parts):
         raise SizingError(f"--allocation {text!r} is not four whole unit counts written A/B/B/A, e.g. 8/13/13/8")
     counts = [int(part) for part in parts]
     if min(counts) < 1:
         raise SizingError(f"--allocation {text} gives a group no units; every group needs at least one")
+    if counts != counts[::-1]:
+        raise SizingError(f"--allocation {text} is not symmetric; the split is A/B/B/A, so that HD5 cancels")
+    if sum(counts) > placement.MAX_UNITS:
+        raise SizingError(f"--allocation {text} holds {sum(counts)} units, more than {placement.MAX_UNITS}")
     return counts
 
 
@@ -283,7 +287,7 @@ def size(kit_name, targets=None, work=None, allocation=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cinch-tone size",
+    parser = arguments.Parser(prog="cinch-tone size",
                                      description="size the unit sources, bias, retiming flops and RC ladder of the "
                                                  "tone generator against the design targets")
     parser.add_argument("--kit", required=True, help="sky130 or sg13g2")
@@ -310,8 +314,9 @@ def main(argv=None):
             command += f" --allocation {weights.label(allocation)}"
             name = "_".join(str(count) for count in allocation)
             output = paths.ROOT / "build" / "sizing" / args.kit / f"design_{name}.toml"
-        output = paths.check_file(args.output or output, "--output", SizingError)
-        work = paths.check_folder(args.work or paths.ROOT / "build" / "sizing" / args.kit, "--work", SizingError)
+        output = paths.check_file(output if args.output is None else args.output, "--output", SizingError)
+        work = paths.ROOT / "build" / "sizing" / args.kit if args.work is None else args.work
+        work = paths.check_folder(work, "--work", SizingError)
 
         # Size and report
         targets = Targets(area_mm2=args.area_mm2)
@@ -320,7 +325,8 @@ def main(argv=None):
 
         # Write the design file
         output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(report.design_text(found, kit_table, command, specification, targets))
+        paths.write_text(output, report.design_text(found, kit_table, command, specification, targets), "--output",
+                         SizingError)
         progress(f"wrote {output}")
     except (SizingError, OSError) as error:
         print(f"size: error: {error}", file=sys.stderr)

@@ -3,18 +3,24 @@ import argparse
 import dataclasses
 import math
 import numbers
-import re
 import sys
 
 import numpy as np
 
+from cinch_tone import arguments, fft
 from cinch_tone import design as design_file
-from cinch_tone import fft
 from cinch_tone import kit as kits
 
 PERIOD = 500e-9
 SLOTS = 10
 HARMONICS = fft.HARMONICS
+
+# Refuse values no on-chip generator takes
+# Far larger values drive the ladder response into underflow, where a silent output reads as clean.
+MAX_UNITS = 10000
+MAX_UNIT_CURRENT = 1.0
+MAX_RESISTANCE = 1e9
+MAX_CAPACITANCE = 1e-6
 
 
 class SpectrumError(ValueError):
@@ -47,7 +53,12 @@ class Ladder:
     def __post_init__(self):
         for field in dataclasses.fields(self):
             name = field.name
-            setattr(self, name, check_value(name, getattr(self, name), positive=name in ("r1", "r2")))
+            resistor = name in ("r1", "r2")
+            value = check_value(name, getattr(self, name), positive=resistor)
+            highest, unit = (MAX_RESISTANCE, "ohm") if resistor else (MAX_CAPACITANCE, "F")
+            if value > highest:
+                raise SpectrumError(f"{name} = {value:g} {unit} lies above {highest:g} {unit}, beyond an on-chip filter")
+            setattr(self, name, value)
 
     @property
     def c1(self):
@@ -80,6 +91,8 @@ def check_allocation(allocation):
         counts.append(int(count))
     if sum(counts) == 0:
         raise SpectrumError("the allocation holds no units")
+    if sum(counts) > MAX_UNITS:
+        raise SpectrumError(f"the allocation holds {sum(counts)} units, more than {MAX_UNITS}")
     for index, count in enumerate(counts):
         if count == 0:
             raise SpectrumError(f"group {index + 1} holds no units; every group needs at least one")
@@ -107,6 +120,10 @@ def edges(dcv, spe, period=PERIOD, slots=SLOTS):
             raise SpectrumError(
                 f"DCV of phase {index + 1} = {value:g}% puts its duty cycle at {50 + value:g}%, "
                 "which leaves no edge; DCV must lie strictly between -50% and 50%")
+    for index, value in enumerate(spe):
+        if abs(value) >= 50:
+            raise SpectrumError(f"SPE of phase {index + 1} = {value:g}% moves its edge by half a period or more; "
+                                f"SPE must lie strictly between -50% and 50%")
 
     # DCV moves both edges, by half each, about the pulse centre, as in the even square wave of
     # "On-chip generation of high-frequency sinusoidal signals using harmonic cancellation
@@ -135,9 +152,13 @@ def current_coefficients(allocation, unit_current, rising, falling, mv=None, per
     # Sum OUTP minus OUTN sink current
     counts = check_allocation(allocation)
     unit_current = check_value("unit current", unit_current, positive=True)
+    if unit_current > MAX_UNIT_CURRENT:
+        raise SpectrumError(f"the unit current of {unit_current:g} A lies above {MAX_UNIT_CURRENT:g} A")
     mv = check_errors("MV", mv, len(counts))
     if np.any(mv < -100):
         raise SpectrumError("MV below -100% gives a group a negative current")
+    if np.any(mv > 100):
+        raise SpectrumError("MV above 100% more than doubles a group; give its unit count instead")
     weights = unit_current * np.array(counts) * (1 + mv / 100)
     return weights @ square_coefficients(rising, falling, period)
 
@@ -161,7 +182,10 @@ def predict_edges(allocation, unit_current, ladder, rising, falling, mv=None, pe
     # Pass harmonics through the ladder
     # A high phase draws its group's current from OUTP, which pulls V(OUTP) down.
     frequencies = np.arange(HARMONICS + 1) / period
-    voltage = -ladder.response(frequencies) * current
+    with np.errstate(all="ignore"):
+        voltage = -ladder.response(frequencies) * current
+    if not np.all(np.isfinite(voltage)) or not abs(voltage[1]) > 0:
+        raise SpectrumError("the ladder and currents give no finite fundamental at the output")
     try:
         result = fft.figures(voltage[0].real, 2 * np.abs(voltage[1:]))
     except fft.FftError as error:
@@ -286,24 +310,8 @@ def gather(args):
     return allocation, unit_current, ladder, errors
 
 
-def join_negative_lists(argv):
-    # Bind a list that starts with a minus to its option, which argparse would take for an option itself
-    options = {"--allocation"} | {f"--{key.replace('_', '-')}" for _, key in ERROR_INPUTS}
-    joined = []
-    index = 0
-    while index < len(argv):
-        if argv[index] in options and index + 1 < len(argv) and re.fullmatch(r"-[\d.].*", argv[index + 1]):
-            joined.append(f"{argv[index]}={argv[index + 1]}")
-            index += 2
-        else:
-            joined.append(argv[index])
-            index += 1
-    return joined
-
-
 def main(argv=None):
-    argv = join_negative_lists(list(sys.argv[1:] if argv is None else argv))
-    parser = argparse.ArgumentParser(prog="cinch-tone predict", description=DESCRIPTION,
+    parser = arguments.Parser(prog="cinch-tone predict", description=DESCRIPTION,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("inputs", nargs="?", help="TOML file of inputs (see above)")
     parser.add_argument("--allocation", type=unit_counts, help="units per group, e.g. 8,13,13,8")

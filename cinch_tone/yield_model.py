@@ -9,8 +9,8 @@ import sys
 import numpy as np
 from scipy import stats
 
+from cinch_tone import arguments, fft, pelgrom, spectrum
 from cinch_tone import design as design_file
-from cinch_tone import fft, pelgrom, spectrum
 from cinch_tone import kit as kits
 from cinch_tone.table import print_table
 
@@ -19,7 +19,12 @@ LEVEL = 0.95
 THD_MAX_DB = -48.0
 SFDR_MIN_DBC = 45.0
 SAMPLES = 1000
+MAX_SAMPLES = 100000
 SEED = 1
+
+# Refuse gm/I past weak inversion
+# 1/(n kT/q) stays under 50 1/V for every slope factor above 1 at -40 C and warmer.
+MAX_GM_OVER_I = 50.0
 POLARITIES = ("nmos", "pmos")
 KIT_KEYS = {"nmos": ("a_vt_mv_um", "a_beta_pct_um"), "pmos": ("a_vt_mv_um", "a_beta_pct_um"),
             "resistor": ("a_r_pct_um",)}
@@ -102,8 +107,10 @@ def unit_sigma_pct(kit, width, length, gm_over_i, polarity="nmos"):
     # The kit coefficients describe the difference within a pair; one unit against nominal is that over sqrt(2).
     if polarity not in POLARITIES:
         raise YieldError(f"unit device {polarity!r} is not one of {', '.join(POLARITIES)}")
-    width, length = positive("unit W", width), positive("unit L", length)
+    width, length = drawn("unit W", width), drawn("unit L", length)
     gm_over_i = positive("unit gm/I", gm_over_i)
+    if gm_over_i > MAX_GM_OVER_I:
+        raise YieldError(f"unit gm/I = {gm_over_i:g} 1/V lies above {MAX_GM_OVER_I:g} 1/V, past weak inversion")
     table = kit[polarity]
     pair = pelgrom.predicted_current_sigma(table["a_vt_mv_um"], table["a_beta_pct_um"], gm_over_i, width, length)
     return pair / math.sqrt(2)
@@ -111,7 +118,7 @@ def unit_sigma_pct(kit, width, length, gm_over_i, polarity="nmos"):
 
 def load_sigma_pct(kit, width, length):
     # The two loads form a pair, so the pair coefficient applies as it is.
-    width, length = positive("load W", width), positive("load L", length)
+    width, length = drawn("load W", width), drawn("load L", length)
     return kit["resistor"]["a_r_pct_um"] / math.sqrt(width * length)
 
 
@@ -120,6 +127,14 @@ def positive(name, value):
         return spectrum.check_value(name, value, positive=True)
     except spectrum.SpectrumError as error:
         raise YieldError(str(error)) from None
+
+
+def drawn(name, value):
+    value = positive(name, value)
+    if not design_file.SMALLEST_UM <= value <= design_file.LARGEST_UM:
+        raise YieldError(f"{name} = {value:g} um is not a drawable size ({design_file.SMALLEST_UM:g} to "
+                         f"{design_file.LARGEST_UM:g} um)")
+    return value
 
 
 def not_negative(name, value):
@@ -164,8 +179,8 @@ def edge_percent(rising_error, falling_error, period=PERIOD):
 def draw_errors(allocation, samples, seed, unit_sigma, edge_sigma_ps, load_sigma, period=PERIOD):
     # Check the request
     counts = check_counts(allocation)
-    if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or samples < 1:
-        raise YieldError(f"samples = {samples!r} must be a whole number of at least 1")
+    if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or not 1 <= samples <= MAX_SAMPLES:
+        raise YieldError(f"samples = {samples!r} must be a whole number from 1 to {MAX_SAMPLES}")
     if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
         raise YieldError(f"seed = {seed!r} must be a whole number of at least 0")
     unit_sigma = not_negative("unit sigma", unit_sigma)
@@ -356,7 +371,7 @@ def read_inputs(path):
     adder, flop, ladder_table = tables["adder"], tables["flop"], tables["filter"]
 
     # Take the adder and the kit
-    kit_name = table_value(data, "kit", str(path), "text")
+    kit_name = kits.check(data.get("kit"), YieldError)
     kit = read_kit(kit_name)
     if "allocation" not in adder:
         raise YieldError("[adder] has no allocation")
@@ -417,7 +432,7 @@ def report(result, level=LEVEL):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cinch-tone yield", description=DESCRIPTION,
+    parser = arguments.Parser(prog="cinch-tone yield", description=DESCRIPTION,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("inputs", help="TOML file of inputs (see above)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help=f"Monte Carlo samples (default {SAMPLES})")

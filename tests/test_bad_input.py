@@ -11,12 +11,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_input.toml").read_text())
 
 
-def changed_design(kit, changes, folder):
-    # Replace whole lines of the committed design
+def changed_design(kit, changes, replacements, folder):
+    # Replace text, then whole lines of the committed design
+    text = (ROOT / "design" / f"{kit}.toml").read_text()
+    for old, new in replacements:
+        assert old in text, f"design/{kit}.toml has no {old!r}"
+        text = text.replace(old, new)
     section = ""
     done = set()
     lines = []
-    for line in (ROOT / "design" / f"{kit}.toml").read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("["):
             section = line.strip("[]") + "."
         key = section + line.split("=")[0].strip() if "=" in line else None
@@ -38,18 +42,30 @@ def fill(text, places):
 
 def snapshot(folder):
     # Record every file under the folder and the committed designs
-    found = {str(path): hashlib.sha256(path.read_bytes()).hexdigest()
-             for path in sorted(folder.rglob("*")) if path.is_file()}
+    found = {str(path): hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else "not a file"
+             for path in sorted(folder.rglob("*"))}
     for path in sorted((ROOT / "design").glob("*.toml")):
         found[str(path)] = hashlib.sha256(path.read_bytes()).hexdigest()
     return found
 
 
-def prepare(case, tmp_path, monkeypatch):
-    plain = tmp_path / "plain.txt"
+def odd_files(folder):
+    # Make inputs that no editor writes
+    plain = folder / "plain.txt"
     plain.write_text("a plain file\n")
-    design = changed_design(case.get("kit", "sky130"), case.get("set", {}), tmp_path)
-    places = {"root": ROOT, "tmp": tmp_path, "file": plain, "design": design}
+    nested = folder / "nested.toml"
+    nested.write_text("a = " + "[" * 200000 + "\n")
+    latin = folder / "latin.sch"
+    latin.write_bytes("v {xschem version=3.4.5 file_version=1.2}\nG {caf\u00e9}\n".encode("latin-1"))
+    dangling = folder / "dangling.tcl"
+    dangling.symlink_to(folder / "absent" / "params.tcl")
+    return {"file": plain, "nested": nested, "latin": latin, "dangling": dangling,
+            "long": folder / ("x" * 300 + ".toml")}
+
+
+def prepare(case, tmp_path, monkeypatch):
+    design = changed_design(case.get("kit", "sky130"), case.get("set", {}), case.get("replace", []), tmp_path)
+    places = dict(odd_files(tmp_path), root=ROOT, tmp=tmp_path, design=design)
     monkeypatch.chdir(tmp_path)
     return [fill(part, places) for part in case["argv"]], places
 

@@ -153,3 +153,20 @@ def test_top_level_help():
     assert done.returncode == 0
     for command in ("weights", "predict", "placement", "write"):
         assert command in done.stdout
+
+
+def test_closed_pipe_stops_quietly():
+    # Read one line of a long table, then close the pipe
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "cinch_tone.cli", "yield", str(ROOT / "design" / "sky130.toml"),
+               "--samples", "2000"]
+    print("running: " + " ".join(command[1:]) + " | head -1")
+    process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True)
+    first = process.stdout.readline()
+    process.stdout.close()
+    error = process.stderr.read()
+    status = process.wait(timeout=300)
+    print(f"first line {first.strip()!r}, status {status}, stderr {error.strip()!r}")
+    assert first.startswith("yield: reading")
+    assert "Traceback" not in error

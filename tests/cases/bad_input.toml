@@ -1,6 +1,8 @@
 # Command lines that must be refused
 # {root} is the project, {tmp} the test's own folder and working folder, {file} a plain file in it.
-# {design} is a copy of design/<kit>.toml with the lines of set replaced, keyed section.key or key.
+# {design} is a copy of design/<kit>.toml, with the text pairs of replace swapped and then the lines of set
+# replaced, keyed section.key or key. {nested} is TOML nested 200000 deep, {latin} a Latin-1 schematic,
+# {dangling} a link to a missing file, and {long} a path with a 300-character name.
 # Each refusal must print one line on stderr that holds message, exit non-zero and write nothing.
 
 [[refused]]
@@ -240,6 +242,288 @@ message = "corners: error: --work {file}/work cannot be made, because {file} is 
 name = "corners_unknown_kit"
 argv = ["corners", "--kit", "nokit", "--work", "{tmp}/work", "--kits-dir", "{tmp}"]
 message = "corners: error: unknown kit 'nokit'; the kits are sky130, sg13g2"
+
+# Inputs found by probing as a new user
+
+[[refused]]
+name = "predict_deep_nesting"
+argv = ["predict", "{nested}"]
+message = "predict: error: input file {nested} nests too deeply to be read"
+
+[[refused]]
+name = "yield_deep_nesting"
+argv = ["yield", "{nested}"]
+message = "nests too deeply to be read"
+
+[[refused]]
+name = "placement_deep_nesting"
+argv = ["placement", "{nested}", "--tcl", "{tmp}/params.tcl"]
+message = "nests too deeply to be read"
+
+[[refused]]
+name = "write_deep_nesting"
+argv = ["write", "{nested}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "nests too deeply to be read"
+
+[[refused]]
+name = "placement_adder_not_a_table"
+replace = [["[adder]", "adder = 3\n[spare]"]]
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "has no [adder] table"
+
+[[refused]]
+name = "write_adder_not_a_table"
+replace = [["[adder]", "adder = [1, 2]\n[spare]"]]
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "has no [adder] table"
+
+[[refused]]
+name = "write_zero_predicted_amplitude"
+set = { "prediction.tt.amplitude_vpp" = "0" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "[prediction.tt] amplitude_vpp = 0 must be positive"
+
+[[refused]]
+name = "write_third_of_a_group_with_nan_predictions"
+set = { "adder.allocation" = "[5, 3, 8, 5]", "prediction.tt.amplitude_vpp" = "nan", "prediction.tt.hd9_dbc" = "nan", "prediction.tt.thd_db" = "nan" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "[prediction.tt] amplitude_vpp = nan is not a finite number"
+
+[[refused]]
+name = "write_load_as_true"
+set = { "filter.cl_pf" = "true" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "cl_pf = True is not a finite number"
+
+[[refused]]
+name = "placement_huge_dummy_ring"
+set = { "adder.dummy_ring" = "9223372036854775807" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] dummy_ring = 9223372036854775807 lies outside 0 to 4"
+
+[[refused]]
+name = "write_dummy_ring_just_past"
+set = { "adder.dummy_ring" = "5" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] dummy_ring = 5 lies outside 0 to 4"
+
+[[refused]]
+name = "placement_huge_allocation"
+set = { "adder.allocation" = "[9223372036854775807, 1, 1, 1]" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "more than 10000"
+
+[[refused]]
+name = "placement_allocation_just_past"
+set = { "adder.allocation" = "[9998, 1, 1, 1]" }
+argv = ["placement", "{design}"]
+message = "placement: error: the allocation holds 10001 units, more than 10000"
+
+[[refused]]
+name = "predict_huge_allocation"
+set = { "adder.allocation" = "[5000000, 8, 8, 5]" }
+argv = ["predict", "{design}"]
+message = "predict: error: the allocation holds 5000021 units, more than 10000"
+
+[[refused]]
+name = "yield_huge_allocation"
+set = { "adder.allocation" = "[9223372036854775807, 1, 1, 1]" }
+argv = ["yield", "{design}", "--samples", "20"]
+message = "more than 10000"
+
+[[refused]]
+name = "yield_gm_over_i_past_weak_inversion"
+set = { "adder.unit_gm_over_i_per_v" = "1e308" }
+argv = ["yield", "{design}", "--samples", "20"]
+message = "yield: error: unit gm/I = 1e+308 1/V lies above 50 1/V, past weak inversion"
+
+[[refused]]
+name = "yield_gm_over_i_just_past"
+set = { "adder.unit_gm_over_i_per_v" = "50.01" }
+argv = ["yield", "{design}", "--samples", "20"]
+message = "lies above 50 1/V"
+
+[[refused]]
+name = "yield_too_many_samples"
+argv = ["yield", "{design}", "--samples", "300000000"]
+message = "yield: error: samples = 300000000 must be a whole number from 1 to 100000"
+
+[[refused]]
+name = "yield_one_sample_past"
+argv = ["yield", "{design}", "--samples", "100001"]
+message = "from 1 to 100000"
+
+[[refused]]
+name = "predict_long_name"
+argv = ["predict", "{long}"]
+message = "cannot be read (File name too long)"
+
+[[refused]]
+name = "yield_long_name"
+argv = ["yield", "{long}"]
+message = "cannot be read (File name too long)"
+
+[[refused]]
+name = "placement_long_name"
+argv = ["placement", "{long}"]
+message = "cannot be read (File name too long)"
+
+[[refused]]
+name = "placement_into_a_full_device"
+argv = ["placement", "{design}", "--tcl", "/dev/full"]
+message = "placement: error: the Tcl file /dev/full could not be written"
+
+[[refused]]
+name = "placement_through_a_dangling_link"
+argv = ["placement", "{design}", "--tcl", "{dangling}"]
+message = "placement: error: the Tcl file {dangling} could not be written"
+
+[[refused]]
+name = "write_latin_schematic"
+argv = ["write", "{design}", "{latin}", "--output", "{tmp}/adder.sch"]
+message = "write: error: schematic {latin} is not text"
+
+[[refused]]
+name = "size_allocation_of_superscripts"
+argv = ["size", "--kit", "sky130", "--allocation", "\u00b2/1/1/1", "--output", "{tmp}/design.toml", "--work", "{tmp}/work"]
+message = "is not four whole unit counts written A/B/B/A"
+
+[[refused]]
+name = "size_allocation_not_symmetric"
+argv = ["size", "--kit", "sky130", "--allocation", "8/13/12/8", "--output", "{tmp}/design.toml", "--work", "{tmp}/work"]
+message = "size: error: --allocation 8/13/12/8 is not symmetric; the split is A/B/B/A, so that HD5 cancels"
+
+[[refused]]
+name = "size_allocation_huge"
+argv = ["size", "--kit", "sky130", "--allocation", "99999999999999999999/1/1/99999999999999999999", "--output", "{tmp}/design.toml", "--work", "{tmp}/work"]
+message = "more than 10000"
+
+[[refused]]
+name = "predict_huge_load"
+argv = ["predict", "{design}", "--cl-pf", "1e308"]
+message = "predict: error: cl = 1e+296 F lies above 1e-06 F, beyond an on-chip filter"
+
+[[refused]]
+name = "yield_huge_capacitor"
+set = { "filter.c1s_pf" = "1e308" }
+argv = ["yield", "{design}", "--samples", "20"]
+message = "c1s = 1e+296 F lies above 1e-06 F, beyond an on-chip filter"
+
+[[refused]]
+name = "yield_huge_unit_current"
+set = { "adder.unit_current_ua" = "1e308" }
+argv = ["yield", "{design}", "--samples", "20"]
+message = "lies above 1 A"
+
+[[refused]]
+name = "yield_tiny_load"
+set = { "filter.r1_w_um" = "1e-308" }
+argv = ["yield", "{design}", "--samples", "20"]
+message = "yield: error: load W = 1e-308 um is not a drawable size (0.01 to 10000 um)"
+
+[[refused]]
+name = "placement_empty_tcl_path"
+argv = ["placement", "{design}", "--tcl", ""]
+message = "placement: error: the Tcl file is empty; give a path"
+
+[[refused]]
+name = "write_empty_output"
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", ""]
+message = "write: error: the output schematic is empty; give a path"
+
+[[refused]]
+name = "size_empty_output"
+argv = ["size", "--kit", "sky130", "--output", "", "--work", "{tmp}/work"]
+message = "size: error: --output is empty; give a path"
+
+[[refused]]
+name = "size_empty_work"
+argv = ["size", "--kit", "sky130", "--output", "{tmp}/design.toml", "--work", ""]
+message = "size: error: --work is empty; give a path"
+
+[[refused]]
+name = "pelgrom_empty_work"
+argv = ["pelgrom", "--kit", "sky130", "--work", "", "--kits-dir", "{tmp}", "--cases-dir", "{tmp}"]
+message = "pelgrom: error: --work is empty; give a path"
+
+[[refused]]
+name = "corners_empty_work"
+argv = ["corners", "--kit", "sg13g2", "--work", "", "--kits-dir", "{tmp}"]
+message = "corners: error: --work is empty; give a path"
+
+[[refused]]
+name = "placement_tcl_path_with_a_slash"
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl/"]
+message = "is a folder; give a file name"
+
+[[refused]]
+name = "write_output_with_a_slash"
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/out/adder.sch/"]
+message = "is a folder; give a file name"
+
+[[refused]]
+name = "weights_word_for_grid_in_one_line"
+argv = ["weights", "--grid", "ten", "--cancel", "3,5,7", "--units", "42"]
+message = "weights: error: argument --grid: invalid int value: 'ten'"
+
+[[refused]]
+name = "predict_negative_infinite_phase_error"
+argv = ["predict", "{design}", "--spe-percent", "-inf,0,0,0"]
+message = "predict: error: SPE of phase 1 = -inf is not a finite number"
+
+[[refused]]
+name = "predict_tiny_negative_capacitance"
+argv = ["predict", "{design}", "--c1-extracted-pf", "-1e-300"]
+message = "predict: error: c1_extracted_pf = -1e-300 is negative"
+
+[[refused]]
+name = "yield_negative_infinite_limit"
+argv = ["yield", "{design}", "--sfdr-min-dbc", "-inf"]
+message = "yield: error: SFDR limit = -inf is not a finite number"
+
+[[refused]]
+name = "unknown_subcommand_in_one_line"
+argv = ["nokit"]
+message = "cinch-tone: error: unknown subcommand 'nokit'; the subcommands are weights, predict, placement"
+
+[[refused]]
+name = "placement_tiny_unit"
+set = { "adder.unit_w_um" = "1e-308" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] unit_w_um = 1e-308 um is not a drawable size (0.01 to 10000 um)"
+
+[[refused]]
+name = "write_huge_switch"
+set = { "adder.switch_l_um" = "1e308" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] switch_l_um = 1e+308 um is not a drawable size (0.01 to 10000 um)"
+
+[[refused]]
+name = "predict_phase_error_past_half_a_period"
+argv = ["predict", "{design}", "--spe-percent", "1e308,0,0,0"]
+message = "SPE must lie strictly between -50% and 50%"
+
+[[refused]]
+name = "predict_weight_error_past_double"
+argv = ["predict", "{design}", "--mv-percent", "1e308,0,0,0"]
+message = "predict: error: MV above 100% more than doubles a group; give its unit count instead"
+
+[[refused]]
+name = "predict_huge_unit_current"
+argv = ["predict", "{design}", "--unit-current-ua", "1e308"]
+message = "lies above 1 A"
+
+[[refused]]
+name = "placement_without_kit"
+replace = [["kit = \"sky130\"\n", ""]]
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: no kit is given; the kits are sky130, sg13g2"
+
+[[refused]]
+name = "yield_kit_as_number"
+set = { "kit" = "3" }
+argv = ["yield", "{design}"]
+message = "yield: error: unknown kit 3; the kits are sky130, sg13g2"
 
 # Command lines that must run
 
