@@ -14,8 +14,12 @@ class DesignError(ValueError):
 
 
 def read_toml(path, description, error_class):
+    if not str(path).strip():
+        raise error_class(f"the {description} name is empty; give a path")
     path = pathlib.Path(path)
     try:
+        if path.is_dir():
+            raise error_class(f"{description} {path} is a folder, not a file")
         if not path.is_file():
             raise error_class(f"{description} {path} not found")
         with path.open("rb") as handle:

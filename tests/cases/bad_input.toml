@@ -525,6 +525,16 @@ set = { "kit" = "3" }
 argv = ["yield", "{design}"]
 message = "yield: error: unknown kit 3; the kits are sky130, sg13g2"
 
+[[refused]]
+name = "yield_empty_design_name"
+argv = ["yield", ""]
+message = "yield: error: the input file name is empty; give a path"
+
+[[refused]]
+name = "predict_folder_as_design"
+argv = ["predict", "{tmp}"]
+message = "predict: error: input file {tmp} is a folder, not a file"
+
 # Command lines that must run
 
 [[accepted]]
