@@ -19,34 +19,14 @@ KITS = {
 }
 RING_METAL1 = {"sky130": (68, 20), "sg13g2": (8, 0)}
 
-WHAT_IF = {"allocation": "[8, 13, 13, 8]", "unit_w_um": "2", "unit_l_um": "5",
-           "switch_w_um": "3", "switch_l_um": "1"}
-SHORT_UNIT = {"unit_l_um": "3.59"}
+WHAT_IF = {"adder.allocation": "[8, 13, 13, 8]", "adder.unit_w_um": "2", "adder.unit_l_um": "5",
+           "adder.switch_w_um": "3", "adder.switch_l_um": "1"}
+SHORT_UNIT = {"adder.unit_l_um": "3.59"}
 TOLERANCE_UM = 0.1
 
 
 def committed_design(kit):
     return ROOT / "design" / f"{kit}.toml"
-
-
-def changed_design(kit, folder, changes):
-    # Copy the committed design with new [adder] lines
-    section = None
-    changed = set()
-    lines = []
-    for line in committed_design(kit).read_text().splitlines():
-        stripped = line.strip()
-        if stripped.startswith("["):
-            section = stripped
-        key = stripped.split("=")[0].strip()
-        if section == "[adder]" and key in changes:
-            line = f"{key} = {changes[key]}"
-            changed.add(key)
-        lines.append(line)
-    assert changed == set(changes), f"the committed {kit} design lacks {set(changes) - changed}"
-    path = folder / f"{kit}_changed.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def design_outline(path):
@@ -121,8 +101,8 @@ def test_outline_broadcasts():
 
 @pytest.mark.parametrize("case", ["committed", "what_if"])
 @pytest.mark.parametrize("kit", KITS)
-def test_built_size_matches_outline(tmp_path, kit, case):
-    design_path = committed_design(kit) if case == "committed" else changed_design(kit, tmp_path, WHAT_IF)
+def test_built_size_matches_outline(tmp_path, design_copy, kit, case):
+    design_path = committed_design(kit) if case == "committed" else design_copy(kit, WHAT_IF)
     expected = design_outline(design_path)
     print(f"{kit} {case}: outline() gives {expected[0]:.2f} x {expected[1]:.2f} um")
 
@@ -140,7 +120,7 @@ def test_built_size_matches_outline(tmp_path, kit, case):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_short_unit_is_refused(tmp_path, kit):
+def test_short_unit_is_refused(tmp_path, design_copy, kit):
     shortest = adder_layout.PITCHES["unit_l_min"]
     message = "unit L of 3.59 um leaves no room for the five tracks"
     print(f"{kit}: unit L 3.59 um against the {shortest:g} um minimum")
@@ -151,7 +131,7 @@ def test_short_unit_is_refused(tmp_path, kit):
     assert str(error.value) == message
 
     # Let the layout script refuse it too
-    result = build(kit, changed_design(kit, tmp_path, SHORT_UNIT), tmp_path)
+    result = build(kit, design_copy(kit, SHORT_UNIT), tmp_path)
     assert result.returncode != 0, "magic drew a unit shorter than the minimum"
     refusals = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("steering_adder:")]
     print(f"{kit}: refused with {refusals}")

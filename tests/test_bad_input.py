@@ -11,29 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_input.toml").read_text())
 
 
-def changed_design(kit, changes, replacements, folder):
-    # Replace text, then whole lines of the committed design
-    text = (ROOT / "design" / f"{kit}.toml").read_text()
-    for old, new in replacements:
-        assert old in text, f"design/{kit}.toml has no {old!r}"
-        text = text.replace(old, new)
-    section = ""
-    done = set()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("["):
-            section = line.strip("[]") + "."
-        key = section + line.split("=")[0].strip() if "=" in line else None
-        if key in changes:
-            line = f"{line.split('=')[0].strip()} = {changes[key]}"
-            done.add(key)
-        lines.append(line)
-    assert done == set(changes), f"design/{kit}.toml has no line for {sorted(set(changes) - done)}"
-    path = folder / f"{kit}_changed.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def fill(text, places):
     for name, value in places.items():
         text = text.replace("{" + name + "}", str(value))
@@ -63,16 +40,16 @@ def odd_files(folder):
             "long": folder / ("x" * 300 + ".toml")}
 
 
-def prepare(case, tmp_path, monkeypatch):
-    design = changed_design(case.get("kit", "sky130"), case.get("set", {}), case.get("replace", []), tmp_path)
+def prepare(case, tmp_path, monkeypatch, design_copy):
+    design = design_copy(case.get("kit", "sky130"), case.get("set", {}), case.get("replace", []))
     places = dict(odd_files(tmp_path), root=ROOT, tmp=tmp_path, design=design)
     monkeypatch.chdir(tmp_path)
     return [fill(part, places) for part in case["argv"]], places
 
 
 @pytest.mark.parametrize("case", CASES["refused"], ids=lambda case: case["name"])
-def test_refused(case, tmp_path, monkeypatch, capsys):
-    argv, places = prepare(case, tmp_path, monkeypatch)
+def test_refused(case, tmp_path, monkeypatch, capsys, design_copy):
+    argv, places = prepare(case, tmp_path, monkeypatch, design_copy)
     before = snapshot(tmp_path)
     print(f"{case['name']}: cinch-tone {' '.join(argv)}")
     status = cli.main(argv)
@@ -88,8 +65,8 @@ def test_refused(case, tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("case", CASES["accepted"], ids=lambda case: case["name"])
-def test_accepted(case, tmp_path, monkeypatch, capsys):
-    argv, places = prepare(case, tmp_path, monkeypatch)
+def test_accepted(case, tmp_path, monkeypatch, capsys, design_copy):
+    argv, places = prepare(case, tmp_path, monkeypatch, design_copy)
     print(f"{case['name']}: cinch-tone {' '.join(argv)}")
     status = cli.main(argv)
     printed = capsys.readouterr()
