@@ -16,7 +16,7 @@ The first cell is the steering adder, drawn on both kits. It contains the unit c
 | D1B to D4B | input | complements of D1 to D4, high steers the group current to ON |
 | OP, ON | output | differential current outputs, to the load resistors |
 
-The adder passes DRC, LVS and extraction in `signoff` on both kits. The figures below come from `signoff run signoff/tonegen_<kit>.toml` on the layouts built by `make all`.
+The adder passes DRC, LVS and extraction in `signoff` on both kits. The area, transistor and capacitance figures below come from `signoff run signoff/tonegen_<kit>.toml` on the layouts built by `make all`. The cell size is the bounding box of the same GDS, as `tests/test_adder_layout.py` reads it with KLayout. Magic's own log line gives 48.78 x 30.87 um and 59.68 x 31.20 um, the outer edge of the guard ring, because the ring's p+ implant is only added when the GDS is written.
 
 | kit | cell size | area | transistors extracted | wiring capacitance |
 |---|---|---|---|---|
