@@ -12,11 +12,50 @@ from cinch_tone.switch import SWITCH_CANDIDATES, pick_switch, switch_headroom, w
 from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
 
 # Set bias parts
-BIAS_BRANCHES = 3
+# Four branches carry the loop current: the amplifier, the bias NMOS, R_bias and the reference.
+BIAS_BRANCHES = 4
 BIAS_LENGTH_UM = 4.0
 FOLLOWER_WIDTH_UM = 16.0
 PMOS_SATURATION_V = 0.2
 MIRROR_UNITS = range(1, 41)
+
+# Set the drawn cell
+# The level shifter runs at L 0.15 um because its short-channel threshold is about 80 mV below
+# that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
+CELL_PARTS = {
+    "amplifier_w_um": 3.0, "amplifier_l_um": 8.0,
+    "mirror_w_um": 32.0, "mirror_l_um": 1.0,
+    "shifter_w_um": 20.0, "shifter_l_um": 0.15, "shifter_fingers": 4,
+    "sink_units": 1,
+    "miller_side_um": 25.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
+    "hold_side_um": 20.0,
+    "start_pull_w_um": 1.0, "start_pull_l_um": 1.0,
+    "start_sense_w_um": 4.0, "start_sense_l_um": 1.0,
+    "start_load_w_um": 0.5, "start_load_l_um": 10.0,
+}
+
+# Map instances to size keys
+# Each entry gives the design-file keys of W, L and the count (mult, MF or segments); the
+# reference, the sink and the replica take the unit and switch sizes of [adder].
+CELL_INSTANCES = {
+    "MBIAS": {"W": "device_w_um", "L": "device_l_um", "mult": None},
+    "RBIAS": {"W": "r_bias_w_um", "L": "r_bias_segment_l_um", "segments": "r_bias_segments"},
+    "MAMP": {"W": "amplifier_w_um", "L": "amplifier_l_um", "mult": None},
+    "MP0": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MP1": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MP2": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MP3": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MREP": {"W": "replica_w_um", "L": "replica_l_um", "mult": None},
+    "MREF": {"W": "reference_w_um", "L": "reference_l_um", "mult": "reference_units"},
+    "MSHIFT": {"W": "shifter_w_um", "L": "shifter_l_um", "mult": "shifter_fingers"},
+    "MSINK": {"W": "reference_w_um", "L": "reference_l_um", "mult": "sink_units"},
+    "CMILLER": {"W": "miller_side_um", "L": "miller_side_um", "MF": None},
+    "RZERO": {"W": "zero_w_um", "L": "zero_l_um", "mult": None},
+    "CHOLD": {"W": "hold_side_um", "L": "hold_side_um", "MF": None},
+    "MSTART1": {"W": "start_pull_w_um", "L": "start_pull_l_um", "mult": None},
+    "MSTART2": {"W": "start_sense_w_um", "L": "start_sense_l_um", "mult": None},
+    "MSTART3": {"W": "start_load_w_um", "L": "start_load_l_um", "mult": None},
+}
 
 
 @dataclasses.dataclass
@@ -133,3 +172,39 @@ def choose_bias(kit_table, output_filter, allocation, amplitude_window, laws, cu
             bias.loop = loop_margins(kit_table, laws, bias)
             candidates.append(bias)
     return pick_bias(candidates)
+
+
+def cell_sizes(bias_values, adder):
+    # Collect every size of the cell
+    # bias_values holds device_w_um, device_l_um, reference_units and the r_bias keys of [bias];
+    # adder holds allocation, unit_w_um, unit_l_um, switch_w_um and switch_l_um of [adder].
+    try:
+        units = int(bias_values["reference_units"])
+        allocation = [int(count) for count in adder["allocation"]]
+        sizes = {key: bias_values[key] for key in ("device_w_um", "device_l_um", "r_bias_w_um",
+                                                   "r_bias_segment_l_um", "r_bias_segments")}
+        sizes.update(reference_units=units, reference_w_um=float(adder["unit_w_um"]),
+                     reference_l_um=float(adder["unit_l_um"]))
+
+        # Match the switches' current density
+        # Each group's switch is scaled with its unit count, so the replica carries the reference
+        # units at the density of the smallest group's switch.
+        sizes["replica_w_um"] = round(units / min(allocation) * float(adder["switch_w_um"]), 2)
+        sizes["replica_l_um"] = float(adder["switch_l_um"])
+    except KeyError as error:
+        raise SizingError(f"the bias cell needs {error.args[0]} from the design file") from None
+    except (TypeError, ValueError):
+        raise SizingError("the bias cell needs whole unit counts and numeric sizes in [bias] and [adder]") from None
+    if units < 1 or not allocation or min(allocation) < 1:
+        raise SizingError(f"the bias cell needs at least one reference unit and one unit a group, not "
+                          f"{units} and {allocation}")
+    sizes.update(CELL_PARTS)
+    return sizes
+
+
+def instance_sizes(sizes):
+    # Resolve each instance's keys
+    found = {}
+    for name, keys in CELL_INSTANCES.items():
+        found[name] = {attribute: (1 if key is None else sizes[key]) for attribute, key in keys.items()}
+    return found

@@ -1,0 +1,341 @@
+# Bias cell benches
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from cinch_tone import arguments, corners, ngspice, paths
+from cinch_tone import design as design_file
+from cinch_tone.bias_cell import design_sizes
+from cinch_tone.device_law import THERMAL
+from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
+
+XSCHEMRC = pathlib.Path("libs.tech/xschem/xschemrc")
+LOOP_DEVICES = ("MBIAS", "MAMP", "MP0", "MP1", "MP2", "MP3", "MREP", "MREF", "MSHIFT", "MSINK")
+START_DEVICES = ("MSTART1", "MSTART2", "MSTART3")
+PMOS = ("MP0", "MP1", "MP2", "MP3", "MSTART3")
+BENCH_CORNERS = ("tt", "tt_low", "ss_hot", "ff_cold")
+STEP_UA = 0.2
+SUPPLY_RAMP_S = 1e-3
+START_STOP_S = 1.3e-3
+REACHED = 0.98
+
+
+class BenchError(ValueError):
+    pass
+
+
+def netlist_cell(schematic, folder):
+    # Netlist with layout parameters
+    # The simulation netlist keeps the ad/as/pd/ps attributes that the LVS netlist leaves out.
+    kit = ngspice.kit_setup("sky130")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (pathlib.Path.home() / ".xschem").mkdir(exist_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit["root"] / XSCHEMRC), "--tcl",
+               "set undo_type memory", "-o", str(folder), "-N", "bias_sim.spice", str(schematic)]
+    try:
+        done = subprocess.run(command, env=dict(__import__("os").environ, PDK="sky130A"), capture_output=True,
+                              text=True, timeout=None)
+    except FileNotFoundError:
+        raise BenchError("xschem is not on PATH; the bias cell cannot be netlisted") from None
+    netlist = folder / "bias_sim.spice"
+    if done.returncode != 0 or not netlist.is_file() or ".subckt bias " not in netlist.read_text():
+        raise BenchError(f"xschem did not netlist {schematic}: {done.stderr.strip()[-300:]}")
+    return netlist.read_text()
+
+
+def subcircuit(text):
+    # Uncomment the top-level wrapper
+    # xschem writes the top cell's .subckt and .ends as comments unless the cell is netlisted for LVS.
+    text = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", text, flags=re.M)
+    match = re.search(r"^\.subckt bias .*?^\.ends", text, re.S | re.M)
+    if not match:
+        raise BenchError("the bias netlist holds no .subckt bias")
+    return match[0]
+
+
+def broken(cell, instance, pin_index, node):
+    # Open one gate for the loop gain
+    # The gate is fed through 1 GH from its net and driven through 1 GF from the injection port INJ.
+    lines = cell.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].upper() == f"X{instance}":
+            words[pin_index] = "BRK"
+            lines[index] = " ".join(words)
+            break
+    else:
+        raise BenchError(f"the bias netlist has no instance {instance}")
+    lines[0] = lines[0] + " INJ"
+    lines.insert(-1, f"LBRK {node} BRK 1e9")
+    lines.insert(-1, "CBRK BRK INJ 1e9")
+    return "\n".join(lines).replace(".subckt bias ", ".subckt bias_open ")
+
+
+def adder_load(sizes, adder):
+    # Load VBIAS with the adder
+    # Each group's unit array hangs under one on switch whose width follows the group's count.
+    lines = []
+    for group, count in enumerate(adder["allocation"], start=1):
+        width = count / min(adder["allocation"]) * float(adder["switch_w_um"])
+        lines.append(f"xu{group} t{group} vbias 0 0 sky130_fd_pr__nfet_01v8 w={sizes['reference_w_um']:g} "
+                     f"l={sizes['reference_l_um']:g} m={count}")
+        lines.append(f"xs{group} vdd vdd t{group} 0 sky130_fd_pr__nfet_01v8 w={width:g} l={adder['switch_l_um']:g}")
+    return lines
+
+
+def device_name(instance):
+    model = "pfet" if instance in PMOS else "nfet"
+    return f"m.xb.x{instance.lower()}.msky130_fd_pr__{model}_01v8"
+
+
+def deck_head(title, kit, corner, cell):
+    cards, label = corners.model_cards(kit, corner)
+    return [f"* {title}, {label}, {corner['temp']:g} C"] + cards + [f".temp {corner['temp']:g}", cell]
+
+
+def operating_deck(kit, corner, cell, sizes, adder):
+    lines = deck_head("cinch-tone bias operating point", kit, corner, cell)
+    lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias bias"] + adder_load(sizes, adder)
+    lines += [".control", "set num_threads=1", "op"]
+    for instance in LOOP_DEVICES + START_DEVICES:
+        name = device_name(instance)
+        lines.append(f"print @{name}[id] @{name}[vds] @{name}[vdsat] @{name}[gm]")
+    lines.append("print " + " ".join(f"@m.xu{group}.msky130_fd_pr__nfet_01v8[id]"
+                                     for group in range(1, len(adder["allocation"]) + 1)))
+    lines += ["print v(xb.x) v(xb.a) v(xb.g) v(xb.dtop) v(xb.tref) v(vbias) v(xb.st) i(vdd)", "quit", ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node):
+    lines = deck_head(f"cinch-tone bias loop gain at the gate of {instance}", kit, corner,
+                      broken(cell, instance, pin_index, node))
+    lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias inj bias_open", "vinj inj 0 dc 0 ac 1"]
+    lines += adder_load(sizes, adder)
+    lines += [".control", "set num_threads=1", "op", "ac dec 40 10 1e10",
+              f"let gain = -v(xb.{node.lower()})/v(xb.brk)", "let magnitude = db(gain)",
+              "let phase = 180/pi*cph(gain)", "meas ac unity when magnitude=0",
+              "meas ac unity_phase find phase when magnitude=0", "meas ac dc_gain find magnitude at=10",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(kit, corner, cell, sizes, adder):
+    # Step the supply by 50 mV
+    lines = deck_head("cinch-tone bias supply step", kit, corner, cell)
+    low, high = corner["vdd"], corner["vdd"] + 0.05
+    lines += [f"vdd vdd 0 pwl(0 {low:g} 20u {low:g} 20.01u {high:g})", "xb vdd 0 vbias bias"]
+    lines += adder_load(sizes, adder)
+    lines += [".control", "set num_threads=1", "tran 5n 60u 0 5n", "set wr_singlescale", "set wr_vecnames",
+              "wrdata step.txt v(vbias) v(xb.x)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_deck(kit, corner, cell, sizes, adder, supply):
+    lines = deck_head(f"cinch-tone bias start-up, supply ramp to {supply:g} V in {SUPPLY_RAMP_S * 1e3:g} ms", kit,
+                      corner, cell)
+    lines += [f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_S:g} {supply:g})", "xb vdd 0 vbias bias"]
+    lines += adder_load(sizes, adder)
+    name = device_name("MP2")
+    lines += [".control", "set num_threads=1", f"save v(vbias) v(vdd) @{name}[id]",
+              f"tran 1u {START_STOP_S:g} 0 1u", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata start.txt v(vdd) v(vbias) @{name}[id]", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, text):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.cir").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
+                          env=dict(__import__("os").environ, OMP_NUM_THREADS="1"))
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lstrip().startswith("Error")]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed in {folder}: {(errors or ['exit ' + str(done.returncode)])[0]}")
+    return done.stdout
+
+
+def printed(text):
+    values = {}
+    for name, value in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def margins(values, corner):
+    # Take the project's saturation voltage
+    # Vdsat is 2 I/gm, never below 4 kT/q; the model's own vdsat is kept beside it.
+    thermal = THERMAL * (273.15 + corner["temp"])
+    found = {}
+    for instance in LOOP_DEVICES + START_DEVICES:
+        name = "@" + device_name(instance)
+        try:
+            current, vds = abs(values[f"{name}[id]"]), abs(values[f"{name}[vds]"])
+            vdsat, gm = abs(values[f"{name}[vdsat]"]), values[f"{name}[gm]"]
+        except KeyError:
+            raise BenchError(f"the operating point lacks {instance}") from None
+        saturation = max(2 * current / gm, 4 * thermal) if gm > 0 else math.inf
+        found[instance] = {"current": current, "vds": vds, "saturation": saturation, "margin": vds - saturation,
+                           "model_margin": vds - vdsat}
+    return found
+
+
+def operating_point(kit, corner, cell, sizes, adder, folder):
+    values = printed(run(folder, operating_deck(kit, corner, cell, sizes, adder)))
+    devices = margins(values, corner)
+    units = [values.get(f"@m.xu{group}.msky130_fd_pr__nfet_01v8[id]") for group in range(1, 5)]
+    if None in units:
+        raise BenchError(f"the operating point in {folder} lacks a unit group's current")
+    unit_currents = [current / count for current, count in zip(units, adder["allocation"])]
+    return {"devices": devices, "loop_current": devices["MP2"]["current"],
+            "reference_current": devices["MREF"]["current"] / sizes["reference_units"],
+            "unit_currents": unit_currents, "vbias": values["v(vbias)"], "x": values["v(xb.x)"],
+            "a": values["v(xb.a)"], "dtop": values["v(xb.dtop)"], "tref": values["v(xb.tref)"],
+            "supply": abs(values["i(vdd)"])}
+
+
+def loop_gain(kit, corner, cell, sizes, adder, instance, pin_index, node, folder):
+    values = printed(run(folder, loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node)))
+    try:
+        phase = values["unity_phase"]
+        return {"unity_hz": values["unity"], "dc_gain_db": values["dc_gain"], "phase_margin": 180 + phase}
+    except KeyError:
+        raise BenchError(f"the loop gain in {folder} never crosses 0 dB") from None
+
+
+def read_columns(path):
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or len(data) < 10:
+        raise BenchError(f"{path} holds too few points")
+    return data
+
+
+def step_response(kit, corner, cell, sizes, adder, folder):
+    run(folder, step_deck(kit, corner, cell, sizes, adder))
+    data = read_columns(pathlib.Path(folder) / "step.txt")
+    time, vbias = data[:, 0], data[:, 1]
+    before = vbias[time < 20e-6][-1]
+    final = vbias[-1]
+    after = vbias[time > 20.01e-6]
+    change = final - before
+    excursion = (np.max(after) - final) if change >= 0 else (final - np.min(after))
+    settled = time[time > 20.01e-6][np.abs(after - final) > 0.001 + 0.02 * abs(change)]
+    return {"before": before, "final": final, "excursion_mv": 1e3 * excursion,
+            "settling_us": 1e6 * ((settled[-1] if len(settled) else 20.01e-6) - 20.01e-6)}
+
+
+def start_up(kit, corner, cell, sizes, adder, supply, folder, expected):
+    run(folder, start_deck(kit, corner, cell, sizes, adder, supply))
+    data = read_columns(pathlib.Path(folder) / "start.txt")
+    time, current = data[:, 0], np.abs(data[:, 3])
+    final = current[-1]
+    below = time[current < REACHED * expected]
+    reached = below[-1] if len(below) and below[-1] < time[-1] else None
+    return {"final_ua": 1e6 * final, "expected_ua": 1e6 * expected,
+            "reached_ms": None if reached is None or final < REACHED * expected else 1e3 * reached}
+
+
+def report(rows, header):
+    widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
+    for row in [header] + rows:
+        print("  ".join(str(value).rjust(width) for value, width in zip(row, widths)), flush=True)
+
+
+def run_all(design_path, work):
+    work = pathlib.Path(work)
+    sizes = design_sizes(design_path)
+    design = design_file.load(design_path)
+    adder = design["adder"]
+    kit = corners.kit_setup("sky130")
+    specified = corners.read_corners_of_specification(kit)
+    cell = subcircuit(netlist_cell(paths.ROOT / "xschem" / "sky130" / "bias.sch", work))
+    print(f"bench: netlisted xschem/sky130/bias.sch into {work / 'bias_sim.spice'}", flush=True)
+
+    # Run the operating points
+    points = {}
+    for name in BENCH_CORNERS:
+        points[name] = operating_point(kit, specified[name], cell, sizes, adder, work / f"{name}_op")
+        print(f"bench: {name} operating point done", flush=True)
+    return kit, specified, cell, sizes, adder, points
+
+
+def main(argv=None):
+    parser = arguments.Parser(prog="cinch-tone bias-bench", description="simulate the SKY130 bias cell")
+    parser.add_argument("design", help="design/sky130.toml")
+    parser.add_argument("--work", default=str(paths.ROOT / "build" / "bias_bench"), help="run folders")
+    args = parser.parse_args(argv)
+    try:
+        ngspice.require_ngspice("the bias cell cannot be simulated")
+        work = pathlib.Path(args.work)
+        kit, specified, cell, sizes, adder, points = run_all(args.design, work)
+
+        # Print margins per device
+        rows = []
+        for instance in LOOP_DEVICES + START_DEVICES:
+            row = [instance]
+            for name in BENCH_CORNERS:
+                device = points[name]["devices"][instance]
+                row += [f"{device['current'] * 1e6:.3f}", f"{device['margin']:.3f}", f"{device['model_margin']:.3f}"]
+            rows.append(row)
+        report(rows, ["device"] + [f"{name} {label}" for name in BENCH_CORNERS for label in ("uA", "margin", "model")])
+        rows = [[name, f"{point['loop_current'] * 1e6:.4f}", f"{point['reference_current'] * 1e6:.4f}",
+                 " ".join(f"{current * 1e6:.4f}" for current in point["unit_currents"]), f"{point['vbias']:.4f}",
+                 f"{point['x']:.4f}", f"{point['a']:.4f}", f"{point['dtop']:.4f}", f"{point['tref']:.4f}",
+                 f"{point['supply'] * 1e6:.2f}"] for name, point in points.items()]
+        report(rows, ["corner", "R_bias uA", "reference uA/unit", "adder uA/unit by group", "VBIAS V", "X V", "A V",
+                      "DTOP V", "TREF V", "supply uA"])
+
+        # Check the loops
+        rows = []
+        for name in ("tt_low", "ss_hot", "ff_cold"):
+            main_loop = loop_gain(kit, specified[name], cell, sizes, adder, "MAMP", 2, "A", work / f"{name}_loop_main")
+            reference = loop_gain(kit, specified[name], cell, sizes, adder, "MSHIFT", 2, "DTOP",
+                                  work / f"{name}_loop_reference")
+            step = step_response(kit, specified[name], cell, sizes, adder, work / f"{name}_step")
+            rows.append([name, f"{main_loop['dc_gain_db']:.1f}", f"{main_loop['unity_hz'] / 1e6:.2f}",
+                         f"{main_loop['phase_margin']:.1f}", f"{reference['dc_gain_db']:.1f}",
+                         f"{reference['unity_hz'] / 1e6:.2f}", f"{reference['phase_margin']:.1f}",
+                         f"{step['excursion_mv']:.2f}", f"{step['settling_us']:.2f}"])
+            print(f"bench: {name} loops done", flush=True)
+        report(rows, ["corner", "main dc dB", "main unity MHz", "main PM deg", "ref dc dB", "ref unity MHz",
+                      "ref PM deg", "VBIAS overshoot mV", "settling us"])
+
+        # Ramp the supply
+        rows = []
+        cold_slow = dict(specified["tt"], process="ss", temp=-40.0)
+        for label, corner, supply in (("ss -40 C", cold_slow, 0.9 * 1.8), ("tt", specified["tt"], 1.8),
+                                      ("ff_cold", specified["ff_cold"], specified["ff_cold"]["vdd"])):
+            steady = operating_point(kit, dict(corner, vdd=supply), cell, sizes, adder,
+                                     work / f"start_{label.split()[0]}_op")
+            found = start_up(kit, corner, cell, sizes, adder, supply, work / f"start_{label.split()[0]}",
+                             steady["loop_current"])
+            rows.append([label, f"{supply:g}", f"{found['expected_ua']:.3f}", f"{found['final_ua']:.3f}",
+                         "no" if found["reached_ms"] is None else f"{found['reached_ms']:.3f}"])
+            print(f"bench: start-up {label} done", flush=True)
+        report(rows, ["start-up", "VDD V", "operating point uA", "end of run uA", f"{100 * REACHED:g}% reached ms"])
+        failed = [f"{instance} at {name} ({point['devices'][instance]['margin']:.3f} V)"
+                  for name, point in points.items() for instance in LOOP_DEVICES
+                  if name != "tt" and point["devices"][instance]["margin"] < HEADROOM_MARGIN_V]
+        if failed:
+            print("bench: below the headroom margin: " + ", ".join(failed), flush=True)
+            return 1
+    except (BenchError, SizingError, corners.CornersError, ngspice.SimulationError, design_file.DesignError,
+            OSError) as error:
+        print(f"bias-bench: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

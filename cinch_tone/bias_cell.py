@@ -1,0 +1,122 @@
+# Bias cell schematic writer
+import pathlib
+import sys
+
+from cinch_tone import arguments, paths
+from cinch_tone import design as design_file
+from cinch_tone.bias import CELL_INSTANCES, cell_sizes, instance_sizes
+from cinch_tone.targets import SizingError
+
+SCHEMATIC = paths.ROOT / "xschem" / "sky130" / "bias.sch"
+
+# Place each device and its nets
+# Transistor nets are drain, gate, source and bulk; resistor nets are P, M and bulk; capacitor nets are top and bottom.
+DEVICES = [
+    ("MP0", "pfet", 0, -400, ("G", "G", "VDD", "VDD")),
+    ("MP1", "pfet", 200, -400, ("A", "G", "VDD", "VDD")),
+    ("MP2", "pfet", 400, -400, ("X", "G", "VDD", "VDD")),
+    ("MP3", "pfet", 600, -400, ("DTOP", "G", "VDD", "VDD")),
+    ("MAMP", "nfet", 0, -200, ("G", "A", "VSS", "VSS")),
+    ("MBIAS", "nfet", 200, -200, ("A", "X", "VSS", "VSS")),
+    ("RBIAS", "res", 400, -200, ("X", "VSS", "VSS")),
+    ("CMILLER", "cap", 200, -20, ("A", "AZ")),
+    ("RZERO", "res", 400, -20, ("AZ", "X", "VSS")),
+    ("MREP", "nfet", 600, -200, ("DTOP", "VDD", "TREF", "VSS")),
+    ("MREF", "nfet", 600, -20, ("TREF", "VBIAS", "VSS", "VSS")),
+    ("CHOLD", "cap", 800, -200, ("DTOP", "VSS")),
+    ("MSHIFT", "nfet", 1000, -400, ("VDD", "DTOP", "VBIAS", "VSS")),
+    ("MSINK", "nfet", 1000, -200, ("VBIAS", "VBIAS", "VSS", "VSS")),
+    ("MSTART3", "pfet", 1200, -400, ("ST", "VSS", "VDD", "VDD")),
+    ("MSTART2", "nfet", 1200, -200, ("ST", "X", "VSS", "VSS")),
+    ("MSTART1", "nfet", 1400, -200, ("G", "ST", "VSS", "VSS")),
+]
+PINS = {
+    "nfet": ((20, -30, 1), (-20, 0, 0), (20, 30, 1), (20, 0, 1)),
+    "pfet": ((20, 30, 1), (-20, 0, 0), (20, -30, 1), (20, 0, 1)),
+    "res": ((0, -30, 1), (0, 30, 1), (-20, 0, 0)),
+    "cap": ((0, -30, 1), (0, 30, 1)),
+}
+SYMBOLS = {"nfet": "sky130_fd_pr/nfet_01v8.sym", "pfet": "sky130_fd_pr/pfet_01v8.sym",
+           "res": "sky130_fd_pr/res_high_po.sym", "cap": "sky130_fd_pr/cap_mim_m3_1.sym"}
+PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("opin", "VBIAS")]
+
+
+def number(value):
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def transistor_text(name, kind, size):
+    model = "nfet_01v8" if kind == "nfet" else "pfet_01v8"
+    return (f"name={name}\nL={number(size['L'])}\nW={number(size['W'])}\nnf=1\nmult={number(size['mult'])}\n"
+            "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
+            "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
+            "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\n"
+            f"model={model}\nspiceprefix=X\n")
+
+
+def resistor_nets(name, size, nets):
+    # Chain the segments
+    # A vector instance NAME[n-1:0] draws n segments in series, so the count lives in the name.
+    segments = size.get("segments", 1)
+    if segments == 1:
+        return name, nets
+    inner = f"{name}_N[{segments - 2}:0]" if segments > 2 else f"{name}_N0"
+    return f"{name}[{segments - 1}:0]", (f"{nets[0]},{inner}", f"{inner},{nets[1]}", nets[2])
+
+
+def schematic_text(sizes):
+    instances = instance_sizes(sizes)
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             "T {Bias: VGS of MBIAS across RBIAS, mirrored into a reference held at the switch tails' voltage} "
+             "-60 -560 0 0 0.4 0.4 {}"]
+    for name, kind, x, y, nets in DEVICES:
+        size = instances[name]
+        label = name
+        if kind in ("nfet", "pfet"):
+            body = transistor_text(name, kind, size)
+        elif kind == "res":
+            label, nets = resistor_nets(name, size, nets)
+            body = f"name={label}\nW={number(size['W'])}\nL={number(size['L'])}\nmodel=res_high_po\nspiceprefix=X\nmult=1\n"
+        else:
+            body = f"name={name}\nmodel=cap_mim_m3_1\nW={number(size['W'])}\nL={number(size['L'])}\nMF=1\nspiceprefix=X\n"
+        lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{body}}}")
+        for index, ((dx, dy, flip), net) in enumerate(zip(PINS[kind], nets), start=1):
+            bus = "bus " if "[" in net else ""
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{name}_{index} "
+                         f"sig_type=std_logic {bus}lab={net}}}")
+    for index, (kind, net) in enumerate(PORTS, start=1):
+        lines.append(f"C {{{kind}.sym}} -200 {-500 + 20 * index} 0 0 {{name=p{index} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+def design_sizes(design_path):
+    design = design_file.load(design_path)
+    if design_file.kit_name(design) != "sky130":
+        raise SizingError(f"{design_path} is not a SKY130 design; the bias cell is drawn for SKY130 only")
+    for table in ("bias", "adder"):
+        if not isinstance(design.get(table), dict):
+            raise SizingError(f"{design_path} has no [{table}] table")
+    return cell_sizes(design["bias"], design["adder"])
+
+
+def main(argv=None):
+    parser = arguments.Parser(prog="cinch-tone bias-cell", description="write the SKY130 bias schematic from a design file")
+    parser.add_argument("design", help="design/sky130.toml")
+    parser.add_argument("--output", default=str(SCHEMATIC), help="schematic to write (default xschem/sky130/bias.sch)")
+    args = parser.parse_args(argv)
+    try:
+        sizes = design_sizes(args.design)
+        output = paths.check_file(args.output, "--output", SizingError)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        paths.write_text(output, schematic_text(sizes), "--output", SizingError)
+    except (SizingError, design_file.DesignError, OSError) as error:
+        print(f"bias-cell: error: {error}", file=sys.stderr)
+        return 1
+    for name, size in instance_sizes(sizes).items():
+        print(f"{name:8}  " + "  ".join(f"{key}={number(value)}" for key, value in size.items()))
+    print(f"bias-cell: wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
