@@ -1,12 +1,15 @@
 # Bias of the unit sources
 import dataclasses
 import math
+import os
+import pathlib
 
 import numpy as np
 from scipy.optimize import brentq
 
+from cinch_tone import corners, ngspice
 from cinch_tone.corners import CORNER_NAMES, SPEC_CORNERS
-from cinch_tone.device_law import bias_vgs
+from cinch_tone.device_law import THERMAL, bias_vgs
 from cinch_tone.ladder import Resistor, amplitude_per_ampere, resistor_for
 from cinch_tone.switch import SWITCH_CANDIDATES, pick_switch, switch_headroom, worst_margin
 from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
@@ -16,8 +19,14 @@ from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
 BIAS_BRANCHES = 4
 BIAS_LENGTH_UM = 4.0
 FOLLOWER_WIDTH_UM = 16.0
-PMOS_SATURATION_V = 0.2
 MIRROR_UNITS = range(1, 41)
+
+# Keep to the proven bias width
+# The cell has been simulated only around W 8 um. At W 1 um (VGS 1.1 V) ngspice settles the
+# drawn loop with X near the supply and the mirror in triode, so narrower rows stay out until proven.
+PROVEN_WIDTHS_UM = (8.0,)
+LOOP_SWEEP_STEP_V = 0.002
+LOOP_WORKERS = 3
 
 # Set the drawn cell
 # The level shifter runs at L 0.15 um because its short-channel threshold is about 80 mV below
@@ -70,6 +79,7 @@ class Bias:
     amplitude_margin_db: float = 0.0
     headroom_v: float = 0.0
     loop: dict = None
+    branches: dict = None
     switch: tuple = None
 
     @property
@@ -140,13 +150,85 @@ def bias_score(bias):
     return (1, -round(headroom, 4), round(bias.currents["tt"] * 1e9), bias.width, bias.units)
 
 
-def loop_margins(kit_table, laws, bias):
-    # The loop stacks the bias VGS, a follower VGS and a saturated PMOS under the supply.
-    found = {}
+def loop_deck(kit, cards, label, corner):
+    # Sweep the mirror PMOS and the amplifier as diodes
+    lines = [f"* cinch-tone size {kit['name']} bias loop devices, {label}, {corner['temp']:g} C"]
+    lines += cards + [f".temp {corner['temp']:g}", "vg g 0 0", "vd0 d0 0 0", "vd1 g d1 0"]
+    lines.append(f"x0 d0 d0 g g {kit['pmos']} w={ngspice.spice_size(kit, CELL_PARTS['mirror_w_um'])} "
+                 f"l={ngspice.spice_size(kit, CELL_PARTS['mirror_l_um'])}")
+    lines.append(f"x1 d1 d1 0 0 {kit['nmos']} w={ngspice.spice_size(kit, CELL_PARTS['amplifier_w_um'])} "
+                 f"l={ngspice.spice_size(kit, CELL_PARTS['amplifier_l_um'])}")
+    sweep = f"dc vg 0 {1.2 * kit['supply']:g} {LOOP_SWEEP_STEP_V:g}"
+    return "\n".join(lines + ngspice.control_lines(["i(vd0)", "i(vd1)"], sweep)) + "\n"
+
+
+@dataclasses.dataclass
+class DiodeCurve:
+    # Hold ln I of a diode against its voltage
+    voltage: np.ndarray
+    log_current: np.ndarray
+    thermal: float
+    where: str
+
+    def at(self, current):
+        level = math.log(current)
+        rising = np.maximum.accumulate(self.log_current)
+        if not rising[0] < level < rising[-1]:
+            raise SizingError(f"{self.where} does not carry {current * 1e6:.3f} uA inside its sweep")
+        voltage = float(np.interp(level, rising, self.voltage))
+        slope = float(np.interp(voltage, self.voltage, np.gradient(self.log_current, self.voltage)))
+        return voltage, max(2 / slope, 4 * self.thermal)
+
+
+def simulate_loop_devices(kit_name, work):
+    try:
+        ngspice.require_ngspice("the bias loop devices cannot be simulated")
+        kit = corners.kit_setup(kit_name)
+        specified = corners.read_corners_of_specification(kit)
+    except (corners.CornersError, ngspice.SimulationError) as error:
+        raise SizingError(str(error)) from None
+
+    # Write one deck a corner
+    jobs = {}
     for name in CORNER_NAMES:
-        follower = float(laws[name].vgs(FOLLOWER_WIDTH_UM, BIAS_LENGTH_UM, bias.currents[name]))
-        found[name] = kit_table["corner"][name]["vdd"] - bias.vgs[name] - follower - PMOS_SATURATION_V
-    return found
+        cards, label = corners.model_cards(kit, specified[name])
+        jobs[name] = ngspice.deck_job(kit, pathlib.Path(work) / f"{name}_bias_loop",
+                                      loop_deck(kit, cards, label, specified[name]), 1, None, True)
+    try:
+        found = ngspice.run_jobs(list(jobs.values()), min(len(jobs), LOOP_WORKERS, os.cpu_count() or 1))
+        ngspice.refuse_logged_errors(jobs.values())
+    except ngspice.SimulationError as error:
+        raise SizingError(str(error)) from None
+
+    # Keep both diodes a corner
+    curves = {}
+    for name, job in jobs.items():
+        sweep, currents = found[job["folder"]]
+        thermal = THERMAL * (273.15 + specified[name]["temp"])
+        logs = np.log(np.maximum(currents, 1e-30))
+        curves[name] = {"pmos": DiodeCurve(sweep, logs[:, 0], thermal, f"the mirror PMOS at {name}"),
+                        "amplifier": DiodeCurve(sweep, logs[:, 1], thermal, f"the amplifier NMOS at {name}")}
+    return curves
+
+
+def loop_margins(kit_table, laws, bias, devices):
+    # Stack each branch under the supply
+    # MP1 sits over the amplifier's gate (node A), MP2 over R_bias (node X), the amplifier under
+    # the mirror's gate (node G); all currents equal the loop current.
+    found, branches = {}, {}
+    for name in CORNER_NAMES:
+        vdd = kit_table["corner"][name]["vdd"]
+        current = bias.currents[name]
+        source_gate, pmos_saturation = devices[name]["pmos"].at(current)
+        node_a, amplifier_saturation = devices[name]["amplifier"].at(current)
+        node_g = vdd - source_gate
+        node_x = bias.vgs[name]
+        bias_saturation = float(laws[name].saturation_v(bias.width, BIAS_LENGTH_UM, current))
+        margins = {"MBIAS": node_a - bias_saturation, "MAMP": node_g - amplifier_saturation,
+                   "MP1": vdd - node_a - pmos_saturation, "MP2": vdd - node_x - pmos_saturation}
+        branches[name] = dict(margins, A=node_a, G=node_g, X=node_x)
+        found[name] = min(margins.values())
+    return found, branches
 
 
 def pick_bias(candidates):
@@ -157,8 +239,11 @@ def pick_bias(candidates):
 
 
 def choose_bias(kit_table, output_filter, allocation, amplitude_window, laws, curves):
+    # Simulate the loop devices beside the switches
+    work = pathlib.Path(next(iter(curves.folders.values()))).parent
+    devices = simulate_loop_devices(kit_table["kit"], work)
     candidates = []
-    for width in kit_table["run"]["bias_widths_um"]:
+    for width in [width for width in kit_table["run"]["bias_widths_um"] if width in PROVEN_WIDTHS_UM]:
         for units in MIRROR_UNITS:
             bias = bias_candidate(kit_table, output_filter, allocation, width, units, amplitude_window)
             if bias is None:
@@ -169,7 +254,10 @@ def choose_bias(kit_table, output_filter, allocation, amplitude_window, laws, cu
                                                switch) for switch in SWITCH_CANDIDATES}
             bias.switch = pick_switch(options)
             bias.headroom_v = worst_margin(options[bias.switch])
-            bias.loop = loop_margins(kit_table, laws, bias)
+            try:
+                bias.loop, bias.branches = loop_margins(kit_table, laws, bias, devices)
+            except SizingError:
+                continue
             candidates.append(bias)
     return pick_bias(candidates)
 

@@ -9,7 +9,10 @@ import numpy as np
 
 from cinch_tone import arguments, corners, ngspice, paths
 from cinch_tone import design as design_file
-from cinch_tone.bias_cell import design_sizes
+from cinch_tone import bias as bias_model
+from cinch_tone.bias_cell import design_sizes, schematic_text
+from cinch_tone.ladder import Resistor
+from cinch_tone.sizing import load_inputs
 from cinch_tone.device_law import THERMAL
 from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
 
@@ -246,6 +249,26 @@ def start_up(kit, corner, cell, sizes, adder, supply, folder, expected):
             "reached_ms": None if reached is None or final < REACHED * expected else 1e3 * reached}
 
 
+def predict(design_path, work):
+    # Rebuild the tool's bias from the design
+    design = design_file.load(design_path)
+    values = design["bias"]
+    _, kit_table, laws = load_inputs("sky130")
+    resistor = Resistor(float(values["r_bias_w_um"]), float(values["r_bias_segment_l_um"]),
+                        int(values["r_bias_segments"]))
+    width = float(values["device_w_um"])
+    currents = bias_model.solve_bias(kit_table["run"], kit_table["corner"], width, resistor)
+    if currents is None:
+        raise BenchError(f"the bias of {design_path} leaves the corner table")
+    bias = bias_model.Bias(width=width, units=int(values["reference_units"]), resistor=resistor, currents=currents,
+                           vgs={name: bias_model.bias_vgs(kit_table["run"], kit_table["corner"][name], width,
+                                                          currents[name]) for name in currents},
+                           unit_currents={}, amplitudes={})
+    devices = bias_model.simulate_loop_devices("sky130", work)
+    bias.loop, bias.branches = bias_model.loop_margins(kit_table, laws, bias, devices)
+    return bias
+
+
 def report(rows, header):
     widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
     for row in [header] + rows:
@@ -259,8 +282,12 @@ def run_all(design_path, work):
     adder = design["adder"]
     kit = corners.kit_setup("sky130")
     specified = corners.read_corners_of_specification(kit)
-    cell = subcircuit(netlist_cell(paths.ROOT / "xschem" / "sky130" / "bias.sch", work))
-    print(f"bench: netlisted xschem/sky130/bias.sch into {work / 'bias_sim.spice'}", flush=True)
+    # Draw the design's cell
+    work.mkdir(parents=True, exist_ok=True)
+    schematic = work / "bias.sch"
+    schematic.write_text(schematic_text(sizes))
+    cell = subcircuit(netlist_cell(schematic, work))
+    print(f"bench: drew {schematic} from {design_path} and netlisted it into {work / 'bias_sim.spice'}", flush=True)
 
     # Run the operating points
     points = {}
@@ -295,6 +322,21 @@ def main(argv=None):
                  f"{point['supply'] * 1e6:.2f}"] for name, point in points.items()]
         report(rows, ["corner", "R_bias uA", "reference uA/unit", "adder uA/unit by group", "VBIAS V", "X V", "A V",
                       "DTOP V", "TREF V", "supply uA"])
+
+        # Compare with the tool
+        bias = predict(args.design, work / "model")
+        rows = []
+        for name in BENCH_CORNERS:
+            point, branch = points[name], bias.branches[name]
+            row = [name, f"{bias.currents[name] * 1e6:.4f}", f"{point['loop_current'] * 1e6:.4f}",
+                   f"{100 * (bias.currents[name] / point['loop_current'] - 1):+.2f}"]
+            for instance in ("MBIAS", "MAMP", "MP1", "MP2"):
+                simulated = point["devices"][instance]["margin"]
+                row += [f"{branch[instance]:.3f}/{simulated:.3f}", f"{1e3 * (branch[instance] - simulated):+.1f}"]
+            rows.append(row)
+        report(rows, ["corner", "tool uA", "sim uA", "diff %"] + [f"{instance} {label}" for instance in
+                                                               ("MBIAS", "MAMP", "MP1", "MP2")
+                                                               for label in ("tool/sim V", "diff mV")])
 
         # Check the loops
         rows = []
