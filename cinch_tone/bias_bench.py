@@ -1,5 +1,6 @@
 # Bias cell benches
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -41,8 +42,8 @@ def netlist_cell(schematic, folder):
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit["root"] / XSCHEMRC), "--tcl",
                "set undo_type memory", "-o", str(folder), "-N", "bias_sim.spice", str(schematic)]
     try:
-        done = subprocess.run(command, env=dict(__import__("os").environ, PDK="sky130A"), capture_output=True,
-                              text=True, timeout=None)
+        done = subprocess.run(command, env=dict(os.environ, PDK="sky130A"), capture_output=True,
+                              text=True)
     except FileNotFoundError:
         raise BenchError("xschem is not on PATH; the bias cell cannot be netlisted") from None
     netlist = folder / "bias_sim.spice"
@@ -156,7 +157,7 @@ def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.cir").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                          env=dict(__import__("os").environ, OMP_NUM_THREADS="1"))
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lstrip().startswith("Error")]
     if done.returncode != 0 or errors:
