@@ -11,7 +11,12 @@ XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
-.PHONY: all setup netlist layout test check-ring signoff clean
+# Cells with a schematic on each kit
+CELLS_sky130 := steering_adder output_filter bias
+CELLS_sg13g2 := steering_adder
+WRITER := cinch_tone/schematic.py cinch_tone/placement.py cinch_tone/design.py
+
+.PHONY: all setup netlist layout extract test check-built signoff clean
 .SECONDARY:
 
 all: netlist layout
@@ -19,17 +24,25 @@ all: netlist layout
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-netlist: $(foreach kit,$(KITS),build/$(kit)/steering_adder.spice)
+netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice))
 
 layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds)
 
-# Write the sizes into a copy, then netlist the copy for LVS
-build/%/steering_adder.spice: design/%.toml xschem/%/steering_adder.sch cinch_tone/schematic.py cinch_tone/placement.py
-	mkdir -p build/$*/xschem $(HOME)/.xschem
-	$(PYTHON) -m cinch_tone.schematic design/$*.toml xschem/$*/steering_adder.sch --output build/$*/xschem/steering_adder.sch
-	PDK=$(PDK_$*) xschem -n -s -q -x --rcfile $(XSCHEMRC_$*) --tcl 'set undo_type memory; set lvs_netlist 1' \
-	    -o build/$* -N steering_adder.spice build/$*/xschem/steering_adder.sch
-	test -s $@
+extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
+
+# Write the sizes into copies of every cell, then netlist each copy for LVS
+define kit_netlists
+build/$(1)/xschem/written: design/$(1).toml $(wildcard xschem/$(1)/*.sch xschem/$(1)/*.sym) $(WRITER)
+	mkdir -p build/$(1)/xschem $(HOME)/.xschem
+	$(PYTHON) -m cinch_tone.schematic design/$(1).toml $(wildcard xschem/$(1)/*.sch) --folder build/$(1)/xschem
+	touch $$@
+
+build/$(1)/%.spice: build/$(1)/xschem/written
+	PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(1)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set lvs_netlist 1' \
+	    -o build/$(1) -N $$*.spice build/$(1)/xschem/$$*.sch
+	test -s $$@
+endef
+$(foreach kit,$(KITS),$(eval $(call kit_netlists,$(kit))))
 
 build/%/steering_adder_params.tcl: design/%.toml cinch_tone/placement.py cinch_tone/adder_layout.py
 	mkdir -p build/$*
@@ -42,11 +55,18 @@ build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_
 	grep 'steering_adder:' build/$*/steering_adder.magic.log
 	test -s $@
 
+# Extract the adder with its capacitances for the transistor check
+build/%/steering_adder.pex.spice: build/%/steering_adder.gds layout/extract.tcl
+	cd build/$* && PDK=$(PDK_$*) CINCH_GDS=steering_adder.gds CINCH_CELL=steering_adder \
+	    magic -dnull -noconsole -rcfile $(MAGICRC_$*) ../../layout/extract.tcl > steering_adder.extract.log 2>&1 \
+	    || { tail -20 steering_adder.extract.log; exit 1; }
+	test -s $@
+
 # Show each test's progress lines as it runs
 test:
 	$(PYTHON) -m pytest -s -q -m "not built" tests
 
-check-ring: layout
+check-built: netlist layout extract
 	$(PYTHON) -m pytest -s -q -m built tests
 
 signoff: all

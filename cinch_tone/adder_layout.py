@@ -61,6 +61,7 @@ def kit_offsets(kit):
 
 
 def outline(kit, allocation, unit_w, unit_l, switch_w, dummy_ring=1):
+    # Take switch_w as the widest pair
     offsets = kit_offsets(kit)
     shortest = np.min(unit_l)
     if shortest < PITCHES["unit_l_min"]:

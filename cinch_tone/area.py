@@ -10,8 +10,8 @@ DIGITAL_TRANSISTORS = 9 * 24 + 10 + 4 * 8
 BIAS_TRANSISTORS = 8
 
 
-def area_parts(kit_name, allocation, unit, switch, output_filter, bias):
-    adder = adder_size(kit_name, allocation, unit.width, unit.length, switch[0])
+def area_parts(kit_name, allocation, unit, switch_widths, output_filter, bias):
+    adder = adder_size(kit_name, allocation, unit.width, unit.length, max(switch_widths))
     nmos, pmos = FLOPS[kit_name]["nmos_min"], FLOPS[kit_name]["pmos_min"]
     transistor = ((nmos[0] + DEVICE_PAD_UM) * (nmos[1] + DEVICE_PAD_UM)
                   + (pmos[0] + DEVICE_PAD_UM) * (pmos[1] + DEVICE_PAD_UM)) / 2

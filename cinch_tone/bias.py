@@ -18,7 +18,6 @@ from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
 # Four branches carry the loop current: the amplifier, the bias NMOS, R_bias and the reference.
 BIAS_BRANCHES = 4
 BIAS_LENGTH_UM = 4.0
-FOLLOWER_WIDTH_UM = 16.0
 MIRROR_UNITS = range(1, 41)
 
 # Keep to the proven bias width
@@ -29,12 +28,13 @@ LOOP_SWEEP_STEP_V = 0.002
 LOOP_WORKERS = 3
 
 # Set the drawn cell
-# The level shifter runs at L 0.15 um because its short-channel threshold is about 80 mV below
-# that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
+# The level shifter runs at the kit's shortest L because its short-channel threshold is about 80 mV
+# below that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
+SHIFTER_LENGTH_UM = {"sky130": 0.15, "sg13g2": 0.13}
 CELL_PARTS = {
     "amplifier_w_um": 3.0, "amplifier_l_um": 8.0,
     "mirror_w_um": 32.0, "mirror_l_um": 1.0,
-    "shifter_w_um": 20.0, "shifter_l_um": 0.15, "shifter_fingers": 4,
+    "shifter_w_um": 20.0, "shifter_fingers": 4,
     "sink_units": 1,
     "miller_side_um": 25.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
     "hold_side_um": 20.0,
@@ -262,31 +262,39 @@ def choose_bias(kit_table, output_filter, allocation, amplitude_window, laws, cu
     return pick_bias(candidates)
 
 
+def replica_width(units, allocation, switch_widths):
+    # Match the switches' current density
+    # Each group's pair is scaled with its unit count, so the replica carries the reference units at
+    # the density of the largest group's switch.
+    return round(units / max(allocation) * max(switch_widths), 2)
+
+
+def design_keys(kit_name, units, allocation, switch_widths, switch_length):
+    # List the cell's sizes for [bias]
+    keys = dict(CELL_PARTS)
+    keys["shifter_l_um"] = SHIFTER_LENGTH_UM[kit_name]
+    keys["replica_w_um"] = replica_width(units, allocation, switch_widths)
+    keys["replica_l_um"] = switch_length
+    return keys
+
+
 def cell_sizes(bias_values, adder):
     # Collect every size of the cell
-    # bias_values holds device_w_um, device_l_um, reference_units and the r_bias keys of [bias];
-    # adder holds allocation, unit_w_um, unit_l_um, switch_w_um and switch_l_um of [adder].
+    # bias_values is [bias] of a design file; the reference and the sink take the unit size of [adder].
+    wanted = ["device_w_um", "device_l_um", "r_bias_w_um", "r_bias_segment_l_um", "r_bias_segments",
+              "shifter_l_um", "replica_w_um", "replica_l_um"] + list(CELL_PARTS)
     try:
         units = int(bias_values["reference_units"])
-        allocation = [int(count) for count in adder["allocation"]]
-        sizes = {key: bias_values[key] for key in ("device_w_um", "device_l_um", "r_bias_w_um",
-                                                   "r_bias_segment_l_um", "r_bias_segments")}
+        sizes = {key: bias_values[key] for key in wanted}
         sizes.update(reference_units=units, reference_w_um=float(adder["unit_w_um"]),
                      reference_l_um=float(adder["unit_l_um"]))
-
-        # Match the switches' current density
-        # Each group's switch is scaled with its unit count, so the replica carries the reference
-        # units at the density of the smallest group's switch.
-        sizes["replica_w_um"] = round(units / min(allocation) * float(adder["switch_w_um"]), 2)
-        sizes["replica_l_um"] = float(adder["switch_l_um"])
     except KeyError as error:
         raise SizingError(f"the bias cell needs {error.args[0]} from the design file") from None
     except (TypeError, ValueError):
         raise SizingError("the bias cell needs whole unit counts and numeric sizes in [bias] and [adder]") from None
-    if units < 1 or not allocation or min(allocation) < 1:
-        raise SizingError(f"the bias cell needs at least one reference unit and one unit a group, not "
-                          f"{units} and {allocation}")
-    sizes.update(CELL_PARTS)
+    for key, value in sizes.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"[bias] {key} = {value!r} is not a positive size or count")
     return sizes
 
 

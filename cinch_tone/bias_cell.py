@@ -1,13 +1,7 @@
-# Bias cell schematic writer
-import pathlib
-import sys
-
-from cinch_tone import arguments, paths
+# Bias cell topology
 from cinch_tone import design as design_file
 from cinch_tone.bias import CELL_INSTANCES, cell_sizes, instance_sizes
 from cinch_tone.targets import SizingError
-
-SCHEMATIC = paths.ROOT / "xschem" / "sky130" / "bias.sch"
 
 # Place each device and its nets
 # Transistor nets are drain, gate, source and bulk; resistor nets are P, M and bulk; capacitor nets are top and bottom.
@@ -57,10 +51,12 @@ def transistor_text(name, kind, size):
 def resistor_nets(name, size, nets):
     # Chain the segments
     # A vector instance NAME[n-1:0] draws n segments in series, so the count lives in the name.
-    segments = size.get("segments", 1)
-    if segments == 1:
+    if "segments" not in size:
         return name, nets
-    inner = f"{name}_N[{segments - 2}:0]" if segments > 2 else f"{name}_N0"
+    segments = size["segments"]
+    if segments == 1:
+        return f"{name}[0:0]", nets
+    inner = f"{name.lower()}[{segments - 2}:0]"
     return f"{name}[{segments - 1}:0]", (f"{nets[0]},{inner}", f"{inner},{nets[1]}", nets[2])
 
 
@@ -81,9 +77,9 @@ def schematic_text(sizes):
             body = f"name={name}\nmodel=cap_mim_m3_1\nW={number(size['W'])}\nL={number(size['L'])}\nMF=1\nspiceprefix=X\n"
         lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{body}}}")
         for index, ((dx, dy, flip), net) in enumerate(zip(PINS[kind], nets), start=1):
-            bus = "bus " if "[" in net else ""
-            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{name}_{index} "
-                         f"sig_type=std_logic {bus}lab={net}}}")
+            suffix = ("top", "bottom", "bulk")[index - 1] if kind == "res" else index
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{name}_{suffix} "
+                         f"sig_type=std_logic lab={net}}}")
     for index, (kind, net) in enumerate(PORTS, start=1):
         lines.append(f"C {{{kind}.sym}} -200 {-500 + 20 * index} 0 0 {{name=p{index} lab={net}}}")
     return "\n".join(lines) + "\n"
@@ -99,24 +95,26 @@ def design_sizes(design_path):
     return cell_sizes(design["bias"], design["adder"])
 
 
-def main(argv=None):
-    parser = arguments.Parser(prog="cinch-tone bias-cell", description="write the SKY130 bias schematic from a design file")
-    parser.add_argument("design", help="design/sky130.toml")
-    parser.add_argument("--output", default=str(SCHEMATIC), help="schematic to write (default xschem/sky130/bias.sch)")
-    args = parser.parse_args(argv)
-    try:
-        sizes = design_sizes(args.design)
-        output = paths.check_file(args.output, "--output", SizingError)
-        output.parent.mkdir(parents=True, exist_ok=True)
-        paths.write_text(output, schematic_text(sizes), "--output", SizingError)
-    except (SizingError, design_file.DesignError, OSError) as error:
-        print(f"bias-cell: error: {error}", file=sys.stderr)
-        return 1
-    for name, size in instance_sizes(sizes).items():
-        print(f"{name:8}  " + "  ".join(f"{key}={number(value)}" for key, value in size.items()))
-    print(f"bias-cell: wrote {output}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def spice_lines(kit, sizes):
+    # Write the cell as a subcircuit for the sizing step's operating point
+    instances = instance_sizes(sizes)
+    models = {"nfet": kit["nmos"], "pfet": kit["pmos"], "res": kit["resistor"], "cap": "sky130_fd_pr__cap_mim_m3_1"}
+    lines = [".subckt bias VDD VSS VBIAS"]
+    for name, kind, _, _, nets in DEVICES:
+        size = instances[name]
+        if kind in ("nfet", "pfet"):
+            lines.append(f"x{name} {' '.join(nets)} {models[kind]} w={size['W']:g} l={size['L']:g} "
+                         f"m={size['mult']}")
+        elif kind == "cap":
+            lines.append(f"x{name} {' '.join(nets)} {models[kind]} w={size['W']:g} l={size['L']:g} "
+                         f"mf={size['MF']} m={size['MF']}")
+        elif "segments" in size:
+            # Chain the segments
+            ends = [nets[0]] + [f"{name.lower()}_{index}" for index in range(1, size["segments"])] + [nets[1]]
+            for index in range(size["segments"]):
+                lines.append(f"x{name}_{index} {ends[index]} {ends[index + 1]} {nets[2]} {models[kind]} "
+                             f"w={size['W']:g} l={size['L']:g}")
+        else:
+            lines.append(f"x{name} {' '.join(nets)} {models[kind]} w={size['W']:g} l={size['L']:g} "
+                         f"mult={size['mult']} m={size['mult']}")
+    return lines + [".ends"]

@@ -62,5 +62,13 @@ def size_value(design, key):
     return value
 
 
+def size_list(design, key, count):
+    # Read one size a group
+    values = design["adder"].get(key)
+    if not isinstance(values, list) or len(values) != count:
+        raise DesignError(f"[adder] {key} = {values!r} is not a list of {count} sizes, one for each group")
+    return [size_value({"adder": {key: value}}, key) for value in values]
+
+
 def kit_name(design):
     return kits.check(design.get("kit"), DesignError)

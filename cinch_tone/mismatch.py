@@ -94,8 +94,9 @@ def mismatch_failures(result, targets):
 
 class MismatchBench:
     # Every unit sigma scales the same draws, made once at sigma 1 for each edge sigma.
-    def __init__(self, allocation, ladders, edge_sigmas_ps, targets):
+    def __init__(self, allocation, ladders, edge_sigmas_ps, targets, offset=None):
         self.allocation, self.ladders, self.targets = allocation, ladders, targets
+        self.offset = np.zeros(len(allocation)) if offset is None else np.asarray(offset, dtype=float)
         self.draws = []
         for edge_sigma in edge_sigmas_ps:
             errors = yield_model.draw_errors(allocation, SAMPLES, SEED, 1.0, edge_sigma, 0.0)
@@ -104,7 +105,7 @@ class MismatchBench:
     def failures(self, unit_sigma):
         found = []
         for mv_pct, squares in self.draws:
-            found += mismatch_failures(screen(self.allocation, self.ladders, unit_sigma * mv_pct, squares),
+            found += mismatch_failures(screen(self.allocation, self.ladders, unit_sigma * mv_pct + self.offset, squares),
                                        self.targets)
         return found
 
@@ -126,11 +127,13 @@ def required_unit_sigma(bench):
     return low, []
 
 
-def tolerated_edge_sigma(allocation, ladders, unit_sigma, budget_ps, targets):
+def tolerated_edge_sigma(allocation, ladders, unit_sigma, budget_ps, targets, offset=None):
     # Bisect upwards from the budget
+    offset = np.zeros(len(allocation)) if offset is None else np.asarray(offset, dtype=float)
+
     def fails(edge_sigma):
         errors = yield_model.draw_errors(allocation, SAMPLES, SEED, unit_sigma, edge_sigma, 0.0)
-        return bool(mismatch_failures(screen(allocation, ladders, errors.mv_pct,
+        return bool(mismatch_failures(screen(allocation, ladders, errors.mv_pct + offset,
                                              square_sets(errors, len(allocation))), targets))
 
     low, high = budget_ps, 2000.0

@@ -53,7 +53,7 @@ def deck_job(kit, folder, text, pairs, seed, swept):
             "spiceinit": str(kit["root"] / kit["spiceinit"]) if kit["spiceinit"] else None, "pdk": kit["directory"]}
 
 
-def read_raw(path, expected, swept):
+def read_table(path):
     # Read the raw header
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
@@ -69,17 +69,14 @@ def read_raw(path, expected, swept):
         points = int(header["No. Points"])
     except (KeyError, ValueError):
         raise SimulationError(f"{path}: no variable or point count in the header") from None
-    leading = 1 if swept else 0
-    if variables != expected + leading:
-        raise SimulationError(f"{path}: {variables} variables, expected {expected + leading}")
     names = []
     for line in lines[index + 1:index + 1 + variables]:
         parts = line.split()
         if len(parts) < 3:
             raise SimulationError(f"{path}: variable line {line!r} not understood")
         names.append(parts[1])
-    if len(names) != variables or not all(CURRENT_NAME.fullmatch(name) for name in names[leading:]):
-        raise SimulationError(f"{path}: the saved vectors are not the device currents")
+    if len(names) != variables:
+        raise SimulationError(f"{path}: {len(names)} variable lines, expected {variables}")
 
     # Read the values
     values_at = index + 1 + variables
@@ -99,12 +96,29 @@ def read_raw(path, expected, swept):
     table = np.array(numbers).reshape(points, variables)
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path}: values are not finite")
-    order = [int(CURRENT_NAME.fullmatch(name).group(1)) for name in names[leading:]]
+    return names, table
+
+
+def read_raw(path, expected, swept, vectors=()):
+    names, table = read_table(path)
+    leading = 1 if swept else 0
+    if len(names) != expected + leading + len(vectors):
+        raise SimulationError(f"{path}: {len(names)} variables, expected {expected + leading + len(vectors)}")
+    columns = {name: column for column, name in enumerate(names)}
+    if set(vectors) - set(columns):
+        raise SimulationError(f"{path}: no vector {sorted(set(vectors) - set(columns))[0]}")
+    current_names = [name for name in names[leading:] if name not in vectors]
+    if not all(CURRENT_NAME.fullmatch(name) for name in current_names):
+        raise SimulationError(f"{path}: the saved vectors are not the device currents")
+    order = [int(CURRENT_NAME.fullmatch(name).group(1)) for name in current_names]
     if sorted(order) != list(range(expected)):
         raise SimulationError(f"{path}: the device currents are not numbered 0 to {expected - 1}")
-    currents = np.empty((points, expected))
-    currents[:, order] = table[:, leading:]
-    return (table[:, 0] if swept else None), currents
+    currents = np.empty((table.shape[0], expected))
+    currents[:, order] = table[:, [columns[name] for name in current_names]]
+    sweep = table[:, 0] if swept else None
+    if vectors:
+        return sweep, currents, {name: table[:, columns[name]] for name in vectors}
+    return sweep, currents
 
 
 def run_deck(job):
@@ -124,8 +138,11 @@ def run_deck(job):
         raise SimulationError(f"ngspice exited with status {done.returncode} in {folder}; see ngspice.log there")
     if not (folder / "out.raw").is_file():
         raise SimulationError(f"ngspice wrote no out.raw in {folder}; see ngspice.log there")
-    sweep, currents = read_raw(folder / "out.raw", 2 * job["pairs"], job["swept"])
-    return sweep, np.abs(currents)
+    vectors = job.get("vectors", ())
+    found = read_raw(folder / "out.raw", 2 * job["pairs"], job["swept"], vectors)
+    if vectors:
+        return found[0], np.abs(found[1]), found[2]
+    return found[0], np.abs(found[1])
 
 
 def run_jobs(jobs, workers, progress=None):

@@ -167,8 +167,10 @@ def tcl_text(design_path):
     kit = design_file.kit_name(design)
     labels, allocation = from_design(design_path)
     lines = ["# Adder parameters, written by cinch_tone.placement from " + str(design_path)]
-    for key in ("unit_w", "unit_l", "switch_w", "switch_l"):
+    for key in ("unit_w", "unit_l", "switch_l"):
         lines.append(f"set {key} {design_file.size_value(design, key + '_um'):g}")
+    widths = design_file.size_list(design, "switch_w_um", len(allocation))
+    lines.append("set switch_widths {" + " ".join(f"{width:g}" for width in widths) + "}")
     lines.append(f"set dummy_ring {design_file.adder_value(design, 'dummy_ring', int)}")
     lines.append("set allocation {" + " ".join(str(count) for count in allocation) + "}")
     lines.append("set groups {" + " ".join(GROUP_LABELS[: len(allocation)]) + "}")

@@ -2,7 +2,7 @@
 import numpy as np
 
 from cinch_tone import weights
-from cinch_tone.bias import BIAS_LENGTH_UM, FOLLOWER_WIDTH_UM
+from cinch_tone.bias import BIAS_LENGTH_UM
 from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY
 from cinch_tone.device_law import crossover_text
 from cinch_tone.ladder import C1_EXTRACTED_PF, C2_EXTRACTED_PF, LOAD_PF, low_rc_corner
@@ -23,12 +23,17 @@ def report(sized, kit_table, specification, targets):
             ["unit source", f"W {unit.width:g} um L {unit.length:g} um nf {UNIT_NF}",
              f"{bias.unit_currents['tt'] * 1e6:.4f} uA at tt, gm/I {unit.gm_over_i:.2f} 1/V, "
              f"sigma(dI/I) {unit.sigma_pct:.3f}% (limit {sized.sigma_limit:.3f}%)"],
-            ["switch", f"W {sized.switch[0]:g} um L {sized.switch[1]:g} um", ""],
+            ["switch pairs", f"W {' / '.join(f'{width:g}' for width in sized.switch_widths)} um L {sized.switch[1]:g} um",
+             "each group's width in proportion to its units"],
             ["bias NMOS", f"W {bias.width:g} um L {BIAS_LENGTH_UM:g} um",
              f"{bias.currents['tt'] * 1e6:.3f} uA at tt ({bias.currents['tt'] / bias.width * 1e6:.2f} uA/um, "
              f"crossover {crossover_text(kit_table['run'], table, bias.width)}), VGS {bias.vgs['tt']:.3f} V, "
              f"mirror ratio 1/{bias.units}"],
-            ["bias follower", f"W {FOLLOWER_WIDTH_UM:g} um L {BIAS_LENGTH_UM:g} um", "in the loop above the bias NMOS"],
+            ["bias loop", f"amplifier W {sized.bias_keys['amplifier_w_um']:g} L {sized.bias_keys['amplifier_l_um']:g} um, "
+                          f"PMOS mirror W {sized.bias_keys['mirror_w_um']:g} L {sized.bias_keys['mirror_l_um']:g} um",
+             f"replica switch W {sized.bias_keys['replica_w_um']:g} L {sized.bias_keys['replica_l_um']:g} um, "
+             f"shifter {sized.bias_keys['shifter_fingers']} x W {sized.bias_keys['shifter_w_um']:g} "
+             f"L {sized.bias_keys['shifter_l_um']:g} um"],
             ["R_bias", f"{bias.resistor.ohm(tt):.0f} ohm", resistor_text(bias.resistor)],
             ["R1", f"{output_filter.r1.ohm(tt):.1f} ohm",
              resistor_text(output_filter.r1) + f", sigma(dR/R) {sized.load_sigma_pct:.3f}%"],
@@ -59,6 +64,13 @@ def report(sized, kit_table, specification, targets):
     rows.append(["specification", "", "", "", f"<= {specification['thd_max_db']:g}", f"{low:g} to {high:g}",
                  f"<= {specification['supply_max_ma']:g}"])
     print_table(["corner", "vdd V", "temp C", "HD9 dBc", "THD dB", "amplitude Vpp", "supply mA"], rows)
+
+    # Print the operating point
+    progress("operating point of the adder and its reference")
+    rows = [[name, *(f"{value:+.3f}" for value in sized.operating[name]["group_mv_pct"]),
+             f"{sized.operating[name]['supply'] * 1e6:.2f}"] for name in CORNER_NAMES]
+    print_table(["corner"] + [f"group {index} %" for index in range(1, len(sized.allocation) + 1)]
+                + ["analog supply uA"], rows)
 
     # Print the headroom
     progress("headroom")
@@ -141,16 +153,17 @@ def design_text(sized, kit_table, command, specification, targets):
              f"unit_gm_over_i_per_v = {number(unit.gm_over_i, 4)}",
              f"unit_sigma_pct = {number(unit.sigma_pct, 4)}",
              f"unit_sigma_limit_pct = {number(sized.sigma_limit, 4)}",
-             f"switch_w_um = {sized.switch[0]:g}", f"switch_l_um = {sized.switch[1]:g}",
+             f"group_mv_pct = [{', '.join(number(value, 4) for value in sized.operating['tt']['group_mv_pct'])}]",
+             f"switch_w_um = [{', '.join(f'{width:g}' for width in sized.switch_widths)}]", f"switch_l_um = {sized.switch[1]:g}",
              f"dummy_ring = {DUMMY_RING}",
              "", "[bias]",
              f"device_w_um = {bias.width:g}", f"device_l_um = {BIAS_LENGTH_UM:g}",
              f"current_ua = {number(bias.currents['tt'] * 1e6)}", f"vgs_v = {number(bias.vgs['tt'], 4)}",
              f"mirror_ratio = {number(bias.ratio)}", f"reference_units = {bias.units}",
              f'crossover = "{crossover_text(kit_table["run"], table, bias.width)}"',
-             f"follower_w_um = {FOLLOWER_WIDTH_UM:g}", f"follower_l_um = {BIAS_LENGTH_UM:g}",
              f"r_bias_ohm = {number(bias.resistor.ohm(tt))}", f"r_bias_w_um = {bias.resistor.width:g}",
              f"r_bias_segment_l_um = {bias.resistor.segment:g}", f"r_bias_segments = {bias.resistor.segments}",
+             *(f"{key} = {value:g}" for key, value in sized.bias_keys.items()),
              "", "[filter]",
              f"r1_ohm = {number(output_filter.r1.ohm(tt))}", f"r2_ohm = {number(output_filter.r2.ohm(tt))}",
              f"c1s_pf = {number(output_filter.c1s.farad(tt) * 1e12)}",
@@ -185,6 +198,7 @@ def design_text(sized, kit_table, command, specification, targets):
                   f"amplitude_vpp = {number(values['result'].amplitude_vpp, 4)}",
                   f"supply_ma = {number(values['supply'] * 1e3, 4)}",
                   f"unit_current_ua = {number(values['unit_current'] * 1e6, 5)}",
+                  f"group_mv_pct = [{', '.join(number(value, 4) for value in sized.operating[name]['group_mv_pct'])}]",
                   f"bias_current_ua = {number(bias.currents[name] * 1e6, 5)}",
                   f"lowest_node_v = {number(headroom['node'], 4)}",
                   f"switch_margin_v = {number(headroom['switch_margin'], 3)}",

@@ -4,21 +4,33 @@ import pathlib
 import re
 import sys
 
-from cinch_tone import arguments, paths, placement, spectrum
+from cinch_tone import arguments, bias, paths, placement, spectrum
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
+from cinch_tone.targets import SizingError
 
 INSTANCE = re.compile(r"^C \{[^}]*\} [-\d.]+ [-\d.]+ \d \d \{name=(\S+)\n(.*?)^\}", re.S | re.M)
+DEVICE = re.compile(r"^C \{(?:sky130_fd_pr|sg13g2_pr)/([^}.]+)\.sym\} [-\d.]+ [-\d.]+ \d \d \{name=([^\s\[]+)", re.M)
+CHAIN = re.compile(r"^(C \{[^}]*\} [-\d.]+ [-\d.]+ \d \d \{name=)(\w+)\[\d+:0\]$", re.M)
+CHAIN_LABEL = re.compile(r"^(C \{lab_pin\.sym\} [-\d.]+ [-\d.]+ \d \d \{name=l(\w+)_(top|bottom) "
+                         r"sig_type=std_logic lab=)(\S+)\}$", re.M)
 
 
 class SchematicError(ValueError):
     pass
 
 
-# Attribute names and units of each kit's transistor symbol
+# Attribute names and units of each kit's device symbols
 SYMBOL_ATTRIBUTES = {
     "sky130": {"width": ("W", ""), "length": ("L", ""), "count": ("mult", "")},
     "sg13g2": {"width": ("w", "u"), "length": ("l", "u"), "count": ("m", "")},
+}
+CAPACITOR_ATTRIBUTES = {
+    "sky130": {"width": ("W", ""), "length": ("L", ""), "count": ("MF", "")},
+}
+DEVICE_KINDS = {
+    "nfet_01v8": "transistor", "pfet_01v8": "transistor", "res_high_po": "transistor", "cap_mim_m3_1": "capacitor",
+    "sg13_lv_nmos": "transistor", "sg13_lv_pmos": "transistor",
 }
 SYMBOL_LIBRARIES = {"sky130": "sky130_fd_pr", "sg13g2": "sg13g2_pr"}
 SYMBOL = re.compile(r"^C \{([^/}]+)/[^}]*\}", re.M)
@@ -28,6 +40,7 @@ SYMBOL = re.compile(r"^C \{([^/}]+)/[^}]*\}", re.M)
 # 5/8/8/5 within 0.2%, but their HD3 and HD7 move THD by far more than 0.02 dB.
 AMPLITUDE_TOLERANCE = 2e-3
 DECIBEL_TOLERANCE = 0.02
+MAX_SEGMENTS = 1000
 
 
 def adder_sizes(design_path):
@@ -37,20 +50,96 @@ def adder_sizes(design_path):
     if len(allocation) != 4:
         raise SchematicError(f"the adder schematic has four groups, the design has {len(allocation)}")
     unit = {"width": design_file.size_value(design, "unit_w_um"), "length": design_file.size_value(design, "unit_l_um")}
-    switch = {"width": design_file.size_value(design, "switch_w_um"),
-              "length": design_file.size_value(design, "switch_l_um")}
+    widths = design_file.size_list(design, "switch_w_um", len(allocation))
+    switch_length = design_file.size_value(design, "switch_l_um")
     dummies = sum(row.count(placement.DUMMY) for row in labels)
     sizes = {}
     for group, count in enumerate(allocation, start=1):
         sizes[f"MU{group}"] = dict(unit, count=count)
-        sizes[f"MSP{group}"] = dict(switch, count=1)
-        sizes[f"MSN{group}"] = dict(switch, count=1)
+        switch = {"width": widths[group - 1], "length": switch_length, "count": 1}
+        sizes[f"MSP{group}"] = switch
+        sizes[f"MSN{group}"] = dict(switch)
     sizes["MDUM"] = dict(unit, count=dummies)
-    attributes = SYMBOL_ATTRIBUTES[kit]
-    return {
-        name: {attributes[key][0]: number(value) + attributes[key][1] for key, value in size.items()}
-        for name, size in sizes.items()
-    }
+    return named(kit, sizes)
+
+
+def named(kit, sizes, capacitors=()):
+    # Name sizes as the symbols do
+    found = {}
+    for name, size in sizes.items():
+        attributes = CAPACITOR_ATTRIBUTES[kit] if name in capacitors else SYMBOL_ATTRIBUTES[kit]
+        found[name] = {attributes[key][0]: number(value) + attributes[key][1] for key, value in size.items()}
+    return found
+
+
+def filter_value(design, key, kind=float):
+    parts = design.get("filter")
+    if not isinstance(parts, dict) or key not in parts:
+        raise SchematicError(f"the design file has no [filter] {key}")
+    value = parts[key]
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= MAX_SEGMENTS:
+            raise SchematicError(f"[filter] {key} = {value!r} is not a count from 1 to {MAX_SEGMENTS}")
+        return value
+    try:
+        return design_file.size_value({"adder": {key: value}}, key)
+    except design_file.DesignError as error:
+        raise SchematicError(str(error).replace("[adder]", "[filter]")) from None
+
+
+def filter_sizes(design_path):
+    design = design_file.load(design_path)
+    kit = design_file.kit_name(design)
+
+    # Refuse parts the cell does not draw
+    for key in ("c1s_pf", "c2s_pf", "c2d_pf"):
+        value = design.get("filter", {}).get(key, 0)
+        if value != 0:
+            raise SchematicError(f"[filter] {key} = {value!r}, but the output filter draws only C1d; "
+                                 f"{key} must be 0")
+    sizes, chains = {}, {}
+    for part in ("r1", "r2"):
+        size = {"width": filter_value(design, f"{part}_w_um"), "length": filter_value(design, f"{part}_segment_l_um"),
+                "count": 1}
+        for side in ("P", "N"):
+            sizes[f"{part.upper()}{side}"] = dict(size)
+            chains[f"{part.upper()}{side}"] = filter_value(design, f"{part}_segments", int)
+    side = filter_value(design, "c1d_side_um")
+    sizes["C1"] = {"width": side, "length": side, "count": filter_value(design, "c1d_count", int)}
+    return named(kit, sizes, capacitors=("C1",)), chains
+
+
+def bias_sizes(design_path):
+    design = design_file.load(design_path)
+    kit = design_file.kit_name(design)
+    try:
+        instances = bias.instance_sizes(bias.cell_sizes(design.get("bias", {}), design["adder"]))
+    except SizingError as error:
+        raise SchematicError(str(error)) from None
+    sizes, chains, capacitors = {}, {}, []
+    for name, size in instances.items():
+        if "segments" in size:
+            chains[name] = size["segments"]
+        if "MF" in size:
+            capacitors.append(name)
+        count = size.get("mult", size.get("MF", 1))
+        sizes[name] = {"width": size["W"], "length": size["L"], "count": count}
+    return named(kit, sizes, capacitors), chains
+
+
+# List the size writer of each cell
+CELL_SIZES = {
+    "bias": bias_sizes,
+    "steering_adder": lambda path: (adder_sizes(path), {}),
+    "output_filter": filter_sizes,
+    "tonegen": lambda path: ({}, {}),
+}
+
+
+def cell_sizes(design_path, cell):
+    if cell not in CELL_SIZES:
+        raise SchematicError(f"no sizes are known for cell {cell}; the cells are {', '.join(sorted(CELL_SIZES))}")
+    return CELL_SIZES[cell](design_path)
 
 
 def number(value):
@@ -79,7 +168,8 @@ def check_follows_allocation(design_path):
         values = {name: spectrum.check_value(key, parts[key]) * scale
                   for name, key, scale, required, _ in spectrum.LADDER_INPUTS if required or key in parts}
         unit_current = spectrum.check_value("[adder] unit_current_ua", adder["unit_current_ua"], positive=True)
-        result = spectrum.predict(adder["allocation"], unit_current * 1e-6, spectrum.Ladder(**values))
+        result = spectrum.predict(adder["allocation"], unit_current * 1e-6, spectrum.Ladder(**values),
+                                  mv=adder.get("group_mv_pct"))
         amplitude = spectrum.check_value("[prediction.tt] amplitude_vpp", expected["amplitude_vpp"], positive=True)
         hd9 = finite_number("[prediction.tt] hd9_dbc", expected["hd9_dbc"])
         thd = finite_number("[prediction.tt] thd_db", expected["thd_db"])
@@ -114,7 +204,7 @@ def write_sizes(text, sizes):
     found = set()
 
     def replace(match):
-        name, body = match.group(1), match.group(2)
+        name, body = match.group(1).split("[")[0], match.group(2)
         if name not in sizes:
             return match.group(0)
         found.add(name)
@@ -131,37 +221,98 @@ def write_sizes(text, sizes):
     return text
 
 
-def main(argv=None):
-    parser = arguments.Parser(prog="cinch-tone write", description="write design sizes into a schematic")
-    parser.add_argument("design", help="design/<kit>.toml")
-    parser.add_argument("schematic", help="the adder schematic to read")
-    parser.add_argument("--output", help="where to write (default build/<kit>/xschem/ with the schematic's name)")
-    args = parser.parse_args(argv)
-    source = pathlib.Path(args.schematic)
-    try:
-        # Check every input first
-        if not source.is_file():
-            raise SchematicError(f"schematic {source} not found")
-        sizes = adder_sizes(args.design)
-        try:
-            text = source.read_text()
-        except UnicodeDecodeError:
-            raise SchematicError(f"schematic {source} is not text") from None
-        kit = check_schematic_kit(args.design, source, text)
-        check_follows_allocation(args.design)
-        text = write_sizes(text, sizes)
-        output = args.output if args.output is not None else paths.ROOT / "build" / kit / "xschem" / source.name
-        output = paths.check_file(output, "the output schematic", SchematicError)
+def check_every_device_sized(text, sizes):
+    # Keep every size in the design file
+    unsized = sorted({name for _, name in DEVICE.findall(text)} - set(sizes))
+    if unsized:
+        raise SchematicError("the design file sizes no device " + ", ".join(unsized) + " of the schematic")
 
-        # Write the sized copy
-        output.parent.mkdir(parents=True, exist_ok=True)
-        paths.write_text(output, text, "the output schematic", SchematicError)
+
+def write_chains(text, chains):
+    # Rewrite each resistor chain's segment count
+    found = set()
+
+    def rename(match):
+        name = match.group(2)
+        if name not in chains:
+            raise SchematicError(f"resistor chain {name} has no segment count in the design file")
+        found.add(name)
+        return f"{match.group(1)}{name}[{chains[name] - 1}:0]"
+
+    def relabel(match):
+        name, end, nets = match.group(2), match.group(3), match.group(4).split(",")
+        if name not in chains:
+            return match.group(0)
+        inner = f"{name.lower()}[{chains[name] - 2}:0]"
+        if end == "top":
+            label = nets[0] if chains[name] == 1 else f"{nets[0]},{inner}"
+        else:
+            label = nets[-1] if chains[name] == 1 else f"{inner},{nets[-1]}"
+        return f"{match.group(1)}{label}}}"
+
+    text = CHAIN.sub(rename, text)
+    missing = sorted(set(chains) - found)
+    if missing:
+        raise SchematicError("the schematic lacks resistor chain " + ", ".join(missing))
+    return CHAIN_LABEL.sub(relabel, text)
+
+
+def sized_cell(design_path, source, output):
+    if not source.is_file():
+        raise SchematicError(f"schematic {source} not found")
+    try:
+        text = source.read_text()
+    except UnicodeDecodeError:
+        raise SchematicError(f"schematic {source} is not text") from None
+    sizes, chains = cell_sizes(design_path, source.stem)
+    kit = check_schematic_kit(design_path, source, text) if sizes else design_file.kit_name(
+        design_file.load(design_path))
+    text = write_chains(write_sizes(text, sizes), chains)
+    check_every_device_sized(text, sizes)
+    if output is None:
+        output = paths.ROOT / "build" / kit / "xschem" / source.name
+    output = paths.check_file(output, "the output schematic", SchematicError)
+    return {"sizes": sizes, "chains": chains, "text": text, "output": output, "symbol": source.with_suffix(".sym")}
+
+
+def write_cell(cell):
+    # Write the sized copy and its symbol
+    output = cell["output"]
+    output.parent.mkdir(parents=True, exist_ok=True)
+    paths.write_text(output, cell["text"], "the output schematic", SchematicError)
+    symbol = cell["symbol"]
+    if symbol.is_file() and symbol.resolve() != output.with_suffix(".sym").resolve():
+        paths.write_text(output.with_suffix(".sym"), symbol.read_text(), "the output symbol", SchematicError)
+
+
+def main(argv=None):
+    parser = arguments.Parser(prog="cinch-tone write", description="write design sizes into the cells' schematics")
+    parser.add_argument("design", help="design/<kit>.toml")
+    parser.add_argument("schematic", nargs="+", help="cell schematics to read, named after their cells")
+    parser.add_argument("--output", help="where to write one schematic (default build/<kit>/xschem/ with the "
+                                         "schematic's name)")
+    parser.add_argument("--folder", help="where to write every schematic and its symbol")
+    args = parser.parse_args(argv)
+    sources = [pathlib.Path(path) for path in args.schematic]
+    try:
+        if args.output is not None and (len(sources) > 1 or args.folder is not None):
+            raise SchematicError("--output takes one schematic and no --folder; give --folder for several")
+        if args.folder is not None:
+            folder = paths.check_folder(args.folder, "--folder", SchematicError)
+        # Check every input first
+        cells = [sized_cell(args.design, source, args.output if args.folder is None else folder / source.name)
+                 for source in sources]
+        check_follows_allocation(args.design)
+        for cell in cells:
+            write_cell(cell)
     except (SchematicError, placement.PlacementError, design_file.DesignError, OSError) as error:
         print(f"write: error: {error}", file=sys.stderr)
         return 1
-    for name, size in sizes.items():
-        print(f"{name:8}  " + "  ".join(f"{key}={value}" for key, value in size.items()))
-    print(f"write: wrote {output}")
+    for cell in cells:
+        for name, size in cell["sizes"].items():
+            segments = f"  segments={cell['chains'][name]}" if name in cell["chains"] else ""
+            print(f"{name:8}  " + "  ".join(f"{key}={value}" for key, value in size.items()) + segments)
+        print(f"write: wrote {cell['output']}")
     return 0
 
 

@@ -8,16 +8,18 @@ import time
 
 import numpy as np
 
-from cinch_tone import arguments, corners, design, paths, placement, report, spectrum, weights, yield_model
+from cinch_tone import (adder_op, arguments, bias_cell, corners, design, ngspice, paths, placement, report,
+                        spectrum, weights, yield_model)
 from cinch_tone import kit as kits
-from cinch_tone.bias import BIAS_BRANCHES, BIAS_LENGTH_UM, Bias, choose_bias
+from cinch_tone.bias import BIAS_BRANCHES, BIAS_LENGTH_UM, Bias, cell_sizes, choose_bias, design_keys
 from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY, SPEC_CORNERS
 from cinch_tone.area import area_parts
 from cinch_tone.device_law import fit_law, fit_rows
 from cinch_tone.ladder import Filter, build_filter, judge_ladder, low_rc_corner
 from cinch_tone.mismatch import (FLOPS, SAMPLES, SEED, MismatchBench, Screen, edge_sigma_estimate, mismatch_failures,
                                  required_unit_sigma, screen, square_sets, tolerated_edge_sigma)
-from cinch_tone.switch import SWITCH_CANDIDATES, judge_headroom, pick_switch, simulate_switches, switch_headroom
+from cinch_tone.switch import (SWITCH_CANDIDATES, group_widths, judge_headroom, pick_switch, simulate_switches,
+                               switch_headroom)
 from cinch_tone.targets import (AREA_TARGET_MM2, HEADROOM_MARGIN_V, TIMING_MARGIN, Failure, SizingError, Targets,
                                 progress)
 from cinch_tone.unit_source import UNIT_LENGTHS, UNIT_WIDTHS, Unit, choose_unit
@@ -27,6 +29,8 @@ FIBONACCI_UNITS = (26, 42, 68, 110)
 
 # Set digital current
 SWITCHED_PF = 1.0
+OPERATING_PASSES = 3
+OFFSET_SETTLED_PCT = 0.002
 
 
 @dataclasses.dataclass
@@ -40,6 +44,9 @@ class Design:
     unit: Unit = None
     sigma_limit: float = 0.0
     switch: tuple = None
+    switch_widths: list = None
+    bias_keys: dict = None
+    operating: dict = None
     edge_sigma_ps: float = 0.0
     edge_relative: float = 0.0
     tolerated_ps: float = 0.0
@@ -59,10 +66,14 @@ def corner_figures(sized, kit_table):
         corner = table[name]
         ladder = sized.output_filter.ladder(corner)
         unit_current = sized.bias.unit_currents[name]
-        total = sum(sized.allocation) * unit_current
-        supply = total + BIAS_BRANCHES * sized.bias.currents[name] + SWITCHED_PF * 1e-12 * corner["vdd"] * CLOCK
+        point = sized.operating[name]
+        counts = np.array(sized.allocation, dtype=float)
+        total = float(np.sum(counts * (1 + np.array(point["group_mv_pct"]) / 100))) * unit_current
+        supply = point["supply"] + SWITCHED_PF * 1e-12 * corner["vdd"] * CLOCK
+        if sized.kit_name not in adder_op.DRAWN_BIAS:
+            supply += (BIAS_BRANCHES - 1) * sized.bias.currents[name]
         figures[name] = {"vdd": corner["vdd"], "temp": corner["temp"], "ladder": ladder,
-                         "result": spectrum.predict(sized.allocation, unit_current, ladder),
+                         "result": spectrum.predict(sized.allocation, unit_current, ladder, mv=point["group_mv_pct"]),
                          "unit_current": unit_current, "total": total, "supply": supply}
     return figures
 
@@ -100,6 +111,50 @@ def judge(sized, targets, amplitude_window):
     return failures
 
 
+def size_unit(sized, kit, kit_table, laws, curves, judged, budget, offset):
+    allocation, targets, bias, label = sized.allocation, sized.targets, sized.bias, weights.label(sized.allocation)
+
+    # Find the allowed unit sigma
+    bench = MismatchBench(allocation, judged, (sized.edge_sigma_ps, budget), targets, offset)
+    sized.sigma_limit, failures = required_unit_sigma(bench)
+    if failures:
+        return failures
+    progress(f"{label}: the mismatch targets allow a unit sigma(dI/I) of {sized.sigma_limit:.3f}% "
+             f"with flop edges of {budget:.2f} ps ({TIMING_MARGIN:g} times the smallest flop's estimate)")
+
+    # Size the unit source
+    sized.unit = choose_unit(sized.kit_name, kit, laws["tt"], allocation, bias.unit_currents["tt"], bench,
+                             sized.sigma_limit, max(group_widths(bias.switch[0], allocation)))
+    if sized.unit is None:
+        return [Failure("mismatch", f"no unit source up to W {UNIT_WIDTHS[-1]:g} um L {UNIT_LENGTHS[-1]:g} um "
+                                    f"reaches sigma(dI/I) {sized.sigma_limit:.3f}%")]
+    unit = sized.unit
+    progress(f"{label}: unit W {unit.width:g} um L {unit.length:g} um, gm/I {unit.gm_over_i:.2f} 1/V, "
+             f"sigma(dI/I) {unit.sigma_pct:.3f}%")
+
+    # Compare with tolerated timing
+    sized.tolerated_ps = tolerated_edge_sigma(allocation, judged, unit.sigma_pct, budget, targets, offset)
+    if sized.tolerated_ps is None:
+        return [Failure("mismatch", f"the unit of sigma {unit.sigma_pct:.3f}% misses the mismatch targets "
+                                    f"with flop edges of {budget:.2f} ps")]
+    progress(f"{label}: flop edges {sized.edge_sigma_ps:.2f} ps against {sized.tolerated_ps:.1f} ps tolerated")
+
+    # Choose the switch
+    options = {switch: switch_headroom(sized.output_filter, allocation, bias.unit_currents, kit_table, laws, curves,
+                                       switch, unit) for switch in SWITCH_CANDIDATES}
+    sized.switch = pick_switch(options)
+    sized.switch_widths = group_widths(sized.switch[0], allocation)
+    sized.headroom = options[sized.switch]
+
+    # Simulate the operating point
+    sized.bias_keys = design_keys(sized.kit_name, bias.units, allocation, sized.switch_widths, sized.switch[1])
+    sized.operating = operating_points(sized, kit_table, pathlib.Path(next(iter(curves.folders.values()))).parent)
+    tt = sized.operating["tt"]["group_mv_pct"]
+    progress(f"{label}: group currents at the tt operating point " + " ".join(f"{value:+.3f}%" for value in tt)
+             + " from their sized values")
+    return []
+
+
 def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets, amplitude_window):
     table = kit_table["corner"]
     sized = Design(kit_name=kit_name, allocation=tuple(allocation), targets=targets)
@@ -115,14 +170,11 @@ def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets,
     sized.edge_sigma_ps, sized.edge_relative = edge_sigma_estimate(kit, FLOPS[kit_name], laws[LOW_SUPPLY], vdd_low)
     budget = TIMING_MARGIN * sized.edge_sigma_ps
 
-    # Find the allowed unit sigma
-    bench = MismatchBench(allocation, judged, (sized.edge_sigma_ps, budget), targets)
-    sized.sigma_limit, failures = required_unit_sigma(bench)
+    # Refuse a split that misses the mismatch targets at any unit sigma
+    _, failures = required_unit_sigma(MismatchBench(allocation, judged, (sized.edge_sigma_ps, budget), targets))
     if failures:
         sized.failures = failures
         return sized
-    progress(f"{label}: the mismatch targets allow a unit sigma(dI/I) of {sized.sigma_limit:.3f}% "
-             f"with flop edges of {budget:.2f} ps ({TIMING_MARGIN:g} times the smallest flop's estimate)")
 
     # Choose the bias
     sized.bias = choose_bias(kit_table, sized.output_filter, allocation, amplitude_window, laws, curves)
@@ -132,48 +184,41 @@ def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets,
              f"{bias.unit_currents['tt'] * 1e6:.4f} uA at tt, {bias.amplitude_margin_db:.2f} dB inside the "
              f"amplitude limits, switch margin {bias.headroom_v:.3f} V")
 
-    # Size the unit source
-    sized.unit = choose_unit(kit_name, kit, laws["tt"], allocation, bias.unit_currents["tt"], bench,
-                             sized.sigma_limit, bias.switch[0])
-    if sized.unit is None:
-        sized.failures = [Failure("mismatch", f"no unit source up to W {UNIT_WIDTHS[-1]:g} um L "
-                                                f"{UNIT_LENGTHS[-1]:g} um reaches sigma(dI/I) "
-                                                f"{sized.sigma_limit:.3f}%")]
-        return sized
+    # Size the unit against the simulated group errors
+    # The operating point depends on the unit, and the unit on the symmetric part of the group errors,
+    # so the two are sized again until the errors settle.
+    offset = np.zeros(len(allocation))
+    for _ in range(OPERATING_PASSES):
+        failures = size_unit(sized, kit, kit_table, laws, curves, judged, budget, offset)
+        if failures:
+            sized.failures = failures
+            return sized
+        found = np.array(sized.operating["tt"]["group_mv_pct"])
+        if np.max(np.abs((found - found.mean()) - (offset - offset.mean()))) < OFFSET_SETTLED_PCT:
+            break
+        offset = found
+    else:
+        raise SizingError(f"{label}: the group errors of the operating point did not settle in "
+                          f"{OPERATING_PASSES} passes")
     unit = sized.unit
-    progress(f"{label}: unit W {unit.width:g} um L {unit.length:g} um, gm/I {unit.gm_over_i:.2f} 1/V, "
-             f"sigma(dI/I) {unit.sigma_pct:.3f}%")
-
-    # Compare with tolerated timing
-    sized.tolerated_ps = tolerated_edge_sigma(allocation, judged, unit.sigma_pct, budget, targets)
-    if sized.tolerated_ps is None:
-        sized.failures = [Failure("mismatch", f"the unit of sigma {unit.sigma_pct:.3f}% misses the mismatch targets "
-                                                f"with flop edges of {budget:.2f} ps")]
-        return sized
-    progress(f"{label}: flop edges {sized.edge_sigma_ps:.2f} ps against {sized.tolerated_ps:.1f} ps tolerated")
-
-    # Choose the switch
-    options = {switch: switch_headroom(sized.output_filter, allocation, bias.unit_currents, kit_table, laws, curves,
-                                       switch, unit) for switch in SWITCH_CANDIDATES}
-    sized.switch = pick_switch(options)
-    sized.headroom = options[sized.switch]
 
     # Predict corners and area
     sized.corners = corner_figures(sized, kit_table)
     sized.load_sigma_pct = yield_model.load_sigma_pct(kit, sized.output_filter.r1.width, sized.output_filter.r1.length)
-    sized.area = area_parts(kit_name, allocation, unit, sized.switch, sized.output_filter, bias)
+    sized.area = area_parts(kit_name, allocation, unit, sized.switch_widths, sized.output_filter, bias)
     sized.failures = judge(sized, targets, amplitude_window)
     if sized.failures:
         return sized
 
     # Confirm with the yield model
     ladder_low = sized.corners[LOW_SUPPLY]["ladder"]
+    offset = np.array(sized.operating["tt"]["group_mv_pct"])
     sized.yield_result = yield_model.monte_carlo(list(allocation), sized.corners[LOW_SUPPLY]["unit_current"],
                                                    ladder_low, unit.sigma_pct, sized.edge_sigma_ps,
                                                    sized.load_sigma_pct, SAMPLES, SEED, targets.thd_max_db,
-                                                   targets.sfdr_min_dbc)
+                                                   targets.sfdr_min_dbc, mv_offset_pct=offset)
     errors = sized.yield_result.errors
-    sized.screen = screen(allocation, judged, errors.mv_pct, square_sets(errors, len(allocation)))
+    sized.screen = screen(allocation, judged, errors.mv_pct + offset, square_sets(errors, len(allocation)))
     difference = float(np.max(np.abs(sized.screen.thd_db() - sized.yield_result.thd_db)))
     if difference > 1e-6:
         raise SizingError(f"the screening and the yield model differ by {difference:.3g} dB in THD")
@@ -181,6 +226,28 @@ def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets,
     if not sized.failures:
         progress(f"{label}: yield confirmed by the yield model on {SAMPLES} samples, seed {SEED}")
     return sized
+
+
+def operating_points(sized, kit_table, work):
+    # Describe the adder and its reference
+    bias, unit, keys = sized.bias, sized.unit, sized.bias_keys
+    sizes = {"allocation": list(sized.allocation), "unit_w": unit.width, "unit_l": unit.length,
+             "switch_widths": sized.switch_widths, "switch_l": sized.switch[1],
+             "reference": {"units": bias.units, "replica_w": keys["replica_w_um"], "replica_l": keys["replica_l_um"],
+                           "shifter_w": keys["shifter_w_um"], "shifter_l": keys["shifter_l_um"],
+                           "shifter_fingers": keys["shifter_fingers"], "sink_units": keys["sink_units"]}}
+    if sized.kit_name in adder_op.DRAWN_BIAS:
+        values = dict(keys, device_w_um=bias.width, device_l_um=BIAS_LENGTH_UM, reference_units=bias.units,
+                      r_bias_w_um=bias.resistor.width, r_bias_segment_l_um=bias.resistor.segment,
+                      r_bias_segments=bias.resistor.segments)
+        try:
+            kit = ngspice.kit_setup(sized.kit_name)
+        except ngspice.SimulationError as error:
+            raise SizingError(str(error)) from None
+        sizes["cell"] = bias_cell.spice_lines(kit, cell_sizes(values, {"unit_w_um": unit.width,
+                                                                       "unit_l_um": unit.length}))
+    loads = {name: sized.output_filter.r1.ohm(kit_table["corner"][name]) for name in CORNER_NAMES}
+    return adder_op.operating_points(sized.kit_name, kit_table, work / "operating_point", sizes, bias.currents, loads)
 
 
 def read_specification(kit_name):

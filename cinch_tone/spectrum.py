@@ -242,8 +242,9 @@ TOML file:
   spe_percent = [0.0, 0.0, 0.0, 0.0]   # edge shift from its slot, in % of the period
   mv_percent = [0.0, 0.0, 0.0, 0.0]    # relative error of the group weight, in %
 
-A design file written by the sizing step can be given as it is; other keys in
-[adder] and [filter] are ignored. DCV widens or narrows the high pulse about
+A design file written by the sizing step can be given as it is. Its [adder]
+group_mv_pct, the group errors of the simulated operating point, serves as
+MV unless MV is given; other keys in [adder] and [filter] are ignored. DCV widens or narrows the high pulse about
 its centre. Lists on the command line are comma-separated, and may start with
 a minus (--spe-percent -0.1,0,0,0).
 """
@@ -307,6 +308,10 @@ def gather(args):
     for name, key in ERROR_INPUTS:
         value = getattr(args, key)
         errors[name] = value if value is not None else error_table.get(key)
+
+    # Take a design file's systematic group errors
+    if errors["mv"] is None and "group_mv_pct" in adder:
+        errors["mv"] = adder["group_mv_pct"]
     return allocation, unit_current, ladder, errors
 
 

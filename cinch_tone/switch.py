@@ -11,11 +11,12 @@ from cinch_tone.corners import CORNER_NAMES
 from cinch_tone.ladder import drop_per_ampere
 from cinch_tone.targets import HEADROOM_MARGIN_V, Failure, SizingError
 
-# Keep to drawable sizes
-# Switches narrower than 2 um or shorter than 0.5 um break metal1 spacing at the gate via on SG13G2.
+# Size the largest group's pair
+# The smaller groups' pairs are narrower in proportion; 1.25 um passes both kits' DRC in the adder layout.
 PREFERRED_SWITCH = (2.0, 0.5)
 SWITCH_CANDIDATES = [(width, length) for length in (0.5, 1.0) for width in (2.0, 3.0, 4.0)]
 SOURCE_STEP_V = 0.002
+GRID_UM = 0.01
 
 
 def switch_deck(kit, cards, label, corner, candidates, supply):
@@ -101,6 +102,14 @@ def simulate_switches(kit_name, kit_table, work, candidates=None):
         raise SizingError(str(error)) from None
     results = {name: found[job["folder"]] for name, job in jobs.items()}
     return SwitchCurves(results, candidates, {name: job["folder"] for name, job in jobs.items()})
+
+
+def group_widths(width, allocation):
+    # Scale each pair with its group
+    # One width for every group leaves the larger groups' tails lower, a symmetric weight error that shows
+    # as HD3, so every switch carries the largest group's current density.
+    largest = max(allocation)
+    return [round(width * count / largest / GRID_UM) * GRID_UM for count in allocation]
 
 
 def switch_headroom(output_filter, allocation, unit_currents, kit_table, laws, curves, switch, unit=None):

@@ -25,6 +25,7 @@ SEED = 1
 # Refuse gm/I past weak inversion
 # 1/(n kT/q) stays under 50 1/V for every slope factor above 1 at -40 C and warmer.
 MAX_GM_OVER_I = 50.0
+MAX_GROUP_ERROR_PCT = 50.0
 POLARITIES = ("nmos", "pmos")
 KIT_KEYS = {"nmos": ("a_vt_mv_um", "a_beta_pct_um"), "pmos": ("a_vt_mv_um", "a_beta_pct_um"),
             "resistor": ("a_r_pct_um",)}
@@ -270,9 +271,10 @@ class YieldResult:
 
 
 def evaluate(allocation, unit_current, ladder, errors, thd_max_db=THD_MAX_DB, sfdr_min_dbc=SFDR_MIN_DBC,
-             period=PERIOD, progress=None):
+             period=PERIOD, progress=None, mv_offset_pct=None):
     # Check the inputs
     counts = check_counts(allocation)
+    offset = group_offset(mv_offset_pct, len(counts))
     if not isinstance(errors, Errors):
         raise YieldError("the errors must be a yield_model.Errors")
     if errors.mv_pct.shape[1] != len(counts):
@@ -282,7 +284,7 @@ def evaluate(allocation, unit_current, ladder, errors, thd_max_db=THD_MAX_DB, sf
     unit_current = positive("unit current", unit_current)
     thd_max_db = finite("THD limit", thd_max_db)
     sfdr_min_dbc = finite("SFDR limit", sfdr_min_dbc)
-    nominal = sample_figures(counts, unit_current, ladder, period=period)
+    nominal = sample_figures(counts, unit_current, ladder, mv_pct=offset, period=period)
 
     # Predict each sample
     samples = errors.samples
@@ -294,7 +296,7 @@ def evaluate(allocation, unit_current, ladder, errors, thd_max_db=THD_MAX_DB, sf
     step = max(1, samples // 10)
     for index in range(samples):
         try:
-            result = sample_figures(counts, unit_current, ladder, errors.mv_pct[index], errors.spe_pct[index],
+            result = sample_figures(counts, unit_current, ladder, errors.mv_pct[index] + offset, errors.spe_pct[index],
                                     errors.dcv_pct[index], float(errors.load_pct[index]), period)
         except YieldError as error:
             raise YieldError(f"sample {index}: {error}") from None
@@ -309,9 +311,24 @@ def evaluate(allocation, unit_current, ladder, errors, thd_max_db=THD_MAX_DB, sf
 
 
 def monte_carlo(allocation, unit_current, ladder, unit_sigma, edge_sigma_ps, load_sigma, samples=SAMPLES,
-                seed=SEED, thd_max_db=THD_MAX_DB, sfdr_min_dbc=SFDR_MIN_DBC, period=PERIOD, progress=None):
+                seed=SEED, thd_max_db=THD_MAX_DB, sfdr_min_dbc=SFDR_MIN_DBC, period=PERIOD, progress=None,
+                mv_offset_pct=None):
     errors = draw_errors(allocation, samples, seed, unit_sigma, edge_sigma_ps, load_sigma, period)
-    return evaluate(allocation, unit_current, ladder, errors, thd_max_db, sfdr_min_dbc, period, progress)
+    return evaluate(allocation, unit_current, ladder, errors, thd_max_db, sfdr_min_dbc, period, progress,
+                    mv_offset_pct)
+
+
+def group_offset(values, groups):
+    # Check the systematic group errors
+    if values is None:
+        return np.zeros(groups)
+    values = np.asarray(values, dtype=float) if isinstance(values, (list, tuple, np.ndarray)) else None
+    if values is None or values.shape != (groups,) or not np.all(np.isfinite(values)):
+        raise YieldError(f"the systematic group errors must be {groups} finite percentages")
+    if np.any(np.abs(values) > MAX_GROUP_ERROR_PCT):
+        raise YieldError(f"a systematic group error beyond +/-{MAX_GROUP_ERROR_PCT:g}% is not a weight error "
+                         f"but a broken group")
+    return values
 
 
 DESCRIPTION = """\
@@ -327,6 +344,7 @@ of which these keys are read:
   [adder]
   allocation = [5, 8, 8, 5]        # units of each group, phases 1 to 4
   unit_current_ua = 1.89
+  group_mv_pct = [0.01, -0.02, -0.02, 0.01]  # systematic group errors (optional)
   unit_w_um = 1.0                  # unit source, drawn
   unit_l_um = 4.7
   unit_gm_over_i_per_v = 6.93      # at the unit current
@@ -391,7 +409,14 @@ def read_inputs(path):
         ladder = spectrum.Ladder(**values)
     except spectrum.SpectrumError as error:
         raise YieldError(f"[filter] {error}") from None
+    offset = adder.get("group_mv_pct")
+    if offset is not None:
+        if not isinstance(offset, list) or not all(isinstance(value, numbers.Real) and not isinstance(value, bool)
+                                                   for value in offset):
+            raise YieldError(f"[adder] group_mv_pct = {offset!r} is not a list of numbers")
+        offset = group_offset(offset, len(allocation))
     return {"kit_name": kit_name, "kit": kit, "allocation": allocation, "unit_current": unit_current,
+            "mv_offset": offset,
             "polarity": polarity, "unit_w": unit["unit_w_um"], "unit_l": unit["unit_l_um"],
             "gm_over_i": unit["unit_gm_over_i_per_v"], "unit_sigma": unit_sigma, "edge_sigma_ps": edge_sigma_ps,
             "load_w": load["r1_w_um"], "load_l": load["r1_l_um"], "load_sigma": load_sigma, "ladder": ladder}
@@ -462,12 +487,14 @@ def main(argv=None):
         dc_sigma = load_dc_mv(counts, inputs["unit_current"], ladder, np.zeros(len(counts)), inputs["load_sigma"])
         progress(f"load R1 {ladder.r1:g} ohm W {inputs['load_w']:g} um L {inputs['load_l']:g} um: sigma(dR/R) "
                  f"{inputs['load_sigma']:.3f}%, DC sigma {dc_sigma:.3f} mV")
+        if inputs["mv_offset"] is not None:
+            progress("systematic group errors " + " ".join(f"{value:+.4f}%" for value in inputs["mv_offset"]))
         progress(f"{args.samples} samples, seed {args.seed}")
 
         # Run the Monte Carlo
         result = monte_carlo(counts, inputs["unit_current"], ladder, inputs["unit_sigma"], inputs["edge_sigma_ps"],
                              inputs["load_sigma"], args.samples, args.seed, args.thd_max_db, args.sfdr_min_dbc,
-                             progress=progress)
+                             progress=progress, mv_offset_pct=inputs["mv_offset"])
         mean, spread = result.sfdr_mean_spread()
         progress(f"SFDR mean {mean:.2f} dBc, spread {spread:.2f} dB")
         report(result)

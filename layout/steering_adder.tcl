@@ -76,6 +76,7 @@ set inner_left [expr {-$margin_left}]
 set inner_right [expr {$array_right + $margin_right}]
 set inner_top [expr {($rows - 1) * $pitch_y + $unit_w + $margin_top}]
 set bus_vbias [expr {-$bus_vbias_depth}]
+set switch_w [tcl::mathfunc::max {*}$switch_widths]
 set switch_y [expr {-$switch_row_depth - $switch_w - $geo(height_extra)}]
 set bus_op [expr {$switch_y - $bus_op_depth}]
 set bus_on [expr {$switch_y - $bus_on_depth}]
@@ -179,8 +180,9 @@ foreach entry $switch_names {
         }
     }
     set name xs[string tolower $side]$group
-    nfet $name $x $switch_y $switch_w $switch_l 0
-    set middle [expr {$switch_y + $geo(switch_diff_low) + $switch_w / 2.0}]
+    set width [lindex $switch_widths [expr {$group - 1}]]
+    nfet $name $x $switch_y $width $switch_l 0
+    set middle [expr {$switch_y + $geo(switch_diff_low) + $width / 2.0}]
 
     # Source up to its group bus
     set source_x [expr {$x + ($geo(source_left) + $geo(source_right)) / 2.0}]

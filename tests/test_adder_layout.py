@@ -20,7 +20,7 @@ KITS = {
 RING_METAL1 = {"sky130": (68, 20), "sg13g2": (8, 0)}
 
 WHAT_IF = {"adder.allocation": "[8, 13, 13, 8]", "adder.unit_w_um": "2", "adder.unit_l_um": "5",
-           "adder.switch_w_um": "3", "adder.switch_l_um": "1"}
+           "adder.switch_w_um": "[1.85, 3, 3, 1.85]", "adder.switch_l_um": "1"}
 SHORT_UNIT = {"adder.unit_l_um": "3.59"}
 TOLERANCE_UM = 0.1
 
@@ -33,7 +33,7 @@ def design_outline(path):
     loaded = design.load(path)
     adder = loaded["adder"]
     return adder_layout.outline(loaded["kit"], adder["allocation"], adder["unit_w_um"], adder["unit_l_um"],
-                                adder["switch_w_um"], adder["dummy_ring"])
+                                max(adder["switch_w_um"]), adder["dummy_ring"])
 
 
 def run(command, folder, env=None):
@@ -86,7 +86,11 @@ def test_outline_by_hand():
     drawn = design_outline(committed_design("sg13g2"))
     print(f"sg13g2 outline() of the committed design: {drawn[0]:.2f} x {drawn[1]:.2f} um, "
           f"{drawn[0] * drawn[1]:.1f} um2")
-    assert drawn == pytest.approx((59.74, 31.26), abs=1e-9)
+    # 7 x 8 slots of pitch (L + 1) x (W + 1.6) um, width extra 0.68 um, ring 0.8 um and implant 0.03 um
+    adder = design.load(committed_design("sg13g2"))["adder"]
+    width = 7 * (adder["unit_l_um"] + 1.0) + adder["unit_l_um"] + 0.68 + 2 * 1.0 + 2 * (0.8 + 0.03)
+    assert drawn[0] == pytest.approx(width, abs=1e-9)
+    assert drawn[1] == pytest.approx(31.26, abs=1e-9)
 
 
 def test_outline_broadcasts():

@@ -20,9 +20,14 @@ def test_committed_schematic_follows_design():
 
 
 def test_replica_takes_the_switch_density():
+    # Four reference units at the 8-unit group's density, 2 um for 8 units
+    assert bias.replica_width(4, [5, 8, 8, 5], [1.25, 2, 2, 1.25]) == pytest.approx(1.0)
+    assert bias.replica_width(4, [8, 5, 5, 8], [2, 1.25, 1.25, 2]) == pytest.approx(1.0)
     sizes = bias_cell.design_sizes(DESIGN)
-    assert sizes["replica_w_um"] == pytest.approx(4 / 5 * 2.0)
-    assert bias.instance_sizes(sizes)["RBIAS"] == {"W": 2.85, "L": 47.14, "segments": 17}
+    loaded = design.load(DESIGN)
+    expected = bias.replica_width(loaded["bias"]["reference_units"], loaded["adder"]["allocation"],
+                                  loaded["adder"]["switch_w_um"])
+    assert bias.instance_sizes(sizes)["MREP"]["W"] == pytest.approx(expected)
 
 
 def test_missing_reference_units_fails():
@@ -32,8 +37,22 @@ def test_missing_reference_units_fails():
         bias.cell_sizes(values, design.load(DESIGN)["adder"])
 
 
-def test_schematic_refuses_another_kit(tmp_path):
-    assert bias_cell.main([str(ROOT / "design" / "sg13g2.toml"), "--output", str(tmp_path / "b.sch")]) == 1
+def test_schematic_refuses_another_kit():
+    with pytest.raises(SizingError, match="not a SKY130 design"):
+        bias_cell.design_sizes(ROOT / "design" / "sg13g2.toml")
+
+
+def test_missing_cell_size_fails():
+    values = dict(design.load(DESIGN)["bias"])
+    del values["shifter_l_um"]
+    with pytest.raises(SizingError, match="shifter_l_um"):
+        bias.cell_sizes(values, design.load(DESIGN)["adder"])
+
+
+def test_negative_cell_size_fails():
+    values = dict(design.load(DESIGN)["bias"], mirror_w_um=-32.0)
+    with pytest.raises(SizingError, match="mirror_w_um = -32.0 is not a positive size"):
+        bias.cell_sizes(values, design.load(DESIGN)["adder"])
 
 
 def curve(threshold, where="test diode"):

@@ -53,13 +53,14 @@ def test_corner_amplitudes_against_ngspice(tmp_path):
     design, ladders = committed_ladders("sky130")
     allocation = design["adder"]["allocation"]
     rising, falling = spectrum.edges(np.zeros(len(allocation)), np.zeros(len(allocation)))
-    fundamental = abs(spectrum.current_coefficients(allocation, 1.0, rising, falling)[1])
 
     # Write one ideal deck
     lines = ["* sky130 output ladder at each corner, ideal R and C", "vdd vdd 0 dc 1.8"]
     control = [".control", "set num_threads=1", "ac lin 3 1meg 3meg"]
     for index, name in enumerate(corners.CORNER_NAMES):
         ladder = ladders[name]
+        groups = design["prediction"][name]["group_mv_pct"]
+        fundamental = abs(spectrum.current_coefficients(allocation, 1.0, rising, falling, mv=groups)[1])
         drive = fundamental * design["prediction"][name]["unit_current_ua"] * 1e-6
         a, b, p, n = f"ap{index}", f"an{index}", f"op{index}", f"on{index}"
         elements = [(f"i{index} {b} {a} dc 0 ac {spice_value(drive)}", None),
@@ -258,7 +259,7 @@ def test_what_if_that_misses_lists_every_target(tmp_path, capsys):
 
 # Keep a unit in every sized key
 UNITLESS_KEYS = {"allocation", "unit_nf", "dummy_ring", "mirror_ratio", "reference_units", "crossover",
-                 "r_bias_segments", "r1_segments", "r2_segments", "c1d_count"}
+                 "r_bias_segments", "r1_segments", "r2_segments", "c1d_count", "shifter_fingers", "sink_units"}
 UNIT_ENDINGS = ("_um", "_ua", "_pf", "_ohm", "_v", "_ps", "_pct", "_per_v")
 
 

@@ -14,28 +14,47 @@ allocation = [8, 13, 13, 8]
 unit_w_um = 1
 unit_l_um = 3.6
 unit_nf = 1
-unit_current_ua = 1.16941
-unit_gm_over_i_per_v = 10.25
-unit_sigma_pct = 2.233
-unit_sigma_limit_pct = 2.511
-switch_w_um = 2
+unit_current_ua = 1.17099
+unit_gm_over_i_per_v = 10.24
+unit_sigma_pct = 2.231
+unit_sigma_limit_pct = 2.447
+group_mv_pct = [-2.376, -2.361, -2.361, -2.376]
+switch_w_um = [1.23, 2, 2, 1.23]
 switch_l_um = 0.5
 dummy_ring = 1
 
 [bias]
-device_w_um = 4
+device_w_um = 8
 device_l_um = 4
-current_ua = 4.67762
-vgs_v = 0.7358
-mirror_ratio = 0.25
-reference_units = 4
-crossover = "1.87 uA/um"
-follower_w_um = 16
-follower_l_um = 4
-r_bias_ohm = 157294
+current_ua = 7.02596
+vgs_v = 0.7033
+mirror_ratio = 0.166667
+reference_units = 6
+crossover = "above 1.25 uA/um"
+r_bias_ohm = 100106
 r_bias_w_um = 2.85
-r_bias_segment_l_um = 49.89
-r_bias_segments = 27
+r_bias_segment_l_um = 47.57
+r_bias_segments = 18
+amplifier_w_um = 3
+amplifier_l_um = 8
+mirror_w_um = 32
+mirror_l_um = 1
+shifter_w_um = 20
+shifter_fingers = 4
+sink_units = 1
+miller_side_um = 25
+zero_w_um = 0.69
+zero_l_um = 76
+hold_side_um = 20
+start_pull_w_um = 1
+start_pull_l_um = 1
+start_sense_w_um = 4
+start_sense_l_um = 1
+start_load_w_um = 0.5
+start_load_l_um = 10
+shifter_l_um = 0.15
+replica_w_um = 0.92
+replica_l_um = 0.5
 
 [filter]
 r1_ohm = 6591.98
@@ -65,7 +84,7 @@ nmos_l_um = 0.15
 pmos_w_um = 0.84
 pmos_l_um = 0.15
 edge_sigma_ps = 3.792
-tolerated_edge_sigma_ps = 94.7
+tolerated_edge_sigma_ps = 94.71
 
 [prediction]
 low_rc_corner = "ff_cold"
@@ -73,63 +92,67 @@ yield_share = 1
 yield_interval = [0.9963, 1]
 spec_yield_share = 1
 spec_yield_interval = [0.9963, 1]
-area_um2 = 21792
-hd3_p99_dbc = -60.92
-hd5_p99_dbc = -71.58
-hd7_p99_dbc = -81.21
+area_um2 = 19180
+hd3_p99_dbc = -60.69
+hd5_p99_dbc = -71.38
+hd7_p99_dbc = -80.98
 
 [prediction.tt]
 vdd = 1.8
 temp = 27
 hd9_dbc = -49.52
 thd_db = -49.51
-amplitude_vpp = 0.3589
-supply_ma = 0.09915
-unit_current_ua = 1.1694
-bias_current_ua = 4.6776
+amplitude_vpp = 0.3509
+supply_ma = 0.1142
+unit_current_ua = 1.171
+group_mv_pct = [-2.376, -2.361, -2.361, -2.376]
+bias_current_ua = 7.026
 lowest_node_v = 1.526
 switch_margin_v = 0.486
 unit_margin_v = 0.654
-bias_loop_margin_v = 0.241
+bias_loop_margin_v = 0.314
 
 [prediction.tt_low]
 vdd = 1.62
 temp = 27
 hd9_dbc = -49.52
 thd_db = -49.51
-amplitude_vpp = 0.3589
-supply_ma = 0.09555
-unit_current_ua = 1.1694
-bias_current_ua = 4.6776
+amplitude_vpp = 0.3489
+supply_ma = 0.1099
+unit_current_ua = 1.171
+group_mv_pct = [-2.931, -2.914, -2.914, -2.931]
+bias_current_ua = 7.026
 lowest_node_v = 1.346
-switch_margin_v = 0.462
+switch_margin_v = 0.461
 unit_margin_v = 0.498
-bias_loop_margin_v = 0.0609
+bias_loop_margin_v = 0.134
 
 [prediction.ss_hot]
 vdd = 1.62
 temp = 125
 hd9_dbc = -51.52
 thd_db = -51.51
-amplitude_vpp = 0.2657
-supply_ma = 0.08205
-unit_current_ua = 0.91939
-bias_current_ua = 3.6776
-lowest_node_v = 1.379
-switch_margin_v = 0.453
-unit_margin_v = 0.508
-bias_loop_margin_v = 0.152
+amplitude_vpp = 0.2585
+supply_ma = 0.09338
+unit_current_ua = 0.91584
+group_mv_pct = [-2.368, -2.333, -2.333, -2.368]
+bias_current_ua = 5.4951
+lowest_node_v = 1.38
+switch_margin_v = 0.454
+unit_margin_v = 0.509
+bias_loop_margin_v = 0.255
 
 [prediction.ff_cold]
 vdd = 1.98
 temp = -40
 hd9_dbc = -47.07
 thd_db = -47.06
-amplitude_vpp = 0.4515
-supply_ma = 0.1183
-unit_current_ua = 1.4573
-bias_current_ua = 5.8293
-lowest_node_v = 1.677
-switch_margin_v = 0.51
-unit_margin_v = 0.808
-bias_loop_margin_v = 0.359
+amplitude_vpp = 0.4435
+supply_ma = 0.1381
+unit_current_ua = 1.4633
+group_mv_pct = [-2.191, -2.191, -2.191, -2.191]
+bias_current_ua = 8.78
+lowest_node_v = 1.676
+switch_margin_v = 0.509
+unit_margin_v = 0.807
+bias_loop_margin_v = 0.428

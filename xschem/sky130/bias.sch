@@ -120,9 +120,9 @@ model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 400 -230 0 1 {name=lRBIAS_1 sig_type=std_logic bus lab=X,RBIAS_N[15:0]}
-C {lab_pin.sym} 400 -170 0 1 {name=lRBIAS_2 sig_type=std_logic bus lab=RBIAS_N[15:0],VSS}
-C {lab_pin.sym} 380 -200 0 0 {name=lRBIAS_3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -230 0 1 {name=lRBIAS_top sig_type=std_logic lab=X,rbias[15:0]}
+C {lab_pin.sym} 400 -170 0 1 {name=lRBIAS_bottom sig_type=std_logic lab=rbias[15:0],VSS}
+C {lab_pin.sym} 380 -200 0 0 {name=lRBIAS_bulk sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -20 0 0 {name=CMILLER
 model=cap_mim_m3_1
 W=25
@@ -139,12 +139,12 @@ model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 400 -50 0 1 {name=lRZERO_1 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 400 10 0 1 {name=lRZERO_2 sig_type=std_logic lab=X}
-C {lab_pin.sym} 380 -20 0 0 {name=lRZERO_3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -50 0 1 {name=lRZERO_top sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 400 10 0 1 {name=lRZERO_bottom sig_type=std_logic lab=X}
+C {lab_pin.sym} 380 -20 0 0 {name=lRZERO_bulk sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MREP
 L=0.5
-W=1.6
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,7 +161,7 @@ C {lab_pin.sym} 580 -200 0 0 {name=lMREP_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -170 0 1 {name=lMREP_3 sig_type=std_logic lab=TREF}
 C {lab_pin.sym} 620 -200 0 1 {name=lMREP_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=MREF
-L=4.7
+L=4.8
 W=1
 nf=1
 mult=4
@@ -206,7 +206,7 @@ C {lab_pin.sym} 980 -400 0 0 {name=lMSHIFT_2 sig_type=std_logic lab=DTOP}
 C {lab_pin.sym} 1020 -370 0 1 {name=lMSHIFT_3 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1020 -400 0 1 {name=lMSHIFT_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MSINK
-L=4.7
+L=4.8
 W=1
 nf=1
 mult=1

@@ -1,0 +1,126 @@
+# Adder operating point
+import os
+import pathlib
+
+import numpy as np
+
+from cinch_tone import corners, ngspice
+from cinch_tone.corners import CORNER_NAMES
+from cinch_tone.targets import SizingError
+
+# Steer groups 1 and 2 to OP, 3 and 4 to ON
+STATE = (True, True, False, False)
+
+# List the kits whose bias cell is drawn
+# Elsewhere the reference takes an ideal loop current, and the other branches are estimated.
+DRAWN_BIAS = ("sky130",)
+
+
+def reference_lines(kit, sizes, reference_current):
+    # Hold the reference at the tails' voltage
+    # The replica switch copies the tail voltage onto the reference, and the shifter closes the loop
+    # from the replica's drain to VBIAS.
+    size = lambda value: ngspice.spice_size(kit, value)
+    nmos = kit["nmos"]
+    reference = sizes["reference"]
+    return [f"iref vdd dtop {reference_current:.6g}",
+              f"xrep dtop vdd tref 0 {nmos} w={size(reference['replica_w'])} l={size(reference['replica_l'])}",
+              f"xref tref vbias 0 0 {nmos} w={size(sizes['unit_w'])} l={size(sizes['unit_l'])} "
+              f"m={reference['units']}",
+              f"xshift vdd dtop vbias 0 {nmos} w={size(reference['shifter_w'])} l={size(reference['shifter_l'])} "
+              f"m={reference['shifter_fingers']}",
+              f"xsink vbias vbias 0 0 {nmos} w={size(sizes['unit_w'])} l={size(sizes['unit_l'])} "
+              f"m={reference['sink_units']}"]
+
+
+def bias_lines(kit, sizes, reference_current, supply):
+    # Bias from the drawn cell where the kit has one
+    if "cell" in sizes:
+        return sizes["cell"] + [f"xbias {supply} 0 vbias bias"]
+    return [line.replace("iref vdd ", f"iref {supply} ") for line in reference_lines(kit, sizes, reference_current)]
+
+
+def operating_deck(kit, cards, label, corner, sizes, reference_current, load_ohm):
+    size = lambda value: ngspice.spice_size(kit, value)
+    nmos = kit["nmos"]
+    groups = len(sizes["allocation"])
+    lines = [f"* cinch-tone size {kit['name']} adder operating point, {label}, {corner['temp']:g} C, "
+             f"VDD {corner['vdd']:g} V"]
+    lines += cards + [f".temp {corner['temp']:g}", f"vsupply supply 0 {corner['vdd']:g}",
+                      f"vd{groups} supply vdd 0", f"vd{groups + 1} vdd vddbias 0"]
+
+    lines += bias_lines(kit, sizes, reference_current, "vddbias")
+
+    # Draw each group and its pair
+    for index, (count, width) in enumerate(zip(sizes["allocation"], sizes["switch_widths"])):
+        plus, minus = ("vdd", "0") if STATE[index] else ("0", "vdd")
+        lines += [f"vd{index} tail{index} drain{index} 0",
+                  f"xu{index} drain{index} vbias 0 0 {nmos} w={size(sizes['unit_w'])} l={size(sizes['unit_l'])} "
+                  f"m={count}",
+                  f"xp{index} op {plus} tail{index} 0 {nmos} w={size(width)} l={size(sizes['switch_l'])}",
+                  f"xn{index} on {minus} tail{index} 0 {nmos} w={size(width)} l={size(sizes['switch_l'])}"]
+    lines += [f"r1p vdd op {load_ohm:.6g}", f"r1n vdd on {load_ohm:.6g}"]
+    saved = [f"i(vd{index})" for index in range(groups + 2)]
+    return "\n".join(lines + ngspice.control_lines(saved, "op")) + "\n"
+
+
+def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_ohms):
+    # Check the request
+    if len(sizes["allocation"]) != len(STATE):
+        raise SizingError(f"the operating point steers {len(STATE)} groups, not {len(sizes['allocation'])}")
+    try:
+        ngspice.require_ngspice("the adder's operating point cannot be simulated")
+        kit = corners.kit_setup(kit_name)
+        specified = corners.read_corners_of_specification(kit)
+    except (corners.CornersError, ngspice.SimulationError) as error:
+        raise SizingError(str(error)) from None
+
+    # Write one deck a corner
+    jobs = {}
+    for name in CORNER_NAMES:
+        cards, label = corners.model_cards(kit, specified[name])
+        corner = dict(specified[name], vdd=kit_table["corner"][name]["vdd"])
+        text = operating_deck(kit, cards, label, corner, sizes, reference_currents[name], load_ohms[name])
+        jobs[name] = ngspice.deck_job(kit, pathlib.Path(work) / f"{name}_adder_op", text, len(STATE) // 2 + 1,
+                                      None, False)
+
+    # Run the decks
+    try:
+        found = ngspice.run_jobs(list(jobs.values()), min(len(jobs), os.cpu_count() or 1))
+        ngspice.refuse_logged_errors(jobs.values())
+    except ngspice.SimulationError as error:
+        raise SizingError(str(error)) from None
+
+    # Compare each group with its sized current
+    points = {}
+    counts = np.array(sizes["allocation"], dtype=float)
+    groups = len(counts)
+    for name, job in jobs.items():
+        _, currents = found[job["folder"]]
+        unit = reference_currents[name] / sizes["reference"]["units"]
+        points[name] = {"group_mv_pct": [float(value) for value in 100 * (currents[0, :groups] / (counts * unit) - 1)],
+                        "supply": float(currents[0, groups]), "bias_supply": float(currents[0, groups + 1]),
+                        "folder": job["folder"]}
+    return points
+
+
+def design_sizes(design):
+    # Read the adder and reference sizes of a design file
+    adder, bias = design.get("adder", {}), design.get("bias", {})
+    try:
+        allocation = [int(count) for count in adder["allocation"]]
+        sizes = {"allocation": allocation, "unit_w": float(adder["unit_w_um"]), "unit_l": float(adder["unit_l_um"]),
+                 "switch_widths": [float(width) for width in adder["switch_w_um"]],
+                 "switch_l": float(adder["switch_l_um"]),
+                 "reference": {"units": int(bias["reference_units"]), "replica_w": float(bias["replica_w_um"]),
+                               "replica_l": float(bias["replica_l_um"]), "shifter_w": float(bias["shifter_w_um"]),
+                               "shifter_l": float(bias["shifter_l_um"]),
+                               "shifter_fingers": int(bias["shifter_fingers"]), "sink_units": int(bias["sink_units"])}}
+    except KeyError as error:
+        raise SizingError(f"the design file has no {error.args[0]} in [adder] or [bias]") from None
+    except (TypeError, ValueError):
+        raise SizingError("the design file's [adder] and [bias] sizes are not numbers") from None
+    if len(sizes["switch_widths"]) != len(allocation):
+        raise SizingError(f"[adder] switch_w_um holds {len(sizes['switch_widths'])} widths for "
+                          f"{len(allocation)} groups")
+    return sizes

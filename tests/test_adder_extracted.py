@@ -1,0 +1,138 @@
+# Extracted adder against the tool
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from cinch_tone import adder_op, bias_cell, corners, design, fft, ngspice, spectrum
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KITS = ["sky130", "sg13g2"]
+PERIODS = 5
+WINDOW_PERIODS = 2
+EDGE_S = 100e-12
+HD3_TOLERANCE_DB = 1.0
+AMPLITUDE_TOLERANCE = 0.01
+
+# List misses with their figures
+MISSES = {}
+
+pytestmark = pytest.mark.built
+
+
+def ports_of(netlist, name):
+    match = re.search(rf"^\.subckt {name} (.*)$", netlist, re.M)
+    if match is None:
+        raise AssertionError(f"the extracted netlist holds no subcircuit {name}")
+    return match.group(1).split()
+
+
+def drive_lines(groups, vdd, period):
+    # Drive each pair as the retimed phases would
+    # Phase k rises k tenths of a period after the start, and its complement falls at the same instant.
+    lines = []
+    slot = period / 10
+    for group in range(1, groups + 1):
+        delay = group * slot
+        width = period / 2 - EDGE_S
+        lines.append(f"vd{group}p D{group} 0 pulse(0 {vdd:g} {delay:.6g} {EDGE_S:g} {EDGE_S:g} {width:.6g} {period:g})")
+        lines.append(f"vd{group}n D{group}B 0 pulse({vdd:g} 0 {delay:.6g} {EDGE_S:g} {EDGE_S:g} {width:.6g} "
+                     f"{period:g})")
+    return lines
+
+
+def ladder_lines(parts):
+    # Build the ideal ladder of the design file
+    lines = [f"r1p vdd OP {parts['r1_ohm']:.6g}", f"r1n vdd ON {parts['r1_ohm']:.6g}",
+             f"r2p OP OUTP {parts['r2_ohm']:.6g}", f"r2n ON OUTN {parts['r2_ohm']:.6g}"]
+    one = {"c1s_pf": ("OP", "0"), "c2s_pf": ("OUTP", "0"), "c1_extracted_pf": ("OP", "0"),
+           "c2_extracted_pf": ("OUTP", "0"), "cl_pf": ("OUTP", "0")}
+    for key, (plus, minus) in one.items():
+        if parts.get(key, 0):
+            lines.append(f"c{key[:-3]}p {plus} {minus} {parts[key]}p")
+            lines.append(f"c{key[:-3]}n {plus.replace('P', 'N')} {minus} {parts[key]}p")
+    if parts.get("c1d_pf", 0):
+        lines.append(f"c1d OP ON {parts['c1d_pf']}p")
+    if parts.get("c2d_pf", 0):
+        lines.append(f"c2d OUTP OUTN {parts['c2d_pf']}p")
+    return lines
+
+
+def check_deck(kit_name, loaded, netlist_path):
+    kit = corners.kit_setup(kit_name)
+    specified = corners.read_corners_of_specification(kit)["tt"]
+    cards, label = corners.model_cards(kit, specified)
+    vdd = kit["supply"]
+    sizes = adder_op.design_sizes(loaded)
+    if kit_name in adder_op.DRAWN_BIAS:
+        sizes["cell"] = bias_cell.spice_lines(kit, bias_cell.design_sizes(ROOT / "design" / f"{kit_name}.toml"))
+    reference = float(loaded["bias"]["current_ua"]) * 1e-6
+    ports = ports_of(netlist_path.read_text(), "steering_adder")
+    lines = [f"* cinch-tone extracted steering adder, {label}, ideal drive and ladder", *cards,
+             f".include {netlist_path}", f".temp {specified['temp']:g}",
+             ".options reltol=1e-6 abstol=1e-15 vntol=1e-9", f"vdd vdd 0 {vdd:g}", "vss VSS 0 0"]
+    lines += adder_op.bias_lines(kit, sizes, reference, "vdd")
+    lines.append("xadder " + " ".join("vbias" if port == "VBIAS" else port for port in ports) + " steering_adder")
+    lines += drive_lines(len(sizes["allocation"]), vdd, spectrum.PERIOD)
+    lines += ladder_lines(loaded["filter"])
+    stop = PERIODS * spectrum.PERIOD
+    lines += [".control", "set num_threads=1", "set filetype=ascii", "save v(OUTP) v(OUTN)",
+              f"tran 0.1n {stop:g} 0 0.5n", "write out.raw", "quit", ".endc", ".end"]
+    return kit, "\n".join(lines) + "\n"
+
+
+def run_check(kit_name, folder):
+    netlist = ROOT / "build" / kit_name / "steering_adder.pex.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    loaded = design.load(ROOT / "design" / f"{kit_name}.toml")
+    kit, text = check_deck(kit_name, loaded, netlist)
+
+    # Run the deck in its own folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.cir").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if kit["spiceinit"]:
+        shutil.copy(kit["root"] / kit["spiceinit"], folder / ".spiceinit")
+        environment["PDK"] = kit["directory"]
+    print(f"{kit_name}: running the extracted adder in {folder}")
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=1800)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    names, table = ngspice.read_table(folder / "out.raw")
+    columns = {name.lower(): index for index, name in enumerate(names)}
+
+    # Sample the last periods on the 2 ns grid
+    start = (PERIODS - WINDOW_PERIODS) * spectrum.PERIOD
+    grid = start + fft.SAMPLE_STEP * np.arange(WINDOW_PERIODS * fft.SAMPLES_PER_PERIOD)
+    time = table[:, columns["time"]]
+    difference = table[:, columns["v(outp)"]] - table[:, columns["v(outn)"]]
+    measured = fft.analyse(np.interp(grid, time, difference))
+
+    # Predict with the tool
+    adder, parts = loaded["adder"], loaded["filter"]
+    ladder = spectrum.Ladder(**{name: float(parts[key]) * scale for name, key, scale, required, _ in
+                                spectrum.LADDER_INPUTS if required or key in parts})
+    predicted = spectrum.predict(adder["allocation"], float(adder["unit_current_ua"]) * 1e-6, ladder,
+                                 mv=adder.get("group_mv_pct"))
+    return measured, predicted
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_extracted_adder_follows_the_tool(kit_name, tmp_path):
+    measured, predicted = run_check(kit_name, tmp_path / kit_name)
+    hd3_error = measured.hd(3) - predicted.hd(3)
+    amplitude_error = measured.amplitude_vpp / predicted.amplitude_vpp - 1
+    print(f"{kit_name}: HD3 {measured.hd(3):.2f} dBc simulated, {predicted.hd(3):.2f} dBc predicted; amplitude "
+          f"{measured.amplitude_vpp:.4f} Vpp simulated, {predicted.amplitude_vpp:.4f} Vpp predicted "
+          f"({100 * amplitude_error:+.2f}%); HD9 {measured.hd(9):.2f} against {predicted.hd(9):.2f} dBc")
+    if kit_name in MISSES:
+        pytest.xfail(MISSES[kit_name])
+    assert abs(hd3_error) <= HD3_TOLERANCE_DB
+    assert abs(amplitude_error) <= AMPLITUDE_TOLERANCE

@@ -55,7 +55,7 @@ This command installs the Python packages and runs the tests, printing each test
 make setup test
 ```
 
-`bash .ci/run` does both for the two kits, checks the guard rings of the built layouts (`make check-ring`) and prints `signoff/pending`.
+`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the counter and the bias) and prints `signoff/pending`.
 
 ## The sizing tool
 
