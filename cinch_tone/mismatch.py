@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from cinch_tone import spectrum, yield_model
+from cinch_tone import flop_timing, spectrum, yield_model
 from cinch_tone.targets import PERCENTILE, Failure
 
 PERIOD = spectrum.PERIOD
@@ -158,3 +158,11 @@ def edge_sigma_estimate(kit, kit_facts, law, vdd):
         stages.append(math.hypot(drive * sigma_vt, sigma_beta))
     relative = max(stages)
     return math.sqrt(TIMING_STAGES) * kit_facts["stage_delay_ps"] * relative, relative
+
+
+def simulated_edge_sigma(kit_name, vdd, design=None, work=None):
+    # Take the flop's edge spread from its Monte Carlo
+    # The estimate above leaves out the flop's own clock buffers and the spread of its slower edge, so the
+    # sizing step uses the simulated figure. Without sizes given, the kit's design file is read.
+    spread = flop_timing.edge_spread(kit_name, vdd, design=design, work=work)
+    return spread.edge_sigma_ps, spread

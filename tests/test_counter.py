@@ -105,6 +105,7 @@ def test_transistor_counter_recovers(recoveries, state):
     if isinstance(result, Exception):
         pytest.fail(f"{logic.state_text(state)}: the run failed: {result}")
     states, clocks = result
+    assert states[0] == state, f"the run started in {logic.state_text(states[0])}, not in the state set by .ic"
     sequence = " ".join(logic.state_text(sample) for sample in states)
     expected = logic.clocks_to_legal(state)
     print(f"{logic.state_text(state)}: {sequence}; recovered after {clocks} clocks, logic model {expected}")
