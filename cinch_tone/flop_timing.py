@@ -35,6 +35,7 @@ MISMATCH = {
     "sg13g2": [("libs.tech/ngspice/models/cornerMOSlv.lib", "mos_tt_mismatch")],
 }
 XSCHEMRC = {"sky130": "libs.tech/xschem/xschemrc"}
+TYPICAL = {"sky130": [("libs.tech/combined/sky130.lib.spice", "tt")]}
 
 # Give SKY130 devices the drain areas of its xschem symbols
 SKY130_AREAS = ("ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' "
@@ -323,7 +324,7 @@ def edge_spread(kit_name, vdd=None, samples=SAMPLES, seed=SEED, work=None, desig
 
 
 # Set the driver bench
-# IN rises at 1 ns and falls at 3 ns with 100 ps edges; each group's pair and units hang under its own driver.
+# IN rises at 1 ns and falls at 3 ns with 100 ps edges. Each group's pair and units hang under their own driver.
 DRIVER_EDGES_NS = (1.0, 3.0)
 DRIVER_STOP_NS = 5.0
 DRIVER_WINDOW_NS = 1.0
@@ -351,7 +352,8 @@ def driver_deck(kit, design, netlist_lines, vdd):
     switch_length = float(logic.lookup(design, "adder.switch_l_um"))
     first, second = DRIVER_EDGES_NS
     lines = [f"* cinch-tone switch driver crossing on {kit['name']} at {vdd:g} V"]
-    lines += [f".lib {kit['root'] / 'libs.tech/combined/sky130.lib.spice'} tt", ".temp 27"] + list(netlist_lines)
+    lines += [f".lib {kit['root'] / path} {section}" for path, section in TYPICAL[kit["name"]]]
+    lines += [f".temp {TEMPERATURE}"] + list(netlist_lines)
     lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"vout out 0 {output_v:g}",
               f"vin in 0 pwl(0 0 {first:g}n 0 {first + 0.1:g}n {vdd:g} {second:g}n {vdd:g} {second + 0.1:g}n 0)"]
     nmos = lambda drain, gate, source: logic.Device("nmos", drain, gate, source, None, None, None)

@@ -9,6 +9,10 @@ from cinch_tone import flop_timing, logic
 KIT = "sky130"
 VDD = 1.8
 WORKERS = 3
+
+# Hold RN low over the first two clock edges
+RESET_START = (1, 0, 1, 0, 1)
+RESET_NS = 110.0
 ILLEGAL = logic.illegal_states()
 
 
@@ -66,11 +70,11 @@ def test_garbled_sample_fails():
         logic.recovery_clocks([logic.LEGAL[0]])
 
 
-def run_state(netlist, library, state, work):
+def run_state(netlist, library, state, work, reset_ns=None):
     # Run one illegal start
     kit = flop_timing.kit_setup(KIT)
-    deck = logic.counter_deck(library, netlist, state, VDD)
-    raw = flop_timing.run_ngspice(kit, work / logic.state_text(state), deck)
+    deck = logic.counter_deck(library, netlist, state, VDD, reset_ns=reset_ns)
+    raw = flop_timing.run_ngspice(kit, work / f"{logic.state_text(state)}_{'reset' if reset_ns else 'run'}", deck)
     time_points, vectors = flop_timing.read_vectors(raw, [f"v(q{stage})" for stage in range(1, 6)])
     states = logic.sampled_states(time_points, vectors, VDD)
     return states, logic.recovery_clocks(states)
@@ -82,19 +86,20 @@ def recoveries(tmp_path_factory):
     work = tmp_path_factory.mktemp("counter")
     netlist = flop_timing.netlist_cell(KIT, "johnson_counter", work / "netlist")
     kit = flop_timing.kit_setup(KIT)
-    library = [f".lib {kit['root'] / 'libs.tech/combined/sky130.lib.spice'} tt"]
+    library = [f".lib {kit['root'] / path} {section}" for path, section in flop_timing.TYPICAL[KIT]]
     started = time.monotonic()
     results = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(run_state, netlist, library, state, work): state for state in ILLEGAL}
+        futures[pool.submit(run_state, netlist, library, RESET_START, work, RESET_NS)] = "reset"
         for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
             state = futures[future]
             try:
                 results[state] = future.result()
             except (flop_timing.TimingError, logic.LogicError) as error:
                 results[state] = error
-            print(f"counter: {count}/{len(ILLEGAL)} {logic.state_text(state)} done at "
-                  f"{time.monotonic() - started:.0f} s", flush=True)
+            name = state if state == "reset" else logic.state_text(state)
+            print(f"counter: {count}/{len(futures)} {name} done at {time.monotonic() - started:.0f} s", flush=True)
     return results
 
 
@@ -113,3 +118,15 @@ def test_transistor_counter_recovers(recoveries, state):
         pytest.xfail(f"{logic.state_text(state)} at tt {VDD} V: not in the count after {logic.RECOVERY_CLOCKS} "
                      f"clocks ({sequence})")
     assert clocks == expected
+
+
+@pytest.mark.built
+def test_reset_holds_the_counter_and_releases_it_in_order(recoveries):
+    result = recoveries["reset"]
+    if isinstance(result, Exception):
+        pytest.fail(f"the reset run failed: {result}")
+    states, _ = result
+    sequence = " ".join(logic.state_text(sample) for sample in states)
+    print(f"RN low until {RESET_NS:g} ns from {logic.state_text(RESET_START)}: {sequence}")
+    assert states[:3] == [logic.LEGAL[0]] * 3
+    assert states[3:] == [logic.LEGAL[index % 10] for index in range(1, len(states) - 2)]

@@ -3,8 +3,8 @@
 vdd = 1.62
 samples = 40
 seed = 1
-rise_ps = 293.04
-fall_ps = 255.98
-rise_sigma_ps = 9.165
-fall_sigma_ps = 11.900
-difference_sigma_ps = 11.882
+rise_ps = 298.05
+fall_ps = 262.47
+rise_sigma_ps = 9.206
+fall_sigma_ps = 12.179
+difference_sigma_ps = 12.199
