@@ -12,7 +12,7 @@ PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
 # Cells with a schematic on each kit
-CELLS_sky130 := steering_adder output_filter bias
+CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 CELLS_sg13g2 := steering_adder
 WRITER := cinch_tone/schematic.py cinch_tone/placement.py cinch_tone/design.py
 

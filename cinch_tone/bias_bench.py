@@ -82,10 +82,9 @@ def broken(cell, instance, pin_index, node):
 
 def adder_load(sizes, adder):
     # Load VBIAS with the adder
-    # Each group's unit array hangs under one on switch whose width follows the group's count.
+    # Each group's unit array hangs under one on switch of its own width.
     lines = []
-    for group, count in enumerate(adder["allocation"], start=1):
-        width = count / min(adder["allocation"]) * float(adder["switch_w_um"])
+    for group, (count, width) in enumerate(zip(adder["allocation"], adder["switch_w_um"]), start=1):
         lines.append(f"xu{group} t{group} vbias 0 0 sky130_fd_pr__nfet_01v8 w={sizes['reference_w_um']:g} "
                      f"l={sizes['reference_l_um']:g} m={count}")
         lines.append(f"xs{group} vdd vdd t{group} 0 sky130_fd_pr__nfet_01v8 w={width:g} l={adder['switch_l_um']:g}")

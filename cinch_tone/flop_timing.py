@@ -101,8 +101,9 @@ def device_line(kit, name, device, size, nodes):
 
 
 def subcircuit(kit, cell, ports, design):
+    # Derive the digital sizes from the flop and the switches, so that a design file without them serves
     lines = [f".subckt {cell} {' '.join(ports)}"]
-    for name, size in logic.cell_sizes(design, cell).items():
+    for name, size in logic.cell_sizes(logic.with_derived(design), cell).items():
         lines.append(device_line(kit, name, logic.CELLS[cell][name], size, {}))
     return lines + [".ends"]
 
@@ -260,13 +261,6 @@ def clock_delays(time_points, vectors, names, vdd):
         rise.append((up - first) * 1e12)
         fall.append((down - second) * 1e12)
     return np.array(rise), np.array(fall)
-
-
-def flop_design(kit_name, nmos, pmos, allocation, switch):
-    # Gather the sizes that the bench reads
-    return {"kit": kit_name, "flop": {"nmos_w_um": nmos[0], "nmos_l_um": nmos[1], "pmos_w_um": pmos[0],
-                                      "pmos_l_um": pmos[1]},
-            "adder": {"allocation": list(allocation), "switch_w_um": switch[0], "switch_l_um": switch[1]}}
 
 
 def bench_sizes(design):
@@ -460,6 +454,24 @@ def report(spreads):
                  "sigma rise-fall ps", "edge sigma ps", "run s"], rows)
 
 
+def kit_file(kit_name):
+    return paths.ROOT / "cinch_tone" / "kits" / f"{kit_name}_flop.toml"
+
+
+def kit_text(spread, design):
+    # Record the run and the sizes it drew
+    flop = design["flop"]
+    lines = [f"# Written by python -m cinch_tone.flop_timing --kit {spread.kit_name} --write", "[run]",
+             f'command = "python -m cinch_tone.flop_timing --kit {spread.kit_name} --write"',
+             f"samples = {spread.samples}", f"seed = {spread.seed}", f"vdd = {spread.vdd:g}",
+             f"temp = {TEMPERATURE}", "", "[flop]"]
+    lines += [f"{key} = {flop[key]:g}" for key in ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um")]
+    lines += ["", "[delay]", f"rise_ps = {np.mean(spread.rise_ps):.2f}", f"fall_ps = {np.mean(spread.fall_ps):.2f}",
+              f"rise_sigma_ps = {spread.rise_sigma_ps:.3f}", f"fall_sigma_ps = {spread.fall_sigma_ps:.3f}",
+              f"difference_sigma_ps = {spread.difference_sigma_ps:.3f}", f"edge_sigma_ps = {spread.edge_sigma_ps:.3f}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = arguments.Parser(prog="python -m cinch_tone.flop_timing",
                               description="Monte Carlo of the retiming flop's clock-to-Q delay at the low supply, "
@@ -468,6 +480,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES, help="flops drawn")
     parser.add_argument("--seed", type=int, default=SEED, help="ngspice seed")
     parser.add_argument("--work", default=None, help="run folders (default build/flop_timing)")
+    parser.add_argument("--write", action="store_true", help="record the figures in cinch_tone/kits/<kit>_flop.toml, "
+                                                              "which the sizing step reads")
     parser.add_argument("--driver", action="store_true", help="measure the switch driver at tt and the low supply "
                                                               "instead")
     args = parser.parse_args(argv)
@@ -489,10 +503,17 @@ def main(argv=None):
                          f"{difference['falling']:.1f} ps on a falling IN")
             return 0
         spreads = [edge_spread(name, samples=args.samples, seed=args.seed, work=work) for name in args.kit]
+        report(spreads)
+
+        # Write the kit files
+        if args.write:
+            for spread in spreads:
+                text = kit_text(spread, read_design(spread.kit_name))
+                paths.write_text(kit_file(spread.kit_name), text, "the flop timing file", TimingError)
+                progress(f"wrote {kit_file(spread.kit_name)}")
     except (TimingError, corners.CornersError, OSError) as error:
         print(f"flop-timing: error: {error}", file=sys.stderr)
         return 1
-    report(spreads)
     return 0
 
 

@@ -140,14 +140,15 @@ def on_grid(value):
 
 
 def switch_widths(design):
-    # Scale each group's switch with its units
+    # Read each group's switch width
     allocation = lookup(design, "adder.allocation")
     if not isinstance(allocation, list) or not allocation or not all(
             isinstance(count, int) and not isinstance(count, bool) and count > 0 for count in allocation):
         raise LogicError(f"[adder] allocation = {allocation!r} is not a list of positive unit counts")
-    width = positive(lookup(design, "adder.switch_w_um"), "adder.switch_w_um")
-    smallest = min(allocation)
-    return [round(width * count / smallest, 6) for count in allocation]
+    widths = lookup(design, "adder.switch_w_um")
+    if not isinstance(widths, list) or len(widths) != len(allocation):
+        raise LogicError(f"[adder] switch_w_um = {widths!r} is not a list of one width a group")
+    return [positive(width, "adder.switch_w_um") for width in widths]
 
 
 def derived_sizes(design):
@@ -157,11 +158,11 @@ def derived_sizes(design):
     length = flop["flop.nmos_l_um"]
 
     # Size the driver from the widest switch gate
-    # The output stage sees one switch gate at a fanout of four, and the input stage is never smaller
-    # than the flop's own devices.
+    # The output stage sees one switch gate at a fanout of four, and no stage is smaller than the flop's
+    # own devices, which are the kit's smallest.
     gate_area = max(switch_widths(design)) * switch_length
     output_total = gate_area / FANOUT / length
-    output_nmos = on_grid(output_total / (1 + OUTPUT_SKEW))
+    output_nmos = max(flop["flop.nmos_w_um"], on_grid(output_total / (1 + OUTPUT_SKEW)))
     output_pmos = on_grid(OUTPUT_SKEW * output_nmos)
     input_total = output_total / FANOUT
     pass_nmos = max(flop["flop.nmos_w_um"], on_grid(input_total / 3))
@@ -188,8 +189,8 @@ def with_derived(design):
 
 
 def cell_sizes(design, cell):
-    # Resolve each device's size
-    merged = with_derived(design)
+    # Resolve each device's size from the design file
+    merged = design
     sizes = {}
     for name, keys in size_keys(cell).items():
         sizes[name] = {"W": positive(lookup(merged, keys["W"]), keys["W"]),

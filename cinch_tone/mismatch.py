@@ -1,11 +1,13 @@
 # Mismatch screening and flop timing
 import dataclasses
 import math
+import pathlib
 
 import numpy as np
 
+from cinch_tone import design as design_file
 from cinch_tone import flop_timing, spectrum, yield_model
-from cinch_tone.targets import PERCENTILE, Failure
+from cinch_tone.targets import PERCENTILE, Failure, SizingError
 
 PERIOD = spectrum.PERIOD
 HARMONICS = spectrum.HARMONICS
@@ -163,9 +165,23 @@ def edge_sigma_estimate(kit, kit_facts, law, vdd):
     return math.sqrt(TIMING_STAGES) * kit_facts["stage_delay_ps"] * relative, relative
 
 
-def simulated_edge_sigma(kit_name, vdd, design=None, work=None):
-    # Take the flop's edge spread from its Monte Carlo
-    # The estimate above leaves out the flop's own clock buffers and the spread of its slower edge, so the
-    # sizing step uses the simulated figure. Without sizes given, the kit's design file is read.
-    spread = flop_timing.edge_spread(kit_name, vdd, design=design, work=work)
-    return spread.edge_sigma_ps, spread
+def flop_figures(kit_name, path=None):
+    # Read the flop's Monte Carlo
+    # The estimate above leaves out the flop's own clock buffers and the kit's extra mismatch of small devices,
+    # so the sizing step takes the simulated spread, which flop_timing --write records for each kit.
+    path = flop_timing.kit_file(kit_name) if path is None else pathlib.Path(path)
+    remake = f"run python -m cinch_tone.flop_timing --kit {kit_name} --write"
+    table = design_file.read_toml(path, "flop timing file", SizingError)
+    try:
+        drawn = [table["flop"][key] for key in ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um")]
+        sigma = table["delay"]["edge_sigma_ps"]
+        vdd = table["run"]["vdd"]
+    except (KeyError, TypeError):
+        raise SizingError(f"{path} lacks [flop] sizes, [delay] edge_sigma_ps or [run] vdd; {remake}") from None
+    expected = list(FLOPS[kit_name]["nmos_min"]) + list(FLOPS[kit_name]["pmos_min"])
+    if drawn != expected:
+        raise SizingError(f"{path} holds a flop of {drawn}, not the smallest flop {expected}; {remake}")
+    if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or not 0 < sigma < 1000:
+        raise SizingError(f"{path}: edge_sigma_ps = {sigma!r} is not a spread in ps; {remake}")
+    return {"edge_sigma_ps": float(sigma), "vdd": vdd, "samples": table["run"].get("samples"),
+            "seed": table["run"].get("seed"), "path": path}

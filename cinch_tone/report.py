@@ -1,12 +1,12 @@
 # Sizing report and design file
 import numpy as np
 
-from cinch_tone import weights
+from cinch_tone import logic, weights
 from cinch_tone.bias import BIAS_LENGTH_UM
 from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY
 from cinch_tone.device_law import crossover_text
 from cinch_tone.ladder import C1_EXTRACTED_PF, C2_EXTRACTED_PF, LOAD_PF, low_rc_corner
-from cinch_tone.mismatch import FLOPS, LEVEL, SAMPLES, SEED, TIMING_STAGES
+from cinch_tone.mismatch import FLOPS, LEVEL, SAMPLES, SEED
 from cinch_tone.table import print_table
 from cinch_tone.targets import PERCENTILE, progress
 from cinch_tone.unit_source import DUMMY_RING, UNIT_NF
@@ -44,9 +44,9 @@ def report(sized, kit_table, specification, targets):
              f"the {LOAD_PF:g} pF load forms C2"],
             ["extracted allowance", f"C1 {C1_EXTRACTED_PF:g} pF, C2 {C2_EXTRACTED_PF:g} pF", ""],
             ["flop", flop_text(sized),
-             f"edge sigma {sized.edge_sigma_ps:.2f} ps from {TIMING_STAGES} stages of "
-             f"{FLOPS[sized.kit_name]['stage_delay_ps']:g} ps at sigma(dI/I) {100 * sized.edge_relative:.2f}%, "
-             f"tolerated {sized.tolerated_ps:.1f} ps"]]
+             f"edge sigma {sized.edge_sigma_ps:.2f} ps from {sized.flop_run['samples']} Monte Carlo samples at "
+             f"{sized.flop_run['vdd']:g} V (estimate {sized.edge_estimate_ps:.2f} ps), tolerated "
+             f"{sized.tolerated_ps:.1f} ps"]]
     print_table(["part", "size", "note"], rows)
 
     # Print corners beside limits
@@ -129,6 +129,14 @@ def flop_text(sized):
     return f"NMOS {nmos[0]:g}/{nmos[1]:g} um, PMOS {pmos[0]:g}/{pmos[1]:g} um"
 
 
+def logic_design(sized):
+    # Gather what the digital sizes follow
+    nmos, pmos = flop_sizes(sized)
+    return {"flop": {"nmos_w_um": nmos[0], "nmos_l_um": nmos[1], "pmos_w_um": pmos[0], "pmos_l_um": pmos[1]},
+            "adder": {"allocation": list(sized.allocation), "switch_w_um": list(sized.switch_widths),
+                      "switch_l_um": sized.switch[1]}}
+
+
 def number(value, digits=6):
     return f"{value:.{digits}g}"
 
@@ -181,8 +189,12 @@ def design_text(sized, kit_table, command, specification, targets):
              "", "[flop]",
              f"nmos_w_um = {nmos[0]:g}", f"nmos_l_um = {nmos[1]:g}", f"pmos_w_um = {pmos[0]:g}",
              f"pmos_l_um = {pmos[1]:g}", f"edge_sigma_ps = {number(sized.edge_sigma_ps, 4)}",
-             f"tolerated_edge_sigma_ps = {number(sized.tolerated_ps, 4)}",
-             "", "[prediction]", f'low_rc_corner = "{low_corner}"',
+             f"edge_estimate_ps = {number(sized.edge_estimate_ps, 4)}",
+             f"tolerated_edge_sigma_ps = {number(sized.tolerated_ps, 4)}", ""]
+    for section, values in logic.derived_sizes(logic_design(sized)).items():
+        lines += [f"[{section}]"] + [f"{key} = {value:g}" for key, value in values.items()] + [""]
+    lines += [
+             "[prediction]", f'low_rc_corner = "{low_corner}"',
              f"yield_share = {number(shares['both'].share, 4)}",
              f"yield_interval = [{number(shares['both'].low, 4)}, {number(shares['both'].high, 4)}]",
              f"spec_yield_share = {number(specification_share.share, 4)}",

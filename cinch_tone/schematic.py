@@ -4,7 +4,7 @@ import pathlib
 import re
 import sys
 
-from cinch_tone import arguments, bias, paths, placement, spectrum
+from cinch_tone import arguments, bias, logic, paths, placement, spectrum
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
 from cinch_tone.targets import SizingError
@@ -127,8 +127,25 @@ def bias_sizes(design_path):
     return named(kit, sizes, capacitors), chains
 
 
+def logic_sizes(cell):
+    def sizes_of(design_path):
+        design = design_file.load(design_path)
+        kit = design_file.kit_name(design)
+        try:
+            found = logic.cell_sizes(design, cell)
+        except logic.LogicError as error:
+            raise SchematicError(str(error)) from None
+        return named(kit, {name: {"width": size["W"], "length": size["L"], "count": size["mult"]}
+                           for name, size in found.items()}), {}
+    return sizes_of
+
+
 # List the size writer of each cell
 CELL_SIZES = {
+    "flop": logic_sizes("flop"),
+    "johnson_counter": logic_sizes("johnson_counter"),
+    "retimer": logic_sizes("retimer"),
+    "switch_driver": logic_sizes("switch_driver"),
     "bias": bias_sizes,
     "steering_adder": lambda path: (adder_sizes(path), {}),
     "output_filter": filter_sizes,

@@ -16,8 +16,8 @@ from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY, SPEC_CORNERS
 from cinch_tone.area import area_parts
 from cinch_tone.device_law import fit_law, fit_rows
 from cinch_tone.ladder import Filter, build_filter, judge_ladder, low_rc_corner
-from cinch_tone.mismatch import (FLOPS, SAMPLES, SEED, MismatchBench, Screen, edge_sigma_estimate, mismatch_failures,
-                                 required_unit_sigma, screen, square_sets, tolerated_edge_sigma)
+from cinch_tone.mismatch import (FLOPS, SAMPLES, SEED, MismatchBench, Screen, edge_sigma_estimate, flop_figures,
+                                 mismatch_failures, required_unit_sigma, screen, square_sets, tolerated_edge_sigma)
 from cinch_tone.switch import (SWITCH_CANDIDATES, group_widths, judge_headroom, pick_switch, simulate_switches,
                                switch_headroom)
 from cinch_tone.targets import (AREA_TARGET_MM2, HEADROOM_MARGIN_V, TIMING_MARGIN, Failure, SizingError, Targets,
@@ -49,6 +49,8 @@ class Design:
     operating: dict = None
     edge_sigma_ps: float = 0.0
     edge_relative: float = 0.0
+    edge_estimate_ps: float = 0.0
+    flop_run: dict = None
     tolerated_ps: float = 0.0
     load_sigma_pct: float = 0.0
     corners: dict = None
@@ -120,7 +122,7 @@ def size_unit(sized, kit, kit_table, laws, curves, judged, budget, offset):
     if failures:
         return failures
     progress(f"{label}: the mismatch targets allow a unit sigma(dI/I) of {sized.sigma_limit:.3f}% "
-             f"with flop edges of {budget:.2f} ps ({TIMING_MARGIN:g} times the smallest flop's estimate)")
+             f"with flop edges of {budget:.2f} ps ({TIMING_MARGIN:g} times the smallest flop's simulated spread)")
 
     # Size the unit source
     sized.unit = choose_unit(sized.kit_name, kit, laws["tt"], allocation, bias.unit_currents["tt"], bench,
@@ -167,7 +169,13 @@ def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets,
 
     # Budget the flop edges
     vdd_low = table[LOW_SUPPLY]["vdd"]
-    sized.edge_sigma_ps, sized.edge_relative = edge_sigma_estimate(kit, FLOPS[kit_name], laws[LOW_SUPPLY], vdd_low)
+    sized.edge_estimate_ps, sized.edge_relative = edge_sigma_estimate(kit, FLOPS[kit_name], laws[LOW_SUPPLY],
+                                                                       vdd_low)
+    sized.flop_run = flop_figures(kit_name)
+    if sized.flop_run["vdd"] != vdd_low:
+        raise SizingError(f"{sized.flop_run['path']} was simulated at {sized.flop_run['vdd']} V, not at the "
+                          f"low supply of {vdd_low:g} V")
+    sized.edge_sigma_ps = sized.flop_run["edge_sigma_ps"]
     budget = TIMING_MARGIN * sized.edge_sigma_ps
 
     # Refuse a split that misses the mismatch targets at any unit sigma

@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "built: needs the layout written by make layout")
+    config.addinivalue_line("markers", "built: needs the netlists, layouts and extraction of make check-built, and runs xschem or ngspice")
 
 
 def changed_design(kit, changes, replacements, folder):

@@ -9,7 +9,6 @@ import pytest
 from cinch_tone import flop_timing, mismatch, pelgrom
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RECORDED = ROOT / "tests" / "cases" / "flop_edge_spread.toml"
 VDD = 1.62
 
 
@@ -137,9 +136,10 @@ def test_flop_facts_match_the_design_files():
 @pytest.mark.built
 def test_estimate_against_the_monte_carlo(tmp_path):
     # Run 40 SKY130 flops at the low supply
-    recorded = tomllib.loads(RECORDED.read_text())["sky130"]
-    estimate = flop_timing.read_design("sky130")["flop"]["edge_sigma_ps"]
-    sigma, found = mismatch.simulated_edge_sigma("sky130", VDD, work=tmp_path)
+    recorded = tomllib.loads(flop_timing.kit_file("sky130").read_text())["delay"]
+    estimate = flop_timing.read_design("sky130")["flop"]["edge_estimate_ps"]
+    found = flop_timing.edge_spread("sky130", VDD, work=tmp_path)
+    sigma = found.edge_sigma_ps
     low, high = pelgrom.sigma_interval(sigma, found.samples)
     print(f"SKY130 {VDD} V: rise {found.rise_sigma_ps:.2f} ps, fall {found.fall_sigma_ps:.2f} ps, rise-fall "
           f"{found.difference_sigma_ps:.2f} ps, edge {sigma:.2f} ps (95% {low:.2f} to {high:.2f}), estimate "

@@ -40,9 +40,14 @@ def drawn(cell):
 def test_derived_sizes_of_sky130():
     sizes = logic.derived_sizes(design())
     print(sizes)
-    assert logic.switch_widths(design()) == [2.0, 3.2, 3.2, 2.0]
+    assert logic.switch_widths(design()) == [1.25, 2.0, 2.0, 1.25]
+
+    # Drive 2 x 0.5 um of gate at fanout 4 from L 0.15 um, split 1:4 between NMOS and PMOS
+    # The NMOS share, 0.33 um, lies below the kit's smallest 0.42 um, so the flop's NMOS sets it.
+    output_total = 2.0 * 0.5 / 4 / 0.15
+    assert output_total / 5 == pytest.approx(0.333, abs=0.001)
     assert sizes["driver"] == {"inverter_nmos_w_um": 0.84, "inverter_pmos_w_um": 0.84, "pass_nmos_w_um": 0.42,
-                               "pass_pmos_w_um": 0.84, "output_nmos_w_um": 0.54, "output_pmos_w_um": 2.16,
+                               "pass_pmos_w_um": 0.84, "output_nmos_w_um": 0.42, "output_pmos_w_um": 1.68,
                                "l_um": 0.15}
     assert sizes["counter"] == {"stack_nmos_w_um": 0.84, "stack_pmos_w_um": 1.68}
 
@@ -88,21 +93,24 @@ def test_size_keys_name_design_keys():
 
 def test_widest_group_sets_the_driver_in_either_order():
     forward = design()
-    backward = dict(forward, adder=dict(forward["adder"], allocation=[8, 5, 5, 8]))
-    assert logic.switch_widths(backward) == [3.2, 2.0, 2.0, 3.2]
+    backward = dict(forward, adder=dict(forward["adder"], allocation=[8, 5, 5, 8],
+                                        switch_w_um=[2.0, 1.25, 1.25, 2.0]))
+    assert logic.switch_widths(backward) == [2.0, 1.25, 1.25, 2.0]
     assert logic.derived_sizes(forward) == logic.derived_sizes(backward)
 
 
 def test_input_stage_never_below_the_flop():
     small = design()
-    large = dict(small, adder=dict(small["adder"], switch_w_um=20.0))
+    large = dict(small, adder=dict(small["adder"], switch_w_um=[12.5, 20.0, 20.0, 12.5]))
     narrow = logic.derived_sizes(small)["driver"]
     wide = logic.derived_sizes(large)["driver"]
     print(f"2 um switch: pass gate {narrow['pass_nmos_w_um']}/{narrow['pass_pmos_w_um']}; "
           f"20 um switch: {wide['pass_nmos_w_um']}/{wide['pass_pmos_w_um']}")
     assert (narrow["pass_nmos_w_um"], narrow["pass_pmos_w_um"]) == (0.42, 0.84)
     assert wide["pass_nmos_w_um"] > 0.42 and wide["pass_pmos_w_um"] > 0.84
-    assert wide["output_pmos_w_um"] == pytest.approx(10 * narrow["output_pmos_w_um"], rel=0.02)
+    # 20 x 0.5 um of gate at fanout 4 from L 0.15 um, a fifth to the NMOS on the 0.01 um grid
+    assert wide["output_nmos_w_um"] == pytest.approx(3.34)
+    assert wide["output_pmos_w_um"] == pytest.approx(4 * 3.34)
 
 
 def test_missing_flop_size_fails():
@@ -116,7 +124,9 @@ def test_missing_flop_size_fails():
 @pytest.mark.parametrize("change, message", [
     ({"flop": {"nmos_w_um": -0.42, "nmos_l_um": 0.15, "pmos_w_um": 0.84, "pmos_l_um": 0.15}}, "not a positive size"),
     ({"flop": {"nmos_w_um": "wide", "nmos_l_um": 0.15, "pmos_w_um": 0.84, "pmos_l_um": 0.15}}, "not a positive size"),
-    ({"adder": {"allocation": "5/8/8/5", "switch_w_um": 2, "switch_l_um": 0.5}}, "not a list of positive unit"),
+    ({"adder": {"allocation": "5/8/8/5", "switch_w_um": [1.25, 2, 2, 1.25], "switch_l_um": 0.5}},
+     "not a list of positive unit"),
+    ({"adder": {"allocation": [5, 8, 8, 5], "switch_w_um": 2, "switch_l_um": 0.5}}, "not a list of one width a group"),
     ({"adder": 3}, "has no \\[adder\\] table"),
 ])
 def test_garbled_design_fails(change, message):

@@ -17,7 +17,7 @@ unit_nf = 1
 unit_current_ua = 1.17099
 unit_gm_over_i_per_v = 10.24
 unit_sigma_pct = 2.231
-unit_sigma_limit_pct = 2.447
+unit_sigma_limit_pct = 2.415
 group_mv_pct = [-2.376, -2.361, -2.361, -2.376]
 switch_w_um = [1.23, 2, 2, 1.23]
 switch_l_um = 0.5
@@ -83,8 +83,22 @@ nmos_w_um = 0.42
 nmos_l_um = 0.15
 pmos_w_um = 0.84
 pmos_l_um = 0.15
-edge_sigma_ps = 3.792
+edge_sigma_ps = 12.05
+edge_estimate_ps = 3.792
 tolerated_edge_sigma_ps = 94.71
+
+[driver]
+inverter_nmos_w_um = 0.84
+inverter_pmos_w_um = 0.84
+pass_nmos_w_um = 0.42
+pass_pmos_w_um = 0.84
+output_nmos_w_um = 0.42
+output_pmos_w_um = 1.68
+l_um = 0.15
+
+[counter]
+stack_nmos_w_um = 0.84
+stack_pmos_w_um = 1.68
 
 [prediction]
 low_rc_corner = "ff_cold"
@@ -93,9 +107,9 @@ yield_interval = [0.9963, 1]
 spec_yield_share = 1
 spec_yield_interval = [0.9963, 1]
 area_um2 = 19180
-hd3_p99_dbc = -60.69
+hd3_p99_dbc = -60.75
 hd5_p99_dbc = -71.38
-hd7_p99_dbc = -80.98
+hd7_p99_dbc = -80.86
 
 [prediction.tt]
 vdd = 1.8

@@ -161,7 +161,7 @@ C {lab_pin.sym} 580 -200 0 0 {name=lMREP_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -170 0 1 {name=lMREP_3 sig_type=std_logic lab=TREF}
 C {lab_pin.sym} 620 -200 0 1 {name=lMREP_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=MREF
-L=4.8
+L=4.9
 W=1
 nf=1
 mult=4
@@ -206,7 +206,7 @@ C {lab_pin.sym} 980 -400 0 0 {name=lMSHIFT_2 sig_type=std_logic lab=DTOP}
 C {lab_pin.sym} 1020 -370 0 1 {name=lMSHIFT_3 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1020 -400 0 1 {name=lMSHIFT_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MSINK
-L=4.8
+L=4.9
 W=1
 nf=1
 mult=1

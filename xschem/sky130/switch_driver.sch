@@ -86,7 +86,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=lMPGP_3 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 620 0 0 1 {name=lMPGP_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MDN
 L=0.15
-W=0.54
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,7 +104,7 @@ C {lab_pin.sym} 820 30 0 1 {name=lMDN_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=lMDN_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MDP
 L=0.15
-W=2.16
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=lMDP_3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=lMDP_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MDBN
 L=0.15
-W=0.54
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ C {lab_pin.sym} 20 190 0 1 {name=lMDBN_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 160 0 1 {name=lMDBN_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MDBP
 L=0.15
-W=2.16
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
