@@ -6,24 +6,30 @@ The package `cinch_tone` holds the sizing tool. The circuits are drawn by the pr
 
 ## What is built
 
-The first cell is the steering adder, drawn on both kits. It contains the unit current sources in four groups of a/b/b/a units, placed as a common-centroid array with a ring of dummies, and one differential switch pair for each group. The sizing step chose 26 units of 5/8/8/5 on both kits (see `doc/sizing.md`). A p+ guard ring tied to VSS encloses every transistor of the cell, and a p+ tap under the VSS rail of every row keeps each device close to a substrate tie.
+On SKY130 the whole generator is drawn at transistor level in xschem under `xschem/sky130/`, with nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only. Its top cell is `tonegen`.
 
 | port | direction | function |
 |---|---|---|
-| VSS | supply | ground, guard ring and substrate |
-| VBIAS | input | gate bias of the unit sources |
-| D1 to D4 | input | retimed phases, high steers the group current to OP |
-| D1B to D4B | input | complements of D1 to D4, high steers the group current to ON |
-| OP, ON | output | differential current outputs, to the load resistors |
+| VDD, VSS | supply | 1.8 V and ground |
+| CLK | input | 20 MHz clock, rail to rail |
+| EN | input | high runs the tone, low holds the counter and the retiming flops in reset |
+| OUTP, OUTN | output | differential 2 MHz tone, for a load of 1 pF on each output |
 
-The adder passes DRC, LVS and extraction in `signoff` on both kits. The area, transistor and capacitance figures below come from `signoff run signoff/tonegen_<kit>.toml` on the layouts built by `make all`. The cell size is the bounding box of the same GDS, as `tests/test_adder_layout.py` reads it with KLayout. Magic's own log line gives 48.78 x 30.87 um and 59.68 x 31.20 um, the outer edge of the guard ring, because the ring's p+ implant is only added when the GDS is written.
+| cell | holds |
+|---|---|
+| `flop` | a static master-slave D flip-flop with an active-low asynchronous reset |
+| `johnson_counter` | five flops, the first taking D1 = not Q5 and (Q1 or not Q4), so that every illegal state returns to the count within ten clocks |
+| `retimer` | four flops on the same rising edge, each driving one switch driver |
+| `switch_driver` | one per phase; its D and DB cross high, so that a switch pair is never off on both sides |
+| `steering_adder` | 26 unit sources in groups of 5/8/8/5 and one switch pair a group, each pair as wide as its group's unit count asks |
+| `output_filter` | the load resistors R1, the differential capacitor C1 and the series resistors R2 |
+| `bias` | the VGS-referenced loop with its start-up circuit, and the reference held at the switch tails' voltage by a replica switch |
 
-| kit | cell size | area | transistors extracted | wiring capacitance |
-|---|---|---|---|---|
-| SKY130 | 49.03 x 31.12 um | 1525.8 um2 | 64 | 195 fF |
-| IHP SG13G2 | 59.74 x 31.26 um | 1867.5 um2 | 64 | 211 fF |
+tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and both load nodes (OP, ON), so that they can be probed in an extracted netlist. On IHP SG13G2 only the steering adder is drawn so far.
 
-Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are held at the top cell `tonegen`, which is not built yet.
+The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
+
+Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are held at the top cell `tonegen`, whose benches and layout come later.
 
 ## Tools
 
@@ -35,7 +41,7 @@ Every part of the statement of work that is not built yet is listed in `signoff/
 | Magic | layout, with the kit's device generators |
 | KLayout (Python module `klayout`) | the guard ring check and the adder size test |
 | Netgen | used by `signoff` for LVS |
-| ngspice | used by `signoff` for simulation, and by the `pelgrom`, `corners` and `size` subcommands and the ladder tests |
+| ngspice | used by `signoff` for simulation, by the `pelgrom`, `corners` and `size` subcommands, and by the tests of the built cells |
 | `signoff` | the project's sign-off, installed on the machine |
 | SKY130 and IHP SG13G2 | process kits under `PDK_ROOT` |
 
@@ -70,7 +76,7 @@ The command `cinch-tone` is installed with the package. Each subcommand prints i
 | `yield` | predicted THD and SFDR yield of a design file by Monte Carlo on the spectrum model, with its 95% interval |
 | `size` | every size of the generator against the design targets, written to `design/<kit>.toml`, or for one given allocation with `--allocation A/B/B/A` (see `doc/sizing.md`) |
 | `placement` | the common-centroid map of the unit array |
-| `write` | the sizes of `design/<kit>.toml` written into a schematic |
+| `write` | the sizes of `design/<kit>.toml` written into the cells' schematics |
 
 The `weights` subcommand derives the weights with sympy and rounds them to integer units. The allocation is picked for the lowest worst residual of every harmonic that the ideal weights cancel. A request that no weights can meet, such as cancelling the 9th harmonic on a T/10 grid, where the 9th is an image of the fundamental, is refused.
 
@@ -146,7 +152,13 @@ D          5         3.000            3.600
 
 All sizes are held in `design/<kit>.toml`, which `cinch-tone size --kit <kit>` writes. Each key names its unit (`unit_w_um`, `current_ua`, `r1_ohm`), and a key without one is a count. Every subcommand that takes a design reads this one format: `predict`, `yield`, `placement` and `write`.
 
-The schematic writer writes the sizes into a copy of the schematic before netlisting, to `build/<kit>/xschem/` unless you give `--output`, and the layout script reads them through the placement module, so that the schematic and the layout follow any allocation in the file. The writer refuses a design whose allocation was changed by hand: it recomputes the amplitude, HD9 and THD at tt from the allocation and the filter in the file, and these must match the file's own prediction. You get a design for another allocation, with every dependent size derived again, from a what-if run:
+The schematic writer writes the sizes into copies of every cell before netlisting, to `build/<kit>/xschem/` (`--folder`), or into one schematic given with `--output`. It refuses a cell with a device that the design file does not size, so each size has one place. The layout script reads the sizes through the placement module, so that the schematic and the layout follow any allocation in the file.
+
+```
+cinch-tone write design/sky130.toml xschem/sky130/*.sch --folder build/sky130/xschem
+```
+
+Besides the sizes, the design file holds the sizing step's predictions. `group_mv_pct` in `[adder]` gives each group's current at the simulated tt operating point, from its sized value, in percent. `predict` takes it as the weight error MV and `yield` adds it to every sample, so both carry the systematic error of the drawn adder and bias. The `[driver]` and `[counter]` tables size the switch drivers and the counter's first-stage gate from the flop devices and the widest switch. The writer refuses a design whose allocation was changed by hand: it recomputes the amplitude, HD9 and THD at tt from the allocation and the filter in the file, and these must match the file's own prediction. You get a design for another allocation, with every dependent size derived again, from a what-if run:
 
 ```
 cinch-tone size --kit sky130 --allocation 8/13/13/8
@@ -165,11 +177,14 @@ The adder's pitches and each kit generator's offsets are held in `cinch_tone/add
 | `spectrum` | the `predict` subcommand: harmonics of the filtered output from timing and weight errors |
 | `fft` | coherent FFT of a simulated waveform |
 | `pelgrom`, `corners` | the kits' mismatch coefficients and corner tables, from ngspice |
-| `ngspice` | kit set-up, decks, run folders and raw files, shared by `pelgrom`, `corners` and `switch` |
+| `ngspice` | kit set-up, decks, run folders and raw files, shared by the modules that simulate |
 | `yield_model` | Monte Carlo yield on the spectrum model |
 | `sizing` | the `size` subcommand: split search, what-if runs and the checks of a whole design |
 | `targets` | the design targets and their margins |
 | `device_law`, `ladder`, `bias`, `mismatch`, `unit_source`, `switch`, `area` | one design step each |
+| `adder_op` | the operating point of the adder and its bias at each corner, for the group currents |
+| `bias_cell`, `bias_bench` | the bias cell's topology, and its operating point, loop gain, step and start-up runs |
+| `logic`, `flop_timing` | the digital cells' topology and sizes, the counter recovery run, and the flop's edge-spread Monte Carlo |
 | `report` | the printed tables and the design file that `size` writes |
 | `adder_layout`, `placement` | the adder geometry and the common-centroid map |
 | `schematic` | the `write` subcommand |
@@ -195,7 +210,8 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `layout/steering_adder.tcl` | the adder layout, shared by both kits |
 | `layout/<kit>/` | the kit's taps and generator calls for each layout |
 | `layout/check_guard_ring.py` | the guard ring check |
+| `layout/extract.tcl` | extraction of a built cell with its capacitances, for the transistor checks |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` |
-| `cinch_tone/kits/` | Pelgrom coefficients of each kit, written by `cinch-tone pelgrom` |
+| `cinch_tone/kits/` | Pelgrom coefficients of each kit (`cinch-tone pelgrom`), its corner table (`cinch-tone corners`) and its flop edge spread (`python -m cinch_tone.flop_timing --kit <kit> --write`) |
 | `doc/` | design review table and reports |
