@@ -1,22 +1,41 @@
 # Area estimate of the generator
-from cinch_tone.bias import BIAS_LENGTH_UM
+from cinch_tone import logic
+from cinch_tone.bias import instance_sizes
+from cinch_tone.ladder import CAPACITOR_GAP_UM
 from cinch_tone.mismatch import FLOPS
 from cinch_tone.unit_source import adder_size
 
 # Set area allowances
 DEVICE_PAD_UM = 1.5
 ROUTING_FACTOR = 1.25
-DIGITAL_TRANSISTORS = 9 * 24 + 10 + 4 * 8
-BIAS_TRANSISTORS = 8
+FLOPS_DRAWN = 9
+DRIVERS_DRAWN = 4
 
 
-def area_parts(kit_name, allocation, unit, switch_widths, output_filter, bias):
+def digital_transistors():
+    # Count the drawn digital devices
+    return FLOPS_DRAWN * len(logic.FLOP) + len(logic.COUNTER) + DRIVERS_DRAWN * len(logic.DRIVER)
+
+
+def bias_areas(cell_sizes):
+    # Pad every device of the bias cell but its chained resistor
+    devices = capacitors = 0.0
+    for name, size in instance_sizes(cell_sizes).items():
+        if "segments" in size:
+            continue
+        if "MF" in size:
+            capacitors += size["MF"] * (size["W"] + CAPACITOR_GAP_UM) * (size["L"] + CAPACITOR_GAP_UM)
+        else:
+            devices += size["mult"] * (size["W"] + DEVICE_PAD_UM) * (size["L"] + DEVICE_PAD_UM)
+    return devices, capacitors
+
+
+def area_parts(kit_name, allocation, unit, switch_widths, output_filter, bias, cell_sizes):
     adder = adder_size(kit_name, allocation, unit.width, unit.length, max(switch_widths))
     nmos, pmos = FLOPS[kit_name]["nmos_min"], FLOPS[kit_name]["pmos_min"]
     transistor = ((nmos[0] + DEVICE_PAD_UM) * (nmos[1] + DEVICE_PAD_UM)
                   + (pmos[0] + DEVICE_PAD_UM) * (pmos[1] + DEVICE_PAD_UM)) / 2
-    bias_devices = BIAS_TRANSISTORS * (bias.width + DEVICE_PAD_UM) * (BIAS_LENGTH_UM + DEVICE_PAD_UM)
-    bias_devices += bias.units * (unit.width + DEVICE_PAD_UM) * (unit.length + DEVICE_PAD_UM)
+    bias_devices, bias_capacitors = bias_areas(cell_sizes)
     parts = {
         "steering adder": adder[0] * adder[1],
         "load resistors R1": 2 * output_filter.r1.area(),
@@ -24,7 +43,8 @@ def area_parts(kit_name, allocation, unit, switch_widths, output_filter, bias):
         "capacitors C1d": output_filter.c1d.area(),
         "bias resistor": bias.resistor.area(),
         "bias devices": bias_devices,
-        "counter, flops, drivers": DIGITAL_TRANSISTORS * transistor,
+        "bias capacitors": bias_capacitors,
+        "counter, flops, drivers": digital_transistors() * transistor,
     }
     parts["routing"] = (ROUTING_FACTOR - 1) * sum(parts.values())
     return parts

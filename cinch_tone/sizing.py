@@ -46,6 +46,7 @@ class Design:
     switch: tuple = None
     switch_widths: list = None
     bias_keys: dict = None
+    bias_cell: dict = None
     operating: dict = None
     edge_sigma_ps: float = 0.0
     edge_relative: float = 0.0
@@ -150,6 +151,10 @@ def size_unit(sized, kit, kit_table, laws, curves, judged, budget, offset):
 
     # Simulate the operating point
     sized.bias_keys = design_keys(sized.kit_name, bias.units, allocation, sized.switch_widths, sized.switch[1])
+    values = dict(sized.bias_keys, device_w_um=bias.width, device_l_um=BIAS_LENGTH_UM, reference_units=bias.units,
+                  r_bias_w_um=bias.resistor.width, r_bias_segment_l_um=bias.resistor.segment,
+                  r_bias_segments=bias.resistor.segments)
+    sized.bias_cell = cell_sizes(values, {"unit_w_um": unit.width, "unit_l_um": unit.length})
     sized.operating = operating_points(sized, kit_table, pathlib.Path(next(iter(curves.folders.values()))).parent)
     tt = sized.operating["tt"]["group_mv_pct"]
     progress(f"{label}: group currents at the tt operating point " + " ".join(f"{value:+.3f}%" for value in tt)
@@ -213,7 +218,8 @@ def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets,
     # Predict corners and area
     sized.corners = corner_figures(sized, kit_table)
     sized.load_sigma_pct = yield_model.load_sigma_pct(kit, sized.output_filter.r1.width, sized.output_filter.r1.length)
-    sized.area = area_parts(kit_name, allocation, unit, sized.switch_widths, sized.output_filter, bias)
+    sized.area = area_parts(kit_name, allocation, unit, sized.switch_widths, sized.output_filter, bias,
+                            sized.bias_cell)
     sized.failures = judge(sized, targets, amplitude_window)
     if sized.failures:
         return sized
@@ -245,15 +251,11 @@ def operating_points(sized, kit_table, work):
                            "shifter_w": keys["shifter_w_um"], "shifter_l": keys["shifter_l_um"],
                            "shifter_fingers": keys["shifter_fingers"], "sink_units": keys["sink_units"]}}
     if sized.kit_name in adder_op.DRAWN_BIAS:
-        values = dict(keys, device_w_um=bias.width, device_l_um=BIAS_LENGTH_UM, reference_units=bias.units,
-                      r_bias_w_um=bias.resistor.width, r_bias_segment_l_um=bias.resistor.segment,
-                      r_bias_segments=bias.resistor.segments)
         try:
             kit = ngspice.kit_setup(sized.kit_name)
         except ngspice.SimulationError as error:
             raise SizingError(str(error)) from None
-        sizes["cell"] = bias_cell.spice_lines(kit, cell_sizes(values, {"unit_w_um": unit.width,
-                                                                       "unit_l_um": unit.length}))
+        sizes["cell"] = bias_cell.spice_lines(kit, sized.bias_cell)
     loads = {name: sized.output_filter.r1.ohm(kit_table["corner"][name]) for name in CORNER_NAMES}
     return adder_op.operating_points(sized.kit_name, kit_table, work / "operating_point", sizes, bias.currents, loads)
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the generator was reviewed before any design work, by reviewers who had only the requirements and the plan. Each row below is a fault that a review showed with a failing case, the fix now in the plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating.
+Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. The runs named in the last column are listed in the sizing guide, section "Transistor checks".
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - 22 of the 32 states of a plain five-stage Johnson counter form illegal loops, in which the tone is weak or absent after power-up with EN high.
      - serious
      - The first stage takes D1 = not Q5 and (Q1 or not Q4), which returns every illegal state to the sequence within ten clocks.
-     - not built yet (``cinch:schematic:sky130``)
+     - ``tests/test_counter.py::test_every_state_returns_within_ten_clocks`` over all 32 states of the logic, and ``tests/test_counter.py::test_transistor_counter_recovers`` on the SKY130 johnson_counter at tt from each of the 22 illegal states (run C1: every state within ten clocks, 10011 the slowest at exactly ten)
    * - R6
      - The first pole smooths the steps of V(OP) - V(ON), so a fit of slot-end samples returns wrong weights, and edges taken at the retimed phases hide the skip_retiming fault.
      - serious
@@ -78,12 +78,32 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - Every bench ramps the supply in 0.2 us, and 50 fF of coupling into a bias node then injects about 0.3 uA, enough to lift the bias loop out of its zero-current state. A dead start-up circuit passes every row, while a supply that rises in 1 ms on a chip leaves the bias at zero and gives no tone. No run covers the slow, cold corner where leakage helps least.
      - serious
      - The bias gets its own start-up bench on the extracted netlist, with a 1 ms supply ramp, the clock stopped, ss at -40 °C and 0.9 times nominal supply, and the bias current must reach its normal value.
-     - not built yet (``cinch:bench:bias_startup``)
+     - a first look on the SKY130 schematic in run B1 (``python -m cinch_tone.bias_bench``); the bench under sign-off is not built yet (``cinch:bench:bias_startup``)
+   * - T1
+     - Every group has one 2/0.5 um switch whatever its unit count. On SG13G2 the tails of the 8-unit groups sit 35 mV lower, their units carry 0.43% less current, and HD3 of the extracted adder reads -65.7 dBc against the tool's -67.6 dBc (SKY130 0.9 dB apart).
+     - serious
+     - Each group's pair is as wide as its unit count asks, at the current density of the largest group (1.25 um for 5 units, 2 um for 8), in the design file, the schematic writer, the shared layout script and the sizing step. The sizing step takes each group's current from a simulated operating point of the adder and its bias at every corner.
+     - ``tests/test_adder_extracted.py`` on both kits: HD3 within 1 dB and amplitude within 1% of the tool at tt (run E1: SKY130 -68.07 against -68.23 dBc, SG13G2 -67.40 against -68.08 dBc)
+   * - T2
+     - The reference diode sits at VDS = VGS (0.47 V on SG13G2) while the units sit at 0.68 to 0.72 V, so every unit carries about 3% more than sized and the amplitude reads 0.382 against 0.371 Vpp.
+     - serious
+     - A replica switch, gated by VDD and sized at the switches' current density, holds the reference units at the tails' voltage, and a level shifter closes the loop from the replica's drain to VBIAS. The systematic error that remains, chiefly the PMOS mirror's output at a low VSD (-3.0% on SKY130), is carried into ``predict`` and ``yield`` through ``group_mv_pct``.
+     - ``tests/test_adder_extracted.py`` (run E1: amplitude -0.08% on SKY130 with the drawn bias cell, -0.15% on SG13G2 with the reference fed an ideal loop current) and run B1 (the units carry the reference's current per unit within 0.15% at every corner)
+   * - T3
+     - The SKY130 bias loop at tt and 1.62 V needs 0.706 V for the bias NMOS, 0.797 V for the follower with its bulk at ground and 0.287 V for a W 8 um PMOS, a margin of -83 mV against the tool's +57 mV, and its current falls 27.5% short. The tool took the follower without body effect and the PMOS at 0.2 V.
+     - serious
+     - An amplified loop replaces the follower: an NMOS amplifier drives a 1:1 PMOS mirror (W 32 L 1 um), with Miller compensation and a start-up circuit. The tool's loop model now reads the mirror PMOS and the amplifier from simulated diode curves at each corner, with every body effect.
+     - ``tests/test_bias.py::test_model_agrees_with_simulation`` (tt_low: loop current within 0.35%, margins within 8.1 mV) and run B1 (every loop device keeps 50 mV or more at tt_low, ss_hot and ff_cold)
+   * - T4
+     - A 40-sample Monte Carlo of the smallest retiming flop at 1.08 V gives 7.2 ps on the SG13G2 falling edge and 7.6 ps rise-fall, against the tool's 4.6 ps estimate (SKY130 3.4 against 3.8 ps).
+     - minor
+     - The sizing step takes the edge spread from the flop's own Monte Carlo, recorded for each kit by ``python -m cinch_tone.flop_timing --kit <kit> --write``. The project's run of the drawn flop with its driver load gives 12.05 ps on SKY130 and 7.87 ps on SG13G2 (runs F1 and F2), so the unit was sized again against three times those figures.
+     - ``tests/test_flop_timing.py::test_estimate_against_the_monte_carlo``, which reruns the SKY130 Monte Carlo and holds it within 2% of the recorded figures
 
 Parts already covered
 ---------------------
 
-The steering adder, the first cell built on both kits, is covered as follows.
+The steering adder, built on both kits, and the other SKY130 cells are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +113,16 @@ The steering adder, the first cell built on both kits, is covered as follows.
      - covered by
    * - every unit group's count and its centroid within half a pitch of the array centre
      - ``tests/test_placement.py``
-   * - committed schematics follow ``design/sky130.toml`` and ``design/sg13g2.toml``
-     - ``tests/test_schematic.py``
+   * - committed schematics follow ``design/sky130.toml`` and ``design/sg13g2.toml``, and no device holds a size of its own
+     - ``tests/test_schematic.py::test_committed_cells_follow_design``
+   * - the digital cells connect as their topology tables say, and their netlist is the one the Monte Carlo runs
+     - ``tests/test_logic.py``
+   * - the switch driver's D and DB cross above 80% of VDD, so that a pair is never off on both sides
+     - ``tests/test_flop_timing.py::test_driver_crosses_high`` at 1.8 and 1.62 V
+   * - the bias loop settles after a supply ramp at every corner
+     - ``tests/test_bias.py``
+   * - tonegen gives a tone at tt on the schematic
+     - ``tests/test_tonegen.py`` (run G1)
    * - a closed p+ guard ring on VSS around every transistor of the adder
      - ``tests/test_guard_ring.py`` on drawn cases, ``tests/test_guard_ring_built.py`` on the built layout and damaged copies of it
    * - DRC, LVS and extraction of the adder

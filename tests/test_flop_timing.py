@@ -187,7 +187,7 @@ def test_driver_crosses_high(tmp_path, vdd):
     edges = flop_timing.driver_timing("sky130", vdd, tmp_path)
     flop_timing.driver_report({vdd: edges})
     difference = flop_timing.group_delay_difference(edges)
-    print(f"{vdd} V: 3.2 um pair later than the 2 um pair by {difference['rising']:.1f} ps (rising IN), "
+    print(f"{vdd} V: the widest pair later than the narrowest by {difference['rising']:.1f} ps (rising IN), "
           f"{difference['falling']:.1f} ps (falling IN)")
     assert flop_timing.driver_failures(edges, vdd) == []
     assert all(edge.tail_dip_mv < 100 for edge in edges)
