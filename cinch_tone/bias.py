@@ -31,6 +31,12 @@ LOOP_WORKERS = 3
 # The level shifter runs at the kit's shortest L because its short-channel threshold is about 80 mV
 # below that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
 SHIFTER_LENGTH_UM = {"sky130": 0.15, "sg13g2": 0.13}
+
+# Keep the start-up kick below the loop current
+# A pull-down on G much stronger than the loop current drives X past its operating point, and the
+# Miller capacitor then drags node A down with the falling X until the loop latches off, so the
+# start-up fires again. The pull-down is therefore held at 1.5 to 5.4 uA over the corners, and the
+# sense device and the weak load put the threshold on X 150 to 230 mV under the operating point.
 CELL_PARTS = {
     "amplifier_w_um": 3.0, "amplifier_l_um": 8.0,
     "mirror_w_um": 32.0, "mirror_l_um": 1.0,
@@ -38,9 +44,9 @@ CELL_PARTS = {
     "sink_units": 1,
     "miller_side_um": 25.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
     "hold_side_um": 20.0,
-    "start_pull_w_um": 1.0, "start_pull_l_um": 1.0,
-    "start_sense_w_um": 4.0, "start_sense_l_um": 1.0,
-    "start_load_w_um": 0.5, "start_load_l_um": 10.0,
+    "start_pull_w_um": 0.5, "start_pull_l_um": 20.0,
+    "start_sense_w_um": 8.0, "start_sense_l_um": 1.0,
+    "start_load_w_um": 0.5, "start_load_l_um": 20.0,
 }
 
 # Map instances to size keys

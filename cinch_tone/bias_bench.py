@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,8 +25,17 @@ PMOS = ("MP0", "MP1", "MP2", "MP3", "MSTART3")
 BENCH_CORNERS = ("tt", "tt_low", "ss_hot", "ff_cold")
 STEP_UA = 0.2
 SUPPLY_RAMP_S = 1e-3
-START_STOP_S = 1.3e-3
 REACHED = 0.98
+FAST_RAMP_S = 0.2e-6
+SETTLE_AFTER_RAMP_S = 1.3e-6
+SETTLE_WINDOW_S = 300e-9
+SETTLE_TOLERANCE = 0.01
+START_OFF_FRACTION = 0.01
+SETTLE_WORKERS = 3
+PHASE_PERIOD_S = 500e-9
+PHASE_SLOT_S = 50e-9
+PHASE_EDGE_S = 100e-12
+SETTLE_VECTORS = ("x", "st", "vbias", "current", "start")
 
 
 class BenchError(ValueError):
@@ -139,15 +149,39 @@ def step_deck(kit, corner, cell, sizes, adder):
     return "\n".join(lines) + "\n"
 
 
-def start_deck(kit, corner, cell, sizes, adder, supply):
-    lines = deck_head(f"cinch-tone bias start-up, supply ramp to {supply:g} V in {SUPPLY_RAMP_S * 1e3:g} ms", kit,
+def switching_load(sizes, adder, load_ohm):
+    # Switch the adder into its loads
+    # Each group's pair is driven by complementary phases that follow the ramping supply rail to rail.
+    lines = [f"rp outp vdd {load_ohm:g}", f"rn outn vdd {load_ohm:g}"]
+    width = PHASE_PERIOD_S / 2 - PHASE_EDGE_S
+    for group, (count, switch_width) in enumerate(zip(adder["allocation"], adder["switch_w_um"]), start=1):
+        lines += [f"xu{group} t{group} vbias 0 0 sky130_fd_pr__nfet_01v8 w={sizes['reference_w_um']:g} "
+                  f"l={sizes['reference_l_um']:g} m={count}",
+                  f"xp{group} outp d{group} t{group} 0 sky130_fd_pr__nfet_01v8 w={switch_width:g} "
+                  f"l={adder['switch_l_um']:g}",
+                  f"xn{group} outn d{group}b t{group} 0 sky130_fd_pr__nfet_01v8 w={switch_width:g} "
+                  f"l={adder['switch_l_um']:g}",
+                  f"vp{group} p{group} 0 pulse(0 1 {group * PHASE_SLOT_S:g} {PHASE_EDGE_S:g} {PHASE_EDGE_S:g} "
+                  f"{width:g} {PHASE_PERIOD_S:g})",
+                  f"bd{group} d{group} 0 v=v(vdd)*v(p{group})",
+                  f"bdb{group} d{group}b 0 v=v(vdd)*(1-v(p{group}))"]
+    return lines
+
+
+def settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm=None, from_zero=False):
+    # Ramp the supply and keep the tail
+    # The step is capped so that a relaxation cycle of a few tens of ns is drawn in the window.
+    stop = ramp + SETTLE_AFTER_RAMP_S
+    step = max(0.5e-9, ramp / 1e5)
+    load = adder_load(sizes, adder) if load_ohm is None else switching_load(sizes, adder, load_ohm)
+    lines = deck_head(f"cinch-tone bias settling, supply ramp to {corner['vdd']:g} V in {ramp * 1e6:g} us", kit,
                       corner, cell)
-    lines += [f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_S:g} {supply:g})", "xb vdd 0 vbias bias"]
-    lines += adder_load(sizes, adder)
-    name = device_name("MP2")
-    lines += [".control", "set num_threads=1", f"save v(vbias) v(vdd) @{name}[id]",
-              f"tran 1u {START_STOP_S:g} 0 1u", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata start.txt v(vdd) v(vbias) @{name}[id]", "quit", ".endc", ".end"]
+    lines += [f"vdd vdd 0 pwl(0 0 {ramp:g} {corner['vdd']:g})", "xb vdd 0 vbias bias"] + load
+    mirror, start = device_name("MP2"), device_name("MSTART1")
+    lines += [".control", "set num_threads=1", f"save v(xb.x) v(xb.st) v(vbias) @{mirror}[id] @{start}[id]",
+              f"tran {step:g} {stop:g} 0 {step:g}" + (" uic" if from_zero else ""), "set wr_singlescale",
+              "set wr_vecnames", f"wrdata settle.txt v(xb.x) v(xb.st) v(vbias) @{mirror}[id] @{start}[id]", "quit",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -238,15 +272,114 @@ def step_response(kit, corner, cell, sizes, adder, folder):
             "settling_us": 1e6 * ((settled[-1] if len(settled) else 20.01e-6) - 20.01e-6)}
 
 
-def start_up(kit, corner, cell, sizes, adder, supply, folder, expected):
-    run(folder, start_deck(kit, corner, cell, sizes, adder, supply))
-    data = read_columns(pathlib.Path(folder) / "start.txt")
-    time, current = data[:, 0], np.abs(data[:, 3])
-    final = current[-1]
-    below = time[current < REACHED * expected]
-    reached = below[-1] if len(below) and below[-1] < time[-1] else None
-    return {"final_ua": 1e6 * final, "expected_ua": 1e6 * expected,
-            "reached_ms": None if reached is None or final < REACHED * expected else 1e3 * reached}
+def judge_settling(time, traces, operating, stop):
+    # Judge the last 300 ns against the operating point
+    # X and the loop current must stay within 1%, and the start-up pull-down must carry under 1% of
+    # the loop current.
+    missing = [name for name in SETTLE_VECTORS if name not in traces]
+    if missing:
+        raise BenchError(f"the settling run lacks {', '.join(missing)}")
+    time = np.asarray(time, dtype=float)
+    window = time >= stop - SETTLE_WINDOW_S
+    if window.sum() < 10 or time[-1] < stop - 1e-12:
+        raise BenchError(f"the settling run ends at {time[-1] * 1e9:.1f} ns with {window.sum()} points in its window")
+    found = {}
+    for name in SETTLE_VECTORS:
+        values = np.asarray(traces[name], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values[window])):
+            raise BenchError(f"the settling run's {name} is garbled")
+        values = np.abs(values[window]) if name in ("current", "start") else values[window]
+        found[name] = (float(values.min()), float(values.max()))
+    for name in ("x", "loop_current"):
+        if not operating.get(name, 0) > 0:
+            raise BenchError(f"the operating point lacks a positive {name}")
+    x_error = max(abs(value / operating["x"] - 1) for value in found["x"])
+    current_error = max(abs(value / operating["loop_current"] - 1) for value in found["current"])
+    start_fraction = found["start"][1] / operating["loop_current"]
+    failed = [label for label, bad in (("X", x_error > SETTLE_TOLERANCE),
+                                       ("loop current", current_error > SETTLE_TOLERANCE),
+                                       ("start-up on", start_fraction > START_OFF_FRACTION)) if bad]
+    return {"x": found["x"], "current": found["current"], "st": found["st"], "vbias": found["vbias"],
+            "x_error": x_error, "current_error": current_error, "start_fraction": start_fraction,
+            "failed": failed, "settled": not failed}
+
+
+def settle(kit, corner, cell, sizes, adder, ramp, operating, folder, load_ohm=None, from_zero=False):
+    run(folder, settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm, from_zero))
+    data = read_columns(pathlib.Path(folder) / "settle.txt")
+    if data.shape[1] != 1 + len(SETTLE_VECTORS):
+        raise BenchError(f"{folder}/settle.txt holds {data.shape[1]} columns")
+    traces = {name: data[:, index] for index, name in enumerate(SETTLE_VECTORS, start=1)}
+    found = judge_settling(data[:, 0], traces, operating, ramp + SETTLE_AFTER_RAMP_S)
+    found["trace"] = (data[:, 0], np.abs(traces["current"]))
+    return found
+
+
+def start_up(kit, corner, cell, sizes, adder, supply, folder, steady):
+    # Ramp over 1 ms and judge the tail
+    # Only the final sample was read before, which let a relaxation cycle pass at its upper end.
+    found = settle(kit, dict(corner, vdd=supply), cell, sizes, adder, SUPPLY_RAMP_S, steady, folder)
+    time, current = found["trace"]
+    below = time[current < REACHED * steady["loop_current"]]
+    reached = None if not found["settled"] or not len(below) else below[-1]
+    return dict(found, final_ua=1e6 * current[-1], expected_ua=1e6 * steady["loop_current"],
+                reached_ms=None if reached is None else 1e3 * reached)
+
+
+def settling_cases(specified, load_ohm):
+    # List the ramps, loads and starting states
+    cold_slow = dict(specified["tt"], process="ss", temp=-40.0, vdd=specified["tt_low"]["vdd"])
+    cases = []
+    for name in BENCH_CORNERS:
+        cases.append((name, specified[name], FAST_RAMP_S, None, False))
+        cases.append((name, specified[name], SUPPLY_RAMP_S, None, False))
+    cases.append(("ss -40 C", cold_slow, SUPPLY_RAMP_S, None, False))
+    cases.append(("ss -40 C", cold_slow, SUPPLY_RAMP_S, None, True))
+    for name in BENCH_CORNERS:
+        cases.append((name, specified[name], FAST_RAMP_S, load_ohm, False))
+    cases.append(("ss -40 C", cold_slow, FAST_RAMP_S, load_ohm, False))
+    return cases
+
+
+def settling_table(kit, specified, cell, sizes, adder, load_ohm, work):
+    # Take each corner's operating point, then run the ramps three at a time
+    work = pathlib.Path(work)
+    cases = settling_cases(specified, load_ohm)
+    points = {}
+    for label, corner, _, _, _ in cases:
+        if label not in points:
+            points[label] = operating_point(kit, corner, cell, sizes, adder,
+                                            work / f"settle_{label.replace(' ', '_')}_op")
+    def one(case):
+        label, corner, ramp, load, from_zero = case
+        folder = work / (f"settle_{label.replace(' ', '_')}_{ramp * 1e6:g}us" + ("_switching" if load else "")
+                         + ("_zero" if from_zero else ""))
+        found = settle(kit, corner, cell, sizes, adder, ramp, points[label], folder, load, from_zero)
+        print(f"bench: settling {label} {ramp * 1e6:g} us {'switching' if load else 'static'}"
+              f"{' from zero' if from_zero else ''}: {'settled' if found['settled'] else 'failed'}", flush=True)
+        return dict(found, label=label, ramp=ramp, switching=load is not None, from_zero=from_zero,
+                    operating=points[label])
+    with ThreadPoolExecutor(SETTLE_WORKERS) as pool:
+        return list(pool.map(one, cases))
+
+
+def settling_rows(results):
+    rows = []
+    for found in results:
+        point = found["operating"]
+        rows.append([found["label"], f"{found['ramp'] * 1e6:g} us",
+                     ("switching" if found["switching"] else "static") + (", from 0" if found["from_zero"] else ""),
+                     f"{point['x']:.4f}", f"{found['x'][0]:.4f}/{found['x'][1]:.4f}",
+                     f"{point['loop_current'] * 1e6:.4f}",
+                     f"{found['current'][0] * 1e6:.4f}/{found['current'][1] * 1e6:.4f}",
+                     f"{100 * found['current_error']:.3f}", f"{found['st'][1]:.3f}",
+                     f"{1e9 * found['start_fraction'] * point['loop_current']:.3g}",
+                     "yes" if found["settled"] else "NO " + ", ".join(found["failed"])])
+    return rows
+
+
+SETTLING_HEADER = ["case", "ramp", "load", "X op V", "X min/max V", "I op uA", "I min/max uA", "I error %",
+                   "ST max V", "MSTART1 nA", "settled"]
 
 
 def predict(design_path, work):
@@ -360,12 +493,23 @@ def main(argv=None):
                                       ("ff_cold", specified["ff_cold"], specified["ff_cold"]["vdd"])):
             steady = operating_point(kit, dict(corner, vdd=supply), cell, sizes, adder,
                                      work / f"start_{label.split()[0]}_op")
-            found = start_up(kit, corner, cell, sizes, adder, supply, work / f"start_{label.split()[0]}",
-                             steady["loop_current"])
+            found = start_up(kit, corner, cell, sizes, adder, supply, work / f"start_{label.split()[0]}", steady)
             rows.append([label, f"{supply:g}", f"{found['expected_ua']:.3f}", f"{found['final_ua']:.3f}",
-                         "no" if found["reached_ms"] is None else f"{found['reached_ms']:.3f}"])
+                         "no" if found["reached_ms"] is None else f"{found['reached_ms']:.3f}",
+                         f"{found['x'][0]:.4f}/{found['x'][1]:.4f}", "yes" if found["settled"] else "NO"])
             print(f"bench: start-up {label} done", flush=True)
-        report(rows, ["start-up", "VDD V", "operating point uA", "end of run uA", f"{100 * REACHED:g}% reached ms"])
+        report(rows, ["start-up", "VDD V", "operating point uA", "end of run uA", f"{100 * REACHED:g}% reached ms",
+                      "X min/max V", "settled"])
+        unsettled = [row[0] for row in rows if row[-1] != "yes"]
+
+        # Settle after each ramp
+        load_ohm = float(design_file.load(args.design)["filter"]["r1_ohm"])
+        results = settling_table(kit, specified, cell, sizes, adder, load_ohm, work)
+        report(settling_rows(results), SETTLING_HEADER)
+        unsettled += [f"{found['label']} {found['ramp'] * 1e6:g} us" for found in results if not found["settled"]]
+        if unsettled:
+            print("bench: not settled: " + ", ".join(unsettled), flush=True)
+            return 1
         failed = [f"{instance} at {name} ({point['devices'][instance]['margin']:.3f} V)"
                   for name, point in points.items() for instance in LOOP_DEVICES
                   if name != "tt" and point["devices"][instance]["margin"] < HEADROOM_MARGIN_V]

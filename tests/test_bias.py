@@ -121,3 +121,90 @@ def test_model_agrees_with_simulation(tmp_path):
         print(f"bias: {instance} margin tool - simulation {1e3 * difference:+.1f} mV")
         assert abs(difference) < 0.015
     assert min(point["devices"][name]["margin"] for name in bias_bench.LOOP_DEVICES) >= HEADROOM_MARGIN_V
+
+
+def settling_case(x_scale=1.0, current_scale=1.0, start=1e-12, low_first=True):
+    # Draw a settled tail with one excursion inside the window
+    stop = 1.5e-6
+    time = np.linspace(0.0, stop, 1501)
+    operating = {"x": 0.708, "loop_current": 7.5e-6}
+    x = np.full_like(time, operating["x"])
+    current = np.full_like(time, -operating["loop_current"])
+    late = time > stop - 100e-9
+    spread = [1 / x_scale, x_scale] if low_first else [x_scale, 1 / x_scale]
+    x[late] = operating["x"] * np.where(np.arange(late.sum()) % 2, *spread)
+    current[late] *= current_scale
+    traces = {"x": x, "st": np.zeros_like(time), "vbias": np.full_like(time, 0.84), "current": current,
+              "start": np.full_like(time, start)}
+    return time, traces, operating, stop
+
+
+def test_settled_tail_passes():
+    found = bias_bench.judge_settling(*settling_case(x_scale=1.0099, current_scale=0.991))
+    print(f"bias: X error {100 * found['x_error']:.3f}%, current error {100 * found['current_error']:.3f}%")
+    assert found["settled"]
+
+
+def test_tail_just_past_one_percent_fails():
+    for low_first in (True, False):
+        found = bias_bench.judge_settling(*settling_case(x_scale=1.0102, low_first=low_first))
+        assert found["failed"] == ["X"]
+    found = bias_bench.judge_settling(*settling_case(current_scale=1.0101))
+    assert found["failed"] == ["loop current"]
+    found = bias_bench.judge_settling(*settling_case(current_scale=0.9899))
+    assert found["failed"] == ["loop current"]
+
+
+def test_start_up_left_on_fails():
+    # Leave 1.1% of the loop current in the pull-down
+    assert bias_bench.judge_settling(*settling_case(start=-0.011 * 7.5e-6))["failed"] == ["start-up on"]
+    assert bias_bench.judge_settling(*settling_case(start=0.009 * 7.5e-6))["settled"]
+
+
+def test_missing_settling_vector_fails():
+    time, traces, operating, stop = settling_case()
+    del traces["start"]
+    with pytest.raises(bias_bench.BenchError, match="lacks start"):
+        bias_bench.judge_settling(time, traces, operating, stop)
+
+
+def test_garbled_or_short_settling_run_fails():
+    time, traces, operating, stop = settling_case()
+    traces["x"][-5] = np.nan
+    with pytest.raises(bias_bench.BenchError, match="x is garbled"):
+        bias_bench.judge_settling(time, traces, operating, stop)
+    time, traces, operating, stop = settling_case()
+    with pytest.raises(bias_bench.BenchError, match="ends at"):
+        bias_bench.judge_settling(time, traces, operating, stop + 100e-9)
+    with pytest.raises(bias_bench.BenchError, match="positive x"):
+        bias_bench.judge_settling(*settling_case()[:2], {"loop_current": 7.5e-6}, stop)
+
+
+def test_settling_cases_cover_every_corner():
+    kit = corners.kit_setup("sky130")
+    specified = corners.read_corners_of_specification(kit)
+    cases = bias_bench.settling_cases(specified, 6592.0)
+    labels = {(label, ramp, load is not None, from_zero) for label, _, ramp, load, from_zero in cases}
+    for name in ("tt", "tt_low", "ss_hot", "ff_cold"):
+        assert {(name, 0.2e-6, False, False), (name, 1e-3, False, False), (name, 0.2e-6, True, False)} <= labels
+    assert ("ss -40 C", 1e-3, False, True) in labels
+    cold = [corner for label, corner, *_ in cases if label == "ss -40 C"][0]
+    assert (cold["process"], cold["temp"], cold["vdd"]) == ("ss", -40.0, 1.62)
+
+
+@pytest.mark.built
+def test_cell_settles_after_supply_ramps(tmp_path):
+    # Ramp the supply at every corner, three runs at a time
+    kit = corners.kit_setup("sky130")
+    specified = corners.read_corners_of_specification(kit)
+    sizes = bias_cell.design_sizes(DESIGN)
+    loaded = design.load(DESIGN)
+    schematic = tmp_path / "bias.sch"
+    schematic.write_text(bias_cell.schematic_text(sizes))
+    cell = bias_bench.subcircuit(bias_bench.netlist_cell(schematic, tmp_path))
+    results = bias_bench.settling_table(kit, specified, cell, sizes, loaded["adder"],
+                                        float(loaded["filter"]["r1_ohm"]), tmp_path)
+    bias_bench.report(bias_bench.settling_rows(results), bias_bench.SETTLING_HEADER)
+    failed = [f"{found['label']} {found['ramp'] * 1e6:g} us: {', '.join(found['failed'])}"
+              for found in results if not found["settled"]]
+    assert not failed, "; ".join(failed)

@@ -46,12 +46,12 @@ miller_side_um = 25
 zero_w_um = 0.69
 zero_l_um = 76
 hold_side_um = 20
-start_pull_w_um = 1
-start_pull_l_um = 1
-start_sense_w_um = 4
+start_pull_w_um = 0.5
+start_pull_l_um = 20
+start_sense_w_um = 8
 start_sense_l_um = 1
 start_load_w_um = 0.5
-start_load_l_um = 10
+start_load_l_um = 20
 shifter_l_um = 0.15
 replica_w_um = 0.92
 replica_l_um = 0.5
@@ -117,7 +117,7 @@ temp = 27
 hd9_dbc = -49.52
 thd_db = -49.51
 amplitude_vpp = 0.3509
-supply_ma = 0.1142
+supply_ma = 0.1136
 unit_current_ua = 1.171
 group_mv_pct = [-2.376, -2.361, -2.361, -2.376]
 bias_current_ua = 7.026
@@ -132,7 +132,7 @@ temp = 27
 hd9_dbc = -49.52
 thd_db = -49.51
 amplitude_vpp = 0.3489
-supply_ma = 0.1099
+supply_ma = 0.1095
 unit_current_ua = 1.171
 group_mv_pct = [-2.931, -2.914, -2.914, -2.931]
 bias_current_ua = 7.026
@@ -147,7 +147,7 @@ temp = 125
 hd9_dbc = -51.52
 thd_db = -51.51
 amplitude_vpp = 0.2585
-supply_ma = 0.09338
+supply_ma = 0.09297
 unit_current_ua = 0.91584
 group_mv_pct = [-2.368, -2.333, -2.333, -2.368]
 bias_current_ua = 5.4951
@@ -162,7 +162,7 @@ temp = -40
 hd9_dbc = -47.07
 thd_db = -47.06
 amplitude_vpp = 0.4435
-supply_ma = 0.1381
+supply_ma = 0.137
 unit_current_ua = 1.4633
 group_mv_pct = [-2.191, -2.191, -2.191, -2.191]
 bias_current_ua = 8.78

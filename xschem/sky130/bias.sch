@@ -224,7 +224,7 @@ C {lab_pin.sym} 980 -200 0 0 {name=lMSINK_2 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1020 -170 0 1 {name=lMSINK_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -200 0 1 {name=lMSINK_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MSTART3
-L=10
+L=20
 W=0.5
 nf=1
 mult=1
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1220 -430 0 1 {name=lMSTART3_3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -400 0 1 {name=lMSTART3_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MSTART2
 L=1
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,8 +260,8 @@ C {lab_pin.sym} 1180 -200 0 0 {name=lMSTART2_2 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=lMSTART2_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -200 0 1 {name=lMSTART2_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSTART1
-L=1
-W=1
+L=20
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
