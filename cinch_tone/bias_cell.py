@@ -64,7 +64,9 @@ def schematic_text(sizes):
     instances = instance_sizes(sizes)
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {Bias: VGS of MBIAS across RBIAS, mirrored into a reference held at the switch tails' voltage} "
-             "-60 -560 0 0 0.4 0.4 {}"]
+             "-60 -560 0 0 0.4 0.4 {}",
+             "T {Drawn by cinch_tone.bias_cell.schematic_text from its device table; sizes by cinch-tone write} "
+             "-60 -520 0 0 0.25 0.25 {}"]
     for name, kind, x, y, nets in DEVICES:
         size = instances[name]
         label = name

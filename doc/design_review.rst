@@ -3,7 +3,7 @@ Design review
 
 The plan of the generator was reviewed before any design work, by reviewers who had only the requirements and the plan. Each row below is a fault that a review showed with a failing case, the fix now in the plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. The runs named in the last column are listed in the sizing guide, section "Transistor checks".
+Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. The runs named in the last column are listed in the sizing guide, section "Transistor checks".
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - The reference diode sits at VDS = VGS (0.47 V on SG13G2) while the units sit at 0.68 to 0.72 V, so every unit carries about 3% more than sized and the amplitude reads 0.382 against 0.371 Vpp.
      - serious
      - A replica switch, gated by VDD and sized at the switches' current density, holds the reference units at the tails' voltage, and a level shifter closes the loop from the replica's drain to VBIAS. The systematic error that remains, chiefly the PMOS mirror's output at a low VSD (-3.0% on SKY130), is carried into ``predict`` and ``yield`` through ``group_mv_pct``.
-     - ``tests/test_adder_extracted.py`` (run E1: amplitude -0.08% on SKY130 with the drawn bias cell, -0.15% on SG13G2 with the reference fed an ideal loop current) and run B1 (the units carry the reference's current per unit within 0.15% at every corner)
+     - ``tests/test_adder_extracted.py`` (run E1: amplitude -0.08% on SKY130 with the drawn bias cell, -0.15% on SG13G2 with the reference fed an ideal loop current) and run B1 (the units carry the reference's current per unit within 0.18% at every corner)
    * - T3
      - The SKY130 bias loop at tt and 1.62 V needs 0.706 V for the bias NMOS, 0.797 V for the follower with its bulk at ground and 0.287 V for a W 8 um PMOS, a margin of -83 mV against the tool's +57 mV, and its current falls 27.5% short. The tool took the follower without body effect and the PMOS at 0.2 V.
      - serious
@@ -99,6 +99,11 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - minor
      - The sizing step takes the edge spread from the flop's own Monte Carlo, recorded for each kit by ``python -m cinch_tone.flop_timing --kit <kit> --write``. The project's run of the drawn flop with its driver load gives 12.05 ps on SKY130 and 7.87 ps on SG13G2 (runs F1 and F2), so the unit was sized again against three times those figures.
      - ``tests/test_flop_timing.py::test_estimate_against_the_monte_carlo``, which reruns the SKY130 Monte Carlo and holds it within 2% of the recorded figures
+   * - T5
+     - After a 0.2 us supply ramp the SKY130 bias loop fell into a relaxation cycle: X swung from 0.51 to 0.84 V about every 35 ns, the unit currents moved by 20%, and the first tone of tonegen read 0.3247 against the tool's 0.3484 Vpp. The start-up pull-down sank 8 to 20 times the loop current, so its kick overshot, the Miller capacitor then dragged the amplifier off, and X fell below the start-up threshold, which lay only 90 to 140 mV under the operating point. Started from its operating point, the loop was stable, so the loop gain and the step run could not show it.
+     - serious
+     - The start-up pull-down is held at 1.5 to 5.4 uA, below the loop current at every corner, and its threshold on X sits 150 to 230 mV under the operating point. The loop itself stays conditionally stable, which the pull-down's size now guards.
+     - ``tests/test_bias.py::test_cell_settles_after_supply_ramps`` (0.2 us and 1 ms ramps at the four corners and at ss, -40 °C, 1.62 V, static and with the adder switching), run B1, and run G1 (0.3492 against 0.3484 Vpp)
 
 Parts already covered
 ---------------------

@@ -106,7 +106,7 @@ yield_share = 1
 yield_interval = [0.9963, 1]
 spec_yield_share = 1
 spec_yield_interval = [0.9963, 1]
-area_um2 = 19180
+area_um2 = 21330
 hd3_p99_dbc = -60.75
 hd5_p99_dbc = -71.38
 hd7_p99_dbc = -80.86
