@@ -1,6 +1,6 @@
 # Bias cell topology
 from cinch_tone import design as design_file
-from cinch_tone.bias import CELL_INSTANCES, cell_sizes, instance_sizes
+from cinch_tone.bias import cell_sizes, instance_sizes
 from cinch_tone.targets import SizingError
 
 # Place each device and its nets

@@ -190,12 +190,11 @@ def with_derived(design):
 
 def cell_sizes(design, cell):
     # Resolve each device's size from the design file
-    merged = design
     sizes = {}
     for name, keys in size_keys(cell).items():
-        sizes[name] = {"W": positive(lookup(merged, keys["W"]), keys["W"]),
-                       "L": positive(lookup(merged, keys["L"]), keys["L"]),
-                       "mult": 1 if keys["mult"] is None else lookup(merged, keys["mult"])}
+        sizes[name] = {"W": positive(lookup(design, keys["W"]), keys["W"]),
+                       "L": positive(lookup(design, keys["L"]), keys["L"]),
+                       "mult": 1 if keys["mult"] is None else lookup(design, keys["mult"])}
     return sizes
 
 

@@ -28,10 +28,6 @@ SYMBOL_ATTRIBUTES = {
 CAPACITOR_ATTRIBUTES = {
     "sky130": {"width": ("W", ""), "length": ("L", ""), "count": ("MF", "")},
 }
-DEVICE_KINDS = {
-    "nfet_01v8": "transistor", "pfet_01v8": "transistor", "res_high_po": "transistor", "cap_mim_m3_1": "capacitor",
-    "sg13_lv_nmos": "transistor", "sg13_lv_pmos": "transistor",
-}
 SYMBOL_LIBRARIES = {"sky130": "sky130_fd_pr", "sg13g2": "sg13g2_pr"}
 SYMBOL = re.compile(r"^C \{([^/}]+)/[^}]*\}", re.M)
 
