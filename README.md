@@ -61,7 +61,7 @@ This command installs the Python packages and runs the tests, printing each test
 make setup test
 ```
 
-`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the counter and the bias) and prints `signoff/pending`.
+`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias, the counter, the flop and driver timing and the first tone of tonegen) and prints `signoff/pending`.
 
 ## The sizing tool
 
