@@ -1,11 +1,7 @@
 # Adder operating point
-import os
-import pathlib
-
 import numpy as np
 
 from cinch_tone import corners, ngspice
-from cinch_tone.corners import CORNER_NAMES
 from cinch_tone.targets import SizingError
 
 # Steer groups 1 and 2 to OP, 3 and 4 to ON
@@ -68,45 +64,35 @@ def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_
     # Check the request
     if len(sizes["allocation"]) != len(STATE):
         raise SizingError(f"the operating point steers {len(STATE)} groups, not {len(sizes['allocation'])}")
+
+    def write_deck(kit, cards, label, name, corner):
+        corner = dict(corner, vdd=kit_table["corner"][name]["vdd"])
+        return operating_deck(kit, cards, label, corner, sizes, reference_currents[name], load_ohms[name])
+
     try:
-        ngspice.require_ngspice("the adder's operating point cannot be simulated")
-        kit = corners.kit_setup(kit_name)
-        specified = corners.read_corners_of_specification(kit)
+        found, folders = corners.run_corner_decks(kit_name, work, "adder_op", write_deck, len(STATE) // 2 + 1, False,
+                                                  "the adder's operating point cannot be simulated")
     except (corners.CornersError, ngspice.SimulationError) as error:
-        raise SizingError(str(error)) from None
-
-    # Write one deck a corner
-    jobs = {}
-    for name in CORNER_NAMES:
-        cards, label = corners.model_cards(kit, specified[name])
-        corner = dict(specified[name], vdd=kit_table["corner"][name]["vdd"])
-        text = operating_deck(kit, cards, label, corner, sizes, reference_currents[name], load_ohms[name])
-        jobs[name] = ngspice.deck_job(kit, pathlib.Path(work) / f"{name}_adder_op", text, len(STATE) // 2 + 1,
-                                      None, False)
-
-    # Run the decks
-    try:
-        found = ngspice.run_jobs(list(jobs.values()), min(len(jobs), os.cpu_count() or 1))
-        ngspice.refuse_logged_errors(jobs.values())
-    except ngspice.SimulationError as error:
         raise SizingError(str(error)) from None
 
     # Compare each group with its sized current
     points = {}
     counts = np.array(sizes["allocation"], dtype=float)
     groups = len(counts)
-    for name, job in jobs.items():
-        _, currents = found[job["folder"]]
+    for name, (_, currents) in found.items():
         unit = reference_currents[name] / sizes["reference"]["units"]
         points[name] = {"group_mv_pct": [float(value) for value in 100 * (currents[0, :groups] / (counts * unit) - 1)],
                         "supply": float(currents[0, groups]), "bias_supply": float(currents[0, groups + 1]),
-                        "folder": job["folder"]}
+                        "folder": folders[name]}
     return points
 
 
 def design_sizes(design):
-    # Read the adder and reference sizes of a design file
-    adder, bias = design.get("adder", {}), design.get("bias", {})
+    return op_sizes(design.get("adder", {}), design.get("bias", {}))
+
+
+def op_sizes(adder, bias):
+    # Read the adder and reference sizes in the design file's keys
     try:
         allocation = [int(count) for count in adder["allocation"]]
         sizes = {"allocation": allocation, "unit_w": float(adder["unit_w_um"]), "unit_l": float(adder["unit_l_um"]),

@@ -1,7 +1,6 @@
 # Bias of the unit sources
 import dataclasses
 import math
-import os
 import pathlib
 
 import numpy as np
@@ -187,30 +186,22 @@ class DiodeCurve:
 
 
 def simulate_loop_devices(kit_name, work):
-    try:
-        ngspice.require_ngspice("the bias loop devices cannot be simulated")
-        kit = corners.kit_setup(kit_name)
-        specified = corners.read_corners_of_specification(kit)
-    except (corners.CornersError, ngspice.SimulationError) as error:
-        raise SizingError(str(error)) from None
+    temperatures = {}
 
-    # Write one deck a corner
-    jobs = {}
-    for name in CORNER_NAMES:
-        cards, label = corners.model_cards(kit, specified[name])
-        jobs[name] = ngspice.deck_job(kit, pathlib.Path(work) / f"{name}_bias_loop",
-                                      loop_deck(kit, cards, label, specified[name]), 1, None, True)
+    def write_deck(kit, cards, label, name, corner):
+        temperatures[name] = corner["temp"]
+        return loop_deck(kit, cards, label, corner)
+
     try:
-        found = ngspice.run_jobs(list(jobs.values()), min(len(jobs), LOOP_WORKERS, os.cpu_count() or 1))
-        ngspice.refuse_logged_errors(jobs.values())
-    except ngspice.SimulationError as error:
+        found, _ = corners.run_corner_decks(kit_name, work, "bias_loop", write_deck, 1, True,
+                                            "the bias loop devices cannot be simulated", LOOP_WORKERS)
+    except (corners.CornersError, ngspice.SimulationError) as error:
         raise SizingError(str(error)) from None
 
     # Keep both diodes a corner
     curves = {}
-    for name, job in jobs.items():
-        sweep, currents = found[job["folder"]]
-        thermal = THERMAL * (273.15 + specified[name]["temp"])
+    for name, (sweep, currents) in found.items():
+        thermal = THERMAL * (273.15 + temperatures[name])
         logs = np.log(np.maximum(currents, 1e-30))
         curves[name] = {"pmos": DiodeCurve(sweep, logs[:, 0], thermal, f"the mirror PMOS at {name}"),
                         "amplifier": DiodeCurve(sweep, logs[:, 1], thermal, f"the amplifier NMOS at {name}")}

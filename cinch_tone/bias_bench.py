@@ -1,15 +1,13 @@
 # Bias cell benches
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from cinch_tone import arguments, corners, ngspice, paths
+from cinch_tone import arguments, corners, ngspice, paths, schematic
 from cinch_tone import design as design_file
 from cinch_tone import bias as bias_model
 from cinch_tone.bias_cell import design_sizes, schematic_text
@@ -18,7 +16,6 @@ from cinch_tone.sizing import load_inputs
 from cinch_tone.device_law import THERMAL
 from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
 
-XSCHEMRC = pathlib.Path("libs.tech/xschem/xschemrc")
 LOOP_DEVICES = ("MBIAS", "MAMP", "MP0", "MP1", "MP2", "MP3", "MREP", "MREF", "MSHIFT", "MSINK")
 START_DEVICES = ("MSTART1", "MSTART2", "MSTART3")
 PMOS = ("MP0", "MP1", "MP2", "MP3", "MSTART3")
@@ -42,30 +39,18 @@ class BenchError(ValueError):
     pass
 
 
-def netlist_cell(schematic, folder):
-    # Netlist with layout parameters
-    # The simulation netlist keeps the ad/as/pd/ps attributes that the LVS netlist leaves out.
-    kit = ngspice.kit_setup("sky130")
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (pathlib.Path.home() / ".xschem").mkdir(exist_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit["root"] / XSCHEMRC), "--tcl",
-               "set undo_type memory", "-o", str(folder), "-N", "bias_sim.spice", str(schematic)]
+def netlist_cell(schematic_path, folder):
     try:
-        done = subprocess.run(command, env=dict(os.environ, PDK="sky130A"), capture_output=True,
-                              text=True)
-    except FileNotFoundError:
-        raise BenchError("xschem is not on PATH; the bias cell cannot be netlisted") from None
-    netlist = folder / "bias_sim.spice"
-    if done.returncode != 0 or not netlist.is_file() or ".subckt bias " not in netlist.read_text():
-        raise BenchError(f"xschem did not netlist {schematic}: {done.stderr.strip()[-300:]}")
-    return netlist.read_text()
+        text = schematic.simulation_netlist("sky130", schematic_path, folder, as_subcircuit=True)
+    except schematic.SchematicError as error:
+        raise BenchError(str(error)) from None
+    if ".subckt bias " not in text:
+        raise BenchError(f"the netlist of {schematic_path} holds no .subckt bias")
+    return text
 
 
 def subcircuit(text):
-    # Uncomment the top-level wrapper
-    # xschem writes the top cell's .subckt and .ends as comments unless the cell is netlisted for LVS.
-    text = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", text, flags=re.M)
+    # Cut the cell out of its netlist
     match = re.search(r"^\.subckt bias .*?^\.ends", text, re.S | re.M)
     if not match:
         raise BenchError("the bias netlist holds no .subckt bias")
@@ -186,16 +171,12 @@ def settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm=None, from_zero=
 
 
 def run(folder, text):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.cir").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lstrip().startswith("Error")]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {folder}: {(errors or ['exit ' + str(done.returncode)])[0]}")
-    return done.stdout
+    # Keep the printed values in the log
+    try:
+        folder = ngspice.run_kit_deck(ngspice.kit_setup("sky130"), folder, text)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    return (folder / "ngspice.log").read_text(errors="replace")
 
 
 def printed(text):

@@ -13,7 +13,7 @@ COMMANDS = {
     "weights": "exact weights, integer allocation and residual harmonics",
     "predict": "harmonics from duty-cycle, phase and weight errors (cinch_tone.spectrum)",
     "placement": "common-centroid map of the unit array (cinch_tone.placement)",
-    "write": "write design sizes into a schematic (cinch_tone.schematic)",
+    "write": "write design sizes into the cells' schematics (cinch_tone.schematic)",
     "pelgrom": "fit mismatch coefficients from ngspice Monte Carlo (cinch_tone.pelgrom)",
     "corners": "characterise loads, capacitors and bias at the specification's corners (cinch_tone.corners)",
     "yield": "predict SFDR and THD yield by Monte Carlo on the spectrum model (cinch_tone.yield_model)",

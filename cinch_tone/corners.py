@@ -212,6 +212,22 @@ def bias_deck(kit, cards, label, temp):
 DECKS = {"resistor": (resistor_deck, False), "capacitor": (capacitor_deck, True), "bias": (bias_deck, True)}
 
 
+def run_corner_decks(kit_name, work, suffix, write_deck, pairs, swept, purpose, workers=None):
+    # Run one deck a sizing corner
+    # write_deck(kit, cards, label, name, corner) gives each deck; the run folders are work/<corner>_<suffix>.
+    ngspice.require_ngspice(purpose)
+    kit = kit_setup(kit_name)
+    specified = read_corners_of_specification(kit)
+    jobs = {}
+    for name in CORNER_NAMES:
+        cards, label = model_cards(kit, specified[name])
+        text = write_deck(kit, cards, label, name, specified[name])
+        jobs[name] = ngspice.deck_job(kit, pathlib.Path(work) / f"{name}_{suffix}", text, pairs, None, swept)
+    found = ngspice.run_jobs(list(jobs.values()), min(len(jobs), workers or os.cpu_count() or 1))
+    ngspice.refuse_logged_errors(jobs.values())
+    return {name: found[job["folder"]] for name, job in jobs.items()}, {name: job["folder"] for name, job in jobs.items()}
+
+
 def device_count(kit, part):
     return {"resistor": len(kit["resistor_lengths"]), "capacitor": len(CAPACITOR_SIDES), "bias": len(BIAS_WIDTHS)}[part]
 

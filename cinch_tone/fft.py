@@ -131,6 +131,21 @@ def startup_periods(amplitudes, tolerance_db=STARTUP_TOLERANCE_DB):
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
+def resample(time, values, start, periods):
+    # Take whole periods of a simulator's uneven steps onto the 2 ns grid
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    grid = start + SAMPLE_STEP * np.arange(periods * SAMPLES_PER_PERIOD)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise FftError("resampling needs equal columns of time and value")
+    if np.any(np.diff(time) < 0):
+        raise FftError("the time column runs backwards")
+    if not (time[0] <= grid[0] and grid[-1] <= time[-1]):
+        raise FftError(f"the window {grid[0]:.4g} to {grid[-1]:.4g} s lies outside the run, "
+                       f"{time[0]:.4g} to {time[-1]:.4g} s")
+    return np.interp(grid, time, values)
+
+
 def load_waveform(path):
     path = pathlib.Path(path)
     if not path.is_file():

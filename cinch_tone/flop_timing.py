@@ -1,16 +1,13 @@
 # Flop edge spread by Monte Carlo
 import dataclasses
 import math
-import os
 import pathlib
-import shutil
-import subprocess
 import sys
 import time
 
 import numpy as np
 
-from cinch_tone import arguments, corners, logic, ngspice, paths
+from cinch_tone import arguments, corners, logic, ngspice, paths, pelgrom, schematic
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
 from cinch_tone.table import print_table
@@ -29,12 +26,9 @@ DATA_FALL_NS = 2.5
 STOP_NS = 6.5
 STEP_PS = 1.0
 
-# Load the kits' mismatch models
-MISMATCH = {
-    "sky130": [("libs.tech/combined/sky130.lib.spice", "tt_mm")],
-    "sg13g2": [("libs.tech/ngspice/models/cornerMOSlv.lib", "mos_tt_mismatch")],
-}
-XSCHEMRC = {"sky130": "libs.tech/xschem/xschemrc"}
+# Load the transistor mismatch section that the Pelgrom fit uses
+MISMATCH = {name: models["libraries"][:1] for name, models in pelgrom.MODELS.items()}
+DRAWN_KITS = ("sky130",)
 TYPICAL = {"sky130": [("libs.tech/combined/sky130.lib.spice", "tt")]}
 
 # Give SKY130 devices the drain areas of its xschem symbols
@@ -147,93 +141,37 @@ def spread_deck(kit, design, vdd, samples, seed):
 
 
 def run_ngspice(kit, folder, deck):
-    # Run one deck in its own folder
-    folder = pathlib.Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.cir").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if kit["spiceinit"]:
-        shutil.copy(kit["root"] / kit["spiceinit"], folder / ".spiceinit")
-        environment["PDK"] = kit["directory"]
-    if shutil.which("ngspice") is None:
-        raise TimingError("ngspice is not on PATH; the deck cannot run")
-    with (folder / "ngspice.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise TimingError(f"ngspice exited with status {done.returncode} in {folder}; see ngspice.log there")
     try:
-        ngspice.refuse_logged_errors([{"folder": str(folder)}])
+        return ngspice.run_kit_deck(kit, folder, deck) / "out.raw"
     except ngspice.SimulationError as error:
         raise TimingError(str(error)) from None
-    return folder / "out.raw"
 
 
 def netlist_cell(kit_name, cell, folder, as_subcircuit=False):
     # Netlist one cell of the kit's library with xschem
-    if kit_name not in XSCHEMRC:
+    if kit_name not in DRAWN_KITS:
         raise TimingError(f"the {kits.title(kits.check(kit_name, TimingError))} cells are not drawn in xschem yet")
-    kit = kit_setup(kit_name)
-    schematic = paths.ROOT / "xschem" / kit_name / f"{cell}.sch"
-    if not schematic.is_file():
-        raise TimingError(f"{schematic} not found")
-    if shutil.which("xschem") is None:
-        raise TimingError("xschem is not on PATH; the cell cannot be netlisted")
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     library = paths.ROOT / "xschem" / kit_name
-    environment = dict(os.environ, PDK=kit["directory"])
-    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit["root"] / XSCHEMRC[kit_name]),
-                           "--tcl", f"append XSCHEM_LIBRARY_PATH :{library}; set top_is_subckt {int(as_subcircuit)}", "-o", str(folder), "-N",
-                           f"{cell}.spice", str(schematic)], env=environment, capture_output=True, text=True)
-    netlist = folder / f"{cell}.spice"
-    if done.returncode != 0 or not netlist.is_file():
-        raise TimingError(f"xschem failed on {schematic} (status {done.returncode}): {done.stderr.strip()[-300:]}")
-    text = netlist.read_text()
-    if "IS MISSING" in text:
-        raise TimingError(f"{netlist} misses a symbol: "
-                          + next(line for line in text.splitlines() if "IS MISSING" in line).strip("* "))
+    try:
+        text = schematic.simulation_netlist(kit_name, library / f"{cell}.sch", folder, as_subcircuit, library)
+    except schematic.SchematicError as error:
+        raise TimingError(str(error)) from None
     return [line for line in text.splitlines() if line.strip().lower() != ".end"]
 
 
 def read_vectors(path, names):
-    # Read an ASCII raw file of one transient
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise TimingError(f"{path} was not written")
-    lines = path.read_text().splitlines()
+    # Read a transient's time and named vectors
     try:
-        start = lines.index("Variables:")
-        header = dict(line.split(":", 1) for line in lines[:start] if ":" in line)
-        count, points = int(header["No. Variables"]), int(header["No. Points"])
-        values_at = lines.index("Values:")
-    except (ValueError, KeyError):
-        raise TimingError(f"{path}: not an ASCII raw file with variables and values") from None
-    found = [line.split()[1].lower() for line in lines[start + 1:start + 1 + count]]
-    if found[0] != "time":
+        found, table = ngspice.read_table(pathlib.Path(path))
+    except ngspice.SimulationError as error:
+        raise TimingError(str(error)) from None
+    if found[0].lower() != "time":
         raise TimingError(f"{path}: the first vector is {found[0]}, not time")
-    numbers = []
-    for line in lines[values_at + 1:]:
-        parts = line.split()
-        if parts:
-            try:
-                numbers.append(float(parts[-1]))
-            except ValueError:
-                raise TimingError(f"{path}: value line {line!r} not understood") from None
-    if len(numbers) != count * points:
-        raise TimingError(f"{path}: {len(numbers)} values, expected {count * points}")
-    table = np.array(numbers).reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise TimingError(f"{path}: values are not finite")
-    vectors = {}
-    for name in names:
-        key = name.lower()
-        if key not in found:
-            raise TimingError(f"{path} holds no vector {name}")
-        vectors[name] = table[:, found.index(key)]
-    return table[:, 0], vectors
+    columns = {name.lower(): column for column, name in enumerate(found)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise TimingError(f"{path} holds no vector {missing[0]}")
+    return table[:, 0], {name: table[:, columns[name.lower()]] for name in names}
 
 
 def crossing(time_points, values, level, after, rising):

@@ -99,50 +99,57 @@ def read_table(path):
     return names, table
 
 
-def read_raw(path, expected, swept, vectors=()):
+def read_raw(path, expected, swept):
     names, table = read_table(path)
     leading = 1 if swept else 0
-    if len(names) != expected + leading + len(vectors):
-        raise SimulationError(f"{path}: {len(names)} variables, expected {expected + leading + len(vectors)}")
-    columns = {name: column for column, name in enumerate(names)}
-    if set(vectors) - set(columns):
-        raise SimulationError(f"{path}: no vector {sorted(set(vectors) - set(columns))[0]}")
-    current_names = [name for name in names[leading:] if name not in vectors]
-    if not all(CURRENT_NAME.fullmatch(name) for name in current_names):
+    if len(names) != expected + leading:
+        raise SimulationError(f"{path}: {len(names)} variables, expected {expected + leading}")
+    if not all(CURRENT_NAME.fullmatch(name) for name in names[leading:]):
         raise SimulationError(f"{path}: the saved vectors are not the device currents")
-    order = [int(CURRENT_NAME.fullmatch(name).group(1)) for name in current_names]
+    order = [int(CURRENT_NAME.fullmatch(name).group(1)) for name in names[leading:]]
     if sorted(order) != list(range(expected)):
         raise SimulationError(f"{path}: the device currents are not numbered 0 to {expected - 1}")
     currents = np.empty((table.shape[0], expected))
-    currents[:, order] = table[:, [columns[name] for name in current_names]]
-    sweep = table[:, 0] if swept else None
-    if vectors:
-        return sweep, currents, {name: table[:, columns[name]] for name in vectors}
-    return sweep, currents
+    currents[:, order] = table[:, leading:]
+    return (table[:, 0] if swept else None), currents
 
 
-def run_deck(job):
-    folder = pathlib.Path(job["folder"])
+def run_kit_deck(kit, folder, deck, timeout=None):
+    spiceinit = kit["root"] / kit["spiceinit"] if kit["spiceinit"] else None
+    return run_folder(folder, deck, spiceinit, kit["directory"], timeout)
+
+
+def run_folder(folder, deck, spiceinit=None, pdk=None, timeout=None):
+    # Run one deck on one thread in a fresh folder
+    # ngspice exits 0 after some errors, such as a missing model, so its log is read too.
+    require_ngspice(f"the deck for {folder} cannot run")
+    folder = pathlib.Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "deck.cir").write_text(job["deck"])
+    (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if job["spiceinit"]:
-        shutil.copy(job["spiceinit"], folder / ".spiceinit")
-        environment["PDK"] = job["pdk"]
+    if spiceinit:
+        shutil.copy(spiceinit, folder / ".spiceinit")
+        environment["PDK"] = pdk
     with (folder / "ngspice.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from None
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with status {done.returncode} in {folder}; see ngspice.log there")
+    refuse_logged_errors([{"folder": str(folder)}])
+    return folder
+
+
+def run_deck(job):
+    folder = run_folder(job["folder"], job["deck"], job["spiceinit"], job["pdk"])
     if not (folder / "out.raw").is_file():
         raise SimulationError(f"ngspice wrote no out.raw in {folder}; see ngspice.log there")
-    vectors = job.get("vectors", ())
-    found = read_raw(folder / "out.raw", 2 * job["pairs"], job["swept"], vectors)
-    if vectors:
-        return found[0], np.abs(found[1]), found[2]
-    return found[0], np.abs(found[1])
+    sweep, currents = read_raw(folder / "out.raw", 2 * job["pairs"], job["swept"])
+    return sweep, np.abs(currents)
 
 
 def run_jobs(jobs, workers, progress=None):

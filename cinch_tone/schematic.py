@@ -1,7 +1,10 @@
 # Schematic size writer
 import math
+import os
 import pathlib
 import re
+import shutil
+import subprocess
 import sys
 
 from cinch_tone import arguments, bias, logic, paths, placement, spectrum
@@ -296,6 +299,35 @@ def write_cell(cell):
     symbol = cell["symbol"]
     if symbol.is_file() and symbol.resolve() != output.with_suffix(".sym").resolve():
         paths.write_text(output.with_suffix(".sym"), symbol.read_text(), "the output symbol", SchematicError)
+
+
+def simulation_netlist(kit_name, schematic, folder, as_subcircuit=False, library=None):
+    # Netlist a cell for simulation
+    # Unlike the LVS netlist, this one keeps the ad/as/pd/ps attributes of the kit's device symbols.
+    kit = kits.FACTS[kits.check(kit_name, SchematicError)]
+    schematic = pathlib.Path(schematic)
+    if not schematic.is_file():
+        raise SchematicError(f"{schematic} not found")
+    if shutil.which("xschem") is None:
+        raise SchematicError("xschem is not on PATH; the cell cannot be netlisted")
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit["directory"]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (pathlib.Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, PDK=kit["directory"],
+                       XSCHEM_USER_LIBRARY_PATH=str(library if library is not None else schematic.parent))
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(root / "libs.tech/xschem/xschemrc"),
+                           "--tcl", f"set undo_type memory; set top_is_subckt {int(as_subcircuit)}", "-o",
+                           str(folder), "-N", f"{schematic.stem}.spice", str(schematic)],
+                          env=environment, capture_output=True, text=True)
+    netlist = folder / f"{schematic.stem}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise SchematicError(f"xschem failed on {schematic} (status {done.returncode}): {done.stderr.strip()[-300:]}")
+    text = netlist.read_text()
+    if "IS MISSING" in text:
+        raise SchematicError(f"{netlist} misses a symbol: "
+                             + next(line for line in text.splitlines() if "IS MISSING" in line).strip("* "))
+    return text
 
 
 def main(argv=None):

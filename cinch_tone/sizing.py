@@ -244,12 +244,10 @@ def size_allocation(kit_name, kit, kit_table, laws, curves, allocation, targets,
 
 def operating_points(sized, kit_table, work):
     # Describe the adder and its reference
-    bias, unit, keys = sized.bias, sized.unit, sized.bias_keys
-    sizes = {"allocation": list(sized.allocation), "unit_w": unit.width, "unit_l": unit.length,
-             "switch_widths": sized.switch_widths, "switch_l": sized.switch[1],
-             "reference": {"units": bias.units, "replica_w": keys["replica_w_um"], "replica_l": keys["replica_l_um"],
-                           "shifter_w": keys["shifter_w_um"], "shifter_l": keys["shifter_l_um"],
-                           "shifter_fingers": keys["shifter_fingers"], "sink_units": keys["sink_units"]}}
+    bias, unit = sized.bias, sized.unit
+    adder = {"allocation": list(sized.allocation), "unit_w_um": unit.width, "unit_l_um": unit.length,
+             "switch_w_um": sized.switch_widths, "switch_l_um": sized.switch[1]}
+    sizes = adder_op.op_sizes(adder, sized.bias_cell)
     if sized.kit_name in adder_op.DRAWN_BIAS:
         try:
             kit = ngspice.kit_setup(sized.kit_name)

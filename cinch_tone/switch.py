@@ -1,8 +1,6 @@
 # Switch pair operating points
 import dataclasses
 import math
-import os
-import pathlib
 
 import numpy as np
 
@@ -80,28 +78,15 @@ class SwitchCurves:
 
 def simulate_switches(kit_name, kit_table, work, candidates=None):
     candidates = list(candidates or SWITCH_CANDIDATES)
+    def write_deck(kit, cards, label, name, corner):
+        return switch_deck(kit, cards, label, corner, candidates, kit_table["corner"][name]["vdd"])
+
     try:
-        ngspice.require_ngspice("the switch operating points cannot be simulated")
-        kit = corners.kit_setup(kit_name)
-        specified = corners.read_corners_of_specification(kit)
+        results, folders = corners.run_corner_decks(kit_name, work, "switch", write_deck, len(candidates), True,
+                                                    "the switch operating points cannot be simulated")
     except (corners.CornersError, ngspice.SimulationError) as error:
         raise SizingError(str(error)) from None
-
-    # Write one deck a corner
-    jobs = {}
-    for name in CORNER_NAMES:
-        cards, label = corners.model_cards(kit, specified[name])
-        text = switch_deck(kit, cards, label, specified[name], candidates, kit_table["corner"][name]["vdd"])
-        jobs[name] = ngspice.deck_job(kit, pathlib.Path(work) / f"{name}_switch", text, len(candidates), None, True)
-
-    # Run the decks
-    try:
-        found = ngspice.run_jobs(list(jobs.values()), min(len(jobs), os.cpu_count() or 1))
-        ngspice.refuse_logged_errors(jobs.values())
-    except ngspice.SimulationError as error:
-        raise SizingError(str(error)) from None
-    results = {name: found[job["folder"]] for name, job in jobs.items()}
-    return SwitchCurves(results, candidates, {name: job["folder"] for name, job in jobs.items()})
+    return SwitchCurves(results, candidates, folders)
 
 
 def group_widths(width, allocation):

@@ -100,9 +100,9 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - The sizing step takes the edge spread from the flop's own Monte Carlo, recorded for each kit by ``python -m cinch_tone.flop_timing --kit <kit> --write``. The project's run of the drawn flop with its driver load gives 12.05 ps on SKY130 and 7.87 ps on SG13G2 (runs F1 and F2), so the unit was sized again against three times those figures.
      - ``tests/test_flop_timing.py::test_estimate_against_the_monte_carlo``, which reruns the SKY130 Monte Carlo and holds it within 2% of the recorded figures
    * - T5
-     - After a 0.2 us supply ramp the SKY130 bias loop fell into a relaxation cycle: X swung from 0.51 to 0.84 V about every 35 ns, the unit currents moved by 20%, and the first tone of tonegen read 0.3247 against the tool's 0.3484 Vpp. The start-up pull-down sank 8 to 20 times the loop current, so its kick overshot, the Miller capacitor then dragged the amplifier off, and X fell below the start-up threshold, which lay only 90 to 140 mV under the operating point. Started from its operating point, the loop was stable, so the loop gain and the step run could not show it.
+     - After a 0.2 us supply ramp the SKY130 bias loop fell into a relaxation cycle. The first run of ``tests/test_tonegen.py``, at commit b912412, read 0.3247 against the tool's 0.3484 Vpp, and a rerun of its deck with the bias nodes saved (not kept) showed X swinging from 0.51 to 0.84 V about every 35 ns and the 5-unit group's current moving by 18% peak to peak. In scratch runs of the start-up at the four corners (not kept), the start-up pull-down sank 8 to 20 times the loop current, so its kick overshot, the Miller capacitor then dragged the amplifier off, and X fell below the start-up threshold, which lay only 90 to 140 mV under the operating point. Started from its operating point, the loop was stable, so the loop gain and the step run could not show it.
      - serious
-     - The start-up pull-down is held at 1.5 to 5.4 uA, below the loop current at every corner, and its threshold on X sits 150 to 230 mV under the operating point. The loop itself stays conditionally stable, which the pull-down's size now guards.
+     - The start-up pull-down is held at 1.5 to 5.4 uA, below the loop current at every corner, and its threshold on X sits 150 to 230 mV under the operating point (the same scratch runs). The loop itself stays conditionally stable, which the pull-down's size now guards.
      - ``tests/test_bias.py::test_cell_settles_after_supply_ramps`` (0.2 us and 1 ms ramps at the four corners and at ss, -40 °C, 1.62 V, static and with the adder switching), run B1, and run G1 (0.3492 against 0.3484 Vpp)
 
 Parts already covered

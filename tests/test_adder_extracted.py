@@ -1,11 +1,7 @@
 # Extracted adder against the tool
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
-import numpy as np
 import pytest
 
 from cinch_tone import adder_op, bias_cell, corners, design, fft, ngspice, spectrum
@@ -17,9 +13,6 @@ WINDOW_PERIODS = 2
 EDGE_S = 100e-12
 HD3_TOLERANCE_DB = 1.0
 AMPLITUDE_TOLERANCE = 0.01
-
-# List misses with their figures
-MISSES = {}
 
 pytestmark = pytest.mark.built
 
@@ -89,31 +82,20 @@ def run_check(kit_name, folder):
     netlist = ROOT / "build" / kit_name / "steering_adder.pex.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make extract first")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     loaded = design.load(ROOT / "design" / f"{kit_name}.toml")
     kit, text = check_deck(kit_name, loaded, netlist)
 
     # Run the deck in its own folder
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.cir").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if kit["spiceinit"]:
-        shutil.copy(kit["root"] / kit["spiceinit"], folder / ".spiceinit")
-        environment["PDK"] = kit["directory"]
     print(f"{kit_name}: running the extracted adder in {folder}")
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=1800)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    ngspice.run_kit_deck(kit, folder, text, timeout=1800)
     names, table = ngspice.read_table(folder / "out.raw")
     columns = {name.lower(): index for index, name in enumerate(names)}
 
     # Sample the last periods on the 2 ns grid
     start = (PERIODS - WINDOW_PERIODS) * spectrum.PERIOD
-    grid = start + fft.SAMPLE_STEP * np.arange(WINDOW_PERIODS * fft.SAMPLES_PER_PERIOD)
     time = table[:, columns["time"]]
     difference = table[:, columns["v(outp)"]] - table[:, columns["v(outn)"]]
-    measured = fft.analyse(np.interp(grid, time, difference))
+    measured = fft.analyse(fft.resample(time, difference, start, WINDOW_PERIODS))
 
     # Predict with the tool
     adder, parts = loaded["adder"], loaded["filter"]
@@ -132,7 +114,5 @@ def test_extracted_adder_follows_the_tool(kit_name, tmp_path):
     print(f"{kit_name}: HD3 {measured.hd(3):.2f} dBc simulated, {predicted.hd(3):.2f} dBc predicted; amplitude "
           f"{measured.amplitude_vpp:.4f} Vpp simulated, {predicted.amplitude_vpp:.4f} Vpp predicted "
           f"({100 * amplitude_error:+.2f}%); HD9 {measured.hd(9):.2f} against {predicted.hd(9):.2f} dBc")
-    if kit_name in MISSES:
-        pytest.xfail(MISSES[kit_name])
     assert abs(hd3_error) <= HD3_TOLERANCE_DB
     assert abs(amplitude_error) <= AMPLITUDE_TOLERANCE

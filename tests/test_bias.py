@@ -1,5 +1,6 @@
 # Bias cell and loop model tests
 import math
+import re
 import pathlib
 
 import numpy as np
@@ -208,3 +209,38 @@ def test_cell_settles_after_supply_ramps(tmp_path):
     failed = [f"{found['label']} {found['ramp'] * 1e6:g} us: {', '.join(found['failed'])}"
               for found in results if not found["settled"]]
     assert not failed, "; ".join(failed)
+
+
+def netlist_devices(text):
+    # Group each device line by its instance, with nodes, model and size
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "x" or not any(word.startswith("sky130_fd_pr__") for word in words):
+            continue
+        model_at = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        params = dict(word.lower().split("=", 1) for word in words[model_at + 1:] if "=" in word)
+        name = re.split(r"[\[_]", words[0][1:])[0].upper()
+        size = (words[model_at], float(params["w"]), float(params["l"]), int(float(params.get("m", "1"))))
+        nodes = tuple(node.upper() for node in words[1:model_at])
+        if "res_" in words[model_at]:
+            # Either end of a resistor may come first
+            nodes = (tuple(sorted(nodes[:2])),) + nodes[2:]
+        found.setdefault(name, []).append((nodes, size))
+    return found
+
+
+@pytest.mark.built
+def test_sizing_deck_draws_the_schematic(tmp_path):
+    # Hold the sizing step's subcircuit to the xschem netlist of the committed cell
+    kit = corners.kit_setup("sky130")
+    drawn = netlist_devices(bias_bench.netlist_cell(ROOT / "xschem" / "sky130" / "bias.sch", tmp_path))
+    modelled = netlist_devices("\n".join(bias_cell.spice_lines(kit, bias_cell.design_sizes(DESIGN))))
+    print(f"bias: {len(drawn)} instances drawn, {len(modelled)} in the sizing deck")
+    assert sorted(drawn) == sorted(modelled)
+    for name, entries in drawn.items():
+        if len(entries) > 1:
+            assert sorted(size for _, size in entries) == sorted(size for _, size in modelled[name]), name
+        else:
+            assert entries == modelled[name], name

@@ -114,9 +114,8 @@ def test_transistor_counter_recovers(recoveries, state):
     sequence = " ".join(logic.state_text(sample) for sample in states)
     expected = logic.clocks_to_legal(state)
     print(f"{logic.state_text(state)}: {sequence}; recovered after {clocks} clocks, logic model {expected}")
-    if clocks is None or clocks > logic.RECOVERY_CLOCKS:
-        pytest.xfail(f"{logic.state_text(state)} at tt {VDD} V: not in the count after {logic.RECOVERY_CLOCKS} "
-                     f"clocks ({sequence})")
+    assert clocks is not None and clocks <= logic.RECOVERY_CLOCKS, (
+        f"{logic.state_text(state)} at tt {VDD} V: not in the count after {logic.RECOVERY_CLOCKS} clocks ({sequence})")
     assert clocks == expected
 
 

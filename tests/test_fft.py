@@ -175,3 +175,30 @@ def test_non_finite_sample_fails():
     wave[17] = np.nan
     with pytest.raises(fft.FftError, match="not a finite number"):
         fft.analyse(wave)
+
+
+def test_uneven_steps_resample_onto_the_grid():
+    # Step a 2 MHz tone and its 3rd harmonic at 0.3 to 0.5 ns, as a simulator would
+    steps = np.resize([0.3e-9, 0.5e-9, 0.4e-9], 6000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    wave = 0.2 * np.sin(OMEGA * time) + 0.2e-3 * np.sin(3 * OMEGA * time)
+    samples = fft.resample(time, wave, 500e-9, 2)
+    found = fft.analyse(samples)
+    print(f"amplitude {found.amplitude_vpp:.5f} Vpp, HD3 {found.hd(3):.2f} dBc")
+    assert samples.size == 2 * SAMPLES
+    assert found.amplitude_vpp == pytest.approx(0.4, rel=1e-4)
+    assert found.hd(3) == pytest.approx(-60.0, abs=0.05)
+
+
+@pytest.mark.parametrize("start, message", [(0.0 - 1e-9, "outside the run"), (2.0e-6 - 1e-9, "outside the run")])
+def test_window_past_either_end_fails(start, message):
+    time = np.linspace(0.0, 2.0e-6, 4001)
+    with pytest.raises(fft.FftError, match=message):
+        fft.resample(time, np.zeros_like(time), start, 1)
+
+
+def test_garbled_resample_input_fails():
+    with pytest.raises(fft.FftError, match="equal columns"):
+        fft.resample([0.0, 1e-6], [0.0], 0.0, 1)
+    with pytest.raises(fft.FftError, match="runs backwards"):
+        fft.resample([0.0, 2e-6, 1e-6], [0.0, 0.0, 0.0], 0.0, 1)

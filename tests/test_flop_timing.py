@@ -109,7 +109,7 @@ def test_bad_arguments_fail(arguments, message):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "not an ASCII raw file"),
+    ("", "no variable or point count in the header"),
     ("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(q0)\tvoltage\nValues:\n"
      " 0\t0\n\t0\n", "values, expected 4"),
 ])

@@ -1,14 +1,11 @@
 # First tone run of tonegen
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from cinch_tone import corners, design, fft, ngspice, spectrum
+from cinch_tone import corners, design, fft, ngspice, schematic, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = "sky130"
@@ -26,24 +23,11 @@ def simulation_netlist(folder):
     library = ROOT / "build" / KIT / "xschem"
     if not (library / "tonegen.sch").is_file():
         pytest.fail(f"{library / 'tonegen.sch'} is missing; run make netlist first")
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH")
-    kit = corners.kit_setup(KIT)
-    (pathlib.Path.home() / ".xschem").mkdir(exist_ok=True)
-    environment = dict(os.environ, PDK=kit["directory"], XSCHEM_USER_LIBRARY_PATH=str(library))
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit["root"] / "libs.tech/xschem/xschemrc"),
-               "--tcl", "set undo_type memory", "-o", str(folder), "-N", "tonegen_sim.spice",
-               str(library / "tonegen.sch")]
-    done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
-    netlist = folder / "tonegen_sim.spice"
-    assert done.returncode == 0 and netlist.is_file(), done.stderr[-2000:]
-
-    # Uncomment the top cell's wrapper
-    text = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", netlist.read_text(), flags=re.M)
+    text = schematic.simulation_netlist(KIT, library / "tonegen.sch", folder, as_subcircuit=True)
     text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
     match = re.search(r"^\.subckt tonegen (.*)$", text, re.M)
     assert match, "the netlist holds no .subckt tonegen"
-    return kit, text, match.group(1).split()
+    return corners.kit_setup(KIT), text, match.group(1).split()
 
 
 def tone_deck(kit, netlist, ports, vdd):
@@ -70,23 +54,17 @@ def test_first_tone_at_tt(tmp_path):
     folder.mkdir()
     kit, netlist, ports = simulation_netlist(folder)
     vdd = kit["supply"]
-    (folder / "deck.cir").write_text(tone_deck(kit, netlist, ports, vdd))
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     print(f"tonegen: {PERIODS} periods at tt after a {RAMP_S * 1e6:g} us ramp, in {folder}")
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                          capture_output=True, text=True, timeout=3000)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    folder = ngspice.run_kit_deck(kit, folder / "run", tone_deck(kit, netlist, ports, vdd), timeout=3000)
     names, table = ngspice.read_table(folder / "out.raw")
     columns = {name.lower(): index for index, name in enumerate(names)}
 
     # Sample the last two periods
     start = RAMP_S + (PERIODS - WINDOW_PERIODS) * spectrum.PERIOD
-    grid = start + fft.SAMPLE_STEP * np.arange(WINDOW_PERIODS * fft.SAMPLES_PER_PERIOD)
     time = table[:, columns["time"]]
     difference = table[:, columns["v(outp)"]] - table[:, columns["v(outn)"]]
-    measured = fft.analyse(np.interp(grid, time, difference))
-    window = (time >= start) & (time <= grid[-1] + fft.SAMPLE_STEP)
+    measured = fft.analyse(fft.resample(time, difference, start, WINDOW_PERIODS))
+    window = (time >= start) & (time <= start + WINDOW_PERIODS * spectrum.PERIOD)
     supply_ma = -1e3 * np.trapezoid(table[window, columns["i(vsupply)"]], time[window]) / (time[window][-1]
                                                                                            - time[window][0])
     print(fft.table(measured))

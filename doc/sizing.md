@@ -36,7 +36,7 @@ cinch-tone write design/sg13g2.toml xschem/sg13g2/steering_adder.sch --output xs
 make all
 ```
 
-The flop's edge spread is simulated apart, because its 40-sample Monte Carlo takes about four minutes on one core. You run it again when the flop or its driver changes:
+The flop's edge spread is simulated apart, because its 40-sample Monte Carlo takes about four minutes on one core (260 and 259 s inside the tool in runs F1 and F2). You run it again when the flop or its driver changes:
 
 ```
 python -m cinch_tone.flop_timing --kit sky130 --write
@@ -72,7 +72,7 @@ The tool tries the Fibonacci splits 5/8/8/5, 8/13/13/8, 13/21/21/13 and 21/34/34
 4. **Unit source.** It takes the unit of least adder area, with L from 3.6 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table.
 5. **Flop.** It reads the edge spread of the smallest flop from the flop's own Monte Carlo, sizes the unit with three times that figure in the budget of step 2, and compares it with the edge sigma that the targets tolerate (see Yield).
 6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups).
-7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits.
+7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z5 and Z6).
 8. **Yield.** It confirms the design with `cinch_tone.yield_model.monte_carlo` on the same draws.
 
 The switch margin is the lowest load node, less the switch source voltage, less the switch saturation voltage 2/(gm/I). The lowest load node is VDD less half the total current through R1, less half the peak differential swing of the load nodes, which the tool synthesises from harmonics 0 to 25. The switch source voltage comes from ngspice at each corner, with the kit model, the gate at VDD and the bulk at ground, at the current density of the largest group, which every pair shares; gm/I comes from the same switch with its bulk tied to its source. The supply cancels from this margin, so the switch is as tight at ff_cold as at the low supply.
@@ -108,7 +108,7 @@ Made by runs Z5 and Z6.
 | flop NMOS, PMOS W/L | 0.42/0.15 um, 0.84/0.15 um | 0.15/0.13 um, 0.3/0.13 um |
 | switch driver output NMOS, PMOS W | 0.42, 1.68 um | 0.39, 1.56 um |
 
-The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time.
+The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V (its drain at 1.386 V at tt in run B1) while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time.
 
 The extracted allowance is a low estimate: the wiring of the adder alone extracts to about 0.2 pF on either kit over all of its nets (runs S1 and S2), and the resistor bodies and the MIM bottom plates add to the load nodes. More capacitance than allowed lowers HD9 and the amplitude a little, so the low estimate leans to the safe side for HD9 and headroom.
 
