@@ -14,9 +14,13 @@ PDK_sg13g2 := ihp-sg13g2
 # Cells with a schematic on each kit
 CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 CELLS_sg13g2 := steering_adder
+
+# Testbenches on each kit
+BENCHES_sky130 := tone startup mc bias_startup
+BENCHES_sg13g2 :=
 WRITER := cinch_tone/schematic.py cinch_tone/placement.py cinch_tone/design.py
 
-.PHONY: all setup netlist layout extract test check-built signoff clean
+.PHONY: all setup netlist benches layout extract test check-built signoff clean
 .SECONDARY:
 
 all: netlist layout
@@ -24,7 +28,9 @@ all: netlist layout
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice))
+netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice)) benches
+
+benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES_$(kit)),build/$(kit)/benches/$(bench).spice))
 
 layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds)
 
@@ -41,6 +47,15 @@ build/$(1)/%.spice: build/$(1)/xschem/written
 	PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(1)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set lvs_netlist 1' \
 	    -o build/$(1) -N $$*.spice build/$(1)/xschem/$$*.sch
 	test -s $$@
+
+# Netlist each testbench as a plain deck, leaving the cells to signoff
+build/$(1)/benches/%.spice: benches/$(1)/%.sch build/$(1)/xschem/written
+	mkdir -p build/$(1)/benches
+	PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(1)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory' \
+	    -o build/$(1)/benches -N $$*.full.spice $$<
+	{ echo "* $$* testbench of tonegen, netlisted by xschem from $$<"; \
+	  sed -n '2,/^\*\*\.ends/p' build/$(1)/benches/$$*.full.spice; echo ".end"; } > $$@
+	grep -q '^xdut ' $$@
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_netlists,$(kit))))
 

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+# FFT post script of the benches
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from cinch_tone import fft, ngspice, spectrum
+
+BENCHES = {
+    "tone": {"periods": 2, "figures": ("thd_db", "sfdr_dbc", "dc_mv", "amplitude_vpp", "idd_ma")},
+    "mc": {"periods": 1, "figures": ("sfdr_dbc", "sfdr_pass", "thd_db", "dc_mv")},
+    "startup": {"periods": 12, "figures": ("startup_periods",)},
+}
+HARMONICS = range(2, 10)
+THRESHOLD_VARIABLE = "SIGNOFF_SFDR_MIN_DBC"
+
+
+class PostError(ValueError):
+    pass
+
+
+def read_run(path):
+    # Read the ascii raw file
+    try:
+        names, table = ngspice.read_table(pathlib.Path(path))
+    except ngspice.SimulationError as error:
+        raise PostError(str(error)) from None
+    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    if "time" not in columns:
+        raise PostError(f"{path} holds no time column, so it is not a transient run")
+    return columns
+
+
+def column(columns, name, path):
+    if name not in columns:
+        raise PostError(f"{path} lacks {name}; it holds {', '.join(sorted(columns))}")
+    return columns[name]
+
+
+def whole_periods(text):
+    # Refuse a window that is not a whole number of periods
+    try:
+        value = float(text)
+    except ValueError:
+        raise PostError(f"window of {text!r} periods is not a number") from None
+    if not value >= 1 or value != math.floor(value):
+        raise PostError(f"a window of {text} periods is not a whole number of periods")
+    return int(value)
+
+
+def threshold(environment):
+    text = environment.get(THRESHOLD_VARIABLE)
+    if text is None:
+        raise PostError(f"{THRESHOLD_VARIABLE} is not set; the specification row must pass sfdr_min_dbc")
+    try:
+        value = float(text)
+    except ValueError:
+        raise PostError(f"{THRESHOLD_VARIABLE}={text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PostError(f"{THRESHOLD_VARIABLE}={text!r} is not a finite number")
+    return value
+
+
+def last_window(columns, path, periods):
+    # Sample the last whole periods of the run
+    time = column(columns, "time", path)
+    difference = column(columns, "v(outp)", path) - column(columns, "v(outn)", path)
+    start = time[-1] - periods * spectrum.PERIOD
+    return time, fft.resample(time, difference, start, periods), start
+
+
+def supply_ma(columns, path, start, stop):
+    # Average the supply current over the window
+    time = column(columns, "time", path)
+    current = column(columns, "i(vvdd)", path)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise PostError(f"{path}: fewer than two time points between {start:.4g} and {stop:.4g} s")
+    return -1e3 * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def enable_time(columns, path):
+    # Find the rising edge of EN at half its final level
+    time = column(columns, "time", path)
+    enable = column(columns, "v(en)", path)
+    level = enable[-1] / 2
+    if not level > 0:
+        raise PostError(f"{path}: EN is low at the end of the run")
+    high = np.flatnonzero(enable >= level)
+    low = np.flatnonzero(enable < level)
+    if low.size == 0:
+        raise PostError(f"{path}: EN is high from the start, so there is no enable edge")
+    after = high[high > low[-1]]
+    if after.size == 0 or low[-1] + 1 != after[0]:
+        raise PostError(f"{path}: EN has no single rising edge")
+    index = after[0]
+    fraction = (level - enable[index - 1]) / (enable[index] - enable[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def tone_figures(columns, path, periods):
+    time, samples, start = last_window(columns, path, periods)
+    result = fft.analyse(samples)
+    values = named(result)
+    values["idd_ma"] = supply_ma(columns, path, start, time[-1])
+    return values
+
+
+def mc_figures(columns, path, periods, environment):
+    minimum = threshold(environment)
+    _, samples, _ = last_window(columns, path, periods)
+    result = fft.analyse(samples)
+    values = named(result)
+    values["sfdr_pass"] = 1.0 if result.sfdr_dbc >= minimum else 0.0
+    return values
+
+
+def startup_figures(columns, path, periods):
+    time = column(columns, "time", path)
+    difference = column(columns, "v(outp)", path) - column(columns, "v(outn)", path)
+    start = enable_time(columns, path)
+    samples = fft.resample(time, difference, start, periods)
+    amplitudes = fft.period_amplitudes(samples)
+    values = {f"period{index + 1}_vpp": amplitude for index, amplitude in enumerate(amplitudes)}
+    values["startup_periods"] = float(fft.startup_periods(amplitudes))
+    return values
+
+
+def named(result):
+    values = {"thd_db": result.thd_db, "sfdr_dbc": result.sfdr_dbc, "dc_mv": result.dc_mv,
+              "amplitude_vpp": result.amplitude_vpp}
+    for harmonic in HARMONICS:
+        values[f"hd{harmonic}_dbc"] = result.hd(harmonic)
+    return values
+
+
+def figures(bench, path, periods, environment):
+    columns = read_run(path)
+    if bench == "tone":
+        return tone_figures(columns, path, periods)
+    if bench == "mc":
+        return mc_figures(columns, path, periods, environment)
+    return startup_figures(columns, path, periods)
+
+
+def main(argv=None, environment=None):
+    environment = os.environ if environment is None else environment
+    parser = argparse.ArgumentParser(prog="benches/fft.py",
+                                     description="Print the figures of a tone, mc or startup run as name = value.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--raw", help="ascii raw file of the run (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--periods", help="whole output periods in the window (default: the bench's own)")
+    args = parser.parse_args(argv)
+    try:
+        periods = whole_periods(args.periods if args.periods is not None else BENCHES[args.bench]["periods"])
+        if args.raw is None:
+            folder = environment.get("SIGNOFF_DIR")
+            if not folder:
+                raise PostError("give --raw or set SIGNOFF_DIR")
+            path = pathlib.Path(folder) / f"{args.bench}.raw"
+        else:
+            path = pathlib.Path(args.raw)
+        print(f"fft: {args.bench} run {path}, {periods} period window", file=sys.stderr)
+        values = figures(args.bench, path, periods, environment)
+    except (PostError, fft.FftError) as error:
+        print(f"fft: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
