@@ -10,11 +10,9 @@ import numpy as np
 
 from cinch_tone import fft, ngspice, spectrum
 
-BENCHES = {
-    "tone": {"periods": 2, "figures": ("thd_db", "sfdr_dbc", "dc_mv", "amplitude_vpp", "idd_ma")},
-    "mc": {"periods": 1, "figures": ("sfdr_dbc", "sfdr_pass", "thd_db", "dc_mv")},
-    "startup": {"periods": 12, "figures": ("startup_periods",)},
-}
+WINDOW_PERIODS = {"tone": 2, "mc": 1, "startup": 12}
+MAX_PERIODS = 1000
+MIN_TONE_VPP = 1e-3
 HARMONICS = range(2, 10)
 THRESHOLD_VARIABLE = "SIGNOFF_SFDR_MIN_DBC"
 
@@ -47,8 +45,10 @@ def whole_periods(text):
         value = float(text)
     except ValueError:
         raise PostError(f"window of {text!r} periods is not a number") from None
-    if not value >= 1 or value != math.floor(value):
+    if not math.isfinite(value) or value < 1 or value != math.floor(value):
         raise PostError(f"a window of {text} periods is not a whole number of periods")
+    if value > MAX_PERIODS:
+        raise PostError(f"a window of {text} periods is longer than {MAX_PERIODS} periods")
     return int(value)
 
 
@@ -90,14 +90,13 @@ def enable_time(columns, path):
     level = enable[-1] / 2
     if not level > 0:
         raise PostError(f"{path}: EN is low at the end of the run")
-    high = np.flatnonzero(enable >= level)
-    low = np.flatnonzero(enable < level)
-    if low.size == 0:
+    above = enable >= level
+    if above[0]:
         raise PostError(f"{path}: EN is high from the start, so there is no enable edge")
-    after = high[high > low[-1]]
-    if after.size == 0 or low[-1] + 1 != after[0]:
-        raise PostError(f"{path}: EN has no single rising edge")
-    index = after[0]
+    rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    if rising.size != 1:
+        raise PostError(f"{path}: EN has {rising.size} rising edges, not a single rising edge")
+    index = rising[0]
     fraction = (level - enable[index - 1]) / (enable[index] - enable[index - 1])
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
@@ -125,6 +124,9 @@ def startup_figures(columns, path, periods):
     start = enable_time(columns, path)
     samples = fft.resample(time, difference, start, periods)
     amplitudes = fft.period_amplitudes(samples)
+    if not amplitudes[-1] >= MIN_TONE_VPP:
+        raise PostError(f"{path}: the last period holds {amplitudes[-1]:.3g} Vpp, under {MIN_TONE_VPP:g} Vpp, "
+                        "so the tone never started")
     values = {f"period{index + 1}_vpp": amplitude for index, amplitude in enumerate(amplitudes)}
     values["startup_periods"] = float(fft.startup_periods(amplitudes))
     return values
@@ -151,12 +153,12 @@ def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
     parser = argparse.ArgumentParser(prog="benches/fft.py",
                                      description="Print the figures of a tone, mc or startup run as name = value.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(WINDOW_PERIODS))
     parser.add_argument("--raw", help="ascii raw file of the run (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--periods", help="whole output periods in the window (default: the bench's own)")
     args = parser.parse_args(argv)
     try:
-        periods = whole_periods(args.periods if args.periods is not None else BENCHES[args.bench]["periods"])
+        periods = whole_periods(args.periods if args.periods is not None else WINDOW_PERIODS[args.bench])
         if args.raw is None:
             folder = environment.get("SIGNOFF_DIR")
             if not folder:

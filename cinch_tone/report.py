@@ -206,7 +206,8 @@ def design_text(sized, kit_table, command, specification, targets):
         values = sized.corners[name]
         headroom = sized.headroom[name]
         lines += ["", f"[prediction.{name}]", f"vdd = {values['vdd']:g}", f"temp = {values['temp']:g}",
-                  f"hd9_dbc = {number(values['result'].hd(9), 4)}", f"thd_db = {number(values['result'].thd_db, 4)}",
+                  f"hd3_dbc = {number(values['result'].hd(3), 4)}", f"hd9_dbc = {number(values['result'].hd(9), 4)}",
+                  f"thd_db = {number(values['result'].thd_db, 4)}",
                   f"amplitude_vpp = {number(values['result'].amplitude_vpp, 4)}",
                   f"supply_ma = {number(values['supply'] * 1e3, 4)}",
                   f"unit_current_ua = {number(values['unit_current'] * 1e6, 5)}",

@@ -287,26 +287,13 @@ FAILURES = {
     "startup with no tone": (
         "startup", lambda path: startup_raw(path, SETTLED_RUN, final_vpp=0.0), [], {}, "never started"),
     "no raw and no SIGNOFF_DIR": ("tone", None, [], {}, "give --raw or set SIGNOFF_DIR"),
+    "startup with a 0.9 mV tone": (
+        "startup", lambda path: startup_raw(path, SETTLED_RUN, final_vpp=0.9e-3), [], {}, "never started"),
+    "window of inf periods": ("tone", tone_raw, ["--periods", "inf"], {}, "not a whole number"),
+    "window of 1e30 periods": ("tone", tone_raw, ["--periods", "1e30"], {}, "longer than"),
+    "EN with two rising edges": ("startup", double_enable, [], {}, "not a single rising edge"),
 }
-MISSES = {
-    "window of inf periods": (
-        ("tone", tone_raw, ["--periods", "inf"], {}, "not a whole number"),
-        "fft.py --periods inf exits 1 with an OverflowError traceback (math.floor of infinity) "
-        "and no 'fft: error:' line"),
-    "window of 1e30 periods": (
-        ("tone", tone_raw, ["--periods", "1e30"], {}, "periods"),
-        "fft.py --periods 1e30 exits 1 with a 'ValueError: Maximum allowed size exceeded' traceback "
-        "from numpy.arange in fft.resample and no 'fft: error:' line"),
-    "EN with two rising edges": (
-        ("startup", double_enable, [], {}, "no single rising edge"),
-        "EN high from 0.4 to 0.6 us and again from 1 us. fft.py exits 0 with startup_periods = 0, counted "
-        "from the last edge, because its 'EN has no single rising edge' check can never fire"),
-}
-
-
-FAILURE_PARAMETERS = [pytest.param(case, id=name) for name, case in FAILURES.items()] + [
-    pytest.param(case, id=name, marks=pytest.mark.xfail(strict=True, reason=reason))
-    for name, (case, reason) in MISSES.items()]
+FAILURE_PARAMETERS = [pytest.param(case, id=name) for name, case in FAILURES.items()]
 
 
 @pytest.mark.parametrize("case", FAILURE_PARAMETERS)
@@ -322,3 +309,11 @@ def test_refused_run(tmp_path, case):
     assert message in done.stderr
     assert "Traceback" not in done.stderr
     assert done.stdout == ""
+
+
+def test_startup_counts_a_small_tone(tmp_path):
+    # Sit just above the floor of a tone that started
+    path = startup_raw(tmp_path / "startup.raw", SETTLED_RUN, final_vpp=1.1e-3)
+    values = figures(post("startup", "--raw", path))
+    print(f"1.1 mV tone: startup_periods {values['startup_periods']:g}")
+    assert values["startup_periods"] == 0

@@ -114,6 +114,7 @@ hd7_p99_dbc = -80.86
 [prediction.tt]
 vdd = 1.8
 temp = 27
+hd3_dbc = -76.21
 hd9_dbc = -49.52
 thd_db = -49.51
 amplitude_vpp = 0.3509
@@ -129,6 +130,7 @@ bias_loop_margin_v = 0.314
 [prediction.tt_low]
 vdd = 1.62
 temp = 27
+hd3_dbc = -76.17
 hd9_dbc = -49.52
 thd_db = -49.51
 amplitude_vpp = 0.3489
@@ -144,6 +146,7 @@ bias_loop_margin_v = 0.134
 [prediction.ss_hot]
 vdd = 1.62
 temp = 125
+hd3_dbc = -77.37
 hd9_dbc = -51.52
 thd_db = -51.51
 amplitude_vpp = 0.2585
@@ -159,6 +162,7 @@ bias_loop_margin_v = 0.255
 [prediction.ff_cold]
 vdd = 1.98
 temp = -40
+hd3_dbc = -74.7
 hd9_dbc = -47.07
 thd_db = -47.06
 amplitude_vpp = 0.4435
