@@ -29,7 +29,9 @@ tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and bot
 
 The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
 
-Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are held at the top cell `tonegen`, whose benches and layout come later.
+The SKY130 testbenches of tonegen are xschem schematics under `benches/sky130/`, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_sky130.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
+
+Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too: on SKY130 they are met on the schematic but have no extracted netlist yet, and on SG13G2 neither the benches nor the top cell run yet.
 
 ## Tools
 
@@ -61,7 +63,7 @@ This command installs the Python packages and runs the tests, printing each test
 make setup test
 ```
 
-`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias, the counter, the flop and driver timing and the first tone of tonegen) and prints `signoff/pending`.
+`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias, the counter, the flop and driver timing, and the tone bench's supply current against its hand sum) and prints `signoff/pending`.
 
 ## The sizing tool
 
@@ -190,6 +192,23 @@ The adder's pitches and each kit generator's offsets are held in `cinch_tone/add
 | `schematic` | the `write` subcommand |
 | `design`, `kit`, `paths`, `table` | design file access, the kit list, output paths and the table printer |
 
+## Testbenches
+
+`make benches` netlists each testbench into `build/<kit>/benches/`. While you work on a cell, run one bench on the schematic with `signoff sim`, which prints every figure of the bench:
+
+```
+make netlist
+signoff sim signoff/tonegen_sky130.toml tone --corner tt --schematic
+```
+
+The post script also runs on its own, on any ascii raw file that a bench wrote:
+
+```
+python3 benches/fft.py tone --raw build/signoff/tonegen_sky130.sim.tone/spec/tone/tt/tone.raw
+```
+
+It prints one `name = value` line for each figure. On a missing or garbled raw file, a window that is not a whole number of periods, a missing `SIGNOFF_SFDR_MIN_DBC` in the mc bench, or an EN without a single rising edge in the startup bench, it prints a line that starts with `fft: error:` and exits 1. `doc/characterisation.md` describes the benches and lists their figures.
+
 ## Guard ring check
 
 `layout/check_guard_ring.py` confirms in a GDS that a closed ring of p+ tap, contacts and metal1, labelled VSS, encloses every transistor of a cell:
@@ -211,7 +230,9 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `layout/<kit>/` | the kit's taps and generator calls for each layout |
 | `layout/check_guard_ring.py` | the guard ring check |
 | `layout/extract.tcl` | extraction of a built cell with its capacitances, for the transistor checks |
+| `benches/<kit>/` | xschem testbenches of tonegen, netlisted into plain ngspice decks by `make benches` |
+| `benches/fft.py` | the post script of the tone, startup and mc benches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tests/` | pytest tests, with own inputs in `tests/cases/` |
+| `tests/` | pytest tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `cinch_tone/kits/` | Pelgrom coefficients of each kit (`cinch-tone pelgrom`), its corner table (`cinch-tone corners`) and its flop edge spread (`python -m cinch_tone.flop_timing --kit <kit> --write`) |
 | `doc/` | design review table and reports |
