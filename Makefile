@@ -15,6 +15,10 @@ PDK_sg13g2 := ihp-sg13g2
 CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 CELLS_sg13g2 := steering_adder
 
+# Cells that signoff simulates before they have a layout
+SIMULATED_sky130 := tonegen
+SIMULATED_sg13g2 :=
+
 # Testbenches on each kit
 BENCHES_sky130 := tone startup mc bias_startup
 BENCHES_sg13g2 :=
@@ -28,7 +32,8 @@ all: netlist layout
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice)) benches
+netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice) \
+	$(foreach cell,$(SIMULATED_$(kit)),build/$(kit)/$(cell).sim.spice)) benches
 
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES_$(kit)),build/$(kit)/benches/$(bench).spice))
 
@@ -47,6 +52,14 @@ build/$(1)/%.spice: build/$(1)/xschem/written
 	PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(1)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set lvs_netlist 1' \
 	    -o build/$(1) -N $$*.spice build/$(1)/xschem/$$*.sch
 	test -s $$@
+
+# Netlist a cell for simulation as well
+# The LVS netlist gives a grouped device m but no mult, and the kit scales each device's mismatch by
+# 1/sqrt(W L mult), so a group of m units would draw the spread of one.
+build/$(1)/%.sim.spice: build/$(1)/xschem/written
+	PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(1)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/$(1) -N $$*.sim.spice build/$(1)/xschem/$$*.sch
+	grep -q '^\.subckt $$* ' $$@
 
 # Netlist each testbench as a plain deck, leaving the cells to signoff
 build/$(1)/benches/%.spice: benches/$(1)/%.sch build/$(1)/xschem/written
