@@ -1,0 +1,388 @@
+# Characterisation table tests
+import contextlib
+import io
+import os
+import pathlib
+import shutil
+import statistics
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from cinch_tone import characterise, yield_model
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "sky130.toml"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+START = 1_800_000_000
+SAMPLES = 40
+
+# Give each corner and row its own simulated figure
+TONE = {
+    "tt": {"hd3_dbc": -68.07, "hd9_dbc": -49.22, "thd_db": -49.17, "amplitude_vpp": 0.3567, "idd_ma": 0.0835},
+    "ss_hot": {"hd3_dbc": -70.41, "hd9_dbc": -51.36, "thd_db": -51.29, "amplitude_vpp": 0.2681, "idd_ma": 0.0712},
+    "ff_cold": {"hd3_dbc": -66.83, "hd9_dbc": -47.58, "thd_db": -47.44, "amplitude_vpp": 0.4452, "idd_ma": 0.1023},
+}
+STARTUP_PERIODS = {"tt": 1, "ss_hot": 3, "ff_cold": 2}
+
+# Set the predictions apart from the figures and from each other
+PREDICTION = {
+    "tt": {"hd3_dbc": -60.11, "hd9_dbc": -49.52, "thd_db": -49.46, "amplitude_vpp": 0.3484, "supply_ma": 0.1162},
+    "ss_hot": {"hd3_dbc": -62.33, "hd9_dbc": -51.52, "thd_db": -51.63, "amplitude_vpp": 0.2563, "supply_ma": 0.0949},
+    "ff_cold": {"hd3_dbc": -58.55, "hd9_dbc": -47.07, "thd_db": -47.01, "amplitude_vpp": 0.4407, "supply_ma": 0.1402},
+}
+SPEC_YIELD_SHARE = 0.9
+SPEC_YIELD_INTERVAL = (0.8, 0.97)
+
+ROWS = (("HD3", "hd3_dbc", "hd3_dbc", "{:.2f}"), ("HD9", "hd9_dbc", "hd9_dbc", "{:.2f}"),
+        ("THD", "thd_db", "thd_db", "{:.2f}"), ("amplitude", "amplitude_vpp", "amplitude_vpp", "{:.4f}"),
+        ("supply current", "idd_ma", "supply_ma", "{:.4f}"))
+STOP = {"tone": "2.7u", "startup": "6.5u", "mc": "1.95u", "bias_startup": "1.1m"}
+SHOWN_STOP = {"tone": "2.7 us", "startup": "6.5 us", "mc": "1.95 us", "bias_startup": "1.1 ms"}
+WINDOW_PERIODS = {"tone": 2, "startup": 12, "mc": 1}
+LEAST_SFDR = 41.25
+OTHER_FAILING_SFDR = 43.5
+
+
+def sfdr_samples(least_first):
+    # Place the least SFDR first or last, and a second failing sample between
+    values = [48.0 + 0.05 * index for index in range(SAMPLES)]
+    values[17] = OTHER_FAILING_SFDR
+    values[0 if least_first else -1] = LEAST_SFDR
+    return values
+
+
+def write_run(folder, stop, wall, post=None):
+    # Write a deck, a log and a post log, then date them
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(f"* {folder.parent.name} testbench of tonegen\n.control\ntran 0.1n {stop} 0 0.5n\n"
+                    f"write {folder.parent.name}.raw\n.endc\n.end\n")
+    log = folder / "run.log"
+    log.write_text("Circuit: * constructed run\nDoing analysis at TEMP = 27.000000\n")
+    os.utime(deck, (START, START))
+    os.utime(log, (START + wall, START + wall))
+    if post is not None:
+        (folder / "post.log").write_text(post)
+    return folder
+
+
+def figure_lines(bench, values):
+    lines = [f"fft: {bench} run {bench}.raw, {WINDOW_PERIODS[bench]} period window"]
+    return "\n".join(lines + [f"{name} = {value:.6g}" for name, value in values.items()]) + "\n"
+
+
+def tone_post(corner):
+    values = {"thd_db": TONE[corner]["thd_db"], "sfdr_dbc": -TONE[corner]["hd9_dbc"], "dc_mv": 0.0137,
+              "amplitude_vpp": TONE[corner]["amplitude_vpp"], "hd2_dbc": -89.68,
+              "hd3_dbc": TONE[corner]["hd3_dbc"], "hd5_dbc": -109.62, "hd7_dbc": -89.08,
+              "hd9_dbc": TONE[corner]["hd9_dbc"], "idd_ma": TONE[corner]["idd_ma"]}
+    return figure_lines("tone", values)
+
+
+def build_folder(root, least_first=True, bias_walls=(30, 50), tone_walls=(10, 20, 60)):
+    # Lay out spec/<bench>/<run> as signoff run leaves it
+    print(f"building a run folder in {root}: least SFDR {'first' if least_first else 'last'}, "
+          f"bias_startup walls {bias_walls} s, tone walls {tone_walls} s")
+    spec = root / "spec"
+    for corner, wall in zip(CORNERS, tone_walls):
+        write_run(spec / "tone" / corner, STOP["tone"], wall, tone_post(corner))
+        startup = {f"period{index}_vpp": 0.3567 for index in range(1, 13)}
+        startup["startup_periods"] = STARTUP_PERIODS[corner]
+        write_run(spec / "startup" / corner, STOP["startup"], 40, figure_lines("startup", startup))
+    for index, sfdr in enumerate(sfdr_samples(least_first), start=1):
+        values = {"thd_db": -sfdr + 0.06, "sfdr_dbc": sfdr, "hd9_dbc": -sfdr, "sfdr_pass": int(sfdr >= 45)}
+        write_run(spec / "mc" / f"tt_vdd_1.62_sample_{index:02d}", STOP["mc"], 7 if index == 9 else 5,
+                  figure_lines("mc", values))
+    for index, wall in enumerate(bias_walls, start=1):
+        write_run(spec / "bias_startup" / f"ss_hot_temp_-40_run_{index}", STOP["bias_startup"], wall)
+    return root
+
+
+def write_design(folder, changes=None, drop_keys=(), drop_sections=()):
+    # Copy the committed design file, set the given keys and leave out the rest
+    if changes is None:
+        changes = {f"prediction.{corner}": PREDICTION[corner] for corner in CORNERS}
+        changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE,
+                                 "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
+    lines = []
+    section = ""
+    for line in DESIGN.read_text().splitlines():
+        if line.startswith("["):
+            section = line.strip().strip("[]")
+            if section in drop_sections:
+                continue
+            lines.append(line)
+            lines += [f"{key} = {value!r}" for key, value in changes.get(section, {}).items()]
+            continue
+        key = line.split("=")[0].strip() if "=" in line else None
+        if section in drop_sections or key in changes.get(section, {}) or (section, key) in drop_keys:
+            continue
+        lines.append(line)
+    path = folder / "sky130_characterise.toml"
+    path.write_text("\n".join(lines) + "\n")
+    tomllib.loads(path.read_text())
+    return path
+
+
+def characterise_main(folder, design):
+    # Call the entry point and keep its two streams apart from the progress lines
+    print(f"running: python -m cinch_tone.characterise {folder} {design}")
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = characterise.main([str(folder), str(design)])
+    print(out.getvalue() + err.getvalue() + f"exit status {code}")
+    return code, out.getvalue(), err.getvalue()
+
+
+def tables(text):
+    # Split the three markdown tables into header and rows
+    found = []
+    for block in text.strip().split("\n\n"):
+        lines = block.splitlines()
+        cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
+        assert set(lines[1]) <= {"|", "-"}, f"line {lines[1]!r} is not a markdown rule"
+        found.append((cells[0], {row[0]: dict(zip(cells[0], row)) for row in cells[2:]}))
+    return found
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    return build_folder(tmp_path / "run")
+
+
+@pytest.fixture
+def design(tmp_path):
+    return write_design(tmp_path)
+
+
+# Read correct runs
+@pytest.mark.parametrize("least_first", [True, False], ids=["least_first", "least_last"])
+def test_tables_hold_figures_and_predictions(tmp_path, least_first):
+    bias_walls = (30, 50) if least_first else (50, 30)
+    tone_walls = (10, 20, 60) if least_first else (60, 20, 10)
+    folder = build_folder(tmp_path / "run", least_first, bias_walls, tone_walls)
+    code, out, err = characterise_main(folder, write_design(tmp_path))
+    assert code == 0, err
+    corners, yields, times = tables(out)
+
+    # Check each corner column
+    header, rows = corners
+    assert header == ["quantity", "unit"] + [f"{corner} {source}" for corner in CORNERS for source in ("sim", "tool")]
+    for label, simulated, predicted, style in ROWS:
+        for corner in CORNERS:
+            assert rows[label][f"{corner} sim"] == style.format(TONE[corner][simulated]), (label, corner)
+            assert rows[label][f"{corner} tool"] == style.format(PREDICTION[corner][predicted]), (label, corner)
+    for corner in CORNERS:
+        assert rows["start-up"][f"{corner} sim"] == str(STARTUP_PERIODS[corner])
+    print("corner table: every figure and prediction in its own column")
+
+    # Check the yield against 38 of 40
+    header, rows = yields
+    sfdr = sfdr_samples(least_first)
+    low, high = yield_model.clopper_pearson(38, 40)
+    simulated = rows["simulated"]
+    assert simulated["passed"] == "38/40"
+    assert simulated["yield %"] == "95.0"
+    assert simulated["95% interval %"] == f"{100 * low:.1f} to {100 * high:.1f}"
+    assert simulated["SFDR mean dBc"] == f"{statistics.mean(sfdr):.2f}"
+    assert simulated["SFDR sigma dB"] == f"{statistics.stdev(sfdr):.3f}"
+    assert simulated["SFDR least dBc"] == f"{LEAST_SFDR:.2f}"
+    assert rows["tool"]["yield %"] == "90.0"
+    assert rows["tool"]["95% interval %"] == "80.0 to 97.0"
+    print(f"yield table: 38/40, interval {100 * low:.1f} to {100 * high:.1f} %, least SFDR {LEAST_SFDR} dBc")
+
+    # Check the wall and simulated times
+    header, rows = times
+    assert header == ["bench", "runs", "simulated", "wall s, mean", "wall s, longest", "core-s"]
+    expected = {"tone": ("3", "30", "60", "90"), "startup": ("3", "40", "40", "120"),
+                "mc": ("40", "5", "7", "202"), "bias_startup": ("2", "40", "50", "80")}
+    for bench, (runs, mean, longest, total) in expected.items():
+        row = rows[bench]
+        assert [row["runs"], row["simulated"], row["wall s, mean"], row["wall s, longest"], row["core-s"]] \
+            == [runs, SHOWN_STOP[bench], mean, longest, total], bench
+    print("time table: bias_startup 30 s and 50 s give 40, 50 and 80; tone 2.7 us, bias_startup 1.1 ms")
+
+
+def test_entry_point_refuses_a_missing_spec_folder(tmp_path):
+    command = [sys.executable, "-m", "cinch_tone.characterise", str(tmp_path), str(write_design(tmp_path))]
+    print("running: " + " ".join(command))
+    done = subprocess.run(command, cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
+                          capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1
+    assert "characterise: error:" in done.stderr and "spec not found" in done.stderr
+    assert done.stdout == ""
+
+
+# Refuse broken runs and design files
+def remove(path):
+    def change(folder):
+        (folder / path).unlink()
+    return change
+
+
+def write(path, text, append=False):
+    def change(folder):
+        target = folder / path
+        target.write_text((target.read_text() if append else "") + text)
+    return change
+
+
+def replace(path, old, new):
+    def change(folder):
+        target = folder / path
+        text = target.read_text()
+        assert old in text, f"{target} has no {old!r}"
+        target.write_text(text.replace(old, new))
+    return change
+
+
+def write_deck(path, text):
+    # Keep the deck's date so that only its text changes
+    def change(folder):
+        target = folder / path
+        stamp = target.stat().st_mtime
+        target.write_text(text)
+        os.utime(target, (stamp, stamp))
+    return change
+
+
+def clear_bench(bench):
+    def change(folder):
+        for run in (folder / "spec" / bench).iterdir():
+            shutil.rmtree(run)
+    return change
+
+
+def remove_bench(bench):
+    def change(folder):
+        shutil.rmtree(folder / "spec" / bench)
+    return change
+
+
+def remove_spec(folder):
+    shutil.rmtree(folder / "spec")
+
+
+def log_before_deck(folder):
+    os.utime(folder / "spec/tone/tt/run.log", (START - 1, START - 1))
+
+
+TONE_TT = "spec/tone/tt/post.log"
+MC_FIRST = "spec/mc/tt_vdd_1.62_sample_01"
+HEAD = "* tone testbench of tonegen\n.control\n"
+REFUSED_RUNS = {
+    "missing_spec_folder": (remove_spec, "spec not found"),
+    "missing_corner_post_log": (remove("spec/tone/ss_hot/post.log"), "ss_hot/post.log not found"),
+    "garbled_line": (write(TONE_TT, "Traceback (most recent call last):\n", append=True), "is not a figure"),
+    "line_without_spaces": (write(TONE_TT, "hd9_dbc=-49.2\n", append=True), "is not a figure"),
+    "non_numeric_value": (replace(TONE_TT, "hd9_dbc = -49.22", "hd9_dbc = -49.22dB"), "is not a number"),
+    "nan_value": (replace(TONE_TT, "thd_db = -49.17", "thd_db = nan"), "thd_db is not finite"),
+    "infinite_value": (replace(TONE_TT, "amplitude_vpp = 0.3567", "amplitude_vpp = inf"),
+                       "amplitude_vpp is not finite"),
+    "no_figure": (write(TONE_TT, "fft: tone run tone.raw, 2 period window\n"), "holds no figure"),
+    "post_script_error_only": (write(TONE_TT, "fft: tone run tone.raw, 2 period window\n"
+                                              "fft: error: tone.raw holds no v(outp)\n"), "holds no figure"),
+    "tone_without_hd3": (replace(TONE_TT, "hd3_dbc = -68.07\n", ""), "has no hd3_dbc"),
+    "startup_without_periods": (write("spec/startup/ff_cold/post.log", "period1_vpp = 0.5\n"),
+                                "has no startup_periods"),
+    "sfdr_pass_half": (replace(f"{MC_FIRST}/post.log", "sfdr_pass = 0", "sfdr_pass = 0.5"), "neither 0 nor 1"),
+    "sfdr_pass_two": (replace(f"{MC_FIRST}/post.log", "sfdr_pass = 0", "sfdr_pass = 2"), "neither 0 nor 1"),
+    "mc_without_sfdr": (write(f"{MC_FIRST}/post.log", "sfdr_pass = 1\n"), "has no sfdr_dbc"),
+    "deck_without_tran": (write_deck("spec/tone/tt/run.sp", HEAD + ".endc\n.end\n"), "holds 0 tran lines"),
+    "deck_with_two_trans": (write_deck("spec/tone/tt/run.sp", HEAD + "tran 0.1n 2.7u\ntran 0.1n 2.7u\n.endc\n"),
+                            "holds 2 tran lines"),
+    "stop_time_not_a_number": (write_deck("spec/tone/tt/run.sp", HEAD + "tran 0.1n 2.7x\n.endc\n"),
+                               "is not a SPICE number"),
+    "missing_run_log": (remove("spec/startup/tt/run.log"), "run.log not found"),
+    "log_older_than_deck": (log_before_deck, "is older than"),
+    "mc_stops_differ": (write_deck(f"{MC_FIRST}/run.sp", HEAD + "tran 0.1n 2.95u\n.endc\n"),
+                        "stop at different times"),
+    "bench_without_run": (clear_bench("bias_startup"), "holds no run"),
+    "missing_bench": (remove_bench("bias_startup"), "bias_startup not found"),
+}
+
+
+@pytest.mark.parametrize("name", REFUSED_RUNS)
+def test_refuses_a_broken_run(run_folder, design, name):
+    change, message = REFUSED_RUNS[name]
+    print(f"breaking the run folder: {name}")
+    change(run_folder)
+    code, out, err = characterise_main(run_folder, design)
+    assert code == 1
+    assert "characterise: error:" in err and message in err, err
+    assert out == ""
+
+
+REFUSED_DESIGNS = {
+    "without_ss_hot": ({"drop_sections": ("prediction.ss_hot",)}, "no [prediction.ss_hot] table"),
+    "without_spec_yield_share": ({"drop_keys": (("prediction", "spec_yield_share"),)}, "lacks spec_yield_share"),
+    "short_yield_interval": ({"changes_prediction": {"spec_yield_interval": [0.8]}}, "spec_yield_interval"),
+    "without_ff_cold_hd9": ({"drop_keys": (("prediction.ff_cold", "hd9_dbc"),)}, "[prediction.ff_cold] has no hd9_dbc"),
+    "without_prediction": ({"drop_sections": ("prediction", "prediction.tt", "prediction.tt_low",
+                                              "prediction.ss_hot", "prediction.ff_cold")}, "no [prediction] table"),
+}
+
+
+def refused_design(folder, drop_sections=(), drop_keys=(), changes_prediction=None):
+    changes = {f"prediction.{corner}": dict(PREDICTION[corner]) for corner in CORNERS}
+    changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE, "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
+    changes["prediction"].update(changes_prediction or {})
+    for section, key in drop_keys:
+        changes[section].pop(key, None)
+    return write_design(folder, changes, drop_keys, drop_sections)
+
+
+@pytest.mark.parametrize("name", REFUSED_DESIGNS)
+def test_refuses_a_broken_design(tmp_path, run_folder, name):
+    options, message = REFUSED_DESIGNS[name]
+    print(f"breaking the design file: {name}")
+    code, out, err = characterise_main(run_folder, refused_design(tmp_path, **options))
+    assert code == 1
+    assert "characterise: error:" in err and message in err, err
+    assert out == ""
+
+
+# List the misses
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason=("design/sky130.toml has no hd3_dbc in [prediction.tt], [prediction.ss_hot] or "
+                           "[prediction.ff_cold] (design/sg13g2.toml has it), so characterise exits 1 with "
+                           "'[prediction.tt] has no hd3_dbc' on every SKY130 run"))
+def test_committed_design_holds_every_prediction():
+    predictions = tomllib.loads(DESIGN.read_text())["prediction"]
+    missing = [f"[prediction.{corner}] {key}" for corner in CORNERS for _, _, _, key, _ in characterise.TONE_ROWS
+               if key not in predictions.get(corner, {})]
+    print(f"{DESIGN.name}: missing {missing or 'nothing'}")
+    assert not missing
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason=("a post.log with hd9_dbc = -49.22 and then hd9_dbc = -30 is read as -30.00 without an "
+                           "error; the later line silently wins"))
+def test_refuses_a_repeated_figure(run_folder, design):
+    write(TONE_TT, "hd9_dbc = -30\n", append=True)(run_folder)
+    code, out, err = characterise_main(run_folder, design)
+    assert code == 1 and "characterise: error:" in err
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason=("spec_yield_share = 1.5 is printed as a 150.0 % yield beside the simulation instead of "
+                           "being refused"))
+def test_refuses_a_share_past_one(tmp_path, run_folder):
+    path = refused_design(tmp_path, changes_prediction={"spec_yield_share": 1.5})
+    code, out, err = characterise_main(run_folder, path)
+    assert code == 1 and "characterise: error:" in err
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason=("hd9_dbc = \"-49.52\" (a string) in [prediction.tt] raises ValueError out of str.format, "
+                           "a traceback rather than 'characterise: error:'"))
+def test_refuses_a_prediction_that_is_text(tmp_path, run_folder):
+    changes = {f"prediction.{corner}": dict(PREDICTION[corner]) for corner in CORNERS}
+    changes["prediction.tt"]["hd9_dbc"] = "-49.52"
+    changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE, "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
+    code, out, err = characterise_main(run_folder, write_design(tmp_path, changes))
+    assert code == 1 and "characterise: error:" in err
