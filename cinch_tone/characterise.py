@@ -48,6 +48,8 @@ def read_figures(path):
             raise CharacteriseError(f"{path} line {number}: {match.group(2)!r} is not a number") from None
         if not math.isfinite(value):
             raise CharacteriseError(f"{path} line {number}: {match.group(1)} is not finite")
+        if match.group(1) in values:
+            raise CharacteriseError(f"{path} line {number}: {match.group(1)} is printed twice")
         values[match.group(1)] = value
     if not values:
         raise CharacteriseError(f"{path} holds no figure")
@@ -57,7 +59,10 @@ def read_figures(path):
 def figure(values, name, path):
     if name not in values:
         raise CharacteriseError(f"{path} has no {name}")
-    return values[name]
+    value = values[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharacteriseError(f"{path}: {name} = {value!r} is not a finite number")
+    return value
 
 
 def spice_number(text):
@@ -143,11 +148,15 @@ def yield_rows(spec, design):
     share = yield_model.share_of(passes)
     prediction = design.get("prediction", {})
     try:
-        predicted = float(prediction["spec_yield_share"])
-        low, high = (float(value) for value in prediction["spec_yield_interval"])
+        predicted = figure(prediction, "spec_yield_share", "[prediction]")
+        low, high = (figure({"bound": value}, "bound", "[prediction] spec_yield_interval")
+                     for value in prediction["spec_yield_interval"])
     except (KeyError, TypeError, ValueError):
         raise CharacteriseError("the design file's [prediction] lacks spec_yield_share or spec_yield_interval") \
             from None
+    if not 0 <= low <= predicted <= high <= 1:
+        raise CharacteriseError(f"the design file's yield {predicted:g} and interval {low:g} to {high:g} are not "
+                                "shares in order")
     return [
         ["simulated", f"{share.passed}/{share.samples}", f"{100 * share.share:.1f}",
          f"{100 * share.low:.1f} to {100 * share.high:.1f}", f"{np.mean(sfdr):.2f}", f"{np.std(sfdr, ddof=1):.3f}"

@@ -346,11 +346,7 @@ def test_refuses_a_broken_design(tmp_path, run_folder, name):
     assert out == ""
 
 
-# List the misses
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=("design/sky130.toml has no hd3_dbc in [prediction.tt], [prediction.ss_hot] or "
-                           "[prediction.ff_cold] (design/sg13g2.toml has it), so characterise exits 1 with "
-                           "'[prediction.tt] has no hd3_dbc' on every SKY130 run"))
+# Hold the committed design and refused predictions
 def test_committed_design_holds_every_prediction():
     predictions = tomllib.loads(DESIGN.read_text())["prediction"]
     missing = [f"[prediction.{corner}] {key}" for corner in CORNERS for _, _, _, key, _ in characterise.TONE_ROWS
@@ -359,27 +355,18 @@ def test_committed_design_holds_every_prediction():
     assert not missing
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=("a post.log with hd9_dbc = -49.22 and then hd9_dbc = -30 is read as -30.00 without an "
-                           "error; the later line silently wins"))
 def test_refuses_a_repeated_figure(run_folder, design):
     write(TONE_TT, "hd9_dbc = -30\n", append=True)(run_folder)
     code, out, err = characterise_main(run_folder, design)
     assert code == 1 and "characterise: error:" in err
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason=("spec_yield_share = 1.5 is printed as a 150.0 % yield beside the simulation instead of "
-                           "being refused"))
 def test_refuses_a_share_past_one(tmp_path, run_folder):
     path = refused_design(tmp_path, changes_prediction={"spec_yield_share": 1.5})
     code, out, err = characterise_main(run_folder, path)
     assert code == 1 and "characterise: error:" in err
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason=("hd9_dbc = \"-49.52\" (a string) in [prediction.tt] raises ValueError out of str.format, "
-                           "a traceback rather than 'characterise: error:'"))
 def test_refuses_a_prediction_that_is_text(tmp_path, run_folder):
     changes = {f"prediction.{corner}": dict(PREDICTION[corner]) for corner in CORNERS}
     changes["prediction.tt"]["hd9_dbc"] = "-49.52"
