@@ -3,7 +3,7 @@ Design review
 
 The plan of the generator was reviewed before any design work, by reviewers who had only the requirements and the plan. Each row below is a fault that a review showed with a failing case, the fix now in the plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. The runs named in the last column are listed in the sizing guide, section "Transistor checks".
+Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. The runs named in the last column are listed in the sizing guide, section "Transistor checks", except run K1, the sign-off of the SKY130 schematic, which the characterisation report describes.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,17 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - A 1.5% load resistor mismatch gives a differential DC term near -40 dBc, so about half of the Monte Carlo samples fail SFDR with a clean spectrum.
      - serious
      - SFDR runs over harmonics 2 to 25 without the DC bin, DC is printed as dc_mv, the yield model draws load mismatch, and the loads are sized for sigma(dR/R) of 0.5% or less.
-     - ``tests/test_fft.py::test_dc_is_reported_apart_from_sfdr`` for the FFT, ``tests/test_yield_model.py::test_load_mismatch_adds_only_dc`` for the yield model, and the load sizes for 0.5% in the Pelgrom report; the mc bench is not built yet (``cinch:bench:mc``)
+     - ``tests/test_fft.py::test_dc_is_reported_apart_from_sfdr`` for the FFT, ``tests/test_yield_model.py::test_load_mismatch_adds_only_dc`` for the yield model, the load sizes for 0.5% in the Pelgrom report, and the mc bench, which prints dc_mv apart from SFDR (run K1 of the characterisation report: 40 of 40 samples pass, SFDR 49.06 dBc the least, on the schematic)
    * - R2
      - ngspice's linearize returns 501 points over two periods, and the extra point alone reads HD2 at -51.5 dBc and THD at -46.9 dB on an exact staircase.
      - serious
      - The FFT takes exactly 250 samples a period, sampled at t0 + n x 2 ns, and refuses any other length.
-     - ``tests/test_fft.py::test_window_of_wrong_length_fails``, ``tests/test_fft.py::test_linearized_file_fails`` and ``tests/test_spectrum.py::test_staircase_through_two_isolated_poles``; the ngspice deck of an ideal staircase waits for the benches (``cinch:bench:tone``)
+     - ``tests/test_fft.py::test_window_of_wrong_length_fails``, ``tests/test_fft.py::test_linearized_file_fails`` ``tests/test_spectrum.py::test_staircase_through_two_isolated_poles``, and ``tests/test_bench_post.py::test_staircase_matches_spectrum_module``, an ngspice deck of an ideal 5/8/8/5 staircase read by the post script, every harmonic within 0.02 dB of the spectrum module
    * - R3
      - A bias of (VDD - VGS)/R and the slow, hot RC product bring the amplitude to 0.215 to 0.22 Vpp at ss_hot, within 1 dB of the 0.2 Vpp limit before extraction.
      - serious
      - A VGS-referenced bias with a start-up circuit, a per-corner amplitude table in the tool with extracted capacitance, and tt centred between the extremes.
-     - ``tests/test_sizing.py::test_corner_amplitudes_against_ngspice`` and the per-corner amplitude table of ``cinch-tone size`` at tool level; the tone bench at the three corners is not built yet (``cinch:bench:tone``)
+     - ``tests/test_sizing.py::test_corner_amplitudes_against_ngspice`` the per-corner amplitude table of ``cinch-tone size`` at tool level, and the tone bench at the three corners (run K1: 0.2626 Vpp at ss_hot on the schematic); the extracted netlist waits for the tonegen layout
    * - R4
      - The second filter capacitor loads the first section, so HD9 reaches -44.6 dBc at SKY130 ff_cold with C2/C1 = 0.5, and a model of two isolated poles is off by up to 7 dB.
      - serious
@@ -48,17 +48,17 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - The plan's CI budget comes to 170 to 210 core-minutes for both kits, which does not fit 60 minutes on two cores.
      - serious
      - Benches are bounded by period count, both open-leg faults share one cut build, and simulated time is cut until a run pinned to two cores ends within 60 minutes.
-     - not built yet (``cinch:ci:two_core_budget``)
+     - the bench times of run K1 in the characterisation report, the first measured line (about 31 core-minutes for the SKY130 schematic); the run on two cores is not timed yet (``cinch:ci:two_core_budget``)
    * - R8
      - Feeding phase 3 from the next counter stage moves it by a flop delay only, so the skip_retiming fault is not caught.
      - minor
      - The fault feeds the switch driver from the D input of its retiming flop, so phase 3 leads by one clock.
-     - not built yet (``cinch:fault:sky130:skip_retiming``)
+     - the fault skip_retiming of ``signoff/tonegen_sky130.toml`` (run K1: THD -27.57 to -24.07 dB on the schematic, caught by spec:thd); its layout half waits for the tonegen layout (``cinch:fault:sky130:skip_retiming``)
    * - R9
      - The mean of i(vdd) is negative in ngspice, so the supply current row passes a lone maximum only by its sign.
      - minor
      - idd_ma is printed as the positive current drawn.
-     - not built yet (``cinch:bench:tone``)
+     - ``tests/test_benches.py::test_supply_current_against_hand_sum`` (0.0840 mA against a hand sum of 0.0840 mA at tt) and ``tests/test_bench_post.py::test_staircase_matches_spectrum_module`` (an 18 kOhm load reads 0.1 mA)
    * - R10
      - On a T/10 grid the 9th harmonic is an image of the fundamental, so cancelling 3, 5, 7 and 9 forces every weight to zero.
      - minor
@@ -78,7 +78,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - Every bench ramps the supply in 0.2 us, and 50 fF of coupling into a bias node then injects about 0.3 uA, enough to lift the bias loop out of its zero-current state. A dead start-up circuit passes every row, while a supply that rises in 1 ms on a chip leaves the bias at zero and gives no tone. No run covers the slow, cold corner where leakage helps least.
      - serious
      - The bias gets its own start-up bench on the extracted netlist, with a 1 ms supply ramp, the clock stopped, ss at -40 °C and 0.9 times nominal supply, and the bias current must reach its normal value.
-     - a first look on the SKY130 schematic in run B1 (``python -m cinch_tone.bias_bench``); the bench under sign-off is not built yet (``cinch:bench:bias_startup``)
+     - the row bias_startup of ``signoff/tonegen_sky130.toml`` (run K1: 1.000 of the operating point's current on the schematic) and run B1; on the extracted netlist it waits for the tonegen layout (``tonegen_sky130:spec:bias_startup``)
    * - T1
      - Every group has one 2/0.5 um switch whatever its unit count. On SG13G2 the tails of the 8-unit groups sit 35 mV lower, their units carry 0.43% less current, and HD3 of the extracted adder reads -65.7 dBc against the tool's -67.6 dBc (SKY130 0.9 dB apart).
      - serious
@@ -103,7 +103,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - After a 0.2 us supply ramp the SKY130 bias loop fell into a relaxation cycle. The first run of ``tests/test_tonegen.py``, at commit b912412, read 0.3247 against the tool's 0.3484 Vpp, and a rerun of its deck with the bias nodes saved (not kept) showed X swinging from 0.51 to 0.84 V about every 35 ns and the 5-unit group's current moving by 18% peak to peak. In scratch runs of the start-up at the four corners (not kept), the start-up pull-down sank 8 to 20 times the loop current, so its kick overshot, the Miller capacitor then dragged the amplifier off, and X fell below the start-up threshold, which lay only 90 to 140 mV under the operating point. Started from its operating point, the loop was stable, so the loop gain and the step run could not show it.
      - serious
      - The start-up pull-down is held at 1.5 to 5.4 uA, below the loop current at every corner, and its threshold on X sits 150 to 230 mV under the operating point (the same scratch runs). The loop itself stays conditionally stable, which the pull-down's size now guards.
-     - ``tests/test_bias.py::test_cell_settles_after_supply_ramps`` (0.2 us and 1 ms ramps at the four corners and at ss, -40 °C, 1.62 V, static and with the adder switching), run B1, and run G1 (0.3492 against 0.3484 Vpp)
+     - ``tests/test_bias.py::test_cell_settles_after_supply_ramps`` (0.2 us and 1 ms ramps at the four corners and at ss, -40 °C, 1.62 V, static and with the adder switching), run B1, run G1 (0.3492 against 0.3484 Vpp) and the tone bench of run K1
 
 Parts already covered
 ---------------------
@@ -126,8 +126,12 @@ The steering adder, built on both kits, and the other SKY130 cells are covered a
      - ``tests/test_flop_timing.py::test_driver_crosses_high`` at 1.8 and 1.62 V
    * - the bias loop settles after a supply ramp at every corner
      - ``tests/test_bias.py``
-   * - tonegen gives a tone at tt on the schematic
-     - ``tests/test_tonegen.py`` (run G1)
+   * - tonegen meets THD, amplitude, supply current and start-up on the schematic at tt, ss_hot and ff_cold, the SFDR yield over 40 samples and the bias start-up at ss, -40 °C
+     - the benches of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K1)
+   * - the FFT post script reads the figures the spectrum module gives, and refuses a missing or garbled run, a window of the wrong length and a missing threshold
+     - ``tests/test_bench_post.py``
+   * - the planted faults third_units and skip_retiming fail THD
+     - the faults of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K1)
    * - a closed p+ guard ring on VSS around every transistor of the adder
      - ``tests/test_guard_ring.py`` on drawn cases, ``tests/test_guard_ring_built.py`` on the built layout and damaged copies of it
    * - DRC, LVS and extraction of the adder

@@ -1,4 +1,4 @@
-# Tone bench supply current
+# Tone bench at tt
 import csv
 import pathlib
 import shutil
@@ -19,6 +19,8 @@ FLOPS = 9
 OXIDE_FF_PER_UM2 = 8.32
 CLOCK_PHASES = ("CKB", "CKI")
 HAND_TOLERANCE = 0.25
+AMPLITUDE_TOLERANCE = 0.01
+THD_TOLERANCE_DB = 1.0
 
 pytestmark = pytest.mark.built
 
@@ -41,8 +43,10 @@ def hand_sum_ua(values):
     return {"steered": steered, "loop": loop, "sink": sink, "digital": digital}
 
 
-def simulated_supply_ma(folder):
+@pytest.fixture(scope="module")
+def tone_at_tt(tmp_path_factory):
     # Run the tone bench at tt through signoff
+    folder = tmp_path_factory.mktemp("tone") / "sim"
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     if not (ROOT / "build" / KIT / "benches" / "tone.spice").is_file():
@@ -53,13 +57,18 @@ def simulated_supply_ma(folder):
     print(done.stdout[-2000:])
     assert done.returncode == 0, done.stderr[-2000:]
 
-    # Read the supply row
+    # Read the rows at tt
     table = folder / "spec" / "values.csv"
     assert table.is_file(), f"signoff sim wrote no {table}"
     with table.open() as handle:
-        rows = [row for row in csv.DictReader(handle) if row["row"] == "supply_current" and row["where"] == "tt"]
-    assert len(rows) == 1, f"{table} holds {len(rows)} supply_current rows at tt"
-    return float(rows[0]["value"])
+        rows = [row for row in csv.DictReader(handle) if row["where"] == "tt"]
+    values = {}
+    for row in rows:
+        assert row["row"] not in values, f"{table} holds {row['row']} twice at tt"
+        values[row["row"]] = float(row["value"])
+    for name in ("thd", "amplitude", "supply_current"):
+        assert name in values, f"{table} holds no {name} row at tt"
+    return values
 
 
 def test_hand_sum_counts_every_branch():
@@ -70,12 +79,30 @@ def test_hand_sum_counts_every_branch():
     assert 0 < parts["digital"] < parts["loop"] < parts["steered"]
 
 
-def test_supply_current_against_hand_sum(tmp_path):
+def test_supply_current_against_hand_sum(tone_at_tt):
     values = design.load(ROOT / "design" / f"{KIT}.toml")
     parts = hand_sum_ua(values)
     hand_ma = sum(parts.values()) * 1e-3
-    simulated = simulated_supply_ma(tmp_path / "sim")
+    simulated = tone_at_tt["supply_current"]
     print(f"benches: idd_ma {simulated:.4f} simulated, {hand_ma:.4f} by the hand sum "
           f"({100 * (simulated / hand_ma - 1):+.1f}%)")
     assert simulated > 0
     assert abs(simulated / hand_ma - 1) <= HAND_TOLERANCE
+
+
+# List the miss
+# The tool's SKY130 ngspice runs leave out the kit's spinit (set ngbehavior=hsa), which signoff loads.
+@pytest.mark.xfail(strict=True, reason="the tool predicts 0.3484 Vpp at tt and the tone bench reads 0.3567 Vpp "
+                                       "(+2.4%); the tool's SKY130 runs leave out set ngbehavior=hsa")
+def test_amplitude_against_the_tool(tone_at_tt):
+    expected = design.load(ROOT / "design" / f"{KIT}.toml")["prediction"]["tt"]
+    simulated = tone_at_tt["amplitude"]
+    print(f"benches: {simulated:.4f} Vpp simulated, {expected['amplitude_vpp']:.4f} Vpp by the tool "
+          f"({100 * (simulated / expected['amplitude_vpp'] - 1):+.2f}%)")
+    assert abs(simulated / expected["amplitude_vpp"] - 1) <= AMPLITUDE_TOLERANCE
+
+
+def test_thd_against_the_tool(tone_at_tt):
+    expected = design.load(ROOT / "design" / f"{KIT}.toml")["prediction"]["tt"]
+    print(f"benches: THD {tone_at_tt['thd']:.2f} dB simulated, {expected['thd_db']:.2f} dB by the tool")
+    assert abs(tone_at_tt["thd"] - expected["thd_db"]) <= THD_TOLERANCE_DB

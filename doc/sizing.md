@@ -232,7 +232,7 @@ These runs check the sizes on the drawn cells, at transistor level, against the 
 | E1 | `make extract`, then `python3 -m pytest -s -m built tests/test_adder_extracted.py` | the extracted adder of each kit with its reference (the drawn bias cell on SKY130), ideal phases and the ideal ladder of the design file, at tt |
 | B1 | `python -m cinch_tone.bias_bench design/sky130.toml` | the SKY130 bias cell at the four corners: operating point, loop gain, a 50 mV supply step, start-up and settling after 0.2 us and 1 ms supply ramps |
 | C1 | `python3 -m pytest -s -m built tests/test_counter.py` | the SKY130 johnson_counter at tt from each of its 22 illegal states |
-| G1 | `make netlist`, then `python3 -m pytest -s -m built tests/test_tonegen.py` | the SKY130 tonegen schematic at tt, with the supply ramped in 0.2 us and EN high, over five periods |
+| G1 | `make netlist`, then `python3 -m pytest -s -m built tests/test_tonegen.py` at commit 31d85d5 (the tone bench of the characterisation report has since taken its place) | the SKY130 tonegen schematic at tt, with the supply ramped in 0.2 us and EN high, over five periods |
 
 Run E1 holds HD3 within 1 dB and the amplitude within 1% of the tool on both kits.
 
