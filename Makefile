@@ -33,7 +33,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
 netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice) \
-	$(foreach cell,$(SIMULATED_$(kit)),build/$(kit)/$(cell).sim.spice)) benches
+	$(foreach cell,$(SIMULATED_$(kit)),build/$(kit)/sim/$(cell).spice)) benches
 
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES_$(kit)),build/$(kit)/benches/$(bench).spice))
 
@@ -56,19 +56,12 @@ build/$(1)/%.spice: build/$(1)/xschem/written
 # Netlist a cell for simulation as well
 # The LVS netlist gives a grouped device m but no mult, and the kit scales each device's mismatch by
 # 1/sqrt(W L mult), so a group of m units would draw the spread of one.
-build/$(1)/%.sim.spice: build/$(1)/xschem/written
-	PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(1)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o build/$(1) -N $$*.sim.spice build/$(1)/xschem/$$*.sch
-	grep -q '^\.subckt $$* ' $$@
+build/$(1)/sim/%.spice: build/$(1)/xschem/written cinch_tone/netlist.py
+	$(PYTHON) -m cinch_tone.netlist $(1) build/$(1)/xschem/$$*.sch --folder build/$(1)/sim
 
 # Netlist each testbench as a plain deck, leaving the cells to signoff
-build/$(1)/benches/%.spice: benches/$(1)/%.sch build/$(1)/xschem/written
-	mkdir -p build/$(1)/benches
-	PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(1)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory' \
-	    -o build/$(1)/benches -N $$*.full.spice $$<
-	{ echo "* $$* testbench of tonegen, netlisted by xschem from $$<"; \
-	  sed -n '2,/^\*\*\.ends/p' build/$(1)/benches/$$*.full.spice; echo ".end"; } > $$@
-	grep -q '^xdut ' $$@
+build/$(1)/benches/%.spice: benches/$(1)/%.sch build/$(1)/xschem/written cinch_tone/netlist.py
+	$(PYTHON) -m cinch_tone.netlist $(1) $$< --folder build/$(1)/benches --bench $(CURDIR)/build/$(1)/xschem
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_netlists,$(kit))))
 

@@ -96,9 +96,7 @@ def enable_time(columns, path):
     rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
     if rising.size != 1:
         raise PostError(f"{path}: EN has {rising.size} rising edges, not a single rising edge")
-    index = rising[0]
-    fraction = (level - enable[index - 1]) / (enable[index] - enable[index - 1])
-    return time[index - 1] + fraction * (time[index] - time[index - 1])
+    return ngspice.crossing(time, enable, level, -math.inf, True)
 
 
 def tone_figures(columns, path, periods):

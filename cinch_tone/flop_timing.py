@@ -10,6 +10,7 @@ import numpy as np
 from cinch_tone import arguments, corners, logic, ngspice, paths, pelgrom, schematic
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
+from cinch_tone.ngspice import crossing
 from cinch_tone.table import print_table
 
 SAMPLES = 40
@@ -172,17 +173,6 @@ def read_vectors(path, names):
     if missing:
         raise TimingError(f"{path} holds no vector {missing[0]}")
     return table[:, 0], {name: table[:, columns[name.lower()]] for name in names}
-
-
-def crossing(time_points, values, level, after, rising):
-    # Interpolate the first crossing after a time
-    above = values >= level
-    changes = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time_points[1:] > after))[0]
-    if len(changes) == 0:
-        return None
-    index = changes[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return float(time_points[index] + fraction * (time_points[index + 1] - time_points[index]))
 
 
 def clock_delays(time_points, vectors, names, vdd):

@@ -99,6 +99,17 @@ def read_table(path):
     return names, table
 
 
+def crossing(time_points, values, level, after, rising):
+    # Interpolate the first crossing after a time
+    above = values >= level
+    changes = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time_points[1:] > after))[0]
+    if len(changes) == 0:
+        return None
+    index = changes[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time_points[index] + fraction * (time_points[index + 1] - time_points[index]))
+
+
 def read_raw(path, expected, swept):
     names, table = read_table(path)
     leading = 1 if swept else 0

@@ -31,22 +31,16 @@ def test_replica_takes_the_switch_density():
     assert bias.instance_sizes(sizes)["MREP"]["W"] == pytest.approx(expected)
 
 
-def test_missing_reference_units_fails():
-    values = dict(design.load(DESIGN)["bias"])
-    del values["reference_units"]
-    with pytest.raises(SizingError, match="reference_units"):
-        bias.cell_sizes(values, design.load(DESIGN)["adder"])
-
-
 def test_schematic_refuses_another_kit():
     with pytest.raises(SizingError, match="not a SKY130 design"):
         bias_cell.design_sizes(ROOT / "design" / "sg13g2.toml")
 
 
-def test_missing_cell_size_fails():
+@pytest.mark.parametrize("key", ["reference_units", "shifter_l_um"])
+def test_missing_cell_size_fails(key):
     values = dict(design.load(DESIGN)["bias"])
-    del values["shifter_l_um"]
-    with pytest.raises(SizingError, match="shifter_l_um"):
+    del values[key]
+    with pytest.raises(SizingError, match=key):
         bias.cell_sizes(values, design.load(DESIGN)["adder"])
 
 

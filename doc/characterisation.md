@@ -53,7 +53,7 @@ The mc bench runs 40 mismatch samples at tt and 1.62 V, with seeds that signoff 
 
 The tool's yield lies inside the interval of the simulated one. SFDR is set by HD9 in every sample, so the spread of SFDR says little about mismatch. The study of predicted against simulated yield, with the spread of each harmonic, is not run yet.
 
-The schematic is simulated from `build/sky130/tonegen.sim.spice`, the netlist that keeps each grouped device's `mult`. The kit scales each device's mismatch by 1/sqrt(W L mult), and the LVS netlist gives only `m`, so a group of 5 or 8 units drawn from it carries the mismatch of a single unit. An earlier run on the LVS netlist (commit 8981327) gave an SFDR sigma of 0.064 dB against 0.080 dB here, with the same 40 of 40.
+The schematic is simulated from `build/sky130/sim/tonegen.spice`, the netlist that keeps each grouped device's `mult`. The kit scales each device's mismatch by 1/sqrt(W L mult), and the LVS netlist gives only `m`, so a group of 5 or 8 units drawn from it carries the mismatch of a single unit. An earlier run on the LVS netlist (commit 8981327) gave an SFDR sigma of 0.064 dB against 0.080 dB here, with the same 40 of 40.
 
 ## Bias start-up
 
