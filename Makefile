@@ -22,7 +22,7 @@ SIMULATED_sg13g2 :=
 # Testbenches on each kit
 BENCHES_sky130 := tone startup mc bias_startup
 BENCHES_sg13g2 :=
-WRITER := cinch_tone/schematic.py cinch_tone/placement.py cinch_tone/design.py
+WRITER := cinch_tone/cells/schematic.py cinch_tone/cells/placement.py cinch_tone/design.py
 
 .PHONY: all setup netlist benches layout extract test check-built signoff clean
 .SECONDARY:
@@ -45,7 +45,7 @@ extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
 define kit_netlists
 build/$(1)/xschem/written: design/$(1).toml $(wildcard xschem/$(1)/*.sch xschem/$(1)/*.sym) $(WRITER)
 	mkdir -p build/$(1)/xschem $(HOME)/.xschem
-	$(PYTHON) -m cinch_tone.schematic design/$(1).toml $(wildcard xschem/$(1)/*.sch) --folder build/$(1)/xschem
+	$(PYTHON) -m cinch_tone.cells.schematic design/$(1).toml $(wildcard xschem/$(1)/*.sch) --folder build/$(1)/xschem
 	touch $$@
 
 build/$(1)/%.spice: build/$(1)/xschem/written
@@ -56,18 +56,18 @@ build/$(1)/%.spice: build/$(1)/xschem/written
 # Netlist a cell for simulation as well
 # The LVS netlist gives a grouped device m but no mult, and the kit scales each device's mismatch by
 # 1/sqrt(W L mult), so a group of m units would draw the spread of one.
-build/$(1)/sim/%.spice: build/$(1)/xschem/written cinch_tone/netlist.py
-	$(PYTHON) -m cinch_tone.netlist $(1) build/$(1)/xschem/$$*.sch --folder build/$(1)/sim
+build/$(1)/sim/%.spice: build/$(1)/xschem/written cinch_tone/cells/netlist.py
+	$(PYTHON) -m cinch_tone.cells.netlist $(1) build/$(1)/xschem/$$*.sch --folder build/$(1)/sim
 
 # Netlist each testbench as a plain deck, leaving the cells to signoff
-build/$(1)/benches/%.spice: benches/$(1)/%.sch build/$(1)/xschem/written cinch_tone/netlist.py
-	$(PYTHON) -m cinch_tone.netlist $(1) $$< --folder build/$(1)/benches --bench $(CURDIR)/build/$(1)/xschem
+build/$(1)/benches/%.spice: benches/$(1)/%.sch build/$(1)/xschem/written cinch_tone/cells/netlist.py
+	$(PYTHON) -m cinch_tone.cells.netlist $(1) $$< --folder build/$(1)/benches --bench $(CURDIR)/build/$(1)/xschem
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_netlists,$(kit))))
 
-build/%/steering_adder_params.tcl: design/%.toml cinch_tone/placement.py cinch_tone/adder_layout.py
+build/%/steering_adder_params.tcl: design/%.toml cinch_tone/cells/placement.py cinch_tone/cells/adder_layout.py
 	mkdir -p build/$*
-	$(PYTHON) -m cinch_tone.placement design/$*.toml --tcl $@
+	$(PYTHON) -m cinch_tone.cells.placement design/$*.toml --tcl $@
 
 build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_adder.tcl layout/steering_adder.tcl
 	cd build/$* && PDK=$(PDK_$*) CINCH_PARAMS=steering_adder_params.tcl CINCH_GDS=steering_adder.gds \

@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from cinch_tone import fft, ngspice, spectrum
+from cinch_tone.kits import ngspice
+from cinch_tone.model import fft, spectrum
 
 WINDOW_PERIODS = {"tone": 2, "mc": 1, "startup": 12}
 MAX_PERIODS = 1000

@@ -1,2 +1,1 @@
 # cinch-tone sizing tool
-__version__ = "0.1.0"

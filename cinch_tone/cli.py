@@ -6,28 +6,28 @@ import os
 import sys
 
 from cinch_tone import arguments
-from cinch_tone import weights as weights_module
+from cinch_tone.model import weights as weights_module
 from cinch_tone.table import print_table
 
 COMMANDS = {
     "weights": "exact weights, integer allocation and residual harmonics",
-    "predict": "harmonics from duty-cycle, phase and weight errors (cinch_tone.spectrum)",
-    "placement": "common-centroid map of the unit array (cinch_tone.placement)",
-    "write": "write design sizes into the cells' schematics (cinch_tone.schematic)",
-    "pelgrom": "fit mismatch coefficients from ngspice Monte Carlo (cinch_tone.pelgrom)",
-    "corners": "characterise loads, capacitors and bias at the specification's corners (cinch_tone.corners)",
-    "yield": "predict SFDR and THD yield by Monte Carlo on the spectrum model (cinch_tone.yield_model)",
-    "size": "size unit sources, bias, retiming flops and RC ladder against the design targets (cinch_tone.sizing)",
+    "predict": "harmonics from duty-cycle, phase and weight errors (cinch_tone.model.spectrum)",
+    "placement": "common-centroid map of the unit array (cinch_tone.cells.placement)",
+    "write": "write design sizes into the cells' schematics (cinch_tone.cells.schematic)",
+    "pelgrom": "fit mismatch coefficients from ngspice Monte Carlo (cinch_tone.kits.pelgrom)",
+    "corners": "characterise loads, capacitors and bias at the specification's corners (cinch_tone.kits.corners)",
+    "yield": "predict SFDR and THD yield by Monte Carlo on the spectrum model (cinch_tone.sizing.yield_model)",
+    "size": "size unit sources, bias, retiming flops and RC ladder against the design targets (cinch_tone.sizing.size)",
 }
 
 DISPATCH = {
-    "predict": "cinch_tone.spectrum",
-    "placement": "cinch_tone.placement",
-    "write": "cinch_tone.schematic",
-    "pelgrom": "cinch_tone.pelgrom",
-    "corners": "cinch_tone.corners",
-    "yield": "cinch_tone.yield_model",
-    "size": "cinch_tone.sizing",
+    "predict": "cinch_tone.model.spectrum",
+    "placement": "cinch_tone.cells.placement",
+    "write": "cinch_tone.cells.schematic",
+    "pelgrom": "cinch_tone.kits.pelgrom",
+    "corners": "cinch_tone.kits.corners",
+    "yield": "cinch_tone.sizing.yield_model",
+    "size": "cinch_tone.sizing.size",
 }
 
 

@@ -13,6 +13,10 @@ class DesignError(ValueError):
     pass
 
 
+class SizingError(ValueError):
+    pass
+
+
 def read_toml(path, description, error_class):
     if not str(path).strip():
         raise error_class(f"the {description} name is empty; give a path")

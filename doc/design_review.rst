@@ -97,7 +97,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
    * - T4
      - A 40-sample Monte Carlo of the smallest retiming flop at 1.08 V gives 7.2 ps on the SG13G2 falling edge and 7.6 ps rise-fall, against the tool's 4.6 ps estimate (SKY130 3.4 against 3.8 ps).
      - minor
-     - The sizing step takes the edge spread from the flop's own Monte Carlo, recorded for each kit by ``python -m cinch_tone.flop_timing --kit <kit> --write``. The project's run of the drawn flop with its driver load gives 12.05 ps on SKY130 and 7.87 ps on SG13G2 (runs F1 and F2), so the unit was sized again against three times those figures.
+     - The sizing step takes the edge spread from the flop's own Monte Carlo, recorded for each kit by ``python -m cinch_tone.characterise.flop_timing --kit <kit> --write``. The project's run of the drawn flop with its driver load gives 12.05 ps on SKY130 and 7.87 ps on SG13G2 (runs F1 and F2), so the unit was sized again against three times those figures.
      - ``tests/test_flop_timing.py::test_estimate_against_the_monte_carlo``, which reruns the SKY130 Monte Carlo and holds it within 2% of the recorded figures
    * - T5
      - After a 0.2 us supply ramp the SKY130 bias loop fell into a relaxation cycle. The first run of ``tests/test_tonegen.py``, at commit b912412, read 0.3247 against the tool's 0.3484 Vpp, and a rerun of its deck with the bias nodes saved (not kept) showed X swinging from 0.51 to 0.84 V about every 35 ns and the 5-unit group's current moving by 18% peak to peak. In scratch runs of the start-up at the four corners (not kept), the start-up pull-down sank 8 to 20 times the loop current, so its kick overshot, the Miller capacitor then dragged the amplifier off, and X fell below the start-up threshold, which lay only 90 to 140 mV under the operating point. Started from its operating point, the loop was stable, so the loop gain and the step run could not show it.

@@ -2,7 +2,7 @@
 
 # Read sizes, map and geometry
 # The kit script defines nfet and tap_strip before it sources this file. geo() and the pitches
-# come from cinch_tone.adder_layout, so edit them there and not here.
+# come from cinch_tone.cells.adder_layout, so edit them there and not here.
 source $::env(CINCH_PARAMS)
 units microns
 set gds_out $::env(CINCH_GDS)

@@ -4,7 +4,11 @@ import re
 
 import pytest
 
-from cinch_tone import adder_op, bias_cell, corners, design, fft, ngspice, spectrum
+from cinch_tone import design
+from cinch_tone.cells import bias_cell
+from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.model import fft, spectrum
+from cinch_tone.sizing import adder_op
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -58,22 +62,20 @@ def ladder_lines(parts):
 def check_deck(kit_name, loaded, netlist_path):
     kit = corners.kit_setup(kit_name)
     specified = corners.read_corners_of_specification(kit)["tt"]
-    cards, label = corners.model_cards(kit, specified)
     vdd = kit["supply"]
     sizes = adder_op.design_sizes(loaded)
     if kit_name in adder_op.DRAWN_BIAS:
         sizes["cell"] = bias_cell.spice_lines(kit, bias_cell.design_sizes(ROOT / "design" / f"{kit_name}.toml"))
     reference = float(loaded["bias"]["current_ua"]) * 1e-6
     ports = ports_of(netlist_path.read_text(), "steering_adder")
-    lines = [f"* cinch-tone extracted steering adder, {label}, ideal drive and ladder", *cards,
-             f".include {netlist_path}", f".temp {specified['temp']:g}",
-             ".options reltol=1e-6 abstol=1e-15 vntol=1e-9", f"vdd vdd 0 {vdd:g}", "vss VSS 0 0"]
+    lines = setup.header(kit, "cinch-tone extracted steering adder, ideal drive and ladder", specified)
+    lines += [f".include {netlist_path}", ".options reltol=1e-6 abstol=1e-15 vntol=1e-9", f"vdd vdd 0 {vdd:g}", "vss VSS 0 0"]
     lines += adder_op.bias_lines(kit, sizes, reference, "vdd")
     lines.append("xadder " + " ".join("vbias" if port == "VBIAS" else port for port in ports) + " steering_adder")
     lines += drive_lines(len(sizes["allocation"]), vdd, spectrum.PERIOD)
     lines += ladder_lines(loaded["filter"])
     stop = PERIODS * spectrum.PERIOD
-    lines += [".control", "set num_threads=1", "set filetype=ascii", "save v(OUTP) v(OUTN)",
+    lines += setup.control_start() + ["save v(OUTP) v(OUTN)",
               f"tran 0.1n {stop:g} 0 0.5n", "write out.raw", "quit", ".endc", ".end"]
     return kit, "\n".join(lines) + "\n"
 

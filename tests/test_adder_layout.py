@@ -9,7 +9,8 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from cinch_tone import adder_layout, design
+from cinch_tone import design
+from cinch_tone.cells import adder_layout
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -51,7 +52,7 @@ def build(kit, design_path, folder):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH, so the adder cannot be built")
     params = folder / "steering_adder_params.tcl"
-    result = run([sys.executable, "-m", "cinch_tone.placement", design_path, "--tcl", params], ROOT)
+    result = run([sys.executable, "-m", "cinch_tone.cells.placement", design_path, "--tcl", params], ROOT)
     assert result.returncode == 0, f"placement failed on {design_path}"
     pdk, magicrc = KITS[kit]
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=pdk, CINCH_PARAMS=params.name,
@@ -159,6 +160,6 @@ def test_unknown_kit(tmp_path):
     # Refuse a design file of an unknown kit
     path = tmp_path / "nokit.toml"
     path.write_text(committed_design("sky130").read_text().replace('kit = "sky130"', 'kit = "nokit"', 1))
-    result = run([sys.executable, "-m", "cinch_tone.placement", path, "--tcl", tmp_path / "params.tcl"], ROOT)
+    result = run([sys.executable, "-m", "cinch_tone.cells.placement", path, "--tcl", tmp_path / "params.tcl"], ROOT)
     assert result.returncode == 1
     assert f"placement: error: {message}" in result.stderr.splitlines()

@@ -9,7 +9,8 @@ import time as clock
 import numpy as np
 import pytest
 
-from cinch_tone import fft, ngspice, spectrum
+from cinch_tone.kits import ngspice
+from cinch_tone.model import fft, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "fft.py"

@@ -6,7 +6,9 @@ import subprocess
 
 import pytest
 
-from cinch_tone import design, logic, spectrum
+from cinch_tone import design
+from cinch_tone.cells import logic
+from cinch_tone.model import spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = "sky130"

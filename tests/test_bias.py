@@ -6,8 +6,12 @@ import pathlib
 import numpy as np
 import pytest
 
-from cinch_tone import bias, bias_bench, bias_cell, corners, design
-from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
+from cinch_tone import design
+from cinch_tone.cells import bias_cell
+from cinch_tone.characterise import bias_bench
+from cinch_tone.kits import corners
+from cinch_tone.sizing import bias
+from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, SizingError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130.toml"
@@ -16,8 +20,8 @@ DESIGN = ROOT / "design" / "sky130.toml"
 def test_committed_schematic_follows_design():
     sizes = bias_cell.design_sizes(DESIGN)
     text = (ROOT / "xschem" / "sky130" / "bias.sch").read_text()
-    print(f"bias: {len(bias.instance_sizes(sizes))} sized instances")
-    assert bias_cell.schematic_text(sizes) == text, "run cinch_tone.bias_cell on design/sky130.toml"
+    print(f"bias: {len(bias_cell.instance_sizes(sizes))} sized instances")
+    assert bias_cell.schematic_text(sizes) == text, "run cinch_tone.cells.bias_cell on design/sky130.toml"
 
 
 def test_replica_takes_the_switch_density():
@@ -28,7 +32,7 @@ def test_replica_takes_the_switch_density():
     loaded = design.load(DESIGN)
     expected = bias.replica_width(loaded["bias"]["reference_units"], loaded["adder"]["allocation"],
                                   loaded["adder"]["switch_w_um"])
-    assert bias.instance_sizes(sizes)["MREP"]["W"] == pytest.approx(expected)
+    assert bias_cell.instance_sizes(sizes)["MREP"]["W"] == pytest.approx(expected)
 
 
 def test_schematic_refuses_another_kit():
@@ -41,13 +45,13 @@ def test_missing_cell_size_fails(key):
     values = dict(design.load(DESIGN)["bias"])
     del values[key]
     with pytest.raises(SizingError, match=key):
-        bias.cell_sizes(values, design.load(DESIGN)["adder"])
+        bias_cell.cell_sizes(values, design.load(DESIGN)["adder"])
 
 
 def test_negative_cell_size_fails():
     values = dict(design.load(DESIGN)["bias"], mirror_w_um=-32.0)
     with pytest.raises(SizingError, match="mirror_w_um = -32.0 is not a positive size"):
-        bias.cell_sizes(values, design.load(DESIGN)["adder"])
+        bias_cell.cell_sizes(values, design.load(DESIGN)["adder"])
 
 
 def curve(threshold, where="test diode"):

@@ -11,7 +11,8 @@ import tomllib
 
 import pytest
 
-from cinch_tone import characterise, yield_model
+from cinch_tone.characterise import tables as characterise
+from cinch_tone.sizing import yield_model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sky130.toml"
@@ -129,7 +130,7 @@ def write_design(folder, changes=None, drop_keys=(), drop_sections=()):
 
 def characterise_main(folder, design):
     # Call the entry point and keep its two streams apart from the progress lines
-    print(f"running: python -m cinch_tone.characterise {folder} {design}")
+    print(f"running: python -m cinch_tone.characterise.tables {folder} {design}")
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
         code = characterise.main([str(folder), str(design)])
@@ -207,7 +208,7 @@ def test_tables_hold_figures_and_predictions(tmp_path, least_first):
 
 
 def test_entry_point_refuses_a_missing_spec_folder(tmp_path):
-    command = [sys.executable, "-m", "cinch_tone.characterise", str(tmp_path), str(write_design(tmp_path))]
+    command = [sys.executable, "-m", "cinch_tone.characterise.tables", str(tmp_path), str(write_design(tmp_path))]
     print("running: " + " ".join(command))
     done = subprocess.run(command, cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
                           capture_output=True, text=True)

@@ -79,16 +79,16 @@ def test_garbled_command_lines_exit_non_zero(case):
 
 
 def test_predict_without_spectrum_module_fails(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "cinch_tone.spectrum", None)
+    monkeypatch.setitem(sys.modules, "cinch_tone.model.spectrum", None)
     status = cli.main(["predict", "--help"])
     error = capsys.readouterr().err
     print(f"predict without module: status {status}, {error.strip()}")
     assert status != 0
-    assert "cinch_tone.spectrum cannot be loaded" in error
+    assert "cinch_tone.model.spectrum cannot be loaded" in error
 
 
 def test_predict_without_main_fails(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "cinch_tone.spectrum", types.ModuleType("cinch_tone.spectrum"))
+    monkeypatch.setitem(sys.modules, "cinch_tone.model.spectrum", types.ModuleType("cinch_tone.model.spectrum"))
     status = cli.main(["predict"])
     error = capsys.readouterr().err
     print(f"predict without main: status {status}, {error.strip()}")
@@ -99,14 +99,14 @@ def test_predict_without_main_fails(monkeypatch, capsys):
 @pytest.mark.parametrize("returned, expected", [(0, 0), (None, 0), (3, 3), ("spectrum failed", 1), (True, 1)])
 def test_predict_passes_arguments_and_status(monkeypatch, capsys, returned, expected):
     seen = []
-    stand_in = types.ModuleType("cinch_tone.spectrum")
+    stand_in = types.ModuleType("cinch_tone.model.spectrum")
 
     def main(argv):
         seen.append(argv)
         return returned
 
     stand_in.main = main
-    monkeypatch.setitem(sys.modules, "cinch_tone.spectrum", stand_in)
+    monkeypatch.setitem(sys.modules, "cinch_tone.model.spectrum", stand_in)
     status = cli.main(["predict", "--allocation", "8,13,13,8"])
     print(f"predict returning {returned!r}: status {status}, {capsys.readouterr().err.strip()}")
     assert seen == [["--allocation", "8,13,13,8"]]
@@ -114,13 +114,13 @@ def test_predict_passes_arguments_and_status(monkeypatch, capsys, returned, expe
 
 
 def test_predict_stand_in_that_exits(monkeypatch):
-    stand_in = types.ModuleType("cinch_tone.spectrum")
+    stand_in = types.ModuleType("cinch_tone.model.spectrum")
 
     def main(argv):
         raise SystemExit(2)
 
     stand_in.main = main
-    monkeypatch.setitem(sys.modules, "cinch_tone.spectrum", stand_in)
+    monkeypatch.setitem(sys.modules, "cinch_tone.model.spectrum", stand_in)
     assert cli.main(["predict", "--bad"]) == 2
 
 

@@ -9,7 +9,7 @@ import tomllib
 
 import pytest
 
-from cinch_tone import corners
+from cinch_tone.kits import corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS = ROOT / "cinch_tone" / "kits"
@@ -148,8 +148,8 @@ def test_small_run_reproduces_tt(kit, tmp_path):
 
 def test_nokit_fails_with_plain_message():
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    print("running: python3 -m cinch_tone.corners --kit nokit")
-    done = subprocess.run([sys.executable, "-m", "cinch_tone.corners", "--kit", "nokit"], cwd=ROOT,
+    print("running: python3 -m cinch_tone.kits.corners --kit nokit")
+    done = subprocess.run([sys.executable, "-m", "cinch_tone.kits.corners", "--kit", "nokit"], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60)
     print(done.stdout, done.stderr)
     assert done.returncode == 1

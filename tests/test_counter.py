@@ -4,7 +4,8 @@ import time
 
 import pytest
 
-from cinch_tone import flop_timing, logic
+from cinch_tone.cells import logic
+from cinch_tone.characterise import flop_timing
 
 KIT = "sky130"
 VDD = 1.8
@@ -70,10 +71,10 @@ def test_garbled_sample_fails():
         logic.recovery_clocks([logic.LEGAL[0]])
 
 
-def run_state(netlist, library, state, work, reset_ns=None):
+def run_state(netlist, state, work, reset_ns=None):
     # Run one illegal start
     kit = flop_timing.kit_setup(KIT)
-    deck = logic.counter_deck(library, netlist, state, VDD, reset_ns=reset_ns)
+    deck = logic.counter_deck(kit, netlist, state, VDD, reset_ns=reset_ns)
     raw = flop_timing.run_ngspice(kit, work / f"{logic.state_text(state)}_{'reset' if reset_ns else 'run'}", deck)
     time_points, vectors = flop_timing.read_vectors(raw, [f"v(q{stage})" for stage in range(1, 6)])
     states = logic.sampled_states(time_points, vectors, VDD)
@@ -85,13 +86,11 @@ def recoveries(tmp_path_factory):
     # Netlist the counter and run the 22 starts, three at a time
     work = tmp_path_factory.mktemp("counter")
     netlist = flop_timing.netlist_cell(KIT, "johnson_counter", work / "netlist")
-    kit = flop_timing.kit_setup(KIT)
-    library = [f".lib {kit['root'] / path} {section}" for path, section in flop_timing.TYPICAL[KIT]]
     started = time.monotonic()
     results = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(run_state, netlist, library, state, work): state for state in ILLEGAL}
-        futures[pool.submit(run_state, netlist, library, RESET_START, work, RESET_NS)] = "reset"
+        futures = {pool.submit(run_state, netlist, state, work): state for state in ILLEGAL}
+        futures[pool.submit(run_state, netlist, RESET_START, work, RESET_NS)] = "reset"
         for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
             state = futures[future]
             try:

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from cinch_tone import fft
+from cinch_tone.model import fft
 
 SAMPLES = fft.SAMPLES_PER_PERIOD
 OMEGA = 2 * math.pi / (SAMPLES * fft.SAMPLE_STEP)

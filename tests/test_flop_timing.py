@@ -6,7 +6,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from cinch_tone import flop_timing, mismatch, pelgrom
+from cinch_tone.characterise import flop_timing
+from cinch_tone.kits import pelgrom
+from cinch_tone.sizing import mismatch
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.62
@@ -136,7 +138,7 @@ def test_flop_facts_match_the_design_files():
 @pytest.mark.built
 def test_estimate_against_the_monte_carlo(tmp_path):
     # Run 40 SKY130 flops at the low supply
-    recorded = tomllib.loads(flop_timing.kit_file("sky130").read_text())["delay"]
+    recorded = tomllib.loads(pelgrom.flop_file("sky130").read_text())["delay"]
     estimate = flop_timing.read_design("sky130")["flop"]["edge_estimate_ps"]
     found = flop_timing.edge_spread("sky130", VDD, work=tmp_path)
     sigma = found.edge_sigma_ps

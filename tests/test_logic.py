@@ -5,7 +5,8 @@ import re
 import pytest
 
 from cinch_tone import design as design_file
-from cinch_tone import flop_timing, logic
+from cinch_tone.cells import logic
+from cinch_tone.characterise import flop_timing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "xschem" / "sky130"

@@ -1,7 +1,7 @@
 # Simulation netlister tests
 import pytest
 
-from cinch_tone import netlist, schematic
+from cinch_tone.cells import netlist, schematic
 
 BENCH = """** sch_path: /somewhere/tone.sch
 **.subckt tone

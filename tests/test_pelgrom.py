@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from cinch_tone import ngspice, pelgrom
+from cinch_tone.kits import ngspice, pelgrom
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from cinch_tone import placement
+from cinch_tone.cells import placement
 
 
 @pytest.mark.parametrize("allocation", [

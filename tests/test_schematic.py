@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from cinch_tone import schematic
+from cinch_tone.cells import schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KITS = ["sky130", "sg13g2"]

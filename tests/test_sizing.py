@@ -13,11 +13,14 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from cinch_tone import cli, corners, sizing, spectrum, targets, unit_source
-from cinch_tone.bias import Bias, pick_bias
-from cinch_tone.ladder import Capacitor, Filter, Resistor, hd9_dbc, judge_ladder, low_rc_corner
-from cinch_tone.switch import PREFERRED_SWITCH, pick_switch
+from cinch_tone import cli
 from cinch_tone import kit as kits
+from cinch_tone.kits import corners
+from cinch_tone.model import spectrum
+from cinch_tone.sizing import device_law, size as sizing, targets, unit_source
+from cinch_tone.sizing.bias import Bias, pick_bias
+from cinch_tone.sizing.ladder import Capacitor, Filter, Resistor, hd9_dbc, judge_ladder, low_rc_corner
+from cinch_tone.sizing.switch import PREFERRED_SWITCH, pick_switch
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -165,7 +168,7 @@ def test_section_ratio_just_past_the_target(ratio, refused):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_device_law_meets_the_pelgrom_check(kit):
-    _, _, laws = sizing.load_inputs(kit)
+    _, _, laws = device_law.load_inputs(kit)
     with (ROOT / "tests" / "cases" / f"pelgrom_check_{kit}.csv").open() as handle:
         row = next(entry for entry in csv.DictReader(handle) if entry["device"] == kits.FACTS[kit]["nmos"])
     current = float(row["current_ua"]) * 1e-6

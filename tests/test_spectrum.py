@@ -11,7 +11,7 @@ import pytest
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from cinch_tone import fft, spectrum
+from cinch_tone.model import fft, spectrum
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = spectrum.PERIOD

@@ -7,7 +7,7 @@ import tomllib
 import pytest
 import sympy
 
-from cinch_tone import weights
+from cinch_tone.model import weights
 
 CASES = pathlib.Path(__file__).parent / "cases" / "weights_refused.toml"
 

@@ -8,7 +8,9 @@ import pytest
 from scipy import stats
 from scipy.optimize import brentq
 
-from cinch_tone import pelgrom, spectrum, yield_model
+from cinch_tone.kits import pelgrom
+from cinch_tone.model import spectrum
+from cinch_tone.sizing import yield_model
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = spectrum.PERIOD

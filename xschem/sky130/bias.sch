@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bias: VGS of MBIAS across RBIAS, mirrored into a reference held at the switch tails' voltage} -60 -560 0 0 0.4 0.4 {}
-T {Drawn by cinch_tone.bias_cell.schematic_text from its device table; sizes by cinch-tone write} -60 -520 0 0 0.25 0.25 {}
+T {Drawn by cinch_tone.cells.bias_cell.schematic_text from its device table; sizes by cinch-tone write} -60 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP0
 L=1
 W=32

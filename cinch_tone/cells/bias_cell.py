@@ -1,7 +1,51 @@
 # Bias cell topology
 from cinch_tone import design as design_file
-from cinch_tone.bias import cell_sizes, instance_sizes
-from cinch_tone.targets import SizingError
+from cinch_tone.design import SizingError
+
+# Set the drawn cell
+# The level shifter runs at the kit's shortest L because its short-channel threshold is about 80 mV
+# below that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
+SHIFTER_LENGTH_UM = {"sky130": 0.15, "sg13g2": 0.13}
+
+# Keep the start-up kick below the loop current
+# A pull-down on G much stronger than the loop current drives X past its operating point, and the
+# Miller capacitor then drags node A down with the falling X until the loop latches off, so the
+# start-up fires again. The pull-down is therefore held at 1.5 to 5.4 uA over the corners, and the
+# sense device and the weak load put the threshold on X 150 to 230 mV under the operating point.
+CELL_PARTS = {
+    "amplifier_w_um": 3.0, "amplifier_l_um": 8.0,
+    "mirror_w_um": 32.0, "mirror_l_um": 1.0,
+    "shifter_w_um": 20.0, "shifter_fingers": 4,
+    "sink_units": 1,
+    "miller_side_um": 25.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
+    "hold_side_um": 20.0,
+    "start_pull_w_um": 0.5, "start_pull_l_um": 20.0,
+    "start_sense_w_um": 8.0, "start_sense_l_um": 1.0,
+    "start_load_w_um": 0.5, "start_load_l_um": 20.0,
+}
+
+# Map instances to size keys
+# Each entry gives the design-file keys of W, L and the count (mult, MF or segments); the
+# reference, the sink and the replica take the unit and switch sizes of [adder].
+CELL_INSTANCES = {
+    "MBIAS": {"W": "device_w_um", "L": "device_l_um", "mult": None},
+    "RBIAS": {"W": "r_bias_w_um", "L": "r_bias_segment_l_um", "segments": "r_bias_segments"},
+    "MAMP": {"W": "amplifier_w_um", "L": "amplifier_l_um", "mult": None},
+    "MP0": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MP1": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MP2": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MP3": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
+    "MREP": {"W": "replica_w_um", "L": "replica_l_um", "mult": None},
+    "MREF": {"W": "reference_w_um", "L": "reference_l_um", "mult": "reference_units"},
+    "MSHIFT": {"W": "shifter_w_um", "L": "shifter_l_um", "mult": "shifter_fingers"},
+    "MSINK": {"W": "reference_w_um", "L": "reference_l_um", "mult": "sink_units"},
+    "CMILLER": {"W": "miller_side_um", "L": "miller_side_um", "MF": None},
+    "RZERO": {"W": "zero_w_um", "L": "zero_l_um", "mult": None},
+    "CHOLD": {"W": "hold_side_um", "L": "hold_side_um", "MF": None},
+    "MSTART1": {"W": "start_pull_w_um", "L": "start_pull_l_um", "mult": None},
+    "MSTART2": {"W": "start_sense_w_um", "L": "start_sense_l_um", "mult": None},
+    "MSTART3": {"W": "start_load_w_um", "L": "start_load_l_um", "mult": None},
+}
 
 # Place each device and its nets
 # Transistor nets are drain, gate, source and bulk; resistor nets are P, M and bulk; capacitor nets are top and bottom.
@@ -65,7 +109,7 @@ def schematic_text(sizes):
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {Bias: VGS of MBIAS across RBIAS, mirrored into a reference held at the switch tails' voltage} "
              "-60 -560 0 0 0.4 0.4 {}",
-             "T {Drawn by cinch_tone.bias_cell.schematic_text from its device table; sizes by cinch-tone write} "
+             "T {Drawn by cinch_tone.cells.bias_cell.schematic_text from its device table; sizes by cinch-tone write} "
              "-60 -520 0 0 0.25 0.25 {}"]
     for name, kind, x, y, nets in DEVICES:
         size = instances[name]
@@ -120,3 +164,31 @@ def spice_lines(kit, sizes):
             lines.append(f"x{name} {' '.join(nets)} {models[kind]} w={size['W']:g} l={size['L']:g} "
                          f"mult={size['mult']} m={size['mult']}")
     return lines + [".ends"]
+
+
+def cell_sizes(bias_values, adder):
+    # Collect every size of the cell
+    # bias_values is [bias] of a design file; the reference and the sink take the unit size of [adder].
+    wanted = ["device_w_um", "device_l_um", "r_bias_w_um", "r_bias_segment_l_um", "r_bias_segments",
+              "shifter_l_um", "replica_w_um", "replica_l_um"] + list(CELL_PARTS)
+    try:
+        units = int(bias_values["reference_units"])
+        sizes = {key: bias_values[key] for key in wanted}
+        sizes.update(reference_units=units, reference_w_um=float(adder["unit_w_um"]),
+                     reference_l_um=float(adder["unit_l_um"]))
+    except KeyError as error:
+        raise SizingError(f"the bias cell needs {error.args[0]} from the design file") from None
+    except (TypeError, ValueError):
+        raise SizingError("the bias cell needs whole unit counts and numeric sizes in [bias] and [adder]") from None
+    for key, value in sizes.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"[bias] {key} = {value!r} is not a positive size or count")
+    return sizes
+
+
+def instance_sizes(sizes):
+    # Resolve each instance's keys
+    found = {}
+    for name, keys in CELL_INSTANCES.items():
+        found[name] = {attribute: (1 if key is None else sizes[key]) for attribute, key in keys.items()}
+    return found

@@ -8,21 +8,25 @@ import time
 
 import numpy as np
 
-from cinch_tone import (adder_op, arguments, bias_cell, corners, design, ngspice, paths, placement, report,
-                        spectrum, weights, yield_model)
+from cinch_tone import arguments, design, paths
 from cinch_tone import kit as kits
-from cinch_tone.bias import BIAS_BRANCHES, BIAS_LENGTH_UM, Bias, cell_sizes, choose_bias, design_keys
-from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY, SPEC_CORNERS
-from cinch_tone.area import area_parts
-from cinch_tone.device_law import fit_law, fit_rows
-from cinch_tone.ladder import Filter, build_filter, judge_ladder, low_rc_corner
-from cinch_tone.mismatch import (FLOPS, SAMPLES, SEED, MismatchBench, Screen, edge_sigma_estimate, flop_figures,
-                                 mismatch_failures, required_unit_sigma, screen, square_sets, tolerated_edge_sigma)
-from cinch_tone.switch import (SWITCH_CANDIDATES, group_widths, judge_headroom, pick_switch, simulate_switches,
-                               switch_headroom)
-from cinch_tone.targets import (AREA_TARGET_MM2, HEADROOM_MARGIN_V, TIMING_MARGIN, Failure, SizingError, Targets,
-                                progress)
-from cinch_tone.unit_source import UNIT_LENGTHS, UNIT_WIDTHS, Unit, choose_unit
+from cinch_tone.cells import bias_cell, placement
+from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.kits.corners import CORNER_NAMES, LOW_SUPPLY, SPEC_CORNERS
+from cinch_tone.model import spectrum, weights
+from cinch_tone.sizing import adder_op, report, yield_model
+from cinch_tone.sizing.area import area_parts
+from cinch_tone.sizing.bias import BIAS_BRANCHES, BIAS_LENGTH_UM, Bias, choose_bias, design_keys
+from cinch_tone.sizing.device_law import load_inputs
+from cinch_tone.sizing.ladder import Filter, build_filter, judge_ladder, low_rc_corner
+from cinch_tone.sizing.mismatch import (FLOPS, SAMPLES, SEED, MismatchBench, Screen, edge_sigma_estimate, flop_figures,
+                                        mismatch_failures, required_unit_sigma, screen, square_sets,
+                                        tolerated_edge_sigma)
+from cinch_tone.sizing.switch import (SWITCH_CANDIDATES, group_widths, judge_headroom, pick_switch, simulate_switches,
+                                      switch_headroom)
+from cinch_tone.sizing.targets import (AREA_TARGET_MM2, HEADROOM_MARGIN_V, TIMING_MARGIN, Failure, SizingError, Targets,
+                                       progress)
+from cinch_tone.sizing.unit_source import UNIT_LENGTHS, UNIT_WIDTHS, Unit, choose_unit
 
 CLOCK = spectrum.SLOTS / spectrum.PERIOD
 FIBONACCI_UNITS = (26, 42, 68, 110)
@@ -154,7 +158,7 @@ def size_unit(sized, kit, kit_table, laws, curves, judged, budget, offset):
     values = dict(sized.bias_keys, device_w_um=bias.width, device_l_um=BIAS_LENGTH_UM, reference_units=bias.units,
                   r_bias_w_um=bias.resistor.width, r_bias_segment_l_um=bias.resistor.segment,
                   r_bias_segments=bias.resistor.segments)
-    sized.bias_cell = cell_sizes(values, {"unit_w_um": unit.width, "unit_l_um": unit.length})
+    sized.bias_cell = bias_cell.cell_sizes(values, {"unit_w_um": unit.width, "unit_l_um": unit.length})
     sized.operating = operating_points(sized, kit_table, pathlib.Path(next(iter(curves.folders.values()))).parent)
     tt = sized.operating["tt"]["group_mv_pct"]
     progress(f"{label}: group currents at the tt operating point " + " ".join(f"{value:+.3f}%" for value in tt)
@@ -249,10 +253,7 @@ def operating_points(sized, kit_table, work):
              "switch_w_um": sized.switch_widths, "switch_l_um": sized.switch[1]}
     sizes = adder_op.op_sizes(adder, sized.bias_cell)
     if sized.kit_name in adder_op.DRAWN_BIAS:
-        try:
-            kit = ngspice.kit_setup(sized.kit_name)
-        except ngspice.SimulationError as error:
-            raise SizingError(str(error)) from None
+        kit = setup.kit_setup(sized.kit_name, SizingError)
         sizes["cell"] = bias_cell.spice_lines(kit, sized.bias_cell)
     loads = {name: sized.output_filter.r1.ohm(kit_table["corner"][name]) for name in CORNER_NAMES}
     return adder_op.operating_points(sized.kit_name, kit_table, work / "operating_point", sizes, bias.currents, loads)
@@ -273,24 +274,6 @@ def read_specification(kit_name):
     except (KeyError, TypeError, ValueError):
         raise SizingError(f"{path} lacks one of the rows thd, amplitude, supply_current, area, sfdr_yield") from None
     return specification
-
-
-def load_inputs(kit_name):
-    kits.check(kit_name, SizingError)
-    try:
-        kit = yield_model.read_kit(kit_name)
-        kit_table = corners.load(kit_name)
-    except (yield_model.YieldError, corners.CornersError) as error:
-        raise SizingError(str(error)) from None
-
-    # Fit laws and bias rows
-    laws = {name: fit_law(kit_table["run"], kit_table["corner"][name]) for name in CORNER_NAMES}
-    for name in CORNER_NAMES:
-        kit_table["corner"][name]["bias"]["rows"] = fit_rows(kit_table["run"], kit_table["corner"][name])
-    worst = max(law.worst_mv for law in laws.values())
-    if worst > 15.0:
-        raise SizingError(f"the device law misses the corner table by {worst:.1f} mV")
-    return kit, kit_table, laws
 
 
 def fibonacci_splits():

@@ -6,8 +6,10 @@ import pathlib
 import numpy as np
 
 from cinch_tone import design as design_file
-from cinch_tone import flop_timing, spectrum, yield_model
-from cinch_tone.targets import PERCENTILE, Failure, SizingError
+from cinch_tone.kits import pelgrom
+from cinch_tone.model import spectrum
+from cinch_tone.sizing import yield_model
+from cinch_tone.sizing.targets import PERCENTILE, Failure, SizingError
 
 PERIOD = spectrum.PERIOD
 HARMONICS = spectrum.HARMONICS
@@ -169,8 +171,8 @@ def flop_figures(kit_name, path=None):
     # Read the flop's Monte Carlo
     # The estimate above leaves out the flop's own clock buffers and the kit's extra mismatch of small devices,
     # so the sizing step takes the simulated spread, which flop_timing --write records for each kit.
-    path = flop_timing.kit_file(kit_name) if path is None else pathlib.Path(path)
-    remake = f"run python -m cinch_tone.flop_timing --kit {kit_name} --write"
+    path = pelgrom.flop_file(kit_name) if path is None else pathlib.Path(path)
+    remake = f"run python -m cinch_tone.characterise.flop_timing --kit {kit_name} --write"
     table = design_file.read_toml(path, "flop timing file", SizingError)
     try:
         drawn = [table["flop"][key] for key in ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um")]

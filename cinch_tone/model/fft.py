@@ -190,7 +190,7 @@ def is_number(text):
 
 def main(argv=None):
     parser = arguments.Parser(
-        prog="cinch_tone.fft",
+        prog="cinch_tone.model.fft",
         description="Coherent FFT of a differential waveform sampled at t0 + n x 2 ns, "
                     "250 samples for each 500 ns period, with a rectangular window.")
     parser.add_argument("waveform", help="text file of two columns, time in s and V(OUTP) - V(OUTN) in V")

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from cinch_tone import arguments, design as design_file, yield_model
+from cinch_tone import arguments, design as design_file
+from cinch_tone.sizing import yield_model
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 BENCHES = ("tone", "startup", "mc", "bias_startup")
@@ -202,7 +203,7 @@ def report(folder, design_path):
 
 
 def main(argv=None):
-    parser = arguments.Parser(prog="cinch_tone.characterise",
+    parser = arguments.Parser(prog="cinch_tone.characterise.tables",
                               description="Print the corner, yield and time tables of a signoff run.")
     parser.add_argument("folder", help="the run's folder, for example build/signoff/tonegen_sky130")
     parser.add_argument("design", help="the design file whose predictions stand beside the figures")

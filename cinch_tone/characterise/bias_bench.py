@@ -7,14 +7,15 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from cinch_tone import arguments, corners, ngspice, paths, schematic
+from cinch_tone import arguments, paths
 from cinch_tone import design as design_file
-from cinch_tone import bias as bias_model
-from cinch_tone.bias_cell import design_sizes, schematic_text
-from cinch_tone.ladder import Resistor
-from cinch_tone.sizing import load_inputs
-from cinch_tone.device_law import THERMAL
-from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
+from cinch_tone.cells import schematic
+from cinch_tone.cells.bias_cell import design_sizes, schematic_text
+from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.sizing import bias as bias_model
+from cinch_tone.sizing.device_law import THERMAL, load_inputs
+from cinch_tone.sizing.ladder import Resistor
+from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, SizingError
 
 LOOP_DEVICES = ("MBIAS", "MAMP", "MP0", "MP1", "MP2", "MP3", "MREP", "MREF", "MSHIFT", "MSINK")
 START_DEVICES = ("MSTART1", "MSTART2", "MSTART3")
@@ -92,14 +93,13 @@ def device_name(instance):
 
 
 def deck_head(title, kit, corner, cell):
-    cards, label = corners.model_cards(kit, corner)
-    return [f"* {title}, {label}, {corner['temp']:g} C"] + cards + [f".temp {corner['temp']:g}", cell]
+    return setup.header(kit, title, corner) + [cell]
 
 
 def operating_deck(kit, corner, cell, sizes, adder):
     lines = deck_head("cinch-tone bias operating point", kit, corner, cell)
     lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias bias"] + adder_load(sizes, adder)
-    lines += [".control", "set num_threads=1", "op"]
+    lines += setup.control_start() + ["op"]
     for instance in LOOP_DEVICES + START_DEVICES:
         name = device_name(instance)
         lines.append(f"print @{name}[id] @{name}[vds] @{name}[vdsat] @{name}[gm]")
@@ -115,7 +115,7 @@ def loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node):
                       broken(cell, instance, pin_index, node))
     lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias inj bias_open", "vinj inj 0 dc 0 ac 1"]
     lines += adder_load(sizes, adder)
-    lines += [".control", "set num_threads=1", "op", "ac dec 40 10 1e10",
+    lines += setup.control_start() + ["op", "ac dec 40 10 1e10",
               f"let gain = -v(xb.{node.lower()})/v(xb.brk)", "let magnitude = db(gain)",
               "let phase = 180/pi*cph(gain)", "meas ac unity when magnitude=0",
               "meas ac unity_phase find phase when magnitude=0", "meas ac dc_gain find magnitude at=10",
@@ -129,7 +129,7 @@ def step_deck(kit, corner, cell, sizes, adder):
     low, high = corner["vdd"], corner["vdd"] + 0.05
     lines += [f"vdd vdd 0 pwl(0 {low:g} 20u {low:g} 20.01u {high:g})", "xb vdd 0 vbias bias"]
     lines += adder_load(sizes, adder)
-    lines += [".control", "set num_threads=1", "tran 5n 60u 0 5n", "set wr_singlescale", "set wr_vecnames",
+    lines += setup.control_start() + ["tran 5n 60u 0 5n", "set wr_singlescale", "set wr_vecnames",
               "wrdata step.txt v(vbias) v(xb.x)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -163,7 +163,7 @@ def settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm=None, from_zero=
                       corner, cell)
     lines += [f"vdd vdd 0 pwl(0 0 {ramp:g} {corner['vdd']:g})", "xb vdd 0 vbias bias"] + load
     mirror, start = device_name("MP2"), device_name("MSTART1")
-    lines += [".control", "set num_threads=1", f"save v(xb.x) v(xb.st) v(vbias) @{mirror}[id] @{start}[id]",
+    lines += setup.control_start() + [f"save v(xb.x) v(xb.st) v(vbias) @{mirror}[id] @{start}[id]",
               f"tran {step:g} {stop:g} 0 {step:g}" + (" uic" if from_zero else ""), "set wr_singlescale",
               "set wr_vecnames", f"wrdata settle.txt v(xb.x) v(xb.st) v(vbias) @{mirror}[id] @{start}[id]", "quit",
               ".endc", ".end"]
@@ -173,7 +173,7 @@ def settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm=None, from_zero=
 def run(folder, text):
     # Keep the printed values in the log
     try:
-        folder = ngspice.run_kit_deck(ngspice.kit_setup("sky130"), folder, text)
+        folder = ngspice.run_kit_deck(setup.kit_setup("sky130"), folder, text)
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
     return (folder / "ngspice.log").read_text(errors="replace")

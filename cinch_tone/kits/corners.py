@@ -2,14 +2,14 @@
 import math
 import os
 import pathlib
-import re
 import sys
 import time
 
 import numpy as np
 
-from cinch_tone import arguments, design, ngspice, paths, pelgrom
+from cinch_tone import arguments, design, paths
 from cinch_tone import kit as kits
+from cinch_tone.kits import ngspice, pelgrom, setup
 from cinch_tone.table import print_table
 
 SIGNOFF_DIRECTORY = paths.ROOT / "signoff"
@@ -28,19 +28,9 @@ RAMP_SLOPE = 1e7
 TRANSIENT_STEP = 1e-9
 TRANSIENT_STOP = 100e-9
 
-# Load per corner
-#   SKY130 tt and tt_low: section tt of sky130.lib.spice.
-#   SKY130 ss_hot: section ss, with parameters_res_high, parameters_cap_high and res_high__cap_high
-#   in place of its nominal files. ff_cold: section ff with the low files in their place.
-#   SG13G2 tt and tt_low: mos_tt of cornerMOSlv.lib, res_typ of cornerRES.lib, cap_typ of cornerCAP.lib.
-#   SG13G2 ss_hot: mos_ss, res_wcs, cap_wcs. ff_cold: mos_ff, res_bcs, cap_bcs.
-# SKY130 pairs its resistor and capacitor corners only with typical transistors (sections hh and ll),
-# and the width of res_high_po follows the transistor corner's poly CD, so the process section is
-# loaded with its passive files swapped, as the project's sign-off does.
 KITS = {
     "sky130": {
         "limits": "tonegen_sky130.limits.toml",
-        "library": "libs.tech/combined/sky130.lib.spice",
         "passives": ("typ", "high", "low"),
         "capacitor": "sky130_fd_pr__cap_mim_m3_1",
         "resistor_width": 2.85,
@@ -49,7 +39,6 @@ KITS = {
     },
     "sg13g2": {
         "limits": "tonegen_sg13g2.limits.toml",
-        "folder": "libs.tech/ngspice/models",
         "passives": ("typ", "wcs", "bcs"),
         "capacitor": "cap_cmim",
         "resistor_width": 2.0,
@@ -58,7 +47,6 @@ KITS = {
     },
 }
 
-QUOTES = "\"'"
 RESISTOR_KEYS = ("ohm_per_square", "end_ohm", "reference_ohm")
 CAPACITOR_KEYS = ("ff_per_um2", "ff_per_um", "reference_ff")
 
@@ -73,14 +61,11 @@ def progress(text):
 
 def kit_setup(name):
     kits.check(name, CornersError)
-    try:
-        kit = dict(ngspice.kit_setup(name), **KITS[name])
-    except ngspice.SimulationError as error:
-        raise CornersError(str(error)) from None
+    kit = dict(setup.kit_setup(name, CornersError), **KITS[name])
     if name == "sky130":
-        library = kit["root"] / kit["library"]
+        library = kit["root"] / setup.SKY130_LIBRARY
     else:
-        library = kit["root"] / kit["folder"] / "cornerCAP.lib"
+        library = kit["root"] / setup.SG13G2_FOLDER / "cornerCAP.lib"
     if not library.is_file():
         raise CornersError(f"{library} is missing; the {kit['title']} kit is not installed")
     return kit
@@ -120,70 +105,23 @@ def read_corners_of_specification(kit, directory=SIGNOFF_DIRECTORY):
     return {name: found[name] for name in CORNER_NAMES}
 
 
-def section_cards(path, name):
-    text = path.read_text()
-    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not match:
-        raise CornersError(f"{path} has no section {name}")
-    cards = []
-    for line in match[1].splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0] == ".include":
-            cards.append(f".include {path.parent / words[1].strip(QUOTES)}")
-        elif words[0] == ".lib":
-            raise CornersError(f"section {name} of {path} calls another section, which this reader does not follow")
-        else:
-            cards.append(line)
-    return cards
-
-
-def model_cards(kit, corner):
-    if kit["name"] == "sg13g2":
-        folder = kit["root"] / kit["folder"]
-        sections = [("cornerMOSlv.lib", f"mos_{corner['process']}"), ("cornerRES.lib", f"res_{corner['res']}"),
-                    ("cornerCAP.lib", f"cap_{corner['cap']}")]
-        label = ", ".join(f"{file} {section}" for file, section in sections)
-        return [f".lib {folder / file} {section}" for file, section in sections], label
-
-    # Swap the passive files
-    library = kit["root"] / kit["library"]
-    cards = "\n".join(section_cards(library, corner["process"]))
-    label = f"sky130.lib.spice section {corner['process']}"
-    if (corner["res"] == "typ") != (corner["cap"] == "typ"):
-        raise CornersError("SKY130 moves the resistor and capacitor corners together; give both or neither")
-    if corner["res"] != "typ":
-        for nominal, chosen in [("res_nom", f"res_{corner['res']}"), ("cap_nom", f"cap_{corner['cap']}"),
-                                ("res_typical__cap_typical", f"res_{corner['res']}__cap_{corner['cap']}")]:
-            if nominal not in cards:
-                raise CornersError(f"section {corner['process']} of {library} names no file with {nominal}")
-            cards = cards.replace(nominal, chosen)
-        label += (f" with parameters_res_{corner['res']}, parameters_cap_{corner['cap']} and "
-                  f"res_{corner['res']}__cap_{corner['cap']} in place of the nominal files")
-    for line in cards.splitlines():
-        if line.startswith(".include ") and not pathlib.Path(line.split(maxsplit=1)[1]).is_file():
-            raise CornersError(f"{line.split(maxsplit=1)[1]} is missing from the {kit['title']} kit")
-    return cards.splitlines(), label
-
-
 # The deck runner reads only currents through sources named vd or vr, in an even count, so
 # every deck here measures currents through such sources, four devices a deck
-def resistor_deck(kit, cards, label, temp):
+def resistor_deck(kit, corner):
     width = kit["resistor_width"]
-    lines = [f"* cinch-tone corners {kit['name']} {kit['resistor']} W {width:g} um, {label}, {temp:g} C"]
-    lines += cards + [f".temp {temp:g}", f"vr rr 0 {pelgrom.RESISTOR_VOLTAGE:g}"]
+    lines = setup.header(kit, f"cinch-tone corners {kit['name']} {kit['resistor']} W {width:g} um", corner)
+    lines += [f"vr rr 0 {pelgrom.RESISTOR_VOLTAGE:g}"]
     for index, length in enumerate(kit["resistor_lengths"]):
         lines.append(f"vr{index} rr r{index} 0")
         lines.append(f"x{index} r{index} 0 0 {kit['resistor']} w={ngspice.spice_size(kit, width)} "
                      f"l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vr{index})" for index in range(len(kit["resistor_lengths"]))]
-    return "\n".join(lines + ngspice.control_lines(saved, "op")) + "\n"
+    return "\n".join(lines + setup.control_lines(saved, "op")) + "\n"
 
 
-def capacitor_deck(kit, cards, label, temp):
-    lines = [f"* cinch-tone corners {kit['name']} {kit['capacitor']} squares, {label}, {temp:g} C"]
-    lines += cards + [f".temp {temp:g}", ".options method=gear interp"]
+def capacitor_deck(kit, corner):
+    lines = setup.header(kit, f"cinch-tone corners {kit['name']} {kit['capacitor']} squares", corner)
+    lines += [".options method=gear interp"]
 
     # Ramp past the window
     ramp_end = 2 * TRANSIENT_STOP
@@ -194,19 +132,19 @@ def capacitor_deck(kit, cards, label, temp):
         lines.append(f"x{index} c{index} 0 {kit['capacitor']} w={size} l={size}")
     saved = [f"i(vd{index})" for index in range(len(CAPACITOR_SIDES))]
     analysis = f"tran {TRANSIENT_STEP:g} {TRANSIENT_STOP:g} 0 {TRANSIENT_STEP:g}"
-    return "\n".join(lines + ngspice.control_lines(saved, analysis)) + "\n"
+    return "\n".join(lines + setup.control_lines(saved, analysis)) + "\n"
 
 
-def bias_deck(kit, cards, label, temp):
-    lines = [f"* cinch-tone corners {kit['name']} diode-connected {kit['nmos']} L {BIAS_LENGTH:g} um, {label}, "
-             f"{temp:g} C"]
-    lines += cards + [f".temp {temp:g}", "vg g 0 0"]
+def bias_deck(kit, corner):
+    lines = setup.header(kit, f"cinch-tone corners {kit['name']} diode-connected {kit['nmos']} L {BIAS_LENGTH:g} um",
+                         corner)
+    lines += ["vg g 0 0"]
     for index, width in enumerate(BIAS_WIDTHS):
         lines.append(f"vd{index} g d{index} 0")
         lines.append(f"x{index} d{index} d{index} 0 0 {kit['nmos']} w={ngspice.spice_size(kit, width)} "
                      f"l={ngspice.spice_size(kit, BIAS_LENGTH)}")
     saved = [f"i(vd{index})" for index in range(len(BIAS_WIDTHS))]
-    return "\n".join(lines + ngspice.control_lines(saved, f"dc vg 0 {kit['supply']:g} {SWEEP_STEP:g}")) + "\n"
+    return "\n".join(lines + setup.control_lines(saved, f"dc vg 0 {kit['supply']:g} {SWEEP_STEP:g}")) + "\n"
 
 
 DECKS = {"resistor": (resistor_deck, False), "capacitor": (capacitor_deck, True), "bias": (bias_deck, True)}
@@ -214,14 +152,13 @@ DECKS = {"resistor": (resistor_deck, False), "capacitor": (capacitor_deck, True)
 
 def run_corner_decks(kit_name, work, suffix, write_deck, pairs, swept, purpose, workers=None):
     # Run one deck a sizing corner
-    # write_deck(kit, cards, label, name, corner) gives each deck; the run folders are work/<corner>_<suffix>.
+    # write_deck(kit, name, corner) gives each deck; the run folders are work/<corner>_<suffix>.
     ngspice.require_ngspice(purpose)
     kit = kit_setup(kit_name)
     specified = read_corners_of_specification(kit)
     jobs = {}
     for name in CORNER_NAMES:
-        cards, label = model_cards(kit, specified[name])
-        text = write_deck(kit, cards, label, name, specified[name])
+        text = write_deck(kit, name, specified[name])
         jobs[name] = ngspice.deck_job(kit, pathlib.Path(work) / f"{name}_{suffix}", text, pairs, None, swept)
     found = ngspice.run_jobs(list(jobs.values()), min(len(jobs), workers or os.cpu_count() or 1))
     ngspice.refuse_logged_errors(jobs.values())
@@ -237,11 +174,13 @@ def plan_jobs(kit, corners, parts, work):
     # The low-supply point thus shares every deck of tt, since no deck here draws from VDD.
     jobs, uses = {}, {}
     for name, corner in corners.items():
-        cards, label = model_cards(kit, corner)
-        corner["models"] = label
+        try:
+            corner["models"] = setup.model_cards(kit, corner)[1]
+        except setup.SimulationError as error:
+            raise CornersError(str(error)) from None
         for part in parts:
             writer, swept = DECKS[part]
-            text = writer(kit, cards, label, corner["temp"])
+            text = writer(kit, corner)
             count = device_count(kit, part)
             if count % 2:
                 raise CornersError(f"the {part} deck holds {count} devices; the runner takes an even count")

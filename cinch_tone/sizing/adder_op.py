@@ -1,8 +1,8 @@
 # Adder operating point
 import numpy as np
 
-from cinch_tone import corners, ngspice
-from cinch_tone.targets import SizingError
+from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.sizing.targets import SizingError
 
 # Steer groups 1 and 2 to OP, 3 and 4 to ON
 STATE = (True, True, False, False)
@@ -36,13 +36,12 @@ def bias_lines(kit, sizes, reference_current, supply):
     return [line.replace("iref vdd ", f"iref {supply} ") for line in reference_lines(kit, sizes, reference_current)]
 
 
-def operating_deck(kit, cards, label, corner, sizes, reference_current, load_ohm):
+def operating_deck(kit, corner, sizes, reference_current, load_ohm):
     size = lambda value: ngspice.spice_size(kit, value)
     nmos = kit["nmos"]
     groups = len(sizes["allocation"])
-    lines = [f"* cinch-tone size {kit['name']} adder operating point, {label}, {corner['temp']:g} C, "
-             f"VDD {corner['vdd']:g} V"]
-    lines += cards + [f".temp {corner['temp']:g}", f"vsupply supply 0 {corner['vdd']:g}",
+    lines = setup.header(kit, f"cinch-tone size {kit['name']} adder operating point at VDD {corner['vdd']:g} V", corner)
+    lines += [f"vsupply supply 0 {corner['vdd']:g}",
                       f"vd{groups} supply vdd 0", f"vd{groups + 1} vdd vddbias 0"]
 
     lines += bias_lines(kit, sizes, reference_current, "vddbias")
@@ -57,7 +56,7 @@ def operating_deck(kit, cards, label, corner, sizes, reference_current, load_ohm
                   f"xn{index} on {minus} tail{index} 0 {nmos} w={size(width)} l={size(sizes['switch_l'])}"]
     lines += [f"r1p vdd op {load_ohm:.6g}", f"r1n vdd on {load_ohm:.6g}"]
     saved = [f"i(vd{index})" for index in range(groups + 2)]
-    return "\n".join(lines + ngspice.control_lines(saved, "op")) + "\n"
+    return "\n".join(lines + setup.control_lines(saved, "op")) + "\n"
 
 
 def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_ohms):
@@ -65,9 +64,9 @@ def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_
     if len(sizes["allocation"]) != len(STATE):
         raise SizingError(f"the operating point steers {len(STATE)} groups, not {len(sizes['allocation'])}")
 
-    def write_deck(kit, cards, label, name, corner):
+    def write_deck(kit, name, corner):
         corner = dict(corner, vdd=kit_table["corner"][name]["vdd"])
-        return operating_deck(kit, cards, label, corner, sizes, reference_currents[name], load_ohms[name])
+        return operating_deck(kit, corner, sizes, reference_currents[name], load_ohms[name])
 
     try:
         found, folders = corners.run_corner_decks(kit_name, work, "adder_op", write_deck, len(STATE) // 2 + 1, False,

@@ -2,8 +2,10 @@
 import math
 import sys
 
-from cinch_tone import adder_layout, arguments, paths
+from cinch_tone import arguments, paths
 from cinch_tone import design as design_file
+from cinch_tone.cells import adder_layout
+from cinch_tone.cells.adder_layout import array_shape
 from cinch_tone.table import print_table
 
 GROUP_LABELS = "ABCDEFGH"
@@ -28,19 +30,6 @@ def check_allocation(allocation):
             raise PlacementError(f"group {index + 1} count {count} is not positive")
     if sum(allocation) > MAX_UNITS:
         raise PlacementError(f"the allocation holds {sum(allocation)} units, more than {MAX_UNITS}")
-
-
-def array_shape(total):
-    # Pick few empty slots and a near-square array; an empty slot becomes a dummy
-    best = None
-    for rows in range(1, total + 1):
-        columns = math.ceil(total / rows)
-        if columns < rows:
-            break
-        cost = rows * columns - total + 2 * (columns - rows)
-        if best is None or cost < best[0]:
-            best = (cost, rows, columns)
-    return best[1], best[2]
 
 
 def slot_order(rows, columns):
@@ -166,7 +155,7 @@ def tcl_text(design_path):
     design = design_file.load(design_path)
     kit = design_file.kit_name(design)
     labels, allocation = from_design(design_path)
-    lines = ["# Adder parameters, written by cinch_tone.placement from " + str(design_path)]
+    lines = ["# Adder parameters, written by cinch_tone.cells.placement from " + str(design_path)]
     for key in ("unit_w", "unit_l", "switch_l"):
         lines.append(f"set {key} {design_file.size_value(design, key + '_um'):g}")
     widths = design_file.size_list(design, "switch_w_um", len(allocation))

@@ -1,7 +1,8 @@
 # Design targets of the generator
 import dataclasses
 
-from cinch_tone import yield_model
+from cinch_tone.design import SizingError
+from cinch_tone.sizing import yield_model
 
 # Set the design targets
 # They are the rows of "Design targets" in the cinch-tone architecture.
@@ -20,10 +21,6 @@ PERCENTILE = 99
 HD9_MARGIN_DB = 0.05
 HEADROOM_MARGIN_V = 0.05
 TIMING_MARGIN = 3.0
-
-
-class SizingError(ValueError):
-    pass
 
 
 def progress(text):

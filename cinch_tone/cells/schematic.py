@@ -7,10 +7,12 @@ import shutil
 import subprocess
 import sys
 
-from cinch_tone import arguments, bias, logic, paths, placement, spectrum
+from cinch_tone import arguments, paths
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
-from cinch_tone.targets import SizingError
+from cinch_tone.cells import bias_cell, logic, placement
+from cinch_tone.design import SizingError
+from cinch_tone.model import spectrum
 
 INSTANCE = re.compile(r"^C \{[^}]*\} [-\d.]+ [-\d.]+ \d \d \{name=(\S+)\n(.*?)^\}", re.S | re.M)
 DEVICE = re.compile(r"^C \{(?:sky130_fd_pr|sg13g2_pr)/([^}.]+)\.sym\} [-\d.]+ [-\d.]+ \d \d \{name=([^\s\[]+)", re.M)
@@ -112,7 +114,7 @@ def bias_sizes(design_path):
     design = design_file.load(design_path)
     kit = design_file.kit_name(design)
     try:
-        instances = bias.instance_sizes(bias.cell_sizes(design.get("bias", {}), design["adder"]))
+        instances = bias_cell.instance_sizes(bias_cell.cell_sizes(design.get("bias", {}), design["adder"]))
     except SizingError as error:
         raise SchematicError(str(error)) from None
     sizes, chains, capacitors = {}, {}, []

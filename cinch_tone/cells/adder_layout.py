@@ -1,8 +1,9 @@
 # Steering adder geometry
+import math
+
 import numpy as np
 
 from cinch_tone import kit as kits
-from cinch_tone import placement
 
 # Set device offsets of each kit's nfet generator, in um
 # check_size in the layout script stops the build when a generator drifts from width_extra or height_extra.
@@ -60,6 +61,19 @@ def kit_offsets(kit):
     return KITS[kits.check(kit, AdderLayoutError)]
 
 
+def array_shape(total):
+    # Pick few empty slots and a near-square array; an empty slot becomes a dummy
+    best = None
+    for rows in range(1, total + 1):
+        columns = math.ceil(total / rows)
+        if columns < rows:
+            break
+        cost = rows * columns - total + 2 * (columns - rows)
+        if best is None or cost < best[0]:
+            best = (cost, rows, columns)
+    return best[1], best[2]
+
+
 def outline(kit, allocation, unit_w, unit_l, switch_w, dummy_ring=1):
     # Take switch_w as the widest pair
     offsets = kit_offsets(kit)
@@ -68,7 +82,7 @@ def outline(kit, allocation, unit_w, unit_l, switch_w, dummy_ring=1):
         raise AdderLayoutError(f"unit L of {shortest:g} um leaves no room for the five tracks")
 
     # Count slots with the dummy ring
-    rows, columns = placement.array_shape(sum(allocation))
+    rows, columns = array_shape(sum(allocation))
     rows, columns = rows + 2 * dummy_ring, columns + 2 * dummy_ring
 
     # Follow the layout script's outline
@@ -91,7 +105,7 @@ def tcl_number(value):
 def tcl_lines(kit):
     offsets = kit_offsets(kit)
     pairs = " ".join(f"{name} {tcl_number(value)}" for name, value in offsets.items())
-    lines = [f"# Steering adder geometry of {kit}, written from cinch_tone.adder_layout",
+    lines = [f"# Steering adder geometry of {kit}, written from cinch_tone.cells.adder_layout",
              f"array set geo {{{pairs}}}"]
     lines += [f"set {name} {tcl_number(value)}" for name, value in PITCHES.items()]
     return lines

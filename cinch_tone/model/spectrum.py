@@ -7,9 +7,10 @@ import sys
 
 import numpy as np
 
-from cinch_tone import arguments, fft
+from cinch_tone import arguments
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
+from cinch_tone.model import fft
 
 PERIOD = 500e-9
 SLOTS = 10

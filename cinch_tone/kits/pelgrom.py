@@ -9,11 +9,12 @@ import time
 import numpy as np
 from scipy import stats
 
-from cinch_tone import arguments, ngspice, paths
+from cinch_tone import arguments, paths
 from cinch_tone import kit as kits
+from cinch_tone.kits import ngspice, setup
 from cinch_tone.table import print_table
 
-KITS_DIRECTORY = pathlib.Path(__file__).resolve().parent / "kits"
+KITS_DIRECTORY = pathlib.Path(__file__).resolve().parent
 CASES_DIRECTORY = paths.ROOT / "tests" / "cases"
 
 PAIRS_PER_DECK = 250
@@ -37,14 +38,11 @@ MOS_GEOMETRIES = [(0.5, 0.5), (1.0, 0.5), (1.0, 1.0), (4.0, 1.0), (2.0, 2.0), (5
 # Load each kit's mismatch sections
 MODELS = {
     "sky130": {
-        "libraries": [("libs.tech/combined/sky130.lib.spice", "tt_mm")],
-        "models": "sky130.lib.spice section tt_mm",
+        "models": setup.SECTIONS["sky130"]["mismatch_label"],
         "resistor_geometries": [(0.35, 2.0), (0.35, 5.0), (0.35, 20.0), (0.69, 5.0), (0.69, 20.0), (0.69, 50.0)],
     },
     "sg13g2": {
-        "libraries": [("libs.tech/ngspice/models/cornerMOSlv.lib", "mos_tt_mismatch"),
-                      ("libs.tech/ngspice/models/cornerRES.lib", "res_typ_mismatch")],
-        "models": "cornerMOSlv.lib section mos_tt_mismatch, cornerRES.lib section res_typ_mismatch",
+        "models": setup.SECTIONS["sg13g2"]["mismatch_label"],
         "resistor_geometries": [(0.5, 2.0), (0.5, 5.0), (1.0, 5.0), (1.0, 20.0), (2.0, 10.0), (2.0, 40.0)],
     },
 }
@@ -65,11 +63,7 @@ def progress(text):
 
 def kit_setup(name):
     kits.check(name, PelgromError)
-    try:
-        kit = ngspice.kit_setup(name, [path for path, _ in MODELS[name]["libraries"]])
-    except ngspice.SimulationError as error:
-        raise PelgromError(str(error)) from None
-    return dict(kit, **MODELS[name])
+    return dict(setup.kit_setup(name, PelgromError), **MODELS[name])
 
 
 def fit_area(geometries, sigmas):
@@ -176,16 +170,12 @@ def fit_sigmas(rows):
     return fits
 
 
-def library_lines(kit):
-    return [f".lib {kit['root'] / path} {section}" for path, section in kit["libraries"]]
-
-
 def mos_deck(kit, polarity, width, length, pairs, seed):
     device = kit[polarity]
     sign = 1 if polarity == "nmos" else -1
     supply = kit["supply"]
-    lines = [f"* cinch-tone pelgrom {kit['name']} {device} W {width:g} um L {length:g} um, {pairs} pairs, seed {seed}"]
-    lines += library_lines(kit)
+    lines = setup.header(kit, f"cinch-tone pelgrom {kit['name']} {device} W {width:g} um L {length:g} um, "
+                              f"{pairs} pairs, seed {seed}", mismatch=True)
     lines += ["vg g 0 0", f"vdd dd 0 {sign * supply / 2:g}"]
 
     # Both kits draw mismatch once for each instance, so one deck holds many pairs
@@ -195,20 +185,20 @@ def mos_deck(kit, polarity, width, length, pairs, seed):
                      f"l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vd{index})" for index in range(2 * pairs)]
     sweep = f"dc vg 0 {sign * supply:g} {sign * SWEEP_STEP:g}"
-    return "\n".join(lines + ngspice.control_lines(saved, sweep, seed)) + "\n"
+    return "\n".join(lines + setup.control_lines(saved, sweep, seed)) + "\n"
 
 
 def resistor_deck(kit, width, length, pairs, seed):
     device = kit["resistor"]
-    lines = [f"* cinch-tone pelgrom {kit['name']} {device} W {width:g} um L {length:g} um, {pairs} pairs, seed {seed}"]
-    lines += library_lines(kit)
+    lines = setup.header(kit, f"cinch-tone pelgrom {kit['name']} {device} W {width:g} um L {length:g} um, "
+                              f"{pairs} pairs, seed {seed}", mismatch=True)
     lines.append(f"vr rr 0 {RESISTOR_VOLTAGE:g}")
     for index in range(2 * pairs):
         lines.append(f"vr{index} rr r{index} 0")
         lines.append(f"x{index} r{index} 0 0 {device} w={ngspice.spice_size(kit, width)} "
                      f"l={ngspice.spice_size(kit, length)}")
     saved = [f"i(vr{index})" for index in range(2 * pairs)]
-    return "\n".join(lines + ngspice.control_lines(saved, "op", seed)) + "\n"
+    return "\n".join(lines + setup.control_lines(saved, "op", seed)) + "\n"
 
 
 def lagrange(x_points, y_points, target, derivative=False):
@@ -426,6 +416,10 @@ def check_counts(jobs, seed, error_class):
         raise error_class(f"--jobs {jobs} must be at least 1")
     if seed is not None and seed < 0:
         raise error_class(f"--seed {seed} must be 0 or more")
+
+
+def flop_file(kit_name):
+    return KITS_DIRECTORY / f"{kit_name}_flop.toml"
 
 
 def main(argv=None):

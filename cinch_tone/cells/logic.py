@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from cinch_tone import design as design_file
+from cinch_tone.kits import setup
 
 FANOUT = 4.0
 GRID_UM = 0.01
@@ -263,17 +264,17 @@ def storage_voltages(state, vdd):
     return voltages
 
 
-def counter_deck(library_lines, netlist_lines, state, vdd, clocks=RUN_CLOCKS, reset_ns=None):
+def counter_deck(kit, netlist_lines, state, vdd, clocks=RUN_CLOCKS, reset_ns=None):
     high = CLOCK_NS / 2 - EDGE_NS
     stop = FIRST_EDGE_NS + CLOCK_NS * clocks
-    lines = [f"* cinch-tone counter recovery from {state_text(state)} at {vdd:g} V, {clocks} clocks"]
-    lines += list(library_lines) + [".temp 27"] + list(netlist_lines)
+    lines = setup.header(kit, f"cinch-tone counter recovery from {state_text(state)} at {vdd:g} V, {clocks} clocks")
+    lines += list(netlist_lines)
     reset = f"{vdd:g}" if reset_ns is None else f"pwl(0 0 {reset_ns:g}n 0 {reset_ns + EDGE_NS:g}n {vdd:g})"
     lines += [f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0", f"vrn RN 0 {reset}",
               f"vclk CLK 0 pulse(0 {vdd:g} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n {high:g}n {CLOCK_NS:g}n)"]
     lines.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in storage_voltages(state, vdd).items()))
     saved = " ".join(f"v(q{stage})" for stage in range(1, STAGES + 1))
-    lines += [".control", "set num_threads=1", "set filetype=ascii", f"save {saved}",
+    lines += setup.control_start() + [f"save {saved}",
               f"tran 0.1n {stop:g}n 0 0.2n", "write out.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -5,7 +5,11 @@ import math
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from cinch_tone.targets import SizingError
+from cinch_tone import kit as kits
+from cinch_tone.kits import corners
+from cinch_tone.kits.corners import CORNER_NAMES
+from cinch_tone.sizing import yield_model
+from cinch_tone.sizing.targets import SizingError
 
 THERMAL = 1.380649e-23 / 1.602176634e-19
 
@@ -87,3 +91,21 @@ def crossover_text(run, table, width):
     if high < 0:
         return f"above {currents[-1] / width * 1e6:g} uA/um"
     return f"{brentq(difference, currents[0], currents[-1], xtol=1e-12) / width * 1e6:.2f} uA/um"
+
+
+def load_inputs(kit_name):
+    kits.check(kit_name, SizingError)
+    try:
+        kit = yield_model.read_kit(kit_name)
+        kit_table = corners.load(kit_name)
+    except (yield_model.YieldError, corners.CornersError) as error:
+        raise SizingError(str(error)) from None
+
+    # Fit laws and bias rows
+    laws = {name: fit_law(kit_table["run"], kit_table["corner"][name]) for name in CORNER_NAMES}
+    for name in CORNER_NAMES:
+        kit_table["corner"][name]["bias"]["rows"] = fit_rows(kit_table["run"], kit_table["corner"][name])
+    worst = max(law.worst_mv for law in laws.values())
+    if worst > 15.0:
+        raise SizingError(f"the device law misses the corner table by {worst:.1f} mV")
+    return kit, kit_table, laws

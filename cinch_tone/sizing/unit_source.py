@@ -4,8 +4,9 @@ import math
 
 import numpy as np
 
-from cinch_tone import adder_layout, yield_model
-from cinch_tone.targets import SizingError
+from cinch_tone.cells import adder_layout
+from cinch_tone.sizing import yield_model
+from cinch_tone.sizing.targets import SizingError
 
 UNIT_WIDTHS = np.round(np.arange(1.0, 6.0001, 0.05), 2)
 UNIT_LENGTHS = np.round(np.arange(3.6, 12.0001, 0.05), 2)

@@ -8,27 +8,10 @@ import subprocess
 
 import numpy as np
 
-from cinch_tone import kit as kits
+from cinch_tone.kits import setup
+from cinch_tone.kits.setup import SimulationError
 
 CURRENT_NAME = re.compile(r"i\(v[dr](\d+)\)")
-
-
-class SimulationError(ValueError):
-    pass
-
-
-def kit_setup(name, files=()):
-    # Find the kit and its files
-    kits.check(name, SimulationError)
-    kit = dict(kits.FACTS[name], name=name)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set; it must point at the folder that holds the kits")
-    kit["root"] = pathlib.Path(pdk_root) / kit["directory"]
-    for relative in list(files) + ([kit["spiceinit"]] if kit["spiceinit"] else []):
-        if not (kit["root"] / relative).is_file():
-            raise SimulationError(f"{kit['root'] / relative} is missing; the {kit['title']} kit is not installed")
-    return kit
 
 
 def require_ngspice(purpose):
@@ -40,17 +23,10 @@ def spice_size(kit, value):
     return f"{value:g}{kit['scale']}"
 
 
-def control_lines(saved, analysis, seed=None):
-    # ngspice expands the netlist once under a seed that changes from run to run before this
-    # block starts; seeding and then reloading makes the draw repeatable
-    seeding = [f"setseed {seed}", "reset"] if seed is not None else []
-    return [".control", "set num_threads=1", "set filetype=ascii"] + seeding + [
-        "save " + " ".join(saved), analysis, "write out.raw", "quit", ".endc", ".end"]
-
-
 def deck_job(kit, folder, text, pairs, seed, swept):
     return {"folder": str(folder), "deck": text, "pairs": pairs, "seed": seed, "swept": swept,
-            "spiceinit": str(kit["root"] / kit["spiceinit"]) if kit["spiceinit"] else None, "pdk": kit["directory"]}
+            "spiceinit": str(setup.startup_file(kit)) if setup.startup_file(kit) else None,
+            "pdk": kit["directory"]}
 
 
 def read_table(path):
@@ -126,8 +102,7 @@ def read_raw(path, expected, swept):
 
 
 def run_kit_deck(kit, folder, deck, timeout=None):
-    spiceinit = kit["root"] / kit["spiceinit"] if kit["spiceinit"] else None
-    return run_folder(folder, deck, spiceinit, kit["directory"], timeout)
+    return run_folder(folder, deck, setup.startup_file(kit), kit["directory"], timeout)
 
 
 def run_folder(folder, deck, spiceinit=None, pdk=None, timeout=None):

@@ -1,9 +1,9 @@
 # Area estimate of the generator
-from cinch_tone import logic
-from cinch_tone.bias import instance_sizes
-from cinch_tone.ladder import CAPACITOR_GAP_UM
-from cinch_tone.mismatch import FLOPS
-from cinch_tone.unit_source import adder_size
+from cinch_tone.cells import logic
+from cinch_tone.cells.bias_cell import instance_sizes
+from cinch_tone.sizing.ladder import CAPACITOR_GAP_UM
+from cinch_tone.sizing.mismatch import FLOPS
+from cinch_tone.sizing.unit_source import adder_size
 
 # Set area allowances
 DEVICE_PAD_UM = 1.5

@@ -6,9 +6,9 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from cinch_tone import spectrum
-from cinch_tone.corners import CORNER_NAMES
-from cinch_tone.targets import HD9_MARGIN_DB, Failure, SizingError, progress
+from cinch_tone.kits.corners import CORNER_NAMES
+from cinch_tone.model import spectrum
+from cinch_tone.sizing.targets import HD9_MARGIN_DB, Failure, SizingError, progress
 
 PERIOD = spectrum.PERIOD
 HARMONICS = spectrum.HARMONICS

@@ -4,10 +4,10 @@ import math
 
 import numpy as np
 
-from cinch_tone import corners, ngspice
-from cinch_tone.corners import CORNER_NAMES
-from cinch_tone.ladder import drop_per_ampere
-from cinch_tone.targets import HEADROOM_MARGIN_V, Failure, SizingError
+from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.kits.corners import CORNER_NAMES
+from cinch_tone.sizing.ladder import drop_per_ampere
+from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, Failure, SizingError
 
 # Size the largest group's pair
 # The smaller groups' pairs are narrower in proportion; 1.25 um passes both kits' DRC in the adder layout.
@@ -17,9 +17,9 @@ SOURCE_STEP_V = 0.002
 GRID_UM = 0.01
 
 
-def switch_deck(kit, cards, label, corner, candidates, supply):
-    lines = [f"* cinch-tone size {kit['name']} switch candidates, {label}, {corner['temp']:g} C, VDD {supply:g} V"]
-    lines += cards + [f".temp {corner['temp']:g}", f"vg dd 0 {supply:g}", "vs s 0 0"]
+def switch_deck(kit, corner, candidates, supply):
+    lines = setup.header(kit, f"cinch-tone size {kit['name']} switch candidates at VDD {supply:g} V", corner)
+    lines += [f"vg dd 0 {supply:g}", "vs s 0 0"]
 
     # Pair both bulk ties
     index = 0
@@ -30,7 +30,7 @@ def switch_deck(kit, cards, label, corner, candidates, supply):
                          f"l={ngspice.spice_size(kit, length)}")
             index += 1
     saved = [f"i(vd{number})" for number in range(index)]
-    return "\n".join(lines + ngspice.control_lines(saved, f"dc vs 0 {supply - 0.05:g} {SOURCE_STEP_V:g}")) + "\n"
+    return "\n".join(lines + setup.control_lines(saved, f"dc vs 0 {supply - 0.05:g} {SOURCE_STEP_V:g}")) + "\n"
 
 
 @dataclasses.dataclass
@@ -78,8 +78,8 @@ class SwitchCurves:
 
 def simulate_switches(kit_name, kit_table, work, candidates=None):
     candidates = list(candidates or SWITCH_CANDIDATES)
-    def write_deck(kit, cards, label, name, corner):
-        return switch_deck(kit, cards, label, corner, candidates, kit_table["corner"][name]["vdd"])
+    def write_deck(kit, name, corner):
+        return switch_deck(kit, corner, candidates, kit_table["corner"][name]["vdd"])
 
     try:
         results, folders = corners.run_corner_decks(kit_name, work, "switch", write_deck, len(candidates), True,

@@ -9,9 +9,11 @@ import sys
 import numpy as np
 from scipy import stats
 
-from cinch_tone import arguments, fft, pelgrom, spectrum
+from cinch_tone import arguments
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
+from cinch_tone.kits import pelgrom
+from cinch_tone.model import fft, spectrum
 from cinch_tone.table import print_table
 
 PERIOD = spectrum.PERIOD

@@ -1,15 +1,16 @@
 # Sizing report and design file
 import numpy as np
 
-from cinch_tone import logic, weights
-from cinch_tone.bias import BIAS_LENGTH_UM
-from cinch_tone.corners import CORNER_NAMES, LOW_SUPPLY
-from cinch_tone.device_law import crossover_text
-from cinch_tone.ladder import C1_EXTRACTED_PF, C2_EXTRACTED_PF, LOAD_PF, low_rc_corner
-from cinch_tone.mismatch import FLOPS, LEVEL, SAMPLES, SEED
+from cinch_tone.cells import logic
+from cinch_tone.kits.corners import CORNER_NAMES, LOW_SUPPLY
+from cinch_tone.model import weights
+from cinch_tone.sizing.bias import BIAS_LENGTH_UM
+from cinch_tone.sizing.device_law import crossover_text
+from cinch_tone.sizing.ladder import C1_EXTRACTED_PF, C2_EXTRACTED_PF, LOAD_PF, low_rc_corner
+from cinch_tone.sizing.mismatch import FLOPS, LEVEL, SAMPLES, SEED
+from cinch_tone.sizing.targets import PERCENTILE, progress
+from cinch_tone.sizing.unit_source import DUMMY_RING, UNIT_NF
 from cinch_tone.table import print_table
-from cinch_tone.targets import PERCENTILE, progress
-from cinch_tone.unit_source import DUMMY_RING, UNIT_NF
 
 
 def report(sized, kit_table, specification, targets):

@@ -3,7 +3,8 @@ import pathlib
 import re
 import sys
 
-from cinch_tone import arguments, schematic
+from cinch_tone import arguments
+from cinch_tone.cells import schematic
 
 BENCH_END = re.compile(r"^\*\*\.ends\s*$", re.M)
 DEVICE_UNDER_TEST = re.compile(r"^xdut\s", re.M | re.I)
@@ -39,7 +40,7 @@ def write_bench(kit, source, folder, library):
 
 
 def main(argv=None):
-    parser = arguments.Parser(prog="cinch_tone.netlist",
+    parser = arguments.Parser(prog="cinch_tone.cells.netlist",
                               description="netlist written cells or testbenches for simulation, keeping each "
                                           "device's mult and junction sizes")
     parser.add_argument("kit")

@@ -6,12 +6,13 @@ import pathlib
 import numpy as np
 from scipy.optimize import brentq
 
-from cinch_tone import corners, ngspice
-from cinch_tone.corners import CORNER_NAMES, SPEC_CORNERS
-from cinch_tone.device_law import THERMAL, bias_vgs
-from cinch_tone.ladder import Resistor, amplitude_per_ampere, resistor_for
-from cinch_tone.switch import SWITCH_CANDIDATES, pick_switch, switch_headroom, worst_margin
-from cinch_tone.targets import HEADROOM_MARGIN_V, SizingError
+from cinch_tone.cells.bias_cell import CELL_PARTS, SHIFTER_LENGTH_UM
+from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.kits.corners import CORNER_NAMES, SPEC_CORNERS
+from cinch_tone.sizing.device_law import THERMAL, bias_vgs
+from cinch_tone.sizing.ladder import Resistor, amplitude_per_ampere, resistor_for
+from cinch_tone.sizing.switch import SWITCH_CANDIDATES, pick_switch, switch_headroom, worst_margin
+from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, SizingError
 
 # Set bias parts
 # Four branches carry the loop current: the amplifier, the bias NMOS, R_bias and the reference.
@@ -25,52 +26,6 @@ MIRROR_UNITS = range(1, 41)
 PROVEN_WIDTHS_UM = (8.0,)
 LOOP_SWEEP_STEP_V = 0.002
 LOOP_WORKERS = 3
-
-# Set the drawn cell
-# The level shifter runs at the kit's shortest L because its short-channel threshold is about 80 mV
-# below that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
-SHIFTER_LENGTH_UM = {"sky130": 0.15, "sg13g2": 0.13}
-
-# Keep the start-up kick below the loop current
-# A pull-down on G much stronger than the loop current drives X past its operating point, and the
-# Miller capacitor then drags node A down with the falling X until the loop latches off, so the
-# start-up fires again. The pull-down is therefore held at 1.5 to 5.4 uA over the corners, and the
-# sense device and the weak load put the threshold on X 150 to 230 mV under the operating point.
-CELL_PARTS = {
-    "amplifier_w_um": 3.0, "amplifier_l_um": 8.0,
-    "mirror_w_um": 32.0, "mirror_l_um": 1.0,
-    "shifter_w_um": 20.0, "shifter_fingers": 4,
-    "sink_units": 1,
-    "miller_side_um": 25.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
-    "hold_side_um": 20.0,
-    "start_pull_w_um": 0.5, "start_pull_l_um": 20.0,
-    "start_sense_w_um": 8.0, "start_sense_l_um": 1.0,
-    "start_load_w_um": 0.5, "start_load_l_um": 20.0,
-}
-
-# Map instances to size keys
-# Each entry gives the design-file keys of W, L and the count (mult, MF or segments); the
-# reference, the sink and the replica take the unit and switch sizes of [adder].
-CELL_INSTANCES = {
-    "MBIAS": {"W": "device_w_um", "L": "device_l_um", "mult": None},
-    "RBIAS": {"W": "r_bias_w_um", "L": "r_bias_segment_l_um", "segments": "r_bias_segments"},
-    "MAMP": {"W": "amplifier_w_um", "L": "amplifier_l_um", "mult": None},
-    "MP0": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
-    "MP1": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
-    "MP2": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
-    "MP3": {"W": "mirror_w_um", "L": "mirror_l_um", "mult": None},
-    "MREP": {"W": "replica_w_um", "L": "replica_l_um", "mult": None},
-    "MREF": {"W": "reference_w_um", "L": "reference_l_um", "mult": "reference_units"},
-    "MSHIFT": {"W": "shifter_w_um", "L": "shifter_l_um", "mult": "shifter_fingers"},
-    "MSINK": {"W": "reference_w_um", "L": "reference_l_um", "mult": "sink_units"},
-    "CMILLER": {"W": "miller_side_um", "L": "miller_side_um", "MF": None},
-    "RZERO": {"W": "zero_w_um", "L": "zero_l_um", "mult": None},
-    "CHOLD": {"W": "hold_side_um", "L": "hold_side_um", "MF": None},
-    "MSTART1": {"W": "start_pull_w_um", "L": "start_pull_l_um", "mult": None},
-    "MSTART2": {"W": "start_sense_w_um", "L": "start_sense_l_um", "mult": None},
-    "MSTART3": {"W": "start_load_w_um", "L": "start_load_l_um", "mult": None},
-}
-
 
 @dataclasses.dataclass
 class Bias:
@@ -155,16 +110,16 @@ def bias_score(bias):
     return (1, -round(headroom, 4), round(bias.currents["tt"] * 1e9), bias.width, bias.units)
 
 
-def loop_deck(kit, cards, label, corner):
+def loop_deck(kit, corner):
     # Sweep the mirror PMOS and the amplifier as diodes
-    lines = [f"* cinch-tone size {kit['name']} bias loop devices, {label}, {corner['temp']:g} C"]
-    lines += cards + [f".temp {corner['temp']:g}", "vg g 0 0", "vd0 d0 0 0", "vd1 g d1 0"]
+    lines = setup.header(kit, f"cinch-tone size {kit['name']} bias loop devices", corner)
+    lines += ["vg g 0 0", "vd0 d0 0 0", "vd1 g d1 0"]
     lines.append(f"x0 d0 d0 g g {kit['pmos']} w={ngspice.spice_size(kit, CELL_PARTS['mirror_w_um'])} "
                  f"l={ngspice.spice_size(kit, CELL_PARTS['mirror_l_um'])}")
     lines.append(f"x1 d1 d1 0 0 {kit['nmos']} w={ngspice.spice_size(kit, CELL_PARTS['amplifier_w_um'])} "
                  f"l={ngspice.spice_size(kit, CELL_PARTS['amplifier_l_um'])}")
     sweep = f"dc vg 0 {1.2 * kit['supply']:g} {LOOP_SWEEP_STEP_V:g}"
-    return "\n".join(lines + ngspice.control_lines(["i(vd0)", "i(vd1)"], sweep)) + "\n"
+    return "\n".join(lines + setup.control_lines(["i(vd0)", "i(vd1)"], sweep)) + "\n"
 
 
 @dataclasses.dataclass
@@ -188,9 +143,9 @@ class DiodeCurve:
 def simulate_loop_devices(kit_name, work):
     temperatures = {}
 
-    def write_deck(kit, cards, label, name, corner):
+    def write_deck(kit, name, corner):
         temperatures[name] = corner["temp"]
-        return loop_deck(kit, cards, label, corner)
+        return loop_deck(kit, corner)
 
     try:
         found, _ = corners.run_corner_decks(kit_name, work, "bias_loop", write_deck, 1, True,
@@ -273,31 +228,3 @@ def design_keys(kit_name, units, allocation, switch_widths, switch_length):
     keys["replica_w_um"] = replica_width(units, allocation, switch_widths)
     keys["replica_l_um"] = switch_length
     return keys
-
-
-def cell_sizes(bias_values, adder):
-    # Collect every size of the cell
-    # bias_values is [bias] of a design file; the reference and the sink take the unit size of [adder].
-    wanted = ["device_w_um", "device_l_um", "r_bias_w_um", "r_bias_segment_l_um", "r_bias_segments",
-              "shifter_l_um", "replica_w_um", "replica_l_um"] + list(CELL_PARTS)
-    try:
-        units = int(bias_values["reference_units"])
-        sizes = {key: bias_values[key] for key in wanted}
-        sizes.update(reference_units=units, reference_w_um=float(adder["unit_w_um"]),
-                     reference_l_um=float(adder["unit_l_um"]))
-    except KeyError as error:
-        raise SizingError(f"the bias cell needs {error.args[0]} from the design file") from None
-    except (TypeError, ValueError):
-        raise SizingError("the bias cell needs whole unit counts and numeric sizes in [bias] and [adder]") from None
-    for key, value in sizes.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise SizingError(f"[bias] {key} = {value!r} is not a positive size or count")
-    return sizes
-
-
-def instance_sizes(sizes):
-    # Resolve each instance's keys
-    found = {}
-    for name, keys in CELL_INSTANCES.items():
-        found[name] = {attribute: (1 if key is None else sizes[key]) for attribute, key in keys.items()}
-    return found

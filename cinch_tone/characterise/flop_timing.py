@@ -7,10 +7,12 @@ import time
 
 import numpy as np
 
-from cinch_tone import arguments, corners, logic, ngspice, paths, pelgrom, schematic
+from cinch_tone import arguments, paths
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
-from cinch_tone.ngspice import crossing
+from cinch_tone.cells import logic, schematic
+from cinch_tone.kits import corners, ngspice, pelgrom, setup
+from cinch_tone.kits.ngspice import crossing
 from cinch_tone.table import print_table
 
 SAMPLES = 40
@@ -27,10 +29,7 @@ DATA_FALL_NS = 2.5
 STOP_NS = 6.5
 STEP_PS = 1.0
 
-# Load the transistor mismatch section that the Pelgrom fit uses
-MISMATCH = {name: models["libraries"][:1] for name, models in pelgrom.MODELS.items()}
 DRAWN_KITS = ("sky130",)
-TYPICAL = {"sky130": [("libs.tech/combined/sky130.lib.spice", "tt")]}
 
 # Give SKY130 devices the drain areas of its xschem symbols
 SKY130_AREAS = ("ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' "
@@ -76,11 +75,7 @@ class EdgeSpread:
 
 
 def kit_setup(name):
-    try:
-        kit = ngspice.kit_setup(name, [path for path, _ in MISMATCH[kits.check(name, TimingError)]])
-    except ngspice.SimulationError as error:
-        raise TimingError(str(error)) from None
-    return kit
+    return setup.kit_setup(kits.check(name, TimingError), TimingError)
 
 
 def device_line(kit, name, device, size, nodes):
@@ -117,9 +112,8 @@ def spread_deck(kit, design, vdd, samples, seed):
     # one sample.
     switch_width = min(logic.switch_widths(design))
     switch_length = logic.lookup(design, "adder.switch_l_um")
-    lines = [f"* cinch-tone flop edge spread {kit['name']} at {vdd:g} V, {samples} samples, seed {seed}"]
-    lines += [f".lib {kit['root'] / path} {section}" for path, section in MISMATCH[kit["name"]]]
-    lines += [f".temp {TEMPERATURE}"]
+    lines = setup.header(kit, f"cinch-tone flop edge spread {kit['name']} at {vdd:g} V, {samples} samples, seed {seed}",
+                         mismatch=True, temp=TEMPERATURE)
     lines += subcircuit(kit, "flop", logic.FLOP_PORTS, design)
     lines += subcircuit(kit, "switch_driver", logic.DRIVER_PORTS, design)
     rise = fall = CLOCK_EDGE_NS
@@ -136,8 +130,7 @@ def spread_deck(kit, design, vdd, samples, seed):
             lines.append(device_line(kit, f"sw{side}{index}", gate, {"W": switch_width, "L": switch_length, "mult": 1},
                                      {"g": node, "VSS": "vss", "vss": "vss"}))
     saved = " ".join(f"v(q{index})" for index in range(samples))
-    lines += [".control", "set num_threads=1", "set filetype=ascii", f"setseed {seed}", "reset", f"save {saved}",
-              f"tran {STEP_PS:g}p {STOP_NS:g}n 0 {STEP_PS:g}p", "write out.raw", "quit", ".endc", ".end"]
+    lines += setup.control_start(seed) + [f"save {saved}", f"tran {STEP_PS:g}p {STOP_NS:g}n 0 {STEP_PS:g}p", "write out.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -273,9 +266,8 @@ def driver_deck(kit, design, netlist_lines, vdd):
     unit = {"W": float(logic.lookup(design, "adder.unit_w_um")), "L": float(logic.lookup(design, "adder.unit_l_um"))}
     switch_length = float(logic.lookup(design, "adder.switch_l_um"))
     first, second = DRIVER_EDGES_NS
-    lines = [f"* cinch-tone switch driver crossing on {kit['name']} at {vdd:g} V"]
-    lines += [f".lib {kit['root'] / path} {section}" for path, section in TYPICAL[kit["name"]]]
-    lines += [f".temp {TEMPERATURE}"] + list(netlist_lines)
+    lines = setup.header(kit, f"cinch-tone switch driver crossing on {kit['name']} at {vdd:g} V", temp=TEMPERATURE)
+    lines += list(netlist_lines)
     lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"vout out 0 {output_v:g}",
               f"vin in 0 pwl(0 0 {first:g}n 0 {first + 0.1:g}n {vdd:g} {second:g}n {vdd:g} {second + 0.1:g}n 0)"]
     nmos = lambda drain, gate, source: logic.Device("nmos", drain, gate, source, None, None, None)
@@ -292,8 +284,7 @@ def driver_deck(kit, design, netlist_lines, vdd):
             lines.append(device_line(kit, f"sw{side}{group}", nmos(f"{side}{group}", gate, f"tail{group}"),
                                      {"W": width, "L": switch_length, "mult": 1}, {}))
     saved = ["v(in)"] + [f"v({node}{group})" for group in range(1, len(groups) + 1) for node in ("d", "db", "tail")]
-    lines += [".control", "set num_threads=1", "set filetype=ascii", "save " + " ".join(saved),
-              f"tran 1p {DRIVER_STOP_NS:g}n 0 1p", "write out.raw", "quit", ".endc", ".end"]
+    lines += setup.control_start() + ["save " + " ".join(saved), f"tran 1p {DRIVER_STOP_NS:g}n 0 1p", "write out.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", groups, saved
 
 
@@ -382,15 +373,11 @@ def report(spreads):
                  "sigma rise-fall ps", "edge sigma ps", "run s"], rows)
 
 
-def kit_file(kit_name):
-    return paths.ROOT / "cinch_tone" / "kits" / f"{kit_name}_flop.toml"
-
-
 def kit_text(spread, design):
     # Record the run and the sizes it drew
     flop = design["flop"]
-    lines = [f"# Written by python -m cinch_tone.flop_timing --kit {spread.kit_name} --write", "[run]",
-             f'command = "python -m cinch_tone.flop_timing --kit {spread.kit_name} --write"',
+    lines = [f"# Written by python -m cinch_tone.characterise.flop_timing --kit {spread.kit_name} --write", "[run]",
+             f'command = "python -m cinch_tone.characterise.flop_timing --kit {spread.kit_name} --write"',
              f"samples = {spread.samples}", f"seed = {spread.seed}", f"vdd = {spread.vdd:g}",
              f"temp = {TEMPERATURE}", "", "[flop]"]
     lines += [f"{key} = {flop[key]:g}" for key in ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um")]
@@ -401,7 +388,7 @@ def kit_text(spread, design):
 
 
 def main(argv=None):
-    parser = arguments.Parser(prog="python -m cinch_tone.flop_timing",
+    parser = arguments.Parser(prog="python -m cinch_tone.characterise.flop_timing",
                               description="Monte Carlo of the retiming flop's clock-to-Q delay at the low supply, "
                                           "and the switch driver's crossing")
     parser.add_argument("--kit", required=True, action="append", help="sky130 or sg13g2; may be given twice")
@@ -437,8 +424,8 @@ def main(argv=None):
         if args.write:
             for spread in spreads:
                 text = kit_text(spread, read_design(spread.kit_name))
-                paths.write_text(kit_file(spread.kit_name), text, "the flop timing file", TimingError)
-                progress(f"wrote {kit_file(spread.kit_name)}")
+                paths.write_text(pelgrom.flop_file(spread.kit_name), text, "the flop timing file", TimingError)
+                progress(f"wrote {pelgrom.flop_file(spread.kit_name)}")
     except (TimingError, corners.CornersError, OSError) as error:
         print(f"flop-timing: error: {error}", file=sys.stderr)
         return 1

@@ -127,14 +127,14 @@ hd6_dbc         -70.36
 
 A list that starts with a minus is read as a value (`--spe-percent -0.1,0,0,0`). Note that DCV here is the deviation of the duty cycle itself from 50%, which moves both edges of a phase by half of it about the pulse centre. "On-chip generation of high-frequency sinusoidal signals using harmonic cancellation technique" (section 3.2.1) writes the duty cycle as 50% + DCV/2, so its DCV is twice the one used here.
 
-`cinch_tone.fft` is the coherent FFT that the benches will use. It accepts only a whole number of periods of exactly 250 samples each, taken every 2 ns, and leaves the DC bin out of SFDR.
+`cinch_tone.model.fft` is the coherent FFT that the benches will use. It accepts only a whole number of periods of exactly 250 samples each, taken every 2 ns, and leaves the DC bin out of SFDR.
 
 ## Unit placement
 
 The placement module prints the common-centroid map of the unit array. Each group's units are placed in pairs that are point-symmetric about the array centre, and a group with an odd count puts its single unit next to the centre. The dummies (`.`) fill the outer ring and every slot that the groups leave empty. The top row is printed first.
 
 ```
-$ python3 -m cinch_tone.placement design/sky130.toml
+$ python3 -m cinch_tone.cells.placement design/sky130.toml
 placement: 4 groups, 26 units, 7 x 8 slots with dummies
 . . . . . . . .
 . . D A C C . .
@@ -168,29 +168,20 @@ cinch-tone size --kit sky130 --allocation 8/13/13/8
 
 which writes `build/sizing/sky130/design_8_13_13_8.toml` unless you give `--output`. The test suite fails when the committed schematic differs from its sizes.
 
-The adder's pitches and each kit generator's offsets are held in `cinch_tone/adder_layout.py`. The placement module writes them into the parameter file that the layout script reads, and the area estimate of the sizing step uses the same numbers, so the estimate equals the drawn cell. A test builds the adder with Magic for the committed and for a what-if design on both kits and holds its bounding box to the estimate within 0.1 um.
+The adder's pitches and each kit generator's offsets are held in `cinch_tone/cells/adder_layout.py`. The placement module writes them into the parameter file that the layout script reads, and the area estimate of the sizing step uses the same numbers, so the estimate equals the drawn cell. A test builds the adder with Magic for the committed and for a what-if design on both kits and holds its bounding box to the estimate within 0.1 um.
 
 ## Package
 
-| module | does |
+The package is grouped by design stage. Imports run one way, down from the characterisation to the top-level modules. `characterise` may import every stage, `sizing` imports `cells`, `model` and `kits`, `cells` imports `model` and `kits`, and `model` and `kits` import only the top-level modules. Nothing imports the size command (`sizing/size.py`), and `tests/test_package.py` fails on an import that runs the other way or closes a circle.
+
+| folder | holds |
 |---|---|
-| `cli` | the `cinch-tone` command and its subcommands |
-| `weights` | exact weights and integer allocations |
-| `spectrum` | the `predict` subcommand: harmonics of the filtered output from timing and weight errors |
-| `fft` | coherent FFT of a simulated waveform |
-| `pelgrom`, `corners` | the kits' mismatch coefficients and corner tables, from ngspice |
-| `ngspice` | kit set-up, decks, run folders and raw files, shared by the modules that simulate |
-| `yield_model` | Monte Carlo yield on the spectrum model |
-| `sizing` | the `size` subcommand: split search, what-if runs and the checks of a whole design |
-| `targets` | the design targets and their margins |
-| `device_law`, `ladder`, `bias`, `mismatch`, `unit_source`, `switch`, `area` | one design step each |
-| `adder_op` | the operating point of the adder and its bias at each corner, for the group currents |
-| `bias_cell`, `bias_bench` | the bias cell's topology, and its operating point, loop gain, step and start-up runs |
-| `logic`, `flop_timing` | the digital cells' topology and sizes, the counter recovery run, and the flop's edge-spread Monte Carlo |
-| `report` | the printed tables and the design file that `size` writes |
-| `adder_layout`, `placement` | the adder geometry and the common-centroid map |
-| `schematic` | the `write` subcommand |
-| `design`, `kit`, `paths`, `table` | design file access, the kit list, output paths and the table printer |
+| `cinch_tone/` | the command line (`cli`), design file access, the kit list, output paths, argument parsing and the table printer |
+| `cinch_tone/model/` | the kit-free models: exact weights and allocations, the predicted spectrum with its RC ladder, and the coherent FFT |
+| `cinch_tone/kits/` | the one ngspice set-up of every deck (`setup`), the run folders and raw files, the corner tables, the Pelgrom fits and the recorded kit files |
+| `cinch_tone/cells/` | the drawn cells' topology and sizes, the schematic writer, the netlister, the adder geometry and the common-centroid map |
+| `cinch_tone/sizing/` | the size command and its steps (targets, device law, ladder, bias, switch, unit source, mismatch, yield model, area, operating point, report) |
+| `cinch_tone/characterise/` | runs of the drawn cells against the tool (bias bench, flop edge spread) and the characterisation tables of a sign-off run |
 
 ## Testbenches
 
@@ -234,5 +225,5 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `benches/fft.py` | the post script of the tone, startup and mc benches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `cinch_tone/kits/` | Pelgrom coefficients of each kit (`cinch-tone pelgrom`), its corner table (`cinch-tone corners`) and its flop edge spread (`python -m cinch_tone.flop_timing --kit <kit> --write`) |
+| `cinch_tone/kits/` | Pelgrom coefficients of each kit (`cinch-tone pelgrom`), its corner table (`cinch-tone corners`) and its flop edge spread (`python -m cinch_tone.characterise.flop_timing --kit <kit> --write`) |
 | `doc/` | design review table and reports |

@@ -9,7 +9,7 @@ The SKY130 generator `tonegen` is characterised by four xschem testbenches under
 | mc | supply ramp of 0.2 us with EN high, 3.5 output periods, FFT over the last one, SFDR threshold from the parameter sfdr_min_dbc | sfdr_dbc, sfdr_pass, thd_db, hd2_dbc to hd9_dbc, dc_mv, amplitude_vpp |
 | bias_startup | supply ramp of 1 ms with the clock stopped, then an operating point with the supply up | x_final_v, x_operating_v, current_share |
 
-The tone, startup and mc decks write an ascii raw file, and `benches/fft.py`, their post script, prints the figures. It samples the last whole periods of the run at t0 + n x 2 ns (250 samples a period) and calls `cinch_tone.fft`, so no CACE is involved. The startup window starts where EN crosses half its final level. The bias start-up bench measures the voltage on the bias resistor (net X of the bias cell), whose ratio is the ratio of the bias currents.
+The tone, startup and mc decks write an ascii raw file, and `benches/fft.py`, their post script, prints the figures. It samples the last whole periods of the run at t0 + n x 2 ns (250 samples a period) and calls `cinch_tone.model.fft`, so no CACE is involved. The startup window starts where EN crosses half its final level. The bias start-up bench measures the voltage on the bias resistor (net X of the bias cell), whose ratio is the ratio of the bias currents.
 
 The testbenches use no device of the kit, so the SG13G2 benches can be the same schematics, netlisted against the SG13G2 tonegen symbol.
 
@@ -20,7 +20,7 @@ You run every bench at every corner, the Monte Carlo samples and the faults with
 ```
 make all
 signoff run signoff/tonegen_sky130.toml
-python -m cinch_tone.characterise build/signoff/tonegen_sky130 design/sky130.toml
+python -m cinch_tone.characterise.tables build/signoff/tonegen_sky130 design/sky130.toml
 ```
 
 The last command prints the three tables of this page from the run folder and the design file. It reads each run's wall time from the times of its deck and its log, so a copied run folder must keep them (`cp -a`).

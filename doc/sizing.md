@@ -39,19 +39,19 @@ make all
 The flop's edge spread is simulated apart, because its 40-sample Monte Carlo takes about four minutes on one core (260 and 259 s inside the tool in runs F1 and F2). You run it again when the flop or its driver changes:
 
 ```
-python -m cinch_tone.flop_timing --kit sky130 --write
-python -m cinch_tone.flop_timing --kit sg13g2 --write
+python -m cinch_tone.characterise.flop_timing --kit sky130 --write
+python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 ```
 
 | run | command | wall time | time inside the tool |
 |---|---|---|---|
 | Z1 | `cinch-tone size --kit sky130` | 6.0 s | 2.8 s |
 | Z2 | `cinch-tone size --kit sg13g2` | 6.7 s | 3.2 s |
-| Z3 | `cinch-tone size --kit sky130`, with the adder outline of `cinch_tone.adder_layout` | 7.3 s | 3.3 s |
+| Z3 | `cinch-tone size --kit sky130`, with the adder outline of `cinch_tone.cells.adder_layout` | 7.3 s | 3.3 s |
 | Z4 | `cinch-tone size --kit sg13g2`, with the same outline | 7.4 s | 3.5 s |
 | W1 | `cinch-tone size --kit sky130 --allocation 8/13/13/8` | 7.2 s | 3.3 s |
-| F1 | `python -m cinch_tone.flop_timing --kit sky130 --write` | | 260 s |
-| F2 | `python -m cinch_tone.flop_timing --kit sg13g2 --write` | | 259 s |
+| F1 | `python -m cinch_tone.characterise.flop_timing --kit sky130 --write` | | 260 s |
+| F2 | `python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write` | | 259 s |
 | Z5 | `cinch-tone size --kit sky130`, with scaled switch pairs, the drawn bias loop, the operating point and run F1 | | 5.0 s |
 | Z6 | `cinch-tone size --kit sg13g2`, the same with run F2 | | 4.4 s |
 | W2 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z5 | | 5.6 s |
@@ -73,7 +73,7 @@ The tool tries the Fibonacci splits 5/8/8/5, 8/13/13/8, 13/21/21/13 and 21/34/34
 5. **Flop.** It reads the edge spread of the smallest flop from the flop's own Monte Carlo, sizes the unit with three times that figure in the budget of step 2, and compares it with the edge sigma that the targets tolerate (see Yield).
 6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups).
 7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z5 and Z6).
-8. **Yield.** It confirms the design with `cinch_tone.yield_model.monte_carlo` on the same draws.
+8. **Yield.** It confirms the design with `cinch_tone.sizing.yield_model.monte_carlo` on the same draws.
 
 The switch margin is the lowest load node, less the switch source voltage, less the switch saturation voltage 2/(gm/I). The lowest load node is VDD less half the total current through R1, less half the peak differential swing of the load nodes, which the tool synthesises from harmonics 0 to 25. The switch source voltage comes from ngspice at each corner, with the kit model, the gate at VDD and the bulk at ground, at the current density of the largest group, which every pair shares; gm/I comes from the same switch with its bulk tied to its source. The supply cancels from this margin, so the switch is as tight at ff_cold as at the low supply.
 
@@ -176,7 +176,7 @@ The edge sigma is the largest of the rise, fall and rise-fall-over-root-2 spread
 
 ## Area
 
-Made by runs Z5 and Z6. The adder outline comes from `cinch_tone.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
+Made by runs Z5 and Z6. The adder outline comes from `cinch_tone.cells.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
 
 | part | SKY130 um2 | IHP SG13G2 um2 |
 |---|---|---|
@@ -230,7 +230,7 @@ These runs check the sizes on the drawn cells, at transistor level, against the 
 | run | command | checks |
 |---|---|---|
 | E1 | `make extract`, then `python3 -m pytest -s -m built tests/test_adder_extracted.py` | the extracted adder of each kit with its reference (the drawn bias cell on SKY130), ideal phases and the ideal ladder of the design file, at tt |
-| B1 | `python -m cinch_tone.bias_bench design/sky130.toml` | the SKY130 bias cell at the four corners: operating point, loop gain, a 50 mV supply step, start-up and settling after 0.2 us and 1 ms supply ramps |
+| B1 | `python -m cinch_tone.characterise.bias_bench design/sky130.toml` | the SKY130 bias cell at the four corners: operating point, loop gain, a 50 mV supply step, start-up and settling after 0.2 us and 1 ms supply ramps |
 | C1 | `python3 -m pytest -s -m built tests/test_counter.py` | the SKY130 johnson_counter at tt from each of its 22 illegal states |
 | G1 | `make netlist`, then `python3 -m pytest -s -m built tests/test_tonegen.py` at commit 31d85d5 (the tone bench of the characterisation report has since taken its place) | the SKY130 tonegen schematic at tt, with the supply ramped in 0.2 us and EN high, over five periods |
 
