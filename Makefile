@@ -1,6 +1,9 @@
 # cinch-tone build
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+
+# Run this checkout's package in every target, whatever another clone installed
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 KITS := sky130 sg13g2
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

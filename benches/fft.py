@@ -8,6 +8,11 @@ import sys
 
 import numpy as np
 
+# Import this checkout's package
+# signoff runs the script as python3 benches/fft.py, which puts benches/ first on the path, so an
+# installed cinch_tone of another clone would otherwise win.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
 from cinch_tone.kits import ngspice
 from cinch_tone.model import fft, spectrum
 

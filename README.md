@@ -65,6 +65,15 @@ make setup test
 
 `bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias, the counter, the flop and driver timing, and the tone bench's supply current against its hand sum) and prints `signoff/pending`.
 
+Every make target and the post script `benches/fft.py` import the package of their own checkout, whatever is installed, so two clones on one machine never run each other's code. The `cinch-tone` command, though, runs the package that `make setup` installed last. To keep two clones apart, give each its own virtual environment:
+
+```
+python3 -m venv --system-site-packages .venv
+make setup test PYTHON=.venv/bin/python
+```
+
+and call `.venv/bin/cinch-tone` in that clone.
+
 ## The sizing tool
 
 The command `cinch-tone` is installed with the package. Each subcommand prints its progress and a result table. On a missing or garbled input, an unknown kit or an output path that cannot be written, it prints one line that starts with `<subcommand>: error:`, exits non-zero and writes nothing. The cases that are tried are listed in `tests/cases/bad_input.toml`.
