@@ -7,7 +7,7 @@ FACTS = {
         "directory": "sky130A",
         "supply": 1.8,
         "scale": "",
-        "spiceinit": None,
+        "spiceinit": "libs.tech/ngspice/spinit",
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
         "resistor": "sky130_fd_pr__res_high_po",

@@ -87,12 +87,15 @@ def test_outline_by_hand():
     drawn = design_outline(committed_design("sg13g2"))
     print(f"sg13g2 outline() of the committed design: {drawn[0]:.2f} x {drawn[1]:.2f} um, "
           f"{drawn[0] * drawn[1]:.1f} um2")
-    # 7 x 8 slots of pitch (L + 1) x (W + 1.6) um, width extra 0.68 um, height extra 0.55 um under the
-    # widest switch, ring 0.8 um and implant 0.03 um
+    # 42 units sit in 6 x 7 slots, 8 x 9 with the dummy ring, of pitch (L + 1) x (W + 1.6) um, but the column
+    # pitch is held at 5 um; width extra 0.68 um, height extra 0.55 um under the widest switch, ring 0.8 um
+    # and implant 0.03 um
     adder = design.load(committed_design("sg13g2"))["adder"]
-    width = 7 * (adder["unit_l_um"] + 1.0) + adder["unit_l_um"] + 0.68 + 2 * 1.0 + 2 * (0.8 + 0.03)
+    assert sum(adder["allocation"]) == 42, "the hand outline below is worked for 42 units"
+    pitch = max(adder["unit_l_um"] + 1.0, 5.0)
+    width = 8 * pitch + adder["unit_l_um"] + 0.68 + 2 * 1.0 + 2 * (0.8 + 0.03)
     switch_y = -6.3 - max(adder["switch_w_um"]) - 0.55
-    height = 6 * (adder["unit_w_um"] + 1.6) + adder["unit_w_um"] + 1.2 - (switch_y - 2.6) + 2 * (0.8 + 0.03)
+    height = 7 * (adder["unit_w_um"] + 1.6) + adder["unit_w_um"] + 1.2 - (switch_y - 2.6) + 2 * (0.8 + 0.03)
     assert drawn[0] == pytest.approx(width, abs=1e-9)
     assert drawn[1] == pytest.approx(height, abs=1e-9)
 

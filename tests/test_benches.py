@@ -8,6 +8,7 @@ import pytest
 
 from cinch_tone import design
 from cinch_tone.cells import logic
+from cinch_tone.characterise import tables
 from cinch_tone.model import spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -21,8 +22,10 @@ FLOPS = 9
 OXIDE_FF_PER_UM2 = 8.32
 CLOCK_PHASES = ("CKB", "CKI")
 HAND_TOLERANCE = 0.25
-AMPLITUDE_TOLERANCE = 0.01
+AMPLITUDE_TOLERANCE = 0.005
 THD_TOLERANCE_DB = 1.0
+HD3_TOLERANCE_DB = 6.0
+CORNERS = ("tt", "ss_hot", "ff_cold")
 
 pytestmark = pytest.mark.built
 
@@ -46,31 +49,32 @@ def hand_sum_ua(values):
 
 
 @pytest.fixture(scope="module")
-def tone_at_tt(tmp_path_factory):
-    # Run the tone bench at tt through signoff
+def tone_runs(tmp_path_factory):
+    # Run the tone bench at every corner through signoff
     folder = tmp_path_factory.mktemp("tone") / "sim"
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     if not (ROOT / "build" / KIT / "benches" / "tone.spice").is_file():
         pytest.fail("build/sky130/benches/tone.spice is missing; run make benches first")
-    command = ["signoff", "sim", CONFIG, "tone", "--corner", "tt", "--schematic", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, "tone", "--schematic", "--out", str(folder)]
     print("benches: " + " ".join(command))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    print(done.stdout[-2000:])
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    print(done.stdout[-3000:])
     assert done.returncode == 0, done.stderr[-2000:]
 
-    # Read the rows at tt
-    table = folder / "spec" / "values.csv"
-    assert table.is_file(), f"signoff sim wrote no {table}"
-    with table.open() as handle:
-        rows = [row for row in csv.DictReader(handle) if row["where"] == "tt"]
-    values = {}
-    for row in rows:
-        assert row["row"] not in values, f"{table} holds {row['row']} twice at tt"
-        values[row["row"]] = float(row["value"])
-    for name in ("thd", "amplitude", "supply_current"):
-        assert name in values, f"{table} holds no {name} row at tt"
-    return values
+    # Read every figure of each corner
+    runs = {}
+    for corner in CORNERS:
+        log = folder / "spec" / "tone" / corner / "post.log"
+        runs[corner] = tables.read_figures(log)
+        for name in ("thd_db", "amplitude_vpp", "idd_ma", "hd3_dbc", "hd9_dbc"):
+            assert name in runs[corner], f"{log} holds no {name}"
+    return runs
+
+
+@pytest.fixture(scope="module")
+def tone_at_tt(tone_runs):
+    return tone_runs["tt"]
 
 
 def test_hand_sum_counts_every_branch():
@@ -85,26 +89,26 @@ def test_supply_current_against_hand_sum(tone_at_tt):
     values = design.load(ROOT / "design" / f"{KIT}.toml")
     parts = hand_sum_ua(values)
     hand_ma = sum(parts.values()) * 1e-3
-    simulated = tone_at_tt["supply_current"]
+    simulated = tone_at_tt["idd_ma"]
     print(f"benches: idd_ma {simulated:.4f} simulated, {hand_ma:.4f} by the hand sum "
           f"({100 * (simulated / hand_ma - 1):+.1f}%)")
     assert simulated > 0
     assert abs(simulated / hand_ma - 1) <= HAND_TOLERANCE
 
 
-# List the miss
-# The tool's SKY130 ngspice runs leave out the kit's spinit (set ngbehavior=hsa), which signoff loads.
-@pytest.mark.xfail(strict=True, reason="the tool predicts 0.3484 Vpp at tt and the tone bench reads 0.3567 Vpp "
-                                       "(+2.4%); the tool's SKY130 runs leave out set ngbehavior=hsa")
-def test_amplitude_against_the_tool(tone_at_tt):
-    expected = design.load(ROOT / "design" / f"{KIT}.toml")["prediction"]["tt"]
-    simulated = tone_at_tt["amplitude"]
-    print(f"benches: {simulated:.4f} Vpp simulated, {expected['amplitude_vpp']:.4f} Vpp by the tool "
+@pytest.mark.parametrize("corner", CORNERS)
+def test_amplitude_against_the_tool(tone_runs, corner):
+    # Hold the bench to the tool's schematic prediction, which leaves out the wiring allowances
+    expected = design.load(ROOT / "design" / f"{KIT}.toml")["prediction"][corner]["schematic"]
+    simulated = tone_runs[corner]["amplitude_vpp"]
+    print(f"benches: {corner} {simulated:.4f} Vpp simulated, {expected['amplitude_vpp']:.4f} Vpp by the tool "
           f"({100 * (simulated / expected['amplitude_vpp'] - 1):+.2f}%)")
     assert abs(simulated / expected["amplitude_vpp"] - 1) <= AMPLITUDE_TOLERANCE
 
 
-def test_thd_against_the_tool(tone_at_tt):
-    expected = design.load(ROOT / "design" / f"{KIT}.toml")["prediction"]["tt"]
-    print(f"benches: THD {tone_at_tt['thd']:.2f} dB simulated, {expected['thd_db']:.2f} dB by the tool")
-    assert abs(tone_at_tt["thd"] - expected["thd_db"]) <= THD_TOLERANCE_DB
+@pytest.mark.parametrize("corner", CORNERS)
+def test_harmonics_against_the_tool(tone_runs, corner):
+    expected = design.load(ROOT / "design" / f"{KIT}.toml")["prediction"][corner]["schematic"]
+    for name, tolerance in (("thd_db", THD_TOLERANCE_DB), ("hd9_dbc", THD_TOLERANCE_DB), ("hd3_dbc", HD3_TOLERANCE_DB)):
+        print(f"benches: {corner} {name} {tone_runs[corner][name]:.2f} simulated, {expected[name]:.2f} by the tool")
+        assert abs(tone_runs[corner][name] - expected[name]) <= tolerance

@@ -156,9 +156,8 @@ def known_miss(kit, polarity, reason):
 
 @pytest.mark.parametrize("kit, polarity", [
     known_miss("sky130", "nmos", "listed miss: the kit's NMOS VT mismatch has 1/W, 1/L and 1/(WL) terms that "
-               "no area law follows, and the prediction lies 9.5% above the direct Monte Carlo"),
-    known_miss("sky130", "pmos", "listed miss: the kit draws no beta mismatch, and the VT-beta cross term that "
-               "the prediction leaves out puts it 0.4% below the interval"),
+               "no area law follows, and the prediction lies 6.7% above the direct Monte Carlo"),
+    ("sky130", "pmos"),
     ("sg13g2", "nmos"),
     known_miss("sg13g2", "pmos", "listed miss: the kit's fixed width and length errors do not scale with area, "
                "and the prediction lies 6% below the direct Monte Carlo"),

@@ -52,6 +52,17 @@ def spice_value(value):
     return f"{value:.9e}"
 
 
+def segments(prefix, start, end, resistance, body, count):
+    # Draw each segment with half its body capacitance at each end
+    nodes = [start] + [f"{prefix}{index}" for index in range(1, count)] + [end]
+    lines = []
+    for index in range(count):
+        lines += [f"r{prefix}{index} {nodes[index]} {nodes[index + 1]} {spice_value(resistance / count)}",
+                  f"c{prefix}{index}a {nodes[index]} 0 {spice_value(body / 2)}",
+                  f"c{prefix}{index}b {nodes[index + 1]} 0 {spice_value(body / 2)}"]
+    return lines
+
+
 def test_corner_amplitudes_against_ngspice(tmp_path):
     design, ladders = committed_ladders("sky130")
     allocation = design["adder"]["allocation"]
@@ -67,13 +78,14 @@ def test_corner_amplitudes_against_ngspice(tmp_path):
         drive = fundamental * design["prediction"][name]["unit_current_ua"] * 1e-6
         a, b, p, n = f"ap{index}", f"an{index}", f"op{index}", f"on{index}"
         elements = [(f"i{index} {b} {a} dc 0 ac {spice_value(drive)}", None),
-                    (f"r1p{index} {a} vdd", ladder.r1), (f"r1n{index} {b} vdd", ladder.r1),
                     (f"c1d{index} {a} {b}", ladder.c1d),
                     (f"c1xp{index} {a} 0", ladder.c1_extracted), (f"c1xn{index} {b} 0", ladder.c1_extracted),
-                    (f"r2p{index} {a} {p}", ladder.r2), (f"r2n{index} {b} {n}", ladder.r2),
                     (f"clp{index} {p} 0", ladder.cl), (f"cln{index} {n} 0", ladder.cl),
                     (f"c2xp{index} {p} 0", ladder.c2_extracted), (f"c2xn{index} {n} 0", ladder.c2_extracted)]
         lines += [text if value is None else f"{text} {spice_value(value)}" for text, value in elements]
+        for side, internal, output in (("p", a, p), ("n", b, n)):
+            lines += segments(f"r1{side}{index}_", internal, "vdd", ladder.r1, ladder.r1_body, ladder.r1_segments)
+            lines += segments(f"r2{side}{index}_", internal, output, ladder.r2, ladder.r2_body, ladder.r2_segments)
         control += [f"let swing{index} = mag(v({p}) - v({n}))", f"meas ac peak{index} find swing{index} at=2e6",
                     f'echo "LADDER_PEAK {name} $&peak{index}"']
     run = tmp_path / "ngspice_ac"
@@ -263,7 +275,7 @@ def test_what_if_that_misses_lists_every_target(tmp_path, capsys):
 # Keep a unit in every sized key
 UNITLESS_KEYS = {"allocation", "unit_nf", "dummy_ring", "mirror_ratio", "reference_units", "crossover",
                  "r_bias_segments", "r1_segments", "r2_segments", "c1d_count", "shifter_fingers", "sink_units"}
-UNIT_ENDINGS = ("_um", "_ua", "_pf", "_ohm", "_v", "_ps", "_pct", "_per_v")
+UNIT_ENDINGS = ("_um", "_ua", "_pf", "_ff", "_ohm", "_v", "_ps", "_pct", "_per_v")
 
 
 @pytest.mark.parametrize("kit", KITS)

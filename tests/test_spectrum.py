@@ -1,4 +1,5 @@
 # Harmonic prediction tests
+import dataclasses
 import math
 import os
 import pathlib
@@ -421,3 +422,75 @@ def test_command_fails_on_unreadable_option(capsys):
         spectrum.main(["--allocation", "8,x,13,8"])
     assert stop.value.code != 0
     assert "not a comma-separated list" in capsys.readouterr().err
+
+
+def segmented_ladder():
+    return spectrum.Ladder(r1=6600.0, r2=52700.0, c1s=0.0, c1d=6.1e-12, c2s=0.0, cl=1e-12, r1_segments=2,
+                           r2_segments=10, r1_body=9.0e-15, r2_body=14.2e-15)
+
+
+def segment_lines(prefix, start, end, resistance, body, count):
+    # Draw each segment as a resistor with half its body capacitance at each end
+    nodes = [start] + [f"{prefix}{index}" for index in range(1, count)] + [end]
+    lines = []
+    for index in range(count):
+        lines += [f"R{prefix}{index} {nodes[index]} {nodes[index + 1]} {spice_value(resistance)}",
+                  f"C{prefix}{index}a {nodes[index]} 0 {spice_value(body / 2)}",
+                  f"C{prefix}{index}b {nodes[index + 1]} 0 {spice_value(body / 2)}"]
+    return lines
+
+
+def test_segmented_ladder_against_ngspice(tmp_path):
+    ladder = segmented_ladder()
+    lines = ["* segmented output ladder ac run", "Iin an ap dc 0 ac 0.5", "Vdd vdd 0 dc 1.8",
+             f"C1d ap an {spice_value(ladder.c1d)}", f"CLp op 0 {spice_value(ladder.cl)}",
+             f"CLn on 0 {spice_value(ladder.cl)}"]
+    for side in ("p", "n"):
+        lines += segment_lines(f"s1{side}", f"a{side}", "vdd", ladder.r1 / 2, ladder.r1_body, 2)
+        lines += segment_lines(f"s2{side}", f"a{side}", f"o{side}", ladder.r2 / 10, ladder.r2_body, 10)
+    lines += [".control", "set num_threads=1", "ac lin 17 2meg 18meg",
+              "let output = db(v(op) - v(on))", "let internal = db(v(ap) - v(an))",
+              "meas ac out2 find output at=2e6", "meas ac out18 find output at=18e6",
+              "meas ac in2 find internal at=2e6", "meas ac in18 find internal at=18e6",
+              'echo "LADDER_GAIN $&out2 $&out18 $&in2 $&in18"', "quit", ".endc", ".end"]
+    run = tmp_path / "segmented"
+    run.mkdir()
+    (run / "ladder.cir").write_text("\n".join(lines) + "\n")
+    print(f"running ngspice -b ladder.cir in {run}")
+    completed = subprocess.run(["ngspice", "-b", "ladder.cir"], cwd=run, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                               capture_output=True, text=True, timeout=120)
+    assert completed.returncode == 0, f"ngspice failed: {completed.stderr[-2000:]}"
+    found = re.findall(r"^LADDER_GAIN\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", completed.stdout, flags=re.MULTILINE)
+    assert len(found) == 1, "ngspice printed no LADDER_GAIN line"
+    simulated = [float(value) for value in found[0]]
+    frequencies = [2e6, 18e6]
+    predicted = list(20 * np.log10(np.abs(ladder.response(frequencies))))
+    predicted += list(20 * np.log10(np.abs(ladder.internal(frequencies))))
+    for name, spice_db, model_db in zip(("output 2 MHz", "output 18 MHz", "internal 2 MHz", "internal 18 MHz"),
+                                        simulated, predicted):
+        print(f"{name}: ngspice {spice_db:.5f} dB ohm, spectrum {model_db:.5f} dB ohm")
+        assert model_db == pytest.approx(spice_db, abs=0.002)
+
+
+def test_body_capacitance_lowers_the_tone():
+    # Compare with the lumped form, which the ladder takes without body capacitance
+    body = segmented_ladder()
+    bare = dataclasses.replace(body, r1_body=0.0, r2_body=0.0)
+    tiny = dataclasses.replace(body, r1_body=1e-24, r2_body=1e-24)
+    frequencies = np.arange(1, 10) / PERIOD
+    assert np.allclose(tiny.response(frequencies), bare.response(frequencies), rtol=1e-9)
+    assert np.allclose(tiny.internal(frequencies), bare.internal(frequencies), rtol=1e-9)
+    loss = bare.loss_db(frequencies) - body.loss_db(frequencies)
+    print("body capacitance moves the gain by " + ", ".join(f"{value:+.3f}" for value in loss) + " dB")
+    assert np.all(loss < 0)
+    assert np.all(np.diff(loss) < 0)
+
+
+@pytest.mark.parametrize("values", [
+    {"r1_segments": 0}, {"r2_segments": 1.5}, {"r1_segments": True}, {"r2_segments": 1001},
+    {"r1_body": -1e-15}, {"r2_body": float("nan")}, {"r1_segments": "2"},
+])
+def test_refused_segments_and_body(values):
+    with pytest.raises(spectrum.SpectrumError) as error:
+        dataclasses.replace(segmented_ladder(), **values)
+    print(error.value)

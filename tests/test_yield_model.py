@@ -153,14 +153,14 @@ def test_unit_sigma_from_kit():
     # Work SKY130 NMOS W 2 L 4 at gm/I 9.43 through the pair and single-device steps
     kit = yield_model.read_kit("sky130")
     area = math.sqrt(2.0 * 4.0)
-    sigma_vt = 5.8461 / area / math.sqrt(2)
-    sigma_beta = 0.0221 / area / math.sqrt(2)
+    sigma_vt = 5.8810 / area / math.sqrt(2)
+    sigma_beta = 0.0231 / area / math.sqrt(2)
     expected = math.sqrt((9.43 * sigma_vt / 10) ** 2 + sigma_beta ** 2)
     found = yield_model.unit_sigma_pct(kit, 2.0, 4.0, 9.43)
     print(f"SKY130 unit: sigma VT {sigma_vt:.4f} mV, sigma beta {sigma_beta:.5f}%, sigma(dI/I) {found:.4f}% "
           f"against {expected:.4f}%")
     assert found == pytest.approx(expected, rel=1e-9)
-    assert found == pytest.approx(1.3782, abs=1e-4)
+    assert found == pytest.approx(1.3865, abs=1e-4)
 
 
 def test_load_sigma_from_kit():
@@ -240,7 +240,7 @@ def test_command_prints_yields(tmp_path, capsys):
     assert status == 0
     assert "THD <= -45 dB" in output and "SFDR >= 45 dBc" in output
     assert "40/40 samples" in output
-    assert "sigma(dI/I) 1.378%" in output
+    assert "sigma(dI/I) 1.386%" in output
     assert "yield: done" in output
 
 

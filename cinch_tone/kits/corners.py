@@ -16,7 +16,7 @@ SIGNOFF_DIRECTORY = paths.ROOT / "signoff"
 CORNER_NAMES = ("tt", "tt_low", "ss_hot", "ff_cold")
 SPEC_CORNERS = ("tt", "ss_hot", "ff_cold")
 LOW_SUPPLY = "tt_low"
-PARTS = ("resistor", "capacitor", "bias")
+PARTS = ("resistor", "body", "capacitor", "bias")
 
 BIAS_WIDTHS = (1.0, 2.0, 4.0, 8.0)
 BIAS_LENGTH = 4.0
@@ -49,6 +49,7 @@ KITS = {
 
 RESISTOR_KEYS = ("ohm_per_square", "end_ohm", "reference_ohm")
 CAPACITOR_KEYS = ("ff_per_um2", "ff_per_um", "reference_ff")
+BODY_KEYS = ("ff_per_um", "end_ff", "reference_ff")
 
 
 class CornersError(ValueError):
@@ -135,6 +136,22 @@ def capacitor_deck(kit, corner):
     return "\n".join(lines + setup.control_lines(saved, analysis)) + "\n"
 
 
+def body_deck(kit, corner):
+    # Ramp both ends of each segment together, so only its body capacitance draws current
+    width = kit["resistor_width"]
+    lines = setup.header(kit, f"cinch-tone corners {kit['name']} {kit['resistor']} body, W {width:g} um", corner)
+    lines += [".options method=gear interp"]
+    ramp_end = 2 * TRANSIENT_STOP
+    lines.append(f"vc cc 0 pwl(0 0 {ramp_end:g} {RAMP_SLOPE * ramp_end:g})")
+    for index, length in enumerate(kit["resistor_lengths"]):
+        lines.append(f"vd{index} cc b{index} 0")
+        lines.append(f"x{index} b{index} b{index} 0 {kit['resistor']} w={ngspice.spice_size(kit, width)} "
+                     f"l={ngspice.spice_size(kit, length)}")
+    saved = [f"i(vd{index})" for index in range(len(kit["resistor_lengths"]))]
+    analysis = f"tran {TRANSIENT_STEP:g} {TRANSIENT_STOP:g} 0 {TRANSIENT_STEP:g}"
+    return "\n".join(lines + setup.control_lines(saved, analysis)) + "\n"
+
+
 def bias_deck(kit, corner):
     lines = setup.header(kit, f"cinch-tone corners {kit['name']} diode-connected {kit['nmos']} L {BIAS_LENGTH:g} um",
                          corner)
@@ -147,7 +164,8 @@ def bias_deck(kit, corner):
     return "\n".join(lines + setup.control_lines(saved, f"dc vg 0 {kit['supply']:g} {SWEEP_STEP:g}")) + "\n"
 
 
-DECKS = {"resistor": (resistor_deck, False), "capacitor": (capacitor_deck, True), "bias": (bias_deck, True)}
+DECKS = {"resistor": (resistor_deck, False), "body": (body_deck, True), "capacitor": (capacitor_deck, True),
+         "bias": (bias_deck, True)}
 
 
 def run_corner_decks(kit_name, work, suffix, write_deck, pairs, swept, purpose, workers=None):
@@ -166,7 +184,8 @@ def run_corner_decks(kit_name, work, suffix, write_deck, pairs, swept, purpose, 
 
 
 def device_count(kit, part):
-    return {"resistor": len(kit["resistor_lengths"]), "capacitor": len(CAPACITOR_SIDES), "bias": len(BIAS_WIDTHS)}[part]
+    return {"resistor": len(kit["resistor_lengths"]), "body": len(kit["resistor_lengths"]),
+            "capacitor": len(CAPACITOR_SIDES), "bias": len(BIAS_WIDTHS)}[part]
 
 
 def plan_jobs(kit, corners, parts, work):
@@ -204,11 +223,26 @@ def resistor_values(kit, currents):
     return {"ohm_per_square": float(slope), "end_ohm": float(end), "reference_ohm": reference}, worst
 
 
-def capacitor_values(time_points, currents):
+def ramp_capacitance(time_points, currents, part):
     late = time_points >= TRANSIENT_STOP / 2
     if np.count_nonzero(late) < 10:
-        raise CornersError(f"the capacitor ramp holds {np.count_nonzero(late)} samples in its second half")
-    capacitance = 1e15 * np.mean(currents[late], axis=0) / RAMP_SLOPE
+        raise CornersError(f"the {part} ramp holds {np.count_nonzero(late)} samples in its second half")
+    return 1e15 * np.mean(currents[late], axis=0) / RAMP_SLOPE
+
+
+def body_values(kit, time_points, currents):
+    capacitance = ramp_capacitance(time_points, currents, "body")
+    lengths = np.array(kit["resistor_lengths"])
+
+    # Fit length and heads
+    slope, end = np.polyfit(lengths, capacitance, 1)
+    worst = float(np.max(np.abs((slope * lengths + end) / capacitance - 1)))
+    reference = float(capacitance[list(lengths).index(kit["reference_length"])])
+    return {"ff_per_um": float(slope), "end_ff": float(end), "reference_ff": reference}, worst
+
+
+def capacitor_values(time_points, currents):
+    capacitance = ramp_capacitance(time_points, currents, "capacitor")
     sides = np.array(CAPACITOR_SIDES)
 
     # Fit area and perimeter
@@ -231,6 +265,8 @@ def extract(kit, part, result, label):
         return resistor_values(kit, currents)
     if part == "capacitor":
         return capacitor_values(sweep, currents)
+    if part == "body":
+        return body_values(kit, sweep, currents)
     return bias_values(kit, sweep, currents, label)
 
 
@@ -280,6 +316,9 @@ def corners_text(kit, command, corners, worst):
              f'ramp of {RAMP_SLOPE * 1e-6:g} V/us; C = ff_per_um2 x area + ff_per_um x perimeter"',
              f"reference_side_um = {REFERENCE_SIDE:g}",
              f"capacitor_worst_fit_pct = {100 * worst.get('capacitor', 0):.4f}",
+             f'body = "{kit["resistor"]}, W {width:g} um, both ends on the same ramp; '
+             f'C = ff_per_um x L + end_ff, half at each end"',
+             f"body_worst_fit_pct = {100 * worst.get('body', 0):.4f}",
              f'bias = "diode-connected {kit["nmos"]}, source and bulk at ground; vgs_v holds a row for each '
              f'width and a column for each current"',
              f"bias_widths_um = [{', '.join(f'{width:g}' for width in BIAS_WIDTHS)}]",
@@ -292,6 +331,8 @@ def corners_text(kit, command, corners, worst):
         if "resistor" in corner:
             lines += ["", f"[corner.{name}.resistor]"] + [f"{key} = {number(corner['resistor'][key])}"
                                                           for key in RESISTOR_KEYS]
+        if "body" in corner:
+            lines += ["", f"[corner.{name}.body]"] + [f"{key} = {number(corner['body'][key])}" for key in BODY_KEYS]
         if "capacitor" in corner:
             lines += ["", f"[corner.{name}.capacitor]"] + [f"{key} = {number(corner['capacitor'][key])}"
                                                            for key in CAPACITOR_KEYS]
@@ -332,7 +373,7 @@ def read_corners(path):
             if isinstance(corner.get(key), bool) or not isinstance(corner.get(key), (int, float)):
                 raise CornersError(f"corner file {path}: corner {name} has no number {key}")
         positive(corner["vdd"], f"[corner.{name}] vdd")
-        for part, keys in (("resistor", RESISTOR_KEYS), ("capacitor", CAPACITOR_KEYS)):
+        for part, keys in (("resistor", RESISTOR_KEYS), ("body", BODY_KEYS), ("capacitor", CAPACITOR_KEYS)):
             values = corner.get(part)
             if not isinstance(values, dict):
                 raise CornersError(f"corner file {path}: corner {name} has no {part} table")
@@ -356,13 +397,15 @@ def report(table):
     run = table["run"]
     rows = []
     for name, corner in table["corner"].items():
-        resistor, capacitor = corner["resistor"], corner["capacitor"]
+        resistor, body, capacitor = corner["resistor"], corner["body"], corner["capacitor"]
         rows.append([name, corner["process"], corner["res"], corner["cap"], f"{corner['vdd']:g}",
                      f"{corner['temp']:g}", f"{resistor['ohm_per_square']:.2f}", f"{resistor['end_ohm']:.1f}",
-                     f"{resistor['reference_ohm']:.1f}", f"{capacitor['ff_per_um2']:.4f}",
+                     f"{resistor['reference_ohm']:.1f}", f"{body['ff_per_um']:.4f}", f"{body['end_ff']:.3f}",
+                     f"{capacitor['ff_per_um2']:.4f}",
                      f"{capacitor['ff_per_um']:.4f}", f"{capacitor['reference_ff']:.2f}"])
     print_table(["corner", "process", "res", "cap", "vdd V", "temp C", "ohm/sq", "end ohm",
-                         f"R {run['resistor_width_um']:g}x{run['reference_length_um']:g} ohm", "fF/um2", "fF/um",
+                         f"R {run['resistor_width_um']:g}x{run['reference_length_um']:g} ohm", "body fF/um",
+                         "body end fF", "fF/um2", "fF/um",
                          f"C {run['reference_side_um']:g}x{run['reference_side_um']:g} fF"], rows)
     header = ["corner"] + [f"W{width:g}/L{run['bias_length_um']:g} {current:g}uA"
                            for width in run["bias_widths_um"] for current in run["bias_currents_ua"]]
@@ -394,7 +437,7 @@ def main(argv=None):
         # Simulate the corners
         kit, corners, worst = measure(args.kit, work, workers=workers)
         seconds = time.monotonic() - started
-        progress(f"worst fit residual: resistor {100 * worst['resistor']:.4f}%, "
+        progress(f"worst fit residual: resistor {100 * worst['resistor']:.4f}%, body {100 * worst['body']:.4f}%, "
                  f"capacitor {100 * worst['capacitor']:.4f}%")
 
         # Write and reread the table

@@ -22,6 +22,7 @@ MAX_UNITS = 10000
 MAX_UNIT_CURRENT = 1.0
 MAX_RESISTANCE = 1e9
 MAX_CAPACITANCE = 1e-6
+MAX_SEGMENTS = 1000
 
 
 class SpectrumError(ValueError):
@@ -41,6 +42,7 @@ def check_value(name, value, positive=False):
 @dataclasses.dataclass
 class Ladder:
     # Hold values in ohm, farad
+    # r1_body and r2_body are the body capacitance of one resistor segment, half at each of its ends.
     r1: float
     r2: float
     c1s: float
@@ -50,10 +52,21 @@ class Ladder:
     cl: float = 1e-12
     c1_extracted: float = 0.0
     c2_extracted: float = 0.0
+    r1_segments: int = 1
+    r2_segments: int = 1
+    r1_body: float = 0.0
+    r2_body: float = 0.0
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
             name = field.name
+            if name.endswith("_segments"):
+                value = getattr(self, name)
+                if isinstance(value, bool) or not isinstance(value, numbers.Real) or value != int(value) \
+                        or not 1 <= value <= MAX_SEGMENTS:
+                    raise SpectrumError(f"{name} = {value!r} is not a whole segment count from 1 to {MAX_SEGMENTS}")
+                setattr(self, name, int(value))
+                continue
             resistor = name in ("r1", "r2")
             value = check_value(name, getattr(self, name), positive=resistor)
             highest, unit = (MAX_RESISTANCE, "ohm") if resistor else (MAX_CAPACITANCE, "F")
@@ -72,10 +85,40 @@ class Ladder:
     def response(self, frequency):
         # This is V(OUTP) - V(OUTN) per differential current into the internal nodes.
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        return self.r1 / ((1 + s * self.r1 * self.c1) * (1 + s * self.r2 * self.c2) + s * self.r1 * self.c2)
+        if self.r1_body == 0 and self.r2_body == 0:
+            return self.r1 / ((1 + s * self.r1 * self.c1) * (1 + s * self.r2 * self.c2) + s * self.r1 * self.c2)
+
+        # Chain each segment as a pi section
+        # R1 ends at VDD, an AC ground, so its chain is seen as an admittance from the internal node.
+        _, b1, _, d1 = chain(s, self.r1 / self.r1_segments, self.r1_body, self.r1_segments)
+        a2, b2, c2, d2 = chain(s, self.r2 / self.r2_segments, self.r2_body, self.r2_segments)
+        internal = d1 / b1 + s * self.c1
+        return 1 / ((a2 + b2 * s * self.c2) * internal + c2 + d2 * s * self.c2)
+
+    def internal(self, frequency):
+        # Give V(OP) - V(ON) per differential current, the swing at the switches
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        if self.r1_body == 0 and self.r2_body == 0:
+            return self.response(frequency) * (1 + s * self.r2 * self.c2)
+        a2, b2, _, _ = chain(s, self.r2 / self.r2_segments, self.r2_body, self.r2_segments)
+        return self.response(frequency) * (a2 + b2 * s * self.c2)
 
     def loss_db(self, frequency):
         return -20 * np.log10(np.abs(self.response(frequency)) / self.r1)
+
+
+def chain(s, resistance, capacitance, count):
+    # Multiply the ABCD matrices of equal pi sections
+    half = s * capacitance / 2
+    a = 1 + half * resistance
+    b = resistance + 0 * s
+    c = half * (2 + half * resistance)
+    d = a
+    total = (np.ones_like(s), np.zeros_like(s), np.zeros_like(s), np.ones_like(s))
+    for _ in range(count):
+        ta, tb, tc, td = total
+        total = (ta * a + tb * c, ta * b + tb * d, tc * a + td * c, tc * b + td * d)
+    return total
 
 
 def check_allocation(allocation):
@@ -214,6 +257,10 @@ LADDER_INPUTS = [
     ("cl", "cl_pf", 1e-12, False, "CL, load on each output, in pF (default 1)"),
     ("c1_extracted", "c1_extracted_pf", 1e-12, False, "extracted capacitance at each internal node, in pF"),
     ("c2_extracted", "c2_extracted_pf", 1e-12, False, "extracted capacitance at each output, in pF"),
+    ("r1_segments", "r1_segments", 1, False, "segments of R1 (default 1)"),
+    ("r2_segments", "r2_segments", 1, False, "segments of R2 (default 1)"),
+    ("r1_body", "r1_body_ff", 1e-15, False, "body capacitance of one R1 segment to ground, in fF (default 0)"),
+    ("r2_body", "r2_body_ff", 1e-15, False, "body capacitance of one R2 segment to ground, in fF (default 0)"),
 ]
 ERROR_INPUTS = [("dcv", "dcv_percent"), ("spe", "spe_percent"), ("mv", "mv_percent")]
 

@@ -43,6 +43,11 @@ class Resistor:
         values = corner["resistor"]
         return self.segments * (values["ohm_per_square"] * self.segment / self.width + values["end_ohm"])
 
+    def body(self, corner):
+        # Take one segment's body capacitance, measured at the table's width
+        values = corner["body"]
+        return 1e-15 * (values["ff_per_um"] * self.segment + values["end_ff"])
+
     def area(self):
         return self.segments * (self.width + RESISTOR_GAP_UM) * (self.segment + RESISTOR_HEADS_UM)
 
@@ -101,11 +106,14 @@ class Filter:
     c2d: Capacitor
     c2s: Capacitor
 
-    def ladder(self, corner):
+    def ladder(self, corner, extracted=True):
+        # Leave out the wiring allowances for the schematic, which has no wiring
+        scale = 1e-12 if extracted else 0.0
         return spectrum.Ladder(r1=self.r1.ohm(corner), r2=self.r2.ohm(corner), c1s=self.c1s.farad(corner),
                                c1d=self.c1d.farad(corner), c2s=self.c2s.farad(corner), c2d=self.c2d.farad(corner),
-                               cl=LOAD_PF * 1e-12, c1_extracted=C1_EXTRACTED_PF * 1e-12,
-                               c2_extracted=C2_EXTRACTED_PF * 1e-12)
+                               cl=LOAD_PF * 1e-12, c1_extracted=C1_EXTRACTED_PF * scale,
+                               c2_extracted=C2_EXTRACTED_PF * scale, r1_segments=self.r1.segments,
+                               r2_segments=self.r2.segments, r1_body=self.r1.body(corner), r2_body=self.r2.body(corner))
 
 
 @functools.lru_cache(maxsize=None)
@@ -152,8 +160,7 @@ def node_waveform(ladder, allocation, unit_current):
     counts = spectrum.check_allocation(list(allocation))
     current = unit_current * stepped(tuple(counts))
     frequencies = np.arange(HARMONICS + 1) / PERIOD
-    second = 1 + 2j * np.pi * frequencies * ladder.r2 * ladder.c2
-    node = -ladder.response(frequencies) * second * current
+    node = -ladder.internal(frequencies) * current
     times = np.arange(500) * PERIOD / 500
     phases = np.exp(2j * np.pi * np.outer(times, np.arange(1, HARMONICS + 1)) / PERIOD)
     difference = node[0].real + 2 * np.real(phases @ node[1:])
@@ -166,16 +173,14 @@ def node_drop(ladder, allocation, unit_current):
 
 
 @functools.lru_cache(maxsize=256)
-def cached_drop(r1, r2, c1s, c1d, c2s, c2d, allocation):
-    ladder = spectrum.Ladder(r1=r1, r2=r2, c1s=c1s, c1d=c1d, c2s=c2s, c2d=c2d, cl=LOAD_PF * 1e-12,
-                             c1_extracted=C1_EXTRACTED_PF * 1e-12, c2_extracted=C2_EXTRACTED_PF * 1e-12)
-    return node_drop(ladder, allocation, 1.0)
+def cached_drop(ladder_values, allocation):
+    return node_drop(spectrum.Ladder(**dict(ladder_values)), allocation, 1.0)
 
 
 def drop_per_ampere(output_filter, name, corner, allocation):
     # The drop is linear in the unit current, so one waveform a corner serves every bias.
     ladder = output_filter.ladder(corner)
-    return cached_drop(ladder.r1, ladder.r2, ladder.c1s, ladder.c1d, ladder.c2s, ladder.c2d, allocation)
+    return cached_drop(tuple(sorted(dataclasses.asdict(ladder).items())), allocation)
 
 
 def shape_ladder(c1, c2, scales, allocation, aim_dbc):

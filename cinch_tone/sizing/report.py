@@ -185,6 +185,8 @@ def design_text(sized, kit_table, command, specification, targets):
              f"r1_segment_l_um = {output_filter.r1.segment:g}", f"r1_segments = {output_filter.r1.segments}",
              f"r2_w_um = {output_filter.r2.width:g}", f"r2_l_um = {number(output_filter.r2.length)}",
              f"r2_segment_l_um = {output_filter.r2.segment:g}", f"r2_segments = {output_filter.r2.segments}",
+             f"r1_body_ff = {number(output_filter.r1.body(tt) * 1e15, 5)}",
+             f"r2_body_ff = {number(output_filter.r2.body(tt) * 1e15, 5)}",
              f"c1d_side_um = {output_filter.c1d.side:g}", f"c1d_count = {output_filter.c1d.count}",
              f"load_sigma_pct = {number(sized.load_sigma_pct, 4)}",
              "", "[flop]",
@@ -218,4 +220,9 @@ def design_text(sized, kit_table, command, specification, targets):
                   f"switch_margin_v = {number(headroom['switch_margin'], 3)}",
                   f"unit_margin_v = {number(headroom['unit_margin'], 3)}",
                   f"bias_loop_margin_v = {number(bias.loop[name], 3)}"]
+    for name in CORNER_NAMES:
+        result = sized.corners[name]["schematic"]
+        lines += ["", f"[prediction.{name}.schematic]", f"hd3_dbc = {number(result.hd(3), 4)}",
+                  f"hd9_dbc = {number(result.hd(9), 4)}", f"thd_db = {number(result.thd_db, 4)}",
+                  f"amplitude_vpp = {number(result.amplitude_vpp, 4)}"]
     return "\n".join(lines) + "\n"

@@ -79,8 +79,11 @@ def corner_figures(sized, kit_table):
         supply = point["supply"] + SWITCHED_PF * 1e-12 * corner["vdd"] * CLOCK
         if sized.kit_name not in adder_op.DRAWN_BIAS:
             supply += (BIAS_BRANCHES - 1) * sized.bias.currents[name]
+        schematic = sized.output_filter.ladder(corner, extracted=False)
         figures[name] = {"vdd": corner["vdd"], "temp": corner["temp"], "ladder": ladder,
                          "result": spectrum.predict(sized.allocation, unit_current, ladder, mv=point["group_mv_pct"]),
+                         "schematic": spectrum.predict(sized.allocation, unit_current, schematic,
+                                                       mv=point["group_mv_pct"]),
                          "unit_current": unit_current, "total": total, "supply": supply}
     return figures
 

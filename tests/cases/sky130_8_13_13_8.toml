@@ -14,11 +14,11 @@ allocation = [8, 13, 13, 8]
 unit_w_um = 1
 unit_l_um = 3.6
 unit_nf = 1
-unit_current_ua = 1.17099
-unit_gm_over_i_per_v = 10.24
-unit_sigma_pct = 2.231
-unit_sigma_limit_pct = 2.415
-group_mv_pct = [-2.376, -2.361, -2.361, -2.376]
+unit_current_ua = 1.19636
+unit_gm_over_i_per_v = 10.14
+unit_sigma_pct = 2.222
+unit_sigma_limit_pct = 2.453
+group_mv_pct = [-2.389, -2.374, -2.374, -2.389]
 switch_w_um = [1.23, 2, 2, 1.23]
 switch_l_um = 0.5
 dummy_ring = 1
@@ -26,15 +26,15 @@ dummy_ring = 1
 [bias]
 device_w_um = 8
 device_l_um = 4
-current_ua = 7.02596
-vgs_v = 0.7033
+current_ua = 7.17817
+vgs_v = 0.7052
 mirror_ratio = 0.166667
 reference_units = 6
 crossover = "above 1.25 uA/um"
-r_bias_ohm = 100106
+r_bias_ohm = 98243.3
 r_bias_w_um = 2.85
-r_bias_segment_l_um = 47.57
-r_bias_segments = 18
+r_bias_segment_l_um = 49.48
+r_bias_segments = 17
 amplifier_w_um = 3
 amplifier_l_um = 8
 mirror_w_um = 32
@@ -74,6 +74,8 @@ r2_w_um = 2.85
 r2_l_um = 450.2
 r2_segment_l_um = 45.02
 r2_segments = 10
+r1_body_ff = 8.9873
+r2_body_ff = 14.224
 c1d_side_um = 27.45
 c1d_count = 4
 load_sigma_pct = 0.2703
@@ -83,9 +85,9 @@ nmos_w_um = 0.42
 nmos_l_um = 0.15
 pmos_w_um = 0.84
 pmos_l_um = 0.15
-edge_sigma_ps = 12.05
-edge_estimate_ps = 3.792
-tolerated_edge_sigma_ps = 94.71
+edge_sigma_ps = 13.71
+edge_estimate_ps = 3.87
+tolerated_edge_sigma_ps = 95.81
 
 [driver]
 inverter_nmos_w_um = 0.84
@@ -106,71 +108,95 @@ yield_share = 1
 yield_interval = [0.9963, 1]
 spec_yield_share = 1
 spec_yield_interval = [0.9963, 1]
-area_um2 = 21330
-hd3_p99_dbc = -60.75
-hd5_p99_dbc = -71.38
-hd7_p99_dbc = -80.86
+area_um2 = 21226
+hd3_p99_dbc = -60.92
+hd5_p99_dbc = -71.61
+hd7_p99_dbc = -81.06
 
 [prediction.tt]
 vdd = 1.8
 temp = 27
-hd3_dbc = -76.21
-hd9_dbc = -49.52
-thd_db = -49.51
-amplitude_vpp = 0.3509
-supply_ma = 0.1136
-unit_current_ua = 1.171
-group_mv_pct = [-2.376, -2.361, -2.361, -2.376]
-bias_current_ua = 7.026
-lowest_node_v = 1.526
-switch_margin_v = 0.486
-unit_margin_v = 0.654
-bias_loop_margin_v = 0.314
+hd3_dbc = -76.38
+hd9_dbc = -49.77
+thd_db = -49.76
+amplitude_vpp = 0.351
+supply_ma = 0.1153
+unit_current_ua = 1.1964
+group_mv_pct = [-2.389, -2.374, -2.374, -2.389]
+bias_current_ua = 7.1782
+lowest_node_v = 1.521
+switch_margin_v = 0.48
+unit_margin_v = 0.65
+bias_loop_margin_v = 0.307
 
 [prediction.tt_low]
 vdd = 1.62
 temp = 27
-hd3_dbc = -76.17
-hd9_dbc = -49.52
-thd_db = -49.51
-amplitude_vpp = 0.3489
-supply_ma = 0.1095
-unit_current_ua = 1.171
-group_mv_pct = [-2.931, -2.914, -2.914, -2.931]
-bias_current_ua = 7.026
-lowest_node_v = 1.346
-switch_margin_v = 0.461
-unit_margin_v = 0.498
-bias_loop_margin_v = 0.134
+hd3_dbc = -76.34
+hd9_dbc = -49.77
+thd_db = -49.76
+amplitude_vpp = 0.349
+supply_ma = 0.1111
+unit_current_ua = 1.1964
+group_mv_pct = [-2.951, -2.935, -2.935, -2.951]
+bias_current_ua = 7.1782
+lowest_node_v = 1.341
+switch_margin_v = 0.456
+unit_margin_v = 0.494
+bias_loop_margin_v = 0.127
 
 [prediction.ss_hot]
 vdd = 1.62
 temp = 125
-hd3_dbc = -77.37
-hd9_dbc = -51.52
-thd_db = -51.51
-amplitude_vpp = 0.2585
-supply_ma = 0.09297
-unit_current_ua = 0.91584
-group_mv_pct = [-2.368, -2.333, -2.333, -2.368]
-bias_current_ua = 5.4951
-lowest_node_v = 1.38
-switch_margin_v = 0.454
-unit_margin_v = 0.509
-bias_loop_margin_v = 0.255
+hd3_dbc = -77.6
+hd9_dbc = -51.81
+thd_db = -51.8
+amplitude_vpp = 0.2565
+supply_ma = 0.09429
+unit_current_ua = 0.93613
+group_mv_pct = [-2.394, -2.361, -2.361, -2.394]
+bias_current_ua = 5.6168
+lowest_node_v = 1.376
+switch_margin_v = 0.449
+unit_margin_v = 0.505
+bias_loop_margin_v = 0.247
 
 [prediction.ff_cold]
 vdd = 1.98
 temp = -40
-hd3_dbc = -74.7
-hd9_dbc = -47.07
-thd_db = -47.06
-amplitude_vpp = 0.4435
-supply_ma = 0.137
-unit_current_ua = 1.4633
-group_mv_pct = [-2.191, -2.191, -2.191, -2.191]
-bias_current_ua = 8.78
-lowest_node_v = 1.676
-switch_margin_v = 0.509
-unit_margin_v = 0.807
-bias_loop_margin_v = 0.428
+hd3_dbc = -74.87
+hd9_dbc = -47.28
+thd_db = -47.28
+amplitude_vpp = 0.4466
+supply_ma = 0.139
+unit_current_ua = 1.4946
+group_mv_pct = [-2.201, -2.202, -2.202, -2.201]
+bias_current_ua = 8.9673
+lowest_node_v = 1.67
+switch_margin_v = 0.503
+unit_margin_v = 0.804
+bias_loop_margin_v = 0.423
+
+[prediction.tt.schematic]
+hd3_dbc = -75.96
+hd9_dbc = -49.22
+thd_db = -49.21
+amplitude_vpp = 0.367
+
+[prediction.tt_low.schematic]
+hd3_dbc = -75.93
+hd9_dbc = -49.22
+thd_db = -49.21
+amplitude_vpp = 0.3649
+
+[prediction.ss_hot.schematic]
+hd3_dbc = -77.23
+hd9_dbc = -51.34
+thd_db = -51.33
+amplitude_vpp = 0.2704
+
+[prediction.ff_cold.schematic]
+hd3_dbc = -74.42
+hd9_dbc = -46.64
+thd_db = -46.63
+amplitude_vpp = 0.463

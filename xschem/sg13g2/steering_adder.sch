@@ -6,10 +6,10 @@ S {}
 E {}
 T {Steering adder: unit sources in four groups, one switch pair a group} -60 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MU1
-l=5.8u
+l=3.6u
 w=1u
 ng=1
-m=5
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=lMU1_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=lMU1_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 -160 0 0 {name=MSP1
 l=0.5u
-w=1.25u
+w=1.23u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -31,7 +31,7 @@ C {lab_pin.sym} -40 -130 0 1 {name=lMSP1_3 sig_type=std_logic lab=TAIL1}
 C {lab_pin.sym} -40 -160 0 1 {name=lMSP1_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -160 0 0 {name=MSN1
 l=0.5u
-w=1.25u
+w=1.23u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -42,10 +42,10 @@ C {lab_pin.sym} 40 -160 0 0 {name=lMSN1_2 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 80 -130 0 1 {name=lMSN1_3 sig_type=std_logic lab=TAIL1}
 C {lab_pin.sym} 80 -160 0 1 {name=lMSN1_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MU2
-l=5.8u
+l=3.6u
 w=1u
 ng=1
-m=8
+m=13
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -78,10 +78,10 @@ C {lab_pin.sym} 240 -160 0 0 {name=lMSN2_2 sig_type=std_logic lab=D2B}
 C {lab_pin.sym} 280 -130 0 1 {name=lMSN2_3 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 280 -160 0 1 {name=lMSN2_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MU3
-l=5.8u
+l=3.6u
 w=1u
 ng=1
-m=8
+m=13
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -114,10 +114,10 @@ C {lab_pin.sym} 440 -160 0 0 {name=lMSN3_2 sig_type=std_logic lab=D3B}
 C {lab_pin.sym} 480 -130 0 1 {name=lMSN3_3 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 480 -160 0 1 {name=lMSN3_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MU4
-l=5.8u
+l=3.6u
 w=1u
 ng=1
-m=5
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -127,7 +127,7 @@ C {lab_pin.sym} 620 30 0 1 {name=lMU4_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=lMU4_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -160 0 0 {name=MSP4
 l=0.5u
-w=1.25u
+w=1.23u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -139,7 +139,7 @@ C {lab_pin.sym} 560 -130 0 1 {name=lMSP4_3 sig_type=std_logic lab=TAIL4}
 C {lab_pin.sym} 560 -160 0 1 {name=lMSP4_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -160 0 0 {name=MSN4
 l=0.5u
-w=1.25u
+w=1.23u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -150,7 +150,7 @@ C {lab_pin.sym} 640 -160 0 0 {name=lMSN4_2 sig_type=std_logic lab=D4B}
 C {lab_pin.sym} 680 -130 0 1 {name=lMSN4_3 sig_type=std_logic lab=TAIL4}
 C {lab_pin.sym} 680 -160 0 1 {name=lMSN4_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MDUM
-l=5.8u
+l=3.6u
 w=1u
 ng=1
 m=30

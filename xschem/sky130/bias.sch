@@ -114,15 +114,15 @@ C {lab_pin.sym} 220 -230 0 1 {name=lMBIAS_1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 180 -200 0 0 {name=lMBIAS_2 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 -170 0 1 {name=lMBIAS_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -200 0 1 {name=lMBIAS_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RBIAS[16:0]
+C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RBIAS[15:0]
 W=2.85
-L=47.14
+L=49.2
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 400 -230 0 1 {name=lRBIAS_top sig_type=std_logic lab=X,rbias[15:0]}
-C {lab_pin.sym} 400 -170 0 1 {name=lRBIAS_bottom sig_type=std_logic lab=rbias[15:0],VSS}
+C {lab_pin.sym} 400 -230 0 1 {name=lRBIAS_top sig_type=std_logic lab=X,rbias[14:0]}
+C {lab_pin.sym} 400 -170 0 1 {name=lRBIAS_bottom sig_type=std_logic lab=rbias[14:0],VSS}
 C {lab_pin.sym} 380 -200 0 0 {name=lRBIAS_bulk sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -20 0 0 {name=CMILLER
 model=cap_mim_m3_1
@@ -162,7 +162,7 @@ C {lab_pin.sym} 580 -200 0 0 {name=lMREP_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -170 0 1 {name=lMREP_3 sig_type=std_logic lab=TREF}
 C {lab_pin.sym} 620 -200 0 1 {name=lMREP_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=MREF
-L=4.9
+L=4.8
 W=1
 nf=1
 mult=4
@@ -207,7 +207,7 @@ C {lab_pin.sym} 980 -400 0 0 {name=lMSHIFT_2 sig_type=std_logic lab=DTOP}
 C {lab_pin.sym} 1020 -370 0 1 {name=lMSHIFT_3 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 1020 -400 0 1 {name=lMSHIFT_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MSINK
-L=4.9
+L=4.8
 W=1
 nf=1
 mult=1

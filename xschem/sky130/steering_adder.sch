@@ -6,7 +6,7 @@ S {}
 E {}
 T {Steering adder: unit sources in four groups, one switch pair a group} -60 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU1
-L=4.9
+L=4.8
 W=1
 nf=1
 mult=5
@@ -60,7 +60,7 @@ C {lab_pin.sym} 40 -160 0 0 {name=lMSN1_2 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 80 -130 0 1 {name=lMSN1_3 sig_type=std_logic lab=TAIL1}
 C {lab_pin.sym} 80 -160 0 1 {name=lMSN1_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MU2
-L=4.9
+L=4.8
 W=1
 nf=1
 mult=8
@@ -114,7 +114,7 @@ C {lab_pin.sym} 240 -160 0 0 {name=lMSN2_2 sig_type=std_logic lab=D2B}
 C {lab_pin.sym} 280 -130 0 1 {name=lMSN2_3 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 280 -160 0 1 {name=lMSN2_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MU3
-L=4.9
+L=4.8
 W=1
 nf=1
 mult=8
@@ -168,7 +168,7 @@ C {lab_pin.sym} 440 -160 0 0 {name=lMSN3_2 sig_type=std_logic lab=D3B}
 C {lab_pin.sym} 480 -130 0 1 {name=lMSN3_3 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 480 -160 0 1 {name=lMSN3_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MU4
-L=4.9
+L=4.8
 W=1
 nf=1
 mult=5
@@ -222,7 +222,7 @@ C {lab_pin.sym} 640 -160 0 0 {name=lMSN4_2 sig_type=std_logic lab=D4B}
 C {lab_pin.sym} 680 -130 0 1 {name=lMSN4_3 sig_type=std_logic lab=TAIL4}
 C {lab_pin.sym} 680 -160 0 1 {name=lMSN4_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MDUM
-L=4.9
+L=4.8
 W=1
 nf=1
 mult=30
