@@ -105,11 +105,18 @@ def enable_time(columns, path):
     return ngspice.crossing(time, enable, level, -math.inf, True)
 
 
+def settling(columns, path, periods):
+    # Measure the period before the window and each period of it
+    _, samples, _ = last_window(columns, path, periods + 1)
+    return fft.settling_db(fft.period_amplitudes(samples))
+
+
 def tone_figures(columns, path, periods):
     time, samples, start = last_window(columns, path, periods)
     result = fft.analyse(samples)
     values = named(result)
     values["idd_ma"] = supply_ma(columns, path, start, time[-1])
+    values["settling_db"] = settling(columns, path, periods)
     return values
 
 
@@ -119,6 +126,7 @@ def mc_figures(columns, path, periods, environment):
     result = fft.analyse(samples)
     values = named(result)
     values["sfdr_pass"] = 1.0 if result.sfdr_dbc >= minimum else 0.0
+    values["settling_db"] = settling(columns, path, periods)
     return values
 
 
@@ -133,6 +141,7 @@ def startup_figures(columns, path, periods):
                         "so the tone never started")
     values = {f"period{index + 1}_vpp": amplitude for index, amplitude in enumerate(amplitudes)}
     values["startup_periods"] = float(fft.startup_periods(amplitudes))
+    values["settling_db"] = fft.settling_db(amplitudes[-2:])
     return values
 
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Monte Carlo testbench: supply ramp with EN high, 3.5 periods, FFT over the last one} -400 -300 0 0 0.4 0.4 {}
+T {Monte Carlo testbench: supply ramp with EN high, 5.5 periods, FFT over the last one} -400 -300 0 0 0.4 0.4 {}
 C {tonegen.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 20 0 0 {name=l2 sig_type=std_logic lab=clk}
@@ -33,7 +33,7 @@ C {code_shown.sym} -400 160 0 0 {name=commands only_toplevel=false value="
 set num_threads=1
 set filetype=ascii
 save v(outp) v(outn)
-tran 0.1n 1.95u 0 0.5n
+tran 0.1n 2.95u 0 0.5n
 write mc.raw v(outp) v(outn)
 .endc
 "}

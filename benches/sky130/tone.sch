@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tone testbench: supply ramp with EN high, five periods, FFT over the last two} -400 -300 0 0 0.4 0.4 {}
+T {Tone testbench: supply ramp with EN high, seven periods, FFT over the last two} -400 -300 0 0 0.4 0.4 {}
 C {tonegen.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 20 0 0 {name=l2 sig_type=std_logic lab=clk}
@@ -32,7 +32,7 @@ C {code_shown.sym} -400 160 0 0 {name=commands only_toplevel=false value="
 set num_threads=1
 set filetype=ascii
 save v(outp) v(outn) i(vvdd)
-tran 0.1n 2.7u 0 0.5n
+tran 0.1n 3.7u 0 0.5n
 write tone.raw v(outp) v(outn) i(vvdd)
 .endc
 "}

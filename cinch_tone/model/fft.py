@@ -117,6 +117,16 @@ def period_amplitudes(samples):
     return 4 * np.abs(fundamentals)
 
 
+def settling_db(amplitudes):
+    # Compare the window's last period with the period before the window
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.size < 2:
+        raise FftError("settling needs the period before the window and at least one period of it")
+    if not np.all(np.isfinite(amplitudes)) or not np.all(amplitudes > 0):
+        raise FftError("settling needs a fundamental in the period before the window and in its last period")
+    return float(20 * np.log10(amplitudes[-1] / amplitudes[0]))
+
+
 def startup_periods(amplitudes, tolerance_db=STARTUP_TOLERANCE_DB):
     # Count periods until settled
     amplitudes = np.asarray(amplitudes, dtype=float)
