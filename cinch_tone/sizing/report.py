@@ -157,7 +157,7 @@ def design_text(sized, kit_table, command, specification, targets):
              f"hd9_target_dbc = {number(targets.hd9_dbc)}", f"area_target_mm2 = {number(targets.area_mm2)}",
              "", "[adder]",
              f"allocation = [{', '.join(str(count) for count in sized.allocation)}]",
-             f"unit_w_um = {unit.width:g}", f"unit_l_um = {unit.length:g}", f"unit_nf = {UNIT_NF}",
+             f"unit_w_um = {unit.width:g}", f"unit_l_um = {unit.length:g}",
              f"unit_current_ua = {number(bias.unit_currents['tt'] * 1e6)}",
              f"unit_gm_over_i_per_v = {number(unit.gm_over_i, 4)}",
              f"unit_sigma_pct = {number(unit.sigma_pct, 4)}",

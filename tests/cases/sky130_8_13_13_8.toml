@@ -13,7 +13,6 @@ area_target_mm2 = 0.025
 allocation = [8, 13, 13, 8]
 unit_w_um = 1
 unit_l_um = 3.6
-unit_nf = 1
 unit_current_ua = 1.17099
 unit_gm_over_i_per_v = 10.24
 unit_sigma_pct = 2.231
