@@ -66,6 +66,20 @@ def size_value(design, key):
     return value
 
 
+def at_least_minimum(value, name, kit, kind, dimension):
+    # Refuse undrawable devices
+    minimum = kits.minimum_um(kit, kind, dimension)
+    if value < minimum:
+        raise DesignError(f"{name} = {value:g} um lies below the {kits.title(kit)} minimum {kind} {dimension} of "
+                          f"{minimum:g} um; run cinch-tone size --kit {kit}")
+    return value
+
+
+def device_size(design, key, kind, dimension):
+    # Read a drawable adder size
+    return at_least_minimum(size_value(design, key), f"[adder] {key}", kit_name(design), kind, dimension)
+
+
 def size_list(design, key, count):
     # Read one size a group
     values = design["adder"].get(key)
@@ -76,3 +90,8 @@ def size_list(design, key, count):
 
 def kit_name(design):
     return kits.check(design.get("kit"), DesignError)
+
+
+def device_list(design, key, count, kind, dimension):
+    return [at_least_minimum(value, f"[adder] {key}", kit_name(design), kind, dimension)
+            for value in size_list(design, key, count)]

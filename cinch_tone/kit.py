@@ -1,6 +1,10 @@
 # Process kits
 NAMES = ("sky130", "sg13g2")
 
+# List each kit's smallest devices
+# Transistor and resistor sizes follow the design rules (SKY130 diff/tap.2, poly.1a, P+ poly.1a; SG13G2 Act.a,
+# Gat.a, Rppd.a, Rppd.e). The MiM rules allow 1 um (capm.1) and 1.14 um (MIM.a), but Magic's capacitor
+# generators refuse a side under 2 um on both kits, so the capacitor takes theirs.
 FACTS = {
     "sky130": {
         "title": "SKY130",
@@ -11,6 +15,9 @@ FACTS = {
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
         "resistor": "sky130_fd_pr__res_high_po",
+        "minimum_um": {"transistor": {"width": 0.42, "length": 0.15},
+                       "resistor": {"width": 0.35, "length": 0.5},
+                       "capacitor": {"width": 2.0, "length": 2.0}},
     },
     "sg13g2": {
         "title": "IHP SG13G2",
@@ -21,6 +28,9 @@ FACTS = {
         "nmos": "sg13_lv_nmos",
         "pmos": "sg13_lv_pmos",
         "resistor": "rppd",
+        "minimum_um": {"transistor": {"width": 0.15, "length": 0.13},
+                       "resistor": {"width": 0.5, "length": 0.5},
+                       "capacitor": {"width": 2.0, "length": 2.0}},
     },
 }
 
@@ -35,3 +45,7 @@ def check(name, error_class):
 
 def title(name):
     return FACTS[name]["title"]
+
+
+def minimum_um(name, kind, dimension):
+    return FACTS[name]["minimum_um"][kind][dimension]

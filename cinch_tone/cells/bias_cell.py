@@ -1,11 +1,12 @@
 # Bias cell topology
 from cinch_tone import design as design_file
+from cinch_tone import kit as kits
 from cinch_tone.design import SizingError
 
 # Set the drawn cell
 # The level shifter runs at the kit's shortest L because its short-channel threshold is about 80 mV
 # below that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
-SHIFTER_LENGTH_UM = {"sky130": 0.15, "sg13g2": 0.13}
+SHIFTER_LENGTH_UM = {name: kits.minimum_um(name, "transistor", "length") for name in kits.NAMES}
 
 # Keep the start-up kick below the loop current
 # A pull-down on G much stronger than the loop current drives X past its operating point, and the

@@ -151,14 +151,23 @@ def from_design(path):
     return add_dummy_ring(place(allocation), ring), allocation
 
 
+def drawn_sizes(design, allocation):
+    # Read drawable unit and switch sizes
+    sizes = {f"{key}_um": design_file.device_size(design, f"{key}_um", "transistor", dimension)
+             for key, dimension in (("unit_w", "width"), ("unit_l", "length"), ("switch_l", "length"))}
+    sizes["switch_w_um"] = design_file.device_list(design, "switch_w_um", len(allocation), "transistor", "width")
+    return sizes
+
+
 def tcl_text(design_path):
     design = design_file.load(design_path)
     kit = design_file.kit_name(design)
     labels, allocation = from_design(design_path)
+    sizes = drawn_sizes(design, allocation)
     lines = ["# Adder parameters, written by cinch_tone.cells.placement from " + str(design_path)]
     for key in ("unit_w", "unit_l", "switch_l"):
-        lines.append(f"set {key} {design_file.size_value(design, key + '_um'):g}")
-    widths = design_file.size_list(design, "switch_w_um", len(allocation))
+        lines.append(f"set {key} {sizes[key + '_um']:g}")
+    widths = sizes["switch_w_um"]
     lines.append("set switch_widths {" + " ".join(f"{width:g}" for width in widths) + "}")
     lines.append(f"set dummy_ring {design_file.adder_value(design, 'dummy_ring', int)}")
     lines.append("set allocation {" + " ".join(str(count) for count in allocation) + "}")

@@ -50,9 +50,10 @@ def adder_sizes(design_path):
     labels, allocation = placement.from_design(design_path)
     if len(allocation) != 4:
         raise SchematicError(f"the adder schematic has four groups, the design has {len(allocation)}")
-    unit = {"width": design_file.size_value(design, "unit_w_um"), "length": design_file.size_value(design, "unit_l_um")}
-    widths = design_file.size_list(design, "switch_w_um", len(allocation))
-    switch_length = design_file.size_value(design, "switch_l_um")
+    unit = {"width": design_file.device_size(design, "unit_w_um", "transistor", "width"),
+            "length": design_file.device_size(design, "unit_l_um", "transistor", "length")}
+    widths = design_file.device_list(design, "switch_w_um", len(allocation), "transistor", "width")
+    switch_length = design_file.device_size(design, "switch_l_um", "transistor", "length")
     dummies = sum(row.count(placement.DUMMY) for row in labels)
     sizes = {}
     for group, count in enumerate(allocation, start=1):
@@ -61,10 +62,16 @@ def adder_sizes(design_path):
         sizes[f"MSP{group}"] = switch
         sizes[f"MSN{group}"] = dict(switch)
     sizes["MDUM"] = dict(unit, count=dummies)
-    return named(kit, sizes)
+    return named(kit, "steering_adder", sizes)
 
 
-def named(kit, sizes, capacitors=()):
+def named(kit, cell, sizes, capacitors=(), resistors=()):
+    # Refuse undrawable devices
+    for name, size in sizes.items():
+        kind = "capacitor" if name in capacitors else "resistor" if name in resistors else "transistor"
+        for dimension, letter in (("width", "W"), ("length", "L")):
+            design_file.at_least_minimum(size[dimension], f"{kind} {name} of {cell}: {letter}", kit, kind, dimension)
+
     # Name sizes as the symbols do
     found = {}
     for name, size in sizes.items():
@@ -107,12 +114,14 @@ def filter_sizes(design_path):
             chains[f"{part.upper()}{side}"] = filter_value(design, f"{part}_segments", int)
     side = filter_value(design, "c1d_side_um")
     sizes["C1"] = {"width": side, "length": side, "count": filter_value(design, "c1d_count", int)}
-    return named(kit, sizes, capacitors=("C1",)), chains
+    return named(kit, "output_filter", sizes, capacitors=("C1",), resistors=tuple(chains)), chains
 
 
 def bias_sizes(design_path):
     design = design_file.load(design_path)
     kit = design_file.kit_name(design)
+    for key, dimension in (("unit_w_um", "width"), ("unit_l_um", "length")):
+        design_file.device_size(design, key, "transistor", dimension)
     try:
         instances = bias_cell.instance_sizes(bias_cell.cell_sizes(design.get("bias", {}), design["adder"]))
     except SizingError as error:
@@ -125,7 +134,8 @@ def bias_sizes(design_path):
             capacitors.append(name)
         count = size.get("mult", size.get("MF", 1))
         sizes[name] = {"width": size["W"], "length": size["L"], "count": count}
-    return named(kit, sizes, capacitors), chains
+    resistors = [name for name, kind, *_ in bias_cell.DEVICES if kind == "res"]
+    return named(kit, "bias", sizes, capacitors, resistors), chains
 
 
 def logic_sizes(cell):
@@ -136,7 +146,7 @@ def logic_sizes(cell):
             found = logic.cell_sizes(design, cell)
         except logic.LogicError as error:
             raise SchematicError(str(error)) from None
-        return named(kit, {name: {"width": size["W"], "length": size["L"], "count": size["mult"]}
+        return named(kit, cell, {name: {"width": size["W"], "length": size["L"], "count": size["mult"]}
                            for name, size in found.items()}), {}
     return sizes_of
 

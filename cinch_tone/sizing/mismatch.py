@@ -6,6 +6,7 @@ import pathlib
 import numpy as np
 
 from cinch_tone import design as design_file
+from cinch_tone import kit as kits
 from cinch_tone.kits import pelgrom
 from cinch_tone.model import spectrum
 from cinch_tone.sizing import yield_model
@@ -19,10 +20,14 @@ LEVEL = yield_model.LEVEL
 TIMING_STAGES = 4
 
 # Add flop facts of each kit
-# Stage delays are round figures above each kit's fanout-of-four delay at the low supply, not simulated.
+# The flop's NMOS is the kit's smallest transistor and its PMOS twice as wide. Stage delays are round
+# figures above each kit's fanout-of-four delay at the low supply, not simulated.
+STAGE_DELAY_PS = {"sky130": 60.0, "sg13g2": 30.0}
 FLOPS = {
-    "sky130": {"nmos_min": (0.42, 0.15), "pmos_min": (0.84, 0.15), "stage_delay_ps": 60.0},
-    "sg13g2": {"nmos_min": (0.15, 0.13), "pmos_min": (0.30, 0.13), "stage_delay_ps": 30.0},
+    name: {"nmos_min": (kits.minimum_um(name, "transistor", "width"), kits.minimum_um(name, "transistor", "length")),
+           "pmos_min": (2 * kits.minimum_um(name, "transistor", "width"), kits.minimum_um(name, "transistor", "length")),
+           "stage_delay_ps": STAGE_DELAY_PS[name]}
+    for name in kits.NAMES
 }
 
 

@@ -535,6 +535,88 @@ name = "predict_folder_as_design"
 argv = ["predict", "{tmp}"]
 message = "predict: error: input file {tmp} is a folder, not a file"
 
+# Refusals of design review case U6 and a new user's run
+
+[[refused]]
+name = "write_unit_w_below_minimum"
+set = { "adder.unit_w_um" = "0.2" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] unit_w_um = 0.2 um lies below the SKY130 minimum transistor width of 0.42 um; run cinch-tone size --kit sky130"
+
+[[refused]]
+name = "placement_unit_w_below_minimum"
+set = { "adder.unit_w_um" = "0.2" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] unit_w_um = 0.2 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "placement_unit_l_below_minimum"
+set = { "adder.unit_l_um" = "0.14" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] unit_l_um = 0.14 um lies below the SKY130 minimum transistor length of 0.15 um"
+
+[[refused]]
+name = "write_switch_w_below_minimum"
+set = { "adder.switch_w_um" = "[1.25, 0.4, 2, 1.25]" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] switch_w_um = 0.4 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "placement_switch_l_below_minimum"
+set = { "adder.switch_l_um" = "0.1" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] switch_l_um = 0.1 um lies below the SKY130 minimum transistor length of 0.15 um"
+
+[[refused]]
+name = "write_sg13g2_unit_w_below_minimum"
+kit = "sg13g2"
+set = { "adder.unit_w_um" = "0.1" }
+argv = ["write", "{design}", "{root}/xschem/sg13g2/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] unit_w_um = 0.1 um lies below the IHP SG13G2 minimum transistor width of 0.15 um; run cinch-tone size --kit sg13g2"
+
+[[refused]]
+name = "placement_sg13g2_switch_l_below_minimum"
+kit = "sg13g2"
+set = { "adder.switch_l_um" = "0.12" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] switch_l_um = 0.12 um lies below the IHP SG13G2 minimum transistor length of 0.13 um"
+
+[[refused]]
+name = "write_bias_unit_w_below_minimum"
+set = { "adder.unit_w_um" = "0.2" }
+argv = ["write", "{design}", "{root}/xschem/sky130/bias.sch", "--output", "{tmp}/bias.sch"]
+message = "write: error: [adder] unit_w_um = 0.2 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "write_bias_resistor_below_minimum_length"
+set = { "bias.zero_l_um" = "0.3" }
+argv = ["write", "{design}", "{root}/xschem/sky130/bias.sch", "--output", "{tmp}/bias.sch"]
+message = "write: error: resistor RZERO of bias: L = 0.3 um lies below the SKY130 minimum resistor length of 0.5 um"
+
+[[refused]]
+name = "write_flop_nmos_below_minimum"
+set = { "flop.nmos_w_um" = "0.3" }
+argv = ["write", "{design}", "{root}/xschem/sky130/flop.sch", "--output", "{tmp}/flop.sch"]
+message = "write: error: transistor MCKN1 of flop: W = 0.3 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "write_driver_length_below_minimum"
+set = { "driver.l_um" = "0.1" }
+argv = ["write", "{design}", "{root}/xschem/sky130/switch_driver.sch", "--output", "{tmp}/driver.sch"]
+message = "of switch_driver: L = 0.1 um lies below the SKY130 minimum transistor length of 0.15 um"
+
+[[refused]]
+name = "write_filter_resistor_below_minimum_length"
+set = { "filter.r1_segment_l_um" = "0.4" }
+argv = ["write", "{design}", "{root}/xschem/sky130/output_filter.sch", "--output", "{tmp}/filter.sch"]
+message = "write: error: resistor R1P of output_filter: L = 0.4 um lies below the SKY130 minimum resistor length of 0.5 um"
+
+[[refused]]
+name = "write_filter_capacitor_below_minimum"
+set = { "filter.c1d_side_um" = "1.5" }
+argv = ["write", "{design}", "{root}/xschem/sky130/output_filter.sch", "--output", "{tmp}/filter.sch"]
+message = "write: error: capacitor C1 of output_filter: W = 1.5 um lies below the SKY130 minimum capacitor width of 2 um"
+
 # Command lines that must run
 
 [[accepted]]
@@ -555,4 +637,11 @@ printed = "yield: done"
 [[accepted]]
 name = "placement_into_its_folder"
 argv = ["placement", "{root}/design/sg13g2.toml", "--tcl", "{tmp}/params.tcl"]
+printed = "placement: wrote {tmp}/params.tcl"
+
+[[accepted]]
+name = "placement_sg13g2_at_the_minimum"
+kit = "sg13g2"
+set = { "adder.unit_w_um" = "0.15", "adder.unit_l_um" = "0.13", "adder.switch_l_um" = "0.13" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
 printed = "placement: wrote {tmp}/params.tcl"

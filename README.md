@@ -160,6 +160,15 @@ The schematic writer writes the sizes into copies of every cell before netlistin
 cinch-tone write design/sky130.toml xschem/sky130/*.sch --folder build/sky130/xschem
 ```
 
+The writer and `placement --tcl` also refuse a device smaller than the kit can draw. The smallest sizes stand in `cinch_tone/kit.py`:
+
+| kit | transistor W, L | resistor W, L | MiM capacitor side |
+|---|---|---|---|
+| SKY130 | 0.42 um, 0.15 um | 0.35 um, 0.5 um | 2 um |
+| IHP SG13G2 | 0.15 um, 0.13 um | 0.5 um, 0.5 um | 2 um |
+
+The transistor and resistor sizes are the kits' design rules. The capacitor side is the least that Magic's generators draw, above the MiM rules of 1 um and 1.14 um.
+
 Besides the sizes, the design file holds the sizing step's predictions. `group_mv_pct` in `[adder]` gives each group's current at the simulated tt operating point, from its sized value, in percent. `predict` takes it as the weight error MV and `yield` adds it to every sample, so both carry the systematic error of the drawn adder and bias. The `[driver]` and `[counter]` tables size the switch drivers and the counter's first-stage gate from the flop devices and the widest switch. The writer refuses a design whose allocation was changed by hand: it recomputes the amplitude, HD9 and THD at tt from the allocation and the filter in the file, and these must match the file's own prediction. You get a design for another allocation, with every dependent size derived again, from a what-if run:
 
 ```
