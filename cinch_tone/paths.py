@@ -20,6 +20,35 @@ def given(raw, name, error_class):
     return pathlib.Path(text), text
 
 
+def try_writing(path, name, error_class, folder):
+    # Try making the path
+    # As root every permission check passes, and /proc or /sys still take no new file, so only a try tells.
+    # A link is left to the write itself, which would otherwise make the file that the link names.
+    if path.is_symlink():
+        return path
+    made = []
+    try:
+        for parent in reversed([path] + list(path.parents) if folder else list(path.parents)):
+            if not parent.exists():
+                parent.mkdir()
+                made.append(parent)
+        if not folder and not path.exists():
+            with path.open("x"):
+                made.append(path)
+        elif not folder:
+            with path.open("a"):
+                pass
+    except OSError as error:
+        where = nearest_existing(path.parent)
+        verb, kind = ("made", "folder") if folder else ("written", "path")
+        raise error_class(f"{name} {path} cannot be {verb} in {where} ({error.strerror or error}); give a {kind} "
+                          "that you can write") from None
+    finally:
+        for item in reversed(made):
+            item.rmdir() if item.is_dir() else item.unlink()
+    return path
+
+
 def check_folder(raw, name, error_class):
     # Refuse a folder that cannot be made
     path, _ = given(raw, name, error_class)
@@ -30,7 +59,7 @@ def check_folder(raw, name, error_class):
         raise error_class(f"{name} {path} cannot be made, because {existing} is a file")
     if not os.access(existing, os.W_OK | os.X_OK):
         raise error_class(f"{name} {path} cannot be made, because {existing} is not writable")
-    return path
+    return try_writing(path, name, error_class, folder=True)
 
 
 def check_file(raw, name, error_class, make_folder=True):
@@ -45,7 +74,7 @@ def check_file(raw, name, error_class, make_folder=True):
         raise error_class(f"{name} {path} cannot be written, because {existing} is a file")
     if not os.access(existing, os.W_OK | os.X_OK) or (path.exists() and not os.access(path, os.W_OK)):
         raise error_class(f"{name} {path} cannot be written here")
-    return path
+    return try_writing(path, name, error_class, folder=False)
 
 
 def write_text(raw, text, name, error_class):
@@ -56,3 +85,11 @@ def write_text(raw, text, name, error_class):
     except OSError as error:
         raise error_class(f"{name} {path} could not be written ({error.strerror or error})") from None
     return path
+
+
+def plain(error):
+    # Word a system error
+    if isinstance(error, OSError) and error.strerror:
+        where = f"{error.filename} " if error.filename is not None else ""
+        return f"{where}could not be used ({error.strerror}); give a path that you can read and write"
+    return str(error)

@@ -363,7 +363,7 @@ def main(argv=None):
         for cell in cells:
             write_cell(cell)
     except (SchematicError, placement.PlacementError, design_file.DesignError, OSError) as error:
-        print(f"write: error: {error}", file=sys.stderr)
+        print(f"write: error: {paths.plain(error)}", file=sys.stderr)
         return 1
     for cell in cells:
         for name, size in cell["sizes"].items():

@@ -499,7 +499,7 @@ def main(argv=None):
             return 1
     except (BenchError, SizingError, corners.CornersError, ngspice.SimulationError, design_file.DesignError,
             OSError) as error:
-        print(f"bias-bench: error: {error}", file=sys.stderr)
+        print(f"bias-bench: error: {paths.plain(error)}", file=sys.stderr)
         return 1
     return 0
 

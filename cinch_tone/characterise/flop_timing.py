@@ -427,7 +427,7 @@ def main(argv=None):
                 paths.write_text(pelgrom.flop_file(spread.kit_name), text, "the flop timing file", TimingError)
                 progress(f"wrote {pelgrom.flop_file(spread.kit_name)}")
     except (TimingError, corners.CornersError, OSError) as error:
-        print(f"flop-timing: error: {error}", file=sys.stderr)
+        print(f"flop-timing: error: {paths.plain(error)}", file=sys.stderr)
         return 1
     return 0
 

@@ -404,7 +404,7 @@ def main(argv=None):
         progress(f"wrote {path}")
         report(read_corners(path))
     except (CornersError, pelgrom.PelgromError, OSError) as error:
-        print(f"corners: error: {error}", file=sys.stderr)
+        print(f"corners: error: {paths.plain(error)}", file=sys.stderr)
         return 1
     progress(f"done in {seconds:.0f} s")
     return 0

@@ -468,7 +468,7 @@ def main(argv=None):
         progress(f"wrote {kit_path}")
         report(fits, read_check(check_path))
     except (PelgromError, OSError) as error:
-        print(f"pelgrom: error: {error}", file=sys.stderr)
+        print(f"pelgrom: error: {paths.plain(error)}", file=sys.stderr)
         return 1
     progress(f"done in {seconds:.0f} s")
     return 0

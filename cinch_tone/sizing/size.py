@@ -3,6 +3,7 @@ import dataclasses
 import math
 import pathlib
 import re
+import shutil
 import sys
 import time
 
@@ -377,17 +378,24 @@ def main(argv=None):
         work = paths.check_folder(work, "--work", SizingError)
 
         # Size and report
-        targets = Targets(area_mm2=args.area_mm2)
-        found, kit_table, specification = size(args.kit, targets, work, allocation)
-        report.report(found, kit_table, specification, targets)
+        # A refused run takes away the work folder that it made, so that it leaves nothing behind.
+        made = [folder for folder in [work, *work.parents] if not folder.exists()]
+        try:
+            targets = Targets(area_mm2=args.area_mm2)
+            found, kit_table, specification = size(args.kit, targets, work, allocation)
+            report.report(found, kit_table, specification, targets)
 
-        # Write the design file
-        output.parent.mkdir(parents=True, exist_ok=True)
-        paths.write_text(output, report.design_text(found, kit_table, command, specification, targets), "--output",
-                         SizingError)
+            # Write the design file
+            output.parent.mkdir(parents=True, exist_ok=True)
+            paths.write_text(output, report.design_text(found, kit_table, command, specification, targets),
+                             "--output", SizingError)
+        except (SizingError, OSError):
+            if made:
+                shutil.rmtree(made[-1], ignore_errors=True)
+            raise
         progress(f"wrote {output}")
     except (SizingError, OSError) as error:
-        print(f"size: error: {error}", file=sys.stderr)
+        print(f"size: error: {paths.plain(error)}", file=sys.stderr)
         return 1
     progress(f"done in {time.monotonic() - started:.1f} s")
     return 0

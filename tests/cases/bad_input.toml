@@ -617,6 +617,21 @@ set = { "filter.c1d_side_um" = "1.5" }
 argv = ["write", "{design}", "{root}/xschem/sky130/output_filter.sch", "--output", "{tmp}/filter.sch"]
 message = "write: error: capacitor C1 of output_filter: W = 1.5 um lies below the SKY130 minimum capacitor width of 2 um"
 
+[[refused]]
+name = "size_output_in_proc"
+argv = ["size", "--kit", "sky130", "--output", "/proc/design.toml", "--work", "{tmp}/work"]
+message = "size: error: --output /proc/design.toml cannot be written in /proc (No such file or directory); give a path that you can write"
+
+[[refused]]
+name = "size_work_in_proc"
+argv = ["size", "--kit", "sky130", "--output", "{tmp}/design.toml", "--work", "/proc/cinch_work"]
+message = "size: error: --work /proc/cinch_work cannot be made in /proc (No such file or directory); give a folder that you can write"
+
+[[refused]]
+name = "write_folder_in_proc"
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--folder", "/proc/cinch"]
+message = "write: error: --folder /proc/cinch cannot be made in /proc (No such file or directory); give a folder that you can write"
+
 # Command lines that must run
 
 [[accepted]]
