@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # FFT post script of the benches
-import argparse
 import math
 import os
 import pathlib
@@ -8,6 +7,7 @@ import sys
 
 import numpy as np
 
+from cinch_tone import arguments
 from cinch_tone.kits import ngspice
 from cinch_tone.model import fft, spectrum
 
@@ -150,13 +150,15 @@ def figures(bench, path, periods, environment):
 
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
-    parser = argparse.ArgumentParser(prog="benches/fft.py",
-                                     description="Print the figures of a tone, mc or startup run as name = value.")
-    parser.add_argument("bench", choices=sorted(WINDOW_PERIODS))
+    parser = arguments.Parser(prog="benches/fft.py", prefix="fft",
+                              description="Print the figures of a tone, mc or startup run as name = value.")
+    parser.add_argument("bench", help=f"one of {', '.join(sorted(WINDOW_PERIODS))}")
     parser.add_argument("--raw", help="ascii raw file of the run (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--periods", help="whole output periods in the window (default: the bench's own)")
     args = parser.parse_args(argv)
     try:
+        if args.bench not in WINDOW_PERIODS:
+            raise PostError(f"unknown bench {args.bench!r}; the benches are {', '.join(sorted(WINDOW_PERIODS))}")
         periods = whole_periods(args.periods if args.periods is not None else WINDOW_PERIODS[args.bench])
         if args.raw is None:
             folder = environment.get("SIGNOFF_DIR")
@@ -165,6 +167,8 @@ def main(argv=None, environment=None):
             path = pathlib.Path(folder) / f"{args.bench}.raw"
         else:
             path = pathlib.Path(args.raw)
+        if path.is_dir():
+            raise PostError(f"{path} is a folder, not a raw file; give the run's file, such as {path / args.bench}.raw")
         print(f"fft: {args.bench} run {path}, {periods} period window", file=sys.stderr)
         values = figures(args.bench, path, periods, environment)
     except (PostError, fft.FftError) as error:

@@ -4,9 +4,11 @@ import sys
 
 
 def negative_value(text):
-    # Accept -0.1, -.5, -1e-300, -inf and comma lists of them
+    # Accept -0.1, -.5, -1e-300, -inf, -5/8/8/-5 and comma lists of them
     if not text.startswith("-") or text.startswith("--"):
         return False
+    if text[1:2].isdigit() or text[1:2] == ".":
+        return True
     try:
         [float(item) for item in text.split(",")]
     except ValueError:
@@ -16,8 +18,12 @@ def negative_value(text):
 
 class Parser(argparse.ArgumentParser):
     # Report in one line, without the usage block
+    def __init__(self, *args, prefix=None, **options):
+        super().__init__(*args, **options)
+        self.prefix = prefix or self.prog.split()[-1]
+
     def error(self, message):
-        print(f"{self.prog.split()[-1]}: error: {message} (see --help)", file=sys.stderr)
+        print(f"{self.prefix}: error: {message} (see --help)", file=sys.stderr)
         sys.exit(2)
 
     def parse_args(self, args=None, namespace=None):

@@ -1,6 +1,9 @@
 # Refusals of bad input
 import hashlib
+import os
 import pathlib
+import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -47,14 +50,25 @@ def prepare(case, tmp_path, monkeypatch, design_copy):
     return [fill(part, places) for part in case["argv"]], places
 
 
+def run_script(script, argv, folder):
+    # Run a project script
+    done = subprocess.run([sys.executable, str(ROOT / script), *argv], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    return done.returncode, done.stdout, done.stderr
+
+
 @pytest.mark.parametrize("case", CASES["refused"], ids=lambda case: case["name"])
 def test_refused(case, tmp_path, monkeypatch, capsys, design_copy):
     argv, places = prepare(case, tmp_path, monkeypatch, design_copy)
     before = snapshot(tmp_path)
-    print(f"{case['name']}: cinch-tone {' '.join(argv)}")
-    status = cli.main(argv)
-    printed = capsys.readouterr()
-    errors = [line for line in printed.err.splitlines() if line.strip()]
+    if "script" in case:
+        print(f"{case['name']}: python3 {case['script']} {' '.join(argv)}")
+        status, _, err = run_script(case["script"], argv, tmp_path)
+    else:
+        print(f"{case['name']}: cinch-tone {' '.join(argv)}")
+        status = cli.main(argv)
+        err = capsys.readouterr().err
+    errors = [line for line in err.splitlines() if line.strip()]
     with capsys.disabled():
         print(f"{case['name']}: exit {status}, {errors}")
     assert status != 0

@@ -291,6 +291,9 @@ def binding_failure(tried):
 def allocation_argument(text):
     # Read A/B/B/A
     parts = text.split("/")
+    if len(parts) == 4 and all(re.fullmatch(r"-?[0-9]+", part) for part in parts) and "-" in text:
+        raise SizingError(f"--allocation {text} holds a negative unit count; every group needs at least one unit, "
+                          "written A/B/B/A, e.g. 8/13/13/8")
     if len(parts) != 4 or not all(re.fullmatch(r"[0-9]+", part) for part in parts):
         raise SizingError(f"--allocation {text!r} is not four whole unit counts written A/B/B/A, e.g. 8/13/13/8")
     counts = [int(part) for part in parts]

@@ -21,6 +21,7 @@ LEVEL = 0.95
 THD_MAX_DB = -48.0
 SFDR_MIN_DBC = 45.0
 SAMPLES = 1000
+MIN_SAMPLES = 2
 MAX_SAMPLES = 100000
 SEED = 1
 
@@ -475,6 +476,8 @@ def main(argv=None):
 
     try:
         # Read and check inputs
+        if args.samples < MIN_SAMPLES:
+            raise YieldError(f"--samples {args.samples} is too few; the spread needs at least {MIN_SAMPLES} samples")
         progress(f"reading {args.inputs}")
         inputs = read_inputs(args.inputs)
         counts = inputs["allocation"]

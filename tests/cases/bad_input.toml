@@ -3,6 +3,7 @@
 # {design} is a copy of design/<kit>.toml, with the text pairs of replace swapped and then the lines of set
 # replaced, keyed section.key or key. {nested} is TOML nested 200000 deep, {latin} a Latin-1 schematic,
 # {dangling} a link to a missing file, and {long} a path with a 300-character name.
+# A case with script runs python3 SCRIPT argv from the project in place of cinch-tone.
 # Each refusal must print one line on stderr that holds message, exit non-zero and write nothing.
 
 [[refused]]
@@ -632,6 +633,38 @@ name = "write_folder_in_proc"
 argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--folder", "/proc/cinch"]
 message = "write: error: --folder /proc/cinch cannot be made in /proc (No such file or directory); give a folder that you can write"
 
+[[refused]]
+name = "size_negative_allocation"
+argv = ["size", "--kit", "sky130", "--allocation", "-5/8/8/-5", "--output", "{tmp}/design.toml", "--work", "{tmp}/work"]
+message = "size: error: --allocation -5/8/8/-5 holds a negative unit count; every group needs at least one unit, written A/B/B/A"
+
+[[refused]]
+name = "size_negative_inner_groups"
+argv = ["size", "--kit", "sky130", "--allocation", "5/-8/-8/5", "--output", "{tmp}/design.toml", "--work", "{tmp}/work"]
+message = "size: error: --allocation 5/-8/-8/5 holds a negative unit count"
+
+[[refused]]
+name = "fft_raw_folder"
+script = "benches/fft.py"
+argv = ["tone", "--raw", "{tmp}"]
+message = "fft: error: {tmp} is a folder, not a raw file; give the run's file, such as {tmp}/tone.raw"
+
+[[refused]]
+name = "fft_unknown_bench"
+script = "benches/fft.py"
+argv = ["nobench", "--raw", "{file}"]
+message = "fft: error: unknown bench 'nobench'; the benches are mc, startup, tone"
+
+[[refused]]
+name = "yield_one_sample"
+argv = ["yield", "{design}", "--samples", "1"]
+message = "yield: error: --samples 1 is too few; the spread needs at least 2 samples"
+
+[[refused]]
+name = "yield_no_sample"
+argv = ["yield", "{design}", "--samples", "0"]
+message = "yield: error: --samples 0 is too few"
+
 # Command lines that must run
 
 [[accepted]]
@@ -653,6 +686,11 @@ printed = "yield: done"
 name = "placement_into_its_folder"
 argv = ["placement", "{root}/design/sg13g2.toml", "--tcl", "{tmp}/params.tcl"]
 printed = "placement: wrote {tmp}/params.tcl"
+
+[[accepted]]
+name = "yield_two_samples"
+argv = ["yield", "{root}/design/sky130.toml", "--samples", "2"]
+printed = "yield: done"
 
 [[accepted]]
 name = "placement_sg13g2_at_the_minimum"
