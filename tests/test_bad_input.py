@@ -13,6 +13,10 @@ from cinch_tone import cli
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_input.toml").read_text())
 
+# Leave run folder cases out
+# tests/test_characterise.py builds their run folders and runs them.
+REFUSED = [case for case in CASES["refused"] if "run" not in case]
+
 
 def fill(text, places):
     for name, value in places.items():
@@ -57,10 +61,11 @@ def run_script(script, argv, folder):
     return done.returncode, done.stdout, done.stderr
 
 
-@pytest.mark.parametrize("case", CASES["refused"], ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case["name"])
 def test_refused(case, tmp_path, monkeypatch, capsys, design_copy):
     argv, places = prepare(case, tmp_path, monkeypatch, design_copy)
     before = snapshot(tmp_path)
+    assert "module" not in case, "a case with module needs a run folder from tests/test_characterise.py"
     if "script" in case:
         print(f"{case['name']}: python3 {case['script']} {' '.join(argv)}")
         status, _, err = run_script(case["script"], argv, tmp_path)

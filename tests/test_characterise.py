@@ -1,6 +1,8 @@
 # Characterisation table tests
 import contextlib
+import hashlib
 import io
+import json
 import os
 import pathlib
 import shutil
@@ -55,19 +57,36 @@ def sfdr_samples(least_first):
     return values
 
 
+def elapsed_lines(wall):
+    # End the log as rusage does
+    return (f"No. of Data Rows : 6700\nTotal analysis time (seconds) = {0.96 * wall:g}\n\n"
+            f"Total elapsed time (seconds) = {wall:.3f} \n\nTotal DRAM available = 24103.859 MB.\n"
+            "Stack = 0 bytes.\nNote: Simulation executed from .control section \n")
+
+
 def write_run(folder, stop, wall, post=None):
-    # Write a deck, a log and a post log, then date them
+    # Write deck, log and post log
+    # The log is dated before its deck, as a plain copy may leave it.
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(f"* {folder.parent.name} testbench of tonegen\n.control\ntran 0.1n {stop} 0 0.5n\n"
-                    f"write {folder.parent.name}.raw\n.endc\n.end\n")
+                    f"write {folder.parent.name}.raw\nrusage\n.endc\n.end\n")
     log = folder / "run.log"
-    log.write_text("Circuit: * constructed run\nDoing analysis at TEMP = 27.000000\n")
+    log.write_text("Circuit: * constructed run\nDoing analysis at TEMP = 27.000000\n" + elapsed_lines(wall))
     os.utime(deck, (START, START))
-    os.utime(log, (START + wall, START + wall))
+    os.utime(log, (START - 1, START - 1))
     if post is not None:
         (folder / "post.log").write_text(post)
     return folder
+
+
+def write_report(root, name="tonegen_sky130", verdict="PARTIAL", spec="open"):
+    # Write a signoff report
+    report = {"version": "1.6c", "name": name, "top": None, "verdict": verdict, "release": False,
+              "not_run": ["lock", "drc", "lvs", "pex", "lef", "rebuilt", "goals", "faults"], "figures": {},
+              "checks": {"spec": {"status": spec, "seconds": 890.3, "items": [], "figures": {}, "notes": []}},
+              "inputs": {f"signoff/{name}.toml": "0" * 64}}
+    (root / "report.json").write_text(json.dumps(report, indent=1) + "\n")
 
 
 def figure_lines(bench, values):
@@ -99,6 +118,7 @@ def build_folder(root, least_first=True, bias_walls=(30, 50), tone_walls=(10, 20
                   figure_lines("mc", values))
     for index, wall in enumerate(bias_walls, start=1):
         write_run(spec / "bias_startup" / f"ss_hot_temp_-40_run_{index}", STOP["bias_startup"], wall)
+    write_report(root)
     return root
 
 
@@ -139,7 +159,7 @@ def characterise_main(folder, design):
 
 
 def tables(text):
-    # Split the three markdown tables into header and rows
+    # Split the markdown tables into header and rows
     found = []
     for block in text.strip().split("\n\n"):
         lines = block.splitlines()
@@ -151,7 +171,7 @@ def tables(text):
 
 @pytest.fixture
 def run_folder(tmp_path):
-    return build_folder(tmp_path / "run")
+    return build_folder(tmp_path / "tonegen_sky130")
 
 
 @pytest.fixture
@@ -164,10 +184,21 @@ def design(tmp_path):
 def test_tables_hold_figures_and_predictions(tmp_path, least_first):
     bias_walls = (30, 50) if least_first else (50, 30)
     tone_walls = (10, 20, 60) if least_first else (60, 20, 10)
-    folder = build_folder(tmp_path / "run", least_first, bias_walls, tone_walls)
+    folder = build_folder(tmp_path / "tonegen_sky130", least_first, bias_walls, tone_walls)
     code, out, err = characterise_main(folder, write_design(tmp_path))
     assert code == 0, err
-    corners, yields, times = tables(out)
+    read, corners, yields, times = tables(out)
+
+    # Check what the report says it read
+    header, rows = read
+    assert header == ["read", "from", "value"]
+    assert rows["configuration"]["value"] == "tonegen_sky130"
+    assert rows["kit"]["value"] == "SKY130"
+    assert rows["verdict"]["value"] == "SIGNOFF PARTIAL"
+    assert rows["spec check"]["value"] == "open"
+    assert rows["Monte Carlo runs"]["value"] == "40 of 40"
+    assert "signoff/tonegen_sky130.limits.toml" in rows["Monte Carlo runs"]["from"]
+    print("read table: configuration, kit, verdict, spec check and 40 of 40 runs")
 
     # Check each corner column
     header, rows = corners
@@ -268,10 +299,6 @@ def remove_spec(folder):
     shutil.rmtree(folder / "spec")
 
 
-def log_before_deck(folder):
-    os.utime(folder / "spec/tone/tt/run.log", (START - 1, START - 1))
-
-
 TONE_TT = "spec/tone/tt/post.log"
 MC_FIRST = "spec/mc/tt_vdd_1.62_sample_01"
 HEAD = "* tone testbench of tonegen\n.control\n"
@@ -299,7 +326,6 @@ REFUSED_RUNS = {
     "stop_time_not_a_number": (write_deck("spec/tone/tt/run.sp", HEAD + "tran 0.1n 2.7x\n.endc\n"),
                                "is not a SPICE number"),
     "missing_run_log": (remove("spec/startup/tt/run.log"), "run.log not found"),
-    "log_older_than_deck": (log_before_deck, "is older than"),
     "mc_stops_differ": (write_deck(f"{MC_FIRST}/run.sp", HEAD + "tran 0.1n 2.95u\n.endc\n"),
                         "stop at different times"),
     "bench_without_run": (clear_bench("bias_startup"), "holds no run"),
@@ -374,3 +400,120 @@ def test_refuses_a_prediction_that_is_text(tmp_path, run_folder):
     changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE, "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
     code, out, err = characterise_main(run_folder, write_design(tmp_path, changes))
     assert code == 1 and "characterise: error:" in err
+
+
+# Read copied run folders
+def test_reads_a_run_folder_copied_without_its_file_times(tmp_path, design):
+    built = build_folder(tmp_path / "built" / "tonegen_sky130")
+    copied = tmp_path / "copied" / "tonegen_sky130"
+    shutil.copytree(built, copied, copy_function=shutil.copyfile)
+    for log in copied.rglob("run.log"):
+        os.utime(log, (START - 3600, START - 3600))
+    print(f"copied {built} to {copied} with new file times, each log an hour older than its deck")
+    results = [characterise_main(folder, design) for folder in (built, copied)]
+    assert [code for code, _, _ in results] == [0, 0], [err for _, _, err in results]
+    assert tables(results[0][1])[3] == tables(results[1][1])[3]
+    assert tables(results[1][1])[3][1]["bias_startup"]["core-s"] == "80"
+
+
+# Run cases on constructed folders
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_input.toml").read_text())
+RUN_CASES = [case for case in CASES["refused"] if "run" in case]
+
+
+def keep_mc_runs(count):
+    def change(folder):
+        runs = sorted((folder / "spec" / "mc").iterdir())
+        for run in runs[count:]:
+            shutil.rmtree(run)
+        for index in range(len(runs), count):
+            shutil.copytree(runs[0], runs[0].parent / f"tt_vdd_1.62_sample_{index + 1:02d}")
+    return change
+
+
+def report_with(**fields):
+    def change(folder):
+        write_report(folder, **fields)
+    return change
+
+
+def rename(name):
+    def change(folder):
+        return folder.rename(folder.parent / name)
+    return change
+
+
+def without_spec_check(folder):
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"] = {"lvs": report["checks"]["spec"]}
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def log_without_elapsed_time(folder):
+    log = folder / "spec/mc/tt_vdd_1.62_sample_07/run.log"
+    log.write_text(log.read_text().split("No. of Data Rows")[0])
+
+
+def log_with_two_elapsed_times(folder):
+    log = folder / "spec/tone/ss_hot/run.log"
+    log.write_text(log.read_text() + elapsed_lines(5))
+
+
+# Name each run construction
+RUN_CHANGES = {
+    "as_built": lambda folder: None,
+    "one_of_forty_mc_runs": keep_mc_runs(1),
+    "forty_one_mc_runs": keep_mc_runs(41),
+    "without_report": remove("report.json"),
+    "report_cut_short": write("report.json", '{"version": "1.6c", "name": "tonegen_sky130", "verdi'),
+    "report_without_verdict": report_with(verdict=None),
+    "report_of_unknown_verdict": report_with(verdict="MAYBE"),
+    "report_without_spec_check": without_spec_check,
+    "report_of_sg13g2": report_with(name="tonegen_sg13g2"),
+    "report_of_unknown_kit": report_with(name="tonegen_nokit"),
+    "folder_named_for_sg13g2": rename("tonegen_sg13g2"),
+    "folder_named_for_unknown_kit": rename("tonegen_nokit"),
+    "log_without_elapsed_time": log_without_elapsed_time,
+    "log_with_two_elapsed_times": log_with_two_elapsed_times,
+}
+
+
+def files_under(folder):
+    return {str(path): hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else "folder"
+            for path in sorted(folder.rglob("*"))}
+
+
+def test_every_run_case_has_a_construction():
+    missing = sorted({case["run"] for case in RUN_CASES} - set(RUN_CHANGES))
+    print(f"{len(RUN_CASES)} cases on constructed run folders, constructions missing: {missing or 'none'}")
+    assert RUN_CASES and not missing
+
+
+@pytest.mark.parametrize("case", RUN_CASES, ids=lambda case: case["name"])
+def test_refused_run_case(case, tmp_path, design_copy):
+    # Build, break and run
+    assert case["module"] == "cinch_tone.characterise.tables", "only the tables run on constructed run folders"
+    folder = RUN_CHANGES[case["run"]](build_folder(tmp_path / "tonegen_sky130")) or tmp_path / "tonegen_sky130"
+    design = design_copy(case.get("kit", "sky130"), case.get("set", {}), case.get("replace", []))
+    places = {"run": folder, "design": design, "tmp": tmp_path, "root": ROOT}
+    argv = [fill(part, places) for part in case["argv"]]
+    before = files_under(tmp_path)
+    print(f"{case['name']}: python -m {case['module']} {' '.join(argv)}")
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = characterise.main(argv)
+    out, err = out.getvalue(), err.getvalue()
+    print(out + err + f"exit status {code}")
+    errors = [line for line in err.splitlines() if line.strip()]
+    assert code != 0
+    assert len(errors) == 1, f"expected one line on stderr, got {errors}"
+    assert fill(case["message"], places) in errors[0]
+    assert ": error: " in errors[0]
+    assert out == ""
+    assert files_under(tmp_path) == before, "a refused command wrote or changed a file"
+
+
+def fill(text, places):
+    for name, value in places.items():
+        text = text.replace("{" + name + "}", str(value))
+    return text

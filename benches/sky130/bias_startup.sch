@@ -37,5 +37,6 @@ op
 let x_operating_v = v(xdut.xbias.x)
 let current_share = tran1.x_final_v / x_operating_v
 print x_operating_v current_share
+rusage
 .endc
 "}

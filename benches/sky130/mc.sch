@@ -35,5 +35,6 @@ set filetype=ascii
 save v(outp) v(outn)
 tran 0.1n 1.95u 0 0.5n
 write mc.raw v(outp) v(outn)
+rusage
 .endc
 "}

@@ -34,5 +34,6 @@ set filetype=ascii
 save v(outp) v(outn) v(en)
 tran 0.1n 7.01u 0 0.5n
 write startup.raw v(outp) v(outn) v(en)
+rusage
 .endc
 "}

@@ -34,5 +34,6 @@ set filetype=ascii
 save v(outp) v(outn) i(vvdd)
 tran 0.1n 2.7u 0 0.5n
 write tone.raw v(outp) v(outn) i(vvdd)
+rusage
 .endc
 "}

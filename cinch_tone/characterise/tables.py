@@ -1,4 +1,5 @@
 # Characterisation tables of a sign-off run
+import json
 import math
 import pathlib
 import re
@@ -6,7 +7,8 @@ import sys
 
 import numpy as np
 
-from cinch_tone import arguments, design as design_file
+from cinch_tone import arguments, design as design_file, paths
+from cinch_tone import kit as kits
 from cinch_tone.sizing import yield_model
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -14,8 +16,16 @@ BENCHES = ("tone", "startup", "mc", "bias_startup")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 PROGRESS_PREFIX = "fft: "
 STOP_TIME = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.M)
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+CONFIGURATION = re.compile(r"tonegen_([A-Za-z0-9]+)")
+YIELD_ROW = "sfdr_yield"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)s?$")
+
+# Read ngspice's own run time
+# ngspice prints no time after a .control section, so each bench ends its section with rusage. The
+# elapsed time counts from ngspice's start, and a copied run folder keeps it where file times are lost.
+ELAPSED_TIME = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$", re.M)
 
 # Compare each tone figure with the design file's corner prediction
 TONE_ROWS = (
@@ -85,16 +95,97 @@ def simulated_seconds(folder):
 
 
 def wall_seconds(folder):
-    # Time a run from its deck to the end of its log
-    folder = pathlib.Path(folder)
-    deck, log = folder / "run.sp", folder / "run.log"
-    for path in (deck, log):
-        if not path.is_file():
-            raise CharacteriseError(f"{path} not found")
-    seconds = log.stat().st_mtime - deck.stat().st_mtime
-    if seconds < 0:
-        raise CharacteriseError(f"{log} is older than {deck}, so the run time is unknown")
+    # Read the run's elapsed time
+    log = pathlib.Path(folder) / "run.log"
+    if not log.is_file():
+        raise CharacteriseError(f"{log} not found")
+    found = ELAPSED_TIME.findall(log.read_text(errors="replace"))
+    if not found:
+        raise CharacteriseError(f"{log} holds no elapsed time of ngspice, so the run time is unknown; end the "
+                                "bench's .control section with rusage and run signoff again")
+    if len(found) > 1:
+        raise CharacteriseError(f"{log} holds {len(found)} elapsed times of ngspice, not one; call rusage once, "
+                                "at the end of the bench's .control section")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise CharacteriseError(f"{log}: the elapsed time {found[0]!r} is not a number") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise CharacteriseError(f"{log}: the elapsed time {found[0]} is not a time in seconds")
     return seconds
+
+
+def read_report(folder):
+    # Read the signoff report
+    path = pathlib.Path(folder) / "report.json"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} not found, so the run has no verdict; copy the whole run folder, or run "
+                                "signoff run on the configuration until it prints its verdict")
+    try:
+        report = json.loads(path.read_text())
+    except (ValueError, RecursionError):
+        raise CharacteriseError(f"{path} is not a signoff report in JSON; run signoff run on the configuration "
+                                "again") from None
+    if not isinstance(report, dict):
+        raise CharacteriseError(f"{path} is not a signoff report, which is a JSON object")
+    if not isinstance(report.get("name"), str):
+        raise CharacteriseError(f"{path} names no configuration")
+    if report.get("verdict") not in VERDICTS:
+        raise CharacteriseError(f"{path}: the verdict {report.get('verdict')!r} is not one of {', '.join(VERDICTS)}")
+    checks = report.get("checks")
+    if not isinstance(checks, dict) or not isinstance(checks.get("spec"), dict) \
+            or not isinstance(checks["spec"].get("status"), str):
+        raise CharacteriseError(f"{path} holds no result of the spec check; run signoff run on the configuration "
+                                "with --only spec or without --only")
+    return {"path": path, "name": report["name"], "verdict": report["verdict"], "spec": checks["spec"]["status"]}
+
+
+def configuration_kit(name, where):
+    # Take the kit from tonegen_<kit>
+    match = CONFIGURATION.fullmatch(name)
+    if not match:
+        raise CharacteriseError(f"{where} names the configuration {name!r}, which is no tonegen_<kit>; the kits are "
+                                f"{', '.join(kits.NAMES)}")
+    if match.group(1) not in kits.NAMES:
+        raise CharacteriseError(f"{where} names the configuration {name}, of unknown kit {match.group(1)!r}; the kits "
+                                f"are {', '.join(kits.NAMES)}")
+    return match.group(1)
+
+
+def run_kit(folder, report):
+    # Match folder name and report
+    # signoff names the run folder after the configuration. A copy under another name keeps only the report's.
+    kit = configuration_kit(report["name"], report["path"])
+    name = pathlib.Path(folder).resolve().name
+    if name.startswith("tonegen_"):
+        named = configuration_kit(name.split(".")[0], f"the run folder {folder}")
+        if named != kit:
+            raise CharacteriseError(f"the run folder {folder} is named for {kits.title(named)}, but its report.json "
+                                    f"is of {report['name']} on {kits.title(kit)}; the folder holds another kit's run")
+    return kit
+
+
+def check_design_kit(design, design_path, folder, kit):
+    design_kit = design_file.kit_name(design)
+    if design_kit != kit:
+        raise CharacteriseError(f"the design file {design_path} is sized for {kits.title(design_kit)}, but {folder} "
+                                f"holds a {kits.title(kit)} run; give design/{kit}.toml or its copy")
+    return design_kit
+
+
+def yield_samples(kit):
+    # Read the yield row's samples
+    path = paths.ROOT / "signoff" / f"tonegen_{kit}.limits.toml"
+    limits = design_file.read_toml(path, "limits file", CharacteriseError)
+    rows = limits.get("spec")
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == YIELD_ROW] \
+        if isinstance(rows, list) else []
+    if len(found) != 1:
+        raise CharacteriseError(f"{path} holds {len(found)} {YIELD_ROW} rows, not one")
+    samples = found[0].get("samples")
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise CharacteriseError(f"{path}: the {YIELD_ROW} row's samples = {samples!r} is not a count of 2 or more")
+    return path, samples
 
 
 def run_folders(spec, bench):
@@ -132,6 +223,18 @@ def corner_rows(spec, design):
         row += [f"{figure(read_figures(startup[corner]), 'startup_periods', startup[corner]):g}", ""]
     rows.append(row)
     return rows
+
+
+def check_sample_count(spec, kit):
+    # Refuse a wrong run count
+    path, samples = yield_samples(kit)
+    count = len(run_folders(spec, "mc"))
+    limits = path.relative_to(paths.ROOT)
+    if count != samples:
+        raise CharacteriseError(f"{pathlib.Path(spec) / 'mc'} holds {count} Monte Carlo run"
+                                f"{'' if count == 1 else 's'}, but the {YIELD_ROW} row of {limits} asks for "
+                                f"{samples}; copy the whole run folder, or run signoff run on the configuration again")
+    return limits, samples
 
 
 def yield_rows(spec, design):
@@ -192,12 +295,26 @@ def report(folder, design_path):
     spec = pathlib.Path(folder) / "spec"
     if not spec.is_dir():
         raise CharacteriseError(f"{spec} not found; run signoff run on the configuration first")
+
+    # Check kits of run and design
+    signoff = read_report(folder)
+    kit = run_kit(folder, signoff)
     design = design_file.load(design_path)
+    check_design_kit(design, design_path, folder, kit)
+    limits, samples = check_sample_count(spec, kit)
+    named = pathlib.Path(folder).resolve().name.startswith("tonegen_")
+    read_rows = [["configuration", "report.json", signoff["name"]],
+                 ["kit", f"{'run folder name, ' if named else ''}report.json and design file", kits.title(kit)],
+                 ["verdict", "report.json", f"SIGNOFF {signoff['verdict']}"],
+                 ["spec check", "report.json", signoff["spec"]],
+                 ["Monte Carlo runs", f"spec/mc against {YIELD_ROW} in {limits}", f"{samples} of {samples}"],
+                 ["run times", "run.log of each run", "ngspice's total elapsed time"]]
     corner_header = ["quantity", "unit"] + [f"{corner} {source}" for corner in CORNERS for source in ("sim", "tool")]
     yield_header = ["source", "passed", "yield %", "95% interval %", "SFDR mean dBc", "SFDR sigma dB",
                     "SFDR least dBc"]
     time_header = ["bench", "runs", "simulated", "wall s, mean", "wall s, longest", "core-s"]
-    return "\n\n".join([markdown(corner_header, corner_rows(spec, design)),
+    return "\n\n".join([markdown(["read", "from", "value"], read_rows),
+                        markdown(corner_header, corner_rows(spec, design)),
                         markdown(yield_header, yield_rows(spec, design)),
                         markdown(time_header, time_rows(spec))])
 
@@ -209,11 +326,12 @@ def main(argv=None):
     parser.add_argument("design", help="the design file whose predictions stand beside the figures")
     args = parser.parse_args(argv)
     try:
-        print(f"characterise: reading {args.folder} and {args.design}", file=sys.stderr)
-        print(report(args.folder, args.design))
-    except (CharacteriseError, design_file.DesignError, yield_model.YieldError) as error:
-        print(f"characterise: error: {error}", file=sys.stderr)
+        text = report(args.folder, args.design)
+    except (CharacteriseError, design_file.DesignError, yield_model.YieldError, OSError) as error:
+        print(f"characterise: error: {paths.plain(error)}", file=sys.stderr)
         return 1
+    print(f"characterise: read {args.folder} and {args.design}", file=sys.stderr)
+    print(text)
     return 0
 
 

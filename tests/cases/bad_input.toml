@@ -4,6 +4,8 @@
 # replaced, keyed section.key or key. {nested} is TOML nested 200000 deep, {latin} a Latin-1 schematic,
 # {dangling} a link to a missing file, and {long} a path with a 300-character name.
 # A case with script runs python3 SCRIPT argv from the project in place of cinch-tone.
+# {run} is a sign-off run folder tonegen_sky130 that tests/test_characterise.py builds; a case with run
+# names the change that it makes there, runs python -m module argv, and is run by that test alone.
 # Each refusal must print one line on stderr that holds message, exit non-zero and write nothing.
 
 [[refused]]
@@ -537,6 +539,113 @@ argv = ["predict", "{tmp}"]
 message = "predict: error: input file {tmp} is a folder, not a file"
 
 # Refusals of design review case U6 and a new user's run
+
+[[refused]]
+name = "characterise_one_of_forty_mc_runs"
+module = "cinch_tone.characterise.tables"
+run = "one_of_forty_mc_runs"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/spec/mc holds 1 Monte Carlo run, but the sfdr_yield row of signoff/tonegen_sky130.limits.toml asks for 40; copy the whole run folder"
+
+[[refused]]
+name = "characterise_forty_one_mc_runs"
+module = "cinch_tone.characterise.tables"
+run = "forty_one_mc_runs"
+argv = ["{run}", "{design}"]
+message = "holds 41 Monte Carlo runs, but the sfdr_yield row of signoff/tonegen_sky130.limits.toml asks for 40"
+
+[[refused]]
+name = "characterise_sg13g2_design_on_sky130_run"
+module = "cinch_tone.characterise.tables"
+run = "as_built"
+kit = "sg13g2"
+argv = ["{run}", "{design}"]
+message = "characterise: error: the design file {design} is sized for IHP SG13G2, but {run} holds a SKY130 run; give design/sky130.toml"
+
+[[refused]]
+name = "characterise_unknown_kit_design"
+module = "cinch_tone.characterise.tables"
+run = "as_built"
+set = { "kit" = '"nokit"' }
+argv = ["{run}", "{design}"]
+message = "characterise: error: unknown kit 'nokit'; the kits are sky130, sg13g2"
+
+[[refused]]
+name = "characterise_report_of_the_other_kit"
+module = "cinch_tone.characterise.tables"
+run = "report_of_sg13g2"
+argv = ["{run}", "{design}"]
+message = "characterise: error: the run folder {run} is named for SKY130, but its report.json is of tonegen_sg13g2 on IHP SG13G2"
+
+[[refused]]
+name = "characterise_folder_named_for_the_other_kit"
+module = "cinch_tone.characterise.tables"
+run = "folder_named_for_sg13g2"
+argv = ["{tmp}/tonegen_sg13g2", "{design}"]
+message = "is named for IHP SG13G2, but its report.json is of tonegen_sky130 on SKY130"
+
+[[refused]]
+name = "characterise_report_of_unknown_kit"
+module = "cinch_tone.characterise.tables"
+run = "report_of_unknown_kit"
+argv = ["{run}", "{design}"]
+message = "{run}/report.json names the configuration tonegen_nokit, of unknown kit 'nokit'; the kits are sky130, sg13g2"
+
+[[refused]]
+name = "characterise_folder_named_for_unknown_kit"
+module = "cinch_tone.characterise.tables"
+run = "folder_named_for_unknown_kit"
+argv = ["{tmp}/tonegen_nokit", "{design}"]
+message = "characterise: error: the run folder {tmp}/tonegen_nokit names the configuration tonegen_nokit, of unknown kit 'nokit'"
+
+[[refused]]
+name = "characterise_run_log_without_elapsed_time"
+module = "cinch_tone.characterise.tables"
+run = "log_without_elapsed_time"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/spec/mc/tt_vdd_1.62_sample_07/run.log holds no elapsed time of ngspice, so the run time is unknown; end the bench's .control section with rusage"
+
+[[refused]]
+name = "characterise_run_log_with_two_elapsed_times"
+module = "cinch_tone.characterise.tables"
+run = "log_with_two_elapsed_times"
+argv = ["{run}", "{design}"]
+message = "ss_hot/run.log holds 2 elapsed times of ngspice, not one"
+
+[[refused]]
+name = "characterise_without_report"
+module = "cinch_tone.characterise.tables"
+run = "without_report"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/report.json not found, so the run has no verdict"
+
+[[refused]]
+name = "characterise_report_cut_short"
+module = "cinch_tone.characterise.tables"
+run = "report_cut_short"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/report.json is not a signoff report in JSON"
+
+[[refused]]
+name = "characterise_report_without_verdict"
+module = "cinch_tone.characterise.tables"
+run = "report_without_verdict"
+argv = ["{run}", "{design}"]
+message = "report.json: the verdict None is not one of PASS, OPEN, PARTIAL, FAIL"
+
+[[refused]]
+name = "characterise_report_of_unknown_verdict"
+module = "cinch_tone.characterise.tables"
+run = "report_of_unknown_verdict"
+argv = ["{run}", "{design}"]
+message = "report.json: the verdict 'MAYBE' is not one of PASS, OPEN, PARTIAL, FAIL"
+
+[[refused]]
+name = "characterise_report_without_spec_check"
+module = "cinch_tone.characterise.tables"
+run = "report_without_spec_check"
+argv = ["{run}", "{design}"]
+message = "report.json holds no result of the spec check"
 
 [[refused]]
 name = "write_unit_w_below_minimum"

@@ -23,7 +23,18 @@ signoff run signoff/tonegen_sky130.toml
 python -m cinch_tone.characterise.tables build/signoff/tonegen_sky130 design/sky130.toml
 ```
 
-The last command prints the three tables of this page from the run folder and the design file. It reads each run's wall time from the times of its deck and its log, so a copied run folder must keep them (`cp -a`).
+The last command prints what it read and then the three tables of this page. It reads these files:
+
+| file | what it reads |
+|---|---|
+| `report.json` of the run folder | the configuration, whose name tonegen_<kit> gives the kit, the verdict and the status of the spec check |
+| the run folder's name | the kit again, when the folder is named tonegen_<kit> |
+| the design file | its kit and its predictions |
+| `signoff/tonegen_<kit>.limits.toml` | the samples of the sfdr_yield row, which the mc runs must number |
+| `run.sp` and `run.log` of each run | the simulated time of the deck, and the elapsed time that ngspice prints |
+| `post.log` of each run | the figures of the post script |
+
+It refuses the run folder when report.json is missing or garbled, when the folder and report.json name different kits, when the design file is of another kit, when the mc runs are fewer or more than the row's samples, and when a run's log holds no elapsed time. ngspice prints no time at the end of a `.control` section, so each bench ends its section with `rusage`, which prints `Total elapsed time (seconds)`, counted from ngspice's start. The times stay in the logs when you copy the run folder without its file times.
 
 ## Results at the corners
 
@@ -70,7 +81,7 @@ Both faults are planted in a copy of the project, built again, and run through t
 
 ## Bench times
 
-These are the wall times of the runs of K1, each ngspice run on one core with eight runs in parallel, and the first measured line of the CI budget (design review case R7).
+These are the wall times of the runs of K1, each ngspice run on one core with eight runs in parallel, and the first measured line of the CI budget (design review case R7). Run K1 came before the benches printed their elapsed time, so these times were read from the file times of each deck and log.
 
 | bench | runs | simulated | wall time a run, mean | longest | core-seconds |
 |---|---|---|---|---|---|
