@@ -1,6 +1,9 @@
 # Refusals of bad input
 import hashlib
+import os
 import pathlib
+import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -9,6 +12,10 @@ from cinch_tone import cli
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_input.toml").read_text())
+
+# Leave run folder cases out
+# tests/test_characterise.py builds their run folders and runs them.
+REFUSED = [case for case in CASES["refused"] if "run" not in case]
 
 
 def fill(text, places):
@@ -47,14 +54,26 @@ def prepare(case, tmp_path, monkeypatch, design_copy):
     return [fill(part, places) for part in case["argv"]], places
 
 
-@pytest.mark.parametrize("case", CASES["refused"], ids=lambda case: case["name"])
+def run_script(script, argv, folder):
+    # Run a project script
+    done = subprocess.run([sys.executable, str(ROOT / script), *argv], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    return done.returncode, done.stdout, done.stderr
+
+
+@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case["name"])
 def test_refused(case, tmp_path, monkeypatch, capsys, design_copy):
     argv, places = prepare(case, tmp_path, monkeypatch, design_copy)
     before = snapshot(tmp_path)
-    print(f"{case['name']}: cinch-tone {' '.join(argv)}")
-    status = cli.main(argv)
-    printed = capsys.readouterr()
-    errors = [line for line in printed.err.splitlines() if line.strip()]
+    assert "module" not in case, "a case with module needs a run folder from tests/test_characterise.py"
+    if "script" in case:
+        print(f"{case['name']}: python3 {case['script']} {' '.join(argv)}")
+        status, _, err = run_script(case["script"], argv, tmp_path)
+    else:
+        print(f"{case['name']}: cinch-tone {' '.join(argv)}")
+        status = cli.main(argv)
+        err = capsys.readouterr().err
+    errors = [line for line in err.splitlines() if line.strip()]
     with capsys.disabled():
         print(f"{case['name']}: exit {status}, {errors}")
     assert status != 0

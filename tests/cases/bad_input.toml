@@ -3,6 +3,9 @@
 # {design} is a copy of design/<kit>.toml, with the text pairs of replace swapped and then the lines of set
 # replaced, keyed section.key or key. {nested} is TOML nested 200000 deep, {latin} a Latin-1 schematic,
 # {dangling} a link to a missing file, and {long} a path with a 300-character name.
+# A case with script runs python3 SCRIPT argv from the project in place of cinch-tone.
+# {run} is a sign-off run folder tonegen_sky130 that tests/test_characterise.py builds; a case with run
+# names the change that it makes there, runs python -m module argv, and is run by that test alone.
 # Each refusal must print one line on stderr that holds message, exit non-zero and write nothing.
 
 [[refused]]
@@ -535,6 +538,242 @@ name = "predict_folder_as_design"
 argv = ["predict", "{tmp}"]
 message = "predict: error: input file {tmp} is a folder, not a file"
 
+# Refusals of design review case U6 and a new user's run
+
+[[refused]]
+name = "characterise_one_of_forty_mc_runs"
+module = "cinch_tone.characterise.tables"
+run = "one_of_forty_mc_runs"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/spec/mc holds 1 Monte Carlo run, but the sfdr_yield row of signoff/tonegen_sky130.limits.toml asks for 40; copy the whole run folder"
+
+[[refused]]
+name = "characterise_forty_one_mc_runs"
+module = "cinch_tone.characterise.tables"
+run = "forty_one_mc_runs"
+argv = ["{run}", "{design}"]
+message = "holds 41 Monte Carlo runs, but the sfdr_yield row of signoff/tonegen_sky130.limits.toml asks for 40"
+
+[[refused]]
+name = "characterise_sg13g2_design_on_sky130_run"
+module = "cinch_tone.characterise.tables"
+run = "as_built"
+kit = "sg13g2"
+argv = ["{run}", "{design}"]
+message = "characterise: error: the design file {design} is sized for IHP SG13G2, but {run} holds a SKY130 run; give design/sky130.toml"
+
+[[refused]]
+name = "characterise_unknown_kit_design"
+module = "cinch_tone.characterise.tables"
+run = "as_built"
+set = { "kit" = '"nokit"' }
+argv = ["{run}", "{design}"]
+message = "characterise: error: unknown kit 'nokit'; the kits are sky130, sg13g2"
+
+[[refused]]
+name = "characterise_report_of_the_other_kit"
+module = "cinch_tone.characterise.tables"
+run = "report_of_sg13g2"
+argv = ["{run}", "{design}"]
+message = "characterise: error: the run folder {run} is named for SKY130, but its report.json is of tonegen_sg13g2 on IHP SG13G2"
+
+[[refused]]
+name = "characterise_folder_named_for_the_other_kit"
+module = "cinch_tone.characterise.tables"
+run = "folder_named_for_sg13g2"
+argv = ["{tmp}/tonegen_sg13g2", "{design}"]
+message = "is named for IHP SG13G2, but its report.json is of tonegen_sky130 on SKY130"
+
+[[refused]]
+name = "characterise_report_of_unknown_kit"
+module = "cinch_tone.characterise.tables"
+run = "report_of_unknown_kit"
+argv = ["{run}", "{design}"]
+message = "{run}/report.json names the configuration tonegen_nokit, of unknown kit 'nokit'; the kits are sky130, sg13g2"
+
+[[refused]]
+name = "characterise_folder_named_for_unknown_kit"
+module = "cinch_tone.characterise.tables"
+run = "folder_named_for_unknown_kit"
+argv = ["{tmp}/tonegen_nokit", "{design}"]
+message = "characterise: error: the run folder {tmp}/tonegen_nokit names the configuration tonegen_nokit, of unknown kit 'nokit'"
+
+[[refused]]
+name = "characterise_run_log_without_elapsed_time"
+module = "cinch_tone.characterise.tables"
+run = "log_without_elapsed_time"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/spec/mc/tt_vdd_1.62_sample_07/run.log holds no elapsed time of ngspice, so the run time is unknown; end the bench's .control section with rusage"
+
+[[refused]]
+name = "characterise_run_log_with_two_elapsed_times"
+module = "cinch_tone.characterise.tables"
+run = "log_with_two_elapsed_times"
+argv = ["{run}", "{design}"]
+message = "ss_hot/run.log holds 2 elapsed times of ngspice, not one"
+
+[[refused]]
+name = "characterise_without_report"
+module = "cinch_tone.characterise.tables"
+run = "without_report"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/report.json not found, so the run has no verdict"
+
+[[refused]]
+name = "characterise_report_cut_short"
+module = "cinch_tone.characterise.tables"
+run = "report_cut_short"
+argv = ["{run}", "{design}"]
+message = "characterise: error: {run}/report.json is not a signoff report in JSON"
+
+[[refused]]
+name = "characterise_report_without_verdict"
+module = "cinch_tone.characterise.tables"
+run = "report_without_verdict"
+argv = ["{run}", "{design}"]
+message = "report.json: the verdict None is not one of PASS, OPEN, PARTIAL, FAIL"
+
+[[refused]]
+name = "characterise_report_of_unknown_verdict"
+module = "cinch_tone.characterise.tables"
+run = "report_of_unknown_verdict"
+argv = ["{run}", "{design}"]
+message = "report.json: the verdict 'MAYBE' is not one of PASS, OPEN, PARTIAL, FAIL"
+
+[[refused]]
+name = "characterise_report_without_spec_check"
+module = "cinch_tone.characterise.tables"
+run = "report_without_spec_check"
+argv = ["{run}", "{design}"]
+message = "report.json holds no result of the spec check"
+
+[[refused]]
+name = "write_unit_w_below_minimum"
+set = { "adder.unit_w_um" = "0.2" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] unit_w_um = 0.2 um lies below the SKY130 minimum transistor width of 0.42 um; run cinch-tone size --kit sky130"
+
+[[refused]]
+name = "placement_unit_w_below_minimum"
+set = { "adder.unit_w_um" = "0.2" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] unit_w_um = 0.2 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "placement_unit_l_below_minimum"
+set = { "adder.unit_l_um" = "0.14" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] unit_l_um = 0.14 um lies below the SKY130 minimum transistor length of 0.15 um"
+
+[[refused]]
+name = "write_switch_w_below_minimum"
+set = { "adder.switch_w_um" = "[1.25, 0.4, 2, 1.25]" }
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] switch_w_um = 0.4 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "placement_switch_l_below_minimum"
+set = { "adder.switch_l_um" = "0.1" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] switch_l_um = 0.1 um lies below the SKY130 minimum transistor length of 0.15 um"
+
+[[refused]]
+name = "write_sg13g2_unit_w_below_minimum"
+kit = "sg13g2"
+set = { "adder.unit_w_um" = "0.1" }
+argv = ["write", "{design}", "{root}/xschem/sg13g2/steering_adder.sch", "--output", "{tmp}/adder.sch"]
+message = "write: error: [adder] unit_w_um = 0.1 um lies below the IHP SG13G2 minimum transistor width of 0.15 um; run cinch-tone size --kit sg13g2"
+
+[[refused]]
+name = "placement_sg13g2_switch_l_below_minimum"
+kit = "sg13g2"
+set = { "adder.switch_l_um" = "0.12" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
+message = "placement: error: [adder] switch_l_um = 0.12 um lies below the IHP SG13G2 minimum transistor length of 0.13 um"
+
+[[refused]]
+name = "write_bias_unit_w_below_minimum"
+set = { "adder.unit_w_um" = "0.2" }
+argv = ["write", "{design}", "{root}/xschem/sky130/bias.sch", "--output", "{tmp}/bias.sch"]
+message = "write: error: [adder] unit_w_um = 0.2 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "write_bias_resistor_below_minimum_length"
+set = { "bias.zero_l_um" = "0.3" }
+argv = ["write", "{design}", "{root}/xschem/sky130/bias.sch", "--output", "{tmp}/bias.sch"]
+message = "write: error: resistor RZERO of bias: L = 0.3 um lies below the SKY130 minimum resistor length of 0.5 um"
+
+[[refused]]
+name = "write_flop_nmos_below_minimum"
+set = { "flop.nmos_w_um" = "0.3" }
+argv = ["write", "{design}", "{root}/xschem/sky130/flop.sch", "--output", "{tmp}/flop.sch"]
+message = "write: error: transistor MCKN1 of flop: W = 0.3 um lies below the SKY130 minimum transistor width of 0.42 um"
+
+[[refused]]
+name = "write_driver_length_below_minimum"
+set = { "driver.l_um" = "0.1" }
+argv = ["write", "{design}", "{root}/xschem/sky130/switch_driver.sch", "--output", "{tmp}/driver.sch"]
+message = "of switch_driver: L = 0.1 um lies below the SKY130 minimum transistor length of 0.15 um"
+
+[[refused]]
+name = "write_filter_resistor_below_minimum_length"
+set = { "filter.r1_segment_l_um" = "0.4" }
+argv = ["write", "{design}", "{root}/xschem/sky130/output_filter.sch", "--output", "{tmp}/filter.sch"]
+message = "write: error: resistor R1P of output_filter: L = 0.4 um lies below the SKY130 minimum resistor length of 0.5 um"
+
+[[refused]]
+name = "write_filter_capacitor_below_minimum"
+set = { "filter.c1d_side_um" = "1.5" }
+argv = ["write", "{design}", "{root}/xschem/sky130/output_filter.sch", "--output", "{tmp}/filter.sch"]
+message = "write: error: capacitor C1 of output_filter: W = 1.5 um lies below the SKY130 minimum capacitor width of 2 um"
+
+[[refused]]
+name = "size_output_in_proc"
+argv = ["size", "--kit", "sky130", "--output", "/proc/design.toml", "--work", "{tmp}/work"]
+message = "size: error: --output /proc/design.toml cannot be written in /proc (No such file or directory); give a path that you can write"
+
+[[refused]]
+name = "size_work_in_proc"
+argv = ["size", "--kit", "sky130", "--output", "{tmp}/design.toml", "--work", "/proc/cinch_work"]
+message = "size: error: --work /proc/cinch_work cannot be made in /proc (No such file or directory); give a folder that you can write"
+
+[[refused]]
+name = "write_folder_in_proc"
+argv = ["write", "{design}", "{root}/xschem/sky130/steering_adder.sch", "--folder", "/proc/cinch"]
+message = "write: error: --folder /proc/cinch cannot be made in /proc (No such file or directory); give a folder that you can write"
+
+[[refused]]
+name = "size_negative_allocation"
+argv = ["size", "--kit", "sky130", "--allocation", "-5/8/8/-5", "--output", "{tmp}/design.toml", "--work", "{tmp}/work"]
+message = "size: error: --allocation -5/8/8/-5 holds a negative unit count; every group needs at least one unit, written A/B/B/A"
+
+[[refused]]
+name = "size_negative_inner_groups"
+argv = ["size", "--kit", "sky130", "--allocation", "5/-8/-8/5", "--output", "{tmp}/design.toml", "--work", "{tmp}/work"]
+message = "size: error: --allocation 5/-8/-8/5 holds a negative unit count"
+
+[[refused]]
+name = "fft_raw_folder"
+script = "benches/fft.py"
+argv = ["tone", "--raw", "{tmp}"]
+message = "fft: error: {tmp} is a folder, not a raw file; give the run's file, such as {tmp}/tone.raw"
+
+[[refused]]
+name = "fft_unknown_bench"
+script = "benches/fft.py"
+argv = ["nobench", "--raw", "{file}"]
+message = "fft: error: unknown bench 'nobench'; the benches are mc, startup, tone"
+
+[[refused]]
+name = "yield_one_sample"
+argv = ["yield", "{design}", "--samples", "1"]
+message = "yield: error: --samples 1 is too few; the spread needs at least 2 samples"
+
+[[refused]]
+name = "yield_no_sample"
+argv = ["yield", "{design}", "--samples", "0"]
+message = "yield: error: --samples 0 is too few"
+
 # Command lines that must run
 
 [[accepted]]
@@ -555,4 +794,16 @@ printed = "yield: done"
 [[accepted]]
 name = "placement_into_its_folder"
 argv = ["placement", "{root}/design/sg13g2.toml", "--tcl", "{tmp}/params.tcl"]
+printed = "placement: wrote {tmp}/params.tcl"
+
+[[accepted]]
+name = "yield_two_samples"
+argv = ["yield", "{root}/design/sky130.toml", "--samples", "2"]
+printed = "yield: done"
+
+[[accepted]]
+name = "placement_sg13g2_at_the_minimum"
+kit = "sg13g2"
+set = { "adder.unit_w_um" = "0.15", "adder.unit_l_um" = "0.13", "adder.switch_l_um" = "0.13" }
+argv = ["placement", "{design}", "--tcl", "{tmp}/params.tcl"]
 printed = "placement: wrote {tmp}/params.tcl"
