@@ -23,12 +23,10 @@ TIMING_STAGES = 4
 # The flop's NMOS is the kit's smallest transistor and its PMOS twice as wide. Stage delays are round
 # figures above each kit's fanout-of-four delay at the low supply, not simulated.
 STAGE_DELAY_PS = {"sky130": 60.0, "sg13g2": 30.0}
-FLOPS = {
-    name: {"nmos_min": (kits.minimum_um(name, "transistor", "width"), kits.minimum_um(name, "transistor", "length")),
-           "pmos_min": (2 * kits.minimum_um(name, "transistor", "width"), kits.minimum_um(name, "transistor", "length")),
-           "stage_delay_ps": STAGE_DELAY_PS[name]}
-    for name in kits.NAMES
-}
+SMALLEST = {name: (kits.minimum_um(name, "transistor", "width"), kits.minimum_um(name, "transistor", "length"))
+            for name in kits.NAMES}
+FLOPS = {name: {"nmos_min": (width, length), "pmos_min": (2 * width, length), "stage_delay_ps": STAGE_DELAY_PS[name]}
+         for name, (width, length) in SMALLEST.items()}
 
 
 @dataclasses.dataclass
