@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 import time as clock
 
 import numpy as np
@@ -21,6 +22,7 @@ OMEGA = 2 * math.pi / PERIOD
 COMMON_MODE = 0.9
 VDD = 1.8
 TONE_FIGURES = {"thd_db", "sfdr_dbc", "dc_mv", "amplitude_vpp"} | {f"hd{harmonic}_dbc" for harmonic in range(2, 10)}
+SETTLE_LIMIT_DB = 0.01
 
 ALLOCATION = (5, 8, 8, 5)
 UNIT_VOLTS = 0.01
@@ -81,7 +83,7 @@ def sine_run(duration, fundamental_vpp=0.5, spurs=None):
     return time, wave
 
 
-def tone_raw(path, duration=1.2e-6, current=True):
+def tone_raw(path, duration=1.6e-6, current=True):
     time, wave = sine_run(duration, spurs={3: -50.0, 5: -60.0})
     columns = differential(wave)
     if current:
@@ -161,7 +163,8 @@ def test_constructed_tone_and_default_folder(tmp_path):
     given = figures(post("tone", "--raw", tmp_path / "tone.raw"))
     default = figures(post("tone", environment={"SIGNOFF_DIR": str(tmp_path)}))
     assert given == default
-    assert set(given) == TONE_FIGURES | {"idd_ma"}
+    assert set(given) == TONE_FIGURES | {"idd_ma", "settling_db"}
+    assert abs(given["settling_db"]) < 1e-9
     assert given["amplitude_vpp"] == pytest.approx(0.5, rel=1e-5)
     assert given["hd3_dbc"] == pytest.approx(-50.0, abs=0.01)
     assert given["hd5_dbc"] == pytest.approx(-60.0, abs=0.01)
@@ -169,6 +172,63 @@ def test_constructed_tone_and_default_folder(tmp_path):
     assert given["thd_db"] == pytest.approx(10 * math.log10(1e-5 + 1e-6), abs=0.01)
     assert given["idd_ma"] == pytest.approx(0.1, rel=1e-6)
     assert abs(given["dc_mv"]) < 1e-6
+
+
+# Settling of the window
+
+def settle_limit():
+    # Read the limit of the project's own rows
+    rows = tomllib.loads((ROOT / "signoff" / "tonegen_sky130.toml").read_text())["spec"]
+    limits = {(row["min"], row["max"]) for row in rows if row["name"].endswith("_settled")}
+    assert limits == {(-SETTLE_LIMIT_DB, SETTLE_LIMIT_DB)}, f"the settling rows hold {limits}"
+    return SETTLE_LIMIT_DB
+
+
+SETTLE_CASES = {"rising just past the limit": 0.0101, "falling just past the limit": -0.0101,
+                "rising just inside": 0.0099, "falling as run K1's ss_hot window": -0.735, "settled": 0.0}
+
+
+@pytest.mark.parametrize("name", SETTLE_CASES)
+def test_settling_figures(tmp_path, name):
+    # Step the amplitude between the period before the window and the window's last period
+    change_db = SETTLE_CASES[name]
+    limit = settle_limit()
+    for bench, periods in (("tone", 2), ("mc", 1)):
+        time = STEP * np.arange((periods + 1) * SAMPLES + 1)
+        period = np.minimum(np.arange(time.size) // SAMPLES, periods)
+        amplitude = np.where(period == periods, 0.5 * 10 ** (change_db / 20), 0.5)
+        wave = amplitude / 2 * np.sin(OMEGA * time + 0.3)
+        columns = differential(wave)
+        columns["i(vvdd)"] = np.full(time.size, -1e-4)
+        path = write_raw(tmp_path / f"{bench}.raw", time, columns)
+        values = figures(post(bench, "--raw", path, environment={"SIGNOFF_SFDR_MIN_DBC": "40"}))
+        print(f"{name}, {bench}: settling_db {values['settling_db']:.6g} against +/-{limit:g} dB")
+        assert values["settling_db"] == pytest.approx(change_db, abs=1e-6)
+        assert (abs(values["settling_db"]) <= limit) == (abs(change_db) <= limit)
+
+
+def test_settling_of_a_drifting_tone_fails(tmp_path):
+    # Let the amplitude creep as a bias still starting would
+    time = STEP * np.arange(3 * SAMPLES + 1)
+    wave = 0.25 * (1 + 0.002 * time / PERIOD) * np.sin(OMEGA * time + 0.3)
+    columns = differential(wave)
+    columns["i(vvdd)"] = np.full(time.size, -1e-4)
+    values = figures(post("tone", "--raw", write_raw(tmp_path / "tone.raw", time, columns)))
+    print(f"drifting tone: settling_db {values['settling_db']:.4f} dB")
+    assert values["settling_db"] > settle_limit()
+
+
+@pytest.mark.parametrize("amplitudes", [[1.0], [], [0.0, 1.0], [1.0, float("nan")], [[1.0, 1.0]]])
+def test_settling_refuses_garbled_periods(amplitudes):
+    with pytest.raises(fft.FftError) as error:
+        fft.settling_db(amplitudes)
+    print(error.value)
+
+
+def test_settling_by_hand():
+    # A period 1% above the one before the window is 20 log10(1.01) = 0.0864 dB
+    assert fft.settling_db([0.5, 0.49, 0.505]) == pytest.approx(0.08643, abs=1e-5)
+    assert fft.settling_db([0.505, 0.51, 0.5]) == pytest.approx(-0.08643, abs=1e-5)
 
 
 # Start-up count
@@ -213,8 +273,9 @@ def test_startup_periods(tmp_path, name):
     path = startup_raw(tmp_path / "startup.raw", levels_db)
     values = figures(post("startup", "--raw", path))
     print(f"{name}: startup_periods {values['startup_periods']:g}, expected {expected}")
-    assert set(values) == {f"period{index}_vpp" for index in range(1, 13)} | {"startup_periods"}
+    assert set(values) == {f"period{index}_vpp" for index in range(1, 13)} | {"startup_periods", "settling_db"}
     assert values["startup_periods"] == expected
+    assert values["settling_db"] == pytest.approx(levels_db[-1] - levels_db[-2], abs=1e-4)
     for index, level_db in enumerate(levels_db, start=1):
         assert values[f"period{index}_vpp"] == pytest.approx(FINAL_VPP * 10 ** (level_db / 20), rel=1e-4)
 
@@ -238,7 +299,7 @@ def test_sfdr_pass(tmp_path, spurs, minimum, expected):
     values = figures(post("mc", "--raw", path, environment={"SIGNOFF_SFDR_MIN_DBC": minimum}))
     worst = max(spurs.values())
     print(f"spurs {spurs} dBc against {minimum} dBc: sfdr_dbc {values['sfdr_dbc']:g}, sfdr_pass {values['sfdr_pass']:g}")
-    assert set(values) == TONE_FIGURES | {"sfdr_pass"}
+    assert set(values) == TONE_FIGURES | {"sfdr_pass", "settling_db"}
     assert values["sfdr_dbc"] == pytest.approx(-worst, abs=0.005)
     assert values["sfdr_pass"] == expected
 
@@ -274,6 +335,8 @@ FAILURES = {
     "window of 0 periods": ("tone", tone_raw, ["--periods", "0"], {}, "not a whole number"),
     "window of -2 periods": ("mc", tone_raw, ["--periods", "-2"], {"SIGNOFF_SFDR_MIN_DBC": "40"}, "not a whole"),
     "window of nan periods": ("tone", tone_raw, ["--periods", "nan"], {}, "not a whole number"),
+    "tone run without the period before its window": (
+        "tone", lambda path: tone_raw(path, duration=1.2e-6), [], {}, "outside"),
     "tone run shorter than its window": ("tone", lambda path: tone_raw(path, duration=0.8e-6), [], {}, "outside"),
     "startup run shorter than 12 periods": (
         "startup", lambda path: startup_raw(path, SETTLED_RUN, end=START_PERIODS * SAMPLES - 5), [], {}, "outside"),

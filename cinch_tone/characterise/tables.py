@@ -28,13 +28,22 @@ SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]
 ELAPSED_TIME = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$", re.M)
 
 # Compare each tone figure with the design file's corner prediction
+# The spectrum figures come from [prediction.<corner>.schematic] for a run on the schematic, which has
+# no wiring, and from [prediction.<corner>] for an extracted one. A row without a key has no prediction.
 TONE_ROWS = (
+    ("HD2", "dBc", "hd2_dbc", None, "{:.2f}"),
     ("HD3", "dBc", "hd3_dbc", "hd3_dbc", "{:.2f}"),
+    ("HD5", "dBc", "hd5_dbc", "hd5_dbc", "{:.2f}"),
+    ("HD7", "dBc", "hd7_dbc", "hd7_dbc", "{:.2f}"),
     ("HD9", "dBc", "hd9_dbc", "hd9_dbc", "{:.2f}"),
     ("THD", "dB", "thd_db", "thd_db", "{:.2f}"),
     ("amplitude", "Vpp", "amplitude_vpp", "amplitude_vpp", "{:.4f}"),
     ("supply current", "mA", "idd_ma", "supply_ma", "{:.4f}"),
+    ("settling of the window", "dB", "settling_db", None, "{:+.5f}"),
 )
+SPECTRUM_KEYS = ("hd3_dbc", "hd5_dbc", "hd7_dbc", "hd9_dbc", "thd_db", "amplitude_vpp")
+NETLISTS = ("schematic", "extracted")
+FLOOR_DBC = -200.0
 
 
 class CharacteriseError(ValueError):
@@ -198,30 +207,67 @@ def run_folders(spec, bench):
     return folders
 
 
-def corner_rows(spec, design):
-    # Set simulation beside prediction at each corner
+def netlist_of(spec):
+    # Read which netlist the rows were judged on
+    path = pathlib.Path(spec) / "values.csv"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} not found, so the netlist of the run is unknown; copy the whole run folder")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",")[-1] != "netlist":
+        raise CharacteriseError(f"{path} has no netlist column")
+    found = {line.split(",")[-1] for line in lines[1:] if line.strip()}
+    if len(found) != 1 or not found <= set(NETLISTS):
+        raise CharacteriseError(f"{path} names the netlists {sorted(found)}, not one of {', '.join(NETLISTS)}")
+    return found.pop()
+
+
+def prediction_tables(design, netlist):
+    # Pick each corner's table for the netlist
     predictions = design.get("prediction")
     if not isinstance(predictions, dict):
         raise CharacteriseError("the design file has no [prediction] table")
-    rows = []
-    tone = {}
-    startup = {}
+    tables = {}
     for corner in CORNERS:
-        tone[corner] = pathlib.Path(spec) / "tone" / corner / "post.log"
-        startup[corner] = pathlib.Path(spec) / "startup" / corner / "post.log"
-        if not isinstance(predictions.get(corner), dict):
+        table = predictions.get(corner)
+        if not isinstance(table, dict):
             raise CharacteriseError(f"the design file has no [prediction.{corner}] table")
+        spectrum, where = table, f"[prediction.{corner}]"
+        if netlist == "schematic":
+            spectrum, where = table.get("schematic"), f"[prediction.{corner}.schematic]"
+            if not isinstance(spectrum, dict):
+                raise CharacteriseError(f"the design file has no {where} table for a run on the schematic; run "
+                                        "cinch-tone size again")
+        tables[corner] = {key: (spectrum if key in SPECTRUM_KEYS else table, where if key in SPECTRUM_KEYS
+                                else f"[prediction.{corner}]") for key in SPECTRUM_KEYS + ("supply_ma",)}
+    return tables
+
+
+def shown(value, style):
+    return "floor" if style.endswith(".2f}") and value <= FLOOR_DBC else style.format(value)
+
+
+def corner_rows(spec, design, netlist):
+    # Set simulation beside prediction at each corner
+    tables = prediction_tables(design, netlist)
+    rows = []
+    tone = {corner: pathlib.Path(spec) / "tone" / corner / "post.log" for corner in CORNERS}
+    startup = {corner: pathlib.Path(spec) / "startup" / corner / "post.log" for corner in CORNERS}
     for label, unit, simulated, predicted, style in TONE_ROWS:
         row = [label, unit]
         for corner in CORNERS:
             value = figure(read_figures(tone[corner]), simulated, tone[corner])
-            expected = figure(predictions[corner], predicted, f"[prediction.{corner}]")
-            row += [style.format(value), style.format(expected)]
+            expected = ""
+            if predicted is not None:
+                table, where = tables[corner][predicted]
+                expected = shown(figure(table, predicted, where), style)
+            row += [shown(value, style), expected]
         rows.append(row)
-    row = ["start-up", "periods"]
-    for corner in CORNERS:
-        row += [f"{figure(read_figures(startup[corner]), 'startup_periods', startup[corner]):g}", ""]
-    rows.append(row)
+    for label, unit, name, style in (("start-up", "periods", "startup_periods", "{:g}"),
+                                     ("settling of the start-up window", "dB", "settling_db", "{:+.5f}")):
+        row = [label, unit]
+        for corner in CORNERS:
+            row += [style.format(figure(read_figures(startup[corner]), name, startup[corner])), ""]
+        rows.append(row)
     return rows
 
 
@@ -241,6 +287,7 @@ def yield_rows(spec, design):
     # Count the Monte Carlo samples that pass
     passes = []
     sfdr = []
+    settling = []
     for folder in run_folders(spec, "mc"):
         path = folder / "post.log"
         values = read_figures(path)
@@ -249,6 +296,7 @@ def yield_rows(spec, design):
             raise CharacteriseError(f"{path}: sfdr_pass = {value:g} is neither 0 nor 1")
         passes.append(value == 1.0)
         sfdr.append(figure(values, "sfdr_dbc", path))
+        settling.append(figure(values, "settling_db", path))
     share = yield_model.share_of(passes)
     prediction = design.get("prediction", {})
     try:
@@ -264,8 +312,8 @@ def yield_rows(spec, design):
     return [
         ["simulated", f"{share.passed}/{share.samples}", f"{100 * share.share:.1f}",
          f"{100 * share.low:.1f} to {100 * share.high:.1f}", f"{np.mean(sfdr):.2f}", f"{np.std(sfdr, ddof=1):.3f}"
-         if len(sfdr) > 1 else "", f"{min(sfdr):.2f}"],
-        ["tool", "", f"{100 * predicted:.1f}", f"{100 * low:.1f} to {100 * high:.1f}", "", "", ""],
+         if len(sfdr) > 1 else "", f"{min(sfdr):.2f}", f"{max(settling, key=abs):+.5f}"],
+        ["tool", "", f"{100 * predicted:.1f}", f"{100 * low:.1f} to {100 * high:.1f}", "", "", "", ""],
     ]
 
 
@@ -302,19 +350,21 @@ def report(folder, design_path):
     design = design_file.load(design_path)
     check_design_kit(design, design_path, folder, kit)
     limits, samples = check_sample_count(spec, kit)
+    netlist = netlist_of(spec)
     named = pathlib.Path(folder).resolve().name.startswith("tonegen_")
     read_rows = [["configuration", "report.json", signoff["name"]],
                  ["kit", f"{'run folder name, ' if named else ''}report.json and design file", kits.title(kit)],
                  ["verdict", "report.json", f"SIGNOFF {signoff['verdict']}"],
                  ["spec check", "report.json", signoff["spec"]],
                  ["Monte Carlo runs", f"spec/mc against {YIELD_ROW} in {limits}", f"{samples} of {samples}"],
-                 ["run times", "run.log of each run", "ngspice's total elapsed time"]]
+                 ["run times", "run.log of each run", "ngspice's total elapsed time"],
+                 ["netlist", "spec/values.csv", netlist]]
     corner_header = ["quantity", "unit"] + [f"{corner} {source}" for corner in CORNERS for source in ("sim", "tool")]
     yield_header = ["source", "passed", "yield %", "95% interval %", "SFDR mean dBc", "SFDR sigma dB",
-                    "SFDR least dBc"]
+                    "SFDR least dBc", "settling farthest dB"]
     time_header = ["bench", "runs", "simulated", "wall s, mean", "wall s, longest", "core-s"]
     return "\n\n".join([markdown(["read", "from", "value"], read_rows),
-                        markdown(corner_header, corner_rows(spec, design)),
+                        markdown(corner_header, corner_rows(spec, design, netlist)),
                         markdown(yield_header, yield_rows(spec, design)),
                         markdown(time_header, time_rows(spec))])
 

@@ -222,7 +222,8 @@ def design_text(sized, kit_table, command, specification, targets):
                   f"bias_loop_margin_v = {number(bias.loop[name], 3)}"]
     for name in CORNER_NAMES:
         result = sized.corners[name]["schematic"]
-        lines += ["", f"[prediction.{name}.schematic]", f"hd3_dbc = {number(result.hd(3), 4)}",
-                  f"hd9_dbc = {number(result.hd(9), 4)}", f"thd_db = {number(result.thd_db, 4)}",
+        lines += ["", f"[prediction.{name}.schematic]"]
+        lines += [f"hd{harmonic}_dbc = {number(result.hd(harmonic), 4)}" for harmonic in (3, 5, 7, 9)]
+        lines += [f"thd_db = {number(result.thd_db, 4)}",
                   f"amplitude_vpp = {number(result.amplitude_vpp, 4)}"]
     return "\n".join(lines) + "\n"

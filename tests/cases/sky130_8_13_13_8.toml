@@ -178,24 +178,32 @@ bias_loop_margin_v = 0.423
 
 [prediction.tt.schematic]
 hd3_dbc = -75.96
+hd5_dbc = -278.6
+hd7_dbc = -96.81
 hd9_dbc = -49.22
 thd_db = -49.21
 amplitude_vpp = 0.367
 
 [prediction.tt_low.schematic]
 hd3_dbc = -75.93
+hd5_dbc = -278.6
+hd7_dbc = -96.77
 hd9_dbc = -49.22
 thd_db = -49.21
 amplitude_vpp = 0.3649
 
 [prediction.ss_hot.schematic]
 hd3_dbc = -77.23
+hd5_dbc = -300
+hd7_dbc = -98.51
 hd9_dbc = -51.34
 thd_db = -51.33
 amplitude_vpp = 0.2704
 
 [prediction.ff_cold.schematic]
 hd3_dbc = -74.42
+hd5_dbc = -279.5
+hd7_dbc = -94.64
 hd9_dbc = -46.64
 thd_db = -46.63
 amplitude_vpp = 0.463
