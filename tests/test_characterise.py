@@ -23,30 +23,57 @@ START = 1_800_000_000
 SAMPLES = 40
 
 # Give each corner and row its own simulated figure
+# The FFT writes -300 dBc for a harmonic under its floor, as ss_hot's HD5 here.
 TONE = {
-    "tt": {"hd3_dbc": -68.07, "hd9_dbc": -49.22, "thd_db": -49.17, "amplitude_vpp": 0.3567, "idd_ma": 0.0835},
-    "ss_hot": {"hd3_dbc": -70.41, "hd9_dbc": -51.36, "thd_db": -51.29, "amplitude_vpp": 0.2681, "idd_ma": 0.0712},
-    "ff_cold": {"hd3_dbc": -66.83, "hd9_dbc": -47.58, "thd_db": -47.44, "amplitude_vpp": 0.4452, "idd_ma": 0.1023},
+    "tt": {"hd2_dbc": -89.68, "hd3_dbc": -68.07, "hd5_dbc": -109.62, "hd7_dbc": -89.08, "hd9_dbc": -49.22,
+           "thd_db": -49.17, "amplitude_vpp": 0.3567, "idd_ma": 0.0835, "settling_db": 0.00314},
+    "ss_hot": {"hd2_dbc": -92.14, "hd3_dbc": -70.41, "hd5_dbc": -300, "hd7_dbc": -91.37, "hd9_dbc": -51.36,
+               "thd_db": -51.29, "amplitude_vpp": 0.2681, "idd_ma": 0.0712, "settling_db": -0.00871},
+    "ff_cold": {"hd2_dbc": -86.95, "hd3_dbc": -66.83, "hd5_dbc": -104.18, "hd7_dbc": -86.52, "hd9_dbc": -47.58,
+                "thd_db": -47.44, "amplitude_vpp": 0.4452, "idd_ma": 0.1023, "settling_db": 0.01236},
 }
 STARTUP_PERIODS = {"tt": 1, "ss_hot": 3, "ff_cold": 2}
+STARTUP_SETTLING = {"tt": -0.02145, "ss_hot": 0.00562, "ff_cold": -0.00093}
 
 # Set the predictions apart from the figures and from each other
+# PREDICTION fills [prediction.<corner>.schematic] and the supply current of [prediction.<corner>], and
+# EXTRACTED the spectrum of [prediction.<corner>]. HD5 holds the floor at -300, at -200 and just above it.
+SPECTRUM = ("hd3_dbc", "hd5_dbc", "hd7_dbc", "hd9_dbc", "thd_db", "amplitude_vpp")
 PREDICTION = {
-    "tt": {"hd3_dbc": -60.11, "hd9_dbc": -49.52, "thd_db": -49.46, "amplitude_vpp": 0.3484, "supply_ma": 0.1162},
-    "ss_hot": {"hd3_dbc": -62.33, "hd9_dbc": -51.52, "thd_db": -51.63, "amplitude_vpp": 0.2563, "supply_ma": 0.0949},
-    "ff_cold": {"hd3_dbc": -58.55, "hd9_dbc": -47.07, "thd_db": -47.01, "amplitude_vpp": 0.4407, "supply_ma": 0.1402},
+    "tt": {"hd3_dbc": -60.11, "hd5_dbc": -300, "hd7_dbc": -88.46, "hd9_dbc": -49.52, "thd_db": -49.46,
+           "amplitude_vpp": 0.3484, "supply_ma": 0.1162},
+    "ss_hot": {"hd3_dbc": -62.33, "hd5_dbc": -199.99, "hd7_dbc": -90.72, "hd9_dbc": -51.52, "thd_db": -51.63,
+               "amplitude_vpp": 0.2563, "supply_ma": 0.0949},
+    "ff_cold": {"hd3_dbc": -58.55, "hd5_dbc": -200.0, "hd7_dbc": -85.91, "hd9_dbc": -47.07, "thd_db": -47.01,
+                "amplitude_vpp": 0.4407, "supply_ma": 0.1402},
+}
+EXTRACTED = {
+    "tt": {"hd3_dbc": -64.27, "hd5_dbc": -112.35, "hd7_dbc": -300, "hd9_dbc": -48.91, "thd_db": -48.85,
+           "amplitude_vpp": 0.3412},
+    "ss_hot": {"hd3_dbc": -66.58, "hd5_dbc": -117.04, "hd7_dbc": -93.16, "hd9_dbc": -50.87, "thd_db": -50.79,
+               "amplitude_vpp": 0.2497},
+    "ff_cold": {"hd3_dbc": -61.94, "hd5_dbc": -108.73, "hd7_dbc": -87.62, "hd9_dbc": -46.35, "thd_db": -46.28,
+                "amplitude_vpp": 0.4318},
 }
 SPEC_YIELD_SHARE = 0.9
 SPEC_YIELD_INTERVAL = (0.8, 0.97)
 
-ROWS = (("HD3", "hd3_dbc", "hd3_dbc", "{:.2f}"), ("HD9", "hd9_dbc", "hd9_dbc", "{:.2f}"),
-        ("THD", "thd_db", "thd_db", "{:.2f}"), ("amplitude", "amplitude_vpp", "amplitude_vpp", "{:.4f}"),
-        ("supply current", "idd_ma", "supply_ma", "{:.4f}"))
+ROWS = (("HD2", "dBc", "hd2_dbc", None, "{:.2f}"), ("HD3", "dBc", "hd3_dbc", "hd3_dbc", "{:.2f}"),
+        ("HD5", "dBc", "hd5_dbc", "hd5_dbc", "{:.2f}"), ("HD7", "dBc", "hd7_dbc", "hd7_dbc", "{:.2f}"),
+        ("HD9", "dBc", "hd9_dbc", "hd9_dbc", "{:.2f}"), ("THD", "dB", "thd_db", "thd_db", "{:.2f}"),
+        ("amplitude", "Vpp", "amplitude_vpp", "amplitude_vpp", "{:.4f}"),
+        ("supply current", "mA", "idd_ma", "supply_ma", "{:.4f}"),
+        ("settling of the window", "dB", "settling_db", None, "{:+.5f}"))
+STARTUP_ROWS = (("start-up", "periods"), ("settling of the start-up window", "dB"))
+FLOOR_DBC = -200
 STOP = {"tone": "2.7u", "startup": "6.5u", "mc": "1.95u", "bias_startup": "1.1m"}
 SHOWN_STOP = {"tone": "2.7 us", "startup": "6.5 us", "mc": "1.95 us", "bias_startup": "1.1 ms"}
 WINDOW_PERIODS = {"tone": 2, "startup": 12, "mc": 1}
 LEAST_SFDR = 41.25
 OTHER_FAILING_SFDR = 43.5
+FARTHEST_SETTLING = 0.04172
+SECOND_SETTLING = 0.03915
+VALUES_HEADER = "row,where,value,unit,netlist\n"
 
 
 def sfdr_samples(least_first):
@@ -55,6 +82,25 @@ def sfdr_samples(least_first):
     values[17] = OTHER_FAILING_SFDR
     values[0 if least_first else -1] = LEAST_SFDR
     return values
+
+
+def settling_samples(farthest_first):
+    # Place the farthest settling first or last, and a large one of the other sign between
+    # The farthest is negative when first and positive when last, so neither max nor min finds both.
+    sign = -1 if farthest_first else 1
+    values = [0.0001 * (index + 1) * (-1) ** index for index in range(SAMPLES)]
+    values[23] = -sign * SECOND_SETTLING
+    values[0 if farthest_first else -1] = sign * FARTHEST_SETTLING
+    return values
+
+
+def farthest_settling(farthest_first):
+    return (-1 if farthest_first else 1) * FARTHEST_SETTLING
+
+
+def shown(value, style):
+    # Print a harmonic at or under the floor as floor
+    return "floor" if style == "{:.2f}" and value <= FLOOR_DBC else style.format(value)
 
 
 def elapsed_lines(wall):
@@ -96,38 +142,66 @@ def figure_lines(bench, values):
 
 def tone_post(corner):
     values = {"thd_db": TONE[corner]["thd_db"], "sfdr_dbc": -TONE[corner]["hd9_dbc"], "dc_mv": 0.0137,
-              "amplitude_vpp": TONE[corner]["amplitude_vpp"], "hd2_dbc": -89.68,
-              "hd3_dbc": TONE[corner]["hd3_dbc"], "hd5_dbc": -109.62, "hd7_dbc": -89.08,
-              "hd9_dbc": TONE[corner]["hd9_dbc"], "idd_ma": TONE[corner]["idd_ma"]}
+              "amplitude_vpp": TONE[corner]["amplitude_vpp"]}
+    values.update({f"hd{harmonic}_dbc": TONE[corner][f"hd{harmonic}_dbc"] for harmonic in (2, 3, 5, 7, 9)})
+    values.update({"idd_ma": TONE[corner]["idd_ma"], "settling_db": TONE[corner]["settling_db"]})
     return figure_lines("tone", values)
 
 
-def build_folder(root, least_first=True, bias_walls=(30, 50), tone_walls=(10, 20, 60)):
+def write_values(spec, netlist):
+    # Write the signoff rows of one netlist
+    rows = [f"thd,tt,{TONE['tt']['thd_db']},dB,{netlist}",
+            f"amplitude,ss_hot,{TONE['ss_hot']['amplitude_vpp']},Vpp,{netlist}", f"sfdr_yield,mc,95.0,%,{netlist}"]
+    (spec / "values.csv").write_text(VALUES_HEADER + "\n".join(rows) + "\n")
+
+
+def build_folder(root, least_first=True, bias_walls=(30, 50), tone_walls=(10, 20, 60), farthest_first=False,
+                 netlist="schematic"):
     # Lay out spec/<bench>/<run> as signoff run leaves it
-    print(f"building a run folder in {root}: least SFDR {'first' if least_first else 'last'}, "
-          f"bias_startup walls {bias_walls} s, tone walls {tone_walls} s")
+    print(f"building a run folder in {root}: least SFDR {'first' if least_first else 'last'}, farthest mc "
+          f"settling {'first' if farthest_first else 'last'}, bias_startup walls {bias_walls} s, tone walls "
+          f"{tone_walls} s, netlist {netlist}")
     spec = root / "spec"
     for corner, wall in zip(CORNERS, tone_walls):
         write_run(spec / "tone" / corner, STOP["tone"], wall, tone_post(corner))
         startup = {f"period{index}_vpp": 0.3567 for index in range(1, 13)}
         startup["startup_periods"] = STARTUP_PERIODS[corner]
+        startup["settling_db"] = STARTUP_SETTLING[corner]
         write_run(spec / "startup" / corner, STOP["startup"], 40, figure_lines("startup", startup))
-    for index, sfdr in enumerate(sfdr_samples(least_first), start=1):
-        values = {"thd_db": -sfdr + 0.06, "sfdr_dbc": sfdr, "hd9_dbc": -sfdr, "sfdr_pass": int(sfdr >= 45)}
+    for index, (sfdr, settling) in enumerate(zip(sfdr_samples(least_first), settling_samples(farthest_first)),
+                                             start=1):
+        values = {"thd_db": -sfdr + 0.06, "sfdr_dbc": sfdr, "hd9_dbc": -sfdr, "sfdr_pass": int(sfdr >= 45),
+                  "settling_db": settling}
         write_run(spec / "mc" / f"tt_vdd_1.62_sample_{index:02d}", STOP["mc"], 7 if index == 9 else 5,
                   figure_lines("mc", values))
     for index, wall in enumerate(bias_walls, start=1):
         write_run(spec / "bias_startup" / f"ss_hot_temp_-40_run_{index}", STOP["bias_startup"], wall)
+    write_values(spec, netlist)
     write_report(root)
     return root
+
+
+def prediction_changes():
+    # Split each corner's predictions between its two tables
+    changes = {}
+    for corner in CORNERS:
+        changes[f"prediction.{corner}"] = {**EXTRACTED[corner], "supply_ma": PREDICTION[corner]["supply_ma"]}
+        changes[f"prediction.{corner}.schematic"] = {key: PREDICTION[corner][key] for key in SPECTRUM}
+    changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE, "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
+    return changes
+
+
+def expected_predictions(netlist):
+    # Take the spectrum from the netlist's table and the supply current from the corner's
+    spectrum = PREDICTION if netlist == "schematic" else EXTRACTED
+    return {corner: {**{key: spectrum[corner][key] for key in SPECTRUM},
+                     "supply_ma": PREDICTION[corner]["supply_ma"]} for corner in CORNERS}
 
 
 def write_design(folder, changes=None, drop_keys=(), drop_sections=()):
     # Copy the committed design file, set the given keys and leave out the rest
     if changes is None:
-        changes = {f"prediction.{corner}": PREDICTION[corner] for corner in CORNERS}
-        changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE,
-                                 "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
+        changes = prediction_changes()
     lines = []
     section = ""
     for line in DESIGN.read_text().splitlines():
@@ -180,11 +254,33 @@ def design(tmp_path):
 
 
 # Read correct runs
-@pytest.mark.parametrize("least_first", [True, False], ids=["least_first", "least_last"])
-def test_tables_hold_figures_and_predictions(tmp_path, least_first):
+def check_corner_table(corners, netlist):
+    # Check each corner column against the netlist's predictions
+    header, rows = corners
+    assert header == ["quantity", "unit"] + [f"{corner} {source}" for corner in CORNERS for source in ("sim", "tool")]
+    assert list(rows) == [label for label, *_ in ROWS] + [label for label, _ in STARTUP_ROWS]
+    predictions = expected_predictions(netlist)
+    for label, unit, simulated, predicted, style in ROWS:
+        assert rows[label]["unit"] == unit, label
+        for corner in CORNERS:
+            assert rows[label][f"{corner} sim"] == shown(TONE[corner][simulated], style), (label, corner)
+            expected = "" if predicted is None else shown(predictions[corner][predicted], style)
+            assert rows[label][f"{corner} tool"] == expected, (label, corner)
+    for label, unit in STARTUP_ROWS:
+        assert rows[label]["unit"] == unit, label
+    for corner in CORNERS:
+        assert rows["start-up"][f"{corner} sim"] == str(STARTUP_PERIODS[corner])
+        assert rows["settling of the start-up window"][f"{corner} sim"] == f"{STARTUP_SETTLING[corner]:+.5f}"
+        assert rows["start-up"][f"{corner} tool"] == rows["settling of the start-up window"][f"{corner} tool"] == ""
+    return rows
+
+
+@pytest.mark.parametrize("least_first, farthest_first", [(True, False), (False, True)],
+                         ids=["least_first_farthest_last", "least_last_farthest_first"])
+def test_tables_hold_figures_and_predictions(tmp_path, least_first, farthest_first):
     bias_walls = (30, 50) if least_first else (50, 30)
     tone_walls = (10, 20, 60) if least_first else (60, 20, 10)
-    folder = build_folder(tmp_path / "tonegen_sky130", least_first, bias_walls, tone_walls)
+    folder = build_folder(tmp_path / "tonegen_sky130", least_first, bias_walls, tone_walls, farthest_first)
     code, out, err = characterise_main(folder, write_design(tmp_path))
     assert code == 0, err
     read, corners, yields, times = tables(out)
@@ -198,21 +294,21 @@ def test_tables_hold_figures_and_predictions(tmp_path, least_first):
     assert rows["spec check"]["value"] == "open"
     assert rows["Monte Carlo runs"]["value"] == "40 of 40"
     assert "signoff/tonegen_sky130.limits.toml" in rows["Monte Carlo runs"]["from"]
-    print("read table: configuration, kit, verdict, spec check and 40 of 40 runs")
+    assert rows["netlist"]["from"] == "spec/values.csv"
+    assert rows["netlist"]["value"] == "schematic"
+    print("read table: configuration, kit, verdict, spec check, 40 of 40 runs and the schematic netlist")
 
     # Check each corner column
-    header, rows = corners
-    assert header == ["quantity", "unit"] + [f"{corner} {source}" for corner in CORNERS for source in ("sim", "tool")]
-    for label, simulated, predicted, style in ROWS:
-        for corner in CORNERS:
-            assert rows[label][f"{corner} sim"] == style.format(TONE[corner][simulated]), (label, corner)
-            assert rows[label][f"{corner} tool"] == style.format(PREDICTION[corner][predicted]), (label, corner)
-    for corner in CORNERS:
-        assert rows["start-up"][f"{corner} sim"] == str(STARTUP_PERIODS[corner])
-    print("corner table: every figure and prediction in its own column")
+    rows = check_corner_table(corners, "schematic")
+    assert rows["HD5"]["tt tool"] == "floor" and rows["HD5"]["ff_cold tool"] == "floor"
+    assert rows["HD5"]["ss_hot tool"] == "-199.99" and rows["HD5"]["ss_hot sim"] == "floor"
+    assert rows["settling of the window"]["ss_hot sim"] == "-0.00871"
+    print("corner table: every figure and schematic prediction in its own column, -300 and -200 dBc as floor")
 
     # Check the yield against 38 of 40
     header, rows = yields
+    assert header == ["source", "passed", "yield %", "95% interval %", "SFDR mean dBc", "SFDR sigma dB",
+                      "SFDR least dBc", "settling farthest dB"]
     sfdr = sfdr_samples(least_first)
     low, high = yield_model.clopper_pearson(38, 40)
     simulated = rows["simulated"]
@@ -222,9 +318,13 @@ def test_tables_hold_figures_and_predictions(tmp_path, least_first):
     assert simulated["SFDR mean dBc"] == f"{statistics.mean(sfdr):.2f}"
     assert simulated["SFDR sigma dB"] == f"{statistics.stdev(sfdr):.3f}"
     assert simulated["SFDR least dBc"] == f"{LEAST_SFDR:.2f}"
+    farthest = farthest_settling(farthest_first)
+    assert simulated["settling farthest dB"] == f"{farthest:+.5f}"
     assert rows["tool"]["yield %"] == "90.0"
     assert rows["tool"]["95% interval %"] == "80.0 to 97.0"
-    print(f"yield table: 38/40, interval {100 * low:.1f} to {100 * high:.1f} %, least SFDR {LEAST_SFDR} dBc")
+    assert rows["tool"]["settling farthest dB"] == ""
+    print(f"yield table: 38/40, interval {100 * low:.1f} to {100 * high:.1f} %, least SFDR {LEAST_SFDR} dBc, "
+          f"farthest settling {farthest:+.5f} dB past {-farthest * SECOND_SETTLING / FARTHEST_SETTLING:+.5f} dB")
 
     # Check the wall and simulated times
     header, rows = times
@@ -236,6 +336,22 @@ def test_tables_hold_figures_and_predictions(tmp_path, least_first):
         assert [row["runs"], row["simulated"], row["wall s, mean"], row["wall s, longest"], row["core-s"]] \
             == [runs, SHOWN_STOP[bench], mean, longest, total], bench
     print("time table: bias_startup 30 s and 50 s give 40, 50 and 80; tone 2.7 us, bias_startup 1.1 ms")
+
+
+def test_extracted_run_takes_the_corner_table(tmp_path):
+    folder = build_folder(tmp_path / "tonegen_sky130", netlist="extracted")
+    code, out, err = characterise_main(folder, write_design(tmp_path))
+    assert code == 0, err
+    read, corners, _, _ = tables(out)
+    assert read[1]["netlist"]["value"] == "extracted"
+    rows = check_corner_table(corners, "extracted")
+    for label, _, _, predicted, style in ROWS:
+        if predicted in SPECTRUM:
+            for corner in CORNERS:
+                assert rows[label][f"{corner} tool"] != shown(PREDICTION[corner][predicted], style), (label, corner)
+    assert rows["HD7"]["tt tool"] == "floor" and rows["HD5"]["tt tool"] == "-112.35"
+    print("extracted run: the spectrum from [prediction.<corner>], none from [prediction.<corner>.schematic], "
+          "the supply current from [prediction.<corner>]")
 
 
 def test_entry_point_refuses_a_missing_spec_folder(tmp_path):
@@ -282,6 +398,17 @@ def write_deck(path, text):
     return change
 
 
+def drop_figure(path, name):
+    # Leave one figure out of a post log
+    def change(folder):
+        target = folder / path
+        lines = target.read_text().splitlines(keepends=True)
+        kept = [line for line in lines if not line.startswith(f"{name} = ")]
+        assert len(kept) == len(lines) - 1, f"{target} has no {name}"
+        target.write_text("".join(kept))
+    return change
+
+
 def clear_bench(bench):
     def change(folder):
         for run in (folder / "spec" / bench).iterdir():
@@ -301,6 +428,7 @@ def remove_spec(folder):
 
 TONE_TT = "spec/tone/tt/post.log"
 MC_FIRST = "spec/mc/tt_vdd_1.62_sample_01"
+VALUES = "spec/values.csv"
 HEAD = "* tone testbench of tonegen\n.control\n"
 REFUSED_RUNS = {
     "missing_spec_folder": (remove_spec, "spec not found"),
@@ -330,6 +458,20 @@ REFUSED_RUNS = {
                         "stop at different times"),
     "bench_without_run": (clear_bench("bias_startup"), "holds no run"),
     "missing_bench": (remove_bench("bias_startup"), "bias_startup not found"),
+    "tone_without_settling": (drop_figure("spec/tone/ss_hot/post.log", "settling_db"),
+                              "tone/ss_hot/post.log has no settling_db"),
+    "startup_without_settling": (drop_figure("spec/startup/ff_cold/post.log", "settling_db"),
+                                 "startup/ff_cold/post.log has no settling_db"),
+    "mc_without_settling": (drop_figure(f"{MC_FIRST}/post.log", "settling_db"),
+                            "sample_01/post.log has no settling_db"),
+    "missing_values": (remove(VALUES), "values.csv not found, so the netlist of the run is unknown"),
+    "values_without_netlist_column": (write(VALUES, "row,where,value,unit\nthd,tt,-49.17,dB\n"),
+                                      "values.csv has no netlist column"),
+    "values_of_two_netlists": (replace(VALUES, "0.2681,Vpp,schematic", "0.2681,Vpp,extracted"),
+                               "names the netlists ['extracted', 'schematic'], not one of schematic, extracted"),
+    "values_of_unknown_netlist": (write(VALUES, VALUES_HEADER + "thd,tt,-49.17,dB,layout\n"),
+                                  "names the netlists ['layout'], not one of schematic, extracted"),
+    "values_without_rows": (write(VALUES, VALUES_HEADER), "names the netlists [], not one of schematic, extracted"),
 }
 
 
@@ -344,19 +486,29 @@ def test_refuses_a_broken_run(run_folder, design, name):
     assert out == ""
 
 
+# A table's subtable [prediction.<corner>.schematic] would make [prediction.<corner>] again, so both go.
+# [prediction.<corner>] holds the spectrum only for an extracted run.
+DESIGN_CORNERS = ("tt", "tt_low", "ss_hot", "ff_cold")
+ALL_PREDICTIONS = ("prediction",) + tuple(f"prediction.{corner}{part}" for corner in DESIGN_CORNERS
+                                          for part in ("", ".schematic"))
 REFUSED_DESIGNS = {
-    "without_ss_hot": ({"drop_sections": ("prediction.ss_hot",)}, "no [prediction.ss_hot] table"),
+    "without_ss_hot": ({"drop_sections": ("prediction.ss_hot", "prediction.ss_hot.schematic")},
+                       "no [prediction.ss_hot] table"),
     "without_spec_yield_share": ({"drop_keys": (("prediction", "spec_yield_share"),)}, "lacks spec_yield_share"),
     "short_yield_interval": ({"changes_prediction": {"spec_yield_interval": [0.8]}}, "spec_yield_interval"),
-    "without_ff_cold_hd9": ({"drop_keys": (("prediction.ff_cold", "hd9_dbc"),)}, "[prediction.ff_cold] has no hd9_dbc"),
-    "without_prediction": ({"drop_sections": ("prediction", "prediction.tt", "prediction.tt_low",
-                                              "prediction.ss_hot", "prediction.ff_cold")}, "no [prediction] table"),
+    "without_ff_cold_hd9": ({"drop_keys": (("prediction.ff_cold", "hd9_dbc"),), "netlist": "extracted"},
+                            "[prediction.ff_cold] has no hd9_dbc"),
+    "without_prediction": ({"drop_sections": ALL_PREDICTIONS}, "no [prediction] table"),
+    "without_tt_schematic": ({"drop_sections": ("prediction.tt.schematic",)},
+                             "no [prediction.tt.schematic] table for a run on the schematic"),
+    "without_ff_cold_schematic_hd9": ({"drop_keys": (("prediction.ff_cold.schematic", "hd9_dbc"),)},
+                                      "[prediction.ff_cold.schematic] has no hd9_dbc"),
+    "without_tt_supply": ({"drop_keys": (("prediction.tt", "supply_ma"),)}, "[prediction.tt] has no supply_ma"),
 }
 
 
 def refused_design(folder, drop_sections=(), drop_keys=(), changes_prediction=None):
-    changes = {f"prediction.{corner}": dict(PREDICTION[corner]) for corner in CORNERS}
-    changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE, "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
+    changes = prediction_changes()
     changes["prediction"].update(changes_prediction or {})
     for section, key in drop_keys:
         changes[section].pop(key, None)
@@ -366,7 +518,10 @@ def refused_design(folder, drop_sections=(), drop_keys=(), changes_prediction=No
 @pytest.mark.parametrize("name", REFUSED_DESIGNS)
 def test_refuses_a_broken_design(tmp_path, run_folder, name):
     options, message = REFUSED_DESIGNS[name]
-    print(f"breaking the design file: {name}")
+    options = dict(options)
+    netlist = options.pop("netlist", "schematic")
+    print(f"breaking the design file: {name}, on a run of the {netlist} netlist")
+    write_values(run_folder / "spec", netlist)
     code, out, err = characterise_main(run_folder, refused_design(tmp_path, **options))
     assert code == 1
     assert "characterise: error:" in err and message in err, err
@@ -374,11 +529,18 @@ def test_refuses_a_broken_design(tmp_path, run_folder, name):
 
 
 # Hold the committed design and refused predictions
-def test_committed_design_holds_every_prediction():
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_committed_design_holds_every_prediction(netlist):
     predictions = tomllib.loads(DESIGN.read_text())["prediction"]
-    missing = [f"[prediction.{corner}] {key}" for corner in CORNERS for _, _, _, key, _ in characterise.TONE_ROWS
-               if key not in predictions.get(corner, {})]
-    print(f"{DESIGN.name}: missing {missing or 'nothing'}")
+    missing = []
+    for corner in CORNERS:
+        for _, _, _, key, _ in ROWS:
+            where = f"prediction.{corner}" + (".schematic" if netlist == "schematic" and key in SPECTRUM else "")
+            table = predictions.get(corner, {})
+            table = table.get("schematic", {}) if where.endswith(".schematic") else table
+            if key is not None and key not in table:
+                missing.append(f"[{where}] {key}")
+    print(f"{DESIGN.name}, {netlist} run: missing {missing or 'nothing'}")
     assert not missing
 
 
@@ -395,11 +557,11 @@ def test_refuses_a_share_past_one(tmp_path, run_folder):
 
 
 def test_refuses_a_prediction_that_is_text(tmp_path, run_folder):
-    changes = {f"prediction.{corner}": dict(PREDICTION[corner]) for corner in CORNERS}
-    changes["prediction.tt"]["hd9_dbc"] = "-49.52"
-    changes["prediction"] = {"spec_yield_share": SPEC_YIELD_SHARE, "spec_yield_interval": list(SPEC_YIELD_INTERVAL)}
+    changes = prediction_changes()
+    changes["prediction.tt.schematic"]["hd9_dbc"] = "-49.52"
     code, out, err = characterise_main(run_folder, write_design(tmp_path, changes))
     assert code == 1 and "characterise: error:" in err
+    assert "[prediction.tt.schematic]: hd9_dbc = '-49.52' is not a finite number" in err
 
 
 # Read copied run folders

@@ -209,7 +209,7 @@ def design_text(sized, kit_table, command, specification, targets):
         values = sized.corners[name]
         headroom = sized.headroom[name]
         lines += ["", f"[prediction.{name}]", f"vdd = {values['vdd']:g}", f"temp = {values['temp']:g}",
-                  f"hd3_dbc = {number(values['result'].hd(3), 4)}", f"hd9_dbc = {number(values['result'].hd(9), 4)}",
+                  *(f"hd{harmonic}_dbc = {number(values['result'].hd(harmonic), 4)}" for harmonic in (3, 5, 7, 9)),
                   f"thd_db = {number(values['result'].thd_db, 4)}",
                   f"amplitude_vpp = {number(values['result'].amplitude_vpp, 4)}",
                   f"supply_ma = {number(values['supply'] * 1e3, 4)}",

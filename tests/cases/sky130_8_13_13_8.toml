@@ -116,6 +116,8 @@ hd7_p99_dbc = -81.06
 vdd = 1.8
 temp = 27
 hd3_dbc = -76.38
+hd5_dbc = -279.1
+hd7_dbc = -97.35
 hd9_dbc = -49.77
 thd_db = -49.76
 amplitude_vpp = 0.351
@@ -132,6 +134,8 @@ bias_loop_margin_v = 0.307
 vdd = 1.62
 temp = 27
 hd3_dbc = -76.34
+hd5_dbc = -279.1
+hd7_dbc = -97.32
 hd9_dbc = -49.77
 thd_db = -49.76
 amplitude_vpp = 0.349
@@ -148,6 +152,8 @@ bias_loop_margin_v = 0.127
 vdd = 1.62
 temp = 125
 hd3_dbc = -77.6
+hd5_dbc = -300
+hd7_dbc = -98.97
 hd9_dbc = -51.81
 thd_db = -51.8
 amplitude_vpp = 0.2565
@@ -164,6 +170,8 @@ bias_loop_margin_v = 0.247
 vdd = 1.98
 temp = -40
 hd3_dbc = -74.87
+hd5_dbc = -280.1
+hd7_dbc = -95.26
 hd9_dbc = -47.28
 thd_db = -47.28
 amplitude_vpp = 0.4466

@@ -11,7 +11,7 @@ PDK_ROOT=/opt/pdk cinch-tone size --kit sky130
 PDK_ROOT=/opt/pdk cinch-tone size --kit sg13g2
 ```
 
-Each run reads the Pelgrom coefficients (`cinch_tone/kits/<kit>.toml`), the corner table (`cinch_tone/kits/<kit>_corners.toml`), the flop's edge spread (`cinch_tone/kits/<kit>_flop.toml`) and the specification limits (`signoff/tonegen_<kit>.limits.toml`). It simulates the switch candidates, the bias loop's devices and the operating point of the adder with its bias in ngspice at the four corners, prints its progress and its result tables, and writes `design/<kit>.toml`. The first line of that file names the command that wrote it. The ngspice run folders go to `build/sizing/<kit>/`, one folder a corner, each run on one thread. All random draws use seed 1, so a rerun writes the same file.
+Each run reads the Pelgrom coefficients (`cinch_tone/kits/<kit>.toml`), the corner table (`cinch_tone/kits/<kit>_corners.toml`), which also holds the body capacitance of the kit's resistor, the flop's edge spread (`cinch_tone/kits/<kit>_flop.toml`) and the specification limits (`signoff/tonegen_<kit>.limits.toml`). It simulates the switch candidates, the bias loop's devices and the operating point of the adder with its bias in ngspice at the four corners, prints its progress and its result tables, and writes `design/<kit>.toml`. The first line of that file names the command that wrote it. The ngspice run folders go to `build/sizing/<kit>/`, one folder a corner, each run on one thread. All random draws use seed 1, so a rerun writes the same file.
 
 | option | does |
 |---|---|
@@ -22,10 +22,10 @@ Each run reads the Pelgrom coefficients (`cinch_tone/kits/<kit>.toml`), the corn
 
 The output file and the run folder are checked before any sizing starts. A folder given as `--output`, or a path under a plain file, is refused with a one-line message, and nothing is written.
 
-When no split meets the targets, the run ends with a plain message that names the binding constraint and writes nothing, for example with `--area-mm2 0.005`:
+When no split meets the targets, the run ends with a plain message that names the binding constraint and writes nothing. This is the message of `cinch-tone size --kit sky130 --area-mm2 0.005`, run under the set-up of run Z7:
 
 ```
-size: error: no Fibonacci split meets the design targets; the binding constraint is area: the area estimate is 0.0187 mm2, above the limit of 0.005 mm2 (split 5/8/8/5)
+size: error: no Fibonacci split meets the design targets; the binding constraint is area: the area estimate is 0.0208 mm2, above the limit of 0.005 mm2 (split 5/8/8/5)
 ```
 
 After a run, you write the sizes into the committed schematics and rebuild. Without `--output` the writer leaves its input alone and writes into `build/<kit>/xschem/`.
@@ -59,48 +59,66 @@ python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 | S2 | `signoff run signoff/tonegen_sg13g2.toml --only drc,lvs,pex`, on the adder of run Z2 | 14.3 s | |
 | S3 | `signoff run signoff/tonegen_sky130.toml`, on the adder of run Z5 | 8.4 s | |
 | S4 | `signoff run signoff/tonegen_sg13g2.toml`, on the adder of run Z6 | 12.7 s | |
+| C3 | `cinch-tone corners --kit sky130` | | |
+| C4 | `cinch-tone corners --kit sg13g2` | | |
+| S2 (Pelgrom guide) | `cinch-tone pelgrom --kit sky130 --pairs 1000 --seed 1` | given in the Pelgrom guide | |
+| F3 | `python -m cinch_tone.characterise.flop_timing --kit sky130 --write` | | |
+| Z7 | `cinch-tone size --kit sky130`, with runs C3, S2 of the Pelgrom guide and F3 | 12.1 s | 8.2 s |
+| Z8 | `cinch-tone size --kit sg13g2`, with runs C4, G1 of the Pelgrom guide and F2 | 16.0 s | 11.9 s |
+| W3 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z7 | 12.0 s | 8.3 s |
 
-Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z5 and Z6 made the sizes and predictions that the tables below give; where a table still shows an older run, it says so.
+Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z1 to Z6, W1, W2 and F1 ran before the kit set-up of the next section, so their SKY130 decks ran without the kit's start-up file, and their ladder left out the bodies of the resistors. Runs C3, C4, S2 of the Pelgrom guide, F3, Z7, Z8 and W3 ran under the new set-up. The SG13G2 runs F2 and G1 of the Pelgrom guide still hold, because that kit's set-up did not change. Runs Z7 and Z8 made the sizes and predictions that the tables below give. Where a table still shows an older run, it says so.
+
+## Kit set-up
+
+Every ngspice deck that the tool writes takes its title, model sections and temperature from `cinch_tone.kits.setup` and runs on one thread. Its run folder holds a copy of the kit's own ngspice start-up file as `.spiceinit`, so the tool simulates each device with the settings that the sign-off and the kit's own set-up use. The tool finds the file under `PDK_ROOT` and stops with a plain message when it is missing. Under `ngbehavior=hsa`, a device whose W or L lies exactly on a model bin edge takes the other bin, and a res_high_po with an `m`, as xschem writes it, carries half the body capacitance that it carries without that mode. `tests/test_kit_setup.py` holds the tool's decks to the same decks run with the kit's own file.
+
+| kit | start-up file in the kit | what it sets |
+|---|---|---|
+| SKY130 | `libs.tech/ngspice/spinit` | `ngbehavior=hsa` and `ng_nomodcheck` |
+| IHP SG13G2 | `libs.tech/ngspice/.spiceinit` | loads the kit's OSDI models (PSP 103, r3_cmc, mosvar) and sets no compatibility mode |
 
 ## How it chooses
 
 The tool tries the Fibonacci splits 5/8/8/5, 8/13/13/8, 13/21/21/13 and 21/34/34/21 from the `weights` module in that order and keeps the first that meets every target. For each split it takes these steps.
 
-1. **Ladder.** C2 is the 1 pF load plus the extracted allowance, with no capacitor of its own. C1 is made of the differential capacitor C1d alone, which counts twice in the half circuit, on the kit's MIM in squares of at most 30 um. C1d is the smallest that keeps C2/C1 at 0.1 or less at the corner of lowest capacitance. The two time constants are then chosen so that HD9 at the low-RC corner lands at -47.05 dBc, and among those splits the tool takes the one with the least drop of the load nodes per volt of output. Every resistor is drawn at the width of the corner table (2.85 um on SKY130, 2 um on SG13G2) in segments of at most 50 um, each with its own heads, so that the table's sheet and end resistance hold at each corner.
+1. **Ladder.** C2 is the 1 pF load plus the extracted allowance, with no capacitor of its own. C1 is made of the differential capacitor C1d alone, which counts twice in the half circuit, on the kit's MIM in squares of at most 30 um. C1d is the smallest that keeps C2/C1 at 0.1 or less at the corner of lowest capacitance. The two time constants are then chosen on the ladder without resistor bodies so that HD9 at the low-RC corner lands at -47.05 dBc, and among those splits the tool takes the one with the least drop of the load nodes per volt of output. Every resistor is drawn at the width of the corner table (2.85 um on SKY130, 2 um on SG13G2) in segments of at most 50 um, each with its own heads, so that the table's sheet and end resistance hold at each corner. Every later step and every prediction then use the ladder as the kit draws it, with the body capacitance of each segment, half at each of its ends, chained segment by segment. The corner table gives that capacitance as a part per um of length and a part for each segment, 0.302 fF/um and 0.628 fF at SKY130 tt (run C3), and 0.23 fF/um and 0.298 fF at every SG13G2 corner (run C4). The bodies take a little more off HD9, so at the low-RC corner it lands below the aim of -47.05 dBc (see Binding constraints).
 2. **Mismatch.** The tool draws 1000 samples of unit, edge and load errors with the yield model and bisects the largest unit sigma(dI/I) for which HD3, HD5 and HD7 of 99% of samples stay at -60 dBc or lower at the output of the low-RC corner's ladder, the largest even harmonic at -65 dBc or lower, and THD <= -48 dB with SFDR >= 45 dBc at the low-supply point in a share whose 95% Clopper-Pearson interval starts at 99% or more. The ladder takes 11 to 13 dB more off 3f0 than off f0, and least at the low-RC corner, which is why HD3 is judged there.
 3. **Bias.** For each row of the corner table (W 1, 2, 4 and 8 um at L 4 um) and each mirror ratio 1/k, the tool centres the amplitude so that the lowest and highest corner lie equally far inside 0.2 and 0.6 Vpp in dB, solving I = VGS(I) / R_bias at each corner with the corner's own VGS, resistor and ladder. A bias qualifies when the switches and the bias loop keep 50 mV of headroom at every corner; among those, it takes the widest amplitude margin. Only the W 8 um row is tried, because the drawn loop has been simulated only there. The loop holds the VGS of the bias NMOS across R_bias through an NMOS amplifier (W 3 L 8 um) and a 1:1 PMOS mirror (W 32 L 1 um). Its margin at each corner is the least of the bias NMOS, the amplifier and the two mirror outputs, each read from ngspice sweeps of the mirror PMOS and the amplifier as diodes with the kit model and every body effect.
 4. **Unit source.** It takes the unit of least adder area, with L from 3.6 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table.
 5. **Flop.** It reads the edge spread of the smallest flop from the flop's own Monte Carlo, sizes the unit with three times that figure in the budget of step 2, and compares it with the edge sigma that the targets tolerate (see Yield).
-6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups).
-7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z5 and Z6).
+6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups of 5/8/8/5, 1.23 um for the 8-unit groups of 8/13/13/8).
+7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z7 and Z8).
 8. **Yield.** It confirms the design with `cinch_tone.sizing.yield_model.monte_carlo` on the same draws.
 
 The switch margin is the lowest load node, less the switch source voltage, less the switch saturation voltage 2/(gm/I). The lowest load node is VDD less half the total current through R1, less half the peak differential swing of the load nodes, which the tool synthesises from harmonics 0 to 25. The switch source voltage comes from ngspice at each corner, with the kit model, the gate at VDD and the bulk at ground, at the current density of the largest group, which every pair shares; gm/I comes from the same switch with its bulk tied to its source. The supply cancels from this margin, so the switch is as tight at ff_cold as at the low supply.
 
 ## Chosen sizes
 
-Made by runs Z5 and Z6.
+Made by runs Z7 and Z8.
 
 | part | SKY130 | IHP SG13G2 |
 |---|---|---|
-| allocation | 5/8/8/5, 26 units | 5/8/8/5, 26 units |
-| unit source, W/L, nf | 1 / 4.9 um, 1 | 1 / 5.8 um, 1 |
-| unit current at tt, sized | 1.894 uA | 1.945 uA |
-| group currents at the tt operating point | -3.03, -3.02, -3.02, -3.03% | +0.60, +0.66, +0.66, +0.60% |
-| unit gm/I at tt | 6.77 1/V | 8.45 1/V |
-| unit sigma(dI/I), limit | 1.264%, 1.268% | 1.391%, 1.391% |
-| switch pairs W/L | 1.25, 2, 2, 1.25 / 0.5 um | 1.25, 2, 2, 1.25 / 0.5 um |
+| allocation | 5/8/8/5, 26 units | 8/13/13/8, 42 units |
+| unit source, W/L, nf | 1 / 4.8 um, 1 | 1 / 3.6 um, 1 |
+| unit current at tt, sized | 1.9355 uA | 1.2064 uA |
+| group currents at the tt operating point | -3.028, -3.018, -3.018, -3.028% | +2.775, +2.882, +2.882, +2.775% |
+| unit gm/I at tt | 6.765 1/V | 11.85 1/V |
+| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.464%, 2.507% |
+| switch pairs W/L | 1.25, 2, 2, 1.25 / 0.5 um | 1.23, 2, 2, 1.23 / 0.5 um |
 | bias NMOS W/L | 8 / 4 um | 8 / 4 um |
-| bias current at tt | 7.576 uA (0.95 uA/um) | 3.891 uA (0.49 uA/um) |
-| VGS at tt | 0.710 V | 0.283 V |
+| bias current at tt | 7.742 uA (0.97 uA/um) | 4.825 uA (0.60 uA/um) |
+| VGS at tt | 0.712 V | 0.297 V |
 | density where VGS at ss_hot equals VGS at tt | above 1.25 uA/um | 0.74 uA/um |
-| mirror ratio, reference units | 1/4, 4 units | 1/2, 2 units |
+| mirror ratio, reference units | 1/4, 4 units | 1/4, 4 units |
 | loop amplifier, PMOS mirror | W 3 L 8 um, W 32 L 1 um | the same (tool model only) |
-| replica switch, level shifter | W 1 L 0.5 um, 4 x W 20 L 0.15 um | W 0.5 L 0.5 um, 4 x W 20 L 0.13 um |
-| R_bias | 93.71 kohm, W 2.85 um, 17 x 47.14 um | 72.62 kohm, W 2 um, 12 x 46.56 um |
+| replica switch, level shifter | W 1 L 0.5 um, 4 x W 20 L 0.15 um | W 0.62 L 0.5 um, 4 x W 20 L 0.13 um |
+| R_bias | 91.95 kohm, W 2.85 um, 16 x 49.2 um | 61.62 kohm, W 2 um, 10 x 47.41 um |
 | R1 | 6.592 kohm, W 2.85 um, 2 x 27.68 um | 6.205 kohm, W 2 um, 1 x 47.75 um |
+| body capacitance of one R1 segment at tt | 8.987 fF | 11.28 fF |
 | load sigma(dR/R) | 0.270% | 0.250% |
 | R2 | 52.71 kohm, W 2.85 um, 10 x 45.02 um | 48.77 kohm, W 2 um, 8 x 46.9 um |
+| body capacitance of one R2 segment at tt | 14.224 fF | 11.085 fF |
 | C1d | 6.094 pF, 4 squares of 27.45 um | 5.987 pF, 5 squares of 28.2 um |
 | C1s, C2s, C2d | 0 pF | 0 pF |
 | load CL on each output | 1 pF | 1 pF |
@@ -108,52 +126,71 @@ Made by runs Z5 and Z6.
 | flop NMOS, PMOS W/L | 0.42/0.15 um, 0.84/0.15 um | 0.15/0.13 um, 0.3/0.13 um |
 | switch driver output NMOS, PMOS W | 0.42, 1.68 um | 0.39, 1.56 um |
 
-The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V (its drain at 1.386 V at tt in run B1) while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time.
+The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V (its drain at 1.386 V at tt in run B1, on the sizes of run Z5) while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time.
 
-The extracted allowance is a low estimate: the wiring of the adder alone extracts to about 0.2 pF on either kit over all of its nets (runs S1 and S2), and the resistor bodies and the MIM bottom plates add to the load nodes. More capacitance than allowed lowers HD9 and the amplitude a little, so the low estimate leans to the safe side for HD9 and headroom.
+The extracted allowance is a low estimate. The wiring of the adder alone extracts to about 0.2 pF on either kit over all of its nets (sign-off runs S1 and S2), and the MIM bottom plates add to the load nodes. The resistor bodies are not part of the allowance, because the ladder counts them segment by segment. More capacitance than allowed lowers HD9 and the amplitude a little, so the low estimate leans to the safe side for HD9 and headroom.
 
 Both kits bias below the crossover density on purpose. Above it, VGS rises at ss_hot and offsets part of the extra filter loss there, but on SKY130 the bias loop then needs more headroom, and on SG13G2 the higher amplitude at ss_hot takes the switch margin below 50 mV. The amplitude spread that you pay for it stays well inside 3.5 dB.
 
 ## Predictions at each corner
 
-Made by run Z5 (SKY130). The low-RC corner is ff_cold.
+The design file holds two predictions for each corner. The table `[prediction.<corner>]` counts the wiring allowances of 0.25 pF at each load node and 0.10 pF at each output, and you compare it with a bench on the extracted netlist. The table `[prediction.<corner>.schematic]` leaves the allowances out, and you compare it with a bench on the schematic, which has no wiring. `python -m cinch_tone.characterise.tables` takes the table that fits the netlist of the run. The supply current is the same in both.
+
+Made by run Z7 (SKY130), with the wiring allowances. The low-RC corner is ff_cold.
 
 | corner | VDD V | temp C | HD9 dBc | THD dB | amplitude Vpp | supply mA |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | -49.52 | -49.46 | 0.3484 | 0.116 |
-| tt_low | 1.62 | 27 | -49.52 | -49.46 | 0.3447 | 0.112 |
-| ss_hot | 1.62 | 125 | -51.52 | -51.46 | 0.2563 | 0.095 |
-| ff_cold | 1.98 | -40 | -47.07 | -47.01 | 0.4407 | 0.140 |
+| tt | 1.8 | 27 | -49.77 | -49.71 | 0.3487 | 0.1179 |
+| tt_low | 1.62 | 27 | -49.77 | -49.72 | 0.3449 | 0.1135 |
+| ss_hot | 1.62 | 125 | -51.81 | -51.74 | 0.2545 | 0.0963 |
+| ff_cold | 1.98 | -40 | -47.28 | -47.23 | 0.4439 | 0.1424 |
 | design target | | | <= -47 at ff_cold | | within 3.5 dB of tt | <= 0.4 at ff_cold |
 | specification | | | | <= -45 | 0.2 to 0.6 | <= 1 |
 
-Made by run Z6 (IHP SG13G2). The low-RC corner is ff_cold.
+Made by run Z8 (IHP SG13G2), with the wiring allowances. The low-RC corner is ff_cold.
 
 | corner | VDD V | temp C | HD9 dBc | THD dB | amplitude Vpp | supply mA |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | -48.76 | -48.71 | 0.3729 | 0.092 |
-| tt_low | 1.08 | 27 | -48.76 | -48.71 | 0.3715 | 0.090 |
-| ss_hot | 1.08 | 125 | -50.23 | -50.17 | 0.2873 | 0.076 |
-| ff_cold | 1.32 | -40 | -47.06 | -47.02 | 0.4281 | 0.104 |
+| tt | 1.2 | 27 | -48.92 | -48.91 | 0.3778 | 0.0966 |
+| tt_low | 1.08 | 27 | -48.92 | -48.91 | 0.3718 | 0.0933 |
+| ss_hot | 1.08 | 125 | -50.37 | -50.36 | 0.2974 | 0.0809 |
+| ff_cold | 1.32 | -40 | -47.23 | -47.22 | 0.4349 | 0.1082 |
 | design target | | | <= -47 at ff_cold | | within 3.5 dB of tt | <= 0.4 at ff_cold |
 | specification | | | | <= -45 | 0.2 to 0.6 | <= 1 |
 
-The bias was centred on the sized unit current, 2.45 dB inside both amplitude limits on SKY130 and 3.10 dB on SG13G2, before the operating point moved the groups. The supply current is the simulated operating point of the adder and its bias (on SG13G2 the reference branch, plus three estimated loop branches), and the counter, flops and drivers as 1 pF switched at 20 MHz. That allowance is high: the whole SKY130 generator draws 0.084 mA at tt in run G1.
+Made by runs Z7 and Z8, without the wiring allowances, for the schematic benches.
+
+| kit | corner | HD3 dBc | HD5 dBc | HD7 dBc | HD9 dBc | THD dB | amplitude Vpp |
+|---|---|---|---|---|---|---|---|
+| SKY130 | tt | -67.99 | floor | -88.83 | -49.22 | -49.16 | 0.3645 |
+| SKY130 | tt_low | -68.00 | floor | -88.84 | -49.22 | -49.16 | 0.3606 |
+| SKY130 | ss_hot | -69.72 | floor | -91.00 | -51.34 | -51.28 | 0.2682 |
+| SKY130 | ff_cold | -66.03 | floor | -86.25 | -46.64 | -46.59 | 0.4603 |
+| IHP SG13G2 | tt | -73.74 | floor | -94.37 | -48.32 | -48.31 | 0.3936 |
+| IHP SG13G2 | tt_low | -73.60 | floor | -94.23 | -48.32 | -48.31 | 0.3874 |
+| IHP SG13G2 | ss_hot | -74.49 | floor | -95.45 | -49.83 | -49.81 | 0.3114 |
+| IHP SG13G2 | ff_cold | -72.94 | floor | -93.13 | -46.58 | -46.57 | 0.4508 |
+
+The ideal split cancels HD5, so the design file holds -271 dBc or lower in its place, which the characterisation tables print as floor. With less capacitance on its nodes, the ladder takes less off the tone and its harmonics, so the schematic reads 3.7 to 5.4% more amplitude and 0.47 to 0.65 dB more HD9 than the prediction with the allowances. At ff_cold the schematic's HD9 of -46.64 dBc on SKY130 and -46.58 dBc on SG13G2 lies above the design target of -47 dBc, which the tool judges with the allowances, and its THD stays inside the -45 dB of the specification.
+
+The bias was centred on the sized unit current, 2.38 dB inside both amplitude limits on SKY130 and 3.26 dB on SG13G2, before the operating point moved the groups. The supply current is the simulated operating point of the adder and its bias (on SG13G2 the reference branch, plus three estimated loop branches), and the counter, flops and drivers as 1 pF switched at 20 MHz. That allowance is high, since the whole SKY130 generator drew 0.084 mA at tt in run G1, on the sizes of run Z5.
 
 ## Headroom
 
-Made by runs Z5 and Z6. Each margin is in volts past the edge of saturation, and the design keeps each at 50 mV or more. The bias loop margin is the tool's model of the main loop; the reference branch is simulated in run B1.
+Made by runs Z7 and Z8. Each margin is in volts past the edge of saturation, and the design keeps each at 50 mV or more. The bias loop margin is the tool's model of the main loop, and run B1 simulated the reference branch on the sizes of run Z5.
 
 | corner | SKY130 lowest node V | SKY130 switch | SKY130 unit | SKY130 bias loop | SG13G2 lowest node V | SG13G2 switch | SG13G2 unit | SG13G2 bias loop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.526 | 0.485 | 0.554 | 0.291 | 0.930 | 0.062 | 0.455 | 0.302 |
-| tt_low | 1.346 | 0.461 | 0.398 | 0.111 | 0.810 | 0.051 | 0.346 | 0.302 |
-| ss_hot | 1.380 | 0.453 | 0.402 | 0.227 | 0.850 | 0.057 | 0.294 | 0.274 |
-| ff_cold | 1.676 | 0.509 | 0.714 | 0.409 | 1.038 | 0.062 | 0.625 | 0.300 |
+| tt | 1.520 | 0.480 | 0.552 | 0.284 | 0.930 | 0.062 | 0.523 | 0.321 |
+| tt_low | 1.340 | 0.456 | 0.396 | 0.104 | 0.810 | 0.051 | 0.413 | 0.315 |
+| ss_hot | 1.375 | 0.448 | 0.400 | 0.218 | 0.844 | 0.051 | 0.370 | 0.276 |
+| ff_cold | 1.670 | 0.504 | 0.715 | 0.404 | 1.041 | 0.065 | 0.683 | 0.314 |
+
+With 5/8/8/5, run Z8 found the SG13G2 switch 0.049 V past the edge at tt_low, so it went on to 8/13/13/8 (see Binding constraints).
 
 ## Yield
 
-Made by runs Z5 and Z6, on 1000 samples with seed 1 at the low-supply point, with the unit, flop-edge and load sigmas of the chosen sizes and the group errors of the tt operating point.
+Made by runs Z7 and Z8, on 1000 samples with seed 1 at the low-supply point, with the unit, flop-edge and load sigmas of the chosen sizes and the group errors of the tt operating point.
 
 | kit | criterion | passed | yield | 95% interval | limit |
 |---|---|---|---|---|---|
@@ -164,68 +201,72 @@ Made by runs Z5 and Z6, on 1000 samples with seed 1 at the low-supply point, wit
 
 | kit | HD3, 99% of samples at ff_cold | HD5 | HD7 | HD2 |
 |---|---|---|---|---|
-| SKY130 | -60.16 dBc | -74.80 dBc | -80.23 dBc | -82.61 dBc |
-| IHP SG13G2 | -60.08 dBc | -74.29 dBc | -80.30 dBc | -86.32 dBc |
+| SKY130 | -60.23 dBc | -74.84 dBc | -80.34 dBc | -81.59 dBc |
+| IHP SG13G2 | -60.18 dBc | -71.12 dBc | -80.46 dBc | -86.70 dBc |
 
-The edge sigma is the largest of the rise, fall and rise-fall-over-root-2 spreads of 40 Monte Carlo samples of the smallest flop, each driving a switch driver and its pair, at the low supply with the kit's mismatch models (runs F1 and F2). The earlier estimate took four stages from the clock to the switch gate with the area law's mismatch of the smallest device; it is printed beside the simulated figure and lies well below it, on SKY130 because the kit's mismatch of its smallest devices is about three times what the area law gives.
+The edge sigma is the largest of the rise, fall and rise-fall-over-root-2 spreads of 40 Monte Carlo samples of the smallest flop, each driving a switch driver and its pair, at the low supply with the kit's mismatch models (runs F3 and F2). With the kit's start-up file, run F3 puts the SKY130 spread at 13.71 ps, where run F1 found 12.05 ps without it. The earlier estimate took four stages from the clock to the switch gate with the area law's mismatch of the smallest device. It is printed beside the simulated figure and lies well below it, on SKY130 because the kit's mismatch of its smallest devices is about three times what the area law gives.
 
 | kit | edge sigma, simulated | estimate | rise, fall, rise-fall spread | edge sigma the targets tolerate | run |
 |---|---|---|---|---|---|
-| SKY130 | 12.05 ps | 3.79 ps | 9.10, 12.05, 11.98 ps | 37.6 ps | F1, Z5 |
-| IHP SG13G2 | 7.87 ps | 4.59 ps | 7.68, 7.87, 6.42 ps | 23.6 ps | F2, Z6 |
+| SKY130 | 13.71 ps | 3.87 ps | 9.67, 13.71, 13.59 ps | 44.6 ps | F3, Z7 |
+| IHP SG13G2 | 7.87 ps | 4.59 ps | 7.68, 7.87, 6.42 ps | 90.9 ps | F2, Z8 |
 
 ## Area
 
-Made by runs Z5 and Z6. The adder outline comes from `cinch_tone.cells.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
+Made by runs Z7 and Z8. The adder outline comes from `cinch_tone.cells.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The SG13G2 adder now holds 42 units in 6 x 7 slots, 8 x 9 with its ring of dummies. The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
 
 | part | SKY130 um2 | IHP SG13G2 um2 |
 |---|---|---|
-| steering adder | 1576 | 1785 |
+| steering adder | 1551 | 1606 |
 | load resistors R1 | 551 | 362 |
 | series resistors R2 | 4265 | 2850 |
 | capacitors C1d | 3469 | 4560 |
-| bias resistor | 3782 | 2124 |
-| bias devices | 936 | 908 |
+| bias resistor | 3703 | 1799 |
+| bias devices | 935 | 918 |
 | bias capacitors | 1213 | 1213 |
 | counter, flops, drivers | 963 | 770 |
-| routing | 4189 | 3643 |
-| total | 20944 | 18216 |
+| routing | 4162 | 3520 |
+| total | 20812 | 17600 |
 | design target | 25000 | 25000 |
 | specification | 50000 | 50000 |
 
 ## What-if runs
 
-A what-if run sizes one split without the search and derives every size that depends on it again. Run W2 sized 8/13/13/8 on SKY130, and its design file is kept as `tests/cases/sky130_8_13_13_8.toml`, which the test suite rewrites and compares. The ladder does not change, because HD9 and C2/C1 do not depend on the split, but the unit current, the unit and the bias do.
+A what-if run sizes one split without the search and derives every size that depends on it again. Run W3 sized 8/13/13/8 on SKY130, and its design file is kept as `tests/cases/sky130_8_13_13_8.toml`, which the test suite rewrites and compares. The ladder does not change, because HD9 and C2/C1 do not depend on the split, but the unit current, the unit and the bias do.
 
-| quantity | 5/8/8/5 (run Z5) | 8/13/13/8 (run W2) |
+| quantity | 5/8/8/5 (run Z7) | 8/13/13/8 (run W3) |
 |---|---|---|
-| unit source W/L | 1 / 4.9 um | 1 / 3.6 um |
-| unit current at tt | 1.894 uA | 1.171 uA |
-| unit sigma(dI/I), limit | 1.264%, 1.268% | 2.231%, 2.415% |
-| bias current at tt, mirror ratio | 7.576 uA, 1/4 | 7.026 uA, 1/6 |
-| HD3 of 99% of samples at ff_cold | -60.16 dBc | -60.75 dBc |
-| amplitude at tt, ss_hot, ff_cold | 0.3484, 0.2563, 0.4407 Vpp | 0.3509, 0.2585, 0.4435 Vpp |
-| supply current at ff_cold | 0.140 mA | 0.137 mA |
-| bias loop margin at tt_low | 111 mV | 134 mV |
-| area | 20944 um2 | 21330 um2 |
+| unit source W/L | 1 / 4.8 um | 1 / 3.6 um |
+| unit current at tt | 1.9355 uA | 1.1964 uA |
+| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.222%, 2.453% |
+| bias current at tt, mirror ratio | 7.742 uA, 1/4 | 7.178 uA, 1/6 |
+| HD3 of 99% of samples at ff_cold | -60.23 dBc | -60.92 dBc |
+| amplitude at tt, ss_hot, ff_cold | 0.3487, 0.2545, 0.4439 Vpp | 0.3510, 0.2565, 0.4466 Vpp |
+| supply current at ff_cold | 0.1424 mA | 0.1390 mA |
+| bias loop margin at tt_low | 104 mV | 127 mV |
+| area | 20812 um2 | 21226 um2 |
 
-The larger split meets the targets with a smaller unit, but its adder is larger, so the search keeps 5/8/8/5.
+The larger split also meets every target, with a shorter unit and more margin in the bias loop, but its adder is larger. The search keeps the first split that meets every target, which on SKY130 is 5/8/8/5.
 
 ## Binding constraints
 
+Made by runs Z7 and Z8.
+
 | constraint | SKY130 | IHP SG13G2 | what it sets |
 |---|---|---|---|
-| HD3 of 99% of samples at the low-RC corner, -60 dBc | -60.16 dBc | -60.08 dBc | the unit size, and the choice of 5/8/8/5 as the smallest split that meets it |
-| HD9 at the low-RC corner, -47 dBc | -47.07 dBc | -47.06 dBc | the ladder's time constants, aimed at -47.05 dBc |
+| HD3 of 99% of samples at the low-RC corner, -60 dBc | -60.23 dBc | -60.18 dBc | the unit size on both kits, and on SKY130 the choice of 5/8/8/5 as the smallest split that meets it |
+| HD9 at the low-RC corner, -47 dBc | -47.28 dBc | -47.23 dBc | the ladder's time constants, aimed at -47.05 dBc without the resistor bodies |
 | C2/C1 at most 0.1 | 0.0998 at ff_cold | 0.0997 at ff_cold | C1d |
-| bias loop headroom, 50 mV | 111 mV at tt_low | 274 mV | on SKY130, the loop's amplifier at the low supply |
-| switch headroom, 50 mV | 453 mV | 51 mV at tt_low | on SG13G2, the bias density, below the crossover |
+| bias loop headroom, 50 mV | 104 mV at tt_low | 276 mV at ss_hot | on SKY130, the loop's amplifier at the low supply |
+| switch headroom, 50 mV | 448 mV at ss_hot | 49 mV at tt_low with 5/8/8/5, 50.5 mV at ss_hot with 8/13/13/8 | on SG13G2, the split 8/13/13/8 and the bias density, below the crossover |
 
-The supply current (0.140 and 0.104 mA at ff_cold), the area (0.0209 and 0.0182 mm2), the load mismatch (0.27% and 0.25%) and the yield do not bind on either kit.
+On SG13G2 the switch headroom now sets the split. With the resistor bodies in the ladder, run Z8 centres 5/8/8/5 at a unit current of 1.9678 uA at tt, above the 1.945 uA of run Z6, and the switch then keeps 49 mV at tt_low, 1 mV short of the target. The tool therefore takes 8/13/13/8, whose switch keeps 50.5 mV at ss_hot and 51.3 mV at tt_low, and whose unit is then sized to the HD3 target. On SKY130 the HD3 target and the bias loop at the low supply bind as before.
+
+The supply current (0.1424 and 0.1082 mA at ff_cold), the area (0.0208 and 0.0176 mm2), the load mismatch (0.27% and 0.25%) and the yield do not bind on either kit.
 
 ## Transistor checks
 
-These runs check the sizes on the drawn cells, at transistor level, against the tool.
+These runs check the sizes on the drawn cells, at transistor level, against the tool. They and the sign-off runs S3 and S4 below ran on the sizes of runs Z5 and Z6 and have not been rerun on the sizes of runs Z7 and Z8 in this document, so the tool's figures in their tables are those of runs Z5 and Z6.
 
 | run | command | checks |
 |---|---|---|
@@ -262,7 +303,7 @@ Run G1 is the first tone of the whole generator.
 
 ## Sign-off of the adder
 
-The adder built from these sizes by `make all` passes DRC, LVS and extraction on both kits. The area is the cell's bounding box as the sign-off reads it.
+The adder built from the sizes of runs Z5 and Z6 by `make all` passes DRC, LVS and extraction on both kits. The area is the cell's bounding box as the sign-off reads it.
 
 | run | kit | drc | lvs | pex | adder area |
 |---|---|---|---|---|---|
@@ -271,8 +312,8 @@ The adder built from these sizes by `make all` passes DRC, LVS and extraction on
 
 ## Limits of the estimates
 
-- The device law that gives the unit's gm/I and saturation voltage fits the corner table within 2.2 mV on SKY130 and 7.9 mV on SG13G2 (runs Z1 and Z2). At the unit of the Pelgrom check, W 2 um L 4 um at 2.5 uA, its gm/I lies 0.5% above that check on SKY130 and 2.7% above on SG13G2 (`python3 -m pytest -s tests/test_sizing.py -k device_law`).
-- The digital switched capacitance, the extracted allowance and the area allowances are stated estimates, not simulated. The tool's loop model covers the main loop only; the reference branch, whose MP3 is the tightest device at 96 mV, is simulated in run B1 but not modelled.
+- The device law that gives the unit's gm/I and saturation voltage fits the corner table within 2.1 mV on SKY130 and 7.9 mV on SG13G2 (runs Z7 and Z8). At the unit of the Pelgrom check, W 2 um L 4 um at 2.5 uA, its gm/I lies 0.5% above that check on SKY130 and 2.7% above on SG13G2 (`python3 -m pytest -s tests/test_sizing.py -k device_law`).
+- The digital switched capacitance, the extracted allowance and the area allowances are stated estimates, not simulated. The tool's loop model covers the main loop only. The reference branch, whose MP3 was the tightest device at 96 mV on the sizes of run Z5, is simulated in run B1 but not modelled.
 - On SG13G2 the operating point feeds the reference an ideal loop current, because its bias cell is not drawn yet, so its group errors leave out the PMOS mirror's output error that SKY130 shows (-3%).
-- The switch margin uses 2/(gm/I) as the edge of saturation, which is close to the EKV saturation voltage in moderate inversion. The SG13G2 model's own saturation voltage (vdss of PSP) is larger at these densities, and with it the SG13G2 switch keeps about 38 mV at tt_low instead of 51 mV; this was seen in a scratch ngspice run and is not part of the sizing step. On SG13G2 the margin is thin because the switch gate swings to VDD and the kit's low VT leaves little between VGS - Vdsat and the load-node drop.
+- The switch margin uses 2/(gm/I) as the edge of saturation, which is close to the EKV saturation voltage in moderate inversion. The SG13G2 model's own saturation voltage (vdss of PSP) is larger at these densities. With it, the SG13G2 switch of run Z6 kept about 38 mV at tt_low instead of 51 mV in a scratch ngspice run, which is not part of the sizing step and has not been repeated on the switch of run Z8. On SG13G2 the margin is thin because the switch gate swings to VDD and the kit's low VT leaves little between VGS - Vdsat and the load-node drop.
 - The bias loop is conditionally stable: a kick much larger than the loop current can latch it off, and the start-up then restarts it. The start-up pull-down is therefore kept below the loop current at every corner (run B1).
