@@ -22,7 +22,7 @@ RING_METAL1 = {"sky130": (68, 20), "sg13g2": (8, 0)}
 
 WHAT_IF = {"adder.allocation": "[8, 13, 13, 8]", "adder.unit_w_um": "2", "adder.unit_l_um": "5",
            "adder.switch_w_um": "[1.85, 3, 3, 1.85]", "adder.switch_l_um": "1"}
-SHORT_UNIT = {"adder.unit_l_um": "3.59"}
+SHORT_UNIT = {"adder.unit_l_um": "3.7"}
 TOLERANCE_UM = 0.1
 
 
@@ -132,13 +132,15 @@ def test_built_size_matches_outline(tmp_path, design_copy, kit, case):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_short_unit_is_refused(tmp_path, design_copy, kit):
-    shortest = adder_layout.PITCHES["unit_l_min"]
-    message = "unit L of 3.59 um leaves no room for the five tracks"
-    print(f"{kit}: unit L 3.59 um against the {shortest:g} um minimum")
-    assert 3.59 < shortest
+    # Work the minimum out by hand: the last track's via at 3.75 um, its pad, one metal1 space, less the
+    # drain strip's offset (SKY130 0.16 + 0.14 - 0.32, SG13G2 0.18 + 0.18 - 0.40), on the 0.05 um grid
+    shortest = adder_layout.unit_l_min(kit)
+    assert shortest == pytest.approx({"sky130": 3.75, "sg13g2": 3.75}[kit])
+    message = "unit L of 3.7 um leaves no room for the five tracks"
+    print(f"{kit}: unit L 3.7 um against the {shortest:g} um minimum")
     adder_layout.outline(kit, [5, 8, 8, 5], 1.0, shortest, 2.0)
     with pytest.raises(adder_layout.AdderLayoutError) as error:
-        adder_layout.outline(kit, [5, 8, 8, 5], 1.0, 3.59, 2.0)
+        adder_layout.outline(kit, [5, 8, 8, 5], 1.0, 3.7, 2.0)
     assert str(error.value) == message
 
     # Let the layout script refuse it too

@@ -18,6 +18,7 @@ KITS = {
         "gate_low": 0.29, "gate_high": 0.52, "gate_left": 0.31, "gate_right": 0.27,
         "gate_pad_x": 0.29, "gate_pad_y": 0.165,
         "via1_pad": 0.16,
+        "metal1_space": 0.14,
     },
     "sg13g2": {
         "implant_margin": 0.03,
@@ -28,6 +29,7 @@ KITS = {
         "gate_low": 0.32, "gate_high": 0.48, "gate_left": 0.36, "gate_right": 0.32,
         "gate_pad_x": 0.34, "gate_pad_y": 0.10,
         "via1_pad": 0.18,
+        "metal1_space": 0.18,
     },
 }
 
@@ -35,7 +37,6 @@ KITS = {
 # Depths are measured down from the array origin, except those of the output buses and the ring's
 # bottom margin, which are measured down from the switch row.
 PITCHES = {
-    "unit_l_min": 3.6,
     "column_gap": 1.0,
     "column_pitch_min": 5.0,
     "row_gap": 1.6,
@@ -51,6 +52,15 @@ PITCHES = {
     "bus_op_depth": 0.8,
     "bus_on_depth": 1.8,
 }
+
+
+# Place the five tracks over each unit
+# The gate via of the last track sits at 3.75 um from the unit's left edge, so a unit shorter than
+# unit_l_min brings its drain metal within one metal1 space of that via's pad.
+TRACK_FIRST_UM = 0.95
+TRACK_PITCH_UM = 0.7
+TRACKS = 5
+LENGTH_GRID_UM = 0.05
 
 
 class AdderLayoutError(ValueError):
@@ -78,7 +88,7 @@ def outline(kit, allocation, unit_w, unit_l, switch_w, dummy_ring=1):
     # Take switch_w as the widest pair
     offsets = kit_offsets(kit)
     shortest = np.min(unit_l)
-    if shortest < PITCHES["unit_l_min"]:
+    if shortest < unit_l_min(kit):
         raise AdderLayoutError(f"unit L of {shortest:g} um leaves no room for the five tracks")
 
     # Count slots with the dummy ring
@@ -97,6 +107,14 @@ def outline(kit, allocation, unit_w, unit_l, switch_w, dummy_ring=1):
     return width, height
 
 
+def unit_l_min(kit):
+    # Clear the last track's gate via
+    offsets = kit_offsets(kit)
+    last = TRACK_FIRST_UM + TRACK_PITCH_UM * (TRACKS - 1)
+    needed = last + offsets["via1_pad"] + offsets["metal1_space"] - offsets["drain_left"]
+    return math.ceil(round(needed / LENGTH_GRID_UM, 6)) * LENGTH_GRID_UM
+
+
 def tcl_number(value):
     # Keep a decimal point, so Tcl never falls into integer arithmetic
     return repr(float(value))
@@ -108,4 +126,5 @@ def tcl_lines(kit):
     lines = [f"# Steering adder geometry of {kit}, written from cinch_tone.cells.adder_layout",
              f"array set geo {{{pairs}}}"]
     lines += [f"set {name} {tcl_number(value)}" for name, value in PITCHES.items()]
+    lines.append(f"set unit_l_min {tcl_number(unit_l_min(kit))}")
     return lines

@@ -40,7 +40,8 @@ def pick_unit(candidates):
 
 def choose_unit(kit_name, kit, law, allocation, unit_current, bench, sigma_limit, switch_width):
     # Follow yield_model.unit_sigma_pct
-    lengths, widths = np.meshgrid(UNIT_LENGTHS, UNIT_WIDTHS, indexing="ij")
+    drawable = UNIT_LENGTHS[UNIT_LENGTHS >= adder_layout.unit_l_min(kit_name) - 1e-9]
+    lengths, widths = np.meshgrid(drawable, UNIT_WIDTHS, indexing="ij")
     gm_over_i = law.gm_over_i(widths, lengths, unit_current)
     root_area = np.sqrt(widths * lengths)
     sigma = 100 * np.hypot(gm_over_i * kit["nmos"]["a_vt_mv_um"] * 1e-3,

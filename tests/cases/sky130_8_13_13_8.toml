@@ -12,12 +12,12 @@ area_target_mm2 = 0.025
 [adder]
 allocation = [8, 13, 13, 8]
 unit_w_um = 1
-unit_l_um = 3.6
+unit_l_um = 3.75
 unit_current_ua = 1.19636
-unit_gm_over_i_per_v = 10.14
-unit_sigma_pct = 2.222
+unit_gm_over_i_per_v = 9.932
+unit_sigma_pct = 2.133
 unit_sigma_limit_pct = 2.453
-group_mv_pct = [-2.389, -2.374, -2.374, -2.389]
+group_mv_pct = [-2.411, -2.397, -2.397, -2.411]
 switch_w_um = [1.23, 2, 2, 1.23]
 switch_l_um = 0.5
 dummy_ring = 1
@@ -86,7 +86,7 @@ pmos_w_um = 0.84
 pmos_l_um = 0.15
 edge_sigma_ps = 13.71
 edge_estimate_ps = 3.87
-tolerated_edge_sigma_ps = 95.81
+tolerated_edge_sigma_ps = 95.8
 
 [driver]
 inverter_nmos_w_um = 0.84
@@ -107,110 +107,110 @@ yield_share = 1
 yield_interval = [0.9963, 1]
 spec_yield_share = 1
 spec_yield_interval = [0.9963, 1]
-area_um2 = 21226
-hd3_p99_dbc = -60.92
-hd5_p99_dbc = -71.61
-hd7_p99_dbc = -81.06
+area_um2 = 21236
+hd3_p99_dbc = -61.21
+hd5_p99_dbc = -71.96
+hd7_p99_dbc = -81.34
 
 [prediction.tt]
 vdd = 1.8
 temp = 27
-hd3_dbc = -76.38
-hd5_dbc = -279.1
-hd7_dbc = -97.35
+hd3_dbc = -76.39
+hd5_dbc = -276.9
+hd7_dbc = -97.37
 hd9_dbc = -49.77
 thd_db = -49.76
-amplitude_vpp = 0.351
-supply_ma = 0.1153
+amplitude_vpp = 0.3509
+supply_ma = 0.1152
 unit_current_ua = 1.1964
-group_mv_pct = [-2.389, -2.374, -2.374, -2.389]
+group_mv_pct = [-2.411, -2.397, -2.397, -2.411]
 bias_current_ua = 7.1782
 lowest_node_v = 1.521
 switch_margin_v = 0.48
-unit_margin_v = 0.65
+unit_margin_v = 0.646
 bias_loop_margin_v = 0.307
 
 [prediction.tt_low]
 vdd = 1.62
 temp = 27
-hd3_dbc = -76.34
-hd5_dbc = -279.1
-hd7_dbc = -97.32
+hd3_dbc = -76.36
+hd5_dbc = -289.9
+hd7_dbc = -97.33
 hd9_dbc = -49.77
 thd_db = -49.76
-amplitude_vpp = 0.349
+amplitude_vpp = 0.3489
 supply_ma = 0.1111
 unit_current_ua = 1.1964
-group_mv_pct = [-2.951, -2.935, -2.935, -2.951]
+group_mv_pct = [-2.983, -2.967, -2.967, -2.983]
 bias_current_ua = 7.1782
 lowest_node_v = 1.341
 switch_margin_v = 0.456
-unit_margin_v = 0.494
+unit_margin_v = 0.49
 bias_loop_margin_v = 0.127
 
 [prediction.ss_hot]
 vdd = 1.62
 temp = 125
-hd3_dbc = -77.6
-hd5_dbc = -300
-hd7_dbc = -98.97
+hd3_dbc = -77.62
+hd5_dbc = -283.7
+hd7_dbc = -99
 hd9_dbc = -51.81
 thd_db = -51.8
-amplitude_vpp = 0.2565
-supply_ma = 0.09429
+amplitude_vpp = 0.2564
+supply_ma = 0.09427
 unit_current_ua = 0.93613
-group_mv_pct = [-2.394, -2.361, -2.361, -2.394]
+group_mv_pct = [-2.426, -2.394, -2.394, -2.426]
 bias_current_ua = 5.6168
 lowest_node_v = 1.376
 switch_margin_v = 0.449
-unit_margin_v = 0.505
+unit_margin_v = 0.501
 bias_loop_margin_v = 0.247
 
 [prediction.ff_cold]
 vdd = 1.98
 temp = -40
 hd3_dbc = -74.87
-hd5_dbc = -280.1
+hd5_dbc = -289.7
 hd7_dbc = -95.26
 hd9_dbc = -47.28
 thd_db = -47.28
-amplitude_vpp = 0.4466
+amplitude_vpp = 0.4465
 supply_ma = 0.139
 unit_current_ua = 1.4946
-group_mv_pct = [-2.201, -2.202, -2.202, -2.201]
+group_mv_pct = [-2.218, -2.219, -2.219, -2.218]
 bias_current_ua = 8.9673
 lowest_node_v = 1.67
 switch_margin_v = 0.503
-unit_margin_v = 0.804
+unit_margin_v = 0.8
 bias_loop_margin_v = 0.423
 
 [prediction.tt.schematic]
-hd3_dbc = -75.96
-hd5_dbc = -278.6
-hd7_dbc = -96.81
+hd3_dbc = -75.98
+hd5_dbc = -276.4
+hd7_dbc = -96.82
 hd9_dbc = -49.22
 thd_db = -49.21
-amplitude_vpp = 0.367
+amplitude_vpp = 0.3669
 
 [prediction.tt_low.schematic]
-hd3_dbc = -75.93
-hd5_dbc = -278.6
-hd7_dbc = -96.77
+hd3_dbc = -75.94
+hd5_dbc = -289.4
+hd7_dbc = -96.79
 hd9_dbc = -49.22
 thd_db = -49.21
-amplitude_vpp = 0.3649
+amplitude_vpp = 0.3648
 
 [prediction.ss_hot.schematic]
-hd3_dbc = -77.23
-hd5_dbc = -300
-hd7_dbc = -98.51
+hd3_dbc = -77.25
+hd5_dbc = -283.3
+hd7_dbc = -98.54
 hd9_dbc = -51.34
 thd_db = -51.33
-amplitude_vpp = 0.2704
+amplitude_vpp = 0.2703
 
 [prediction.ff_cold.schematic]
 hd3_dbc = -74.42
-hd5_dbc = -279.5
+hd5_dbc = -289.1
 hd7_dbc = -94.64
 hd9_dbc = -46.64
 thd_db = -46.63
