@@ -101,7 +101,7 @@ def test_outline_by_hand():
 
 
 def test_outline_broadcasts():
-    lengths, widths = np.meshgrid([3.6, 4.7, 8.0], [1.0, 2.5], indexing="ij")
+    lengths, widths = np.meshgrid([3.75, 4.7, 8.0], [1.0, 2.5], indexing="ij")
     width, height = adder_layout.outline("sg13g2", [5, 8, 8, 5], widths, lengths, 2.0)
     print(f"outline() over a {lengths.shape} grid gives widths {np.round(width, 2).tolist()}")
     assert width.shape == height.shape == lengths.shape
