@@ -21,6 +21,7 @@ from cinch_tone.sizing import device_law, size as sizing, targets, unit_source
 from cinch_tone.sizing.bias import Bias, pick_bias
 from cinch_tone.sizing.ladder import Capacitor, Filter, Resistor, hd9_dbc, judge_ladder, low_rc_corner
 from cinch_tone.sizing.switch import PREFERRED_SWITCH, pick_switch
+from ladder_deck import segment_lines, spice_value
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -48,21 +49,6 @@ def committed_ladders(kit):
     return design, ladders
 
 
-def spice_value(value):
-    return f"{value:.9e}"
-
-
-def segments(prefix, start, end, resistance, body, count):
-    # Draw each segment with half its body capacitance at each end
-    nodes = [start] + [f"{prefix}{index}" for index in range(1, count)] + [end]
-    lines = []
-    for index in range(count):
-        lines += [f"r{prefix}{index} {nodes[index]} {nodes[index + 1]} {spice_value(resistance / count)}",
-                  f"c{prefix}{index}a {nodes[index]} 0 {spice_value(body / 2)}",
-                  f"c{prefix}{index}b {nodes[index + 1]} 0 {spice_value(body / 2)}"]
-    return lines
-
-
 def test_corner_amplitudes_against_ngspice(tmp_path):
     design, ladders = committed_ladders("sky130")
     allocation = design["adder"]["allocation"]
@@ -84,8 +70,8 @@ def test_corner_amplitudes_against_ngspice(tmp_path):
                     (f"c2xp{index} {p} 0", ladder.c2_extracted), (f"c2xn{index} {n} 0", ladder.c2_extracted)]
         lines += [text if value is None else f"{text} {spice_value(value)}" for text, value in elements]
         for side, internal, output in (("p", a, p), ("n", b, n)):
-            lines += segments(f"r1{side}{index}_", internal, "vdd", ladder.r1, ladder.r1_body, ladder.r1_segments)
-            lines += segments(f"r2{side}{index}_", internal, output, ladder.r2, ladder.r2_body, ladder.r2_segments)
+            lines += segment_lines(f"r1{side}{index}_", internal, "vdd", ladder.r1, ladder.r1_body, ladder.r1_segments)
+            lines += segment_lines(f"r2{side}{index}_", internal, output, ladder.r2, ladder.r2_body, ladder.r2_segments)
         control += [f"let swing{index} = mag(v({p}) - v({n}))", f"meas ac peak{index} find swing{index} at=2e6",
                     f'echo "LADDER_PEAK {name} $&peak{index}"']
     run = tmp_path / "ngspice_ac"

@@ -13,6 +13,7 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from cinch_tone.model import fft, spectrum
+from ladder_deck import segment_lines, spice_value
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = spectrum.PERIOD
@@ -79,10 +80,6 @@ def test_ladder_is_not_two_isolated_poles():
           f"two isolated poles {isolated_rejection:.2f} dB")
     assert isolated_rejection == pytest.approx(32.3, abs=0.05)
     assert isolated_rejection - ladder_rejection > 7.0
-
-
-def spice_value(value):
-    return f"{value:.9e}"
 
 
 def test_ladder_against_ngspice(tmp_path):
@@ -429,25 +426,14 @@ def segmented_ladder():
                            r2_segments=10, r1_body=9.0e-15, r2_body=14.2e-15)
 
 
-def segment_lines(prefix, start, end, resistance, body, count):
-    # Draw each segment as a resistor with half its body capacitance at each end
-    nodes = [start] + [f"{prefix}{index}" for index in range(1, count)] + [end]
-    lines = []
-    for index in range(count):
-        lines += [f"R{prefix}{index} {nodes[index]} {nodes[index + 1]} {spice_value(resistance)}",
-                  f"C{prefix}{index}a {nodes[index]} 0 {spice_value(body / 2)}",
-                  f"C{prefix}{index}b {nodes[index + 1]} 0 {spice_value(body / 2)}"]
-    return lines
-
-
 def test_segmented_ladder_against_ngspice(tmp_path):
     ladder = segmented_ladder()
     lines = ["* segmented output ladder ac run", "Iin an ap dc 0 ac 0.5", "Vdd vdd 0 dc 1.8",
              f"C1d ap an {spice_value(ladder.c1d)}", f"CLp op 0 {spice_value(ladder.cl)}",
              f"CLn on 0 {spice_value(ladder.cl)}"]
     for side in ("p", "n"):
-        lines += segment_lines(f"s1{side}", f"a{side}", "vdd", ladder.r1 / 2, ladder.r1_body, 2)
-        lines += segment_lines(f"s2{side}", f"a{side}", f"o{side}", ladder.r2 / 10, ladder.r2_body, 10)
+        lines += segment_lines(f"s1{side}", f"a{side}", "vdd", ladder.r1, ladder.r1_body, 2)
+        lines += segment_lines(f"s2{side}", f"a{side}", f"o{side}", ladder.r2, ladder.r2_body, 10)
     lines += [".control", "set num_threads=1", "ac lin 17 2meg 18meg",
               "let output = db(v(op) - v(on))", "let internal = db(v(ap) - v(an))",
               "meas ac out2 find output at=2e6", "meas ac out18 find output at=18e6",

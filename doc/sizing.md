@@ -64,10 +64,10 @@ python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 | S2 (Pelgrom guide) | `cinch-tone pelgrom --kit sky130 --pairs 1000 --seed 1` | given in the Pelgrom guide | |
 | F3 | `python -m cinch_tone.characterise.flop_timing --kit sky130 --write` | | |
 | Z7 | `cinch-tone size --kit sky130`, with runs C3, S2 of the Pelgrom guide and F3 | 12.1 s | 8.2 s |
-| Z8 | `cinch-tone size --kit sg13g2`, with runs C4, G1 of the Pelgrom guide and F2 | 16.0 s | 11.9 s |
-| W3 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z7 | 12.0 s | 8.3 s |
+| Z8 | `cinch-tone size --kit sg13g2`, with runs C4, G1 of the Pelgrom guide and F2 | 16.1 s | 13.3 s |
+| W3 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z7 | 11.9 s | 9.5 s |
 
-Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z1 to Z6, W1, W2 and F1 ran before the kit set-up of the next section, so their SKY130 decks ran without the kit's start-up file, and their ladder left out the bodies of the resistors. Runs C3, C4, S2 of the Pelgrom guide, F3, Z7, Z8 and W3 ran under the new set-up. The SG13G2 runs F2 and G1 of the Pelgrom guide still hold, because that kit's set-up did not change. Runs Z7 and Z8 made the sizes and predictions that the tables below give. Where a table still shows an older run, it says so.
+Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z1 to Z6, W1, W2 and F1 ran before the kit set-up of the next section, so their SKY130 decks ran without the kit's start-up file, and their ladder left out the bodies of the resistors. Runs C3, C4, S2 of the Pelgrom guide, F3, Z7, Z8 and W3 ran under the new set-up. The SG13G2 runs F2 and G1 of the Pelgrom guide still hold, because that kit's set-up did not change. Runs Z8 and W3 also hold every unit to the minimum length of step 4 in "How it chooses". Run Z7 ran before that minimum, but its unit is longer, and its command run again under the minimum writes `design/sky130.toml` unchanged. The times of runs Z8 and W3 come from running their commands again on one core, which wrote `design/sg13g2.toml` and `tests/cases/sky130_8_13_13_8.toml` unchanged. Run Z7, run again in the same way, took 12.1 s, of which 9.7 s inside the tool. Runs Z7 and Z8 made the sizes and predictions that the tables below give. Where a table still shows an older run, it says so.
 
 ## Kit set-up
 
@@ -85,7 +85,7 @@ The tool tries the Fibonacci splits 5/8/8/5, 8/13/13/8, 13/21/21/13 and 21/34/34
 1. **Ladder.** C2 is the 1 pF load plus the extracted allowance, with no capacitor of its own. C1 is made of the differential capacitor C1d alone, which counts twice in the half circuit, on the kit's MIM in squares of at most 30 um. C1d is the smallest that keeps C2/C1 at 0.1 or less at the corner of lowest capacitance. The two time constants are then chosen on the ladder without resistor bodies so that HD9 at the low-RC corner lands at -47.05 dBc, and among those splits the tool takes the one with the least drop of the load nodes per volt of output. Every resistor is drawn at the width of the corner table (2.85 um on SKY130, 2 um on SG13G2) in segments of at most 50 um, each with its own heads, so that the table's sheet and end resistance hold at each corner. Every later step and every prediction then use the ladder as the kit draws it, with the body capacitance of each segment, half at each of its ends, chained segment by segment. The corner table gives that capacitance as a part per um of length and a part for each segment, 0.302 fF/um and 0.628 fF at SKY130 tt (run C3), and 0.23 fF/um and 0.298 fF at every SG13G2 corner (run C4). The bodies take a little more off HD9, so at the low-RC corner it lands below the aim of -47.05 dBc (see Binding constraints).
 2. **Mismatch.** The tool draws 1000 samples of unit, edge and load errors with the yield model and bisects the largest unit sigma(dI/I) for which HD3, HD5 and HD7 of 99% of samples stay at -60 dBc or lower at the output of the low-RC corner's ladder, the largest even harmonic at -65 dBc or lower, and THD <= -48 dB with SFDR >= 45 dBc at the low-supply point in a share whose 95% Clopper-Pearson interval starts at 99% or more. The ladder takes 11 to 13 dB more off 3f0 than off f0, and least at the low-RC corner, which is why HD3 is judged there.
 3. **Bias.** For each row of the corner table (W 1, 2, 4 and 8 um at L 4 um) and each mirror ratio 1/k, the tool centres the amplitude so that the lowest and highest corner lie equally far inside 0.2 and 0.6 Vpp in dB, solving I = VGS(I) / R_bias at each corner with the corner's own VGS, resistor and ladder. A bias qualifies when the switches and the bias loop keep 50 mV of headroom at every corner; among those, it takes the widest amplitude margin. Only the W 8 um row is tried, because the drawn loop has been simulated only there. The loop holds the VGS of the bias NMOS across R_bias through an NMOS amplifier (W 3 L 8 um) and a 1:1 PMOS mirror (W 32 L 1 um). Its margin at each corner is the least of the bias NMOS, the amplifier and the two mirror outputs, each read from ngspice sweeps of the mirror PMOS and the amplifier as diodes with the kit model and every body effect.
-4. **Unit source.** It takes the unit of least adder area, with L from 3.6 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table.
+4. **Unit source.** It takes the unit of least adder area, with L from 3.75 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table. The minimum length of 3.75 um holds on both kits and comes from `cinch_tone.cells.adder_layout.unit_l_min`, which rounds it up to the 0.05 um grid. In a shorter unit the drain metal comes within one metal1 space of the pad of the gate via of the adder's fifth track, which fails the kit's DRC, so the layout script refuses such a unit.
 5. **Flop.** It reads the edge spread of the smallest flop from the flop's own Monte Carlo, sizes the unit with three times that figure in the budget of step 2, and compares it with the edge sigma that the targets tolerate (see Yield).
 6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups of 5/8/8/5, 1.23 um for the 8-unit groups of 8/13/13/8).
 7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z7 and Z8).
@@ -100,11 +100,11 @@ Made by runs Z7 and Z8.
 | part | SKY130 | IHP SG13G2 |
 |---|---|---|
 | allocation | 5/8/8/5, 26 units | 8/13/13/8, 42 units |
-| unit source, W/L, nf | 1 / 4.8 um, 1 | 1 / 3.6 um, 1 |
+| unit source, W/L, nf | 1 / 4.8 um, 1 | 1 / 3.75 um, 1 |
 | unit current at tt, sized | 1.9355 uA | 1.2064 uA |
-| group currents at the tt operating point | -3.028, -3.018, -3.018, -3.028% | +2.775, +2.882, +2.882, +2.775% |
-| unit gm/I at tt | 6.765 1/V | 11.85 1/V |
-| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.464%, 2.507% |
+| group currents at the tt operating point | -3.028, -3.018, -3.018, -3.028% | +2.643, +2.747, +2.747, +2.643% |
+| unit gm/I at tt | 6.765 1/V | 11.72 1/V |
+| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.387%, 2.506% |
 | switch pairs W/L | 1.25, 2, 2, 1.25 / 0.5 um | 1.23, 2, 2, 1.23 / 0.5 um |
 | bias NMOS W/L | 8 / 4 um | 8 / 4 um |
 | bias current at tt | 7.742 uA (0.97 uA/um) | 4.825 uA (0.60 uA/um) |
@@ -151,10 +151,10 @@ Made by run Z8 (IHP SG13G2), with the wiring allowances. The low-RC corner is ff
 
 | corner | VDD V | temp C | HD9 dBc | THD dB | amplitude Vpp | supply mA |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | -48.92 | -48.91 | 0.3778 | 0.0966 |
-| tt_low | 1.08 | 27 | -48.92 | -48.91 | 0.3718 | 0.0933 |
-| ss_hot | 1.08 | 125 | -50.37 | -50.36 | 0.2974 | 0.0809 |
-| ff_cold | 1.32 | -40 | -47.23 | -47.22 | 0.4349 | 0.1082 |
+| tt | 1.2 | 27 | -48.92 | -48.91 | 0.3773 | 0.0965 |
+| tt_low | 1.08 | 27 | -48.92 | -48.91 | 0.3716 | 0.0933 |
+| ss_hot | 1.08 | 125 | -50.37 | -50.36 | 0.2970 | 0.0808 |
+| ff_cold | 1.32 | -40 | -47.23 | -47.22 | 0.4341 | 0.1081 |
 | design target | | | <= -47 at ff_cold | | within 3.5 dB of tt | <= 0.4 at ff_cold |
 | specification | | | | <= -45 | 0.2 to 0.6 | <= 1 |
 
@@ -166,10 +166,10 @@ Made by runs Z7 and Z8, without the wiring allowances, for the schematic benches
 | SKY130 | tt_low | -68.00 | floor | -88.84 | -49.22 | -49.16 | 0.3606 |
 | SKY130 | ss_hot | -69.72 | floor | -91.00 | -51.34 | -51.28 | 0.2682 |
 | SKY130 | ff_cold | -66.03 | floor | -86.25 | -46.64 | -46.59 | 0.4603 |
-| IHP SG13G2 | tt | -73.74 | floor | -94.37 | -48.32 | -48.31 | 0.3936 |
-| IHP SG13G2 | tt_low | -73.60 | floor | -94.23 | -48.32 | -48.31 | 0.3874 |
-| IHP SG13G2 | ss_hot | -74.49 | floor | -95.45 | -49.83 | -49.81 | 0.3114 |
-| IHP SG13G2 | ff_cold | -72.94 | floor | -93.13 | -46.58 | -46.57 | 0.4508 |
+| IHP SG13G2 | tt | -73.78 | floor | -94.41 | -48.32 | -48.31 | 0.3931 |
+| IHP SG13G2 | tt_low | -73.65 | floor | -94.28 | -48.32 | -48.31 | 0.3871 |
+| IHP SG13G2 | ss_hot | -74.54 | floor | -95.51 | -49.83 | -49.81 | 0.3110 |
+| IHP SG13G2 | ff_cold | -72.97 | floor | -93.17 | -46.58 | -46.57 | 0.4500 |
 
 The ideal split cancels HD5, so the design file holds -271 dBc or lower in its place, which the characterisation tables print as floor. With less capacitance on its nodes, the ladder takes less off the tone and its harmonics, so the schematic reads 3.7 to 5.4% more amplitude and 0.47 to 0.65 dB more HD9 than the prediction with the allowances. At ff_cold the schematic's HD9 of -46.64 dBc on SKY130 and -46.58 dBc on SG13G2 lies above the design target of -47 dBc, which the tool judges with the allowances, and its THD stays inside the -45 dB of the specification.
 
@@ -181,10 +181,10 @@ Made by runs Z7 and Z8. Each margin is in volts past the edge of saturation, and
 
 | corner | SKY130 lowest node V | SKY130 switch | SKY130 unit | SKY130 bias loop | SG13G2 lowest node V | SG13G2 switch | SG13G2 unit | SG13G2 bias loop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.520 | 0.480 | 0.552 | 0.284 | 0.930 | 0.062 | 0.523 | 0.321 |
-| tt_low | 1.340 | 0.456 | 0.396 | 0.104 | 0.810 | 0.051 | 0.413 | 0.315 |
-| ss_hot | 1.375 | 0.448 | 0.400 | 0.218 | 0.844 | 0.051 | 0.370 | 0.276 |
-| ff_cold | 1.670 | 0.504 | 0.715 | 0.404 | 1.041 | 0.065 | 0.683 | 0.314 |
+| tt | 1.520 | 0.480 | 0.552 | 0.284 | 0.930 | 0.062 | 0.521 | 0.321 |
+| tt_low | 1.340 | 0.456 | 0.396 | 0.104 | 0.810 | 0.051 | 0.411 | 0.315 |
+| ss_hot | 1.375 | 0.448 | 0.400 | 0.218 | 0.844 | 0.051 | 0.368 | 0.276 |
+| ff_cold | 1.670 | 0.504 | 0.715 | 0.404 | 1.041 | 0.065 | 0.681 | 0.314 |
 
 With 5/8/8/5, run Z8 found the SG13G2 switch 0.049 V past the edge at tt_low, so it went on to 8/13/13/8 (see Binding constraints).
 
@@ -202,14 +202,14 @@ Made by runs Z7 and Z8, on 1000 samples with seed 1 at the low-supply point, wit
 | kit | HD3, 99% of samples at ff_cold | HD5 | HD7 | HD2 |
 |---|---|---|---|---|
 | SKY130 | -60.23 dBc | -74.84 dBc | -80.34 dBc | -81.59 dBc |
-| IHP SG13G2 | -60.18 dBc | -71.12 dBc | -80.46 dBc | -86.70 dBc |
+| IHP SG13G2 | -60.39 dBc | -71.38 dBc | -80.67 dBc | -86.70 dBc |
 
 The edge sigma is the largest of the rise, fall and rise-fall-over-root-2 spreads of 40 Monte Carlo samples of the smallest flop, each driving a switch driver and its pair, at the low supply with the kit's mismatch models (runs F3 and F2). With the kit's start-up file, run F3 puts the SKY130 spread at 13.71 ps, where run F1 found 12.05 ps without it. The earlier estimate took four stages from the clock to the switch gate with the area law's mismatch of the smallest device. It is printed beside the simulated figure and lies well below it, on SKY130 because the kit's mismatch of its smallest devices is about three times what the area law gives.
 
 | kit | edge sigma, simulated | estimate | rise, fall, rise-fall spread | edge sigma the targets tolerate | run |
 |---|---|---|---|---|---|
 | SKY130 | 13.71 ps | 3.87 ps | 9.67, 13.71, 13.59 ps | 44.6 ps | F3, Z7 |
-| IHP SG13G2 | 7.87 ps | 4.59 ps | 7.68, 7.87, 6.42 ps | 90.9 ps | F2, Z8 |
+| IHP SG13G2 | 7.87 ps | 4.59 ps | 7.68, 7.87, 6.42 ps | 95.6 ps | F2, Z8 |
 
 ## Area
 
@@ -217,16 +217,16 @@ Made by runs Z7 and Z8. The adder outline comes from `cinch_tone.cells.adder_lay
 
 | part | SKY130 um2 | IHP SG13G2 um2 |
 |---|---|---|
-| steering adder | 1551 | 1606 |
+| steering adder | 1551 | 1611 |
 | load resistors R1 | 551 | 362 |
 | series resistors R2 | 4265 | 2850 |
 | capacitors C1d | 3469 | 4560 |
 | bias resistor | 3703 | 1799 |
-| bias devices | 935 | 918 |
+| bias devices | 935 | 920 |
 | bias capacitors | 1213 | 1213 |
 | counter, flops, drivers | 963 | 770 |
-| routing | 4162 | 3520 |
-| total | 20812 | 17600 |
+| routing | 4162 | 3522 |
+| total | 20812 | 17608 |
 | design target | 25000 | 25000 |
 | specification | 50000 | 50000 |
 
@@ -236,15 +236,15 @@ A what-if run sizes one split without the search and derives every size that dep
 
 | quantity | 5/8/8/5 (run Z7) | 8/13/13/8 (run W3) |
 |---|---|---|
-| unit source W/L | 1 / 4.8 um | 1 / 3.6 um |
+| unit source W/L | 1 / 4.8 um | 1 / 3.75 um |
 | unit current at tt | 1.9355 uA | 1.1964 uA |
-| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.222%, 2.453% |
+| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.133%, 2.453% |
 | bias current at tt, mirror ratio | 7.742 uA, 1/4 | 7.178 uA, 1/6 |
-| HD3 of 99% of samples at ff_cold | -60.23 dBc | -60.92 dBc |
-| amplitude at tt, ss_hot, ff_cold | 0.3487, 0.2545, 0.4439 Vpp | 0.3510, 0.2565, 0.4466 Vpp |
+| HD3 of 99% of samples at ff_cold | -60.23 dBc | -61.21 dBc |
+| amplitude at tt, ss_hot, ff_cold | 0.3487, 0.2545, 0.4439 Vpp | 0.3509, 0.2564, 0.4465 Vpp |
 | supply current at ff_cold | 0.1424 mA | 0.1390 mA |
 | bias loop margin at tt_low | 104 mV | 127 mV |
-| area | 20812 um2 | 21226 um2 |
+| area | 20812 um2 | 21236 um2 |
 
 The larger split also meets every target, with a shorter unit and more margin in the bias loop, but its adder is larger. The search keeps the first split that meets every target, which on SKY130 is 5/8/8/5.
 
@@ -254,15 +254,16 @@ Made by runs Z7 and Z8.
 
 | constraint | SKY130 | IHP SG13G2 | what it sets |
 |---|---|---|---|
-| HD3 of 99% of samples at the low-RC corner, -60 dBc | -60.23 dBc | -60.18 dBc | the unit size on both kits, and on SKY130 the choice of 5/8/8/5 as the smallest split that meets it |
+| HD3 of 99% of samples at the low-RC corner, -60 dBc | -60.23 dBc | -60.39 dBc | on SKY130 the unit size and the choice of 5/8/8/5 as the smallest split that meets it |
+| minimum unit length of step 4 | not reached, L 4.8 um | reached, L 3.75 um with sigma(dI/I) of 2.387% against a limit of 2.506% | on SG13G2 the unit size |
 | HD9 at the low-RC corner, -47 dBc | -47.28 dBc | -47.23 dBc | the ladder's time constants, aimed at -47.05 dBc without the resistor bodies |
 | C2/C1 at most 0.1 | 0.0998 at ff_cold | 0.0997 at ff_cold | C1d |
 | bias loop headroom, 50 mV | 104 mV at tt_low | 276 mV at ss_hot | on SKY130, the loop's amplifier at the low supply |
 | switch headroom, 50 mV | 448 mV at ss_hot | 49 mV at tt_low with 5/8/8/5, 50.5 mV at ss_hot with 8/13/13/8 | on SG13G2, the split 8/13/13/8 and the bias density, below the crossover |
 
-On SG13G2 the switch headroom now sets the split. With the resistor bodies in the ladder, run Z8 centres 5/8/8/5 at a unit current of 1.9678 uA at tt, above the 1.945 uA of run Z6, and the switch then keeps 49 mV at tt_low, 1 mV short of the target. The tool therefore takes 8/13/13/8, whose switch keeps 50.5 mV at ss_hot and 51.3 mV at tt_low, and whose unit is then sized to the HD3 target. On SKY130 the HD3 target and the bias loop at the low supply bind as before.
+On SG13G2 the switch headroom now sets the split. With the resistor bodies in the ladder, run Z8 centres 5/8/8/5 at a unit current of 1.9678 uA at tt, above the 1.945 uA of run Z6, and the switch then keeps 49 mV at tt_low, 1 mV short of the target. The tool therefore takes 8/13/13/8, whose switch keeps 50.5 mV at ss_hot and 51.3 mV at tt_low. Its smallest drawable unit, W 1 um at the minimum length, already meets the HD3 target with 0.39 dB to spare, so the layout sets the SG13G2 unit and the HD3 target does not bind there. On SKY130 the HD3 target and the bias loop at the low supply bind as before.
 
-The supply current (0.1424 and 0.1082 mA at ff_cold), the area (0.0208 and 0.0176 mm2), the load mismatch (0.27% and 0.25%) and the yield do not bind on either kit.
+The supply current (0.1424 and 0.1081 mA at ff_cold), the area (0.0208 and 0.0176 mm2), the load mismatch (0.27% and 0.25%) and the yield do not bind on either kit.
 
 ## Transistor checks
 
