@@ -3,7 +3,7 @@ Design review
 
 The plan of the generator was reviewed before any design work, by reviewers who had only the requirements and the plan. Each row below is a fault that a review showed with a failing case, the fix now in the plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. Rows U1 to U6 come from checks of the drawn SKY130 generator at commit 7b77710, made from outside the project: every harmonic of the tone bench against the tool, the kit set-up of the tool's simulations against the sign-off's, the Monte Carlo against the yield model, and a new user's run with bad inputs. The runs named in the last column are listed in the sizing guide, section "Transistor checks", except runs K1 and K2, the sign-offs of the SKY130 schematic, which the characterisation report describes.
+Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. Rows U1 to U6 come from checks of the drawn SKY130 generator at commit 7b77710, made from outside the project: every harmonic of the tone bench against the tool, the kit set-up of the tool's simulations against the sign-off's, the Monte Carlo against the yield model, and a new user's run with bad inputs. The runs named in the last column are listed in the sizing guide, section "Transistor checks", except runs K1 to K3, the sign-offs of the SKY130 schematic, which the characterisation report describes.
 
 .. list-table::
    :header-rows: 1
@@ -108,22 +108,22 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - At ss_hot the tone bench's window (1.7 to 2.7 us) opens while the output still drifts, because the bias needs 0.7 to 1 us to start after the 0.2 us ramp. The bench reads HD3 -65.83, HD7 -75.76 and HD2 -65.09 dBc, and the same deck run to 5.7 us reads -69.78, -90.81 and -96.16 dBc.
      - serious
      - The post script prints settling_db, the change of the fundamental from the period before each window to the window's last period, and the rows tone_settled and startup_settled hold it within ±0.01 dB at every corner. Run K1's windows read 0.0138 to 0.735 dB. The tone bench runs seven periods, which a settling study found settled at ss_hot from 3.24 us on. Starting the bias faster was tried in 18 start-up variants and left ff_cold unsettled, so the benches were lengthened instead.
-     - ``tests/test_bench_post.py::test_settling_figures`` (just past and just inside the limit in both senses, and run K1's ss_hot figure), ``tests/test_bench_post.py::test_settling_of_a_drifting_tone_fails``, and the rows of ``signoff run`` (run K2: +0.00034 dB the farthest)
+     - ``tests/test_bench_post.py::test_settling_figures`` (just past and just inside the limit in both senses, and run K1's ss_hot figure), ``tests/test_bench_post.py::test_settling_of_a_drifting_tone_fails``, and the rows of ``signoff run`` (run K3: +0.00034 dB the farthest)
    * - U2
      - The mc window (1.45 to 1.95 us) is not settled either. Without mismatch it reads HD2 -73.6 dBc against -97.5 dBc settled, and two periods later the SFDR sigma of 40 samples falls from 0.076 to 0.011 dB. EN rises with VDD, so the counter starts in a state that mismatch picks.
      - serious
      - The mc bench runs 5.5 periods, and the row mc_settled holds settling_db within ±0.01 dB in every sample. The characterisation report says why the counter is not reset in the mc bench and that any start state reaches the count before the bias settles.
-     - the mc_settled row of ``signoff run`` (run K2: -0.00135 dB the farthest of 40, SFDR sigma 0.011 dB)
+     - the mc_settled row of ``signoff run`` (run K3: -0.00135 dB the farthest of 40, SFDR sigma 0.011 dB)
    * - U3
      - The tool's ngspice runs set no compatibility mode, while the sign-off and the SKY130 kit's own start-up file set ``ngbehavior=hsa``. Under hsa a res_high_po instance with an m carries half the body capacitance (8.99 against 17.97 fF for a 2.85 x 27.68 um segment), and devices on a model bin edge take the other bin, so the unit source's current moves by -0.7% at ss_hot and +1.0% at ff_cold.
      - serious
-     - Every deck of the tool takes its header from one kit set-up and runs in a folder that holds a copy of the kit's own start-up file. The SKY130 corner table, Pelgrom fit, unit-source check and flop Monte Carlo were recorded again, and both kits were sized again (the sizing guide names the runs).
-     - ``tests/test_kit_setup.py``, which runs a resistor segment and the unit source at ss_hot with the tool's set-up and with the kit's spinit placed by the test, and checks that a run without a start-up file differs
+     - Every deck of the tool takes its header from one kit set-up and runs in a folder that holds a copy of the kit's own start-up file. The SKY130 corner table, Pelgrom fit, unit-source check and flop Monte Carlo were recorded again, and both kits were sized again (the sizing guide names the runs). Under the new set-up the bias start-up pull-down of 0.5 um latched the loop off once at ff_cold after a 0.2 us ramp (settled at 1.58 us, where the settling test judges 1.2 to 1.5 us), so it is now 0.48 um wide; at 0.46 um the loop current at ss and -40 °C was still 1.1% off at 1.5 us.
+     - ``tests/test_kit_setup.py``, which runs a resistor segment and the unit source at ss_hot with the tool's set-up and with the kit's spinit placed by the test, and checks that a run without a start-up file differs, and ``tests/test_bias.py::test_cell_settles_after_supply_ramps`` at every corner (ss, -40 °C, 0.2 us ramp, adder switching: 0.86% against 1%, the thinnest margin)
    * - U4
      - The tool's ladder left out each resistor's body capacitance, and its amplitude carried the wiring allowances of the extracted netlist, so the schematic tone bench read 2.2 to 2.5% above the tool and HD3 to HD9 0.13 to 0.45 dB above it.
      - serious
      - The ladder chains every resistor segment with its body capacitance, half at each end, which the corner table now measures. The design file holds a second set of corner predictions without the wiring allowances, for the schematic benches.
-     - ``tests/test_spectrum.py::test_segmented_ladder_against_ngspice``, ``tests/test_sizing.py::test_corner_amplitudes_against_ngspice`` and ``tests/test_benches.py::test_amplitude_against_the_tool``, which holds the tone bench within 0.5% of the tool at tt, ss_hot and ff_cold (run K2: within 0.05%)
+     - ``tests/test_spectrum.py::test_segmented_ladder_against_ngspice``, ``tests/test_sizing.py::test_corner_amplitudes_against_ngspice`` and ``tests/test_benches.py::test_amplitude_against_the_tool``, which holds the tone bench within 0.5% of the tool at tt, ss_hot and ff_cold (run K3: within 0.05%)
    * - U5
      - Against 40 settled samples the yield model's spread is narrower for HD2 (by a factor of about 2) and HD7 (1.5), and its amplitude spread is 0.26% against 2.5%, because it draws no error of the shared bias current and no switch-pair offset.
      - minor
@@ -157,11 +157,11 @@ The steering adder, built on both kits, and the other SKY130 cells are covered a
    * - the bias loop settles after a supply ramp at every corner
      - ``tests/test_bias.py``
    * - tonegen meets THD, amplitude, supply current and start-up on the schematic at tt, ss_hot and ff_cold, the SFDR yield over 40 samples and the bias start-up at ss, -40 °C, with every window settled
-     - the benches of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K2)
+     - the benches of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K3)
    * - the FFT post script reads the figures the spectrum module gives, and refuses a missing or garbled run, a window of the wrong length and a missing threshold
      - ``tests/test_bench_post.py``
    * - the planted faults third_units and skip_retiming fail THD
-     - the faults of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K2), and ``tests/test_faults.py``, which applies both patches to copies
+     - the faults of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K3), and ``tests/test_faults.py``, which applies both patches to copies
    * - a closed p+ guard ring on VSS around every transistor of the adder
      - ``tests/test_guard_ring.py`` on drawn cases, ``tests/test_guard_ring_built.py`` on the built layout and damaged copies of it
    * - DRC, LVS and extraction of the adder

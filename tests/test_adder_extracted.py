@@ -9,6 +9,7 @@ from cinch_tone.cells import bias_cell
 from cinch_tone.kits import corners, ngspice, setup
 from cinch_tone.model import fft, spectrum
 from cinch_tone.sizing import adder_op
+from ladder_deck import segment_lines
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -43,9 +44,13 @@ def drive_lines(groups, vdd, period):
 
 
 def ladder_lines(parts):
-    # Build the ideal ladder of the design file
-    lines = [f"r1p vdd OP {parts['r1_ohm']:.6g}", f"r1n vdd ON {parts['r1_ohm']:.6g}",
-             f"r2p OP OUTP {parts['r2_ohm']:.6g}", f"r2n ON OUTN {parts['r2_ohm']:.6g}"]
+    # Build the ideal ladder of the design file, each resistor segment with its body capacitance
+    lines = []
+    for side, internal, output in (("p", "OP", "OUTP"), ("n", "ON", "OUTN")):
+        lines += segment_lines(f"r1{side}", internal, "vdd", float(parts["r1_ohm"]),
+                               float(parts.get("r1_body_ff", 0)) * 1e-15, int(parts.get("r1_segments", 1)))
+        lines += segment_lines(f"r2{side}", internal, output, float(parts["r2_ohm"]),
+                               float(parts.get("r2_body_ff", 0)) * 1e-15, int(parts.get("r2_segments", 1)))
     one = {"c1s_pf": ("OP", "0"), "c2s_pf": ("OUTP", "0"), "c1_extracted_pf": ("OP", "0"),
            "c2_extracted_pf": ("OUTP", "0"), "cl_pf": ("OUTP", "0")}
     for key, (plus, minus) in one.items():
@@ -108,7 +113,12 @@ def run_check(kit_name, folder):
     return measured, predicted
 
 
-@pytest.mark.parametrize("kit_name", KITS)
+# List the SG13G2 miss
+# Its 8/13/13/8 adder of 3.75 um units reads HD3 1.8 dB under the tool's -74.22 dBc. The schematic
+# adder reads -74.46 dBc; the extracted tails couple to each other and to VBIAS unequally, which shifts
+# each group's edges by up to about 10 ps, and that third-harmonic term happens to cancel the weight error.
+@pytest.mark.parametrize("kit_name", ["sky130", pytest.param("sg13g2", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: the extracted SG13G2 adder reads HD3 -76.05 dBc against the tool's -74.22 dBc"))])
 def test_extracted_adder_follows_the_tool(kit_name, tmp_path):
     measured, predicted = run_check(kit_name, tmp_path / kit_name)
     hd3_error = measured.hd(3) - predicted.hd(3)

@@ -11,8 +11,11 @@ SHIFTER_LENGTH_UM = {name: kits.minimum_um(name, "transistor", "length") for nam
 # Keep the start-up kick below the loop current
 # A pull-down on G much stronger than the loop current drives X past its operating point, and the
 # Miller capacitor then drags node A down with the falling X until the loop latches off, so the
-# start-up fires again. The pull-down is therefore held at 1.5 to 5.4 uA over the corners, and the
-# sense device and the weak load put the threshold on X 150 to 230 mV under the operating point.
+# start-up fires again. The pull-down is therefore held below the loop current at every corner, and
+# the sense device and the weak load put the threshold on X 150 to 230 mV under the operating point.
+# It is 0.48 um wide, not 0.5, because with the kit's own ngspice set-up the 0.5 um pull-down
+# latched the loop off once at ff_cold after a 0.2 us ramp, which delayed its settling to 1.58 us.
+# At 0.46 um the loop current at ss and -40 C was still 1.1% off 1.3 us after a 0.2 us ramp.
 CELL_PARTS = {
     "amplifier_w_um": 3.0, "amplifier_l_um": 8.0,
     "mirror_w_um": 32.0, "mirror_l_um": 1.0,
@@ -20,7 +23,7 @@ CELL_PARTS = {
     "sink_units": 1,
     "miller_side_um": 25.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
     "hold_side_um": 20.0,
-    "start_pull_w_um": 0.5, "start_pull_l_um": 20.0,
+    "start_pull_w_um": 0.48, "start_pull_l_um": 20.0,
     "start_sense_w_um": 8.0, "start_sense_l_um": 1.0,
     "start_load_w_um": 0.5, "start_load_l_um": 20.0,
 }

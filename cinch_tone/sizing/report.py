@@ -3,7 +3,7 @@ import numpy as np
 
 from cinch_tone.cells import logic
 from cinch_tone.kits.corners import CORNER_NAMES, LOW_SUPPLY
-from cinch_tone.model import weights
+from cinch_tone.model import fft, weights
 from cinch_tone.sizing.bias import BIAS_LENGTH_UM
 from cinch_tone.sizing.device_law import crossover_text
 from cinch_tone.sizing.ladder import C1_EXTRACTED_PF, C2_EXTRACTED_PF, LOAD_PF, low_rc_corner
@@ -11,6 +11,14 @@ from cinch_tone.sizing.mismatch import FLOPS, LEVEL, SAMPLES, SEED
 from cinch_tone.sizing.targets import PERCENTILE, progress
 from cinch_tone.sizing.unit_source import DUMMY_RING, UNIT_NF
 from cinch_tone.table import print_table
+
+RESIDUE_DBC = -200.0
+
+
+def harmonic_text(value):
+    # Write a cancelled harmonic as the floor
+    # Under -200 dBc a figure is rounding residue of an exact cancellation and moves with the arithmetic.
+    return number(fft.FLOOR_DBC if value <= RESIDUE_DBC else value, 4)
 
 
 def report(sized, kit_table, specification, targets):
@@ -209,7 +217,7 @@ def design_text(sized, kit_table, command, specification, targets):
         values = sized.corners[name]
         headroom = sized.headroom[name]
         lines += ["", f"[prediction.{name}]", f"vdd = {values['vdd']:g}", f"temp = {values['temp']:g}",
-                  *(f"hd{harmonic}_dbc = {number(values['result'].hd(harmonic), 4)}" for harmonic in (3, 5, 7, 9)),
+                  *(f"hd{harmonic}_dbc = {harmonic_text(values['result'].hd(harmonic))}" for harmonic in (3, 5, 7, 9)),
                   f"thd_db = {number(values['result'].thd_db, 4)}",
                   f"amplitude_vpp = {number(values['result'].amplitude_vpp, 4)}",
                   f"supply_ma = {number(values['supply'] * 1e3, 4)}",
@@ -223,7 +231,7 @@ def design_text(sized, kit_table, command, specification, targets):
     for name in CORNER_NAMES:
         result = sized.corners[name]["schematic"]
         lines += ["", f"[prediction.{name}.schematic]"]
-        lines += [f"hd{harmonic}_dbc = {number(result.hd(harmonic), 4)}" for harmonic in (3, 5, 7, 9)]
+        lines += [f"hd{harmonic}_dbc = {harmonic_text(result.hd(harmonic))}" for harmonic in (3, 5, 7, 9)]
         lines += [f"thd_db = {number(result.thd_db, 4)}",
                   f"amplitude_vpp = {number(result.amplitude_vpp, 4)}"]
     return "\n".join(lines) + "\n"

@@ -45,7 +45,7 @@ miller_side_um = 25
 zero_w_um = 0.69
 zero_l_um = 76
 hold_side_um = 20
-start_pull_w_um = 0.5
+start_pull_w_um = 0.48
 start_pull_l_um = 20
 start_sense_w_um = 8
 start_sense_l_um = 1
@@ -107,7 +107,7 @@ yield_share = 1
 yield_interval = [0.9963, 1]
 spec_yield_share = 1
 spec_yield_interval = [0.9963, 1]
-area_um2 = 21236
+area_um2 = 21235
 hd3_p99_dbc = -61.21
 hd5_p99_dbc = -71.96
 hd7_p99_dbc = -81.34
@@ -116,7 +116,7 @@ hd7_p99_dbc = -81.34
 vdd = 1.8
 temp = 27
 hd3_dbc = -76.39
-hd5_dbc = -276.9
+hd5_dbc = -300
 hd7_dbc = -97.37
 hd9_dbc = -49.77
 thd_db = -49.76
@@ -134,7 +134,7 @@ bias_loop_margin_v = 0.307
 vdd = 1.62
 temp = 27
 hd3_dbc = -76.36
-hd5_dbc = -289.9
+hd5_dbc = -300
 hd7_dbc = -97.33
 hd9_dbc = -49.77
 thd_db = -49.76
@@ -152,7 +152,7 @@ bias_loop_margin_v = 0.127
 vdd = 1.62
 temp = 125
 hd3_dbc = -77.62
-hd5_dbc = -283.7
+hd5_dbc = -300
 hd7_dbc = -99
 hd9_dbc = -51.81
 thd_db = -51.8
@@ -170,7 +170,7 @@ bias_loop_margin_v = 0.247
 vdd = 1.98
 temp = -40
 hd3_dbc = -74.87
-hd5_dbc = -289.7
+hd5_dbc = -300
 hd7_dbc = -95.26
 hd9_dbc = -47.28
 thd_db = -47.28
@@ -186,7 +186,7 @@ bias_loop_margin_v = 0.423
 
 [prediction.tt.schematic]
 hd3_dbc = -75.98
-hd5_dbc = -276.4
+hd5_dbc = -300
 hd7_dbc = -96.82
 hd9_dbc = -49.22
 thd_db = -49.21
@@ -194,7 +194,7 @@ amplitude_vpp = 0.3669
 
 [prediction.tt_low.schematic]
 hd3_dbc = -75.94
-hd5_dbc = -289.4
+hd5_dbc = -300
 hd7_dbc = -96.79
 hd9_dbc = -49.22
 thd_db = -49.21
@@ -202,7 +202,7 @@ amplitude_vpp = 0.3648
 
 [prediction.ss_hot.schematic]
 hd3_dbc = -77.25
-hd5_dbc = -283.3
+hd5_dbc = -300
 hd7_dbc = -98.54
 hd9_dbc = -51.34
 thd_db = -51.33
@@ -210,7 +210,7 @@ amplitude_vpp = 0.2703
 
 [prediction.ff_cold.schematic]
 hd3_dbc = -74.42
-hd5_dbc = -289.1
+hd5_dbc = -300
 hd7_dbc = -94.64
 hd9_dbc = -46.64
 thd_db = -46.63

@@ -262,7 +262,7 @@ C {lab_pin.sym} 1220 -170 0 1 {name=lMSTART2_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -200 0 1 {name=lMSTART2_4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSTART1
 L=20
-W=0.5
+W=0.48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -41,11 +41,11 @@ It refuses the run folder when report.json is missing or garbled, when the folde
 
 A window that opens while the bias is still rising reads its drift as low harmonics. The post script therefore prints `settling_db` for every window, the change of the fundamental from the period before the window to the window's last period (for the startup bench, from the eleventh period after EN to the twelfth). The rows tone_settled, startup_settled and mc_settled of both sign-off configurations hold it within ±0.01 dB at every corner and in every Monte Carlo sample. The bias needs about 0.5 us at tt and 0.9 us at ss_hot after the 0.2 us ramp to start, and the output filter then needs about 0.7 us more, so the tone bench runs seven periods and the mc bench 5.5.
 
-| window | run K1 (tone 5 periods, mc 3.5) | run K2 (tone 7 periods, mc 5.5) |
+| window | run K1 (tone 5 periods, mc 3.5) | run K3 (tone 7 periods, mc 5.5) |
 |---|---|---|
 | tone at tt | fails (0.0138 dB) | +0.00034 dB |
-| tone at ss_hot | fails (0.735 dB) | +0.00024 dB |
-| tone at ff_cold | fails (0.357 dB) | +0.00002 dB |
+| tone at ss_hot | fails (0.735 dB) | +0.00021 dB |
+| tone at ff_cold | fails (0.357 dB) | -0.00009 dB |
 | mc, farthest of 40 samples | 40 of 40 fail (0.075 to 0.709 dB) | -0.00135 dB |
 | startup at every corner | | under 0.00001 dB |
 
@@ -55,21 +55,21 @@ In the mc bench EN rises with VDD, so the counter is never reset and starts in w
 
 ## Results at the corners
 
-Run K2 is `signoff run signoff/tonegen_sky130.toml` on the schematic of tonegen, with the sizes of run Z7 of the sizing guide that `design/sky130.toml` holds, on 8 cores shared with other jobs, in 10 min 44 s. The figures below were printed by `python -m cinch_tone.characterise.tables` from its run folder. Each figure stands beside the tool's prediction for the schematic in `design/sky130.toml`, `[prediction.<corner>.schematic]`, which leaves out the wiring allowances of the extracted netlist. The supply current stands beside `[prediction.<corner>] supply_ma`, which counts the digital part as 1 pF switched at 20 MHz, an allowance that is about 30 uA too high.
+Run K3 is `signoff run signoff/tonegen_sky130.toml` on the schematic of tonegen, with the sizes of run Z7 of the sizing guide that `design/sky130.toml` holds and the 0.48 um start-up pull-down of the bias, on 8 cores, in 7 min 4 s. Run K2, the same with a 0.5 um pull-down, gave the same figures within 0.1 dB and 0.0001 Vpp. The figures below were printed by `python -m cinch_tone.characterise.tables` from its run folder. Each figure stands beside the tool's prediction for the schematic in `design/sky130.toml`, `[prediction.<corner>.schematic]`, which leaves out the wiring allowances of the extracted netlist. The supply current stands beside `[prediction.<corner>] supply_ma`, which counts the digital part as 1 pF switched at 20 MHz, an allowance that is about 30 uA too high.
 
 | quantity | unit | limit | tt | tt tool | ss_hot | ss_hot tool | ff_cold | ff_cold tool |
 |---|---|---|---|---|---|---|---|---|
 | HD2 | dBc | | -85.98 | | -90.13 | | -89.91 | |
 | HD3 | dBc | | -68.16 | -67.99 | -70.06 | -69.72 | -66.03 | -66.03 |
-| HD5 | dBc | | -110.74 | floor | -119.35 | floor | -113.59 | floor |
+| HD5 | dBc | | -110.74 | floor | -119.30 | floor | -113.60 | floor |
 | HD7 | dBc | | -89.08 | -88.83 | -90.55 | -91.00 | -86.20 | -86.25 |
 | HD9 | dBc | | -49.22 | -49.22 | -51.35 | -51.34 | -46.64 | -46.64 |
 | THD | dB | -45 or lower | -49.17 | -49.16 | -51.29 | -51.28 | -46.59 | -46.59 |
 | amplitude | Vpp | 0.2 to 0.6 | 0.3645 | 0.3645 | 0.2682 | 0.2682 | 0.4603 | 0.4603 |
 | supply current | mA | 1 or lower | 0.0857 | 0.1179 | 0.0677 | 0.0963 | 0.1070 | 0.1424 |
-| settling of the window | dB | ±0.01 | +0.00034 | | +0.00024 | | +0.00002 | |
+| settling of the window | dB | ±0.01 | +0.00034 | | +0.00021 | | -0.00009 | |
 | start-up | periods | 10 or fewer | 1 | | 0 | | 1 | |
-| settling of the start-up window | dB | ±0.01 | -0.00000 | | +0.00000 | | -0.00000 | |
+| settling of the start-up window | dB | ±0.01 | +0.00000 | | -0.00000 | | +0.00000 | |
 
 Every row is met on the schematic. The stretch goal of -55 dB THD is missed at every corner, because HD9 from the filter sets THD. The amplitude agrees with the tool within 0.05% and HD9 within 0.01 dB at every corner, since the tool now models each resistor's body capacitance as the kit draws it and starts its runs from the kit's own ngspice start-up file. In run K1 the amplitude read 2.2 to 2.5% above the tool, because the tool's amplitude then carried the wiring allowances of the extracted netlist, which the schematic does not have, and left out the resistor bodies. `tests/test_benches.py` holds the amplitude within 0.5% of the tool at every corner.
 
@@ -81,7 +81,7 @@ The mc bench runs 40 mismatch samples at tt and 1.62 V, with seeds that signoff 
 
 | source | passed | yield | 95% interval | SFDR mean | SFDR sigma | SFDR least | settling, farthest |
 |---|---|---|---|---|---|---|---|
-| run K2 | 40 of 40 | 100% | 91.2 to 100% | 49.21 dBc | 0.011 dB | 49.19 dBc | -0.00135 dB |
+| run K3 | 40 of 40 | 100% | 91.2 to 100% | 49.21 dBc | 0.011 dB | 49.19 dBc | -0.00135 dB |
 | tool | 1000 of 1000 | 100% | 99.6 to 100% | | | | |
 
 The tool's yield lies inside the interval of the simulated one. SFDR is set by HD9 in every sample, so the spread of SFDR says little about mismatch. The study of predicted against simulated yield, with the spread of each harmonic, is not run yet.
@@ -90,26 +90,26 @@ The schematic is simulated from `build/sky130/sim/tonegen.spice`, the netlist th
 
 ## Bias start-up
 
-The bias start-up row (design review case S1) runs at the ss process, -40 °C and 1.62 V, with res and cap high, and must reach 0.95 of the operating point's bias current. Run K2 gives a share of 1.000 (X at 0.748 V at the end of the ramp and at the operating point).
+The bias start-up row (design review case S1) runs at the ss process, -40 °C and 1.62 V, with res and cap high, and must reach 0.95 of the operating point's bias current. Run K3 gives a share of 1.000 (X at 0.748 V at the end of the ramp and at the operating point).
 
 ## Faults
 
 Both faults are planted in a copy of the project, built again, and run through the tone bench at the three corners.
 
-| fault | patch | THD in run K2 | caught by |
+| fault | patch | THD in run K3 | caught by |
 |---|---|---|---|
 | third_units | `tests/faults/third_units.patch` gives the second group 3 of its 8 units | -33.48 to -29.89 dB | spec:thd |
 | skip_retiming | `tests/faults/skip_retiming.patch` feeds phase 3's driver from Q3, the D input of its retiming flop | -27.64 to -24.07 dB | spec:thd |
 
 ## Bench times
 
-These are the elapsed times that ngspice printed in the runs of K2, each run on one core with eight runs in parallel, on a machine that also ran other simulations, so they lie above an unloaded run.
+These are the elapsed times that ngspice printed in the runs of K3, each run on one core with eight runs in parallel.
 
 | bench | runs | simulated | wall time a run, mean | longest | core-seconds |
 |---|---|---|---|---|---|
-| tone | 3 | 3.7 us | 96 s | 104 s | 289 |
-| startup | 3 | 7.01 us | 145 s | 152 s | 435 |
-| mc | 40 | 2.95 us | 74 s | 86 s | 2980 |
-| bias_startup | 1 | 1.1 ms | 11 s | 11 s | 11 |
+| tone | 3 | 3.7 us | 77 s | 82 s | 230 |
+| startup | 3 | 7.01 us | 78 s | 82 s | 234 |
+| mc | 40 | 2.95 us | 52 s | 71 s | 2079 |
+| bias_startup | 1 | 1.1 ms | 8 s | 8 s | 8 |
 
-Run K1, at the old lengths and on a quieter machine, took 148, 281, 1435 and 7 core-seconds for the same benches. The whole `.ci/run` on a clean clone took TWO_CORE_TIME pinned to two cores (`taskset -c 0,1`), and EIGHT_CORE_TIME on the other six cores at the same time.
+Run K1, at the old lengths, took 148, 281, 1435 and 7 core-seconds for the same benches. The whole `.ci/run` on a clean clone took TWO_CORE_TIME pinned to two cores (`taskset -c 0,1`), and EIGHT_CORE_TIME on the other six cores at the same time.

@@ -317,4 +317,4 @@ The adder built from the sizes of runs Z5 and Z6 by `make all` passes DRC, LVS a
 - The digital switched capacitance, the extracted allowance and the area allowances are stated estimates, not simulated. The tool's loop model covers the main loop only. The reference branch, whose MP3 was the tightest device at 96 mV on the sizes of run Z5, is simulated in run B1 but not modelled.
 - On SG13G2 the operating point feeds the reference an ideal loop current, because its bias cell is not drawn yet, so its group errors leave out the PMOS mirror's output error that SKY130 shows (-3%).
 - The switch margin uses 2/(gm/I) as the edge of saturation, which is close to the EKV saturation voltage in moderate inversion. The SG13G2 model's own saturation voltage (vdss of PSP) is larger at these densities. With it, the SG13G2 switch of run Z6 kept about 38 mV at tt_low instead of 51 mV in a scratch ngspice run, which is not part of the sizing step and has not been repeated on the switch of run Z8. On SG13G2 the margin is thin because the switch gate swings to VDD and the kit's low VT leaves little between VGS - Vdsat and the load-node drop.
-- The bias loop is conditionally stable: a kick much larger than the loop current can latch it off, and the start-up then restarts it. The start-up pull-down is therefore kept below the loop current at every corner (run B1).
+- The bias loop is conditionally stable: a kick much larger than the loop current can latch it off, and the start-up then restarts it. The start-up pull-down is therefore kept below the loop current at every corner (run B1). Under the kit's own start-up settings the 0.5 um pull-down still latched the loop off once at ff_cold after a 0.2 us ramp, so it is now 0.48 um wide. `tests/test_bias.py::test_cell_settles_after_supply_ramps` then passes every case, with the loop current at ss and -40 °C, 1.3 us after a 0.2 us ramp with the adder switching, 0.86% off its operating point against the test's 1%, the thinnest of its margins.
