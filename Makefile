@@ -80,7 +80,8 @@ build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_
 	test -s $@
 
 # Extract the adder with its capacitances for the transistor check
-build/%/steering_adder.pex.spice: build/%/steering_adder.gds layout/extract.tcl
+# A static pattern keeps make from taking the cell netlist rule for this file on a clean tree.
+$(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice): build/%/steering_adder.pex.spice: build/%/steering_adder.gds layout/extract.tcl
 	cd build/$* && PDK=$(PDK_$*) CINCH_GDS=steering_adder.gds CINCH_CELL=steering_adder \
 	    magic -dnull -noconsole -rcfile $(MAGICRC_$*) ../../layout/extract.tcl > steering_adder.extract.log 2>&1 \
 	    || { tail -20 steering_adder.extract.log; exit 1; }
