@@ -43,7 +43,7 @@ Every part of the statement of work that is not built yet is listed in `signoff/
 | Magic | layout, with the kit's device generators |
 | KLayout (Python module `klayout`) | the guard ring check and the adder size test |
 | Netgen | used by `signoff` for LVS |
-| ngspice | used by `signoff` for simulation, by the `pelgrom`, `corners` and `size` subcommands, and by the tests of the built cells |
+| ngspice | used by `signoff` for simulation, by the `pelgrom`, `corners` and `size` subcommands, and by the tests of the built cells; every run of the tool starts from the kit's own ngspice start-up file, as the sign-off's do (see `doc/sizing.md`, Kit set-up) |
 | `signoff` | the project's sign-off, installed on the machine |
 | SKY130 and IHP SG13G2 | process kits under `PDK_ROOT` |
 
@@ -63,7 +63,7 @@ This command installs the Python packages and runs the tests, printing each test
 make setup test
 ```
 
-`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias, the counter, the flop and driver timing, and the tone bench's supply current against its hand sum) and prints `signoff/pending`.
+`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias, the counter, the flop and driver timing, the tone bench's amplitude and harmonics at tt, ss_hot and ff_cold against the tool, and its supply current against a hand sum) and prints `signoff/pending`.
 
 Every make target and the post script `benches/fft.py` import the package of their own checkout, whatever is installed, so two clones on one machine never run each other's code. The `cinch-tone` command, though, runs the package that `make setup` installed last. To keep two clones apart, give each its own virtual environment:
 
