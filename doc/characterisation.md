@@ -112,4 +112,19 @@ These are the elapsed times that ngspice printed in the runs of K3, each run on 
 | mc | 40 | 2.95 us | 52 s | 71 s | 2079 |
 | bias_startup | 1 | 1.1 ms | 8 s | 8 s | 8 |
 
-Run K1, at the old lengths, took 148, 281, 1435 and 7 core-seconds for the same benches. The whole `.ci/run` on a clean clone took TWO_CORE_TIME pinned to two cores (`taskset -c 0,1`), and EIGHT_CORE_TIME on the other six cores at the same time.
+Run K1, at the old lengths, took 148, 281, 1435 and 7 core-seconds for the same benches.
+
+## CI time
+
+Run CI2 is `.ci/run` on a clean clone of commit 6604a3f with an empty HOME, pinned to two cores (`taskset -c 0,1`), while run CI6 ran the same clone's twin on the other six cores. Both ended with status 0. The step times are read from the lines that `.ci/run` prints.
+
+| step | run CI2, two cores | run CI6, six cores |
+|---|---|---|
+| install and unit tests | 163 s | 164 s |
+| build of every netlist and layout | 8 s | 9 s |
+| built tests | 593 s | 465 s |
+| sign-off of SKY130, with its benches and faults | 1203 s | 562 s |
+| sign-off of SG13G2 | 18 s | 19 s |
+| whole run | 1985 s (33 min 5 s) | 1219 s (20 min 19 s) |
+
+The two-core run stays inside the 60 minutes that CI allows with the SKY130 schematic benches and the SG13G2 adder. The extracted netlists and the SG13G2 benches will add to it.
