@@ -107,7 +107,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
    * - U1
      - At ss_hot the tone bench's window (1.7 to 2.7 us) opens while the output still drifts, because the bias needs 0.7 to 1 us to start after the 0.2 us ramp. The bench reads HD3 -65.83, HD7 -75.76 and HD2 -65.09 dBc, and the same deck run to 5.7 us reads -69.78, -90.81 and -96.16 dBc.
      - serious
-     - The post script prints settling_db, the change of the fundamental from the period before each window to the window's last period, and the rows tone_settled and startup_settled hold it within ±0.01 dB at every corner. Run K1's windows read 0.0138 to 0.735 dB. The tone bench runs seven periods, which a settling study found settled at ss_hot from 3.24 us on. Starting the bias faster was tried in 18 start-up variants and left ff_cold unsettled, so the benches were lengthened instead.
+     - The post script prints settling_db, the change of the fundamental from the period before each window to the window's last period, and the rows tone_settled and startup_settled hold it within ±0.01 dB at every corner. Run K1's windows read 0.0138 to 0.735 dB. The tone bench runs seven periods, which run ST1 of the characterisation report found settled at ss_hot from 3.24 us on. Starting the bias faster was tried in 18 start-up variants in run ST1 and left ff_cold unsettled, so the benches were lengthened instead.
      - ``tests/test_bench_post.py::test_settling_figures`` (just past and just inside the limit in both senses, and run K1's ss_hot figure), ``tests/test_bench_post.py::test_settling_of_a_drifting_tone_fails``, and the rows of ``signoff run`` (run K3: +0.00034 dB the farthest)
    * - U2
      - The mc window (1.45 to 1.95 us) is not settled either. Without mismatch it reads HD2 -73.6 dBc against -97.5 dBc settled, and two periods later the SFDR sigma of 40 samples falls from 0.076 to 0.011 dB. EN rises with VDD, so the counter starts in a state that mismatch picks.

@@ -39,7 +39,7 @@ It refuses the run folder when report.json is missing or garbled, when the folde
 
 ## Settled windows
 
-A window that opens while the bias is still rising reads its drift as low harmonics. The post script therefore prints `settling_db` for every window, the change of the fundamental from the period before the window to the window's last period (for the startup bench, from the eleventh period after EN to the twelfth). The rows tone_settled, startup_settled and mc_settled of both sign-off configurations hold it within ±0.01 dB at every corner and in every Monte Carlo sample. The bias needs about 0.5 us at tt and 0.9 us at ss_hot after the 0.2 us ramp to start, and the output filter then needs about 0.7 us more, so the tone bench runs seven periods and the mc bench 5.5.
+A window that opens while the bias is still rising reads its drift as low harmonics. The post script therefore prints `settling_db` for every window, the change of the fundamental from the period before the window to the window's last period (for the startup bench, from the eleventh period after EN to the twelfth). The rows tone_settled, startup_settled and mc_settled of both sign-off configurations hold it within ±0.01 dB at every corner and in every Monte Carlo sample. In run ST1, a settling study that ran the decks of run K1 again at longer lengths with the earlier 0.5 um start-up pull-down of the bias, the bias reached 90% of its current about 0.5 us after the 0.2 us ramp at tt and 0.9 us at ss_hot, and the output filter then needed about 0.7 us more. The tone bench therefore runs seven periods and the mc bench 5.5.
 
 | window | run K1 (tone 5 periods, mc 3.5) | run K3 (tone 7 periods, mc 5.5) |
 |---|---|---|
@@ -49,9 +49,9 @@ A window that opens while the bias is still rising reads its drift as low harmon
 | mc, farthest of 40 samples | 40 of 40 fail (0.075 to 0.709 dB) | -0.00135 dB |
 | startup at every corner | | under 0.00001 dB |
 
-The run K1 figures come from a settling study that ran the decks of run K1 again and computed the same figure. In the longer runs HD3 at ss_hot falls from -65.83 to -70.06 dBc and HD2 from -65.09 to -90.13 dBc, and the SFDR sigma of the 40 samples from 0.080 to 0.011 dB.
+The run K1 column gives the magnitudes that run ST1 computed with the same figure on run K1's decks. From run K1 to run K3, HD3 at ss_hot falls from -65.83 to -70.06 dBc and HD2 from -65.09 to -90.13 dBc, and the SFDR sigma of the 40 samples from 0.080 to 0.011 dB.
 
-In the mc bench EN rises with VDD, so the counter is never reset and starts in whatever state the supply ramp and each sample's mismatch leave it. The bench does this on purpose, because it exercises the counter's recovery from an illegal state and the bias start-up in every sample. The first stage returns every illegal state to the count within ten clocks (0.5 us, run C1 of the sizing guide), which is before the bias settles at about 0.9 us, so the window from 2.45 us does not depend on the start state. In the settling study one of four samples started in an illegal state and was counting by 0.445 us.
+In the mc bench EN rises with VDD, so the counter is never reset and starts in whatever state the supply ramp and each sample's mismatch leave it. The bench does this on purpose, because it exercises the counter's recovery from an illegal state and the bias start-up in every sample. The first stage returns every illegal state to the count within ten clocks (0.5 us, run C1 of the sizing guide), which is before the bias settles at about 0.9 us, so the window from 2.45 us does not depend on the start state. In run ST1 one of four mc samples started in an illegal state and was counting by 0.445 us.
 
 ## Results at the corners
 
