@@ -16,15 +16,14 @@ PDK_sg13g2 := ihp-sg13g2
 
 # Cells with a schematic on each kit
 CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
-CELLS_sg13g2 := steering_adder
+CELLS_sg13g2 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 
 # Cells that signoff simulates before they have a layout
 SIMULATED_sky130 := tonegen
-SIMULATED_sg13g2 :=
+SIMULATED_sg13g2 := tonegen
 
-# Testbenches on each kit
-BENCHES_sky130 := tone startup mc bias_startup
-BENCHES_sg13g2 :=
+# Testbenches, shared by both kits
+BENCHES := tone startup mc bias_startup
 WRITER := cinch_tone/cells/schematic.py cinch_tone/cells/placement.py cinch_tone/design.py
 
 .PHONY: all setup netlist benches layout extract test check-built signoff clean
@@ -38,7 +37,7 @@ setup:
 netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice) \
 	$(foreach cell,$(SIMULATED_$(kit)),build/$(kit)/sim/$(cell).spice)) benches
 
-benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES_$(kit)),build/$(kit)/benches/$(bench).spice))
+benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES),build/$(kit)/benches/$(bench).spice))
 
 layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds)
 
@@ -63,7 +62,7 @@ build/$(1)/sim/%.spice: build/$(1)/xschem/written cinch_tone/cells/netlist.py
 	$(PYTHON) -m cinch_tone.cells.netlist $(1) build/$(1)/xschem/$$*.sch --folder build/$(1)/sim
 
 # Netlist each testbench as a plain deck, leaving the cells to signoff
-build/$(1)/benches/%.spice: benches/$(1)/%.sch build/$(1)/xschem/written cinch_tone/cells/netlist.py
+build/$(1)/benches/%.spice: benches/%.sch build/$(1)/xschem/written cinch_tone/cells/netlist.py
 	$(PYTHON) -m cinch_tone.cells.netlist $(1) $$< --folder build/$(1)/benches --bench $(CURDIR)/build/$(1)/xschem
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_netlists,$(kit))))

@@ -15,6 +15,8 @@ FACTS = {
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
         "resistor": "sky130_fd_pr__res_high_po",
+        "capacitor": "sky130_fd_pr__cap_mim_m3_1",
+        "probe": {"prefix": "m", "current": "id", "vdsat": "vdsat"},
         "minimum_um": {"transistor": {"width": 0.42, "length": 0.15},
                        "resistor": {"width": 0.35, "length": 0.5},
                        "capacitor": {"width": 2.0, "length": 2.0}},
@@ -28,6 +30,8 @@ FACTS = {
         "nmos": "sg13_lv_nmos",
         "pmos": "sg13_lv_pmos",
         "resistor": "rppd",
+        "capacitor": "cap_cmim",
+        "probe": {"prefix": "n", "current": "ids", "vdsat": "vdss"},
         "minimum_um": {"transistor": {"width": 0.15, "length": 0.13},
                        "resistor": {"width": 0.5, "length": 0.5},
                        "capacitor": {"width": 2.0, "length": 2.0}},
@@ -41,6 +45,13 @@ def check(name, error_class):
     if not isinstance(name, str) or name not in NAMES:
         raise error_class(f"unknown kit {name!r}; the kits are {', '.join(NAMES)}")
     return name
+
+
+def probe_name(name, path, polarity):
+    # Name a transistor's inner device for @ probes
+    # path is the dotted instance path, xb.xmamp for instance; the kits' subcircuits hold one device each.
+    prefix = FACTS[name]["probe"]["prefix"]
+    return f"{prefix}.{path}.{prefix}{FACTS[name][polarity]}"
 
 
 def title(name):

@@ -35,9 +35,19 @@ def test_replica_takes_the_switch_density():
     assert bias_cell.instance_sizes(sizes)["MREP"]["W"] == pytest.approx(expected)
 
 
-def test_schematic_refuses_another_kit():
-    with pytest.raises(SizingError, match="not a SKY130 design"):
-        bias_cell.design_sizes(ROOT / "design" / "sg13g2.toml")
+def test_sg13g2_cell_takes_its_kit_devices():
+    sizes = bias_cell.design_sizes(ROOT / "design" / "sg13g2.toml")
+    text = bias_cell.schematic_text(sizes, "sg13g2")
+    print(f"bias: {text.count('sg13g2_pr/')} SG13G2 devices, shifter {sizes['shifter_w_um']:g}/{sizes['shifter_l_um']:g} um")
+    assert "sky130" not in text and text.count("{sg13g2_pr/rppd.sym}") == 2 and "body=VSS" in text
+    assert text.count("{sg13g2_pr/cap_cmim.sym}") == 2 and "lRBIAS_bulk" not in text
+    assert (sizes["shifter_w_um"], sizes["shifter_l_um"], sizes["shifter_fingers"]) == (0.5, 4.0, 1)
+    assert bias_cell.cell_parts("sky130")["shifter_w_um"] == 20.0
+
+
+def test_schematic_refuses_an_unknown_kit():
+    with pytest.raises(SizingError, match="unknown kit 'nokit'"):
+        bias_cell.schematic_text(bias_cell.design_sizes(DESIGN), "nokit")
 
 
 @pytest.mark.parametrize("key", ["reference_units", "shifter_l_um"])
@@ -109,7 +119,7 @@ def test_model_agrees_with_simulation(tmp_path):
     sizes = bias_cell.design_sizes(DESIGN)
     schematic = tmp_path / "bias.sch"
     schematic.write_text(bias_cell.schematic_text(sizes))
-    cell = bias_bench.subcircuit(bias_bench.netlist_cell(schematic, tmp_path))
+    cell = bias_bench.subcircuit(bias_bench.netlist_cell("sky130", schematic, tmp_path))
     point = bias_bench.operating_point(kit, corner, cell, sizes, design.load(DESIGN)["adder"], tmp_path / "op")
     predicted = bias_bench.predict(DESIGN, tmp_path / "model")
     current = predicted.currents["tt_low"] / point["loop_current"] - 1
@@ -200,7 +210,7 @@ def test_cell_settles_after_supply_ramps(tmp_path):
     loaded = design.load(DESIGN)
     schematic = tmp_path / "bias.sch"
     schematic.write_text(bias_cell.schematic_text(sizes))
-    cell = bias_bench.subcircuit(bias_bench.netlist_cell(schematic, tmp_path))
+    cell = bias_bench.subcircuit(bias_bench.netlist_cell("sky130", schematic, tmp_path))
     results = bias_bench.settling_table(kit, specified, cell, sizes, loaded["adder"],
                                         float(loaded["filter"]["r1_ohm"]), tmp_path)
     bias_bench.report(bias_bench.settling_rows(results), bias_bench.SETTLING_HEADER)
@@ -233,7 +243,7 @@ def netlist_devices(text):
 def test_sizing_deck_draws_the_schematic(tmp_path):
     # Hold the sizing step's subcircuit to the xschem netlist of the committed cell
     kit = corners.kit_setup("sky130")
-    drawn = netlist_devices(bias_bench.netlist_cell(ROOT / "xschem" / "sky130" / "bias.sch", tmp_path))
+    drawn = netlist_devices(bias_bench.netlist_cell("sky130", ROOT / "xschem" / "sky130" / "bias.sch", tmp_path))
     modelled = netlist_devices("\n".join(bias_cell.spice_lines(kit, bias_cell.design_sizes(DESIGN))))
     print(f"bias: {len(drawn)} instances drawn, {len(modelled)} in the sizing deck")
     assert sorted(drawn) == sorted(modelled)

@@ -7,8 +7,7 @@ import pytest
 from cinch_tone.cells import logic
 from cinch_tone.characterise import flop_timing
 
-KIT = "sky130"
-VDD = 1.8
+KITS = ("sky130", "sg13g2")
 WORKERS = 3
 
 # Hold RN low over the first two clock edges
@@ -71,26 +70,28 @@ def test_garbled_sample_fails():
         logic.recovery_clocks([logic.LEGAL[0]])
 
 
-def run_state(netlist, state, work, reset_ns=None):
-    # Run one illegal start
-    kit = flop_timing.kit_setup(KIT)
-    deck = logic.counter_deck(kit, netlist, state, VDD, reset_ns=reset_ns)
+def run_state(kit_name, netlist, state, work, reset_ns=None):
+    # Run one illegal start at the kit's typical supply
+    kit = flop_timing.kit_setup(kit_name)
+    vdd = kit["supply"]
+    deck = logic.counter_deck(kit, netlist, state, vdd, reset_ns=reset_ns)
     raw = flop_timing.run_ngspice(kit, work / f"{logic.state_text(state)}_{'reset' if reset_ns else 'run'}", deck)
     time_points, vectors = flop_timing.read_vectors(raw, [f"v(q{stage})" for stage in range(1, 6)])
-    states = logic.sampled_states(time_points, vectors, VDD)
+    states = logic.sampled_states(time_points, vectors, vdd)
     return states, logic.recovery_clocks(states)
 
 
-@pytest.fixture(scope="module")
-def recoveries(tmp_path_factory):
+@pytest.fixture(scope="module", params=KITS)
+def recoveries(request, tmp_path_factory):
     # Netlist the counter and run the 22 starts, three at a time
-    work = tmp_path_factory.mktemp("counter")
-    netlist = flop_timing.netlist_cell(KIT, "johnson_counter", work / "netlist")
+    kit_name = request.param
+    work = tmp_path_factory.mktemp(f"counter_{kit_name}")
+    netlist = flop_timing.netlist_cell(kit_name, "johnson_counter", work / "netlist")
     started = time.monotonic()
-    results = {}
+    results = {"kit": kit_name}
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(run_state, netlist, state, work): state for state in ILLEGAL}
-        futures[pool.submit(run_state, netlist, RESET_START, work, RESET_NS)] = "reset"
+        futures = {pool.submit(run_state, kit_name, netlist, state, work): state for state in ILLEGAL}
+        futures[pool.submit(run_state, kit_name, netlist, RESET_START, work, RESET_NS)] = "reset"
         for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
             state = futures[future]
             try:
@@ -98,7 +99,8 @@ def recoveries(tmp_path_factory):
             except (flop_timing.TimingError, logic.LogicError) as error:
                 results[state] = error
             name = state if state == "reset" else logic.state_text(state)
-            print(f"counter: {count}/{len(futures)} {name} done at {time.monotonic() - started:.0f} s", flush=True)
+            print(f"counter {kit_name}: {count}/{len(futures)} {name} done at {time.monotonic() - started:.0f} s",
+                  flush=True)
     return results
 
 
@@ -112,9 +114,10 @@ def test_transistor_counter_recovers(recoveries, state):
     assert states[0] == state, f"the run started in {logic.state_text(states[0])}, not in the state set by .ic"
     sequence = " ".join(logic.state_text(sample) for sample in states)
     expected = logic.clocks_to_legal(state)
-    print(f"{logic.state_text(state)}: {sequence}; recovered after {clocks} clocks, logic model {expected}")
+    print(f"{recoveries['kit']} {logic.state_text(state)}: {sequence}; recovered after {clocks} clocks, "
+          f"logic model {expected}")
     assert clocks is not None and clocks <= logic.RECOVERY_CLOCKS, (
-        f"{logic.state_text(state)} at tt {VDD} V: not in the count after {logic.RECOVERY_CLOCKS} clocks ({sequence})")
+        f"{logic.state_text(state)} on {recoveries['kit']} at tt: not in the count after {logic.RECOVERY_CLOCKS} clocks ({sequence})")
     assert clocks == expected
 
 
@@ -125,6 +128,6 @@ def test_reset_holds_the_counter_and_releases_it_in_order(recoveries):
         pytest.fail(f"the reset run failed: {result}")
     states, _ = result
     sequence = " ".join(logic.state_text(sample) for sample in states)
-    print(f"RN low until {RESET_NS:g} ns from {logic.state_text(RESET_START)}: {sequence}")
+    print(f"{recoveries['kit']}: RN low until {RESET_NS:g} ns from {logic.state_text(RESET_START)}: {sequence}")
     assert states[:3] == [logic.LEGAL[0]] * 3
     assert states[3:] == [logic.LEGAL[index % 10] for index in range(1, len(states) - 2)]

@@ -49,13 +49,27 @@ def test_third_units_follows_the_committed_design(tmp_path):
     copy.mkdir(parents=True)
     shutil.copy(FAULTS / "make_third_units.py", copy)
     (tmp_path / "design").mkdir()
-    shutil.copy(ROOT / "design" / "sky130.toml", tmp_path / "design")
+    for kit in ("sky130", "sg13g2"):
+        shutil.copy(ROOT / "design" / f"{kit}.toml", tmp_path / "design")
     shutil.copytree(ROOT / "cinch_tone", tmp_path / "cinch_tone", ignore=shutil.ignore_patterns("__pycache__"))
     done = subprocess.run([sys.executable, str(copy / "make_third_units.py")], capture_output=True, text=True)
     print(done.stdout, done.stderr)
     assert done.returncode == 0
-    assert (copy / "third_units.patch").read_text() == (FAULTS / "third_units.patch").read_text(), \
-        "run python3 tests/faults/make_third_units.py"
+    for patch in ("third_units.patch", "third_units_sg13g2.patch"):
+        assert (copy / patch).read_text() == (FAULTS / patch).read_text(), "run python3 tests/faults/make_third_units.py"
+
+
+def test_sg13g2_third_units_applies_and_the_writer_accepts_it(tmp_path):
+    folder = applied(tmp_path, "third_units_sg13g2.patch", ["design/sg13g2.toml"])
+    found = schematic.check_follows_allocation(folder / "design" / "sg13g2.toml")
+    print(f"faults: SG13G2 8/5/13/8 predicts THD {found.thd_db:.2f} dB")
+    assert found.thd_db > -45
+
+
+def test_sg13g2_skip_retiming_applies(tmp_path):
+    folder = applied(tmp_path, "skip_retiming_sg13g2.patch", ["xschem/sg13g2/tonegen.sch"])
+    text = (folder / "xschem" / "sg13g2" / "tonegen.sch").read_text()
+    assert "name=lxdriver3_IN sig_type=std_logic lab=Q3" in text
 
 
 def test_skip_retiming_applies(tmp_path):

@@ -184,9 +184,9 @@ def test_driver_figures_need_two_widths():
 
 
 @pytest.mark.built
-@pytest.mark.parametrize("vdd", [1.8, 1.62])
-def test_driver_crosses_high(tmp_path, vdd):
-    edges = flop_timing.driver_timing("sky130", vdd, tmp_path)
+@pytest.mark.parametrize("kit_name, vdd", [("sky130", 1.8), ("sky130", 1.62), ("sg13g2", 1.2), ("sg13g2", 1.08)])
+def test_driver_crosses_high(tmp_path, kit_name, vdd):
+    edges = flop_timing.driver_timing(kit_name, vdd, tmp_path)
     flop_timing.driver_report({vdd: edges})
     difference = flop_timing.group_delay_difference(edges)
     print(f"{vdd} V: the widest pair later than the narrowest by {difference['rising']:.1f} ps (rising IN), "

@@ -19,10 +19,10 @@ tran 0.1n 2.7u
 
 
 def test_bench_deck_keeps_the_testbench_only():
-    deck = netlist.bench_deck(BENCH, "benches/sky130/tone.sch")
+    deck = netlist.bench_deck(BENCH, "benches/tone.sch")
     lines = deck.splitlines()
     print(deck)
-    assert lines[0] == "* tone testbench of tonegen, netlisted by xschem from benches/sky130/tone.sch"
+    assert lines[0] == "* tone testbench of tonegen, netlisted by xschem from benches/tone.sch"
     assert lines[1:-1] == BENCH.splitlines()[1:8]
     assert lines[-1] == ".end"
     assert ".subckt tonegen" not in deck
@@ -35,7 +35,7 @@ def test_bench_deck_keeps_the_testbench_only():
 ])
 def test_bench_deck_refuses_a_broken_netlist(text, message):
     with pytest.raises(schematic.SchematicError, match=message):
-        netlist.bench_deck(text, "benches/sky130/tone.sch")
+        netlist.bench_deck(text, "benches/tone.sch")
 
 
 def test_missing_schematic_fails(tmp_path, capsys):

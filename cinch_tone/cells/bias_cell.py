@@ -2,11 +2,13 @@
 from cinch_tone import design as design_file
 from cinch_tone import kit as kits
 from cinch_tone.design import SizingError
+from cinch_tone.kits import ngspice
 
 # Set the drawn cell
-# The level shifter runs at the kit's shortest L because its short-channel threshold is about 80 mV
-# below that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no current.
-SHIFTER_LENGTH_UM = {name: kits.minimum_um(name, "transistor", "length") for name in kits.NAMES}
+# The SKY130 level shifter runs at the kit's shortest L because its short-channel threshold is about
+# 80 mV below that of a long device, which the reference branch needs at 1.62 V. Its threshold sets no
+# current.
+SHIFTER_LENGTH_UM = {"sky130": kits.minimum_um("sky130", "transistor", "length"), "sg13g2": 4.0}
 
 # Keep the start-up kick below the loop current
 # A pull-down on G much stronger than the loop current drives X past its operating point, and the
@@ -27,6 +29,18 @@ CELL_PARTS = {
     "start_sense_w_um": 8.0, "start_sense_l_um": 1.0,
     "start_load_w_um": 0.5, "start_load_l_um": 20.0,
 }
+
+# Raise DTOP on SG13G2
+# Its units hold VBIAS near 0.37 V, so a wide short shifter leaves DTOP near 0.6 V and the replica in
+# triode. A narrow 4 um shifter lifts DTOP to about 0.85 V, which keeps MP3 and the replica 50 mV from
+# triode at tt_low and ss_hot. Because DTOP does not follow the supply, the replica still enters triode
+# at ff_cold, where the supply is 1.32 V.
+KIT_PARTS = {"sg13g2": {"shifter_w_um": 0.5, "shifter_fingers": 1}}
+
+
+def cell_parts(kit_name):
+    return dict(CELL_PARTS, **KIT_PARTS.get(kit_name, {}))
+
 
 # Map instances to size keys
 # Each entry gives the design-file keys of W, L and the count (mult, MF or segments); the
@@ -78,22 +92,57 @@ PINS = {
     "res": ((0, -30, 1), (0, 30, 1), (-20, 0, 0)),
     "cap": ((0, -30, 1), (0, 30, 1)),
 }
-SYMBOLS = {"nfet": "sky130_fd_pr/nfet_01v8.sym", "pfet": "sky130_fd_pr/pfet_01v8.sym",
-           "res": "sky130_fd_pr/res_high_po.sym", "cap": "sky130_fd_pr/cap_mim_m3_1.sym"}
+
+# Name each kit's symbols
+# The SG13G2 resistor has no bulk pin; its body attribute names the net.
+SYMBOLS = {
+    "sky130": {"nfet": "sky130_fd_pr/nfet_01v8.sym", "pfet": "sky130_fd_pr/pfet_01v8.sym",
+               "res": "sky130_fd_pr/res_high_po.sym", "cap": "sky130_fd_pr/cap_mim_m3_1.sym"},
+    "sg13g2": {"nfet": "sg13g2_pr/sg13_lv_nmos.sym", "pfet": "sg13g2_pr/sg13_lv_pmos.sym",
+               "res": "sg13g2_pr/rppd.sym", "cap": "sg13g2_pr/cap_cmim.sym"},
+}
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("opin", "VBIAS")]
+
+# Group the devices for headroom
+# The reference branch holds the reference units' drain at the switch tails' voltage.
+LOOP_DEVICES = ("MBIAS", "MAMP", "MP0", "MP1", "MP2", "MP3", "MREP", "MREF", "MSHIFT", "MSINK")
+REFERENCE_DEVICES = ("MP3", "MREP", "MREF", "MSHIFT", "MSINK")
+START_DEVICES = ("MSTART1", "MSTART2", "MSTART3")
+PMOS = ("MP0", "MP1", "MP2", "MP3", "MSTART3")
+
+
+def probe_name(kit_name, instance, cell="xb"):
+    return kits.probe_name(kit_name, f"{cell}.x{instance.lower()}", "pmos" if instance in PMOS else "nmos")
 
 
 def number(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
-def transistor_text(name, kind, size):
+def transistor_text(name, kind, size, kit="sky130"):
+    if kit == "sg13g2":
+        model = "sg13_lv_nmos" if kind == "nfet" else "sg13_lv_pmos"
+        return (f"name={name}\nl={number(size['L'])}u\nw={number(size['W'])}u\nng=1\nm={number(size['mult'])}\n"
+                f"model={model}\nspiceprefix=X\n")
     model = "nfet_01v8" if kind == "nfet" else "pfet_01v8"
     return (f"name={name}\nL={number(size['L'])}\nW={number(size['W'])}\nnf=1\nmult={number(size['mult'])}\n"
             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\n"
             f"model={model}\nspiceprefix=X\n")
+
+
+def resistor_text(label, size, body, kit="sky130"):
+    if kit == "sg13g2":
+        return (f"name={label}\nw={number(size['W'])}u\nl={number(size['L'])}u\nmodel=rppd\nbody={body}\n"
+                "spiceprefix=X\nb=0\nm=1\n")
+    return f"name={label}\nW={number(size['W'])}\nL={number(size['L'])}\nmodel=res_high_po\nspiceprefix=X\nmult=1\n"
+
+
+def capacitor_text(name, size, kit="sky130"):
+    if kit == "sg13g2":
+        return f"name={name}\nmodel=cap_cmim\nw={number(size['W'])}u\nl={number(size['L'])}u\nm=1\nspiceprefix=X\n"
+    return f"name={name}\nmodel=cap_mim_m3_1\nW={number(size['W'])}\nL={number(size['L'])}\nMF=1\nspiceprefix=X\n"
 
 
 def resistor_nets(name, size, nets):
@@ -108,7 +157,8 @@ def resistor_nets(name, size, nets):
     return f"{name}[{segments - 1}:0]", (f"{nets[0]},{inner}", f"{inner},{nets[1]}", nets[2])
 
 
-def schematic_text(sizes):
+def schematic_text(sizes, kit="sky130"):
+    kits.check(kit, SizingError)
     instances = instance_sizes(sizes)
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {Bias: VGS of MBIAS across RBIAS, mirrored into a reference held at the switch tails' voltage} "
@@ -118,15 +168,18 @@ def schematic_text(sizes):
     for name, kind, x, y, nets in DEVICES:
         size = instances[name]
         label = name
+        pins = PINS[kind]
         if kind in ("nfet", "pfet"):
-            body = transistor_text(name, kind, size)
+            body = transistor_text(name, kind, size, kit)
         elif kind == "res":
             label, nets = resistor_nets(name, size, nets)
-            body = f"name={label}\nW={number(size['W'])}\nL={number(size['L'])}\nmodel=res_high_po\nspiceprefix=X\nmult=1\n"
+            body = resistor_text(label, size, nets[2], kit)
+            if kit == "sg13g2":
+                pins = pins[:2]
         else:
-            body = f"name={name}\nmodel=cap_mim_m3_1\nW={number(size['W'])}\nL={number(size['L'])}\nMF=1\nspiceprefix=X\n"
-        lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{body}}}")
-        for index, ((dx, dy, flip), net) in enumerate(zip(PINS[kind], nets), start=1):
+            body = capacitor_text(name, size, kit)
+        lines.append(f"C {{{SYMBOLS[kit][kind]}}} {x} {y} 0 0 {{{body}}}")
+        for index, ((dx, dy, flip), net) in enumerate(zip(pins, nets), start=1):
             suffix = ("top", "bottom", "bulk")[index - 1] if kind == "res" else index
             lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{name}_{suffix} "
                          f"sig_type=std_logic lab={net}}}")
@@ -137,8 +190,7 @@ def schematic_text(sizes):
 
 def design_sizes(design_path):
     design = design_file.load(design_path)
-    if design_file.kit_name(design) != "sky130":
-        raise SizingError(f"{design_path} is not a SKY130 design; the bias cell is drawn for SKY130 only")
+    design_file.kit_name(design)
     for table in ("bias", "adder"):
         if not isinstance(design.get(table), dict):
             raise SizingError(f"{design_path} has no [{table}] table")
@@ -148,25 +200,28 @@ def design_sizes(design_path):
 def spice_lines(kit, sizes):
     # Write the cell as a subcircuit for the sizing step's operating point
     instances = instance_sizes(sizes)
-    models = {"nfet": kit["nmos"], "pfet": kit["pmos"], "res": kit["resistor"], "cap": "sky130_fd_pr__cap_mim_m3_1"}
+    models = {"nfet": kit["nmos"], "pfet": kit["pmos"], "res": kit["resistor"], "cap": kit["capacitor"]}
+    sg13g2 = kit["name"] == "sg13g2"
+    size = lambda value: ngspice.spice_size(kit, value)
     lines = [".subckt bias VDD VSS VBIAS"]
     for name, kind, _, _, nets in DEVICES:
-        size = instances[name]
+        found = instances[name]
+        drawn = f"w={size(found['W'])} l={size(found['L'])}"
         if kind in ("nfet", "pfet"):
-            lines.append(f"x{name} {' '.join(nets)} {models[kind]} w={size['W']:g} l={size['L']:g} "
-                         f"m={size['mult']}")
+            count = f"ng=1 m={found['mult']}" if sg13g2 else f"m={found['mult']}"
+            lines.append(f"x{name} {' '.join(nets)} {models[kind]} {drawn} {count}")
         elif kind == "cap":
-            lines.append(f"x{name} {' '.join(nets)} {models[kind]} w={size['W']:g} l={size['L']:g} "
-                         f"mf={size['MF']} m={size['MF']}")
-        elif "segments" in size:
+            count = f"m={found['MF']}" if sg13g2 else f"mf={found['MF']} m={found['MF']}"
+            lines.append(f"x{name} {' '.join(nets)} {models[kind]} {drawn} {count}")
+        elif "segments" in found:
             # Chain the segments
-            ends = [nets[0]] + [f"{name.lower()}_{index}" for index in range(1, size["segments"])] + [nets[1]]
-            for index in range(size["segments"]):
-                lines.append(f"x{name}_{index} {ends[index]} {ends[index + 1]} {nets[2]} {models[kind]} "
-                             f"w={size['W']:g} l={size['L']:g}")
+            ends = [nets[0]] + [f"{name.lower()}_{index}" for index in range(1, found["segments"])] + [nets[1]]
+            for index in range(found["segments"]):
+                extra = " b=0 m=1" if sg13g2 else ""
+                lines.append(f"x{name}_{index} {ends[index]} {ends[index + 1]} {nets[2]} {models[kind]} {drawn}{extra}")
         else:
-            lines.append(f"x{name} {' '.join(nets)} {models[kind]} w={size['W']:g} l={size['L']:g} "
-                         f"mult={size['mult']} m={size['mult']}")
+            count = f"b=0 m={found['mult']}" if sg13g2 else f"mult={found['mult']} m={found['mult']}"
+            lines.append(f"x{name} {' '.join(nets)} {models[kind]} {drawn} {count}")
     return lines + [".ends"]
 
 

@@ -32,6 +32,7 @@ SYMBOL_ATTRIBUTES = {
 }
 CAPACITOR_ATTRIBUTES = {
     "sky130": {"width": ("W", ""), "length": ("L", ""), "count": ("MF", "")},
+    "sg13g2": {"width": ("w", "u"), "length": ("l", "u"), "count": ("m", "")},
 }
 SYMBOL_LIBRARIES = {"sky130": "sky130_fd_pr", "sg13g2": "sg13g2_pr"}
 SYMBOL = re.compile(r"^C \{([^/}]+)/[^}]*\}", re.M)

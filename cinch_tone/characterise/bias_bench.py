@@ -8,18 +8,16 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from cinch_tone import arguments, paths
+from cinch_tone import kit as kits
 from cinch_tone import design as design_file
 from cinch_tone.cells import schematic
-from cinch_tone.cells.bias_cell import design_sizes, schematic_text
+from cinch_tone.cells.bias_cell import LOOP_DEVICES, START_DEVICES, design_sizes, probe_name, schematic_text
 from cinch_tone.kits import corners, ngspice, setup
 from cinch_tone.sizing import bias as bias_model
 from cinch_tone.sizing.device_law import THERMAL, load_inputs
 from cinch_tone.sizing.ladder import Resistor
 from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, SizingError
 
-LOOP_DEVICES = ("MBIAS", "MAMP", "MP0", "MP1", "MP2", "MP3", "MREP", "MREF", "MSHIFT", "MSINK")
-START_DEVICES = ("MSTART1", "MSTART2", "MSTART3")
-PMOS = ("MP0", "MP1", "MP2", "MP3", "MSTART3")
 BENCH_CORNERS = ("tt", "tt_low", "ss_hot", "ff_cold")
 STEP_UA = 0.2
 SUPPLY_RAMP_S = 1e-3
@@ -40,9 +38,9 @@ class BenchError(ValueError):
     pass
 
 
-def netlist_cell(schematic_path, folder):
+def netlist_cell(kit_name, schematic_path, folder):
     try:
-        text = schematic.simulation_netlist("sky130", schematic_path, folder, as_subcircuit=True)
+        text = schematic.simulation_netlist(kit_name, schematic_path, folder, as_subcircuit=True)
     except schematic.SchematicError as error:
         raise BenchError(str(error)) from None
     if ".subckt bias " not in text:
@@ -76,20 +74,38 @@ def broken(cell, instance, pin_index, node):
     return "\n".join(lines).replace(".subckt bias ", ".subckt bias_open ")
 
 
-def adder_load(sizes, adder):
+def unit_lines(kit, group, drain, count, sizes):
+    size = lambda value: ngspice.spice_size(kit, value)
+    return (f"xu{group} {drain} vbias 0 0 {kit['nmos']} w={size(sizes['reference_w_um'])} "
+            f"l={size(sizes['reference_l_um'])} m={count}")
+
+
+def switch_line(kit, name, drain, gate, tail, width, length):
+    size = lambda value: ngspice.spice_size(kit, value)
+    return f"x{name} {drain} {gate} {tail} 0 {kit['nmos']} w={size(width)} l={size(length)}"
+
+
+def adder_load(kit, sizes, adder):
     # Load VBIAS with the adder
     # Each group's unit array hangs under one on switch of its own width.
     lines = []
     for group, (count, width) in enumerate(zip(adder["allocation"], adder["switch_w_um"]), start=1):
-        lines.append(f"xu{group} t{group} vbias 0 0 sky130_fd_pr__nfet_01v8 w={sizes['reference_w_um']:g} "
-                     f"l={sizes['reference_l_um']:g} m={count}")
-        lines.append(f"xs{group} vdd vdd t{group} 0 sky130_fd_pr__nfet_01v8 w={width:g} l={adder['switch_l_um']:g}")
+        lines.append(unit_lines(kit, group, f"t{group}", count, sizes))
+        lines.append(switch_line(kit, f"s{group}", "vdd", "vdd", f"t{group}", width, adder["switch_l_um"]))
     return lines
 
 
-def device_name(instance):
-    model = "pfet" if instance in PMOS else "nfet"
-    return f"m.xb.x{instance.lower()}.msky130_fd_pr__{model}_01v8"
+def device_name(kit, instance):
+    return probe_name(kit["name"], instance)
+
+
+def unit_name(kit, group):
+    return kits.probe_name(kit["name"], f"xu{group}", "nmos")
+
+
+def probe_keys(kit):
+    probe = kit["probe"]
+    return {"id": probe["current"], "vds": "vds", "vdsat": probe["vdsat"], "gm": "gm"}
 
 
 def deck_head(title, kit, corner, cell):
@@ -98,12 +114,13 @@ def deck_head(title, kit, corner, cell):
 
 def operating_deck(kit, corner, cell, sizes, adder):
     lines = deck_head("cinch-tone bias operating point", kit, corner, cell)
-    lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias bias"] + adder_load(sizes, adder)
+    probe = probe_keys(kit)
+    lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias bias"] + adder_load(kit, sizes, adder)
     lines += setup.control_start() + ["op"]
     for instance in LOOP_DEVICES + START_DEVICES:
-        name = device_name(instance)
-        lines.append(f"print @{name}[id] @{name}[vds] @{name}[vdsat] @{name}[gm]")
-    lines.append("print " + " ".join(f"@m.xu{group}.msky130_fd_pr__nfet_01v8[id]"
+        name = device_name(kit, instance)
+        lines.append("print " + " ".join(f"@{name}[{probe[key]}]" for key in ("id", "vds", "vdsat", "gm")))
+    lines.append("print " + " ".join(f"@{unit_name(kit, group)}[{probe['id']}]"
                                      for group in range(1, len(adder["allocation"]) + 1)))
     lines += ["print v(xb.x) v(xb.a) v(xb.g) v(xb.dtop) v(xb.tref) v(vbias) v(xb.st) i(vdd)", "quit", ".endc",
               ".end"]
@@ -114,7 +131,7 @@ def loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node):
     lines = deck_head(f"cinch-tone bias loop gain at the gate of {instance}", kit, corner,
                       broken(cell, instance, pin_index, node))
     lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias inj bias_open", "vinj inj 0 dc 0 ac 1"]
-    lines += adder_load(sizes, adder)
+    lines += adder_load(kit, sizes, adder)
     lines += setup.control_start() + ["op", "ac dec 40 10 1e10",
               f"let gain = -v(xb.{node.lower()})/v(xb.brk)", "let magnitude = db(gain)",
               "let phase = 180/pi*cph(gain)", "meas ac unity when magnitude=0",
@@ -128,24 +145,21 @@ def step_deck(kit, corner, cell, sizes, adder):
     lines = deck_head("cinch-tone bias supply step", kit, corner, cell)
     low, high = corner["vdd"], corner["vdd"] + 0.05
     lines += [f"vdd vdd 0 pwl(0 {low:g} 20u {low:g} 20.01u {high:g})", "xb vdd 0 vbias bias"]
-    lines += adder_load(sizes, adder)
+    lines += adder_load(kit, sizes, adder)
     lines += setup.control_start() + ["tran 5n 60u 0 5n", "set wr_singlescale", "set wr_vecnames",
               "wrdata step.txt v(vbias) v(xb.x)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def switching_load(sizes, adder, load_ohm):
+def switching_load(kit, sizes, adder, load_ohm):
     # Switch the adder into its loads
     # Each group's pair is driven by complementary phases that follow the ramping supply rail to rail.
     lines = [f"rp outp vdd {load_ohm:g}", f"rn outn vdd {load_ohm:g}"]
     width = PHASE_PERIOD_S / 2 - PHASE_EDGE_S
     for group, (count, switch_width) in enumerate(zip(adder["allocation"], adder["switch_w_um"]), start=1):
-        lines += [f"xu{group} t{group} vbias 0 0 sky130_fd_pr__nfet_01v8 w={sizes['reference_w_um']:g} "
-                  f"l={sizes['reference_l_um']:g} m={count}",
-                  f"xp{group} outp d{group} t{group} 0 sky130_fd_pr__nfet_01v8 w={switch_width:g} "
-                  f"l={adder['switch_l_um']:g}",
-                  f"xn{group} outn d{group}b t{group} 0 sky130_fd_pr__nfet_01v8 w={switch_width:g} "
-                  f"l={adder['switch_l_um']:g}",
+        lines += [unit_lines(kit, group, f"t{group}", count, sizes),
+                  switch_line(kit, f"p{group}", "outp", f"d{group}", f"t{group}", switch_width, adder["switch_l_um"]),
+                  switch_line(kit, f"n{group}", "outn", f"d{group}b", f"t{group}", switch_width, adder["switch_l_um"]),
                   f"vp{group} p{group} 0 pulse(0 1 {group * PHASE_SLOT_S:g} {PHASE_EDGE_S:g} {PHASE_EDGE_S:g} "
                   f"{width:g} {PHASE_PERIOD_S:g})",
                   f"bd{group} d{group} 0 v=v(vdd)*v(p{group})",
@@ -158,47 +172,43 @@ def settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm=None, from_zero=
     # The step is capped so that a relaxation cycle of a few tens of ns is drawn in the window.
     stop = ramp + SETTLE_AFTER_RAMP_S
     step = max(0.5e-9, ramp / 1e5)
-    load = adder_load(sizes, adder) if load_ohm is None else switching_load(sizes, adder, load_ohm)
+    load = adder_load(kit, sizes, adder) if load_ohm is None else switching_load(kit, sizes, adder, load_ohm)
     lines = deck_head(f"cinch-tone bias settling, supply ramp to {corner['vdd']:g} V in {ramp * 1e6:g} us", kit,
                       corner, cell)
     lines += [f"vdd vdd 0 pwl(0 0 {ramp:g} {corner['vdd']:g})", "xb vdd 0 vbias bias"] + load
-    mirror, start = device_name("MP2"), device_name("MSTART1")
-    lines += setup.control_start() + [f"save v(xb.x) v(xb.st) v(vbias) @{mirror}[id] @{start}[id]",
+    current = kit["probe"]["current"]
+    mirror, start = f"@{device_name(kit, 'MP2')}[{current}]", f"@{device_name(kit, 'MSTART1')}[{current}]"
+    lines += setup.control_start() + [f"save v(xb.x) v(xb.st) v(vbias) {mirror} {start}",
               f"tran {step:g} {stop:g} 0 {step:g}" + (" uic" if from_zero else ""), "set wr_singlescale",
-              "set wr_vecnames", f"wrdata settle.txt v(xb.x) v(xb.st) v(vbias) @{mirror}[id] @{start}[id]", "quit",
+              "set wr_vecnames", f"wrdata settle.txt v(xb.x) v(xb.st) v(vbias) {mirror} {start}", "quit",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, text):
+def run(kit, folder, text):
     # Keep the printed values in the log
     try:
-        folder = ngspice.run_kit_deck(setup.kit_setup("sky130"), folder, text)
+        folder = ngspice.run_kit_deck(kit, folder, text)
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
     return (folder / "ngspice.log").read_text(errors="replace")
 
 
 def printed(text):
-    values = {}
-    for name, value in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", text, re.M):
-        try:
-            values[name.lower()] = float(value)
-        except ValueError:
-            continue
-    return values
+    return ngspice.printed_values(text)
 
 
-def margins(values, corner):
+def margins(kit, values, corner):
     # Take the project's saturation voltage
     # Vdsat is 2 I/gm, never below 4 kT/q; the model's own vdsat is kept beside it.
     thermal = THERMAL * (273.15 + corner["temp"])
     found = {}
+    probe = probe_keys(kit)
     for instance in LOOP_DEVICES + START_DEVICES:
-        name = "@" + device_name(instance)
+        name = "@" + device_name(kit, instance)
         try:
-            current, vds = abs(values[f"{name}[id]"]), abs(values[f"{name}[vds]"])
-            vdsat, gm = abs(values[f"{name}[vdsat]"]), values[f"{name}[gm]"]
+            current, vds = abs(values[f"{name}[{probe['id']}]"]), abs(values[f"{name}[{probe['vds']}]"])
+            vdsat, gm = abs(values[f"{name}[{probe['vdsat']}]"]), values[f"{name}[{probe['gm']}]"]
         except KeyError:
             raise BenchError(f"the operating point lacks {instance}") from None
         saturation = max(2 * current / gm, 4 * thermal) if gm > 0 else math.inf
@@ -208,9 +218,9 @@ def margins(values, corner):
 
 
 def operating_point(kit, corner, cell, sizes, adder, folder):
-    values = printed(run(folder, operating_deck(kit, corner, cell, sizes, adder)))
-    devices = margins(values, corner)
-    units = [values.get(f"@m.xu{group}.msky130_fd_pr__nfet_01v8[id]") for group in range(1, 5)]
+    values = printed(run(kit, folder, operating_deck(kit, corner, cell, sizes, adder)))
+    devices = margins(kit, values, corner)
+    units = [values.get(f"@{unit_name(kit, group)}[{kit['probe']['current']}]") for group in range(1, 5)]
     if None in units:
         raise BenchError(f"the operating point in {folder} lacks a unit group's current")
     unit_currents = [current / count for current, count in zip(units, adder["allocation"])]
@@ -222,7 +232,7 @@ def operating_point(kit, corner, cell, sizes, adder, folder):
 
 
 def loop_gain(kit, corner, cell, sizes, adder, instance, pin_index, node, folder):
-    values = printed(run(folder, loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node)))
+    values = printed(run(kit, folder, loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node)))
     try:
         phase = values["unity_phase"]
         return {"unity_hz": values["unity"], "dc_gain_db": values["dc_gain"], "phase_margin": 180 + phase}
@@ -240,7 +250,7 @@ def read_columns(path):
 
 
 def step_response(kit, corner, cell, sizes, adder, folder):
-    run(folder, step_deck(kit, corner, cell, sizes, adder))
+    run(kit, folder, step_deck(kit, corner, cell, sizes, adder))
     data = read_columns(pathlib.Path(folder) / "step.txt")
     time, vbias = data[:, 0], data[:, 1]
     before = vbias[time < 20e-6][-1]
@@ -286,7 +296,7 @@ def judge_settling(time, traces, operating, stop):
 
 
 def settle(kit, corner, cell, sizes, adder, ramp, operating, folder, load_ohm=None, from_zero=False):
-    run(folder, settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm, from_zero))
+    run(kit, folder, settle_deck(kit, corner, cell, sizes, adder, ramp, load_ohm, from_zero))
     data = read_columns(pathlib.Path(folder) / "settle.txt")
     if data.shape[1] != 1 + len(SETTLE_VECTORS):
         raise BenchError(f"{folder}/settle.txt holds {data.shape[1]} columns")
@@ -367,7 +377,8 @@ def predict(design_path, work):
     # Rebuild the tool's bias from the design
     design = design_file.load(design_path)
     values = design["bias"]
-    _, kit_table, laws = load_inputs("sky130")
+    kit_name = design_file.kit_name(design)
+    _, kit_table, laws = load_inputs(kit_name)
     resistor = Resistor(float(values["r_bias_w_um"]), float(values["r_bias_segment_l_um"]),
                         int(values["r_bias_segments"]))
     width = float(values["device_w_um"])
@@ -378,7 +389,7 @@ def predict(design_path, work):
                            vgs={name: bias_model.bias_vgs(kit_table["run"], kit_table["corner"][name], width,
                                                           currents[name]) for name in currents},
                            unit_currents={}, amplitudes={})
-    devices = bias_model.simulate_loop_devices("sky130", work)
+    devices = bias_model.simulate_loop_devices(kit_name, work)
     bias.loop, bias.branches = bias_model.loop_margins(kit_table, laws, bias, devices)
     return bias
 
@@ -394,13 +405,14 @@ def run_all(design_path, work):
     sizes = design_sizes(design_path)
     design = design_file.load(design_path)
     adder = design["adder"]
-    kit = corners.kit_setup("sky130")
+    kit = corners.kit_setup(design_file.kit_name(design))
     specified = corners.read_corners_of_specification(kit)
+
     # Draw the design's cell
     work.mkdir(parents=True, exist_ok=True)
     schematic = work / "bias.sch"
-    schematic.write_text(schematic_text(sizes))
-    cell = subcircuit(netlist_cell(schematic, work))
+    schematic.write_text(schematic_text(sizes, kit["name"]))
+    cell = subcircuit(netlist_cell(kit["name"], schematic, work))
     print(f"bench: drew {schematic} from {design_path} and netlisted it into {work / 'bias_sim.spice'}", flush=True)
 
     # Run the operating points
@@ -412,8 +424,8 @@ def run_all(design_path, work):
 
 
 def main(argv=None):
-    parser = arguments.Parser(prog="cinch-tone bias-bench", description="simulate the SKY130 bias cell")
-    parser.add_argument("design", help="design/sky130.toml")
+    parser = arguments.Parser(prog="cinch-tone bias-bench", description="simulate the bias cell of a design")
+    parser.add_argument("design", help="design/<kit>.toml")
     parser.add_argument("--work", default=str(paths.ROOT / "build" / "bias_bench"), help="run folders")
     args = parser.parse_args(argv)
     try:
@@ -470,7 +482,8 @@ def main(argv=None):
         # Ramp the supply
         rows = []
         cold_slow = dict(specified["tt"], process="ss", temp=-40.0)
-        for label, corner, supply in (("ss -40 C", cold_slow, 0.9 * 1.8), ("tt", specified["tt"], 1.8),
+        for label, corner, supply in (("ss -40 C", cold_slow, specified["tt_low"]["vdd"]),
+                                      ("tt", specified["tt"], specified["tt"]["vdd"]),
                                       ("ff_cold", specified["ff_cold"], specified["ff_cold"]["vdd"])):
             steady = operating_point(kit, dict(corner, vdd=supply), cell, sizes, adder,
                                      work / f"start_{label.split()[0]}_op")

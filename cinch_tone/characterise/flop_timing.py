@@ -29,8 +29,6 @@ DATA_FALL_NS = 2.5
 STOP_NS = 6.5
 STEP_PS = 1.0
 
-DRAWN_KITS = ("sky130",)
-
 # Give SKY130 devices the drain areas of its xschem symbols
 SKY130_AREAS = ("ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' "
                 "sa=0 sb=0 sd=0")
@@ -143,8 +141,7 @@ def run_ngspice(kit, folder, deck):
 
 def netlist_cell(kit_name, cell, folder, as_subcircuit=False):
     # Netlist one cell of the kit's library with xschem
-    if kit_name not in DRAWN_KITS:
-        raise TimingError(f"the {kits.title(kits.check(kit_name, TimingError))} cells are not drawn in xschem yet")
+    kits.check(kit_name, TimingError)
     library = paths.ROOT / "xschem" / kit_name
     try:
         text = schematic.simulation_netlist(kit_name, library / f"{cell}.sch", folder, as_subcircuit, library)

@@ -32,7 +32,7 @@ KITS = {
     "sky130": {
         "limits": "tonegen_sky130.limits.toml",
         "passives": ("typ", "high", "low"),
-        "capacitor": "sky130_fd_pr__cap_mim_m3_1",
+        "capacitor": kits.FACTS["sky130"]["capacitor"],
         "resistor_width": 2.85,
         "resistor_lengths": (5.0, 10.0, 20.0, 40.0),
         "reference_length": 20.0,
@@ -40,7 +40,7 @@ KITS = {
     "sg13g2": {
         "limits": "tonegen_sg13g2.limits.toml",
         "passives": ("typ", "wcs", "bcs"),
-        "capacitor": "cap_cmim",
+        "capacitor": kits.FACTS["sg13g2"]["capacitor"],
         "resistor_width": 2.0,
         "resistor_lengths": (4.0, 8.0, 16.0, 32.0),
         "reference_length": 16.0,

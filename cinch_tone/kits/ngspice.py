@@ -75,6 +75,17 @@ def read_table(path):
     return names, table
 
 
+def printed_values(text):
+    # Read "name = number" lines of a log
+    values = {}
+    for name, value in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
 def crossing(time_points, values, level, after, rising):
     # Interpolate the first crossing after a time
     above = values >= level

@@ -1,7 +1,13 @@
 # Adder operating point
+import math
+import pathlib
+
 import numpy as np
 
+from cinch_tone import kit as kits
+from cinch_tone.cells.bias_cell import LOOP_DEVICES, REFERENCE_DEVICES, probe_name
 from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.sizing.device_law import THERMAL
 from cinch_tone.sizing.targets import SizingError
 
 # Steer groups 1 and 2 to OP, 3 and 4 to ON
@@ -9,7 +15,7 @@ STATE = (True, True, False, False)
 
 # List the kits whose bias cell is drawn
 # Elsewhere the reference takes an ideal loop current, and the other branches are estimated.
-DRAWN_BIAS = ("sky130",)
+DRAWN_BIAS = ("sky130", "sg13g2")
 
 
 def reference_lines(kit, sizes, reference_current):
@@ -56,7 +62,33 @@ def operating_deck(kit, corner, sizes, reference_current, load_ohm):
                   f"xn{index} on {minus} tail{index} 0 {nmos} w={size(width)} l={size(sizes['switch_l'])}"]
     lines += [f"r1p vdd op {load_ohm:.6g}", f"r1n vdd on {load_ohm:.6g}"]
     saved = [f"i(vd{index})" for index in range(groups + 2)]
-    return "\n".join(lines + setup.control_lines(saved, "op")) + "\n"
+    if "cell" not in sizes:
+        return "\n".join(lines + setup.control_lines(saved, "op")) + "\n"
+
+    # Print the drawn cell's devices
+    probe = kit["probe"]
+    lines += setup.control_start() + ["save " + " ".join(saved), "op", "write out.raw"]
+    for instance in LOOP_DEVICES:
+        name = probe_name(kit["name"], instance, "xbias")
+        lines.append(f"print @{name}[{probe['current']}] @{name}[vds] @{name}[gm]")
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def device_margins(kit_name, log, temp):
+    # Take VDS less the saturation voltage
+    # The saturation voltage is 2 I/gm, never below 4 kT/q, as in the bias bench.
+    values = ngspice.printed_values(log)
+    current_key = kits.FACTS[kit_name]["probe"]["current"]
+    thermal = THERMAL * (273.15 + temp)
+    found = {}
+    for instance in LOOP_DEVICES:
+        name = "@" + probe_name(kit_name, instance, "xbias")
+        try:
+            current, vds, gm = abs(values[f"{name}[{current_key}]"]), abs(values[f"{name}[vds]"]), values[f"{name}[gm]"]
+        except KeyError:
+            raise SizingError(f"the operating point log lacks {instance} of the bias cell") from None
+        found[instance] = vds - (max(2 * current / gm, 4 * thermal) if gm > 0 else math.inf)
+    return found
 
 
 def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_ohms):
@@ -64,8 +96,11 @@ def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_
     if len(sizes["allocation"]) != len(STATE):
         raise SizingError(f"the operating point steers {len(STATE)} groups, not {len(sizes['allocation'])}")
 
+    temperatures = {}
+
     def write_deck(kit, name, corner):
         corner = dict(corner, vdd=kit_table["corner"][name]["vdd"])
+        temperatures[name] = corner["temp"]
         return operating_deck(kit, corner, sizes, reference_currents[name], load_ohms[name])
 
     try:
@@ -83,6 +118,11 @@ def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_
         points[name] = {"group_mv_pct": [float(value) for value in 100 * (currents[0, :groups] / (counts * unit) - 1)],
                         "supply": float(currents[0, groups]), "bias_supply": float(currents[0, groups + 1]),
                         "folder": folders[name]}
+        if "cell" in sizes:
+            log = (pathlib.Path(folders[name]) / "ngspice.log").read_text(errors="replace")
+            margins = device_margins(kit_name, log, temperatures[name])
+            points[name]["device_margins"] = margins
+            points[name]["reference_margin"] = min(margins[instance] for instance in REFERENCE_DEVICES)
     return points
 
 

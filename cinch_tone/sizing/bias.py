@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 from scipy.optimize import brentq
 
-from cinch_tone.cells.bias_cell import CELL_PARTS, SHIFTER_LENGTH_UM
+from cinch_tone.cells.bias_cell import CELL_PARTS, SHIFTER_LENGTH_UM, cell_parts
 from cinch_tone.kits import corners, ngspice, setup
 from cinch_tone.kits.corners import CORNER_NAMES, SPEC_CORNERS
 from cinch_tone.sizing.device_law import THERMAL, bias_vgs
@@ -223,7 +223,7 @@ def replica_width(units, allocation, switch_widths):
 
 def design_keys(kit_name, units, allocation, switch_widths, switch_length):
     # List the cell's sizes for [bias]
-    keys = dict(CELL_PARTS)
+    keys = cell_parts(kit_name)
     keys["shifter_l_um"] = SHIFTER_LENGTH_UM[kit_name]
     keys["replica_w_um"] = replica_width(units, allocation, switch_widths)
     keys["replica_l_um"] = switch_length

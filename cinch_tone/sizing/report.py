@@ -8,7 +8,7 @@ from cinch_tone.sizing.bias import BIAS_LENGTH_UM
 from cinch_tone.sizing.device_law import crossover_text
 from cinch_tone.sizing.ladder import C1_EXTRACTED_PF, C2_EXTRACTED_PF, LOAD_PF, low_rc_corner
 from cinch_tone.sizing.mismatch import FLOPS, LEVEL, SAMPLES, SEED
-from cinch_tone.sizing.targets import PERCENTILE, progress
+from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, PERCENTILE, progress
 from cinch_tone.sizing.unit_source import DUMMY_RING, UNIT_NF
 from cinch_tone.table import print_table
 
@@ -87,9 +87,14 @@ def report(sized, kit_table, specification, targets):
              f"{values['switch_margin']:.3f}", f"{values['unit_saturation']:.3f}", f"{values['unit_margin']:.3f}"]
             for name, values in sized.headroom.items()]
     for row, name in zip(rows, sized.headroom):
-        row.append(f"{bias.loop[name]:.3f}")
+        row += [f"{bias.loop[name]:.3f}", f"{sized.operating[name]['reference_margin']:.3f}"]
     print_table(["corner", "lowest load node V", "switch source V", "switch Vdsat V", "switch margin V",
-                 "unit Vdsat V", "unit margin V", "bias loop margin V"], rows)
+                 "unit Vdsat V", "unit margin V", "bias loop margin V", "reference margin V"], rows)
+    short = [f"{instance} at {name} ({margin:.3f} V)" for name in CORNER_NAMES if name != "tt"
+             for instance, margin in sized.operating[name]["device_margins"].items() if margin < HEADROOM_MARGIN_V]
+    if short:
+        progress("drawn bias cell below the headroom margin of "
+                 f"{HEADROOM_MARGIN_V * 1e3:.0f} mV: " + ", ".join(short))
 
     # Print the yield
     progress(f"yield at {LOW_SUPPLY}, VDD {specification['yield_vdd']:g} V, {SAMPLES} samples, seed {SEED}")
@@ -227,7 +232,8 @@ def design_text(sized, kit_table, command, specification, targets):
                   f"lowest_node_v = {number(headroom['node'], 4)}",
                   f"switch_margin_v = {number(headroom['switch_margin'], 3)}",
                   f"unit_margin_v = {number(headroom['unit_margin'], 3)}",
-                  f"bias_loop_margin_v = {number(bias.loop[name], 3)}"]
+                  f"bias_loop_margin_v = {number(bias.loop[name], 3)}",
+                  f"reference_margin_v = {number(sized.operating[name]['reference_margin'], 3)}"]
     for name in CORNER_NAMES:
         result = sized.corners[name]["schematic"]
         lines += ["", f"[prediction.{name}.schematic]"]

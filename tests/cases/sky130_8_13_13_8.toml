@@ -129,6 +129,7 @@ lowest_node_v = 1.521
 switch_margin_v = 0.48
 unit_margin_v = 0.646
 bias_loop_margin_v = 0.307
+reference_margin_v = 0.236
 
 [prediction.tt_low]
 vdd = 1.62
@@ -147,6 +148,7 @@ lowest_node_v = 1.341
 switch_margin_v = 0.456
 unit_margin_v = 0.49
 bias_loop_margin_v = 0.127
+reference_margin_v = 0.211
 
 [prediction.ss_hot]
 vdd = 1.62
@@ -165,6 +167,7 @@ lowest_node_v = 1.376
 switch_margin_v = 0.449
 unit_margin_v = 0.501
 bias_loop_margin_v = 0.247
+reference_margin_v = 0.249
 
 [prediction.ff_cold]
 vdd = 1.98
@@ -183,6 +186,7 @@ lowest_node_v = 1.67
 switch_margin_v = 0.503
 unit_margin_v = 0.8
 bias_loop_margin_v = 0.423
+reference_margin_v = 0.147
 
 [prediction.tt.schematic]
 hd3_dbc = -75.98

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Steering adder: unit sources in four groups, one switch pair a group} -60 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MU1
-l=3.75u
+l=3.95u
 w=1u
 ng=1
 m=8
@@ -42,7 +42,7 @@ C {lab_pin.sym} 40 -160 0 0 {name=lMSN1_2 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 80 -130 0 1 {name=lMSN1_3 sig_type=std_logic lab=TAIL1}
 C {lab_pin.sym} 80 -160 0 1 {name=lMSN1_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MU2
-l=3.75u
+l=3.95u
 w=1u
 ng=1
 m=13
@@ -78,7 +78,7 @@ C {lab_pin.sym} 240 -160 0 0 {name=lMSN2_2 sig_type=std_logic lab=D2B}
 C {lab_pin.sym} 280 -130 0 1 {name=lMSN2_3 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 280 -160 0 1 {name=lMSN2_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MU3
-l=3.75u
+l=3.95u
 w=1u
 ng=1
 m=13
@@ -114,7 +114,7 @@ C {lab_pin.sym} 440 -160 0 0 {name=lMSN3_2 sig_type=std_logic lab=D3B}
 C {lab_pin.sym} 480 -130 0 1 {name=lMSN3_3 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 480 -160 0 1 {name=lMSN3_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MU4
-l=3.75u
+l=3.95u
 w=1u
 ng=1
 m=8
@@ -150,7 +150,7 @@ C {lab_pin.sym} 640 -160 0 0 {name=lMSN4_2 sig_type=std_logic lab=D4B}
 C {lab_pin.sym} 680 -130 0 1 {name=lMSN4_3 sig_type=std_logic lab=TAIL4}
 C {lab_pin.sym} 680 -160 0 1 {name=lMSN4_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MDUM
-l=3.75u
+l=3.95u
 w=1u
 ng=1
 m=30
