@@ -69,13 +69,11 @@ def check_deck(kit_name, loaded, netlist_path):
     specified = corners.read_corners_of_specification(kit)["tt"]
     vdd = kit["supply"]
     sizes = adder_op.design_sizes(loaded)
-    if kit_name in adder_op.DRAWN_BIAS:
-        sizes["cell"] = bias_cell.spice_lines(kit, bias_cell.design_sizes(ROOT / "design" / f"{kit_name}.toml"))
-    reference = float(loaded["bias"]["current_ua"]) * 1e-6
+    sizes["cell"] = bias_cell.spice_lines(kit, bias_cell.design_sizes(ROOT / "design" / f"{kit_name}.toml"))
     ports = ports_of(netlist_path.read_text(), "steering_adder")
     lines = setup.header(kit, "cinch-tone extracted steering adder, ideal drive and ladder", specified)
     lines += [f".include {netlist_path}", ".options reltol=1e-6 abstol=1e-15 vntol=1e-9", f"vdd vdd 0 {vdd:g}", "vss VSS 0 0"]
-    lines += adder_op.bias_lines(kit, sizes, reference, "vdd")
+    lines += adder_op.bias_lines(sizes, "vdd")
     lines.append("xadder " + " ".join("vbias" if port == "VBIAS" else port for port in ports) + " steering_adder")
     lines += drive_lines(len(sizes["allocation"]), vdd, spectrum.PERIOD)
     lines += ladder_lines(loaded["filter"])

@@ -38,6 +38,21 @@ def drawn(cell):
     return devices, instances, labels, ports
 
 
+def test_driver_skew_follows_the_kit():
+    sky130 = logic.derived_sizes(design())["driver"]
+    sg13g2 = logic.derived_sizes(dict(design(), kit="sg13g2"))["driver"]
+    print(f"output stage PMOS/NMOS: SKY130 {sky130['output_pmos_w_um']}/{sky130['output_nmos_w_um']}, "
+          f"SG13G2 {sg13g2['output_pmos_w_um']}/{sg13g2['output_nmos_w_um']}")
+    assert sky130["output_pmos_w_um"] == pytest.approx(4 * sky130["output_nmos_w_um"])
+    assert sg13g2["output_pmos_w_um"] == pytest.approx(5 * sg13g2["output_nmos_w_um"])
+    with pytest.raises(logic.LogicError, match="unknown kit 'nokit'"):
+        logic.derived_sizes(dict(design(), kit="nokit"))
+    without = dict(design())
+    del without["kit"]
+    with pytest.raises(logic.LogicError, match="no kit is given"):
+        logic.derived_sizes(without)
+
+
 def test_derived_sizes_of_sky130():
     sizes = logic.derived_sizes(design())
     print(sizes)

@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from cinch_tone import design as design_file
+from cinch_tone import kit as kits
 from cinch_tone.kits import setup
 
 FANOUT = 4.0
@@ -13,7 +14,8 @@ GRID_UM = 0.01
 # Skew the driver's output stage
 # A PMOS four times the NMOS width rises faster than it falls, so D and DB cross high and both switches
 # of a pair conduct while the phase changes. A pair that is off on both sides lets its tail collapse.
-OUTPUT_SKEW = 4.0
+# On SG13G2 at 1.2 V four times crossed at 0.952 V, under 80% of the supply, so it takes five.
+OUTPUT_SKEW = {"sky130": 4.0, "sg13g2": 5.0}
 
 STAGES = 5
 LEGAL = tuple(tuple(1 if slot < count else 0 for slot in range(STAGES)) for count in range(STAGES + 1)) + tuple(
@@ -163,8 +165,9 @@ def derived_sizes(design):
     # own devices, which are the kit's smallest.
     gate_area = max(switch_widths(design)) * switch_length
     output_total = gate_area / FANOUT / length
-    output_nmos = max(flop["flop.nmos_w_um"], on_grid(output_total / (1 + OUTPUT_SKEW)))
-    output_pmos = on_grid(OUTPUT_SKEW * output_nmos)
+    skew = OUTPUT_SKEW[kits.check(design.get("kit"), LogicError)]
+    output_nmos = max(flop["flop.nmos_w_um"], on_grid(output_total / (1 + skew)))
+    output_pmos = on_grid(skew * output_nmos)
     input_total = output_total / FANOUT
     pass_nmos = max(flop["flop.nmos_w_um"], on_grid(input_total / 3))
     pass_pmos = max(flop["flop.pmos_w_um"], on_grid(2 * input_total / 3))

@@ -13,36 +13,14 @@ from cinch_tone.sizing.targets import SizingError
 # Steer groups 1 and 2 to OP, 3 and 4 to ON
 STATE = (True, True, False, False)
 
-# List the kits whose bias cell is drawn
-# Elsewhere the reference takes an ideal loop current, and the other branches are estimated.
-DRAWN_BIAS = ("sky130", "sg13g2")
+def bias_lines(sizes, supply):
+    # Bias the adder from the drawn cell
+    if "cell" not in sizes:
+        raise SizingError("the operating point needs the drawn bias cell's subcircuit")
+    return sizes["cell"] + [f"xbias {supply} 0 vbias bias"]
 
 
-def reference_lines(kit, sizes, reference_current):
-    # Hold the reference at the tails' voltage
-    # The replica switch copies the tail voltage onto the reference, and the shifter closes the loop
-    # from the replica's drain to VBIAS.
-    size = lambda value: ngspice.spice_size(kit, value)
-    nmos = kit["nmos"]
-    reference = sizes["reference"]
-    return [f"iref vdd dtop {reference_current:.6g}",
-              f"xrep dtop vdd tref 0 {nmos} w={size(reference['replica_w'])} l={size(reference['replica_l'])}",
-              f"xref tref vbias 0 0 {nmos} w={size(sizes['unit_w'])} l={size(sizes['unit_l'])} "
-              f"m={reference['units']}",
-              f"xshift vdd dtop vbias 0 {nmos} w={size(reference['shifter_w'])} l={size(reference['shifter_l'])} "
-              f"m={reference['shifter_fingers']}",
-              f"xsink vbias vbias 0 0 {nmos} w={size(sizes['unit_w'])} l={size(sizes['unit_l'])} "
-              f"m={reference['sink_units']}"]
-
-
-def bias_lines(kit, sizes, reference_current, supply):
-    # Bias from the drawn cell where the kit has one
-    if "cell" in sizes:
-        return sizes["cell"] + [f"xbias {supply} 0 vbias bias"]
-    return [line.replace("iref vdd ", f"iref {supply} ") for line in reference_lines(kit, sizes, reference_current)]
-
-
-def operating_deck(kit, corner, sizes, reference_current, load_ohm):
+def operating_deck(kit, corner, sizes, load_ohm):
     size = lambda value: ngspice.spice_size(kit, value)
     nmos = kit["nmos"]
     groups = len(sizes["allocation"])
@@ -50,7 +28,7 @@ def operating_deck(kit, corner, sizes, reference_current, load_ohm):
     lines += [f"vsupply supply 0 {corner['vdd']:g}",
                       f"vd{groups} supply vdd 0", f"vd{groups + 1} vdd vddbias 0"]
 
-    lines += bias_lines(kit, sizes, reference_current, "vddbias")
+    lines += bias_lines(sizes, "vddbias")
 
     # Draw each group and its pair
     for index, (count, width) in enumerate(zip(sizes["allocation"], sizes["switch_widths"])):
@@ -62,8 +40,6 @@ def operating_deck(kit, corner, sizes, reference_current, load_ohm):
                   f"xn{index} on {minus} tail{index} 0 {nmos} w={size(width)} l={size(sizes['switch_l'])}"]
     lines += [f"r1p vdd op {load_ohm:.6g}", f"r1n vdd on {load_ohm:.6g}"]
     saved = [f"i(vd{index})" for index in range(groups + 2)]
-    if "cell" not in sizes:
-        return "\n".join(lines + setup.control_lines(saved, "op")) + "\n"
 
     # Print the drawn cell's devices
     probe = kit["probe"]
@@ -101,7 +77,7 @@ def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_
     def write_deck(kit, name, corner):
         corner = dict(corner, vdd=kit_table["corner"][name]["vdd"])
         temperatures[name] = corner["temp"]
-        return operating_deck(kit, corner, sizes, reference_currents[name], load_ohms[name])
+        return operating_deck(kit, corner, sizes, load_ohms[name])
 
     try:
         found, folders = corners.run_corner_decks(kit_name, work, "adder_op", write_deck, len(STATE) // 2 + 1, False,
@@ -118,11 +94,10 @@ def operating_points(kit_name, kit_table, work, sizes, reference_currents, load_
         points[name] = {"group_mv_pct": [float(value) for value in 100 * (currents[0, :groups] / (counts * unit) - 1)],
                         "supply": float(currents[0, groups]), "bias_supply": float(currents[0, groups + 1]),
                         "folder": folders[name]}
-        if "cell" in sizes:
-            log = (pathlib.Path(folders[name]) / "ngspice.log").read_text(errors="replace")
-            margins = device_margins(kit_name, log, temperatures[name])
-            points[name]["device_margins"] = margins
-            points[name]["reference_margin"] = min(margins[instance] for instance in REFERENCE_DEVICES)
+        log = (pathlib.Path(folders[name]) / "ngspice.log").read_text(errors="replace")
+        margins = device_margins(kit_name, log, temperatures[name])
+        points[name]["device_margins"] = margins
+        points[name]["reference_margin"] = min(margins[instance] for instance in REFERENCE_DEVICES)
     return points
 
 

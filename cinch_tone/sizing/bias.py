@@ -15,8 +15,6 @@ from cinch_tone.sizing.switch import SWITCH_CANDIDATES, pick_switch, switch_head
 from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, SizingError
 
 # Set bias parts
-# Four branches carry the loop current: the amplifier, the bias NMOS, R_bias and the reference.
-BIAS_BRANCHES = 4
 BIAS_LENGTH_UM = 4.0
 MIRROR_UNITS = range(1, 41)
 

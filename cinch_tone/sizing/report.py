@@ -146,7 +146,7 @@ def flop_text(sized):
 def logic_design(sized):
     # Gather what the digital sizes follow
     nmos, pmos = flop_sizes(sized)
-    return {"flop": {"nmos_w_um": nmos[0], "nmos_l_um": nmos[1], "pmos_w_um": pmos[0], "pmos_l_um": pmos[1]},
+    return {"kit": sized.kit_name, "flop": {"nmos_w_um": nmos[0], "nmos_l_um": nmos[1], "pmos_w_um": pmos[0], "pmos_l_um": pmos[1]},
             "adder": {"allocation": list(sized.allocation), "switch_w_um": list(sized.switch_widths),
                       "switch_l_um": sized.switch[1]}}
 

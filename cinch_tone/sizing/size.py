@@ -17,7 +17,7 @@ from cinch_tone.kits.corners import CORNER_NAMES, LOW_SUPPLY, SPEC_CORNERS
 from cinch_tone.model import spectrum, weights
 from cinch_tone.sizing import adder_op, report, yield_model
 from cinch_tone.sizing.area import area_parts
-from cinch_tone.sizing.bias import BIAS_BRANCHES, BIAS_LENGTH_UM, Bias, choose_bias, design_keys
+from cinch_tone.sizing.bias import BIAS_LENGTH_UM, Bias, choose_bias, design_keys
 from cinch_tone.sizing.device_law import load_inputs
 from cinch_tone.sizing.ladder import Filter, build_filter, judge_ladder, low_rc_corner
 from cinch_tone.sizing.mismatch import (FLOPS, SAMPLES, SEED, MismatchBench, Screen, edge_sigma_estimate, flop_figures,
@@ -78,8 +78,6 @@ def corner_figures(sized, kit_table):
         counts = np.array(sized.allocation, dtype=float)
         total = float(np.sum(counts * (1 + np.array(point["group_mv_pct"]) / 100))) * unit_current
         supply = point["supply"] + SWITCHED_PF * 1e-12 * corner["vdd"] * CLOCK
-        if sized.kit_name not in adder_op.DRAWN_BIAS:
-            supply += (BIAS_BRANCHES - 1) * sized.bias.currents[name]
         schematic = sized.output_filter.ladder(corner, extracted=False)
         figures[name] = {"vdd": corner["vdd"], "temp": corner["temp"], "ladder": ladder,
                          "result": spectrum.predict(sized.allocation, unit_current, ladder, mv=point["group_mv_pct"]),
@@ -256,9 +254,8 @@ def operating_points(sized, kit_table, work):
     adder = {"allocation": list(sized.allocation), "unit_w_um": unit.width, "unit_l_um": unit.length,
              "switch_w_um": sized.switch_widths, "switch_l_um": sized.switch[1]}
     sizes = adder_op.op_sizes(adder, sized.bias_cell)
-    if sized.kit_name in adder_op.DRAWN_BIAS:
-        kit = setup.kit_setup(sized.kit_name, SizingError)
-        sizes["cell"] = bias_cell.spice_lines(kit, sized.bias_cell)
+    kit = setup.kit_setup(sized.kit_name, SizingError)
+    sizes["cell"] = bias_cell.spice_lines(kit, sized.bias_cell)
     loads = {name: sized.output_filter.r1.ohm(kit_table["corner"][name]) for name in CORNER_NAMES}
     return adder_op.operating_points(sized.kit_name, kit_table, work / "operating_point", sizes, bias.currents, loads)
 

@@ -62,7 +62,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=lMPGP_3 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 620 0 0 1 {name=lMPGP_4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MDN
 l=0.13u
-w=0.39u
+w=0.33u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -74,7 +74,7 @@ C {lab_pin.sym} 820 30 0 1 {name=lMDN_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=lMDN_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MDP
 l=0.13u
-w=1.56u
+w=1.65u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=lMDP_3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=lMDP_4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MDBN
 l=0.13u
-w=0.39u
+w=0.33u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 190 0 1 {name=lMDBN_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 160 0 1 {name=lMDBN_4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 160 0 0 {name=MDBP
 l=0.13u
-w=1.56u
+w=1.65u
 ng=1
 m=1
 model=sg13_lv_pmos
