@@ -6,11 +6,11 @@ The package `cinch_tone` holds the sizing tool. The circuits are drawn by the pr
 
 ## What is built
 
-On SKY130 the whole generator is drawn at transistor level in xschem under `xschem/sky130/`, with nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only. Its top cell is `tonegen`.
+The whole generator is drawn at transistor level in xschem on both kits, under `xschem/sky130/` with nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only, and under `xschem/sg13g2/` with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only. Its top cell is `tonegen`, and both kits have the same cells, ports, labels and topology.
 
 | port | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.8 V and ground |
+| VDD, VSS | supply | 1.8 V on SKY130, 1.2 V on SG13G2, and ground |
 | CLK | input | 20 MHz clock, rail to rail |
 | EN | input | high runs the tone, low holds the counter and the retiming flops in reset |
 | OUTP, OUTN | output | differential 2 MHz tone, for a load of 1 pF on each output |
@@ -21,17 +21,19 @@ On SKY130 the whole generator is drawn at transistor level in xschem under `xsch
 | `johnson_counter` | five flops, the first taking D1 = not Q5 and (Q1 or not Q4), so that every illegal state returns to the count within ten clocks |
 | `retimer` | four flops on the same rising edge, each driving one switch driver |
 | `switch_driver` | one per phase; its D and DB cross high, so that a switch pair is never off on both sides |
-| `steering_adder` | 26 unit sources in groups of 5/8/8/5 and one switch pair a group, each pair as wide as its group's unit count asks |
+| `steering_adder` | unit sources in four groups (5/8/8/5 on SKY130, 8/13/13/8 on SG13G2) and one switch pair a group, each pair as wide as its group's unit count asks |
 | `output_filter` | the load resistors R1, the differential capacitor C1 and the series resistors R2 |
 | `bias` | the VGS-referenced loop with its start-up circuit, and the reference held at the switch tails' voltage by a replica switch |
 
-tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and both load nodes (OP, ON), so that they can be probed in an extracted netlist. On IHP SG13G2 only the steering adder is drawn so far.
+tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and both load nodes (OP, ON), so that they can be probed in an extracted netlist.
+
+The SG13G2 schematics of flop, johnson_counter, retimer, switch_driver, output_filter and tonegen are written from the SKY130 ones by `python -m cinch_tone.cells.ported`, which swaps each device for its SG13G2 twin on the same pins and writes the sizes of `design/sg13g2.toml`. It draws the bias cell of both kits from its device table. The SG13G2 steering adder has its own schematic. After you change a SKY130 cell or resize SG13G2, run the command again and commit what it writes; `tests/test_ported.py` fails while the committed files differ from what it draws, and compares the two kits' netlists of tonegen device by device.
 
 The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
 
-The SKY130 testbenches of tonegen are xschem schematics under `benches/sky130/`, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_sky130.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
+The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
 
-Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too: on SKY130 they are met on the schematic but have no extracted netlist yet, and on SG13G2 neither the benches nor the top cell run yet.
+Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are met on the schematic but have no extracted netlist yet.
 
 ## Tools
 
@@ -63,7 +65,7 @@ This command installs the Python packages and runs the tests, printing each test
 make setup test
 ```
 
-`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias, the counter, the flop and driver timing, the tone bench's amplitude and harmonics at tt, ss_hot and ff_cold against the tool, and its supply current against a hand sum) and prints `signoff/pending`.
+`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias cell and the counter of both kits, the flop and driver timing, the two kits' tonegen netlists against each other, the SKY130 tone bench's amplitude and harmonics at tt, ss_hot and ff_cold against the tool, and its supply current against a hand sum) and prints `signoff/pending`.
 
 Every make target and the post script `benches/fft.py` import the package of their own checkout, whatever is installed, so two clones on one machine never run each other's code. The `cinch-tone` command, though, runs the package that `make setup` installed last. To keep two clones apart, give each its own virtual environment:
 
@@ -197,7 +199,7 @@ The package is grouped by design stage. Imports run one way, down from the chara
 | `cinch_tone/` | the command line (`cli`), design file access, the kit list, output paths, argument parsing and the table printer |
 | `cinch_tone/model/` | the kit-free models: exact weights and allocations, the predicted spectrum with its RC ladder, and the coherent FFT |
 | `cinch_tone/kits/` | the one ngspice set-up of every deck (`setup`), the run folders and raw files, the corner tables, the Pelgrom fits and the recorded kit files |
-| `cinch_tone/cells/` | the drawn cells' topology and sizes, the schematic writer, the netlister, the adder geometry and the common-centroid map |
+| `cinch_tone/cells/` | the drawn cells' topology and sizes, the schematic writer, the SG13G2 port of the SKY130 schematics, the netlister, the adder geometry and the common-centroid map |
 | `cinch_tone/sizing/` | the size command and its steps (targets, device law, ladder, bias, switch, unit source, mismatch, yield model, area, operating point, report) |
 | `cinch_tone/characterise/` | runs of the drawn cells against the tool (bias bench, flop edge spread) and the characterisation tables of a sign-off run |
 
@@ -216,7 +218,7 @@ The post script also runs on its own, on any ascii raw file that a bench wrote:
 python3 benches/fft.py tone --raw build/signoff/tonegen_sky130.sim.tone/spec/tone/tt/tone.raw
 ```
 
-It prints one `name = value` line for each figure. On an unknown bench, a folder given as the raw file, a missing or garbled raw file, a window that is not a whole number of periods, a missing `SIGNOFF_SFDR_MIN_DBC` in the mc bench, or an EN without a single rising edge in the startup bench, it prints a line that starts with `fft: error:` and exits 1. For every window it also prints `settling_db`, how far the fundamental moved from the period before the window to the window's last period, which the rows tone_settled, startup_settled and mc_settled of both configurations hold within ±0.01 dB. `doc/characterisation.md` describes the benches and lists their figures.
+It prints one `name = value` line for each figure. The SG13G2 configuration gives every simulation `rshunt=1e11 method=gear`, because with the kit's PSP models ngspice otherwise stops on "timestep too small" at the counter's inner nodes in some runs (see `doc/characterisation.md`). On an unknown bench, a folder given as the raw file, a missing or garbled raw file, a window that is not a whole number of periods, a missing `SIGNOFF_SFDR_MIN_DBC` in the mc bench, or an EN without a single rising edge in the startup bench, it prints a line that starts with `fft: error:` and exits 1. For every window it also prints `settling_db`, how far the fundamental moved from the period before the window to the window's last period, which the rows tone_settled, startup_settled and mc_settled of both configurations hold within ±0.01 dB. `doc/characterisation.md` describes the benches and lists their figures.
 
 ## Guard ring check
 
@@ -239,7 +241,7 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `layout/<kit>/` | the kit's taps and generator calls for each layout |
 | `layout/check_guard_ring.py` | the guard ring check |
 | `layout/extract.tcl` | extraction of a built cell with its capacitances, for the transistor checks |
-| `benches/<kit>/` | xschem testbenches of tonegen, netlisted into plain ngspice decks by `make benches` |
+| `benches/` | xschem testbenches of tonegen, shared by both kits and netlisted into plain ngspice decks by `make benches` |
 | `benches/fft.py` | the post script of the tone, startup and mc benches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |

@@ -33,8 +33,11 @@ After a run, you write the sizes into the committed schematics and rebuild. With
 ```
 for cell in xschem/sky130/*.sch; do cinch-tone write design/sky130.toml $cell --output $cell; done
 cinch-tone write design/sg13g2.toml xschem/sg13g2/steering_adder.sch --output xschem/sg13g2/steering_adder.sch
+python -m cinch_tone.cells.ported
 make all
 ```
+
+The last but one command draws the other SG13G2 cells again from the SKY130 schematics, with the SG13G2 sizes.
 
 The flop's edge spread is simulated apart, because its 40-sample Monte Carlo takes about four minutes on one core (260 and 259 s inside the tool in runs F1 and F2). You run it again when the flop or its driver changes:
 
@@ -66,8 +69,12 @@ python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 | Z7 | `cinch-tone size --kit sky130`, with runs C3, S2 of the Pelgrom guide and F3 | 12.1 s | 8.2 s |
 | Z8 | `cinch-tone size --kit sg13g2`, with runs C4, G1 of the Pelgrom guide and F2 | 16.1 s | 13.3 s |
 | W3 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z7 | 11.9 s | 9.5 s |
+| SH1 | operating points of the SG13G2 bias cell with its adder load at tt, tt_low, ss_hot and ff_cold, for 36 level shifters (W 0.15 to 20 um, L 0.13 to 40 um) and 7 replica switches | 11 s for 20 shifters | |
+| Z9 | `cinch-tone size --kit sg13g2`, with the drawn SG13G2 bias cell, its 0.5/4 um shifter and the driver skew of five | 12.2 s | |
+| Z10 | `cinch-tone size --kit sky130`, which wrote run Z7's file again with `reference_margin_v` added | 8.3 s | |
+| W4 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, which wrote run W3's file again with `reference_margin_v` added | 14.0 s | |
 
-Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z1 to Z6, W1, W2 and F1 ran before the kit set-up of the next section, so their SKY130 decks ran without the kit's start-up file, and their ladder left out the bodies of the resistors. Runs C3, C4, S2 of the Pelgrom guide, F3, Z7, Z8 and W3 ran under the new set-up. The SG13G2 runs F2 and G1 of the Pelgrom guide still hold, because that kit's set-up did not change. Runs Z8 and W3 also hold every unit to the minimum length of step 4 in "How it chooses". Run Z7 ran before that minimum, but its unit is longer, and its command run again under the minimum writes `design/sky130.toml` unchanged. The times of runs Z8 and W3 come from running their commands again on one core, which wrote `design/sg13g2.toml` and `tests/cases/sky130_8_13_13_8.toml` unchanged. Run Z7, run again in the same way, took 12.1 s, of which 9.7 s inside the tool. Runs Z7 and Z8 made the sizes and predictions that the tables below give. Where a table still shows an older run, it says so.
+Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z1 to Z6, W1, W2 and F1 ran before the kit set-up of the next section, so their SKY130 decks ran without the kit's start-up file, and their ladder left out the bodies of the resistors. Runs C3, C4, S2 of the Pelgrom guide, F3, Z7, Z8 and W3 ran under the new set-up. The SG13G2 runs F2 and G1 of the Pelgrom guide still hold, because that kit's set-up did not change. Runs Z8 and W3 also hold every unit to the minimum length of step 4 in "How it chooses". Run Z7 ran before that minimum, but its unit is longer, and its command run again under the minimum writes `design/sky130.toml` unchanged. The times of runs Z8 and W3 come from running their commands again on one core, which wrote `design/sg13g2.toml` and `tests/cases/sky130_8_13_13_8.toml` unchanged. Run Z7, run again in the same way, took 12.1 s, of which 9.7 s inside the tool. Runs Z9, Z10 and W4 ran on a machine shared with other runs, so their times are high. Runs Z7 (SKY130, which run Z10 confirmed) and Z9 (SG13G2) made the sizes and predictions that the tables below give. Where a table still shows an older run, it says so.
 
 ## Kit set-up
 
@@ -88,31 +95,31 @@ The tool tries the Fibonacci splits 5/8/8/5, 8/13/13/8, 13/21/21/13 and 21/34/34
 4. **Unit source.** It takes the unit of least adder area, with L from 3.75 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table. The minimum length of 3.75 um holds on both kits and comes from `cinch_tone.cells.adder_layout.unit_l_min`, which rounds it up to the 0.05 um grid. In a shorter unit the drain metal comes within one metal1 space of the pad of the gate via of the adder's fifth track, which fails the kit's DRC, so the layout script refuses such a unit.
 5. **Flop.** It reads the edge spread of the smallest flop from the flop's own Monte Carlo, sizes the unit with three times that figure in the budget of step 2, and compares it with the edge sigma that the targets tolerate (see Yield).
 6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups of 5/8/8/5, 1.23 um for the 8-unit groups of 8/13/13/8).
-7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z7 and Z8).
+7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. It runs the drawn bias cell on both kits. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z7 and Z9). The same operating point gives each loop device's margin past saturation, VDS less 2 I/gm but never less than 4 kT/q. The least margin of the reference branch (MP3, MREP, MREF, MSHIFT, MSINK) is written as `reference_margin_v`, and the report names every loop device below 50 mV at tt_low, ss_hot and ff_cold. No target gates on it, because on SG13G2 the replica misses it at ff_cold (see Headroom).
 8. **Yield.** It confirms the design with `cinch_tone.sizing.yield_model.monte_carlo` on the same draws.
 
 The switch margin is the lowest load node, less the switch source voltage, less the switch saturation voltage 2/(gm/I). The lowest load node is VDD less half the total current through R1, less half the peak differential swing of the load nodes, which the tool synthesises from harmonics 0 to 25. The switch source voltage comes from ngspice at each corner, with the kit model, the gate at VDD and the bulk at ground, at the current density of the largest group, which every pair shares; gm/I comes from the same switch with its bulk tied to its source. The supply cancels from this margin, so the switch is as tight at ff_cold as at the low supply.
 
 ## Chosen sizes
 
-Made by runs Z7 and Z8.
+Made by runs Z7 and Z9.
 
 | part | SKY130 | IHP SG13G2 |
 |---|---|---|
 | allocation | 5/8/8/5, 26 units | 8/13/13/8, 42 units |
-| unit source, W/L, nf | 1 / 4.8 um, 1 | 1 / 3.75 um, 1 |
+| unit source, W/L, nf | 1 / 4.8 um, 1 | 1 / 3.95 um, 1 |
 | unit current at tt, sized | 1.9355 uA | 1.2064 uA |
-| group currents at the tt operating point | -3.028, -3.018, -3.018, -3.028% | +2.643, +2.747, +2.747, +2.643% |
-| unit gm/I at tt | 6.765 1/V | 11.72 1/V |
-| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.387%, 2.506% |
+| group currents at the tt operating point | -3.028, -3.018, -3.018, -3.028% | -5.551, -5.456, -5.456, -5.551% |
+| unit gm/I at tt | 6.765 1/V | 11.55 1/V |
+| unit sigma(dI/I), limit | 1.284%, 1.295% | 2.293%, 2.306% |
 | switch pairs W/L | 1.25, 2, 2, 1.25 / 0.5 um | 1.23, 2, 2, 1.23 / 0.5 um |
 | bias NMOS W/L | 8 / 4 um | 8 / 4 um |
 | bias current at tt | 7.742 uA (0.97 uA/um) | 4.825 uA (0.60 uA/um) |
 | VGS at tt | 0.712 V | 0.297 V |
 | density where VGS at ss_hot equals VGS at tt | above 1.25 uA/um | 0.74 uA/um |
 | mirror ratio, reference units | 1/4, 4 units | 1/4, 4 units |
-| loop amplifier, PMOS mirror | W 3 L 8 um, W 32 L 1 um | the same (tool model only) |
-| replica switch, level shifter | W 1 L 0.5 um, 4 x W 20 L 0.15 um | W 0.62 L 0.5 um, 4 x W 20 L 0.13 um |
+| loop amplifier, PMOS mirror | W 3 L 8 um, W 32 L 1 um | the same |
+| replica switch, level shifter | W 1 L 0.5 um, 4 x W 20 L 0.15 um | W 0.62 L 0.5 um, 1 x W 0.5 L 4 um |
 | R_bias | 91.95 kohm, W 2.85 um, 16 x 49.2 um | 61.62 kohm, W 2 um, 10 x 47.41 um |
 | R1 | 6.592 kohm, W 2.85 um, 2 x 27.68 um | 6.205 kohm, W 2 um, 1 x 47.75 um |
 | body capacitance of one R1 segment at tt | 8.987 fF | 11.28 fF |
@@ -124,9 +131,11 @@ Made by runs Z7 and Z8.
 | load CL on each output | 1 pF | 1 pF |
 | extracted allowance, C1 and C2 | 0.25 pF, 0.10 pF | 0.25 pF, 0.10 pF |
 | flop NMOS, PMOS W/L | 0.42/0.15 um, 0.84/0.15 um | 0.15/0.13 um, 0.3/0.13 um |
-| switch driver output NMOS, PMOS W | 0.42, 1.68 um | 0.39, 1.56 um |
+| switch driver output NMOS, PMOS W | 0.42, 1.68 um | 0.33, 1.65 um |
 
-The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V (its drain at 1.386 V at tt in run B1, on the sizes of run Z5) while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time.
+The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V (its drain at 1.386 V at tt in run B1, on the sizes of run Z5) while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time. The SG13G2 groups run 5.5% below their sized current at tt. In the bias bench at tt the loop current lies 2.1% under the tool's model (see Limits of the estimates), MP3 carries 3.8% less than MP2, and the units run 0.4% above the reference, and again the predictions carry the whole error. Because the symmetric part changed, run Z9 sized a longer unit than run Z8, 3.95 um against 3.75 um.
+
+The SG13G2 driver's output PMOS is five times its NMOS, where SKY130 keeps four. With four, the SG13G2 pair's gates crossed at 0.952 V on a rising input at 1.2 V, under the 80% of the supply that `tests/test_flop_timing.py` asks for; with five they cross at 1.004 V at 1.2 V and 0.921 V at 1.08 V.
 
 The extracted allowance is a low estimate. The wiring of the adder alone extracts to about 0.2 pF on either kit over all of its nets (sign-off runs S1 and S2), and the MIM bottom plates add to the load nodes. The resistor bodies are not part of the allowance, because the ladder counts them segment by segment. More capacitance than allowed lowers HD9 and the amplitude a little, so the low estimate leans to the safe side for HD9 and headroom.
 
@@ -147,18 +156,18 @@ Made by run Z7 (SKY130), with the wiring allowances. The low-RC corner is ff_col
 | design target | | | <= -47 at ff_cold | | within 3.5 dB of tt | <= 0.4 at ff_cold |
 | specification | | | | <= -45 | 0.2 to 0.6 | <= 1 |
 
-Made by run Z8 (IHP SG13G2), with the wiring allowances. The low-RC corner is ff_cold.
+Made by run Z9 (IHP SG13G2), with the wiring allowances. The low-RC corner is ff_cold.
 
 | corner | VDD V | temp C | HD9 dBc | THD dB | amplitude Vpp | supply mA |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | -48.92 | -48.91 | 0.3773 | 0.0965 |
-| tt_low | 1.08 | 27 | -48.92 | -48.91 | 0.3716 | 0.0933 |
-| ss_hot | 1.08 | 125 | -50.37 | -50.36 | 0.2970 | 0.0808 |
-| ff_cold | 1.32 | -40 | -47.23 | -47.22 | 0.4341 | 0.1081 |
+| tt | 1.2 | 27 | -48.92 | -48.91 | 0.3472 | 0.0923 |
+| tt_low | 1.08 | 27 | -48.92 | -48.91 | 0.3421 | 0.0890 |
+| ss_hot | 1.08 | 125 | -50.37 | -50.36 | 0.2707 | 0.0766 |
+| ff_cold | 1.32 | -40 | -47.23 | -47.22 | 0.3978 | 0.1036 |
 | design target | | | <= -47 at ff_cold | | within 3.5 dB of tt | <= 0.4 at ff_cold |
 | specification | | | | <= -45 | 0.2 to 0.6 | <= 1 |
 
-Made by runs Z7 and Z8, without the wiring allowances, for the schematic benches.
+Made by runs Z7 and Z9, without the wiring allowances, for the schematic benches.
 
 | kit | corner | HD3 dBc | HD5 dBc | HD7 dBc | HD9 dBc | THD dB | amplitude Vpp |
 |---|---|---|---|---|---|---|---|
@@ -166,27 +175,37 @@ Made by runs Z7 and Z8, without the wiring allowances, for the schematic benches
 | SKY130 | tt_low | -68.00 | floor | -88.84 | -49.22 | -49.16 | 0.3606 |
 | SKY130 | ss_hot | -69.72 | floor | -91.00 | -51.34 | -51.28 | 0.2682 |
 | SKY130 | ff_cold | -66.03 | floor | -86.25 | -46.64 | -46.59 | 0.4603 |
-| IHP SG13G2 | tt | -73.78 | floor | -94.41 | -48.32 | -48.31 | 0.3931 |
-| IHP SG13G2 | tt_low | -73.65 | floor | -94.28 | -48.32 | -48.31 | 0.3871 |
-| IHP SG13G2 | ss_hot | -74.54 | floor | -95.51 | -49.83 | -49.81 | 0.3110 |
-| IHP SG13G2 | ff_cold | -72.97 | floor | -93.17 | -46.58 | -46.57 | 0.4500 |
+| IHP SG13G2 | tt | -73.81 | floor | -94.44 | -48.32 | -48.31 | 0.3617 |
+| IHP SG13G2 | tt_low | -73.68 | floor | -94.31 | -48.32 | -48.31 | 0.3565 |
+| IHP SG13G2 | ss_hot | -74.57 | floor | -95.53 | -49.83 | -49.81 | 0.2835 |
+| IHP SG13G2 | ff_cold | -73.00 | floor | -93.19 | -46.58 | -46.57 | 0.4124 |
 
 The ideal split cancels HD5, so the design file holds -271 dBc or lower in its place, which the characterisation tables print as floor. With less capacitance on its nodes, the ladder takes less off the tone and its harmonics, so the schematic reads 3.7 to 5.4% more amplitude and 0.47 to 0.65 dB more HD9 than the prediction with the allowances. At ff_cold the schematic's HD9 of -46.64 dBc on SKY130 and -46.58 dBc on SG13G2 lies above the design target of -47 dBc, which the tool judges with the allowances, and its THD stays inside the -45 dB of the specification.
 
-The bias was centred on the sized unit current, 2.38 dB inside both amplitude limits on SKY130 and 3.26 dB on SG13G2, before the operating point moved the groups. The supply current is the simulated operating point of the adder and its bias (on SG13G2 the reference branch, plus three estimated loop branches), and the counter, flops and drivers as 1 pF switched at 20 MHz. That allowance is high, since the whole SKY130 generator drew 0.084 mA at tt in run G1, on the sizes of run Z5.
+The bias was centred on the sized unit current, 2.38 dB inside both amplitude limits on SKY130 and 3.26 dB on SG13G2, before the operating point moved the groups. The supply current is the simulated operating point of the adder and its drawn bias cell, and the counter, flops and drivers as 1 pF switched at 20 MHz. That allowance is high, since the whole SKY130 generator drew 0.084 mA at tt in run G1, on the sizes of run Z5.
 
 ## Headroom
 
-Made by runs Z7 and Z8. Each margin is in volts past the edge of saturation, and the design keeps each at 50 mV or more. The bias loop margin is the tool's model of the main loop, and run B1 simulated the reference branch on the sizes of run Z5.
+Made by runs Z7 (SKY130, whose reference margin run Z10 added) and Z9 (SG13G2). Each margin is in volts past the edge of saturation, and the design keeps each at 50 mV or more. The bias loop margin is the tool's model of the main loop. The reference margin is the least of the reference branch in the operating point of the drawn cell.
 
-| corner | SKY130 lowest node V | SKY130 switch | SKY130 unit | SKY130 bias loop | SG13G2 lowest node V | SG13G2 switch | SG13G2 unit | SG13G2 bias loop |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.520 | 0.480 | 0.552 | 0.284 | 0.930 | 0.062 | 0.521 | 0.321 |
-| tt_low | 1.340 | 0.456 | 0.396 | 0.104 | 0.810 | 0.051 | 0.411 | 0.315 |
-| ss_hot | 1.375 | 0.448 | 0.400 | 0.218 | 0.844 | 0.051 | 0.368 | 0.276 |
-| ff_cold | 1.670 | 0.504 | 0.715 | 0.404 | 1.041 | 0.065 | 0.681 | 0.314 |
+| corner | SKY130 lowest node V | SKY130 switch | SKY130 unit | SKY130 bias loop | SKY130 reference | SG13G2 lowest node V | SG13G2 switch | SG13G2 unit | SG13G2 bias loop | SG13G2 reference |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.520 | 0.480 | 0.552 | 0.284 | 0.283 | 0.930 | 0.062 | 0.518 | 0.321 | -0.016 |
+| tt_low | 1.340 | 0.456 | 0.396 | 0.104 | 0.094 | 0.810 | 0.051 | 0.409 | 0.315 | 0.096 |
+| ss_hot | 1.375 | 0.448 | 0.400 | 0.218 | 0.162 | 0.844 | 0.051 | 0.365 | 0.276 | 0.076 |
+| ff_cold | 1.670 | 0.504 | 0.715 | 0.404 | 0.251 | 1.041 | 0.065 | 0.679 | 0.314 | -0.287 |
 
 With 5/8/8/5, run Z8 found the SG13G2 switch 0.049 V past the edge at tt_low, so it went on to 8/13/13/8 (see Binding constraints).
+
+On SG13G2 the reference branch cannot keep 50 mV at every corner with this topology, and the miss stands in `signoff/pending` as cinch:miss:headroom:sg13g2-replica. The replica MREP needs DTOP within about its threshold of VDD, and MP3 needs DTOP at least 150 mV below VDD. DTOP is VBIAS plus the shifter's VGS, and neither follows the supply, which spans 1.08 to 1.32 V, while the ff process lowers the shifter's VGS more than -40 °C raises it. Run SH1 tried three ways out:
+
+| attempt | sizes tried | best least margin of MP3 at ss_hot and MREP at ff_cold |
+|---|---|---|
+| shifter W and L, one finger or four | W 0.15 to 20 um, L 0.13 to 40 um | -0.067 V (W 0.5 L 15 um) |
+| replica density, at L 0.5 to 4 um | W/L 1.24 down to 0.04 | worse than the replica of the switches' density |
+| replica length at the switches' density | L 1, 2 and 4 um | worse than L 0.5 um |
+
+The chosen shifter, W 0.5 L 4 um, keeps MP3 and MREP 50 mV past the edge at tt_low and ss_hot, where the low supply leaves least room, and lets MREP into triode at ff_cold and, by 16 mV, at tt. MREP in triode holds the reference's drain below the tails, so the units run 1.7% above the reference at ff_cold in the bias bench, an amplitude error that the operating point carries. MP3, whose error would move the reference current itself, stays out of triode at every corner. A level shift that follows the supply, such as one referred to VDD, would remove the miss but changes the topology that both kits share.
 
 ## Yield
 
