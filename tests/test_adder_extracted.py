@@ -113,12 +113,7 @@ def run_check(kit_name, folder):
     return measured, predicted
 
 
-# List the SG13G2 miss
-# Its 8/13/13/8 adder of 3.75 um units reads HD3 1.8 dB under the tool's -74.22 dBc. The schematic
-# adder reads -74.46 dBc; the extracted tails couple to each other and to VBIAS unequally, which shifts
-# each group's edges by up to about 10 ps, and that third-harmonic term happens to cancel the weight error.
-@pytest.mark.parametrize("kit_name", ["sky130", pytest.param("sg13g2", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: the extracted SG13G2 adder reads HD3 -76.05 dBc against the tool's -74.22 dBc"))])
+@pytest.mark.parametrize("kit_name", KITS)
 def test_extracted_adder_follows_the_tool(kit_name, tmp_path):
     measured, predicted = run_check(kit_name, tmp_path / kit_name)
     hd3_error = measured.hd(3) - predicted.hd(3)

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from cinch_tone import design
-from cinch_tone.cells import adder_layout
+from cinch_tone.cells import adder_layout, placement
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -132,7 +132,7 @@ def test_built_size_matches_outline(tmp_path, design_copy, kit, case):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_short_unit_is_refused(tmp_path, design_copy, kit):
-    # Work the minimum out by hand: the last track's via at 3.75 um, its pad, one metal1 space, less the
+    # Work the minimum out by hand: the bias lane's gate via at 3.75 um, its pad, one metal1 space, less the
     # drain strip's offset (SKY130 0.16 + 0.14 - 0.32, SG13G2 0.18 + 0.18 - 0.40), on the 0.05 um grid
     shortest = adder_layout.unit_l_min(kit)
     assert shortest == pytest.approx({"sky130": 3.75, "sg13g2": 3.75}[kit])
@@ -150,6 +150,47 @@ def test_short_unit_is_refused(tmp_path, design_copy, kit):
     print(f"{kit}: refused with {refusals}")
     assert refusals == [f"steering_adder: {message}"]
     assert not (tmp_path / "steering_adder.gds").exists()
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("unit_l", [3.75, 4.8, 5.0])
+def test_lanes_keep_their_spaces(kit, unit_l):
+    offsets = adder_layout.KITS[kit]
+    lanes = adder_layout.track_lanes(kit, unit_l, 4)
+    layers = [adder_layout.lane_layer(index) for index in range(4)]
+    print(f"{kit} L {unit_l:g} um: lanes at {lanes} um on {layers}")
+    assert layers == ["metal2", "metal3", "metal2", "metal3"]
+
+    # Keep every metal2 pad one space from the next lane, and clear the bias lane's via stack
+    nearest = offsets["metal2_pad"] / 2 + offsets["metal2_space"] + offsets["metal2_width"] / 2
+    assert all(right - left >= nearest - 1e-9 for left, right in zip(lanes, lanes[1:]))
+    assert lanes[2] <= adder_layout.BIAS_VIA_UM - nearest + 1e-9
+    stack = offsets["metal3_pad"] / 2 + offsets["metal3_space"] + offsets["metal3_width"] / 2
+    assert lanes[3] >= adder_layout.BIAS_VIA_UM + stack - 1e-9
+
+    # Keep the straps' pads clear of the source strip and of the next column
+    assert lanes[0] - offsets["via1_pad"] >= offsets["source_right"] + offsets["metal1_space"] - 1e-9
+    limit = adder_layout.column_pitch(unit_l) + offsets["source_left"] - offsets["metal1_space"]
+    assert lanes[3] + offsets["via1_pad"] <= limit + 1e-9
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_lane_orders_balance_the_straps(kit):
+    loaded = design.load(committed_design(kit))
+    adder = loaded["adder"]
+    labels, allocation = placement.from_design(committed_design(kit))
+    groups = placement.GROUP_LABELS[: len(allocation)]
+    orders = adder_layout.lane_orders(kit, labels, groups, adder["unit_w_um"], adder["unit_l_um"])
+    print(f"{kit}: lane orders {', '.join(f'{column}:' + ''.join(order) for column, order in orders.items())}")
+    assert all(sorted(order) == list(groups) for order in orders.values())
+    assert orders == adder_layout.lane_orders(kit, labels, groups, adder["unit_w_um"], adder["unit_l_um"])
+
+    # Hold each group's mean strap length within the tolerance, against the fixed order's spread
+    weigh = adder_layout.LaneOrder(kit, labels, groups, adder["unit_w_um"], adder["unit_l_um"])
+    balanced = weigh.imbalance([orders[column] for column in weigh.columns])
+    fixed = weigh.imbalance([tuple(groups)] * len(weigh.columns))
+    print(f"{kit}: strap imbalance {100 * balanced:.2f}% against {100 * fixed:.1f}% in one fixed order")
+    assert balanced <= adder_layout.STRAP_IMBALANCE
 
 
 def test_unknown_kit(tmp_path):

@@ -175,6 +175,8 @@ def tcl_text(design_path):
     lines.append("set unit_map " + tcl_map(labels))
     try:
         lines += adder_layout.tcl_lines(kit)
+        lines += adder_layout.lane_lines(kit, labels, GROUP_LABELS[: len(allocation)], sizes["unit_w_um"],
+                                         sizes["unit_l_um"])
     except adder_layout.AdderLayoutError as error:
         raise PlacementError(str(error)) from None
     return "\n".join(lines) + "\n"

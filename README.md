@@ -27,7 +27,7 @@ On SKY130 the whole generator is drawn at transistor level in xschem under `xsch
 
 tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and both load nodes (OP, ON), so that they can be probed in an extracted netlist. On IHP SG13G2 only the steering adder is drawn so far.
 
-The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
+The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The four tails run in lanes that alternate between metal2 and metal3 over the array, onto buses that alternate between metal3 and metal4 below it, so that no tail runs beside another on one metal. Each column orders its lanes so that every group's drain straps cross the same mean length of gate, which keeps each tail's coupling to VBIAS in proportion to its unit count. VBIAS rises on metal4 in as few columns as reach every row and leaves through the top margin. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
 
 The SKY130 testbenches of tonegen are xschem schematics under `benches/sky130/`, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_sky130.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
 

@@ -85,7 +85,7 @@ The tool tries the Fibonacci splits 5/8/8/5, 8/13/13/8, 13/21/21/13 and 21/34/34
 1. **Ladder.** C2 is the 1 pF load plus the extracted allowance, with no capacitor of its own. C1 is made of the differential capacitor C1d alone, which counts twice in the half circuit, on the kit's MIM in squares of at most 30 um. C1d is the smallest that keeps C2/C1 at 0.1 or less at the corner of lowest capacitance. The two time constants are then chosen on the ladder without resistor bodies so that HD9 at the low-RC corner lands at -47.05 dBc, and among those splits the tool takes the one with the least drop of the load nodes per volt of output. Every resistor is drawn at the width of the corner table (2.85 um on SKY130, 2 um on SG13G2) in segments of at most 50 um, each with its own heads, so that the table's sheet and end resistance hold at each corner. Every later step and every prediction then use the ladder as the kit draws it, with the body capacitance of each segment, half at each of its ends, chained segment by segment. The corner table gives that capacitance as a part per um of length and a part for each segment, 0.302 fF/um and 0.628 fF at SKY130 tt (run C3), and 0.23 fF/um and 0.298 fF at every SG13G2 corner (run C4). The bodies take a little more off HD9, so at the low-RC corner it lands below the aim of -47.05 dBc (see Binding constraints).
 2. **Mismatch.** The tool draws 1000 samples of unit, edge and load errors with the yield model and bisects the largest unit sigma(dI/I) for which HD3, HD5 and HD7 of 99% of samples stay at -60 dBc or lower at the output of the low-RC corner's ladder, the largest even harmonic at -65 dBc or lower, and THD <= -48 dB with SFDR >= 45 dBc at the low-supply point in a share whose 95% Clopper-Pearson interval starts at 99% or more. The ladder takes 11 to 13 dB more off 3f0 than off f0, and least at the low-RC corner, which is why HD3 is judged there.
 3. **Bias.** For each row of the corner table (W 1, 2, 4 and 8 um at L 4 um) and each mirror ratio 1/k, the tool centres the amplitude so that the lowest and highest corner lie equally far inside 0.2 and 0.6 Vpp in dB, solving I = VGS(I) / R_bias at each corner with the corner's own VGS, resistor and ladder. A bias qualifies when the switches and the bias loop keep 50 mV of headroom at every corner; among those, it takes the widest amplitude margin. Only the W 8 um row is tried, because the drawn loop has been simulated only there. The loop holds the VGS of the bias NMOS across R_bias through an NMOS amplifier (W 3 L 8 um) and a 1:1 PMOS mirror (W 32 L 1 um). Its margin at each corner is the least of the bias NMOS, the amplifier and the two mirror outputs, each read from ngspice sweeps of the mirror PMOS and the amplifier as diodes with the kit model and every body effect.
-4. **Unit source.** It takes the unit of least adder area, with L from 3.75 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table. The minimum length of 3.75 um holds on both kits and comes from `cinch_tone.cells.adder_layout.unit_l_min`, which rounds it up to the 0.05 um grid. In a shorter unit the drain metal comes within one metal1 space of the pad of the gate via of the adder's fifth track, which fails the kit's DRC, so the layout script refuses such a unit.
+4. **Unit source.** It takes the unit of least adder area, with L from 3.75 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table. The minimum length of 3.75 um holds on both kits and comes from `cinch_tone.cells.adder_layout.unit_l_min`, which rounds it up to the 0.05 um grid. In a shorter unit the drain metal comes within one metal1 space of the pad of the gate via on the adder's bias lane, which fails the kit's DRC, so the layout script refuses such a unit.
 5. **Flop.** It reads the edge spread of the smallest flop from the flop's own Monte Carlo, sizes the unit with three times that figure in the budget of step 2, and compares it with the edge sigma that the targets tolerate (see Yield).
 6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups of 5/8/8/5, 1.23 um for the 8-unit groups of 8/13/13/8).
 7. **Operating point.** ngspice solves the adder with its bias at each corner, with groups 1 and 2 steered to OP and 3 and 4 to ON into the R1 loads. On SKY130 it runs the drawn bias cell, on SG13G2 the reference branch fed an ideal loop current, because that kit's bias cell is not drawn yet. Each group's current, relative to its sized value, is written as `group_mv_pct`, and the corner predictions, the supply current and the yield carry it. The unit is sized again against the symmetric part of these errors until they settle, which took two passes on both kits (runs Z7 and Z8).
@@ -272,6 +272,7 @@ These runs check the sizes on the drawn cells, at transistor level, against the 
 | run | command | checks |
 |---|---|---|
 | E1 | `make extract`, then `python3 -m pytest -s -m built tests/test_adder_extracted.py` | the extracted adder of each kit with its reference (the drawn bias cell on SKY130), ideal phases and the ideal ladder of the design file, at tt |
+| E2 | as E1, on the sizes of runs Z7 and Z8 and the adder layout with tail lanes on alternate metals | the same |
 | B1 | `python -m cinch_tone.characterise.bias_bench design/sky130.toml` | the SKY130 bias cell at the four corners: operating point, loop gain, a 50 mV supply step, start-up and settling after 0.2 us and 1 ms supply ramps |
 | C1 | `python3 -m pytest -s -m built tests/test_counter.py` | the SKY130 johnson_counter at tt from each of its 22 illegal states |
 | G1 | `make netlist`, then `python3 -m pytest -s -m built tests/test_tonegen.py` at commit 31d85d5 (the tone bench of the characterisation report has since taken its place) | the SKY130 tonegen schematic at tt, with the supply ramped in 0.2 us and EN high, over five periods |
@@ -282,6 +283,13 @@ Run E1 holds HD3 within 1 dB and the amplitude within 1% of the tool on both kit
 |---|---|---|---|---|---|---|
 | SKY130 | -68.07 dBc | -68.23 dBc | 0.3481 Vpp | 0.3484 Vpp | -49.53 dBc | -49.52 dBc |
 | IHP SG13G2 | -67.40 dBc | -68.08 dBc | 0.3724 Vpp | 0.3729 Vpp | -48.76 dBc | -48.76 dBc |
+
+Run E2 holds the same limits on the current sizes. On SG13G2 the extracted adder read HD3 -76.05 dBc against the tool's -74.22 dBc before its tails were moved onto alternate metals: tails that ran side by side on metal2 and metal3 coupled by about 21 fF to each other and, unequally, by 6 to 19 fF to VBIAS. Grounded shields between the lanes did not help, because in the narrow gaps they added more capacitance to each tail than they took away from its neighbour.
+
+| kit | HD3 simulated | HD3 tool | amplitude simulated | amplitude tool |
+|---|---|---|---|---|
+| SKY130 | -68.31 dBc | -68.41 dBc | 0.3484 Vpp | 0.3487 Vpp |
+| IHP SG13G2 | -74.78 dBc | -74.22 dBc | 0.3767 Vpp | 0.3773 Vpp |
 
 Run B1 keeps every loop device 96 mV or more past the edge of saturation (MP3 at tt_low the least), and the tool's loop current lies within +0.22 to +0.40% of the simulated one at every corner. The adder's units carry the reference's current per unit within 0.18%. The main loop's phase margin is 75.6 to 84.5 degrees and the reference loop's 60.2 to 65.6 degrees at tt_low, ss_hot and ff_cold. After every ramp, with the adder static or switching at 2 MHz, the loop current stays within 0.17% of its operating point over the last 300 ns and the start-up device is off.
 
