@@ -29,7 +29,7 @@ tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and bot
 
 The SG13G2 schematics of flop, johnson_counter, retimer, switch_driver, output_filter and tonegen are written from the SKY130 ones by `python -m cinch_tone.cells.ported`, which swaps each device for its SG13G2 twin on the same pins and writes the sizes of `design/sg13g2.toml`. It draws the bias cell of both kits from its device table. The SG13G2 steering adder has its own schematic. After you change a SKY130 cell or resize SG13G2, run the command again and commit what it writes; `tests/test_ported.py` fails while the committed files differ from what it draws, and compares the two kits' netlists of tonegen device by device.
 
-The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
+The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The four tails run in lanes that alternate between metal2 and metal3 over the array, onto buses that alternate between metal3 and metal4 below it, so that no tail runs beside another on one metal. Each column orders its lanes so that every group's drain straps cross the same mean length of gate, which keeps each tail's coupling to VBIAS in proportion to its unit count. VBIAS rises on metal4 in as few columns as reach every row and leaves through the top margin. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
 
 The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
 
