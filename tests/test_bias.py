@@ -54,7 +54,7 @@ def test_sg13g2_cell_takes_its_kit_devices():
     print(f"bias: {text.count('sg13g2_pr/')} SG13G2 devices, shifter {sizes['shifter_w_um']:g}/{sizes['shifter_l_um']:g} um")
     assert "sky130" not in text and text.count("{sg13g2_pr/rppd.sym}") == 2 and "body=VSS" in text
     assert text.count("{sg13g2_pr/cap_cmim.sym}") == 2 and "lRBIAS_bulk" not in text
-    assert (sizes["shifter_w_um"], sizes["shifter_l_um"], sizes["shifter_fingers"]) == (0.5, 4.0, 1)
+    assert (sizes["shifter_w_um"], sizes["shifter_l_um"], sizes["shifter_fingers"], sizes["sink_units"]) == (0.5, 4.0, 4, 4)
     assert bias_cell.cell_parts("sky130")["shifter_w_um"] == 20.0
 
 

@@ -32,10 +32,12 @@ CELL_PARTS = {
 
 # Raise DTOP on SG13G2
 # Its units hold VBIAS near 0.37 V, so a wide short shifter leaves DTOP near 0.6 V and the replica in
-# triode. A narrow 4 um shifter lifts DTOP to about 0.85 V, which keeps MP3 and the replica 50 mV from
+# triode. Narrow 4 um fingers lift DTOP to about 0.85 V, which keeps MP3 and the replica 50 mV from
 # triode at tt_low and ss_hot. Because DTOP does not follow the supply, the replica still enters triode
-# at ff_cold, where the supply is 1.32 V.
-KIT_PARTS = {"sg13g2": {"shifter_w_um": 0.5, "shifter_fingers": 1}}
+# at ff_cold, where the supply is 1.32 V. Four fingers on four sink units keep that density at four
+# times the current, because one finger left VBIAS soft enough for the tails' kicks to lift HD3 of the
+# extracted adder by 4.5 dB.
+KIT_PARTS = {"sg13g2": {"shifter_w_um": 0.5, "shifter_fingers": 4, "sink_units": 4}}
 
 
 def cell_parts(kit_name):

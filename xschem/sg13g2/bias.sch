@@ -146,7 +146,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=MSHIFT
 l=4u
 w=0.5u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -158,7 +158,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MSINK
 l=3.95u
 w=1u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
