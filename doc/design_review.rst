@@ -3,7 +3,7 @@ Design review
 
 The plan of the generator was reviewed before any design work, by reviewers who had only the requirements and the plan. Each row below is a fault that a review showed with a failing case, the fix now in the plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. Rows U1 to U6 come from checks of the drawn SKY130 generator at commit 7b77710, made from outside the project: every harmonic of the tone bench against the tool, the kit set-up of the tool's simulations against the sign-off's, the Monte Carlo against the yield model, and a new user's run with bad inputs. The runs named in the last column are listed in the sizing guide, section "Transistor checks", except runs K1 to K3, the sign-offs of the SKY130 schematic, which the characterisation report describes.
+Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. Rows U1 to U6 come from checks of the drawn SKY130 generator at commit 7b77710, made from outside the project: every harmonic of the tone bench against the tool, the kit set-up of the tool's simulations against the sign-off's, the Monte Carlo against the yield model, and a new user's run with bad inputs. Rows V1 to V6 come from the first runs of the drawn SG13G2 generator. The runs named in the last column are listed in the sizing guide, section "Transistor checks", except runs K1 to K3 and SG1 to SG4, the sign-offs of the SKY130 and SG13G2 schematics, which the characterisation report describes.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - 22 of the 32 states of a plain five-stage Johnson counter form illegal loops, in which the tone is weak or absent after power-up with EN high.
      - serious
      - The first stage takes D1 = not Q5 and (Q1 or not Q4), which returns every illegal state to the sequence within ten clocks.
-     - ``tests/test_counter.py::test_every_state_returns_within_ten_clocks`` over all 32 states of the logic, and ``tests/test_counter.py::test_transistor_counter_recovers`` on the SKY130 johnson_counter at tt from each of the 22 illegal states (run C1: every state within ten clocks, 10011 the slowest at exactly ten)
+     - ``tests/test_counter.py::test_every_state_returns_within_ten_clocks`` over all 32 states of the logic, and ``tests/test_counter.py::test_transistor_counter_recovers`` on the SKY130 johnson_counter at tt from each of the 22 illegal states (run C1: every state within ten clocks, 10011 the slowest at exactly ten), and the same on the SG13G2 johnson_counter at 1.2 V
    * - R6
      - The first pole smooths the steps of V(OP) - V(ON), so a fit of slot-end samples returns wrong weights, and edges taken at the retimed phases hide the skip_retiming fault.
      - serious
@@ -135,10 +135,41 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - The tables read report.json, refuse a sample count other than the limits file's, a design of another or unknown kit and a run without ngspice's elapsed time. Each kit's smallest devices stand in the kit list, and the writer and placement refuse sizes below them. Every output path is tried before any work.
      - the cases of ``tests/cases/bad_input.toml`` and ``tests/test_characterise.py``
 
+   * - V1
+     - On SG13G2 the wide, short level shifter of SKY130 left DTOP near 0.6 V, so the replica switch sat 0.21 to 0.72 V into triode at every corner and the reference ran 1.5 to 5.7% below the units. The tool's headroom covered the main loop only and did not see it.
+     - serious
+     - The SG13G2 shifter has fingers of W 0.5 L 4 um, which keep MP3 and the replica 50 mV past the edge at tt_low and ss_hot. The sizing step reads every loop device's margin from the operating point of the drawn cell and writes the reference branch's least margin. The replica still enters triode at ff_cold, because DTOP does not follow the supply, and that miss stands in ``signoff/pending`` with three recorded attempts (run SH1 of the sizing guide).
+     - ``reference_margin_v`` in ``design/sg13g2.toml``, ``tests/test_bias.py::test_device_margins_read_the_log``, and the bias bench, whose only failure is the replica at ff_cold
+   * - V2
+     - With one 0.5/4 um shifter finger on one sink unit, VBIAS was soft enough that the tails' kicks raised HD3 of the extracted SG13G2 adder from -73.90 to -69.37 dBc, 4.9 dB above the tool.
+     - serious
+     - The shifter takes four such fingers on four sink units, the same density and headroom at four times the current.
+     - ``tests/test_adder_extracted.py``, SG13G2 HD3 -74.02 against -74.23 dBc
+   * - V3
+     - The four tails of the extracted SG13G2 adder coupled to each other and to VBIAS unequally (21 to 23 fF between neighbouring tails, 6 to 19 fF to VBIAS), which moved each group's edges and read HD3 1.8 dB under the tool.
+     - moderate
+     - The tail lanes, buses and switches are placed so that each group's coupling to VBIAS follows its unit count and the tails barely couple to each other.
+     - ``tests/test_adder_extracted.py`` on both kits and ``tests/test_adder_layout.py``
+   * - V4
+     - With the PMOS four times the NMOS in the SG13G2 driver's output stage, the gates of the 1.23 um pair crossed at 0.952 V at 1.2 V, under 80% of the supply.
+     - minor
+     - The SG13G2 output PMOS is five times the NMOS.
+     - ``tests/test_flop_timing.py::test_driver_crosses_high`` at 1.2 and 1.08 V
+   * - V5
+     - With the kit's PSP models ngspice stopped on "timestep too small" at the counter's inner nodes in 4 of 40 mc samples and in the bias start-up run, so those runs gave no figure.
+     - serious
+     - The SG13G2 sign-off gives every simulation 100 Gohm from each node to ground and Gear integration, which move the tone at tt by 0.0004 dB in THD.
+     - every run of ``signoff run signoff/tonegen_sg13g2.toml`` in CI (run SG4)
+   * - V6
+     - The tool's SG13G2 loop current lies 2.2% above the drawn cell's at tt_low, because it takes the bias NMOS's VGS with its drain at its gate.
+     - minor
+     - The sizing step's operating point of the drawn cell carries the difference into every prediction. The model stays as it is, and the miss is listed.
+     - ``tests/test_bias.py::test_model_agrees_with_simulation``, a listed miss on SG13G2
+
 Parts already covered
 ---------------------
 
-The steering adder, built on both kits, and the other SKY130 cells are covered as follows.
+The steering adder, built on both kits, and the other cells of both kits are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -153,15 +184,19 @@ The steering adder, built on both kits, and the other SKY130 cells are covered a
    * - the digital cells connect as their topology tables say, and their netlist is the one the Monte Carlo runs
      - ``tests/test_logic.py``
    * - the switch driver's D and DB cross above 80% of VDD, so that a pair is never off on both sides
-     - ``tests/test_flop_timing.py::test_driver_crosses_high`` at 1.8 and 1.62 V
+     - ``tests/test_flop_timing.py::test_driver_crosses_high`` at 1.8 and 1.62 V on SKY130 and 1.2 and 1.08 V on SG13G2
    * - the bias loop settles after a supply ramp at every corner
-     - ``tests/test_bias.py``
+     - ``tests/test_bias.py`` on both kits
+   * - the SG13G2 cells have the ports, labels and topology of the SKY130 ones
+     - ``tests/test_ported.py``, which compares the two kits' netlists of tonegen device by device
+   * - the counter returns from each of the 22 illegal states within ten clocks, and leaves reset in order
+     - ``tests/test_counter.py`` on both kits
    * - tonegen meets THD, amplitude, supply current and start-up on the schematic at tt, ss_hot and ff_cold, the SFDR yield over 40 samples and the bias start-up at ss, -40 °C, with every window settled
-     - the benches of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K3)
+     - the benches of ``signoff run signoff/tonegen_sky130.toml`` and ``signoff run signoff/tonegen_sg13g2.toml`` in CI (runs K3 and SG4)
    * - the FFT post script reads the figures the spectrum module gives, and refuses a missing or garbled run, a window of the wrong length and a missing threshold
      - ``tests/test_bench_post.py``
    * - the planted faults third_units and skip_retiming fail THD
-     - the faults of ``signoff run signoff/tonegen_sky130.toml`` in CI (run K3), and ``tests/test_faults.py``, which applies both patches to copies
+     - the faults of both sign-off configurations in CI (runs K3 and SG4), and ``tests/test_faults.py``, which applies every patch to copies
    * - a closed p+ guard ring on VSS around every transistor of the adder
      - ``tests/test_guard_ring.py`` on drawn cases, ``tests/test_guard_ring_built.py`` on the built layout and damaged copies of it
    * - DRC, LVS and extraction of the adder
