@@ -218,7 +218,7 @@ The post script also runs on its own, on any ascii raw file that a bench wrote:
 python3 benches/fft.py tone --raw build/signoff/tonegen_sky130.sim.tone/spec/tone/tt/tone.raw
 ```
 
-It prints one `name = value` line for each figure. The SG13G2 configuration gives every simulation `rshunt=1e11 method=gear`, because with the kit's PSP models ngspice otherwise stops on "timestep too small" at the counter's inner nodes in some runs (see `doc/characterisation.md`). On an unknown bench, a folder given as the raw file, a missing or garbled raw file, a window that is not a whole number of periods, a missing `SIGNOFF_SFDR_MIN_DBC` in the mc bench, or an EN without a single rising edge in the startup bench, it prints a line that starts with `fft: error:` and exits 1. For every window it also prints `settling_db`, how far the fundamental moved from the period before the window to the window's last period, which the rows tone_settled, startup_settled and mc_settled of both configurations hold within ±0.01 dB. `doc/characterisation.md` describes the benches and lists their figures.
+It prints one `name = value` line for each figure. The SG13G2 configuration gives every simulation `rshunt=1e11 method=gear abstol=1e-13`, because with the kit's PSP models ngspice otherwise stops on "timestep too small" at the counter's inner nodes in some runs (see `doc/characterisation.md`). On an unknown bench, a folder given as the raw file, a missing or garbled raw file, a window that is not a whole number of periods, a missing `SIGNOFF_SFDR_MIN_DBC` in the mc bench, or an EN without a single rising edge in the startup bench, it prints a line that starts with `fft: error:` and exits 1. For every window it also prints `settling_db`, how far the fundamental moved from the period before the window to the window's last period, which the rows tone_settled, startup_settled and mc_settled of both configurations hold within ±0.01 dB. `doc/characterisation.md` describes the benches and lists their figures.
 
 ## Guard ring check
 

@@ -1,6 +1,6 @@
 # Characterisation of the tone generator
 
-The SKY130 generator `tonegen` is characterised by four xschem testbenches under `benches/sky130/`. Each is netlisted into a plain ngspice deck by `make benches`, and `signoff` runs it at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. Every figure on this page comes from the schematic of tonegen, because tonegen has no layout yet.
+The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem testbenches under `benches/`. The benches use no device of either kit, so both kits share them, and `make benches` netlists each against each kit's tonegen symbol into a plain ngspice deck. `signoff` runs them at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. Every figure on this page comes from the schematic of tonegen, because tonegen has no layout yet.
 
 | bench | run | prints |
 |---|---|---|
@@ -11,7 +11,7 @@ The SKY130 generator `tonegen` is characterised by four xschem testbenches under
 
 The tone, startup and mc decks write an ascii raw file, and `benches/fft.py`, their post script, prints the figures. It samples the last whole periods of the run at t0 + n x 2 ns (250 samples a period) and calls `cinch_tone.model.fft`, so no CACE is involved. The startup window starts where EN crosses half its final level. The bias start-up bench measures the voltage on the bias resistor (net X of the bias cell), whose ratio is the ratio of the bias currents.
 
-The testbenches use no device of the kit, so the SG13G2 benches can be the same schematics, netlisted against the SG13G2 tonegen symbol.
+On SG13G2 the sign-off configuration gives every simulation `rshunt=1e11 method=gear abstol=1e-13`. Without options, ngspice stopped on "timestep too small" at the counter's inner node Q1B in 4 of the 40 mc samples and in the bias start-up run (run SG1), each time while the supply was low or an edge passed. 100 Gohm from every node to ground and Gear integration cleared those runs, but one fault run then stopped the same way (run SG4). With the current tolerance tightened from 1 pA to 0.1 pA as well, every run of the six that had stopped completes, and so does every run of run SG5. The first two options move the tone at tt by 0.0004 dB in THD and 0.003% in amplitude against a run without them.
 
 ## Running the benches
 
@@ -21,6 +21,8 @@ You run every bench at every corner, the Monte Carlo samples and the faults with
 make all
 signoff run signoff/tonegen_sky130.toml
 python -m cinch_tone.characterise.tables build/signoff/tonegen_sky130 design/sky130.toml
+signoff run signoff/tonegen_sg13g2.toml
+python -m cinch_tone.characterise.tables build/signoff/tonegen_sg13g2 design/sg13g2.toml
 ```
 
 The last command prints what it read and then the corner, yield and time tables of this page. It reads these files:
@@ -55,6 +57,8 @@ In the mc bench EN rises with VDD, so the counter is never reset and starts in w
 
 ## Results at the corners
 
+### SKY130
+
 Run K3 is `signoff run signoff/tonegen_sky130.toml` on the schematic of tonegen, with the sizes of run Z7 of the sizing guide that `design/sky130.toml` holds and the 0.48 um start-up pull-down of the bias, on 8 cores, in 7 min 4 s. Run K2, the same with a 0.5 um pull-down, gave the same figures within 0.1 dB and 0.0001 Vpp. The figures below were printed by `python -m cinch_tone.characterise.tables` from its run folder. Each figure stands beside the tool's prediction for the schematic in `design/sky130.toml`, `[prediction.<corner>.schematic]`, which leaves out the wiring allowances of the extracted netlist. The supply current stands beside `[prediction.<corner>] supply_ma`, which counts the digital part as 1 pF switched at 20 MHz, an allowance that is about 30 uA too high.
 
 | quantity | unit | limit | tt | tt tool | ss_hot | ss_hot tool | ff_cold | ff_cold tool |
@@ -75,44 +79,69 @@ Every row is met on the schematic. The stretch goal of -55 dB THD is missed at e
 
 At tt the first period after EN reads about 0.5 Vpp against 0.36 Vpp at the end, so start-up counts one period. While EN is low, all current is steered to one side, and the first period carries that step.
 
+### IHP SG13G2
+
+Run SG5 is `signoff run signoff/tonegen_sg13g2.toml` on the schematic of tonegen, with the sizes of run Z9 of the sizing guide that `design/sg13g2.toml` holds, on 8 cores, in 12 min 52 s with its faults. Its spec check took 650 s and its faults 120 s. The figures stand beside `[prediction.<corner>.schematic]` of `design/sg13g2.toml`, and were printed by `python -m cinch_tone.characterise.tables` from its run folder.
+
+| quantity | unit | limit | tt | tt tool | ss_hot | ss_hot tool | ff_cold | ff_cold tool |
+|---|---|---|---|---|---|---|---|---|
+| HD2 | dBc | | -84.60 | | -81.12 | | -88.64 | |
+| HD3 | dBc | | -73.71 | -73.81 | -74.13 | -74.57 | -73.49 | -73.00 |
+| HD5 | dBc | | -120.06 | floor | -111.48 | floor | -120.79 | floor |
+| HD7 | dBc | | -93.32 | -94.44 | -93.38 | -95.53 | -92.12 | -93.19 |
+| HD9 | dBc | | -48.32 | -48.32 | -49.82 | -49.83 | -46.57 | -46.58 |
+| THD | dB | -45 or lower | -48.31 | -48.31 | -49.80 | -49.81 | -46.57 | -46.57 |
+| amplitude | Vpp | 0.2 to 0.6 | 0.3614 | 0.3617 | 0.2832 | 0.2835 | 0.4120 | 0.4124 |
+| supply current | mA | 1 or lower | 0.0727 | 0.0955 | 0.0587 | 0.0793 | 0.0820 | 0.1071 |
+| settling of the window | dB | ±0.01 | +0.00002 | | -0.00017 | | -0.00009 | |
+| start-up | periods | 10 or fewer | 1 | | 1 | | 1 | |
+| settling of the start-up window | dB | ±0.01 | -0.00000 | | -0.00000 | | +0.00000 | |
+
+Every row is met on the schematic, and the stretch goal of -55 dB THD is missed at every corner, as on SKY130. The amplitude agrees with the tool within 0.11% and HD9 within 0.01 dB at every corner, HD3 within 0.5 dB. The tool's amplitude carries the drawn bias cell's operating point, whose groups run 5.5% below their sized current at tt. In run SG2, with a single shifter finger in the bias cell, HD3 read -70.58 dBc at tt, 3.2 dB above the tool, because the tails' kicks moved the soft VBIAS (design review row V2). The supply current stands below the tool's by the same 1 pF allowance as on SKY130.
+
 ## Monte Carlo yield
 
-The mc bench runs 40 mismatch samples at tt and 1.62 V, with seeds that signoff fixes, and a sample passes at an SFDR of 40 dBc or more. The tool's yield is its own Monte Carlo of 1000 samples of the same criterion.
+The mc bench runs 40 mismatch samples at tt and 0.9 times the nominal supply (1.62 V on SKY130, 1.08 V on SG13G2), with seeds that signoff fixes, and a sample passes at an SFDR of 40 dBc or more. The tool's yield is its own Monte Carlo of 1000 samples of the same criterion.
 
-| source | passed | yield | 95% interval | SFDR mean | SFDR sigma | SFDR least | settling, farthest |
-|---|---|---|---|---|---|---|---|
-| run K3 | 40 of 40 | 100% | 91.2 to 100% | 49.21 dBc | 0.011 dB | 49.19 dBc | -0.00135 dB |
-| tool | 1000 of 1000 | 100% | 99.6 to 100% | | | | |
+| kit | source | passed | yield | 95% interval | SFDR mean | SFDR sigma | SFDR least | settling, farthest |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 | run K3 | 40 of 40 | 100% | 91.2 to 100% | 49.21 dBc | 0.011 dB | 49.19 dBc | -0.00135 dB |
+| SKY130 | tool | 1000 of 1000 | 100% | 99.6 to 100% | | | | |
+| IHP SG13G2 | run SG5 | 40 of 40 | 100% | 91.2 to 100% | 48.33 dBc | 0.008 dB | 48.31 dBc | +0.00107 dB |
+| IHP SG13G2 | tool | 1000 of 1000 | 100% | 99.6 to 100% | | | | |
 
-The tool's yield lies inside the interval of the simulated one. SFDR is set by HD9 in every sample, so the spread of SFDR says little about mismatch. The study of predicted against simulated yield, with the spread of each harmonic, is not run yet.
+On both kits the tool's yield lies inside the interval of the simulated one. SFDR is set by HD9 in every sample, so the spread of SFDR says little about mismatch. The study of predicted against simulated yield, with the spread of each harmonic, is not run yet.
 
-The schematic is simulated from `build/sky130/sim/tonegen.spice`, the netlist that keeps each grouped device's `mult`. The kit scales each device's mismatch by 1/sqrt(W L mult), and the LVS netlist gives only `m`, so a group of 5 or 8 units drawn from it carries the mismatch of a single unit.
+The schematic is simulated from `build/<kit>/sim/tonegen.spice`, the netlist that keeps each grouped device's `mult`. The kit scales each device's mismatch by 1/sqrt(W L mult), and the LVS netlist gives only `m`, so a group of 5 or 8 units drawn from it carries the mismatch of a single unit.
 
 ## Bias start-up
 
-The bias start-up row (design review case S1) runs at the ss process, -40 °C and 1.62 V, with res and cap high, and must reach 0.95 of the operating point's bias current. Run K3 gives a share of 1.000 (X at 0.748 V at the end of the ramp and at the operating point).
+The bias start-up row (design review case S1) runs at the ss process, -40 °C and 0.9 times the nominal supply, with the passives of the ss_hot corner, and must reach 0.95 of the operating point's bias current. Run K3 gives a share of 1.000 on SKY130 at 1.62 V (X at 0.748 V at the end of the ramp and at the operating point), and run SG5 a share of 1.000 on SG13G2 at 1.08 V.
 
 ## Faults
 
-Both faults are planted in a copy of the project, built again, and run through the tone bench at the three corners.
+Both faults of each kit are planted in a copy of the project, built again, and run through the tone bench at the three corners. `tests/faults/make_third_units.py` writes both third_units patches from the committed design files.
 
-| fault | patch | THD in run K3 | caught by |
-|---|---|---|---|
-| third_units | `tests/faults/third_units.patch` gives the second group 3 of its 8 units | -33.48 to -29.89 dB | spec:thd |
-| skip_retiming | `tests/faults/skip_retiming.patch` feeds phase 3's driver from Q3, the D input of its retiming flop | -27.64 to -24.07 dB | spec:thd |
+| kit | fault | patch | THD | caught by |
+|---|---|---|---|---|
+| SKY130 | third_units | `tests/faults/third_units.patch` gives the second group 3 of its 8 units | -33.48 to -29.89 dB (run K3) | spec:thd |
+| SKY130 | skip_retiming | `tests/faults/skip_retiming.patch` feeds phase 3's driver from Q3, the D input of its retiming flop | -27.64 to -24.07 dB (run K3) | spec:thd |
+| IHP SG13G2 | third_units | `tests/faults/third_units_sg13g2.patch` gives the second group 5 of its 13 units | -32.66 to -30.18 dB (run SG5) | spec:thd |
+| IHP SG13G2 | skip_retiming | `tests/faults/skip_retiming_sg13g2.patch`, the same change in the SG13G2 tonegen | -26.44 to -23.99 dB (run SG5) | spec:thd |
 
 ## Bench times
 
-These are the elapsed times that ngspice printed in the runs of K3, each run on one core with eight runs in parallel.
+These are the elapsed times that ngspice printed in runs K3 and SG5, each run on one core with eight runs in parallel.
 
-| bench | runs | simulated | wall time a run, mean | longest | core-seconds |
-|---|---|---|---|---|---|
-| tone | 3 | 3.7 us | 77 s | 82 s | 230 |
-| startup | 3 | 7.01 us | 78 s | 82 s | 234 |
-| mc | 40 | 2.95 us | 52 s | 71 s | 2079 |
-| bias_startup | 1 | 1.1 ms | 8 s | 8 s | 8 |
+| bench | runs | simulated | SKY130 mean a run | SKY130 core-seconds | SG13G2 mean a run | SG13G2 longest | SG13G2 core-seconds | SG13G2 / SKY130 |
+|---|---|---|---|---|---|---|---|---|
+| tone | 3 | 3.7 us | 77 s | 230 | 104 s | 106 s | 313 | 1.36 |
+| startup | 3 | 7.01 us | 78 s | 234 | 194 s | 204 s | 582 | 2.49 |
+| mc | 40 | 2.95 us | 52 s | 2079 | 85 s | 92 s | 3408 | 1.64 |
+| bias_startup | 1 | 1.1 ms | 8 s | 8 | 14 s | 14 s | 14 | 1.75 |
+| all | 47 | | | 2551 | | | 4317 | 1.69 |
 
-Run K1, at the old lengths, took 148, 281, 1435 and 7 core-seconds for the same benches.
+Run K1, at the old lengths, took 148, 281, 1435 and 7 core-seconds for the SKY130 benches. The SG13G2 benches of run SG2, which shared the machine with other runs, took 515, 641, 4947 and 26 core-seconds, so the slowdown you see depends on the load as much as on the PSP models.
 
 ## CI time
 
@@ -127,4 +156,4 @@ Run CI2 is `.ci/run` on a clean clone of commit 6604a3f with an empty HOME, pinn
 | sign-off of SG13G2 | 18 s | 19 s |
 | whole run | 1985 s (33 min 5 s) | 1219 s (20 min 19 s) |
 
-The two-core run stays inside the 60 minutes that CI allows with the SKY130 schematic benches and the SG13G2 adder. The extracted netlists and the SG13G2 benches will add to it.
+The two-core run stayed inside the 60 minutes that CI allows with the SKY130 schematic benches and the SG13G2 adder. The SG13G2 benches now add 4317 core-seconds, and its two faults about 620 more, which is about 41 minutes on two cores, so `.ci/run` would take about 80 minutes there, past the limit. The row cinch:ci:two_core_budget of `signoff/pending` holds this estimate. It was not measured on two cores after the SG13G2 benches were added.

@@ -70,7 +70,7 @@ python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 | Z8 | `cinch-tone size --kit sg13g2`, with runs C4, G1 of the Pelgrom guide and F2 | 16.1 s | 13.3 s |
 | W3 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z7 | 11.9 s | 9.5 s |
 | SH1 | operating points of the SG13G2 bias cell with its adder load at tt, tt_low, ss_hot and ff_cold, for 36 level shifters (W 0.15 to 20 um, L 0.13 to 40 um) and 7 replica switches | 11 s for 20 shifters | |
-| Z9 | `cinch-tone size --kit sg13g2`, with the drawn SG13G2 bias cell, its 0.5/4 um shifter and the driver skew of five | 12.2 s | |
+| Z9 | `cinch-tone size --kit sg13g2`, with the drawn SG13G2 bias cell, its shifter of four 0.5/4 um fingers on four sink units and the driver skew of five | 10.7 s | |
 | Z10 | `cinch-tone size --kit sky130`, which wrote run Z7's file again with `reference_margin_v` added | 8.3 s | |
 | W4 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, which wrote run W3's file again with `reference_margin_v` added | 14.0 s | |
 
@@ -119,7 +119,7 @@ Made by runs Z7 and Z9.
 | density where VGS at ss_hot equals VGS at tt | above 1.25 uA/um | 0.74 uA/um |
 | mirror ratio, reference units | 1/4, 4 units | 1/4, 4 units |
 | loop amplifier, PMOS mirror | W 3 L 8 um, W 32 L 1 um | the same |
-| replica switch, level shifter | W 1 L 0.5 um, 4 x W 20 L 0.15 um | W 0.62 L 0.5 um, 1 x W 0.5 L 4 um |
+| replica switch, level shifter, its sink | W 1 L 0.5 um, 4 x W 20 L 0.15 um, 1 unit | W 0.62 L 0.5 um, 4 x W 0.5 L 4 um, 4 units |
 | R_bias | 91.95 kohm, W 2.85 um, 16 x 49.2 um | 61.62 kohm, W 2 um, 10 x 47.41 um |
 | R1 | 6.592 kohm, W 2.85 um, 2 x 27.68 um | 6.205 kohm, W 2 um, 1 x 47.75 um |
 | body capacitance of one R1 segment at tt | 8.987 fF | 11.28 fF |
@@ -160,10 +160,10 @@ Made by run Z9 (IHP SG13G2), with the wiring allowances. The low-RC corner is ff
 
 | corner | VDD V | temp C | HD9 dBc | THD dB | amplitude Vpp | supply mA |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | -48.92 | -48.91 | 0.3472 | 0.0923 |
-| tt_low | 1.08 | 27 | -48.92 | -48.91 | 0.3421 | 0.0890 |
-| ss_hot | 1.08 | 125 | -50.37 | -50.36 | 0.2707 | 0.0766 |
-| ff_cold | 1.32 | -40 | -47.23 | -47.22 | 0.3978 | 0.1036 |
+| tt | 1.2 | 27 | -48.92 | -48.91 | 0.3472 | 0.0955 |
+| tt_low | 1.08 | 27 | -48.92 | -48.91 | 0.3421 | 0.0922 |
+| ss_hot | 1.08 | 125 | -50.37 | -50.36 | 0.2707 | 0.0793 |
+| ff_cold | 1.32 | -40 | -47.23 | -47.22 | 0.3978 | 0.1071 |
 | design target | | | <= -47 at ff_cold | | within 3.5 dB of tt | <= 0.4 at ff_cold |
 | specification | | | | <= -45 | 0.2 to 0.6 | <= 1 |
 
@@ -205,11 +205,11 @@ On SG13G2 the reference branch cannot keep 50 mV at every corner with this topol
 | replica density, at L 0.5 to 4 um | W/L 1.24 down to 0.04 | worse than the replica of the switches' density |
 | replica length at the switches' density | L 1, 2 and 4 um | worse than L 0.5 um |
 
-The chosen shifter, W 0.5 L 4 um, keeps MP3 and MREP 50 mV past the edge at tt_low and ss_hot, where the low supply leaves least room, and lets MREP into triode at ff_cold and, by 16 mV, at tt. MREP in triode holds the reference's drain below the tails, so the units run 1.7% above the reference at ff_cold in the bias bench, an amplitude error that the operating point carries. MP3, whose error would move the reference current itself, stays out of triode at every corner. A level shift that follows the supply, such as one referred to VDD, would remove the miss but changes the topology that both kits share.
+The chosen shifter, four fingers of W 0.5 L 4 um on four sink units, keeps MP3 and MREP 50 mV past the edge at tt_low and ss_hot, where the low supply leaves least room, and lets MREP into triode at ff_cold and, by 16 mV, at tt. MREP in triode holds the reference's drain below the tails, so the units run 1.7% above the reference at ff_cold in the bias bench, an amplitude error that the operating point carries. MP3, whose error would move the reference current itself, stays out of triode at every corner. A level shift that follows the supply, such as one referred to VDD, would remove the miss but changes the topology that both kits share. One finger on one sink unit gives the same headroom at a quarter of the current, but it left VBIAS soft enough that the tails' kicks raised HD3 of the extracted adder to -69.37 dBc against the tool's -74.23 dBc (run E3), so the shifter takes four.
 
 ## Yield
 
-Made by runs Z7 and Z8, on 1000 samples with seed 1 at the low-supply point, with the unit, flop-edge and load sigmas of the chosen sizes and the group errors of the tt operating point.
+Made by runs Z7 and Z9, on 1000 samples with seed 1 at the low-supply point, with the unit, flop-edge and load sigmas of the chosen sizes and the group errors of the tt operating point.
 
 | kit | criterion | passed | yield | 95% interval | limit |
 |---|---|---|---|---|---|
@@ -221,31 +221,31 @@ Made by runs Z7 and Z8, on 1000 samples with seed 1 at the low-supply point, wit
 | kit | HD3, 99% of samples at ff_cold | HD5 | HD7 | HD2 |
 |---|---|---|---|---|
 | SKY130 | -60.23 dBc | -74.84 dBc | -80.34 dBc | -81.59 dBc |
-| IHP SG13G2 | -60.39 dBc | -71.38 dBc | -80.67 dBc | -86.70 dBc |
+| IHP SG13G2 | -60.11 dBc | -71.01 dBc | -80.39 dBc | -86.70 dBc |
 
 The edge sigma is the largest of the rise, fall and rise-fall-over-root-2 spreads of 40 Monte Carlo samples of the smallest flop, each driving a switch driver and its pair, at the low supply with the kit's mismatch models (runs F3 and F2). With the kit's start-up file, run F3 puts the SKY130 spread at 13.71 ps, where run F1 found 12.05 ps without it. The earlier estimate took four stages from the clock to the switch gate with the area law's mismatch of the smallest device. It is printed beside the simulated figure and lies well below it, on SKY130 because the kit's mismatch of its smallest devices is about three times what the area law gives.
 
 | kit | edge sigma, simulated | estimate | rise, fall, rise-fall spread | edge sigma the targets tolerate | run |
 |---|---|---|---|---|---|
 | SKY130 | 13.71 ps | 3.87 ps | 9.67, 13.71, 13.59 ps | 44.6 ps | F3, Z7 |
-| IHP SG13G2 | 7.87 ps | 4.59 ps | 7.68, 7.87, 6.42 ps | 95.6 ps | F2, Z8 |
+| IHP SG13G2 | 7.87 ps | 4.59 ps | 7.68, 7.87, 6.42 ps | 85.2 ps | F2, Z9 |
 
 ## Area
 
-Made by runs Z7 and Z8. The adder outline comes from `cinch_tone.cells.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The SG13G2 adder now holds 42 units in 6 x 7 slots, 8 x 9 with its ring of dummies. The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
+Made by runs Z7 and Z9. The adder outline comes from `cinch_tone.cells.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The SG13G2 adder now holds 42 units in 6 x 7 slots, 8 x 9 with its ring of dummies. The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
 
 | part | SKY130 um2 | IHP SG13G2 um2 |
 |---|---|---|
-| steering adder | 1551 | 1611 |
+| steering adder | 1551 | 1618 |
 | load resistors R1 | 551 | 362 |
 | series resistors R2 | 4265 | 2850 |
 | capacitors C1d | 3469 | 4560 |
 | bias resistor | 3703 | 1799 |
-| bias devices | 935 | 920 |
+| bias devices | 935 | 866 |
 | bias capacitors | 1213 | 1213 |
 | counter, flops, drivers | 963 | 770 |
-| routing | 4162 | 3522 |
-| total | 20812 | 17608 |
+| routing | 4162 | 3510 |
+| total | 20812 | 17550 |
 | design target | 25000 | 25000 |
 | specification | 50000 | 50000 |
 
@@ -269,20 +269,20 @@ The larger split also meets every target, with a shorter unit and more margin in
 
 ## Binding constraints
 
-Made by runs Z7 and Z8.
+Made by runs Z7 and Z9.
 
 | constraint | SKY130 | IHP SG13G2 | what it sets |
 |---|---|---|---|
-| HD3 of 99% of samples at the low-RC corner, -60 dBc | -60.23 dBc | -60.39 dBc | on SKY130 the unit size and the choice of 5/8/8/5 as the smallest split that meets it |
-| minimum unit length of step 4 | not reached, L 4.8 um | reached, L 3.75 um with sigma(dI/I) of 2.387% against a limit of 2.506% | on SG13G2 the unit size |
+| HD3 of 99% of samples at the low-RC corner, -60 dBc | -60.23 dBc | -60.11 dBc | the unit size on both kits, and on SKY130 the choice of 5/8/8/5 as the smallest split that meets it |
+| minimum unit length of step 4 | not reached, L 4.8 um | not reached, L 3.95 um with sigma(dI/I) of 2.293% against a limit of 2.306% | nothing since run Z9 |
 | HD9 at the low-RC corner, -47 dBc | -47.28 dBc | -47.23 dBc | the ladder's time constants, aimed at -47.05 dBc without the resistor bodies |
 | C2/C1 at most 0.1 | 0.0998 at ff_cold | 0.0997 at ff_cold | C1d |
 | bias loop headroom, 50 mV | 104 mV at tt_low | 276 mV at ss_hot | on SKY130, the loop's amplifier at the low supply |
 | switch headroom, 50 mV | 448 mV at ss_hot | 49 mV at tt_low with 5/8/8/5, 50.5 mV at ss_hot with 8/13/13/8 | on SG13G2, the split 8/13/13/8 and the bias density, below the crossover |
 
-On SG13G2 the switch headroom now sets the split. With the resistor bodies in the ladder, run Z8 centres 5/8/8/5 at a unit current of 1.9678 uA at tt, above the 1.945 uA of run Z6, and the switch then keeps 49 mV at tt_low, 1 mV short of the target. The tool therefore takes 8/13/13/8, whose switch keeps 50.5 mV at ss_hot and 51.3 mV at tt_low. Its smallest drawable unit, W 1 um at the minimum length, already meets the HD3 target with 0.39 dB to spare, so the layout sets the SG13G2 unit and the HD3 target does not bind there. On SKY130 the HD3 target and the bias loop at the low supply bind as before.
+On SG13G2 the switch headroom now sets the split. With the resistor bodies in the ladder, run Z8 centres 5/8/8/5 at a unit current of 1.9678 uA at tt, above the 1.945 uA of run Z6, and the switch then keeps 49 mV at tt_low, 1 mV short of the target. In run Z9, with the drawn bias cell, 5/8/8/5 also misses the amplitude spread, because its groups run 8% below their sized current at tt and ss_hot then lies 3.69 dB from tt against 3.5 dB. The tool therefore takes 8/13/13/8, whose switch keeps 50.5 mV at ss_hot and 51.3 mV at tt_low. In run Z8 its smallest drawable unit, W 1 um at the minimum length, met the HD3 target with 0.39 dB to spare. With the group errors of the drawn cell the unit sigma that the targets allow fell from 2.506% to 2.306%, so in run Z9 the HD3 target sets the SG13G2 unit at 3.95 um. On SKY130 the HD3 target and the bias loop at the low supply bind as before.
 
-The supply current (0.1424 and 0.1081 mA at ff_cold), the area (0.0208 and 0.0176 mm2), the load mismatch (0.27% and 0.25%) and the yield do not bind on either kit.
+The supply current (0.1424 and 0.1071 mA at ff_cold), the area (0.0208 and 0.0176 mm2), the load mismatch (0.27% and 0.25%) and the yield do not bind on either kit.
 
 ## Transistor checks
 
@@ -292,6 +292,9 @@ These runs check the sizes on the drawn cells, at transistor level, against the 
 |---|---|---|
 | E1 | `make extract`, then `python3 -m pytest -s -m built tests/test_adder_extracted.py` | the extracted adder of each kit with its reference (the drawn bias cell on SKY130), ideal phases and the ideal ladder of the design file, at tt |
 | E2 | as E1, on the sizes of runs Z7 and Z8 and the adder layout with tail lanes on alternate metals | the same |
+| E3 | as E1, on the sizes of runs Z7 and Z9, with the drawn bias cell on both kits | the same |
+| B2 | `python -m cinch_tone.characterise.bias_bench design/sg13g2.toml` on the sizes of run Z9 | the SG13G2 bias cell, as run B1 |
+| C2 | `python3 -m pytest -s -m built tests/test_counter.py` | the johnson_counter of both kits at tt from each of its 22 illegal states |
 | B1 | `python -m cinch_tone.characterise.bias_bench design/sky130.toml` | the SKY130 bias cell at the four corners: operating point, loop gain, a 50 mV supply step, start-up and settling after 0.2 us and 1 ms supply ramps |
 | C1 | `python3 -m pytest -s -m built tests/test_counter.py` | the SKY130 johnson_counter at tt from each of its 22 illegal states |
 | G1 | `make netlist`, then `python3 -m pytest -s -m built tests/test_tonegen.py` at commit 31d85d5 (the tone bench of the characterisation report has since taken its place) | the SKY130 tonegen schematic at tt, with the supply ramped in 0.2 us and EN high, over five periods |
@@ -310,6 +313,13 @@ Run E2 holds the same limits on the current sizes. On SG13G2 the extracted adder
 | SKY130 | -68.31 dBc | -68.41 dBc | 0.3484 Vpp | 0.3487 Vpp |
 | IHP SG13G2 | -74.78 dBc | -74.22 dBc | 0.3767 Vpp | 0.3773 Vpp |
 
+Run E3 feeds the extracted adder of either kit from its drawn bias cell, on the sizes of runs Z7 and Z9, and holds the same limits. With a single 0.5/4 um shifter finger on one sink unit, the SG13G2 adder read HD3 -69.37 dBc, and with the wide SKY130-style shifter -73.90 dBc, so VBIAS must stay stiff against the tails' kicks.
+
+| kit | HD3 simulated | HD3 tool | amplitude simulated | amplitude tool |
+|---|---|---|---|---|
+| SKY130 | -68.31 dBc | -68.41 dBc | 0.3484 Vpp | 0.3487 Vpp |
+| IHP SG13G2 | -74.02 dBc | -74.23 dBc | 0.3466 Vpp | 0.3472 Vpp |
+
 Run B1 keeps every loop device 96 mV or more past the edge of saturation (MP3 at tt_low the least), and the tool's loop current lies within +0.22 to +0.40% of the simulated one at every corner. The adder's units carry the reference's current per unit within 0.18%. The main loop's phase margin is 75.6 to 84.5 degrees and the reference loop's 60.2 to 65.6 degrees at tt_low, ss_hot and ff_cold. After every ramp, with the adder static or switching at 2 MHz, the loop current stays within 0.17% of its operating point over the last 300 ns and the start-up device is off.
 
 | start-up, 1 ms ramp, clock stopped | VDD | operating point | end of run | 98% reached |
@@ -318,7 +328,21 @@ Run B1 keeps every loop device 96 mV or more past the edge of saturation (MP3 at
 | tt | 1.8 V | 7.551 uA | 7.551 uA | 0.68 ms |
 | ff_cold | 1.98 V | 9.434 uA | 9.434 uA | 0.65 ms |
 
-Run C1 brings every illegal state into the count within ten clocks, each in exactly the number of clocks that the logic model gives; 10011 takes ten.
+Run B2 runs the same bench on the SG13G2 cell of run Z9. Every loop device but the replica keeps 50 mV past the edge at tt_low, ss_hot and ff_cold, MP3 with 83 mV at ss_hot the least, and the replica misses at ff_cold (see Headroom), so the bench ends with status 1 on that device alone. The tool's loop current lies 1.6 to 3.7% above the cell's (see Limits of the estimates), and the units carry the reference's current per unit within 0.4% at tt_low and ss_hot and 1.7% at ff_cold. After every ramp the loop current stays within 1% of its operating point over the last 300 ns, with ss_hot after a 0.2 us ramp the closest at 0.82%, and the start-up device is off.
+
+| corner | main loop dc gain | unity | phase margin | reference loop dc gain | unity | phase margin | VBIAS step overshoot | settling |
+|---|---|---|---|---|---|---|---|---|
+| tt_low | 34.9 dB | 3.91 MHz | 45.1° | 26.5 dB | 4.32 MHz | 67.4° | 1.26 mV | 0.12 us |
+| ss_hot | 30.3 dB | 1.97 MHz | 42.7° | 25.5 dB | 2.62 MHz | 70.6° | 1.15 mV | 0.20 us |
+| ff_cold | 38.0 dB | 6.55 MHz | 43.7° | 26.4 dB | 6.29 MHz | 63.8° | 2.01 mV | 0.08 us |
+
+| start-up, 1 ms ramp, clock stopped | VDD | operating point | end of run | 98% reached |
+|---|---|---|---|---|
+| ss, -40 C | 1.08 V | 5.998 uA | 5.998 uA | 0.64 ms |
+| tt | 1.2 V | 4.725 uA | 4.725 uA | 0.53 ms |
+| ff_cold | 1.32 V | 5.259 uA | 5.259 uA | 0.44 ms |
+
+Run C1 brings every illegal state into the count within ten clocks, each in exactly the number of clocks that the logic model gives; 10011 takes ten. Run C2 does the same on both kits, and the SG13G2 counter at 1.2 V also takes each state in the model's number of clocks and leaves reset in order.
 
 Run G1 is the first tone of the whole generator.
 
@@ -340,8 +364,8 @@ The adder built from the sizes of runs Z5 and Z6 by `make all` passes DRC, LVS a
 
 ## Limits of the estimates
 
-- The device law that gives the unit's gm/I and saturation voltage fits the corner table within 2.1 mV on SKY130 and 7.9 mV on SG13G2 (runs Z7 and Z8). At the unit of the Pelgrom check, W 2 um L 4 um at 2.5 uA, its gm/I lies 0.5% above that check on SKY130 and 2.7% above on SG13G2 (`python3 -m pytest -s tests/test_sizing.py -k device_law`).
-- The digital switched capacitance, the extracted allowance and the area allowances are stated estimates, not simulated. The tool's loop model covers the main loop only. The reference branch, whose MP3 was the tightest device at 96 mV on the sizes of run Z5, is simulated in run B1 but not modelled.
-- On SG13G2 the operating point feeds the reference an ideal loop current, because its bias cell is not drawn yet, so its group errors leave out the PMOS mirror's output error that SKY130 shows (-3%).
+- The device law that gives the unit's gm/I and saturation voltage fits the corner table within 2.1 mV on SKY130 and 7.9 mV on SG13G2 (runs Z7 and Z9). At the unit of the Pelgrom check, W 2 um L 4 um at 2.5 uA, its gm/I lies 0.5% above that check on SKY130 and 2.7% above on SG13G2 (`python3 -m pytest -s tests/test_sizing.py -k device_law`).
+- The digital switched capacitance, the extracted allowance and the area allowances are stated estimates, not simulated. The tool's loop model covers the main loop only. The reference branch is not modelled, but the sizing step reads its margins from the operating point of the drawn cell (step 7).
+- The loop model takes the bias NMOS's VGS from a diode sweep, with its drain at its gate. In the cell its drain sits at node A, 0.46 V on SG13G2 against a VGS of 0.30 V, and the kit's short-channel output conductance then lets it carry more current at the same VGS. The model therefore puts the SG13G2 loop current 1.6 to 3.7% above the cell's (2.2% at tt_low, a listed miss of `tests/test_bias.py`), where SKY130 agrees within 0.4%. The operating point of the drawn cell carries the difference into every prediction.
 - The switch margin uses 2/(gm/I) as the edge of saturation, which is close to the EKV saturation voltage in moderate inversion. The SG13G2 model's own saturation voltage (vdss of PSP) is larger at these densities. With it, the SG13G2 switch of run Z6 kept about 38 mV at tt_low instead of 51 mV in a scratch ngspice run, which is not part of the sizing step and has not been repeated on the switch of run Z8. On SG13G2 the margin is thin because the switch gate swings to VDD and the kit's low VT leaves little between VGS - Vdsat and the load-node drop.
 - The bias loop is conditionally stable: a kick much larger than the loop current can latch it off, and the start-up then restarts it. The start-up pull-down is therefore kept below the loop current at every corner (run B1). Under the kit's own start-up settings the 0.5 um pull-down still latched the loop off once at ff_cold after a 0.2 us ramp, so it is now 0.48 um wide. `tests/test_bias.py::test_cell_settles_after_supply_ramps` then passes every case, with the loop current at ss and -40 °C, 1.3 us after a 0.2 us ramp with the adder switching, 0.86% off its operating point against the test's 1%, the thinnest of its margins.
