@@ -145,15 +145,15 @@ Run K1, at the old lengths, took 148, 281, 1435 and 7 core-seconds for the SKY13
 
 ## CI time
 
-Run CI2 is `.ci/run` on a clean clone of commit 6604a3f with an empty HOME, pinned to two cores (`taskset -c 0,1`), while run CI6 ran the same clone's twin on the other six cores. Both ended with status 0. The step times are read from the lines that `.ci/run` prints.
+Run CI2 is `.ci/run` on a clean clone of commit 6604a3f with an empty HOME, pinned to two cores (`taskset -c 0,1`), while run CI6 ran the same clone's twin on the other six cores. Run CI7 is `.ci/run` on a clean clone of commit b904274, with both kits' schematic benches, on all eight cores. All three ended with status 0. The step times are read from the lines that `.ci/run` prints.
 
-| step | run CI2, two cores | run CI6, six cores |
-|---|---|---|
-| install and unit tests | 163 s | 164 s |
-| build of every netlist and layout | 8 s | 9 s |
-| built tests | 593 s | 465 s |
-| sign-off of SKY130, with its benches and faults | 1203 s | 562 s |
-| sign-off of SG13G2 | 18 s | 19 s |
-| whole run | 1985 s (33 min 5 s) | 1219 s (20 min 19 s) |
+| step | run CI2, two cores | run CI6, six cores | run CI7, eight cores |
+|---|---|---|---|
+| install and unit tests | 163 s | 164 s | 250 s |
+| build of every netlist and layout | 8 s | 9 s | 21 s |
+| built tests | 593 s | 465 s | 789 s |
+| sign-off of SKY130, with its benches and faults | 1203 s | 562 s | 497 s |
+| sign-off of SG13G2 | 18 s | 19 s | 665 s, with its benches and faults |
+| whole run | 1985 s (33 min 5 s) | 1219 s (20 min 19 s) | 2222 s (37 min 2 s) |
 
-The two-core run stayed inside the 60 minutes that CI allows with the SKY130 schematic benches and the SG13G2 adder. The SG13G2 benches now add 4317 core-seconds, and its two faults about 620 more, which is about 41 minutes on two cores, so `.ci/run` would take about 80 minutes there, past the limit. The row cinch:ci:two_core_budget of `signoff/pending` holds this estimate. It was not measured on two cores after the SG13G2 benches were added.
+The two-core run stayed inside the 60 minutes that CI allows with the SKY130 schematic benches and the SG13G2 adder. The SG13G2 benches now add 4317 core-seconds (run SG5), and its two faults about 620 more, which is about 41 minutes on two cores, so `.ci/run` would take about 80 minutes there, past the limit. The row cinch:ci:two_core_budget of `signoff/pending` holds this estimate. It was not measured on two cores after the SG13G2 benches were added. In run CI7 the SG13G2 benches took 3516 core-seconds and the SKY130 benches 2962, and every figure of both sign-offs equalled runs K3 and SG5 to the printed digit.
