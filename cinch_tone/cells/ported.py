@@ -1,13 +1,12 @@
 # SG13G2 cell schematics
-import argparse
 import pathlib
 import re
 import sys
 
-from cinch_tone import paths
+from cinch_tone import arguments, paths
 from cinch_tone.cells import bias_cell, schematic
-from cinch_tone.design import DesignError, SizingError
 from cinch_tone.cells.placement import PlacementError
+from cinch_tone.design import DesignError, SizingError
 
 # List the cells drawn from the SKY130 schematics
 # The steering adder has its own SG13G2 schematic, and the bias cell comes from its device table.
@@ -98,7 +97,7 @@ def drawn(design_path, source_folder, target_folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cinch_tone.cells.ported",
+    parser = arguments.Parser(prog="cinch_tone.cells.ported",
                                      description="draw the SG13G2 cells from the SKY130 schematics and the bias "
                                                  "cell's device table, with the sizes of design/sg13g2.toml")
     parser.add_argument("--design", default=str(paths.ROOT / "design" / "sg13g2.toml"))
