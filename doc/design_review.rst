@@ -3,7 +3,7 @@ Design review
 
 The plan of the generator was reviewed before any design work, by reviewers who had only the requirements and the plan. Each row below is a fault that a review showed with a failing case, the fix now in the plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. Rows U1 to U6 come from checks of the drawn SKY130 generator at commit 7b77710, made from outside the project: every harmonic of the tone bench against the tool, the kit set-up of the tool's simulations against the sign-off's, the Monte Carlo against the yield model, and a new user's run with bad inputs. Rows V1 to V6 come from the first runs of the drawn SG13G2 generator. The runs named in the last column are listed in the sizing guide, section "Transistor checks", except runs K1 to K3 and SG1 to SG4, the sign-offs of the SKY130 and SG13G2 schematics, which the characterisation report describes.
+Rows R1 to R12 come from the first review. Rows S1 onwards come from a second review of the plan, which read the plan and the specification without simulating. Rows T1 to T4 come from transistor checks of the sized design: the extracted adder with ideal phases and an ideal ladder, and the bias loop, the switch and the flop alone at the corners. Row T5 comes from the first tone run of the drawn generator. Rows U1 to U6 come from checks of the drawn SKY130 generator at commit 7b77710, made from outside the project: every harmonic of the tone bench against the tool, the kit set-up of the tool's simulations against the sign-off's, the Monte Carlo against the yield model, and a new user's run with bad inputs. Rows V1 to V6 come from the first runs of the drawn SG13G2 generator. The runs named in the last column are listed in the sizing guide, section "Transistor checks", except runs K1 to K3 and SG1 to SG5, the sign-offs of the SKY130 and SG13G2 schematics, which the characterisation report describes.
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +158,8 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
    * - V5
      - With the kit's PSP models ngspice stopped on "timestep too small" at the counter's inner nodes in 4 of 40 mc samples and in the bias start-up run, so those runs gave no figure.
      - serious
-     - The SG13G2 sign-off gives every simulation 100 Gohm from each node to ground and Gear integration, which move the tone at tt by 0.0004 dB in THD.
-     - every run of ``signoff run signoff/tonegen_sg13g2.toml`` in CI (run SG4)
+     - The SG13G2 sign-off gives every simulation 100 Gohm from each node to ground, Gear integration and a current tolerance of 0.1 pA. The first two move the tone at tt by 0.0004 dB in THD, and with them alone one fault run still stopped.
+     - every run of ``signoff run signoff/tonegen_sg13g2.toml`` in CI (run SG5)
    * - V6
      - The tool's SG13G2 loop current lies 2.2% above the drawn cell's at tt_low, because it takes the bias NMOS's VGS with its drain at its gate.
      - minor
@@ -192,11 +192,11 @@ The steering adder, built on both kits, and the other cells of both kits are cov
    * - the counter returns from each of the 22 illegal states within ten clocks, and leaves reset in order
      - ``tests/test_counter.py`` on both kits
    * - tonegen meets THD, amplitude, supply current and start-up on the schematic at tt, ss_hot and ff_cold, the SFDR yield over 40 samples and the bias start-up at ss, -40 °C, with every window settled
-     - the benches of ``signoff run signoff/tonegen_sky130.toml`` and ``signoff run signoff/tonegen_sg13g2.toml`` in CI (runs K3 and SG4)
+     - the benches of ``signoff run signoff/tonegen_sky130.toml`` and ``signoff run signoff/tonegen_sg13g2.toml`` in CI (runs K3 and SG5)
    * - the FFT post script reads the figures the spectrum module gives, and refuses a missing or garbled run, a window of the wrong length and a missing threshold
      - ``tests/test_bench_post.py``
    * - the planted faults third_units and skip_retiming fail THD
-     - the faults of both sign-off configurations in CI (runs K3 and SG4), and ``tests/test_faults.py``, which applies every patch to copies
+     - the faults of both sign-off configurations in CI (runs K3 and SG5), and ``tests/test_faults.py``, which applies every patch to copies
    * - a closed p+ guard ring on VSS around every transistor of the adder
      - ``tests/test_guard_ring.py`` on drawn cases, ``tests/test_guard_ring_built.py`` on the built layout and damaged copies of it
    * - DRC, LVS and extraction of the adder

@@ -69,7 +69,7 @@ python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 | Z7 | `cinch-tone size --kit sky130`, with runs C3, S2 of the Pelgrom guide and F3 | 12.1 s | 8.2 s |
 | Z8 | `cinch-tone size --kit sg13g2`, with runs C4, G1 of the Pelgrom guide and F2 | 16.1 s | 13.3 s |
 | W3 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z7 | 11.9 s | 9.5 s |
-| SH1 | operating points of the SG13G2 bias cell with its adder load at tt, tt_low, ss_hot and ff_cold, for 36 level shifters (W 0.15 to 20 um, L 0.13 to 40 um) and 7 replica switches | 11 s for 20 shifters | |
+| SH1 | operating points of the SG13G2 bias cell with its adder load at tt, tt_low, ss_hot and ff_cold, for 35 level shifters (W 0.15 to 20 um, L 0.13 to 40 um) and 7 replica switches | 11 s for 20 shifters | |
 | Z9 | `cinch-tone size --kit sg13g2`, with the drawn SG13G2 bias cell, its shifter of four 0.5/4 um fingers on four sink units and the driver skew of five | 10.7 s | |
 | Z10 | `cinch-tone size --kit sky130`, which wrote run Z7's file again with `reference_margin_v` added | 8.3 s | |
 | W4 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, which wrote run W3's file again with `reference_margin_v` added | 14.0 s | |
