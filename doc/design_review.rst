@@ -136,7 +136,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - the cases of ``tests/cases/bad_input.toml`` and ``tests/test_characterise.py``
 
    * - V1
-     - On SG13G2 the wide, short level shifter of SKY130 left DTOP near 0.6 V, so the replica switch sat 0.21 to 0.72 V into triode at every corner and the reference ran 1.5 to 5.7% below the units. The tool's headroom covered the main loop only and did not see it.
+     - On SG13G2 the wide, short level shifter of SKY130 left DTOP near 0.6 V, so the replica switch sat 0.21 to 0.72 V into triode at every corner and the units ran 1.4 to 5.7% above the reference. The tool's headroom covered the main loop only and did not see it.
      - serious
      - The SG13G2 shifter has fingers of W 0.5 L 4 um, which keep MP3 and the replica 50 mV past the edge at tt_low and ss_hot. The sizing step reads every loop device's margin from the operating point of the drawn cell and writes the reference branch's least margin. The replica still enters triode at ff_cold, because DTOP does not follow the supply, and that miss stands in ``signoff/pending`` with three recorded attempts (run SH1 of the sizing guide).
      - ``reference_margin_v`` in ``design/sg13g2.toml``, ``tests/test_bias.py::test_device_margins_read_the_log``, and the bias bench, whose only failure is the replica at ff_cold

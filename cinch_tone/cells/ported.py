@@ -16,8 +16,7 @@ SOURCE_KIT, TARGET_KIT = "sky130", "sg13g2"
 DEVICE = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} ([-\d.]+) ([-\d.]+) (\d) (\d) \{(.*?)\n\}$", re.S | re.M)
 BULK_LABEL = re.compile(r"^C \{lab_pin\.sym\} [-\d.]+ [-\d.]+ \d \d \{name=l(\S+)_bulk sig_type=std_logic "
                         r"lab=(\S+)\}\n", re.M)
-SYMBOLS = {"nfet_01v8": "sg13_lv_nmos", "pfet_01v8": "sg13_lv_pmos", "res_high_po": "rppd",
-           "cap_mim_m3_1": "cap_cmim"}
+KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "res_high_po": "res", "cap_mim_m3_1": "cap"}
 
 
 class PortError(ValueError):
@@ -34,22 +33,20 @@ def attributes(body):
 
 
 def device_text(symbol, body, bulk):
+    # Draw the twin with the bias cell's attribute text
+    # Its sizes are placeholders, which the schematic writer replaces.
     values = attributes(body)
     name = values.get("name")
     if name is None:
         raise PortError(f"a {symbol} instance has no name")
-    model = SYMBOLS[symbol]
-    if symbol in ("nfet_01v8", "pfet_01v8"):
-        lines = [f"name={name}", "l=0.13u", "w=0.15u", "ng=1", f"m={values.get('mult', '1')}", f"model={model}",
-                 "spiceprefix=X"]
-    elif symbol == "res_high_po":
+    kind = KINDS[symbol]
+    if kind in ("nfet", "pfet"):
+        return bias_cell.transistor_text(name, kind, {"W": 0.15, "L": 0.13, "mult": values.get("mult", "1")}, TARGET_KIT)
+    if kind == "res":
         if name.split("[")[0] not in bulk:
             raise PortError(f"resistor {name} has no labelled bulk pin")
-        lines = [f"name={name}", "w=0.5u", "l=0.5u", f"model={model}", f"body={bulk[name.split('[')[0]]}",
-                 "spiceprefix=X", "b=0", "m=1"]
-    else:
-        lines = [f"name={name}", f"model={model}", "w=2u", "l=2u", f"m={values.get('MF', '1')}", "spiceprefix=X"]
-    return "\n".join(lines)
+        return bias_cell.resistor_text(name, {"W": 0.5, "L": 0.5}, bulk[name.split("[")[0]], TARGET_KIT)
+    return bias_cell.capacitor_text(name, {"W": 2.0, "L": 2.0}, TARGET_KIT)
 
 
 def port_text(text):
@@ -57,14 +54,14 @@ def port_text(text):
     # The SG13G2 resistor has no bulk pin, so its bulk label becomes the body attribute.
     bulk = {name: net for name, net in BULK_LABEL.findall(text)}
     text = BULK_LABEL.sub("", text)
-    unknown = sorted({symbol for symbol, *_ in DEVICE.findall(text)} - set(SYMBOLS))
+    unknown = sorted({symbol for symbol, *_ in DEVICE.findall(text)} - set(KINDS))
     if unknown:
         raise PortError(f"no SG13G2 device stands for {', '.join(unknown)}")
 
     def swap(match):
         symbol, x, y, rotation, flip, body = match.groups()
-        return (f"C {{sg13g2_pr/{SYMBOLS[symbol]}.sym}} {x} {y} {rotation} {flip} "
-                f"{{{device_text(symbol, body, bulk)}\n}}")
+        path = bias_cell.SYMBOLS[TARGET_KIT][KINDS[symbol]]
+        return f"C {{{path}}} {x} {y} {rotation} {flip} {{{device_text(symbol, body, bulk)}}}"
 
     text = DEVICE.sub(swap, text)
     if "sky130" in text:

@@ -1,5 +1,4 @@
 # Bias cell benches
-import math
 import pathlib
 import re
 import sys
@@ -13,8 +12,9 @@ from cinch_tone import design as design_file
 from cinch_tone.cells import schematic
 from cinch_tone.cells.bias_cell import LOOP_DEVICES, START_DEVICES, design_sizes, probe_name, schematic_text
 from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.sizing import adder_op
 from cinch_tone.sizing import bias as bias_model
-from cinch_tone.sizing.device_law import THERMAL, load_inputs
+from cinch_tone.sizing.device_law import load_inputs
 from cinch_tone.sizing.ladder import Resistor
 from cinch_tone.sizing.targets import HEADROOM_MARGIN_V, SizingError
 
@@ -199,9 +199,8 @@ def printed(text):
 
 
 def margins(kit, values, corner):
-    # Take the project's saturation voltage
-    # Vdsat is 2 I/gm, never below 4 kT/q; the model's own vdsat is kept beside it.
-    thermal = THERMAL * (273.15 + corner["temp"])
+    # Take the sizing step's saturation voltage
+    # The model's own vdsat is kept beside it.
     found = {}
     probe = probe_keys(kit)
     for instance in LOOP_DEVICES + START_DEVICES:
@@ -211,7 +210,7 @@ def margins(kit, values, corner):
             vdsat, gm = abs(values[f"{name}[{probe['vdsat']}]"]), values[f"{name}[{probe['gm']}]"]
         except KeyError:
             raise BenchError(f"the operating point lacks {instance}") from None
-        saturation = max(2 * current / gm, 4 * thermal) if gm > 0 else math.inf
+        saturation = adder_op.saturation_v(current, gm, corner["temp"])
         found[instance] = {"current": current, "vds": vds, "saturation": saturation, "margin": vds - saturation,
                            "model_margin": vds - vdsat}
     return found

@@ -50,12 +50,17 @@ def operating_deck(kit, corner, sizes, load_ohm):
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
+def saturation_v(current, gm, temp):
+    # Take 2 I/gm as the edge of saturation, never below 4 kT/q
+    if not gm > 0:
+        return math.inf
+    return max(2 * current / gm, 4 * THERMAL * (273.15 + temp))
+
+
 def device_margins(kit_name, log, temp):
-    # Take VDS less the saturation voltage
-    # The saturation voltage is 2 I/gm, never below 4 kT/q, as in the bias bench.
+    # Take VDS less the saturation voltage of each loop device
     values = ngspice.printed_values(log)
     current_key = kits.FACTS[kit_name]["probe"]["current"]
-    thermal = THERMAL * (273.15 + temp)
     found = {}
     for instance in LOOP_DEVICES:
         name = "@" + probe_name(kit_name, instance, "xbias")
@@ -63,7 +68,7 @@ def device_margins(kit_name, log, temp):
             current, vds, gm = abs(values[f"{name}[{current_key}]"]), abs(values[f"{name}[vds]"]), values[f"{name}[gm]"]
         except KeyError:
             raise SizingError(f"the operating point log lacks {instance} of the bias cell") from None
-        found[instance] = vds - (max(2 * current / gm, 4 * thermal) if gm > 0 else math.inf)
+        found[instance] = vds - saturation_v(current, gm, temp)
     return found
 
 

@@ -11,7 +11,7 @@ The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem
 
 The tone, startup and mc decks write an ascii raw file, and `benches/fft.py`, their post script, prints the figures. It samples the last whole periods of the run at t0 + n x 2 ns (250 samples a period) and calls `cinch_tone.model.fft`, so no CACE is involved. The startup window starts where EN crosses half its final level. The bias start-up bench measures the voltage on the bias resistor (net X of the bias cell), whose ratio is the ratio of the bias currents.
 
-On SG13G2 the sign-off configuration gives every simulation `rshunt=1e11 method=gear abstol=1e-13`. Without options, ngspice stopped on "timestep too small" at the counter's inner node Q1B in 4 of the 40 mc samples and in the bias start-up run (run SG1), each time while the supply was low or an edge passed. 100 Gohm from every node to ground and Gear integration cleared those runs, but one fault run then stopped the same way (run SG4). With the current tolerance tightened from 1 pA to 0.1 pA as well, every run of the six that had stopped completes, and so does every run of run SG5. The first two options move the tone at tt by 0.0004 dB in THD and 0.003% in amplitude against a run without them.
+On SG13G2 the sign-off configuration gives every simulation `rshunt=1e11 method=gear abstol=1e-13`. Without options, ngspice stopped on "timestep too small" at the counter's inner node Q1B in 4 of the 40 mc samples and in the bias start-up run (run SG1), each time while the supply was low or an edge passed. 100 Gohm from every node to ground and Gear integration cleared those runs, but one fault run then stopped the same way (run SG4). With the current tolerance tightened from 1 pA to 0.1 pA as well, the decks of the six runs that had stopped, run again from their run folders with these options outside signoff, all complete, and so does every run of run SG5. The first two options move the tone at tt by 0.0004 dB in THD and 0.003% in amplitude against a run without them.
 
 ## Running the benches
 

@@ -69,7 +69,7 @@ python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 | Z7 | `cinch-tone size --kit sky130`, with runs C3, S2 of the Pelgrom guide and F3 | 12.1 s | 8.2 s |
 | Z8 | `cinch-tone size --kit sg13g2`, with runs C4, G1 of the Pelgrom guide and F2 | 16.1 s | 13.3 s |
 | W3 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, as run Z7 | 11.9 s | 9.5 s |
-| SH1 | operating points of the SG13G2 bias cell with its adder load at tt, tt_low, ss_hot and ff_cold, for 35 level shifters (W 0.15 to 20 um, L 0.13 to 40 um) and 7 replica switches | 11 s for 20 shifters | |
+| SH1 | operating points of the SG13G2 bias cell with its adder load at tt, tt_low, ss_hot and ff_cold, for 35 level shifters (W 0.15 to 20 um, L 0.13 to 40 um) and 7 replica switches, from a scratch script that called `bias_bench.operating_point` of the characterisation package and is not kept in the project | 11 s for 20 shifters | |
 | Z9 | `cinch-tone size --kit sg13g2`, with the drawn SG13G2 bias cell, its shifter of four 0.5/4 um fingers on four sink units and the driver skew of five | 10.7 s | |
 | Z10 | `cinch-tone size --kit sky130`, which wrote run Z7's file again with `reference_margin_v` added | 8.3 s | |
 | W4 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, which wrote run W3's file again with `reference_margin_v` added | 14.0 s | |
@@ -133,7 +133,7 @@ Made by runs Z7 and Z9.
 | flop NMOS, PMOS W/L | 0.42/0.15 um, 0.84/0.15 um | 0.15/0.13 um, 0.3/0.13 um |
 | switch driver output NMOS, PMOS W | 0.42, 1.68 um | 0.33, 1.65 um |
 
-The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V (its drain at 1.386 V at tt in run B1, on the sizes of run Z5) while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time. The SG13G2 groups run 5.5% below their sized current at tt. In the bias bench at tt the loop current lies 2.1% under the tool's model (see Limits of the estimates), MP3 carries 3.8% less than MP2, and the units run 0.4% above the reference, and again the predictions carry the whole error. Because the symmetric part changed, run Z9 sized a longer unit than run Z8, 3.95 um against 3.75 um.
+The SKY130 groups run 3% below their sized current because the PMOS mirror output that feeds the reference, MP3, sits at a VSD of about 0.4 V (its drain at 1.386 V at tt in run B1, on the sizes of run Z5) while its diode sits at its VSG. The error is common to all four groups, so it moves the amplitude and not the harmonics, and the predictions below carry it. The symmetric part, 0.01% between the 5- and 8-unit groups, is what the unit was sized against a second time. The SG13G2 groups run 5.5% below their sized current at tt. In the bias bench at tt the loop current lies 2.1% under the tool's model (see Limits of the estimates), MP3 carries 3.8% less than MP2, and the units run 0.4 to 0.5% above the reference, and again the predictions carry the whole error. Because the symmetric part changed, run Z9 sized a longer unit than run Z8, 3.95 um against 3.75 um.
 
 The SG13G2 driver's output PMOS is five times its NMOS, where SKY130 keeps four. With four, the SG13G2 pair's gates crossed at 0.952 V on a rising input at 1.2 V, under the 80% of the supply that `tests/test_flop_timing.py` asks for; with five they cross at 1.004 V at 1.2 V and 0.921 V at 1.08 V.
 
@@ -205,7 +205,7 @@ On SG13G2 the reference branch cannot keep 50 mV at every corner with this topol
 | replica density, at L 0.5 to 4 um | W/L 1.24 down to 0.04 | worse than the replica of the switches' density |
 | replica length at the switches' density | L 1, 2 and 4 um | worse than L 0.5 um |
 
-The chosen shifter, four fingers of W 0.5 L 4 um on four sink units, keeps MP3 and MREP 50 mV past the edge at tt_low and ss_hot, where the low supply leaves least room, and lets MREP into triode at ff_cold and, by 16 mV, at tt. MREP in triode holds the reference's drain below the tails, so the units run 1.7% above the reference at ff_cold in the bias bench, an amplitude error that the operating point carries. MP3, whose error would move the reference current itself, stays out of triode at every corner. A level shift that follows the supply, such as one referred to VDD, would remove the miss but changes the topology that both kits share. One finger on one sink unit gives the same headroom at a quarter of the current, but it left VBIAS soft enough that the tails' kicks raised HD3 of the extracted adder to -69.37 dBc against the tool's -74.23 dBc (run E3), so the shifter takes four.
+The chosen shifter, four fingers of W 0.5 L 4 um on four sink units, keeps MP3 and MREP 50 mV past the edge at tt_low and ss_hot, where the low supply leaves least room, and lets MREP into triode at ff_cold and, by 16 mV, at tt. MREP in triode holds the reference's drain below the tails, so the units run 1.7 to 1.8% above the reference at ff_cold in the bias bench, an amplitude error that the operating point carries. MP3, whose error would move the reference current itself, stays out of triode at every corner. A level shift that follows the supply, such as one referred to VDD, would remove the miss but changes the topology that both kits share. One finger on one sink unit gives the same headroom at a quarter of the current, but it left VBIAS soft enough that the tails' kicks raised HD3 of the extracted adder to -69.37 dBc against the tool's -74.23 dBc (run E3), so the shifter takes four.
 
 ## Yield
 
@@ -328,7 +328,7 @@ Run B1 keeps every loop device 96 mV or more past the edge of saturation (MP3 at
 | tt | 1.8 V | 7.551 uA | 7.551 uA | 0.68 ms |
 | ff_cold | 1.98 V | 9.434 uA | 9.434 uA | 0.65 ms |
 
-Run B2 runs the same bench on the SG13G2 cell of run Z9. Every loop device but the replica keeps 50 mV past the edge at tt_low, ss_hot and ff_cold, MP3 with 83 mV at ss_hot the least, and the replica misses at ff_cold (see Headroom), so the bench ends with status 1 on that device alone. The tool's loop current lies 1.6 to 3.7% above the cell's (see Limits of the estimates), and the units carry the reference's current per unit within 0.4% at tt_low and ss_hot and 1.7% at ff_cold. After every ramp the loop current stays within 1% of its operating point over the last 300 ns, with ss_hot after a 0.2 us ramp the closest at 0.82%, and the start-up device is off.
+Run B2 runs the same bench on the SG13G2 cell of run Z9. Every loop device but the replica keeps 50 mV past the edge at tt_low, ss_hot and ff_cold, MP3 with 83 mV at ss_hot the least, and the replica misses at ff_cold (see Headroom), so the bench ends with status 1 on that device alone. The tool's loop current lies 1.6 to 3.7% above the cell's (see Limits of the estimates), and the units carry the reference's current per unit within 0.5% at tt_low and ss_hot and 1.8% at ff_cold. After every ramp the loop current stays within 1% of its operating point over the last 300 ns, with ss_hot after a 0.2 us ramp the closest at 0.82%, and the start-up device is off.
 
 | corner | main loop dc gain | unity | phase margin | reference loop dc gain | unity | phase margin | VBIAS step overshoot | settling |
 |---|---|---|---|---|---|---|---|---|
