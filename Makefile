@@ -26,13 +26,17 @@ SIMULATED_sg13g2 := tonegen
 BENCHES := tone startup mc bias_startup
 WRITER := cinch_tone/cells/schematic.py cinch_tone/cells/placement.py cinch_tone/design.py
 
-.PHONY: all setup netlist benches layout extract test check-built signoff clean
+.PHONY: all setup setup-cace netlist benches layout extract test check-built signoff cace-setup cace cace-short \
+	$(foreach kit,$(KITS),cace-$(kit) cace-short-$(kit)) clean
 .SECONDARY:
 
 all: netlist layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+
+setup-cace:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[cace]"
 
 netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cell).spice) \
 	$(foreach cell,$(SIMULATED_$(kit)),build/$(kit)/sim/$(cell).spice)) benches
@@ -95,6 +99,30 @@ check-built: netlist layout extract
 
 signoff: all
 	for kit in $(KITS); do signoff run signoff/tonegen_$$kit.toml || exit 1; done
+
+# CACE datasheets: check them against the limits and benches, then write the corner files
+CACE_JOBS ?= 4
+CACE_SIGNOFF ?= build/signoff
+cace-setup: netlist
+	$(PYTHON) -m cinch_tone.characterise.cace_sheet check
+	$(PYTHON) -m cinch_tone.characterise.cace_sheet setup
+
+# Run both datasheets in full and compare with signoff's runs in CACE_SIGNOFF
+# make -j2 runs the two kits at once.
+cace: $(foreach kit,$(KITS),cace-$(kit))
+
+# Run tone, start-up and two Monte Carlo samples at tt, as CI does
+cace-short: $(foreach kit,$(KITS),cace-short-$(kit))
+
+define kit_cace
+cace-$(1): cace-setup
+	$(PYTHON) -m cinch_tone.characterise.cace_run --kit $(1) -j $(CACE_JOBS) $(if $(CACE_SIGNOFF),--signoff $(CACE_SIGNOFF))
+
+cace-short-$(1): cace-setup
+	$(PYTHON) -m cinch_tone.characterise.cace_sheet short --kit $(1)
+	$(PYTHON) -m cinch_tone.characterise.cace_run --short --kit $(1) -j $(CACE_JOBS) $(if $(CACE_SIGNOFF),--signoff $(CACE_SIGNOFF))
+endef
+$(foreach kit,$(KITS),$(eval $(call kit_cace,$(kit))))
 
 clean:
 	rm -rf build

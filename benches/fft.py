@@ -21,6 +21,8 @@ MAX_PERIODS = 1000
 MIN_TONE_VPP = 1e-3
 HARMONICS = range(2, 10)
 THRESHOLD_VARIABLE = "SIGNOFF_SFDR_MIN_DBC"
+# Scale to SI units in CACE's data rows
+SI_SCALE = {"idd_ma": 1e-3, "dc_mv": 1e-3}
 
 
 class PostError(ValueError):
@@ -58,10 +60,11 @@ def whole_periods(text):
     return int(value)
 
 
-def threshold(environment):
-    text = environment.get(THRESHOLD_VARIABLE)
+def threshold(environment, given=None):
+    # Take --sfdr-min, else the specification row's sfdr_min_dbc
+    text = given if given is not None else environment.get(THRESHOLD_VARIABLE)
     if text is None:
-        raise PostError(f"{THRESHOLD_VARIABLE} is not set; the specification row must pass sfdr_min_dbc")
+        raise PostError(f"give --sfdr-min or set {THRESHOLD_VARIABLE}; the specification row must pass sfdr_min_dbc")
     try:
         value = float(text)
     except ValueError:
@@ -120,8 +123,8 @@ def tone_figures(columns, path, periods):
     return values
 
 
-def mc_figures(columns, path, periods, environment):
-    minimum = threshold(environment)
+def mc_figures(columns, path, periods, environment, sfdr_min=None):
+    minimum = threshold(environment, sfdr_min)
     _, samples, _ = last_window(columns, path, periods)
     result = fft.analyse(samples)
     values = named(result)
@@ -153,13 +156,35 @@ def named(result):
     return values
 
 
-def figures(bench, path, periods, environment):
+def figures(bench, path, periods, environment, sfdr_min=None):
     columns = read_run(path)
     if bench == "tone":
         return tone_figures(columns, path, periods)
     if bench == "mc":
-        return mc_figures(columns, path, periods, environment)
+        return mc_figures(columns, path, periods, environment, sfdr_min)
     return startup_figures(columns, path, periods)
+
+
+def data_row(values, names):
+    # Order the figures as the CACE datasheet's variables, in SI units
+    row = []
+    for name in names:
+        if name not in values:
+            raise PostError(f"the run has no figure {name!r}; it gives {', '.join(values)}")
+        value = values[name] * SI_SCALE.get(name, 1.0)
+        if not math.isfinite(value):
+            raise PostError(f"figure {name} is {value}, not a finite number")
+        row.append(f"{value:.10g}")
+    return " ".join(row) + "\n"
+
+
+def column_names(names):
+    # ngspice's shell command turns commas into spaces, so the names come as separate words
+    if any(not name.strip() or name.startswith("-") for name in names):
+        raise PostError(f"--columns {' '.join(names)!r} is not a list of figure names")
+    if len(set(names)) != len(names):
+        raise PostError(f"--columns {' '.join(names)!r} names a figure twice")
+    return list(names)
 
 
 def main(argv=None, environment=None):
@@ -169,6 +194,9 @@ def main(argv=None, environment=None):
     parser.add_argument("bench", help=f"one of {', '.join(sorted(WINDOW_PERIODS))}")
     parser.add_argument("--raw", help="ascii raw file of the run (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--periods", help="whole output periods in the window (default: the bench's own)")
+    parser.add_argument("--sfdr-min", help=f"SFDR in dBc that an mc sample must reach (default: ${THRESHOLD_VARIABLE})")
+    parser.add_argument("--data", help="also write the --columns figures as one row to this file, for CACE")
+    parser.add_argument("--columns", nargs="+", help="the figures that --data writes, in order")
     args = parser.parse_args(argv)
     try:
         if args.bench not in WINDOW_PERIODS:
@@ -183,9 +211,14 @@ def main(argv=None, environment=None):
             path = pathlib.Path(args.raw)
         if path.is_dir():
             raise PostError(f"{path} is a folder, not a raw file; give the run's file, such as {path / args.bench}.raw")
+        if (args.data is None) != (args.columns is None):
+            raise PostError("--data and --columns go together")
+        names = column_names(args.columns) if args.columns is not None else None
         print(f"fft: {args.bench} run {path}, {periods} period window", file=sys.stderr)
-        values = figures(args.bench, path, periods, environment)
-    except (PostError, fft.FftError) as error:
+        values = figures(args.bench, path, periods, environment, args.sfdr_min)
+        if args.data is not None:
+            pathlib.Path(args.data).write_text(data_row(values, names))
+    except (PostError, fft.FftError, OSError) as error:
         print(f"fft: error: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

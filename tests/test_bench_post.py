@@ -340,7 +340,7 @@ FAILURES = {
     "tone run shorter than its window": ("tone", lambda path: tone_raw(path, duration=0.8e-6), [], {}, "outside"),
     "startup run shorter than 12 periods": (
         "startup", lambda path: startup_raw(path, SETTLED_RUN, end=START_PERIODS * SAMPLES - 5), [], {}, "outside"),
-    "mc without threshold": ("mc", tone_raw, [], {}, "SIGNOFF_SFDR_MIN_DBC is not set"),
+    "mc without threshold": ("mc", tone_raw, [], {}, "give --sfdr-min or set SIGNOFF_SFDR_MIN_DBC"),
     "mc with threshold forty": ("mc", tone_raw, [], {"SIGNOFF_SFDR_MIN_DBC": "forty"}, "not a number"),
     "mc with threshold inf": ("mc", tone_raw, [], {"SIGNOFF_SFDR_MIN_DBC": "inf"}, "not a finite number"),
     "tone without i(vvdd)": ("tone", lambda path: tone_raw(path, current=False), [], {}, "lacks i(vvdd)"),

@@ -47,6 +47,7 @@ Every part of the statement of work that is not built yet is listed in `signoff/
 | Netgen | used by `signoff` for LVS |
 | ngspice | used by `signoff` for simulation, by the `pelgrom`, `corners` and `size` subcommands, and by the tests of the built cells; every run of the tool starts from the kit's own ngspice start-up file, as the sign-off's do (see `doc/sizing.md`, Kit set-up) |
 | `signoff` | the project's sign-off, installed on the machine |
+| CACE 2.13.0 (`make setup-cace`, the extra `cace` of `pyproject.toml`) | the datasheets in `cace/<kit>/`, run by `make cace` |
 | SKY130 and IHP SG13G2 | process kits under `PDK_ROOT` |
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items that all stand in `signoff/pending`.
@@ -65,7 +66,7 @@ This command installs the Python packages and runs the tests, printing each test
 make setup test
 ```
 
-`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias cell and the counter of both kits, the flop and driver timing, the two kits' tonegen netlists against each other, the SKY130 tone bench's amplitude and harmonics at tt, ss_hot and ff_cold against the tool, and its supply current against a hand sum) and prints `signoff/pending`.
+`bash .ci/run` does both for the two kits, runs the tests of the built cells (`make check-built`: guard rings, the extracted adder, the bias cell and the counter of both kits, the flop and driver timing, the two kits' tonegen netlists against each other, the SKY130 tone bench's amplitude and harmonics at tt, ss_hot and ff_cold against the tool, and its supply current against a hand sum), runs `make cace-short` on both kits against the sign-off's runs, and prints `signoff/pending`. It installs CACE with `make setup-cace`.
 
 Every make target and the post script `benches/fft.py` import the package of their own checkout, whatever is installed, so two clones on one machine never run each other's code. The `cinch-tone` command, though, runs the package that `make setup` installed last. To keep two clones apart, give each its own virtual environment:
 
@@ -218,7 +219,44 @@ The post script also runs on its own, on any ascii raw file that a bench wrote:
 python3 benches/fft.py tone --raw build/signoff/tonegen_sky130.sim.tone/spec/tone/tt/tone.raw
 ```
 
-It prints one `name = value` line for each figure. The SG13G2 configuration gives every simulation `rshunt=1e11 method=gear abstol=1e-13`, because with the kit's PSP models ngspice otherwise stops on "timestep too small" at the counter's inner nodes in some runs (see `doc/characterisation.md`). On an unknown bench, a folder given as the raw file, a missing or garbled raw file, a window that is not a whole number of periods, a missing `SIGNOFF_SFDR_MIN_DBC` in the mc bench, or an EN without a single rising edge in the startup bench, it prints a line that starts with `fft: error:` and exits 1. For every window it also prints `settling_db`, how far the fundamental moved from the period before the window to the window's last period, which the rows tone_settled, startup_settled and mc_settled of both configurations hold within ±0.01 dB. `doc/characterisation.md` describes the benches and lists their figures.
+It prints one `name = value` line for each figure; with `--data FILE --columns NAME ...` it also writes the named figures to FILE as one row in volts and amperes, which is how the CACE testbenches hand their figures to CACE. The SG13G2 configuration gives every simulation `rshunt=1e11 method=gear abstol=1e-13`, because with the kit's PSP models ngspice otherwise stops on "timestep too small" at the counter's inner nodes in some runs (see `doc/characterisation.md`). On an unknown bench, a folder given as the raw file, a missing or garbled raw file, a window that is not a whole number of periods, an mc run with neither `--sfdr-min` nor `SIGNOFF_SFDR_MIN_DBC`, a `--data` without `--columns` or a column that the bench does not print, or an EN without a single rising edge in the startup bench, it prints a line that starts with `fft: error:` and exits 1. For every window it also prints `settling_db`, how far the fundamental moved from the period before the window to the window's last period, which the rows tone_settled, startup_settled and mc_settled of both configurations hold within ±0.01 dB. `doc/characterisation.md` describes the benches and lists their figures.
+
+## CACE datasheets
+
+`cace/<kit>/tonegen.yaml` is the datasheet of tonegen for CACE 2.13.0, in its format 5.2, and `cace/<kit>/templates/` holds its testbenches. Each parameter runs one testbench and reads several results from it:
+
+| parameter | testbench | results and limits | conditions |
+|---|---|---|---|
+| tone | `tone.sch` | THD at most -45 dB; HD2 to HD9 and SFDR, printed only; amplitude 200 to 600 mV peak to peak; supply current at most 1000 uA; window settling within ±0.01 dB | the corners tt, ss_hot and ff_cold |
+| startup | `startup.sch` | start-up at most 10 periods; window settling within ±0.01 dB | the corners tt, ss_hot and ff_cold |
+| sfdr_yield | `mc.sch` | share of samples with SFDR of at least 40 dBc, at least 0.9 (CACE's average of each sample's 0 or 1); least SFDR; window settling | 40 samples with the seeds 1 to 40, typical process with mismatch, 27 C, 0.9 times the nominal supply |
+
+The limits, corners, supply and sample count come from the specification's limits file, `signoff/tonegen_<kit>.limits.toml`, and the settling limits from the sign-off configuration. The corners are named as in the limits file: each sets the process, supply and temperature together, so the datasheet sweeps one condition, `corner`, rather than three.
+
+You do not edit these files. `python -m cinch_tone.characterise.cace_sheet write` writes both datasheets and all six testbenches, and `tests/test_cace.py` fails while the committed files differ from what it writes. The CACE form of a testbench is the plain one in `benches/` with its title and its control text changed, so when you change a plain testbench, run `write` and commit both:
+
+- before the testbench's own lines, the control text loads the corner file `build/cace/<kit>/corners/<corner>.spice` (the corner's models, the configuration's simulator options, its temperature and supply) and the netlist of tonegen that CACE writes from the sized schematic;
+- after the `write` of the raw file, it calls `benches/fft.py` with `--data`, which writes the bench's figures as one row in the order of the datasheet's variables, in volts and amperes. CACE reads that row; it computes no spectrum of its own.
+
+`make cace-setup` checks the committed files and writes the corner files and an `xschemrc` beside the sized schematics in `build/<kit>/xschem/`. Run the datasheets like this:
+
+```
+make setup-cace
+make signoff
+make cace
+```
+
+`make cace` runs CACE on both kits on the schematic, at every corner and over all 40 samples, and writes CACE's summary to `build/cace/<kit>/full/summary.md` (the runs are in `build/cace/<kit>/full/runs/`, CACE's own log in `cace.log` beside them). It then compares every figure that CACE reports with the same figure over signoff's runs of the same testbench, which `make signoff` left in `build/signoff/tonegen_<kit>/spec/`: CACE's worst or median over the corners against the same over signoff's runs. A figure in dB agrees within 0.1 dB, a current or amplitude within 0.5%, a period count or a share exactly. Set `CACE_SIGNOFF=` to leave the comparison out, or `CACE_JOBS=N` for N simulations at once (default 4). `make cace-short` runs tone and startup at tt and the first two samples, as CI does. The wall times are in `doc/characterisation.md`.
+
+The runner fails with a line that starts with `cace_run:` on a datasheet that is not valid YAML or lacks a key, a missing testbench or sized schematic, a CACE run that ends in error or leaves no summary, a summary row it cannot read, a specification row that CACE finds missed, a missing signoff run, or a figure that disagrees. It checks the datasheet before CACE starts, because CACE 2.13.0 exits 0 on a datasheet that it cannot read.
+
+To run one datasheet yourself, after `make cace-setup`:
+
+```
+PDK_ROOT=/opt/pdk python3 -m cace cace/sky130/tonegen.yaml --source schematic --run-path build/cace/sky130/mine
+```
+
+Until tonegen has a layout, CACE runs on the schematic only; running it on the extracted netlist stands in `signoff/pending`.
 
 ## Guard ring check
 
@@ -244,6 +282,7 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `benches/` | xschem testbenches of tonegen, shared by both kits and netlisted into plain ngspice decks by `make benches` |
 | `benches/fft.py` | the post script of the tone, startup and mc benches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
+| `cace/<kit>/` | CACE datasheet of tonegen and its testbenches, written by `cinch_tone.characterise.cace_sheet` |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `cinch_tone/kits/` | Pelgrom coefficients of each kit (`cinch-tone pelgrom`), its corner table (`cinch-tone corners`) and its flop edge spread (`python -m cinch_tone.characterise.flop_timing --kit <kit> --write`) |
 | `doc/` | design review table and reports |

@@ -129,6 +129,35 @@ Both faults of each kit are planted in a copy of the project, built again, and r
 | IHP SG13G2 | third_units | `tests/faults/third_units_sg13g2.patch` gives the second group 5 of its 13 units | -32.66 to -30.18 dB (run SG5) | spec:thd |
 | IHP SG13G2 | skip_retiming | `tests/faults/skip_retiming_sg13g2.patch`, the same change in the SG13G2 tonegen | -26.44 to -23.99 dB (run SG5) | spec:thd |
 
+## CACE datasheets
+
+The datasheets `cace/<kit>/tonegen.yaml` run the same three testbenches under CACE 2.13.0: their CACE forms load the corner file and CACE's netlist of tonegen, and call `benches/fft.py --data` for the figures (see the README, CACE datasheets). Run CA1 is `make cace PYTHON=python3 CACE_JOBS=8` on 8 cores, the kits one after the other, compared with the sign-off runs of both kits made just before it from the same tree, whose figures equal runs K3 and SG5. Run CA2 is `python -m cinch_tone.characterise.cace_run --short`, tone and startup at tt and mc samples 1 and 2, on both kits at once with 4 simulations each, compared with `signoff sim` of the same benches on SKY130 and, on SG13G2, with the sign-off run left in the working tree by the previous change, whose figures equal run SG5.
+
+| kit | run | what CACE ran | CACE's wall time | figures compared | agree | largest difference |
+|---|---|---|---|---|---|---|
+| SKY130 | CA1 | 3 corners of tone and startup, 40 mc samples | 425 s | 22 | 22 | 0.0004 dB, 0.000% |
+| IHP SG13G2 | CA1 | 3 corners of tone and startup, 40 mc samples | 456 s | 22 | 22 | 0.0004 dB, 0.000% |
+| SKY130 | CA2 | tt, samples 1 and 2 | 111 s | 22 | 22 | 0.0004 dB, 0.000% |
+| IHP SG13G2 | CA2 | tt, samples 1 and 2 | 136 s | 22 | 22 | 0.0004 dB, 0.000% |
+
+`make cace` as a whole took 893 s (14 min 53 s) in run CA1. The differences are the rounding of CACE's summary, which prints three decimals; the decks differ only in where their lines come from. CACE's netlist of tonegen, written by its own xschem run from the sized schematic, equals `build/<kit>/sim/tonegen.spice` line for line without comments on both kits (214 and 134 lines), and the Monte Carlo samples draw the same mismatch as signoff's, because both set the seed with `.option seed=N` after the same model sections. On SG13G2 the mismatch file loads cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib only; a rerun of signoff's deck of sample 1 without its other four model lines gave every figure to the printed digit.
+
+CACE's figures of run CA1, the worst over the corners and the samples as the summary gives them:
+
+| result | limit | SKY130 | IHP SG13G2 |
+|---|---|---|---|
+| THD | at most -45 dB | -46.591 dB | -46.565 dB |
+| HD3, greatest | | -66.033 dBc | -73.489 dBc |
+| HD9, greatest | | -46.641 dBc | -46.574 dBc |
+| SFDR, least | | 46.641 dBc | 46.574 dBc |
+| amplitude | 200 to 600 mV | 268.209 to 460.262 mV | 283.193 to 411.991 mV |
+| supply current, greatest | at most 1000 uA | 106.958 uA | 82.014 uA |
+| start-up, greatest | at most 10 periods | 1 | 1 |
+| share of samples with SFDR of 40 dBc or more | at least 0.9 | 1.0 | 1.0 |
+| SFDR over the samples, least | | 49.188 dBc | 48.314 dBc |
+
+Every row passes in CACE, as in signoff, on the schematic.
+
 ## Bench times
 
 These are the elapsed times that ngspice printed in runs K3 and SG5, each run on one core with eight runs in parallel.
