@@ -153,7 +153,6 @@ def reported(parameters, rows, source):
 
 
 def run_cace(datasheet, run_path, jobs, log):
-    # Run CACE on one datasheet
     # Run CACE under this Python, which holds the project's cace extra
     if importlib.util.find_spec("cace") is None:
         raise CaceError(f"CACE is not installed for {sys.executable}; install CACE {cace_sheet.CACE_RELEASE} "
@@ -169,8 +168,9 @@ def run_cace(datasheet, run_path, jobs, log):
     run_path.mkdir(parents=True)
     environment = dict(os.environ, PDK=sheet["PDK"])
     environment.setdefault("PDK_ROOT", "/opt/pdk")
-    command = [sys.executable, "-m", "cace", str(datasheet), "--source", "schematic", "--run-path", str(run_path), "--no-progress-bar", "--no-plot", "-j",
-               str(jobs), "--parallel-parameters", str(len(sheet["parameters"]))]
+    command = [sys.executable, "-m", "cace", str(datasheet), "--source", "schematic", "--run-path", str(run_path),
+               "--no-progress-bar", "--no-plot", "-j", str(jobs), "--parallel-parameters",
+               str(len(sheet["parameters"]))]
     start = time.monotonic()
     with open(log, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment,

@@ -14,8 +14,8 @@ SAMPLES_SHORT = 2
 SHORT_CORNERS = ("tt",)
 
 # Name the figures of each bench
-# (CACE result, fft.py figure, display, unit, limits); a limit of "any" is printed and judged by nothing.
-# Limits of None come from the specification's row of that name; the settled rows are the project's own.
+# (CACE result, fft.py figure, display, unit, limits); each limit names the sign-off row it is read from, and
+# "any" prints the figure and judges nothing. The settled rows are the project's own, in the configuration.
 TONE = [("thd", "thd_db", "THD, harmonics 2 to 9", "dB", {"maximum": "thd"})]
 TONE += [(f"hd{n}", f"hd{n}_dbc", f"HD{n}", "dBc", {"maximum": "any"}) for n in range(2, 10)]
 TONE += [("sfdr", "sfdr_dbc", "SFDR", "dBc", {"minimum": "any"}),
@@ -101,8 +101,7 @@ def unit_scale(rows, row_name, unit, kit_name):
 
 
 def number(value):
-    text = f"{value:.6g}"
-    return text
+    return f"{value:.6g}"
 
 
 def spec_lines(kit_name, rows, figures):

@@ -246,7 +246,12 @@ make signoff
 make cace
 ```
 
-`make cace` runs CACE on both kits on the schematic, at every corner and over all 40 samples, and writes CACE's summary to `build/cace/<kit>/full/summary.md` (the runs are in `build/cace/<kit>/full/runs/`, CACE's own log in `cace.log` beside them). It then compares every figure that CACE reports with the same figure over signoff's runs of the same testbench, which `make signoff` left in `build/signoff/tonegen_<kit>/spec/`: CACE's worst or median over the corners against the same over signoff's runs. A figure in dB agrees within 0.1 dB, a current or amplitude within 0.5%, a period count or a share exactly. Set `CACE_SIGNOFF=` to leave the comparison out, or `CACE_JOBS=N` for N simulations at once (default 4). `make cace-short` runs tone and startup at tt and the first two samples, as CI does. The wall times are in `doc/characterisation.md`.
+`make cace` runs CACE on both kits on the schematic, at every corner and over all 40 samples, and writes CACE's summary to `build/cace/<kit>/full/summary.md` (the runs are in `build/cace/<kit>/full/runs/`, CACE's own log in `cace.log` beside them). It then compares every figure that CACE reports with the same figure over signoff's runs of the same testbench, which `make signoff` left in `build/signoff/tonegen_<kit>/spec/`: CACE's worst or median over the corners against the same over signoff's runs. A figure in dB agrees within 0.1 dB, a current or amplitude within 0.5%, a period count or a share exactly. Set `CACE_SIGNOFF=` to leave the comparison out, or `CACE_JOBS=N` for N simulations at once (default 4). `make cace-short` runs tone and startup at tt and the first two samples, as CI does.
+
+| command | cores | wall time | run |
+|---|---|---|---|
+| `make cace CACE_JOBS=8`, the kits one after the other | 8 | 893 s (14 min 53 s) | CA1 of `doc/characterisation.md` |
+| `make -j2 cace-short` in `.ci/run` | 8 | 161 s | CI8 of `doc/characterisation.md` |
 
 The runner fails with a line that starts with `cace_run:` on a datasheet that is not valid YAML or lacks a key, a missing testbench or sized schematic, a CACE run that ends in error or leaves no summary, a summary row it cannot read, a specification row that CACE finds missed, a missing signoff run, or a figure that disagrees. It checks the datasheet before CACE starts, because CACE 2.13.0 exits 0 on a datasheet that it cannot read.
 

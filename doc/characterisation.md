@@ -62,7 +62,7 @@ In the mc bench EN rises with VDD, so the counter is never reset and starts in w
 Run K3 is `signoff run signoff/tonegen_sky130.toml` on the schematic of tonegen, with the sizes of run Z7 of the sizing guide that `design/sky130.toml` holds and the 0.48 um start-up pull-down of the bias, on 8 cores, in 7 min 4 s. Run K2, the same with a 0.5 um pull-down, gave the same figures within 0.1 dB and 0.0001 Vpp. The figures below were printed by `python -m cinch_tone.characterise.tables` from its run folder. Each figure stands beside the tool's prediction for the schematic in `design/sky130.toml`, `[prediction.<corner>.schematic]`, which leaves out the wiring allowances of the extracted netlist. The supply current stands beside `[prediction.<corner>] supply_ma`, which counts the digital part as 1 pF switched at 20 MHz, an allowance that is about 30 uA too high.
 
 | quantity | unit | limit | tt | tt tool | ss_hot | ss_hot tool | ff_cold | ff_cold tool |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|
 | HD2 | dBc | | -85.98 | | -90.13 | | -89.91 | |
 | HD3 | dBc | | -68.16 | -67.99 | -70.06 | -69.72 | -66.03 | -66.03 |
 | HD5 | dBc | | -110.74 | floor | -119.30 | floor | -113.60 | floor |
@@ -174,15 +174,16 @@ Run K1, at the old lengths, took 148, 281, 1435 and 7 core-seconds for the SKY13
 
 ## CI time
 
-Run CI2 is `.ci/run` on a clean clone of commit 6604a3f with an empty HOME, pinned to two cores (`taskset -c 0,1`), while run CI6 ran the same clone's twin on the other six cores. Run CI7 is `.ci/run` on a clean clone of commit b904274, with both kits' schematic benches, on all eight cores. All three ended with status 0. The step times are read from the lines that `.ci/run` prints.
+Run CI2 is `.ci/run` on a clean clone of commit 6604a3f with an empty HOME, pinned to two cores (`taskset -c 0,1`), while run CI6 ran the same clone's twin on the other six cores. Run CI7 is `.ci/run` on a clean clone of commit b904274, with both kits' schematic benches, on all eight cores. Run CI8 is the same on commit 94ada0b, which adds the short CACE form of both kits. All four ended with status 0. The step times are read from the lines that `.ci/run` prints.
 
-| step | run CI2, two cores | run CI6, six cores | run CI7, eight cores |
+| step | run CI2, two cores | run CI6, six cores | run CI7, eight cores | run CI8, eight cores |
 |---|---|---|---|
-| install and unit tests | 163 s | 164 s | 250 s |
-| build of every netlist and layout | 8 s | 9 s | 21 s |
-| built tests | 593 s | 465 s | 789 s |
-| sign-off of SKY130, with its benches and faults | 1203 s | 562 s | 497 s |
-| sign-off of SG13G2 | 18 s | 19 s | 665 s, with its benches and faults |
-| whole run | 1985 s (33 min 5 s) | 1219 s (20 min 19 s) | 2222 s (37 min 2 s) |
+| install and unit tests | 163 s | 164 s | 250 s | 280 s |
+| build of every netlist and layout | 8 s | 9 s | 21 s | 20 s |
+| built tests | 593 s | 465 s | 789 s | 932 s |
+| sign-off of SKY130, with its benches and faults | 1203 s | 562 s | 497 s | 588 s |
+| sign-off of SG13G2 | 18 s | 19 s | 665 s, with its benches and faults | 673 s, with its benches and faults |
+| short CACE form of both kits (`make -j2 cace-short`) | | | | 161 s |
+| whole run | 1985 s (33 min 5 s) | 1219 s (20 min 19 s) | 2222 s (37 min 2 s) | 2654 s (44 min 14 s) |
 
-The two-core run stayed inside the 60 minutes that CI allows with the SKY130 schematic benches and the SG13G2 adder. The SG13G2 benches now add 4317 core-seconds (run SG5), and its two faults about 620 more, which is about 41 minutes on two cores, so `.ci/run` would take about 80 minutes there, past the limit. The row cinch:ci:two_core_budget of `signoff/pending` holds this estimate. It was not measured on two cores after the SG13G2 benches were added. In run CI7 the SG13G2 benches took 3516 core-seconds and the SKY130 benches 2962, and every figure of both sign-offs equalled runs K3 and SG5 to the printed digit.
+The two-core run stayed inside the 60 minutes that CI allows with the SKY130 schematic benches and the SG13G2 adder. The SG13G2 benches now add 4317 core-seconds (run SG5), and its two faults about 620 more, which is about 41 minutes on two cores, so `.ci/run` would take about 80 minutes there, past the limit. The row cinch:ci:two_core_budget of `signoff/pending` holds this estimate. It was not measured on two cores after the SG13G2 benches were added. In run CI7 the SG13G2 benches took 3516 core-seconds and the SKY130 benches 2962, and every figure of both sign-offs equalled runs K3 and SG5 to the printed digit. In run CI8 the figures of both sign-offs again equalled runs K3 and SG5, and the short CACE form agreed with them in 22 of 22 figures on each kit (CACE ran 107 s on SKY130 and 152 s on SG13G2, the two at once).
