@@ -43,7 +43,7 @@ netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cel
 
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES),build/$(kit)/benches/$(bench).spice))
 
-layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds)
+layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) build/sky130/bias.gds
 
 extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
 
@@ -80,6 +80,17 @@ build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_
 	    magic -dnull -noconsole -rcfile $(MAGICRC_$*) ../../layout/$*/steering_adder.tcl > steering_adder.magic.log 2>&1 \
 	    || { tail -20 steering_adder.magic.log; exit 1; }
 	grep 'steering_adder:' build/$*/steering_adder.magic.log
+	test -s $@
+
+build/sky130/bias_params.tcl: design/sky130.toml cinch_tone/cells/bias_layout.py cinch_tone/cells/bias_cell.py
+	mkdir -p build/sky130
+	$(PYTHON) -m cinch_tone.cells.bias_layout design/sky130.toml --tcl $@
+
+build/sky130/bias.gds: build/sky130/bias_params.tcl layout/sky130/bias.tcl
+	cd build/sky130 && PDK=$(PDK_sky130) CINCH_PARAMS=bias_params.tcl CINCH_GDS=bias.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/bias.tcl > bias.magic.log 2>&1 \
+	    || { tail -20 bias.magic.log; exit 1; }
+	grep 'bias:' build/sky130/bias.magic.log
 	test -s $@
 
 # Extract the adder with its capacitances for the transistor check
