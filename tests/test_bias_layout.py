@@ -19,7 +19,8 @@ WHAT_IF = {"bias.mirror_w_um": "24", "bias.r_bias_segments": "14", "adder.unit_l
 
 def test_writer_follows_the_design(design_copy):
     text = bias_layout.tcl_text(design_copy("sky130", WHAT_IF))
-    print("bias_layout: " + " ".join(line.strip() for line in text.splitlines() if line.strip().startswith(("MP0", "RBIAS", "MREF"))))
+    shown = [line.strip() for line in text.splitlines() if line.strip().startswith(("MP0", "RBIAS", "MREF"))]
+    print("bias_layout: " + " ".join(shown))
     assert "MP0 {kind pfet w 24.0 l 1.0 count 1" in text
     assert "RBIAS {kind res w 2.85 l 49.2 count 14" in text
     assert "MREF {kind nfet w 1.0 l 4.0 count 4" in text
@@ -52,7 +53,8 @@ def test_built_cell_follows_the_design(tmp_path, design_copy):
     subprocess.run([sys.executable, "-m", "cinch_tone.cells.bias_layout", design_copy("sky130", WHAT_IF),
                     "--tcl", params], cwd=ROOT, check=True)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="sky130A", CINCH_PARAMS=params.name, CINCH_GDS="bias.gds")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, ROOT / "layout" / "sky130" / "bias.tcl"],
+    script = ROOT / "layout" / "sky130" / "bias.tcl"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
                             cwd=tmp_path, env=env, capture_output=True, text=True)
     print("\n".join(line for line in result.stdout.splitlines() if line.startswith("bias:")))
     assert result.returncode == 0 and (tmp_path / "bias.gds").is_file(), result.stderr[-2000:]
@@ -61,7 +63,8 @@ def test_built_cell_follows_the_design(tmp_path, design_copy):
     cells = device_cells(tmp_path / "bias.gds")
     mirror = sorted((origin.x, origin.y) for name, origin, height in cells if "pfet" in name and height == 24.0)
     segments = [name for name, _, _ in cells if "res_high_po_2p85" in name]
-    print(f"bias: {len(mirror)} mirror pfets at x {[round(x, 2) for x, _ in mirror]}, {len(segments)} resistor segments")
+    print(f"bias: {len(mirror)} mirror pfets at x {[round(x, 2) for x, _ in mirror]}, "
+          f"{len(segments)} resistor segments")
     assert len(mirror) == 4 + 2 * bias_layout.PITCHES["mirror_dummies"]
     assert len({y for _, y in mirror}) == 1, "the mirror pfets are not in one row"
     steps = {round(second[0] - first[0], 3) for first, second in zip(mirror, mirror[1:])}

@@ -13,17 +13,20 @@ array set nfet_at {
     drain_left 0.32 drain_right 0.55 gate_left 0.31 gate_right 0.27 gate_low 0.29 gate_high 0.52
 }
 array set pfet_at {
-    width_extra 0.94 height_extra 0.81 strip_low 0.5 source_left 0.21 source_right 0.44
-    drain_left 0.5 drain_right 0.73 gate_left 0.49 gate_right 0.45 gate_low 0.065 gate_high 0.295
+    width_extra 0.94 height_extra 0.81 strip_low 0.31 source_left 0.21 source_right 0.44
+    drain_left 0.5 drain_right 0.73 gate_left 0.49 gate_right 0.45 gate_low 0.515 gate_high 0.745
 }
 array set res_at {
     height_extra 4.16 pad_inset 0.05 pad_low 0.1 pad_high 2.1 top_low 2.06 top_high 4.1
     fold_gap 0.48 fold_height_extra 2.68 fold_length 0.99 length_grid 0.01
 }
-array set cap_at {width_extra 1.86 height_extra 0.4 plate_low 0.395 plate_high 0.005 contact_left 1.0}
+array set cap_at {
+    width_extra 1.86 height_extra 0.4 plate_high 0.005 contact_left 1.0
+    bottom_rise 0.9 top_rise 2.4 top_inset 0.4 place_step 0.1
+}
 array set geo {
     via1_pad 0.16 via1_size 0.26 metal2_pad 0.38 via2_size 0.28 metal3_pad 0.5 via3_size 0.32 metal4_pad 0.46
-    metal2_width 0.3 metal4_width 0.5 lane_offset 1.0 well_margin 0.4 split_gap 0.9
+    metal2_width 0.3 metal4_width 0.5 lane_offset 1.0 well_margin 0.4 split_gap 0.9 gate_via_rise 0.215
 }
 
 proc um {value} { return [format %.3fum $value] }
@@ -131,7 +134,7 @@ proc nfet {name instance x y} {
 
     # Tie the gate
     set gate_x [expr {$x + ($nfet_at(gate_left) + $l + $nfet_at(gate_right)) / 2.0}]
-    lane $gate $gate_x [expr {$y + $w + $nfet_at(gate_low) + 0.215}]
+    lane $gate $gate_x [expr {$y + $w + $nfet_at(gate_low) + $geo(gate_via_rise)}]
 
     # Tie the drain
     set drain_x [expr {$x + $l + $geo(lane_offset)}]
@@ -165,44 +168,98 @@ foreach name [dict keys $devices] {
 
 load bias -silent
 set y0 $ring_gap
-set x $ring_gap
-set row_top $y0
 
-# Stack the hold capacitor over the Miller capacitor
-# Each plate reaches a lane above its capacitor, the top plate through metal4 off its right edge.
-proc capacitor {name instance x y} {
-    global cap_at geo
-    set side [size $name w]
-    set top [size $name l]
-    set width [expr {$side + $cap_at(width_extra)}]
-    set height [expr {$top + $cap_at(height_extra)}]
-    generate sky130_fd_pr__cap_mim_m3_1 $instance $x $y [list w $side l $top nx 1 ny 1] $width $height
-    set upper [expr {$y + $height}]
-
-    # Bottom plate up on metal3
-    set bottom_x [expr {$x + $side + ($cap_at(contact_left) + $cap_at(width_extra)) / 2.0}]
-    rect metal3 [expr {$x + $side + $cap_at(contact_left)}] [expr {$upper - 0.2}] [expr {$x + $width}] [expr {$upper + 1.2}]
-    stack $bottom_x [expr {$upper + 0.9}] 2 3
-    lappend ::lanes [list [net $name 1] $bottom_x [expr {$upper + 0.9}]]
-
-    # Top plate up on metal4
-    set top_x [expr {$x + $side + $cap_at(plate_high) - 0.4}]
-    set reach [expr {$upper + 2.4}]
-    rect metal4 [expr {$top_x - $geo(metal4_width) / 2.0}] [expr {$upper - 1.0}] [expr {$top_x + $geo(metal4_width) / 2.0}] $reach
-    stack $top_x $reach 2 4
-    lappend ::lanes [list [net $name 0] $top_x $reach]
-    return [list [expr {$x + $width}] [expr {$reach + $geo(metal4_pad)}]]
+# Place the pfets in their n-well left of the p+ ring
+# MP0 to MP3 sit between dummies, their gates joined by one strap above the row, and the start-up
+# load sits past a tap that splits the well.
+set mirror_l [size MP0 l]
+set mirror_pitch [expr {$mirror_l + $mirror_pitch_extra}]
+set well_left 0.0
+set xp [expr {$well_left + $ring_width + $ring_gap}]
+set mirror {}
+for {set index 0} {$index < $mirror_dummies} {incr index} { lappend mirror dummy }
+lappend mirror MP0 MP1 MP2 MP3
+for {set index 0} {$index < $mirror_dummies} {incr index} { lappend mirror dummy }
+set pfets {}
+set index 0
+foreach name $mirror {
+    lappend pfets [list $name [expr {$name eq "dummy" ? "xdummy$index" : "x[string tolower $name]"}] $xp [size MP0 w] $mirror_l]
+    set xp [expr {$xp + $mirror_pitch}]
+    incr index
 }
-lassign [capacitor CMILLER xcmiller $x $y0] right top
-lassign [capacitor CHOLD xchold $x [expr {$top + $cap_gap}]] hold_right top
-set row_top [expr {max($row_top, $top)}]
-set x [expr {$right + $group_gap}]
-
-proc resistor {name instance x y w l} {
-    global res_at
-    set device [expr {$w < 1 ? "sky130_fd_pr__res_high_po_0p69" : "sky130_fd_pr__res_high_po_2p85"}]
-    generate $device $instance $x $y [list w $w l $l nx 1 guard 0 full_metal 1] $w [expr {$l + $res_at(height_extra)}]
+set split_x [expr {$xp - $mirror_pitch + $mirror_l + $pfet_at(width_extra) + $geo(split_gap)}]
+set xp [expr {$xp + $group_gap}]
+lappend pfets [list MSTART3 xmstart3 $xp [size MSTART3 w] [size MSTART3 l]]
+set well_right [expr {$xp + [size MSTART3 l] + $pfet_at(width_extra) + $ring_gap + $ring_width}]
+set pfet_top $y0
+foreach entry $pfets {
+    lassign $entry name instance xp w l
+    generate sky130_fd_pr__pfet_01v8 $instance $xp $y0 [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1] \
+        [expr {$l + $pfet_at(width_extra)}] [expr {$w + $pfet_at(height_extra)}]
+    set pfet_top [expr {max($pfet_top, $y0 + $w + $pfet_at(height_extra))}]
 }
+
+# Draw the n-taps round the well and across it
+set well_bottom [expr {-$ring_width}]
+set well_top [expr {$pfet_top + $ring_gap + $ring_width}]
+tap_ring n $well_left $well_bottom $well_right $well_top $ring_width
+tap_strip n $split_x $well_bottom [expr {$split_x + $ring_width}] $well_top
+rect nwell [expr {$well_left - $geo(well_margin)}] [expr {$well_bottom - $geo(well_margin)}] \
+    [expr {$well_right + $geo(well_margin)}] [expr {$well_top + $geo(well_margin)}]
+set vdd_y [expr {$well_bottom + $ring_width / 2.0}]
+set well_rail [expr {$well_top - $ring_width / 2.0}]
+lane VDD [expr {$well_left + $ring_width / 2.0}] $well_rail
+
+# Tie each pfet's terminals
+# Sources and dummies go down to the ring's lower side, and drains up to their lanes.
+foreach entry $pfets {
+    lassign $entry name instance xp w l
+    set strip_low [expr {$y0 + $pfet_at(strip_low)}]
+    set strip_high [expr {$strip_low + $w}]
+    set gate_low [expr {$y0 + $w + $pfet_at(gate_low)}]
+    set gate_high [expr {$y0 + $w + $pfet_at(gate_high)}]
+    set drain_left [expr {$xp + $l + $pfet_at(drain_left)}]
+    set drain_right [expr {$xp + $l + $pfet_at(drain_right)}]
+    set gate_x [expr {$xp + ($pfet_at(gate_left) + $l + $pfet_at(gate_right)) / 2.0}]
+    rect metal1 [expr {$xp + $pfet_at(source_left)}] $vdd_y [expr {$xp + $pfet_at(source_right)}] [expr {$strip_low + 0.1}]
+    if {$name eq "dummy"} {
+        rect metal1 $drain_left $vdd_y $drain_right [expr {$strip_low + 0.1}]
+        rect metal1 [expr {$xp + $pfet_at(gate_left)}] $gate_low [expr {$xp + $l + $pfet_at(gate_right)}] $well_rail
+        continue
+    }
+    lassign [dict get $devices $name nets] drain gate
+    if {$name eq "MP0"} {
+        rect metal1 $drain_left [expr {$strip_high - 0.1}] $drain_right $gate_high
+        lane $gate $gate_x [expr {$gate_high - $geo(via1_pad) + 0.05}]
+        set strap_left [expr {$xp + $pfet_at(gate_left)}]
+        set strap_low $gate_low
+        set strap_high $gate_high
+        continue
+    }
+    lane $drain [expr {($drain_left + $drain_right) / 2.0}] [expr {$strip_high - $geo(via1_pad)}]
+    if {$name eq "MSTART3"} {
+        lane $gate $gate_x [expr {$gate_high - $geo(via1_pad) + 0.05}]
+    } else {
+        set strap_right [expr {$xp + $l + $pfet_at(gate_right)}]
+    }
+}
+rect metal1 $strap_left $strap_low $strap_right $strap_high
+
+# Start the p+ ring's inside past the well
+set inner_left [expr {$well_right + $geo(well_margin) + $well_gap + $ring_width}]
+set x [expr {$inner_left + $ring_gap}]
+set row_top $well_top
+
+# Draw the loop's nfets
+set loop_left $x
+set loop_top $y0
+foreach name {MAMP MBIAS MSTART2 MSTART1} {
+    set right [nfet $name x[string tolower $name] $x $y0]
+    set loop_top [expr {max($loop_top, $y0 + [size $name w] + $nfet_at(height_extra) + 0.5)}]
+    set x [expr {$right + $device_gap}]
+}
+set loop_right [expr {$x - $device_gap}]
+set x [expr {$x + $group_gap - $device_gap}]
 
 # Fold the zero resistor once, so that both ends sit at the bottom
 # The kit's generator takes l of one leg and bends the body at the top. Magic counts the bend as
@@ -218,8 +275,10 @@ set pad_y [expr {$y0 + ($res_at(pad_low) + $res_at(pad_high)) / 2.0}]
 # Cover both ends with metal1, which the folded generator leaves at li1
 foreach left [list $x [expr {$x + $width - $w}]] {
     set middle [expr {$left + $w / 2.0}]
-    rect viali [expr {$middle - 0.085}] [expr {$y0 + $res_at(pad_low) + 0.2}] [expr {$middle + 0.085}] [expr {$y0 + $res_at(pad_high) - 0.2}]
-    rect metal1 [expr {$left + $res_at(pad_inset)}] [expr {$y0 + $res_at(pad_low)}] [expr {$left + $w - $res_at(pad_inset)}] [expr {$y0 + $res_at(pad_high)}]
+    rect viali [expr {$middle - 0.085}] [expr {$y0 + $res_at(pad_low) + 0.2}] \
+        [expr {$middle + 0.085}] [expr {$y0 + $res_at(pad_high) - 0.2}]
+    rect metal1 [expr {$left + $res_at(pad_inset)}] [expr {$y0 + $res_at(pad_low)}] \
+        [expr {$left + $w - $res_at(pad_inset)}] [expr {$y0 + $res_at(pad_high)}]
 }
 lane [net RZERO 1] [expr {$x + $w / 2.0}] $pad_y
 set end_x [expr {$x + $width + $geo(lane_offset)}]
@@ -228,24 +287,20 @@ lane [net RZERO 0] $end_x $pad_y
 set row_top [expr {max($row_top, $y0 + $leg + $res_at(fold_height_extra))}]
 set x [expr {$end_x + $group_gap}]
 
-# Draw the loop's nfets
-foreach name {MAMP MBIAS MSTART2 MSTART1} {
-    set right [nfet $name x[string tolower $name] $x $y0]
-    set row_top [expr {max($row_top, $y0 + [size $name w] + $nfet_at(height_extra) + 0.5)}]
-    set x [expr {$right + $device_gap}]
-}
-set x [expr {$x + $group_gap - $device_gap}]
-
 # Draw the bias resistor as a chain of segments, both ends at the top
 # Neighbours join at the bottom from the first pair on and at the top from the second, so the chain
 # starts at the top of the first segment (VSS) and ends at the top of the last (X).
 set w [size RBIAS w]
 set l [size RBIAS l]
 set segments [size RBIAS count]
+if {$segments % 2 == 1} {
+    puts stderr "bias: an odd count of bias resistor segments leaves the chain's ends apart"
+    exit 1
+}
 set pitch [expr {$w + $resistor_gap}]
-set resistor_left $x
 for {set index 0} {$index < $segments} {incr index} {
-    resistor RBIAS xrbias$index [expr {$x + $index * $pitch}] $y0 $w $l
+    generate sky130_fd_pr__res_high_po_2p85 xrbias$index [expr {$x + $index * $pitch}] $y0 \
+        [list w $w l $l nx 1 guard 0 full_metal 1] $w [expr {$l + $res_at(height_extra)}]
 }
 for {set index 0} {$index < $segments - 1} {incr index} {
     set left [expr {$x + $index * $pitch + $res_at(pad_inset)}]
@@ -259,29 +314,80 @@ for {set index 0} {$index < $segments - 1} {incr index} {
 set top_y [expr {$y0 + $l + ($res_at(top_low) + $res_at(top_high)) / 2.0}]
 lane [net RBIAS 1] [expr {$x + $w / 2.0}] $top_y
 lane [net RBIAS 0] [expr {$x + ($segments - 1) * $pitch + $w / 2.0}] $top_y
-set resistor_right [expr {$x + ($segments - 1) * $pitch + $w}]
-if {$segments % 2 == 1} {
-    puts stderr "bias: an odd count of bias resistor segments leaves the chain's ends apart"
-    exit 1
-}
 set row_top [expr {max($row_top, $y0 + $l + $res_at(height_extra))}]
-set x [expr {$resistor_right + $group_gap}]
+set x [expr {$x + ($segments - 1) * $pitch + $w + $group_gap}]
 
 # Draw the reference units next to the resistor, then the replica, the sink and the shifter
 set reference_left $x
+set reference_top $y0
 foreach name {MREF MREP MSINK MSHIFT} {
     for {set index 0} {$index < [size $name count]} {incr index} {
         if {[net $name 2] ne "VSS"} { set x [expr {$x + $geo(lane_offset)}] }
         set right [nfet $name x[string tolower $name]$index $x $y0]
-        set row_top [expr {max($row_top, $y0 + [size $name w] + $nfet_at(height_extra) + 0.5)}]
+        set reference_top [expr {max($reference_top, $y0 + [size $name w] + $nfet_at(height_extra) + 0.5)}]
         set x [expr {$right + $device_gap}]
     }
 }
-set inner_right [expr {$x - $device_gap + $ring_gap}]
+set reference_right [expr {$x - $device_gap}]
+set row_top [expr {max($row_top, $reference_top)}]
+set inner_right [expr {$reference_right + $ring_gap}]
 
-# Draw the p+ ring round the lower row
+# Lay each capacitor over a group of nfets
+# The Miller capacitor covers the loop's nfets and the hold capacitor the reference units. Each plate
+# reaches a lane above its capacitor, the top plate through metal4 off its right edge, and the
+# capacitor moves right until both lanes clear the nfets' lanes below.
+proc lanes_clear {candidates} {
+    global lanes lane_pitch_min
+    foreach candidate $candidates {
+        lassign $candidate net x y
+        foreach entry $lanes {
+            lassign $entry other other_x other_y
+            if {$other_y < $y && abs($other_x - $x) < $lane_pitch_min} { return 0 }
+        }
+    }
+    return 1
+}
+
+proc capacitor {name instance left right y} {
+    global cap_at geo
+    set side [size $name w]
+    set width [expr {$side + $cap_at(width_extra)}]
+    set height [expr {[size $name l] + $cap_at(height_extra)}]
+    set upper [expr {$y + $height}]
+    set bottom_y [expr {$upper + $cap_at(bottom_rise)}]
+    set reach [expr {$upper + $cap_at(top_rise)}]
+    for {set x $left} {$x + $width <= $right} {set x [expr {$x + $cap_at(place_step)}]} {
+        set bottom_x [expr {$x + $side + ($cap_at(contact_left) + $cap_at(width_extra)) / 2.0}]
+        set top_x [expr {$x + $side + $cap_at(plate_high) - $cap_at(top_inset)}]
+        set wanted [list [list [net $name 1] $bottom_x $bottom_y] [list [net $name 0] $top_x $reach]]
+        if {[lanes_clear $wanted]} break
+    }
+    if {$x + $width > $right} {
+        puts stderr "bias: $name finds no place over its nfets whose lanes clear theirs"
+        exit 1
+    }
+    generate sky130_fd_pr__cap_mim_m3_1 $instance $x $y [list w $side l [size $name l] nx 1 ny 1] $width $height
+
+    # Bottom plate up on metal3
+    rect metal3 [expr {$x + $side + $cap_at(contact_left)}] [expr {$upper - 0.2}] \
+        [expr {$x + $width}] [expr {$bottom_y + $geo(metal3_pad) / 2.0}]
+    stack $bottom_x $bottom_y 2 3
+
+    # Top plate up on metal4
+    set half [expr {$geo(metal4_width) / 2.0}]
+    rect metal4 [expr {$top_x - $half}] [expr {$upper - 2 * $cap_at(top_inset)}] [expr {$top_x + $half}] $reach
+    stack $top_x $reach 2 4
+    lappend ::lanes {*}$wanted
+    return [expr {$reach + $geo(metal4_pad)}]
+}
+set top [capacitor CMILLER xcmiller $loop_left $loop_right [expr {$loop_top + $cap_gap}]]
+set row_top [expr {max($row_top, $top)}]
+set top [capacitor CHOLD xchold $reference_left $reference_right [expr {$reference_top + $cap_gap}]]
+set row_top [expr {max($row_top, $top)}]
+
+# Draw the p+ ring round the nfets and resistors
 set inner_top [expr {$row_top + $ring_gap}]
-set outer_left [expr {-$ring_width}]
+set outer_left [expr {$inner_left - $ring_width}]
 set outer_right [expr {$inner_right + $ring_width}]
 set outer_bottom [expr {-$ring_width}]
 set outer_top [expr {$inner_top + $ring_width}]
@@ -291,7 +397,7 @@ lane VSS [expr {$outer_left + $ring_width / 2.0}] $ring_y
 lane VSS [expr {$outer_right - $ring_width / 2.0}] $ring_y
 
 # Order the channel's tracks from the ring up
-# VBIAS runs in the top track pair's middle, between two VSS shields, and leaves on the right.
+# VBIAS runs between two VSS shields and leaves on the right.
 set track_nets {VSS G A X DTOP AZ TREF ST VDD}
 set track_y {}
 for {set index 0} {$index < [llength $track_nets]} {incr index} {
@@ -300,94 +406,12 @@ for {set index 0} {$index < [llength $track_nets]} {incr index} {
 set shield_low [expr {[dict get $track_y VDD] + $track_pitch}]
 dict set track_y VBIAS [expr {$shield_low + $track_pitch}]
 set shield_high [expr {$shield_low + 2 * $track_pitch}]
-set channel_top [expr {$shield_high + $channel_margin}]
-
-# Draw the pfet row in its n-well
-# MP0 to MP3 sit between dummies, their gates joined by one strap under the row.
-set mirror_l [size MP0 l]
-set mirror_pitch [expr {$mirror_l + $mirror_pitch_extra}]
-set well_left [expr {$resistor_left + $w + $group_gap}]
-set inner_left [expr {$well_left + $ring_width}]
-set yp [expr {$channel_top + $ring_width + $ring_gap + $pfet_at(gate_high)}]
-set mirror {}
-for {set index 0} {$index < $mirror_dummies} {incr index} { lappend mirror dummy }
-lappend mirror MP0 MP1 MP2 MP3
-for {set index 0} {$index < $mirror_dummies} {incr index} { lappend mirror dummy }
-set pfets {}
-set xp [expr {$inner_left + $ring_gap}]
-set index 0
-foreach name $mirror {
-    lappend pfets [list $name [expr {$name eq "dummy" ? "xdummy$index" : "x[string tolower $name]"}] $xp [size MP0 w] $mirror_l]
-    set xp [expr {$xp + $mirror_pitch}]
-    incr index
-}
-set split_x [expr {$xp - $mirror_pitch + $mirror_l + $pfet_at(width_extra) + $geo(split_gap)}]
-set xp [expr {$xp + $group_gap}]
-lappend pfets [list MSTART3 xmstart3 $xp [size MSTART3 w] [size MSTART3 l]]
-set inner_right_p [expr {$xp + [size MSTART3 l] + $pfet_at(width_extra) + $ring_gap}]
-if {$inner_right_p + $ring_width > $resistor_right - $w} {
-    puts stderr "bias: the pfet row runs past the bias resistor"
-    exit 1
-}
-set pfet_top $yp
-foreach entry $pfets {
-    lassign $entry name instance xp w l
-    generate sky130_fd_pr__pfet_01v8 $instance $xp $yp [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1] \
-        [expr {$l + $pfet_at(width_extra)}] [expr {$w + $pfet_at(height_extra)}]
-    set pfet_top [expr {max($pfet_top, $yp + $w + $pfet_at(height_extra))}]
-}
-set well_bottom [expr {$yp - $pfet_at(gate_high) - $ring_gap - $ring_width}]
-set well_top [expr {$pfet_top + $ring_gap + $ring_width}]
-set well_right [expr {$inner_right_p + $ring_width}]
-tap_ring n $well_left $well_bottom $well_right $well_top $ring_width
-
-# Split the well between the mirror and the start-up load
-# Without this tap the middle of the last dummy lies more than 15 um from any n-tap (LU.3).
-tap_strip n $split_x $well_bottom [expr {$split_x + $ring_width}] $well_top
-rect nwell [expr {$well_left - $geo(well_margin)}] [expr {$well_bottom - $geo(well_margin)}] \
-    [expr {$well_right + $geo(well_margin)}] [expr {$well_top + $geo(well_margin)}]
-set vdd_top [expr {$well_top - $ring_width / 2.0}]
-lane VDD [expr {$well_left + $ring_width / 2.0}] [expr {$well_bottom + $ring_width / 2.0}]
-
-# Tie each pfet's terminals
-set gate_low [expr {$yp + $pfet_at(gate_low)}]
-set gate_high [expr {$yp + $pfet_at(gate_high)}]
-foreach entry $pfets {
-    lassign $entry name instance xp w l
-    set strip_low [expr {$yp + $pfet_at(strip_low)}]
-    set strip_high [expr {$strip_low + $w}]
-    set drain_x [expr {$xp + $l + ($pfet_at(drain_left) + $pfet_at(drain_right)) / 2.0}]
-    set gate_x [expr {$xp + ($pfet_at(gate_left) + $l + $pfet_at(gate_right)) / 2.0}]
-    rect metal1 [expr {$xp + $pfet_at(source_left)}] [expr {$strip_high - 0.1}] [expr {$xp + $pfet_at(source_right)}] $vdd_top
-    if {$name eq "dummy"} {
-        rect metal1 [expr {$xp + $l + $pfet_at(drain_left)}] [expr {$strip_high - 0.1}] [expr {$xp + $l + $pfet_at(drain_right)}] $vdd_top
-        rect metal1 [expr {$xp + $pfet_at(gate_left)}] [expr {$well_bottom + $ring_width / 2.0}] [expr {$xp + $l + $pfet_at(gate_right)}] $gate_high
-        continue
-    }
-    set drain [net $name 0]
-    set gate [net $name 1]
-    if {$name eq "MP0"} {
-        rect metal1 [expr {$xp + $l + $pfet_at(drain_left)}] $gate_low [expr {$xp + $l + $pfet_at(drain_right)}] [expr {$strip_low + 0.1}]
-        lane $gate $gate_x [expr {$gate_low + $geo(via1_pad) - 0.05}]
-        set strap_left [expr {$xp + $pfet_at(gate_left)}]
-        continue
-    }
-    lane $drain $drain_x [expr {$strip_low + $geo(via1_pad)}]
-    if {$name eq "MSTART3"} {
-        lane $gate $gate_x [expr {$gate_low + $geo(via1_pad) - 0.05}]
-    } else {
-        set strap_right [expr {$xp + $l + $pfet_at(gate_right)}]
-    }
-}
-rect metal1 $strap_left $gate_low $strap_right $gate_high
 
 # Check that lanes of different nets keep apart
 set lanes_drawn {}
 foreach entry $lanes {
     lassign $entry name lane_x lane_y
-    if {$name eq "VBIAS"} {
-        set end [dict get $track_y VBIAS]
-    } elseif {$name eq "VSS" && $lane_x > $reference_left} {
+    if {$name eq "VSS" && $lane_x > $reference_left} {
         set end $shield_low
     } else {
         set end [dict get $track_y $name]
@@ -428,7 +452,7 @@ foreach name $track_nets {
 
 # Run VBIAS to the right edge between its shields
 set vbias_left [lindex [dict get $spans VBIAS] 0]
-set shield_left [expr {$vbias_left - 1.5}]
+set shield_left [expr {$vbias_left - $track_pitch}]
 set y [dict get $track_y VBIAS]
 rect metal3 [expr {$vbias_left - $half}] [expr {$y - $half}] $outer_right [expr {$y + $half}]
 foreach y [list $shield_low $shield_high] {
@@ -436,11 +460,16 @@ foreach y [list $shield_low $shield_high] {
 }
 rect metal3 $shield_left [expr {$shield_low - $half}] [expr {$shield_left + 2 * $half}] [expr {$shield_high + $half}]
 
-# Label the ports
+# Label the ports in the schematic's order
 set y [dict get $track_y VBIAS]
-pin VDD metal1 $well_left [expr {$well_top - $ring_width}] $well_right $well_top 1
-pin VSS metal1 $outer_left $outer_bottom $outer_right [expr {$outer_bottom + $ring_width}] 2
-pin VBIAS metal3 [expr {$outer_right - 1.0}] [expr {$y - $half}] $outer_right [expr {$y + $half}] 3
+set port_boxes [dict create \
+    VDD [list metal1 $well_left $well_bottom $well_right [expr {$well_bottom + $ring_width}]] \
+    VSS [list metal1 $outer_left $outer_bottom $outer_right [expr {$outer_bottom + $ring_width}]] \
+    VBIAS [list metal3 [expr {$outer_right - 1.0}] [expr {$y - $half}] $outer_right [expr {$y + $half}]]]
+set index 0
+foreach name $ports {
+    pin $name {*}[dict get $port_boxes $name] [incr index]
+}
 
 # Write the GDS
 select top cell

@@ -191,6 +191,8 @@ which writes `build/sizing/sky130/design_8_13_13_8.toml` unless you give `--outp
 
 The adder's pitches and each kit generator's offsets are held in `cinch_tone/cells/adder_layout.py`. The placement module writes them into the parameter file that the layout script reads, and the area estimate of the sizing step uses the same numbers, so the estimate equals the drawn cell. A test builds the adder with Magic for the committed and for a what-if design on both kits and holds its bounding box to the estimate within 0.1 um.
 
+The SKY130 bias cell is drawn by `layout/sky130/bias.tcl` (`make build/sky130/bias.gds`). It reads its sizes from `build/sky130/bias_params.tcl`, which `cinch_tone/cells/bias_layout.py` writes from the `[bias]` and `[adder]` tables and the device table of `cinch_tone/cells/bias_cell.py`, and the module also holds the cell's pitches. The mirror pfets MP0 to MP3 stand in one row between dummies, in an n-well ringed by n-taps. The nfets, resistors and capacitors sit inside a p+ ring tied to VSS, with the Miller capacitor over the loop's nfets and the hold capacitor over the reference units, which stand next to the bias resistor. VBIAS leaves on the right edge on metal3 between two VSS shields. The zero resistor is folded once, and each leg is drawn shorter by half the length that Magic counts for the bend, so the extracted length equals the design's. The bias cell has no SG13G2 layout yet.
+
 ## Package
 
 The package is grouped by design stage. Imports run one way, down from the characterisation to the top-level modules. `characterise` may import every stage, `sizing` imports `cells`, `model` and `kits`, `cells` imports `model` and `kits`, and `model` and `kits` import only the top-level modules. Nothing imports the size command (`sizing/size.py`), and `tests/test_package.py` fails on an import that runs the other way or closes a circle.
