@@ -43,7 +43,7 @@ netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cel
 
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES),build/$(kit)/benches/$(bench).spice))
 
-layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds)
+layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) build/sky130/output_filter.gds
 
 extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
 
@@ -80,6 +80,18 @@ build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_
 	    magic -dnull -noconsole -rcfile $(MAGICRC_$*) ../../layout/$*/steering_adder.tcl > steering_adder.magic.log 2>&1 \
 	    || { tail -20 steering_adder.magic.log; exit 1; }
 	grep 'steering_adder:' build/$*/steering_adder.magic.log
+	test -s $@
+
+# Lay out the output filter, on SKY130 only
+build/sky130/output_filter_params.tcl: design/sky130.toml cinch_tone/cells/filter_layout.py cinch_tone/cells/schematic.py
+	mkdir -p build/sky130
+	$(PYTHON) -m cinch_tone.cells.filter_layout design/sky130.toml --tcl $@
+
+build/sky130/output_filter.gds: build/sky130/output_filter_params.tcl layout/sky130/output_filter.tcl
+	cd build/sky130 && PDK=$(PDK_sky130) CINCH_PARAMS=output_filter_params.tcl CINCH_GDS=output_filter.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/output_filter.tcl > output_filter.magic.log 2>&1 \
+	    || { tail -20 output_filter.magic.log; exit 1; }
+	grep 'output_filter:' build/sky130/output_filter.magic.log
 	test -s $@
 
 # Extract the adder with its capacitances for the transistor check

@@ -53,6 +53,7 @@ def test_writer_sets_chain_segments(tmp_path, segments, top, bottom):
     ("r1_segments = 2", "r1_segments = 1001", "[filter] r1_segments = 1001 is not a count from 1 to 1000"),
     ("r1_segments = 2", 'r1_segments = "two"', "[filter] r1_segments = 'two' is not a count"),
     ("c1d_count = 4\n", "", "the design file has no [filter] c1d_count"),
+    ("c1d_count = 4", "c1d_count = 1", "[filter] c1d_count = 1 cannot be split between C1P and C1N"),
     ("c2s_pf = 0\n", "c2s_pf = 0.1\n", "[filter] c2s_pf = 0.1, but the output filter draws only C1d"),
     ("r2_w_um = 2.85", "r2_w_um = -2.85", "[filter] r2_w_um = -2.85 is not a positive size"),
 ])

@@ -113,9 +113,16 @@ def filter_sizes(design_path):
         for side in ("P", "N"):
             sizes[f"{part.upper()}{side}"] = dict(size)
             chains[f"{part.upper()}{side}"] = filter_value(design, f"{part}_segments", int)
+
+    # Split C1d into two halves with opposite top plates
+    # Each output then sees the same bottom-plate capacitance. An odd count gives C1P the extra square.
     side = filter_value(design, "c1d_side_um")
-    sizes["C1"] = {"width": side, "length": side, "count": filter_value(design, "c1d_count", int)}
-    return named(kit, "output_filter", sizes, capacitors=("C1",), resistors=tuple(chains)), chains
+    count = filter_value(design, "c1d_count", int)
+    if count < 2:
+        raise SchematicError(f"[filter] c1d_count = {count} cannot be split between C1P and C1N")
+    sizes["C1P"] = {"width": side, "length": side, "count": (count + 1) // 2}
+    sizes["C1N"] = {"width": side, "length": side, "count": count // 2}
+    return named(kit, "output_filter", sizes, capacitors=("C1P", "C1N"), resistors=tuple(chains)), chains
 
 
 def bias_sizes(design_path):

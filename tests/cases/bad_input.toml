@@ -725,7 +725,7 @@ message = "write: error: resistor R1P of output_filter: L = 0.4 um lies below th
 name = "write_filter_capacitor_below_minimum"
 set = { "filter.c1d_side_um" = "1.5" }
 argv = ["write", "{design}", "{root}/xschem/sky130/output_filter.sch", "--output", "{tmp}/filter.sch"]
-message = "write: error: capacitor C1 of output_filter: W = 1.5 um lies below the SKY130 minimum capacitor width of 2 um"
+message = "write: error: capacitor C1P of output_filter: W = 1.5 um lies below the SKY130 minimum capacitor width of 2 um"
 
 [[refused]]
 name = "size_output_in_proc"

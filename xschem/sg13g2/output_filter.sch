@@ -27,15 +27,24 @@ m=1
 }
 C {lab_pin.sym} 160 -30 0 1 {name=lR1N_top sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 160 30 0 1 {name=lR1N_bottom sig_type=std_logic lab=ON}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 280 0 0 0 {name=C1P
 model=cap_cmim
 w=28.2u
 l=28.2u
-m=5
+m=3
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 1 {name=lC1_top sig_type=std_logic lab=OP}
-C {lab_pin.sym} 320 30 0 1 {name=lC1_bottom sig_type=std_logic lab=ON}
+C {lab_pin.sym} 280 -30 0 1 {name=lC1P_top sig_type=std_logic lab=OP}
+C {lab_pin.sym} 280 30 0 1 {name=lC1P_bottom sig_type=std_logic lab=ON}
+C {sg13g2_pr/cap_cmim.sym} 380 0 0 0 {name=C1N
+model=cap_cmim
+w=28.2u
+l=28.2u
+m=2
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -30 0 1 {name=lC1N_top sig_type=std_logic lab=ON}
+C {lab_pin.sym} 380 30 0 1 {name=lC1N_bottom sig_type=std_logic lab=OP}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=R2P[7:0]
 w=2u
 l=46.9u

@@ -25,15 +25,24 @@ mult=1
 C {lab_pin.sym} 160 -30 0 1 {name=lR1N_top sig_type=std_logic lab=VDD,r1n[0:0]}
 C {lab_pin.sym} 160 30 0 1 {name=lR1N_bottom sig_type=std_logic lab=r1n[0:0],ON}
 C {lab_pin.sym} 140 0 0 0 {name=lR1N_bulk sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=C1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=C1P
 model=cap_mim_m3_1
 W=27.45
 L=27.45
-MF=4
+MF=2
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 1 {name=lC1_top sig_type=std_logic lab=OP}
-C {lab_pin.sym} 320 30 0 1 {name=lC1_bottom sig_type=std_logic lab=ON}
+C {lab_pin.sym} 280 -30 0 1 {name=lC1P_top sig_type=std_logic lab=OP}
+C {lab_pin.sym} 280 30 0 1 {name=lC1P_bottom sig_type=std_logic lab=ON}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 0 0 0 {name=C1N
+model=cap_mim_m3_1
+W=27.45
+L=27.45
+MF=2
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -30 0 1 {name=lC1N_top sig_type=std_logic lab=ON}
+C {lab_pin.sym} 380 30 0 1 {name=lC1N_bottom sig_type=std_logic lab=OP}
 C {sky130_fd_pr/res_high_po.sym} 480 0 0 0 {name=R2P[9:0]
 W=2.85
 L=45.02

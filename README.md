@@ -29,7 +29,9 @@ tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and bot
 
 The SG13G2 schematics of flop, johnson_counter, retimer, switch_driver, output_filter and tonegen are written from the SKY130 ones by `python -m cinch_tone.cells.ported`, which swaps each device for its SG13G2 twin on the same pins and writes the sizes of `design/sg13g2.toml`. It draws the bias cell of both kits from its device table. The SG13G2 steering adder has its own schematic. After you change a SKY130 cell or resize SG13G2, run the command again and commit what it writes; `tests/test_ported.py` fails while the committed files differ from what it draws, and compares the two kits' netlists of tonegen device by device.
 
-The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The four tails run in lanes that alternate between metal2 and metal3 over the array, onto buses that alternate between metal3 and metal4 below it, so that no tail runs beside another on one metal. Each column orders its lanes so that every group's drain straps cross the same mean length of gate, which keeps each tail's coupling to VBIAS in proportion to its unit count. VBIAS rises on metal4 in as few columns as reach every row and leaves through the top margin. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
+The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The four tails run in lanes that alternate between metal2 and metal3 over the array, onto buses that alternate between metal3 and metal4 below it, so that no tail runs beside another on one metal. Each column orders its lanes so that every group's drain straps cross the same mean length of gate, which keeps each tail's coupling to VBIAS in proportion to its unit count. VBIAS rises on metal4 in as few columns as reach every row and leaves through the top margin. The adder passes DRC, LVS and extraction in `signoff` on both kits.
+
+The output filter is laid out on SKY130. R1P and R1N share one row of resistor segments in the order P N P N, and R2P and R2N share a second row beside it in the same order, each row with a dummy segment at either end whose heads are tied to the p+ guard ring on VSS. The segments of one chain are joined head to head on metal2, over the other chain's segment between them. C1 is split in the schematic into C1P, with its top plate on OP, and C1N, with its top plate on ON, so that each output carries the same bottom-plate capacitance. Their MiM squares sit in two rows in a checkerboard, and every row has an OP bus on one side and an ON bus on the other, so that OP and ON are routed alike. The sizes come from `design/sky130.toml` through `cinch_tone.cells.filter_layout`, which also holds the filter's pitches. The filter passes DRC, LVS and extraction in `signoff`. The other cells have no layout yet.
 
 The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
 
@@ -200,7 +202,7 @@ The package is grouped by design stage. Imports run one way, down from the chara
 | `cinch_tone/` | the command line (`cli`), design file access, the kit list, output paths, argument parsing and the table printer |
 | `cinch_tone/model/` | the kit-free models: exact weights and allocations, the predicted spectrum with its RC ladder, and the coherent FFT |
 | `cinch_tone/kits/` | the one ngspice set-up of every deck (`setup`), the run folders and raw files, the corner tables, the Pelgrom fits and the recorded kit files |
-| `cinch_tone/cells/` | the drawn cells' topology and sizes, the schematic writer, the SG13G2 port of the SKY130 schematics, the netlister, the adder geometry and the common-centroid map |
+| `cinch_tone/cells/` | the drawn cells' topology and sizes, the schematic writer, the SG13G2 port of the SKY130 schematics, the netlister, the adder geometry and the common-centroid map, and the output filter's layout parameters |
 | `cinch_tone/sizing/` | the size command and its steps (targets, device law, ladder, bias, switch, unit source, mismatch, yield model, area, operating point, report) |
 | `cinch_tone/characterise/` | runs of the drawn cells against the tool (bias bench, flop edge spread) and the characterisation tables of a sign-off run |
 
@@ -281,7 +283,7 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `design/` | sizes, one file for each kit |
 | `xschem/<kit>/` | schematics and symbols |
 | `layout/steering_adder.tcl` | the adder layout, shared by both kits |
-| `layout/<kit>/` | the kit's taps and generator calls for each layout |
+| `layout/<kit>/` | the kit's taps and generator calls for each layout, and the SKY130 output filter layout |
 | `layout/check_guard_ring.py` | the guard ring check |
 | `layout/extract.tcl` | extraction of a built cell with its capacitances, for the transistor checks |
 | `benches/` | xschem testbenches of tonegen, shared by both kits and netlisted into plain ngspice decks by `make benches` |
