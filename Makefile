@@ -18,6 +18,9 @@ PDK_sg13g2 := ihp-sg13g2
 CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 CELLS_sg13g2 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 
+# SKY130 cells drawn by their own layout scripts
+DRAWN_sky130 := bias output_filter
+
 # Cells that signoff simulates before they have a layout
 SIMULATED_sky130 := tonegen
 SIMULATED_sg13g2 := tonegen
@@ -43,7 +46,7 @@ netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cel
 
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES),build/$(kit)/benches/$(bench).spice))
 
-layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) build/sky130/bias.gds
+layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) $(foreach cell,$(DRAWN_sky130),build/sky130/$(cell).gds)
 
 extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
 
@@ -82,15 +85,21 @@ build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_
 	grep 'steering_adder:' build/$*/steering_adder.magic.log
 	test -s $@
 
+# Write each SKY130 cell's parameters from the design file
 build/sky130/bias_params.tcl: design/sky130.toml cinch_tone/cells/bias_layout.py cinch_tone/cells/bias_cell.py
 	mkdir -p build/sky130
 	$(PYTHON) -m cinch_tone.cells.bias_layout design/sky130.toml --tcl $@
 
-build/sky130/bias.gds: build/sky130/bias_params.tcl layout/sky130/bias.tcl
-	cd build/sky130 && PDK=$(PDK_sky130) CINCH_PARAMS=bias_params.tcl CINCH_GDS=bias.gds \
-	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/bias.tcl > bias.magic.log 2>&1 \
-	    || { tail -20 bias.magic.log; exit 1; }
-	grep 'bias:' build/sky130/bias.magic.log
+build/sky130/output_filter_params.tcl: design/sky130.toml cinch_tone/cells/filter_layout.py cinch_tone/cells/schematic.py
+	mkdir -p build/sky130
+	$(PYTHON) -m cinch_tone.cells.filter_layout design/sky130.toml --tcl $@
+
+# Lay out the SKY130 cells that have their own script
+$(foreach cell,$(DRAWN_sky130),build/sky130/$(cell).gds): build/sky130/%.gds: build/sky130/%_params.tcl layout/sky130/%.tcl
+	cd build/sky130 && PDK=$(PDK_sky130) CINCH_PARAMS=$*_params.tcl CINCH_GDS=$*.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/$*.tcl > $*.magic.log 2>&1 \
+	    || { tail -20 $*.magic.log; exit 1; }
+	grep '$*:' build/sky130/$*.magic.log
 	test -s $@
 
 # Extract the adder with its capacitances for the transistor check
