@@ -18,6 +18,9 @@ PDK_sg13g2 := ihp-sg13g2
 CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 CELLS_sg13g2 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 
+# Digital cells drawn in rows of one height
+ROW_CELLS_sky130 := switch_driver
+
 # Cells that signoff simulates before they have a layout
 SIMULATED_sky130 := tonegen
 SIMULATED_sg13g2 := tonegen
@@ -43,7 +46,7 @@ netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cel
 
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES),build/$(kit)/benches/$(bench).spice))
 
-layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds)
+layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) $(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell).gds)
 
 extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
 
@@ -80,6 +83,20 @@ build/%/steering_adder.gds: build/%/steering_adder_params.tcl layout/%/steering_
 	    magic -dnull -noconsole -rcfile $(MAGICRC_$*) ../../layout/$*/steering_adder.tcl > steering_adder.magic.log 2>&1 \
 	    || { tail -20 steering_adder.magic.log; exit 1; }
 	grep 'steering_adder:' build/$*/steering_adder.magic.log
+	test -s $@
+
+# Draw the digital row cells
+$(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell)_params.tcl): build/sky130/%_params.tcl: design/sky130.toml \
+	    cinch_tone/cells/logic_layout.py cinch_tone/cells/logic.py
+	mkdir -p build/sky130
+	$(PYTHON) -m cinch_tone.cells.logic_layout design/sky130.toml --cell $* --tcl $@
+
+$(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell).gds): build/sky130/%.gds: build/sky130/%_params.tcl \
+	    layout/sky130/logic_row.tcl layout/logic_row.tcl
+	cd build/sky130 && PDK=sky130A CINCH_PARAMS=$*_params.tcl CINCH_GDS=$*.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/logic_row.tcl > $*.magic.log 2>&1 \
+	    || { tail -20 $*.magic.log; exit 1; }
+	grep '$*:' build/sky130/$*.magic.log
 	test -s $@
 
 # Extract the adder with its capacitances for the transistor check
