@@ -19,7 +19,7 @@ CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer s
 CELLS_sg13g2 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 
 # Digital cells drawn in rows of one height
-ROW_CELLS_sky130 := switch_driver flop
+ROW_CELLS_sky130 := switch_driver flop johnson_counter
 
 # Cells that signoff simulates before they have a layout
 SIMULATED_sky130 := tonegen
@@ -90,6 +90,9 @@ $(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell)_params.tcl): build/sky13
 	    cinch_tone/cells/logic_layout.py cinch_tone/cells/logic.py
 	mkdir -p build/sky130
 	$(PYTHON) -m cinch_tone.cells.logic_layout design/sky130.toml --cell $* --tcl $@
+
+# The counter and the retimer place the flop's GDS as a subcell
+build/sky130/johnson_counter.gds build/sky130/retimer.gds: build/sky130/flop.gds
 
 $(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell).gds): build/sky130/%.gds: build/sky130/%_params.tcl \
 	    layout/sky130/logic_row.tcl layout/logic_row.tcl

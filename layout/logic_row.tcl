@@ -28,8 +28,13 @@ proc check_size {name polarity w l} {
 }
 
 # Read the flop for the cells that place it
+# The generator names a device cell by its parameters, so it would reuse the flop's copy, which
+# comes from GDS with its implants and so fails check_size. Rename the copies first.
 if {[llength $flops]} {
     gds read flop.gds
+    foreach name [cellname list children flop] {
+        cellname rename $name flop_$name
+    }
 }
 load $cell -silent
 

@@ -39,7 +39,8 @@ ROW = {
     "tap_inset": 0.3,
     "diffusion_edge": 0.9,
     "edge": 0.3,
-    "link_reach": 0.2,
+    "link_inset": 0.2,
+    "upper_inset": 0.4,
     "upper_track": 0.64,
     "upper_width": 0.34,
     "upper_reach": 0.25,
@@ -52,8 +53,8 @@ GRID_UM = 0.005
 RAILS = ("VDD", "VSS")
 
 # List each cell's columns from left to right
-# A pair shares its column, the NMOS below and the PMOS above. A link is a metal2 wire across the whole
-# channel, where the cell's port or a wire of the cell above lands.
+# A pair shares its column, the NMOS below and the PMOS above. A link is a metal2 wire from rail to rail,
+# where the cell's port or a metal3 wire of the cell above lands.
 COLUMNS = {
     "switch_driver": [("link", "IN"), ("pair", "MINN", "MINP"), ("pair", "MPGN", "MPGP"), ("pair", "MDN", "MDP"),
                       ("link", "D"), ("pair", "MDBN", "MDBP"), ("link", "DB")],
@@ -223,6 +224,7 @@ class Cell:
         self.floor = channel_floor(widths)
         self.height = row_height(design)
         self.ceiling = snap(self.height - height_above(widths))
+        self.link_span = (ROW["rail"] + ROW["link_inset"], snap(self.height - ROW["rail"] - ROW["link_inset"]))
         self.nwell_bottom = snap(self.height - ROW["diffusion_edge"] - widths["pmos"] - ROW["nwell_below"])
         self.metal1, self.metal2, self.metal3, self.via1, self.via2 = [], [], [], [], []
         self.devices, self.rows, self.taps, self.pins, self.flops = [], [], [], [], []
@@ -333,8 +335,7 @@ class Cell:
         # Run the links across the channel
         for net, link_x in block.links.items():
             half = ROW["wire"] / 2
-            self.rect("metal2", link_x - half, self.floor - ROW["link_reach"], link_x + half,
-                      self.ceiling + ROW["link_reach"])
+            self.rect("metal2", link_x - half, self.link_span[0], link_x + half, self.link_span[1])
             self.via1.append((link_x, track_y[net]))
         self.links.update(block.links)
 
@@ -347,11 +348,13 @@ class Cell:
         for net, xs in self.upper.items():
             low, high = min(xs), max(xs)
             if low == high:
-                low, high = low - ROW["pin_half"] + reach, high + ROW["pin_half"] - reach
+                low = min(max(low - ROW["pin_half"], 0.0), self.width - 2 * ROW["pin_half"]) + reach
+                high = low + 2 * ROW["pin_half"] - 2 * reach
             intervals[net] = (low - reach, high + reach, net)
         rows = pack(intervals, {}, ROW["upper_space"])
-        self.upper_y = {net: snap(self.floor + row * ROW["upper_track"]) for net, row in rows.items()}
-        if max(self.upper_y.values()) > self.ceiling + 1e-9:
+        base = ROW["rail"] + ROW["upper_inset"]
+        self.upper_y = {net: snap(base + row * ROW["upper_track"]) for net, row in rows.items()}
+        if max(self.upper_y.values()) > self.height - base + 1e-9:
             raise LogicLayoutError(f"{self.cell} needs {max(rows.values()) + 1} metal3 tracks, more than the row holds")
         half = ROW["upper_width"] / 2
         for net, (low, high, _) in intervals.items():
@@ -374,8 +377,8 @@ class Cell:
                                   snap(y + ROW["upper_width"] / 2)))
             else:
                 x = self.links[port]
-                self.pins.append((port, "metal2", snap(x - ROW["wire"] / 2), snap(self.floor - ROW["link_reach"]),
-                                  snap(x + ROW["wire"] / 2), snap(self.ceiling + ROW["link_reach"])))
+                self.pins.append((port, "metal2", snap(x - ROW["wire"] / 2), self.link_span[0],
+                                  snap(x + ROW["wire"] / 2), self.link_span[1]))
 
 
 def row_height(design):
