@@ -19,7 +19,7 @@ CELLS_sky130 := steering_adder output_filter bias flop johnson_counter retimer s
 CELLS_sg13g2 := steering_adder output_filter bias flop johnson_counter retimer switch_driver tonegen
 
 # Digital cells drawn in rows of one height
-ROW_CELLS_sky130 := switch_driver flop johnson_counter
+ROW_CELLS_sky130 := switch_driver flop johnson_counter retimer
 
 # Cells that signoff simulates before they have a layout
 SIMULATED_sky130 := tonegen
