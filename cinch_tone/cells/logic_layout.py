@@ -109,7 +109,7 @@ def height_above(widths):
 
 
 class Block:
-    # Lay out one row of columns from x0, with its own rails, taps and channel
+    # Place one row's columns from x0 and find the nets of every slot
     def __init__(self, design, cell, x0=0.0):
         self.cell = cell
         self.sizes = logic.cell_sizes(design, cell)
@@ -202,7 +202,8 @@ def pack(intervals, below, space):
     level = 0
     while len(rows) < len(intervals):
         ready = sorted((interval for net, interval in intervals.items()
-                        if net not in rows and all(rows.get(other, level) < level for other in below.get(net, ()))),
+                        if net not in rows and all(rows.get(other, level) < level
+                                                   for other in below.get(net, ()) if other in intervals)),
                        key=lambda item: item[0])
         if not ready:
             waiting = sorted(net for net in intervals if net not in rows)
@@ -307,6 +308,7 @@ class Cell:
                 y = gate_y[name] if kind == "gate" else diffusion_y[name] + block.sizes[name]["W"] / 2
                 spots.setdefault(slot_x, {})[polarity] = (net, y)
 
+        # Lay the tracks across the channel
         intervals, rows = block.tracks()
         track_y = {net: snap(self.floor + row * ROW["track"]) for net, row in rows.items()}
         if track_y and max(track_y.values()) > self.ceiling + 1e-9:
@@ -317,7 +319,7 @@ class Cell:
         # Run each slot's wires to their tracks or rails
         for slot_x, slot in spots.items():
             nets = {polarity: net for polarity, (net, _) in slot.items()}
-            if len(slot) == 2 and nets["nmos"] == nets["pmos"]:
+            if len(slot) == 2 and nets["nmos"] == nets["pmos"] and nets["nmos"] not in RAILS:
                 net = nets["nmos"]
                 ends = [y for _, y in slot.values()]
                 self.wire("metal2", slot_x, min(ends), max(ends))
