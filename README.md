@@ -29,7 +29,9 @@ tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and bot
 
 The SG13G2 schematics of flop, johnson_counter, retimer, switch_driver, output_filter and tonegen are written from the SKY130 ones by `python -m cinch_tone.cells.ported`, which swaps each device for its SG13G2 twin on the same pins and writes the sizes of `design/sg13g2.toml`. It draws the bias cell of both kits from its device table. The SG13G2 steering adder has its own schematic. After you change a SKY130 cell or resize SG13G2, run the command again and commit what it writes; `tests/test_ported.py` fails while the committed files differ from what it draws, and compares the two kits' netlists of tonegen device by device.
 
-The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The four tails run in lanes that alternate between metal2 and metal3 over the array, onto buses that alternate between metal3 and metal4 below it, so that no tail runs beside another on one metal. Each column orders its lanes so that every group's drain straps cross the same mean length of gate, which keeps each tail's coupling to VBIAS in proportion to its unit count. VBIAS rises on metal4 in as few columns as reach every row and leaves through the top margin. The adder passes DRC, LVS and extraction in `signoff` on both kits. The other cells have no layout yet.
+The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The four tails run in lanes that alternate between metal2 and metal3 over the array, onto buses that alternate between metal3 and metal4 below it, so that no tail runs beside another on one metal. Each column orders its lanes so that every group's drain straps cross the same mean length of gate, which keeps each tail's coupling to VBIAS in proportion to its unit count. VBIAS rises on metal4 in as few columns as reach every row and leaves through the top margin. The adder passes DRC, LVS and extraction in `signoff` on both kits.
+
+The SKY130 digital cells (switch_driver, flop, johnson_counter and retimer) are laid out in rows of one height, 8.19 um at the committed sizes, so that any two of them abut. Each row has a VSS rail over p+ taps at the bottom and a VDD rail over n+ taps in the n-well at the top, so every cell passes DRC alone. Each NMOS sits on the VSS side with its PMOS partner above it in the same column. The nets between them run on metal1 tracks in the channel between the two device rows, reached by metal2 wires in slots of their own, and each port lands on a metal2 link that runs from rail to rail. The counter and the retimer place the flop's GDS as a subcell and join the flops' links with metal3 tracks, on which their ports are labelled. `cinch_tone/cells/logic_layout.py` places every device and wire from the sizes in `design/sky130.toml` and fits the row height to the cell that needs the most tracks, and `layout/logic_row.tcl` draws what it writes. All four cells pass DRC, LVS and extraction in `signoff`. The n-well guard ring around the digital cells is left to the top cell. The other cells have no layout yet.
 
 The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
 
@@ -43,7 +45,7 @@ Every part of the statement of work that is not built yet is listed in `signoff/
 | pytest | the tests |
 | xschem | schematics and their netlists |
 | Magic | layout, with the kit's device generators |
-| KLayout (Python module `klayout`) | the guard ring check and the adder size test |
+| KLayout (Python module `klayout`) | the guard ring check, the adder size test and the rail test of the digital cells |
 | Netgen | used by `signoff` for LVS |
 | ngspice | used by `signoff` for simulation, by the `pelgrom`, `corners` and `size` subcommands, and by the tests of the built cells; every run of the tool starts from the kit's own ngspice start-up file, as the sign-off's do (see `doc/sizing.md`, Kit set-up) |
 | `signoff` | the project's sign-off, installed on the machine |
