@@ -21,6 +21,9 @@ CELLS_sg13g2 := steering_adder output_filter bias flop johnson_counter retimer s
 # SKY130 cells drawn by their own layout scripts
 DRAWN_sky130 := bias output_filter
 
+# Digital cells drawn in rows of one height
+ROW_CELLS_sky130 := switch_driver flop johnson_counter retimer
+
 # Cells that signoff simulates before they have a layout
 SIMULATED_sky130 := tonegen
 SIMULATED_sg13g2 := tonegen
@@ -46,7 +49,8 @@ netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cel
 
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES),build/$(kit)/benches/$(bench).spice))
 
-layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) $(foreach cell,$(DRAWN_sky130),build/sky130/$(cell).gds)
+layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) \
+	$(foreach cell,$(DRAWN_sky130) $(ROW_CELLS_sky130),build/sky130/$(cell).gds)
 
 extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
 
@@ -98,6 +102,23 @@ build/sky130/output_filter_params.tcl: design/sky130.toml cinch_tone/cells/filte
 $(foreach cell,$(DRAWN_sky130),build/sky130/$(cell).gds): build/sky130/%.gds: build/sky130/%_params.tcl layout/sky130/%.tcl
 	cd build/sky130 && PDK=$(PDK_sky130) CINCH_PARAMS=$*_params.tcl CINCH_GDS=$*.gds \
 	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/$*.tcl > $*.magic.log 2>&1 \
+	    || { tail -20 $*.magic.log; exit 1; }
+	grep '$*:' build/sky130/$*.magic.log
+	test -s $@
+
+# Draw the digital row cells
+$(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell)_params.tcl): build/sky130/%_params.tcl: design/sky130.toml \
+	    cinch_tone/cells/logic_layout.py cinch_tone/cells/logic.py
+	mkdir -p build/sky130
+	$(PYTHON) -m cinch_tone.cells.logic_layout design/sky130.toml --cell $* --tcl $@
+
+# The counter and the retimer place the flop's GDS as a subcell
+build/sky130/johnson_counter.gds build/sky130/retimer.gds: build/sky130/flop.gds
+
+$(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell).gds): build/sky130/%.gds: build/sky130/%_params.tcl \
+	    layout/sky130/logic_row.tcl layout/logic_row.tcl
+	cd build/sky130 && PDK=$(PDK_sky130) CINCH_PARAMS=$*_params.tcl CINCH_GDS=$*.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/logic_row.tcl > $*.magic.log 2>&1 \
 	    || { tail -20 $*.magic.log; exit 1; }
 	grep '$*:' build/sky130/$*.magic.log
 	test -s $@

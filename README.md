@@ -31,7 +31,9 @@ The SG13G2 schematics of flop, johnson_counter, retimer, switch_driver, output_f
 
 The steering adder is laid out on both kits. Its unit sources sit in a common-centroid array with a ring of dummies, and a p+ guard ring tied to VSS encloses every transistor of the cell. The four tails run in lanes that alternate between metal2 and metal3 over the array, onto buses that alternate between metal3 and metal4 below it, so that no tail runs beside another on one metal. Each column orders its lanes so that every group's drain straps cross the same mean length of gate, which keeps each tail's coupling to VBIAS in proportion to its unit count. VBIAS rises on metal4 in as few columns as reach every row and leaves through the top margin. The adder passes DRC, LVS and extraction in `signoff` on both kits.
 
-The output filter is laid out on SKY130. R1P and R1N share one row of resistor segments in the order P N P N, and R2P and R2N share a second row beside it in the same order, each row with a dummy segment at either end whose heads are tied to the p+ guard ring on VSS. The segments of one chain are joined head to head on metal2, over the other chain's segment between them. C1 is split in the schematic into C1P, with its top plate on OP, and C1N, with its top plate on ON, so that each output carries the same bottom-plate capacitance. Their MiM squares sit in two rows in a checkerboard, and every row has an OP bus on one side and an ON bus on the other, so that OP and ON are routed alike. The sizes come from `design/sky130.toml` through `cinch_tone.cells.filter_layout`, which also holds the filter's pitches. The filter passes DRC, LVS and extraction in `signoff`. The other cells have no layout yet.
+The output filter is laid out on SKY130. R1P and R1N share one row of resistor segments in the order P N P N, and R2P and R2N share a second row beside it in the same order, each row with a dummy segment at either end whose heads are tied to the p+ guard ring on VSS. The segments of one chain are joined head to head on metal2, over the other chain's segment between them. C1 is split in the schematic into C1P, with its top plate on OP, and C1N, with its top plate on ON, so that each output carries the same bottom-plate capacitance. Their MiM squares sit in two rows in a checkerboard, and every row has an OP bus on one side and an ON bus on the other, so that OP and ON are routed alike. The sizes come from `design/sky130.toml` through `cinch_tone.cells.filter_layout`, which also holds the filter's pitches. The filter passes DRC, LVS and extraction in `signoff`.
+
+The SKY130 digital cells (switch_driver, flop, johnson_counter and retimer) are laid out in rows of one height, 8.19 um at the committed sizes, so that any two of them abut. Each row has a VSS rail over p+ taps at the bottom and a VDD rail over n+ taps in the n-well at the top, so every cell passes DRC alone. Each NMOS sits on the VSS side with its PMOS partner above it in the same column. The nets between them run on metal1 tracks in the channel between the two device rows, reached by metal2 wires in slots of their own, and each port lands on a metal2 link that runs from rail to rail. The counter and the retimer place the flop's GDS as a subcell and join the flops' links with metal3 tracks, on which their ports are labelled. `cinch_tone/cells/logic_layout.py` places every device and wire from the sizes in `design/sky130.toml` and fits the row height to the cell that needs the most tracks, and `layout/logic_row.tcl` draws what it writes. All four cells pass DRC, LVS and extraction in `signoff`. The n-well guard ring around the digital cells is left to the top cell. On SKY130 every cell of tonegen is now drawn and passes DRC, LVS and extraction on its own, but the top cell tonegen is not assembled yet, so the specification rows are still judged on the schematic. On SG13G2 only the adder is drawn.
 
 The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
 
@@ -45,7 +47,7 @@ Every part of the statement of work that is not built yet is listed in `signoff/
 | pytest | the tests |
 | xschem | schematics and their netlists |
 | Magic | layout, with the kit's device generators |
-| KLayout (Python module `klayout`) | the guard ring check and the adder size test |
+| KLayout (Python module `klayout`) | the guard ring check, the adder size test and the rail test of the digital cells |
 | Netgen | used by `signoff` for LVS |
 | ngspice | used by `signoff` for simulation, by the `pelgrom`, `corners` and `size` subcommands, and by the tests of the built cells; every run of the tool starts from the kit's own ngspice start-up file, as the sign-off's do (see `doc/sizing.md`, Kit set-up) |
 | `signoff` | the project's sign-off, installed on the machine |
