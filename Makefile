@@ -123,6 +123,19 @@ $(foreach cell,$(ROW_CELLS_sky130),build/sky130/$(cell).gds): build/sky130/%.gds
 	grep '$*:' build/sky130/$*.magic.log
 	test -s $@
 
+# Place every SKY130 cell's GDS in the tone generator, from sizes measured on the built cells
+TOP_CELLS_sky130 := steering_adder bias output_filter switch_driver johnson_counter retimer
+build/sky130/tonegen_params.tcl: $(foreach cell,$(TOP_CELLS_sky130),build/sky130/$(cell).gds) \
+	    cinch_tone/cells/top_layout.py cinch_tone/cells/logic_layout.py
+	$(PYTHON) -m cinch_tone.cells.top_layout design/sky130.toml --gds build/sky130 --tcl $@
+
+build/sky130/tonegen.gds: build/sky130/tonegen_params.tcl layout/sky130/tonegen.tcl
+	cd build/sky130 && PDK=$(PDK_sky130) CINCH_PARAMS=tonegen_params.tcl CINCH_GDS=tonegen.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC_sky130) ../../layout/sky130/tonegen.tcl > tonegen.magic.log 2>&1 \
+	    || { tail -20 tonegen.magic.log; exit 1; }
+	grep 'tonegen:' build/sky130/tonegen.magic.log
+	test -s $@
+
 # Extract the adder with its capacitances for the transistor check
 # A static pattern keeps make from taking the cell netlist rule for this file on a clean tree.
 $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice): build/%/steering_adder.pex.spice: build/%/steering_adder.gds layout/extract.tcl

@@ -33,7 +33,9 @@ The steering adder is laid out on both kits. Its unit sources sit in a common-ce
 
 The output filter is laid out on SKY130. R1P and R1N share one row of resistor segments in the order P N P N, and R2P and R2N share a second row beside it in the same order, each row with a dummy segment at either end whose heads are tied to the p+ guard ring on VSS. The segments of one chain are joined head to head on metal2, over the other chain's segment between them. C1 is split in the schematic into C1P, with its top plate on OP, and C1N, with its top plate on ON, so that each output carries the same bottom-plate capacitance. Their MiM squares sit in two rows in a checkerboard, and every row has an OP bus on one side and an ON bus on the other, so that OP and ON are routed alike. The sizes come from `design/sky130.toml` through `cinch_tone.cells.filter_layout`, which also holds the filter's pitches. The filter passes DRC, LVS and extraction in `signoff`.
 
-The SKY130 digital cells (switch_driver, flop, johnson_counter and retimer) are laid out in rows of one height, 8.19 um at the committed sizes, so that any two of them abut. Each row has a VSS rail over p+ taps at the bottom and a VDD rail over n+ taps in the n-well at the top, so every cell passes DRC alone. Each NMOS sits on the VSS side with its PMOS partner above it in the same column. The nets between them run on metal1 tracks in the channel between the two device rows, reached by metal2 wires in slots of their own, and each port lands on a metal2 link that runs from rail to rail. The counter and the retimer place the flop's GDS as a subcell and join the flops' links with metal3 tracks, on which their ports are labelled. `cinch_tone/cells/logic_layout.py` places every device and wire from the sizes in `design/sky130.toml` and fits the row height to the cell that needs the most tracks, and `layout/logic_row.tcl` draws what it writes. All four cells pass DRC, LVS and extraction in `signoff`. The n-well guard ring around the digital cells is left to the top cell. On SKY130 every cell of tonegen is now drawn and passes DRC, LVS and extraction on its own, but the top cell tonegen is not assembled yet, so the specification rows are still judged on the schematic. On SG13G2 only the adder is drawn.
+The SKY130 digital cells (switch_driver, flop, johnson_counter and retimer) are laid out in rows of one height, 8.19 um at the committed sizes, so that any two of them abut. Each row has a VSS rail over p+ taps at the bottom and a VDD rail over n+ taps in the n-well at the top, so every cell passes DRC alone. Each NMOS sits on the VSS side with its PMOS partner above it in the same column. The nets between them run on metal1 tracks in the channel between the two device rows, reached by metal2 wires in slots of their own, and each port lands on a metal2 link that runs from rail to rail. The counter and the retimer place the flop's GDS as a subcell and join the flops' links with metal3 tracks, on which their ports are labelled. `cinch_tone/cells/logic_layout.py` places every device and wire from the sizes in `design/sky130.toml` and fits the row height to the cell that needs the most tracks, and `layout/logic_row.tcl` draws what it writes. All four cells pass DRC, LVS and extraction in `signoff`. The n-well guard ring around the digital cells is left to the top cell. On SG13G2 only the adder is drawn.
+
+The SKY130 top cell is assembled by `make build/sky130/tonegen.gds`, which places the built GDS of every other cell as a subcell. The bias, the adder and the filter stand in one row. The bias's VBIAS lines up with the adder's VBIAS on metal3, so it crosses the gap between them straight, and OP and ON cross from the adder to the filter side by side with one change of metal each, so both have the same length. The counter, the retimer and the four drivers stand in three abutting rows below the bias, the retimer flipped so that each pair of rows shares a rail, inside an n-well ring tapped to VDD. The counter's outputs rise to the retimer's inputs on metal4, and the retimer's outputs reach the drivers on metal3 tracks over the driver row. The switch gates run from the drivers up to a channel of metal3 tracks under the adder. The drivers are ordered and placed so that the eight gate wires differ in length by the least. `cinch_tone/cells/top_layout.py` measures every cell's outline and pins in its GDS and writes the places and wires, and `layout/sky130/tonegen.tcl` draws them. The top cell passes DRC, LVS and extraction in `signoff` when the tonegen entry of a copy of `signoff/tonegen_sky130.toml` names the GDS and `build/sky130/tonegen.spice`. The committed configuration still judges the specification rows on the schematic, and `make layout` leaves the top cell out.
 
 The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
 
@@ -206,7 +208,7 @@ The package is grouped by design stage. Imports run one way, down from the chara
 | `cinch_tone/` | the command line (`cli`), design file access, the kit list, output paths, argument parsing and the table printer |
 | `cinch_tone/model/` | the kit-free models: exact weights and allocations, the predicted spectrum with its RC ladder, and the coherent FFT |
 | `cinch_tone/kits/` | the one ngspice set-up of every deck (`setup`), the run folders and raw files, the corner tables, the Pelgrom fits and the recorded kit files |
-| `cinch_tone/cells/` | the drawn cells' topology and sizes, the schematic writer, the SG13G2 port of the SKY130 schematics, the netlister, the adder geometry and the common-centroid map, and the output filter's layout parameters |
+| `cinch_tone/cells/` | the drawn cells' topology and sizes, the schematic writer, the SG13G2 port of the SKY130 schematics, the netlister, the adder geometry and the common-centroid map, the output filter's layout parameters and the top cell's floorplan |
 | `cinch_tone/sizing/` | the size command and its steps (targets, device law, ladder, bias, switch, unit source, mismatch, yield model, area, operating point, report) |
 | `cinch_tone/characterise/` | runs of the drawn cells against the tool (bias bench, flop edge spread) and the characterisation tables of a sign-off run |
 
@@ -279,6 +281,8 @@ python3 layout/check_guard_ring.py build/sky130/steering_adder.gds --cell steeri
 
 Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and it exits non-zero on any failure.
 
+The check reads a cell by its name, so it also checks the adder inside the top cell when you give it `build/sky130/tonegen.gds` with `--cell steering_adder`.
+
 ## Repository
 
 | path | holds |
@@ -287,7 +291,7 @@ Its last line is `guard ring: PASS` or `guard ring: FAIL` with the reason, and i
 | `design/` | sizes, one file for each kit |
 | `xschem/<kit>/` | schematics and symbols |
 | `layout/steering_adder.tcl` | the adder layout, shared by both kits |
-| `layout/<kit>/` | the kit's taps and generator calls for each layout, and the SKY130 output filter layout |
+| `layout/<kit>/` | the kit's taps and generator calls for each layout, the SKY130 output filter layout and the SKY130 top cell |
 | `layout/check_guard_ring.py` | the guard ring check |
 | `layout/extract.tcl` | extraction of a built cell with its capacitances, for the transistor checks |
 | `benches/` | xschem testbenches of tonegen, shared by both kits and netlisted into plain ngspice decks by `make benches` |
