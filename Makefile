@@ -50,7 +50,7 @@ netlist: $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/$(cel
 benches: $(foreach kit,$(KITS),$(foreach bench,$(BENCHES),build/$(kit)/benches/$(bench).spice))
 
 layout: $(foreach kit,$(KITS),build/$(kit)/steering_adder.gds) \
-	$(foreach cell,$(DRAWN_sky130) $(ROW_CELLS_sky130),build/sky130/$(cell).gds)
+	$(foreach cell,$(DRAWN_sky130) $(ROW_CELLS_sky130),build/sky130/$(cell).gds) build/sky130/tonegen.gds
 
 extract: $(foreach kit,$(KITS),build/$(kit)/steering_adder.pex.spice)
 
