@@ -385,3 +385,21 @@ def test_netlist_held_to_signoffs(tmp_path):
         cace_run.same_netlist(theirs, ours)
     with pytest.raises(cace_run.CaceError, match="missing"):
         cace_run.same_netlist(tmp_path / "none.spice", ours)
+
+
+def test_netlist_source_follows_the_configuration(tmp_path):
+    # A layout named for tonegen sends CACE to the extracted netlist
+    for layout, expected in (('""', "schematic"), ('"build/sky130/tonegen.gds"', "pex")):
+        (tmp_path / "tonegen_sky130.toml").write_text(f'[[cell]]\nname = "tonegen"\nlayout = {layout}\n')
+        assert cace_run.netlist_source("sky130", tmp_path) == expected
+    (tmp_path / "tonegen_sky130.toml").write_text('[[cell]]\nname = "tonegen"\n[[cell]]\nname = "tonegen"\n')
+    with pytest.raises(cace_run.CaceError, match="2 times"):
+        cace_run.netlist_source("sky130", tmp_path)
+    (tmp_path / "tonegen_sky130.toml").write_text("[[cell]\n")
+    with pytest.raises(cace_run.CaceError, match="cannot be read"):
+        cace_run.netlist_source("sky130", tmp_path)
+
+
+def test_extracted_netlist_must_exist(tmp_path):
+    with pytest.raises(cace_run.CaceError, match="run signoff run"):
+        cace_run.place_extracted("sky130", tmp_path / "tonegen_sky130")

@@ -68,3 +68,13 @@ def test_built_layout_damaged(tmp_path, folder):
         assert result.returncode == 1, f"{case}: exit code {result.returncode}"
         assert final.startswith("guard ring: FAIL "), f"{case}: {final}"
         assert any(reason in final for reason in reasons), f"{case}: {final}"
+
+
+def test_unit_array_inside_tonegen():
+    # Check the adder's ring where the top cell places it
+    path = ROOT / "build" / "sky130" / "tonegen.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make layout` first")
+    result = run_check(path, "sky130")
+    assert result.returncode == 0
+    assert result.stdout.strip().splitlines()[-1] == "guard ring: PASS"

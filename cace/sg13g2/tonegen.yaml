@@ -11,6 +11,7 @@ paths:
   root: ../..
   schematic: build/sg13g2/xschem
   templates: cace/sg13g2/templates
+  layout: build/sg13g2
   netlist: build/cace/sg13g2/netlist
 pins:
   VDD:

@@ -11,6 +11,7 @@ paths:
   root: ../..
   schematic: build/sky130/xschem
   templates: cace/sky130/templates
+  layout: build/sky130
   netlist: build/cace/sky130/netlist
 pins:
   VDD:

@@ -8,6 +8,7 @@ import statistics
 import subprocess
 import sys
 import time
+import tomllib
 
 from cinch_tone import arguments, paths
 from cinch_tone.characterise import cace_sheet
@@ -152,7 +153,37 @@ def reported(parameters, rows, source):
     return figures
 
 
-def run_cace(datasheet, run_path, jobs, log):
+def netlist_source(kit_name, signoff=paths.ROOT / "signoff"):
+    # Take the extracted netlist once the configuration names tonegen's layout
+    path = pathlib.Path(signoff) / f"tonegen_{kit_name}.toml"
+    try:
+        with path.open("rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CaceError(f"sign-off configuration {path} cannot be read: {error}") from None
+    cells = [cell for cell in table.get("cell", []) if cell.get("name") == "tonegen"]
+    if len(cells) != 1:
+        raise CaceError(f"{path} names tonegen {len(cells)} times, not once")
+    return "pex" if cells[0].get("layout") else "schematic"
+
+
+def place_extracted(kit_name, runs):
+    # Hand CACE signoff's extracted netlist, newer than the layout, so that CACE extracts nothing itself
+    # CACE's own Magic extraction differs from signoff's, whose netlist the sign-off simulates.
+    source = pathlib.Path(runs) / "netlists" / "tonegen.spice"
+    layout = paths.ROOT / "build" / kit_name / "tonegen.gds"
+    if not source.is_file():
+        raise CaceError(f"{source} is missing; run signoff run signoff/tonegen_{kit_name}.toml first, whose "
+                        "extracted netlist CACE simulates")
+    if not layout.is_file() or layout.stat().st_mtime > source.stat().st_mtime:
+        raise CaceError(f"{layout} is missing or newer than {source}; run signoff again after the build")
+    target = paths.ROOT / "build" / "cace" / kit_name / "netlist" / "pex" / "tonegen.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(source, target)
+    return source, target
+
+
+def run_cace(datasheet, run_path, jobs, log, source="schematic"):
     # Run CACE under this Python, which holds the project's cace extra
     if importlib.util.find_spec("cace") is None:
         raise CaceError(f"CACE is not installed for {sys.executable}; install CACE {cace_sheet.CACE_RELEASE} "
@@ -168,7 +199,7 @@ def run_cace(datasheet, run_path, jobs, log):
     run_path.mkdir(parents=True)
     environment = dict(os.environ, PDK=sheet["PDK"])
     environment.setdefault("PDK_ROOT", "/opt/pdk")
-    command = [sys.executable, "-m", "cace", str(datasheet), "--source", "schematic", "--run-path", str(run_path),
+    command = [sys.executable, "-m", "cace", str(datasheet), "--source", source, "--run-path", str(run_path),
                "--no-progress-bar", "--no-plot", "-j", str(jobs), "--parallel-parameters",
                str(len(sheet["parameters"]))]
     start = time.monotonic()
@@ -325,12 +356,21 @@ def main(argv=None):
             datasheet = (folder / "tonegen.yaml" if args.short
                          else paths.ROOT / "cace" / kit_name / "tonegen.yaml")
             folder.mkdir(parents=True, exist_ok=True)
+            source = netlist_source(kit_name)
+            runs = pathlib.Path(args.signoff) / f"tonegen_{kit_name}" if args.signoff is not None else None
+            if source == "pex":
+                if runs is None:
+                    raise CaceError("tonegen has a layout, so CACE simulates signoff's extracted netlist; give "
+                                    "--signoff")
+                own, copied = place_extracted(kit_name, runs)
+            else:
+                own = paths.ROOT / "build" / kit_name / "sim" / "tonegen.spice"
             summary, figures, code, seconds = run_cace(datasheet.resolve(), folder / "runs", jobs,
-                                                       folder / "cace.log")
+                                                       folder / "cace.log", source)
             shutil.copyfile(summary, folder / "summary.md")
-            count = same_netlist(paths.ROOT / "build" / "cace" / kit_name / "netlist" / "schematic" / "tonegen.spice",
-                                 paths.ROOT / "build" / kit_name / "sim" / "tonegen.spice")
-            print(f"cace_run: {kit_name}: CACE's netlist of tonegen equals build/{kit_name}/sim/tonegen.spice, "
+            count = same_netlist(paths.ROOT / "build" / "cace" / kit_name / "netlist" / source / "tonegen.spice",
+                                 own)
+            print(f"cace_run: {kit_name}: CACE simulated the {source} netlist of tonegen, equal to {own}, "
                   f"{count} lines without comments")
             print(f"cace_run: {kit_name}: CACE ran {datasheet} in {seconds:.0f} s; summary in "
                   f"{folder / 'summary.md'}")
@@ -342,7 +382,6 @@ def main(argv=None):
             if args.signoff is None:
                 print(f"cace_run: {kit_name}: not compared with signoff; give --signoff to compare")
             else:
-                runs = pathlib.Path(args.signoff) / f"tonegen_{kit_name}"
                 lines, misses = agreement(figures, runs)
                 print(f"{'parameter':11} {'result':16} {'entry':8} {'CACE':>12} {'signoff':>12} "
                       f"{'difference':>10}")

@@ -157,6 +157,7 @@ def datasheet(kit_name, signoff=paths.ROOT / "signoff", corner_names=None, sampl
              f"  root: {root}",
              f"  schematic: build/{kit_name}/xschem",
              f"  templates: cace/{kit_name}/templates",
+             f"  layout: build/{kit_name}",
              f"  netlist: build/cace/{kit_name}/netlist",
              "pins:"]
     for name, description, kind, direction in PINS:

@@ -254,7 +254,7 @@ make signoff
 make cace
 ```
 
-`make cace` runs CACE on both kits on the schematic, at every corner and over all 40 samples, and writes CACE's summary to `build/cace/<kit>/full/summary.md` (the runs are in `build/cace/<kit>/full/runs/`, CACE's own log in `cace.log` beside them). It then compares every figure that CACE reports with the same figure over signoff's runs of the same testbench, which `make signoff` left in `build/signoff/tonegen_<kit>/spec/`: CACE's worst or median over the corners against the same over signoff's runs. A figure in dB agrees within 0.1 dB, a current or amplitude within 0.5%, a period count or a share exactly. Set `CACE_SIGNOFF=` to leave the comparison out, or `CACE_JOBS=N` for N simulations at once (default 4). `make cace-short` runs tone and startup at tt and the first two samples, as CI does.
+`make cace` runs CACE on both kits at every corner and over all 40 samples, on the netlist that signoff simulates, and writes CACE's summary to `build/cace/<kit>/full/summary.md` (the runs are in `build/cace/<kit>/full/runs/`, CACE's own log in `cace.log` beside them). It then compares every figure that CACE reports with the same figure over signoff's runs of the same testbench, which `make signoff` left in `build/signoff/tonegen_<kit>/spec/`: CACE's worst or median over the corners against the same over signoff's runs. A figure in dB agrees within 0.1 dB, a current or amplitude within 0.5%, a period count or a share exactly. On SKY130, whose configuration names the layout of tonegen, that is signoff's extracted netlist: the runner copies `build/signoff/tonegen_sky130/netlists/tonegen.spice` to where CACE reads it, newer than the layout so that CACE extracts nothing of its own, and runs CACE with `--source pex`. On SG13G2 it runs CACE on the schematic. Set `CACE_SIGNOFF=` to leave the comparison out (SG13G2 only, since the extracted netlist comes from the sign-off run), or `CACE_JOBS=N` for N simulations at once (default 4). `make cace-short` runs tone and startup at tt and the first two samples, as CI does.
 
 | command | cores | wall time | run |
 |---|---|---|---|
@@ -266,10 +266,10 @@ The runner fails with a line that starts with `cace_run:` on a datasheet that is
 To run one datasheet yourself, after `make cace-setup`:
 
 ```
-PDK_ROOT=/opt/pdk python3 -m cace cace/sky130/tonegen.yaml --source schematic --run-path build/cace/sky130/mine
+PDK_ROOT=/opt/pdk python3 -m cace cace/sg13g2/tonegen.yaml --source schematic --run-path build/cace/sg13g2/mine
 ```
 
-Until tonegen has a layout, CACE runs on the schematic only; running it on the extracted netlist stands in `signoff/pending`.
+The SG13G2 datasheet runs on the schematic until tonegen has an SG13G2 layout, which stands in `signoff/pending`.
 
 ## Guard ring check
 

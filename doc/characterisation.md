@@ -1,6 +1,6 @@
 # Characterisation of the tone generator
 
-The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem testbenches under `benches/`. The benches use no device of either kit, so both kits share them, and `make benches` netlists each against each kit's tonegen symbol into a plain ngspice deck. `signoff` runs them at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. Every figure on this page comes from the schematic of tonegen, because tonegen has no layout yet.
+The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem testbenches under `benches/`. The benches use no device of either kit, so both kits share them, and `make benches` netlists each against each kit's tonegen symbol into a plain ngspice deck. `signoff` runs them at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. The SKY130 figures after extraction come from run L1; every other figure on this page comes from the schematic of tonegen.
 
 | bench | run | prints |
 |---|---|---|
@@ -98,6 +98,41 @@ Run SG5 is `signoff run signoff/tonegen_sg13g2.toml` on the schematic of tonegen
 | settling of the start-up window | dB | ±0.01 | -0.00000 | | -0.00000 | | +0.00000 | |
 
 Every row is met on the schematic, and the stretch goal of -55 dB THD is missed at every corner, as on SKY130. The amplitude agrees with the tool within 0.11% and HD9 within 0.01 dB at every corner, HD3 within 0.5 dB. The tool's amplitude carries the drawn bias cell's operating point, whose groups run 5.5% below their sized current at tt. In run SG2, with a single shifter finger in the bias cell, HD3 read -70.58 dBc at tt, 3.2 dB above the tool, because the tails' kicks moved the soft VBIAS (design review row V2). The supply current stands below the tool's by the same 1 pF allowance as on SKY130.
+
+## After extraction on SKY130
+
+The SKY130 configuration names the layout of tonegen, so signoff simulates every bench on its extracted netlist (devices and wiring capacitance as Magic extracts them). Run L1 is `signoff run signoff/tonegen_sky130.toml -j 4` on commit 74e20e4, which shared the machine with a CI run. Every specification row is met after extraction, with the layout area at 46,342 um2 against 50,000 um2. The tool's column is its prediction with the extracted wiring allowances (0.25 pF at each load node, 0.10 pF at each output) from `design/sky130.toml`, and the schematic column is run K3.
+
+| quantity | tt schematic | tt extracted | tt tool | ss_hot schematic | ss_hot extracted | ss_hot tool | ff_cold schematic | ff_cold extracted | ff_cold tool |
+|---|---|---|---|---|---|---|---|---|---|
+| THD dB (limit -45) | -49.17 | -49.41 | -49.71 | -51.29 | -51.55 | -51.74 | -46.59 | -46.94 | -47.23 |
+| HD2 dBc | -85.98 | -74.58 | | -90.13 | -79.84 | | -89.91 | -77.36 | |
+| HD3 dBc | -68.16 | -67.01 | -68.40 | -70.06 | -69.44 | -70.09 | -66.03 | -66.94 | -66.48 |
+| HD9 dBc | -49.22 | -49.50 | -49.77 | -51.35 | -51.63 | -51.81 | -46.64 | -46.99 | -47.28 |
+| amplitude Vpp (0.2 to 0.6) | 0.3645 | 0.3558 | 0.3487 | 0.2682 | 0.2608 | 0.2545 | 0.4603 | 0.4513 | 0.4439 |
+| supply mA (limit 1) | 0.0857 | 0.0960 | 0.1179 | 0.0677 | 0.0769 | 0.0963 | 0.1070 | 0.1182 | 0.1424 |
+| start-up periods (limit 10) | 1 | 1 | | 0 | 1 | | 1 | 1 | |
+| window settling dB | +0.00034 | -0.00009 | | +0.00021 | +0.00105 | | -0.00009 | -0.00003 | |
+
+The extracted amplitude lies 2.0 to 2.8% below the schematic's and 1.7 to 2.5% above the tool's. The extracted load nodes carry 0.237 and 0.238 pF each (53 and 54 fF to VSS and twice the 92 fF between OP and ON, most of it inside the filter), a little under the tool's 0.25 pF, and the outputs 0.016 pF against its 0.10 pF, so the tool's allowances are too large at the outputs. They are not corrected yet (row cinch:sizing:sky130:wiring_allowance of `signoff/pending`). HD2 rises by 10 to 13 dB against the schematic, because the layout is not exactly symmetric, and stays at least 25 dB under HD9. The supply current rises by 10 to 14% with the wiring that the counter and the drivers charge.
+
+Monte Carlo after extraction (run L1, 40 samples at tt and 1.62 V): 40 of 40 pass, SFDR mean 49.54 dBc and least 49.42 dBc, window settling -0.0029 to +0.0065 dB. The bias start-up share is 1.000. The third_units fault reads THD of -32.01, -33.66 and -30.14 dB and is caught by spec:thd. The skip_retiming patch moves only the schematic, so its extracted tone keeps THD at -49.41 dB at tt and the fault is not caught (see Faults).
+
+| part of run L1 | time |
+|---|---|
+| drc of eight cells | 16 s |
+| lvs of eight cells | 5 s |
+| pex of eight cells | 5 s |
+| spec (every bench at every corner and sample) | 1062 s |
+| faults (two, with their rebuilds) | 381 s |
+| whole run | 1444 s |
+
+| bench on the extracted netlist (run L1) | runs | mean a run | longest | core-seconds | against run K3 |
+|---|---|---|---|---|---|
+| tone | 3 | 79 s | 93 s | 238 | 1.03 |
+| startup | 3 | 266 s | 288 s | 799 | 3.41 |
+| mc | 40 | 68 s | 95 s | 2705 | 1.30 |
+| bias_startup | 1 | 19 s | 19 s | 19 | 2.38 |
 
 ## Monte Carlo yield
 
