@@ -28,7 +28,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - A bias of (VDD - VGS)/R and the slow, hot RC product bring the amplitude to 0.215 to 0.22 Vpp at ss_hot, within 1 dB of the 0.2 Vpp limit before extraction.
      - serious
      - A VGS-referenced bias with a start-up circuit, a per-corner amplitude table in the tool with extracted capacitance, and tt centred between the extremes.
-     - ``tests/test_sizing.py::test_corner_amplitudes_against_ngspice`` the per-corner amplitude table of ``cinch-tone size`` at tool level, and the tone bench at the three corners (run K1: 0.2626 Vpp at ss_hot on the schematic); the extracted netlist waits for the tonegen layout
+     - ``tests/test_sizing.py::test_corner_amplitudes_against_ngspice`` the per-corner amplitude table of ``cinch-tone size`` at tool level, and the tone bench at the three corners (run K1: 0.2626 Vpp at ss_hot on the schematic; run L1: 0.2608 Vpp at ss_hot on the SKY130 extracted netlist); the SG13G2 extracted netlist waits for its tonegen layout
    * - R4
      - The second filter capacitor loads the first section, so HD9 reaches -44.6 dBc at SKY130 ff_cold with C2/C1 = 0.5, and a model of two isolated poles is off by up to 7 dB.
      - serious
@@ -53,7 +53,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - Feeding phase 3 from the next counter stage moves it by a flop delay only, so the skip_retiming fault is not caught.
      - minor
      - The fault feeds the switch driver from the D input of its retiming flop, so phase 3 leads by one clock.
-     - the fault skip_retiming of ``signoff/tonegen_sky130.toml`` (run K1: THD -27.57 to -24.07 dB on the schematic, caught by spec:thd); its layout half waits for the tonegen layout (``cinch:fault:sky130:skip_retiming``)
+     - the fault skip_retiming of ``signoff/tonegen_sky130.toml`` (run K1: THD -27.57 to -24.07 dB on the schematic, caught by spec:thd); its layout half is not written yet, so on the SKY130 extracted netlist the fault is not caught (run L1, ``tonegen_sky130:faults:skip_retiming``)
    * - R9
      - The mean of i(vdd) is negative in ngspice, so the supply current row passes a lone maximum only by its sign.
      - minor
@@ -78,7 +78,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - Every bench ramps the supply in 0.2 us, and 50 fF of coupling into a bias node then injects about 0.3 uA, enough to lift the bias loop out of its zero-current state. A dead start-up circuit passes every row, while a supply that rises in 1 ms on a chip leaves the bias at zero and gives no tone. No run covers the slow, cold corner where leakage helps least.
      - serious
      - The bias gets its own start-up bench on the extracted netlist, with a 1 ms supply ramp, the clock stopped, ss at -40 °C and 0.9 times nominal supply, and the bias current must reach its normal value.
-     - the row bias_startup of ``signoff/tonegen_sky130.toml`` (run K1: 1.000 of the operating point's current on the schematic) and run B1; on the extracted netlist it waits for the tonegen layout (``tonegen_sky130:spec:bias_startup``)
+     - the row bias_startup of ``signoff/tonegen_sky130.toml`` (run K1: 1.000 of the operating point's current on the schematic) and run B1; on the SKY130 extracted netlist run L1 gives 1.000 too
    * - T1
      - Every group has one 2/0.5 um switch whatever its unit count. On SG13G2 the tails of the 8-unit groups sit 35 mV lower, their units carry 0.43% less current, and HD3 of the extracted adder reads -65.7 dBc against the tool's -67.6 dBc (SKY130 0.9 dB apart).
      - serious

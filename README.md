@@ -35,11 +35,11 @@ The output filter is laid out on SKY130. R1P and R1N share one row of resistor s
 
 The SKY130 digital cells (switch_driver, flop, johnson_counter and retimer) are laid out in rows of one height, 8.19 um at the committed sizes, so that any two of them abut. Each row has a VSS rail over p+ taps at the bottom and a VDD rail over n+ taps in the n-well at the top, so every cell passes DRC alone. Each NMOS sits on the VSS side with its PMOS partner above it in the same column. The nets between them run on metal1 tracks in the channel between the two device rows, reached by metal2 wires in slots of their own, and each port lands on a metal2 link that runs from rail to rail. The counter and the retimer place the flop's GDS as a subcell and join the flops' links with metal3 tracks, on which their ports are labelled. `cinch_tone/cells/logic_layout.py` places every device and wire from the sizes in `design/sky130.toml` and fits the row height to the cell that needs the most tracks, and `layout/logic_row.tcl` draws what it writes. All four cells pass DRC, LVS and extraction in `signoff`. The n-well guard ring around the digital cells is left to the top cell. On SG13G2 only the adder is drawn.
 
-The SKY130 top cell is assembled by `make build/sky130/tonegen.gds`, which places the built GDS of every other cell as a subcell. The bias, the adder and the filter stand in one row. The bias's VBIAS lines up with the adder's VBIAS on metal3, so it crosses the gap between them straight, and OP and ON cross from the adder to the filter side by side with one change of metal each, so both have the same length. The counter, the retimer and the four drivers stand in three abutting rows below the bias, the retimer flipped so that each pair of rows shares a rail, inside an n-well ring tapped to VDD. The counter's outputs rise to the retimer's inputs on metal4, and the retimer's outputs reach the drivers on metal3 tracks over the driver row. The switch gates run from the drivers up to a channel of metal3 tracks under the adder. The drivers are ordered and placed so that the eight gate wires differ in length by the least. `cinch_tone/cells/top_layout.py` measures every cell's outline and pins in its GDS and writes the places and wires, and `layout/sky130/tonegen.tcl` draws them. The top cell passes DRC, LVS and extraction in `signoff` when the tonegen entry of a copy of `signoff/tonegen_sky130.toml` names the GDS and `build/sky130/tonegen.spice`. The committed configuration still judges the specification rows on the schematic, and `make layout` leaves the top cell out.
+The SKY130 top cell is assembled by `make build/sky130/tonegen.gds`, which places the built GDS of every other cell as a subcell. The bias, the adder and the filter stand in one row. The bias's VBIAS lines up with the adder's VBIAS on metal3, so it crosses the gap between them straight, and OP and ON cross from the adder to the filter side by side with one change of metal each, so both have the same length. The counter, the retimer and the four drivers stand in three abutting rows below the bias, the retimer flipped so that each pair of rows shares a rail, inside an n-well ring tapped to VDD. The counter's outputs rise to the retimer's inputs on metal4, and the retimer's outputs reach the drivers on metal3 tracks over the driver row. The switch gates run from the drivers up to a channel of metal3 tracks under the adder. The drivers are ordered and placed so that the eight gate wires differ in length by the least. `cinch_tone/cells/top_layout.py` measures every cell's outline and pins in its GDS and writes the places and wires, and `layout/sky130/tonegen.tcl` draws them. `make layout` builds it, and `signoff/tonegen_sky130.toml` names it with the netlist `build/sky130/tonegen.spice`, so the top cell passes DRC, LVS and extraction in `signoff` and every SKY130 specification row is judged on its extracted netlist (run L1 of `doc/characterisation.md`: every row met, 46,342 um2).
 
-The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them on the schematic of tonegen at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, until tonegen has a layout to extract. The figures and bench times are in `doc/characterisation.md`.
+The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, on the extracted netlist of tonegen on SKY130 and on its schematic on SG13G2, until tonegen has an SG13G2 layout. The figures and bench times are in `doc/characterisation.md`.
 
-Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The specification rows of both kits stand there too, because they are met on the schematic but have no extracted netlist yet.
+Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The SG13G2 specification rows stand there too, because they are met on the schematic but have no extracted netlist yet. The SKY130 rows are met after extraction and have left the list, so a miss of one fails CI.
 
 ## Tools
 
