@@ -73,6 +73,10 @@ def test_sg13g2_skip_retiming_applies(tmp_path):
 
 
 def test_skip_retiming_applies(tmp_path):
-    folder = applied(tmp_path, "skip_retiming.patch", ["xschem/sky130/tonegen.sch"])
+    folder = applied(tmp_path, "skip_retiming.patch", ["xschem/sky130/tonegen.sch", "cinch_tone/cells/top_layout.py"])
     text = (folder / "xschem" / "sky130" / "tonegen.sch").read_text()
     assert "name=lxdriver3_IN sig_type=std_logic lab=Q3" in text
+
+    # Check the layout half takes driver 3 from the retimer's D3 pin
+    layout = (folder / "cinch_tone" / "cells" / "top_layout.py").read_text()
+    assert 'pad = retimer.pin_box("D3")' in layout

@@ -293,6 +293,7 @@ The check reads a cell by its name, so it also checks the adder inside the top c
 | `layout/steering_adder.tcl` | the adder layout, shared by both kits |
 | `layout/<kit>/` | the kit's taps and generator calls for each layout, the SKY130 output filter layout and the SKY130 top cell |
 | `layout/check_guard_ring.py` | the guard ring check |
+| `layout/cut_open_leg.py` | the cut of the OP line in a built top cell, for the open-leg faults |
 | `layout/extract.tcl` | extraction of a built cell with its capacitances, for the transistor checks |
 | `benches/` | xschem testbenches of tonegen, shared by both kits and netlisted into plain ngspice decks by `make benches` |
 | `benches/fft.py` | the post script of the tone, startup and mc benches |

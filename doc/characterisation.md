@@ -1,6 +1,6 @@
 # Characterisation of the tone generator
 
-The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem testbenches under `benches/`. The benches use no device of either kit, so both kits share them, and `make benches` netlists each against each kit's tonegen symbol into a plain ngspice deck. `signoff` runs them at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. Every figure on this page comes from the schematic of tonegen, because tonegen has no layout yet.
+The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem testbenches under `benches/`. The benches use no device of either kit, so both kits share them, and `make benches` netlists each against each kit's tonegen symbol into a plain ngspice deck. `signoff` runs them at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. Every figure on this page comes from the schematic of tonegen, except those of the SKY130 faults in run F1, which ran on the extracted netlist of the top cell.
 
 | bench | run | prints |
 |---|---|---|
@@ -120,14 +120,20 @@ The bias start-up row (design review case S1) runs at the ss process, -40 °C an
 
 ## Faults
 
-Both faults of each kit are planted in a copy of the project, built again, and run through the tone bench at the three corners. `tests/faults/make_third_units.py` writes both third_units patches from the committed design files.
+Each fault is planted in a copy of the project, built again, and must make one item of the sign-off fail. A fault of a specification row runs the tone bench at the three corners. On SKY130 the benches run on the extracted netlist of the top cell, so a fault in the wiring between the cells must change the layout as well as the schematic. `tests/faults/make_third_units.py` writes both third_units patches from the committed design files.
 
-| kit | fault | patch | THD | caught by |
+| kit | fault | what it plants | figure | caught by |
 |---|---|---|---|---|
-| SKY130 | third_units | `tests/faults/third_units.patch` gives the second group 3 of its 8 units | -33.48 to -29.89 dB (run K3) | spec:thd |
-| SKY130 | skip_retiming | `tests/faults/skip_retiming.patch` feeds phase 3's driver from Q3, the D input of its retiming flop | -27.64 to -24.07 dB (run K3) | spec:thd |
-| IHP SG13G2 | third_units | `tests/faults/third_units_sg13g2.patch` gives the second group 5 of its 13 units | -32.66 to -30.18 dB (run SG5) | spec:thd |
-| IHP SG13G2 | skip_retiming | `tests/faults/skip_retiming_sg13g2.patch`, the same change in the SG13G2 tonegen | -26.44 to -23.99 dB (run SG5) | spec:thd |
+| SKY130 | third_units | `tests/faults/third_units.patch` gives the second group 3 of its 8 units, and the build draws the adder again | THD -33.66 to -30.14 dB (run F1) | spec:thd |
+| SKY130 | skip_retiming | `tests/faults/skip_retiming.patch` feeds phase 3's driver from Q3, the D input of its retiming flop, in the schematic and in the top cell, where the driver's track starts at the retimer's D3 pin | THD -27.86 to -24.32 dB (run F1) | spec:thd |
+| SKY130 | open_leg_lvs | `layout/cut_open_leg.py` removes the top-cell wire from the adder's OP to the filter's OP in the built GDS | OP of the adder and of the filter on two nets (run F1) | lvs |
+| SKY130 | open_leg_amplitude | the same cut as open_leg_lvs | 0.1238 to 0.2232 Vpp (run F1) | spec:amplitude |
+| IHP SG13G2 | third_units | `tests/faults/third_units_sg13g2.patch` gives the second group 5 of its 13 units | THD -32.66 to -30.18 dB (run SG5) | spec:thd |
+| IHP SG13G2 | skip_retiming | `tests/faults/skip_retiming_sg13g2.patch`, the same change in the SG13G2 tonegen schematic | THD -26.44 to -23.99 dB (run SG5) | spec:thd |
+
+The skip_retiming patch changes the schematic and `cinch_tone/cells/top_layout.py` alike, so the patched layout still passes LVS and only the tone bench catches the fault. The open-leg faults have no patch. Their build runs `make layout` and then `python3 layout/cut_open_leg.py build/sky130/tonegen.gds`, which finds the OP label in the top cell, follows the top-cell metal and vias under it, and removes that piece with its label when it reaches both the adder's and the filter's instance boxes. The script stops with a message and a non-zero exit when no such piece exists or when more than one does, so a change of the routing cannot leave the fault quietly uncut.
+
+Run F1 is `signoff run signoff/tonegen_sky130.toml --only faults -j 3` on the SKY130 top cell. Against run K3 on the schematic, the THD of third_units and skip_retiming moved by 0.25 dB at most. With the OP leg open, the adder's current reaches the filter on the ON side alone, and the amplitude falls to about half (0.1739 Vpp at tt, 0.1238 Vpp at ss_hot, 0.2232 Vpp at ff_cold). Note that ff_cold stays inside the limits of 0.2 to 0.6 Vpp, so the row is failed by tt and ss_hot.
 
 ## CACE datasheets
 
