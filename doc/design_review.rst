@@ -53,7 +53,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - Feeding phase 3 from the next counter stage moves it by a flop delay only, so the skip_retiming fault is not caught.
      - minor
      - The fault feeds the switch driver from the D input of its retiming flop, so phase 3 leads by one clock.
-     - the fault skip_retiming of ``signoff/tonegen_sky130.toml`` (run K1: THD -27.57 to -24.07 dB on the schematic, caught by spec:thd); its layout half is not written yet, so on the SKY130 extracted netlist the fault is not caught (run L1, ``tonegen_sky130:faults:skip_retiming``)
+     - the fault skip_retiming of ``signoff/tonegen_sky130.toml`` (run K1: THD -27.57 to -24.07 dB on the schematic, caught by spec:thd); on SKY130 the patch moves the top cell's routing too, and run F1 catches it on the extracted netlist (THD -27.86 to -24.32 dB)
    * - R9
      - The mean of i(vdd) is negative in ngspice, so the supply current row passes a lone maximum only by its sign.
      - minor
@@ -68,7 +68,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - Cutting one group's leg costs only 0.6 to 1.7 dB, so the amplitude stays above 0.2 Vpp at SG13G2 ss.
      - minor
      - The open-leg faults cut the shared OUTP net, which halves the amplitude.
-     - not built yet (``cinch:fault:sky130:open_leg_amplitude``)
+     - the faults open_leg_lvs and open_leg_amplitude of ``signoff/tonegen_sky130.toml``, from one cut by ``layout/cut_open_leg.py`` (run F1: 0.1739, 0.1238 and 0.2232 Vpp at tt, ss_hot and ff_cold, caught by lvs and spec:amplitude); on SG13G2 they wait for its tonegen layout
    * - R12
      - With 40 samples, the binomial sigma of a 90% yield is 4.7%, so a criterion of one sample lies inside the noise.
      - minor
