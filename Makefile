@@ -29,7 +29,7 @@ SIMULATED_sky130 := tonegen
 SIMULATED_sg13g2 := tonegen
 
 # Testbenches, shared by both kits
-BENCHES := tone startup mc bias_startup
+BENCHES := tone startup mc bias_startup power_cycle
 WRITER := cinch_tone/cells/schematic.py cinch_tone/cells/placement.py cinch_tone/design.py
 
 .PHONY: all setup setup-cace netlist benches layout extract test check-built signoff cace-setup cace cace-short \

@@ -16,7 +16,7 @@ from cinch_tone import arguments
 from cinch_tone.kits import ngspice
 from cinch_tone.model import fft, spectrum
 
-WINDOW_PERIODS = {"tone": 2, "mc": 1, "startup": 12}
+WINDOW_PERIODS = {"tone": 2, "power_cycle": 2, "mc": 1, "startup": 12}
 MAX_PERIODS = 1000
 MIN_TONE_VPP = 1e-3
 HARMONICS = range(2, 10)
@@ -158,7 +158,7 @@ def named(result):
 
 def figures(bench, path, periods, environment, sfdr_min=None):
     columns = read_run(path)
-    if bench == "tone":
+    if bench in ("tone", "power_cycle"):
         return tone_figures(columns, path, periods)
     if bench == "mc":
         return mc_figures(columns, path, periods, environment, sfdr_min)
@@ -190,7 +190,7 @@ def column_names(names):
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
     parser = arguments.Parser(prog="benches/fft.py", prefix="fft",
-                              description="Print the figures of a tone, mc or startup run as name = value.")
+                              description="Print the figures of a tone, power_cycle, mc or startup run as name = value.")
     parser.add_argument("bench", help=f"one of {', '.join(sorted(WINDOW_PERIODS))}")
     parser.add_argument("--raw", help="ascii raw file of the run (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--periods", help="whole output periods in the window (default: the bench's own)")

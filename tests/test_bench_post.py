@@ -174,6 +174,22 @@ def test_constructed_tone_and_default_folder(tmp_path):
     assert abs(given["dc_mv"]) < 1e-6
 
 
+
+def test_power_cycle_reads_its_window_as_the_tone_bench(tmp_path):
+    # Read power_cycle.raw from SIGNOFF_DIR, then the same file as a tone run
+    tone_raw(tmp_path / "power_cycle.raw")
+    cycled = figures(post("power_cycle", environment={"SIGNOFF_DIR": str(tmp_path)}))
+    plain = figures(post("tone", "--raw", tmp_path / "power_cycle.raw"))
+    assert cycled == plain
+    assert cycled["hd3_dbc"] == pytest.approx(-50.0, abs=0.01)
+
+
+def test_power_cycle_without_its_run_fails(tmp_path):
+    tone_raw(tmp_path / "tone.raw")
+    done = post("power_cycle", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1
+    assert "power_cycle.raw" in done.stderr
+
 # Settling of the window
 
 def settle_limit():

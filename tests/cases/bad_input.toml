@@ -762,7 +762,7 @@ message = "fft: error: {tmp} is a folder, not a raw file; give the run's file, s
 name = "fft_unknown_bench"
 script = "benches/fft.py"
 argv = ["nobench", "--raw", "{file}"]
-message = "fft: error: unknown bench 'nobench'; the benches are mc, startup, tone"
+message = "fft: error: unknown bench 'nobench'; the benches are mc, power_cycle, startup, tone"
 
 [[refused]]
 name = "yield_one_sample"

@@ -37,7 +37,7 @@ The SKY130 digital cells (switch_driver, flop, johnson_counter and retimer) are 
 
 The SKY130 top cell is assembled by `make build/sky130/tonegen.gds`, which places the built GDS of every other cell as a subcell. The bias, the adder and the filter stand in one row. The bias's VBIAS lines up with the adder's VBIAS on metal3, so it crosses the gap between them straight, and OP and ON cross from the adder to the filter side by side with one change of metal each, so both have the same length. The counter, the retimer and the four drivers stand in three abutting rows below the bias, the retimer flipped so that each pair of rows shares a rail, inside an n-well ring tapped to VDD. The counter's outputs rise to the retimer's inputs on metal4, and the retimer's outputs reach the drivers on metal3 tracks over the driver row. The switch gates run from the drivers up to a channel of metal3 tracks under the adder. The drivers are ordered and placed so that the eight gate wires differ in length by the least. `cinch_tone/cells/top_layout.py` measures every cell's outline and pins in its GDS and writes the places and wires, and `layout/sky130/tonegen.tcl` draws them. `make layout` builds it, and `signoff/tonegen_sky130.toml` names it with the netlist `build/sky130/tonegen.spice`, so the top cell passes DRC, LVS and extraction in `signoff` and every SKY130 specification row is judged on its extracted netlist (run L1 of `doc/characterisation.md`: every row met, 46,342 um2).
 
-The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, on the extracted netlist of tonegen on SKY130 and on its schematic on SG13G2, until tonegen has an SG13G2 layout. The figures and bench times are in `doc/characterisation.md`.
+The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, on the extracted netlist of tonegen on SKY130 and on its schematic on SG13G2, until tonegen has an SG13G2 layout. The power_cycle testbench switches the supply off for 10 us and judges the tone after it comes back, on SKY130. The bench command `benches/bias_loop.py` opens the bias loop at its amplifier's gate in a copy of the netlist that signoff hands it and prints the loop's gain and phase margins, on both kits. The figures and bench times are in `doc/characterisation.md`.
 
 Every part of the statement of work that is not built yet is listed in `signoff/pending`, a row each. The SG13G2 specification rows stand there too, because they are met on the schematic but have no extracted netlist yet. The SKY130 rows are met after extraction and have left the list, so a miss of one fails CI.
 

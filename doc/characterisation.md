@@ -1,6 +1,6 @@
 # Characterisation of the tone generator
 
-The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem testbenches under `benches/`. The benches use no device of either kit, so both kits share them, and `make benches` netlists each against each kit's tonegen symbol into a plain ngspice deck. `signoff` runs them at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. The SKY130 figures after extraction come from run L1 and the SKY130 faults from run F1; every other figure on this page comes from the schematic of tonegen.
+The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by five xschem testbenches and one bench command under `benches/`. The benches use no device of either kit, so both kits share them, and `make benches` netlists each against each kit's tonegen symbol into a plain ngspice deck. `signoff` runs them at the corners of the specification, on the extracted netlist once tonegen has a layout and on its schematic until then. The benches hold only the ideal sources of VDD, CLK and EN and the two 1 pF loads. The SKY130 figures after extraction come from run L1 and the SKY130 faults from run F1; every other figure on this page comes from the schematic of tonegen.
 
 | bench | run | prints |
 |---|---|---|
@@ -8,6 +8,8 @@ The generator `tonegen` is characterised on SKY130 and IHP SG13G2 by four xschem
 | startup | supply ramp of 0.2 us with EN low, EN rises at 1 us, twelve output periods after it | period1_vpp to period12_vpp, startup_periods, settling_db |
 | mc | supply ramp of 0.2 us with EN high, 5.5 output periods, FFT over the last one, SFDR threshold from the parameter sfdr_min_dbc | sfdr_dbc, sfdr_pass, thd_db, hd2_dbc to hd9_dbc, dc_mv, amplitude_vpp, settling_db |
 | bias_startup | supply ramp of 1 ms with the clock stopped, then an operating point with the supply up | x_final_v, x_operating_v, current_share |
+| power_cycle | supply ramp of 0.2 us with EN tied to VDD and a clock that swings to VDD, supply down in 0.1 us at 2 us, off for 10 us and back in 0.2 us, seven output periods, FFT over the last two | as tone |
+| bias_loop | the command `benches/bias_loop.py`: operating point with the clock and EN held low, then two ac runs of the bias loop opened at the amplifier's gate (MAMP), one with a voltage and one with a current injected there | dc_gain_db, unity_mhz, phase_margin_deg, phase_crossing_mhz, gain_margin_db |
 
 The tone, startup and mc decks write an ascii raw file, and `benches/fft.py`, their post script, prints the figures. It samples the last whole periods of the run at t0 + n x 2 ns (250 samples a period) and calls `cinch_tone.model.fft`, so no CACE is involved. The startup window starts where EN crosses half its final level. The bias start-up bench measures the voltage on the bias resistor (net X of the bias cell), whose ratio is the ratio of the bias currents.
 
@@ -152,6 +154,27 @@ The schematic is simulated from `build/<kit>/sim/tonegen.spice`, the netlist tha
 ## Bias start-up
 
 The bias start-up row (design review case S1) runs at the ss process, -40 °C and 0.9 times the nominal supply, with the passives of the ss_hot corner, and must reach 0.95 of the operating point's bias current. Run K3 gives a share of 1.000 on SKY130 at 1.62 V (X at 0.748 V at the end of the ramp and at the operating point), and run SG5 a share of 1.000 on SG13G2 at 1.08 V.
+
+## Power cycle and bias loop
+
+A chip is switched off and on again in normal use. The power_cycle bench powers tonegen up, lets the tone run, takes the supply down for 10 us and brings it back, and then judges the tone after the return like the tone bench does. The clock swings between VSS and VDD, so it stops with the supply, and EN is tied to VDD. The rows power_cycle_thd, power_cycle_amplitude and power_cycle_settled of `signoff/tonegen_sky130.toml` hold THD, amplitude and settling at -40 °C and 1.98 V, the coldest temperature and highest supply of the corners, with the tt, ss and ff processes and the passives that each corner pairs with them.
+
+The bias_loop bench reads the bias loop's gain margin beside its phase margin. It opens the loop at the gate of the amplifier MAMP, in a copy of the netlist that signoff hands it (the extracted top cell on SKY130, the schematic on SG13G2), so the adder, the filter and the wiring stay on VBIAS. Two ac runs inject a voltage in series with the gate and a current into the node that drives it, and `cinch_tone.model.loop` combines them into the return ratio by Middlebrook's double injection, which counts the gate's own load. It reports the least margin over every 0 dB crossing and every crossing of -180°. The rows bias_gain_margin and bias_phase_margin hold at least 10 dB and 45° at the three corners, the rows ending in _cold at -40 °C and the highest supply with the tt and ss processes, and the rows ending in _mismatch in each of 20 mismatch samples at -40 °C and the highest supply with every process.
+
+Run P1 is `signoff sim signoff/tonegen_sky130.toml power_cycle bias_loop -j 8` on the extracted SKY130 tonegen, and run P2 is `signoff sim signoff/tonegen_sg13g2.toml bias_loop -j 4` on the SG13G2 schematic.
+
+| row | tt | ss | ff | mismatch, least | run |
+|---|---|---|---|---|---|
+| SKY130 power_cycle_thd, -40 °C, 1.98 V (limit -45 dB) | -11.31 dB | -14.23 dB | -12.92 dB | | P1 |
+| SKY130 power_cycle_amplitude, -40 °C, 1.98 V (0.2 to 0.6 Vpp) | 0.1176 Vpp | 0.1540 Vpp | 0.1943 Vpp | | P1 |
+| SKY130 bias gain margin at the corners (at least 10 dB) | 3.20 dB | 5.20 dB | 1.27 dB | | P1 |
+| SKY130 bias gain margin, -40 °C, 1.98 V | 0.76 dB | 0.40 dB | 1.27 dB | 0.15 dB | P1 |
+| SKY130 bias phase margin at the corners (at least 45°) | 79.6° | 75.2° | 80.8° | | P1 |
+| SG13G2 bias gain margin at the corners | 4.02 dB | 3.83 dB | 3.46 dB | | P2 |
+| SG13G2 bias gain margin, -40 °C, 1.32 V | 3.85 dB | 3.78 dB | 3.46 dB | 3.44 dB | P2 |
+| SG13G2 bias phase margin at the corners | 41.6° | 41.9° | 38.6° | 38.1° | P2 |
+
+On SKY130 the phase margin looks healthy while the gain margin is almost gone. After the power cycle the loop sits in a 20 MHz oscillation and never leaves it, so the tone fails THD and amplitude at every process. These rows stand in `signoff/pending` until the bias is repaired.
 
 ## Faults
 
