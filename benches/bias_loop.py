@@ -2,11 +2,8 @@
 # Bias loop gain bench
 import os
 import pathlib
-import re
 import subprocess
 import sys
-
-import numpy as np
 
 # Import this checkout's package
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -19,8 +16,6 @@ BIAS = "bias"
 AMPLIFIER = "xmamp"
 AMPLIFIER_GATE = "a"
 FLAT_GATE = "xbias_a"
-SWEEP = "ac dec 40 1k 10g"
-DATA = ("voltage.txt", "current.txt")
 
 
 class BenchError(ValueError):
@@ -117,47 +112,14 @@ def deck(header, vdd):
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
         f"xdut vdd clk en 0 outp outn loop_a loop_b {TOP}",
-        "vprobe loop_b loop_a dc 0 ac 1",
-        "iprobe 0 loop_a dc 0 ac 0",
+        *loop.probe_lines(),
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "op",
-        SWEEP,
-        f"wrdata {DATA[0]} v(loop_a) v(loop_b) i(vprobe)",
-        "alter vprobe acmag=0",
-        "alter iprobe acmag=1",
-        SWEEP,
-        f"wrdata {DATA[1]} v(loop_a) v(loop_b) i(vprobe)",
+        *loop.control_lines(),
         "rusage",
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def read_run(path):
-    # Read frequency and three complex vectors
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != 7 or table.shape[0] < 3:
-        raise BenchError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, "
-                         "not frequency and three complex vectors")
-    frequency = table[:, 0]
-    vectors = [table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index in range(3)]
-    return frequency, vectors
-
-
-def figures(folder):
-    frequency, voltage_run = read_run(folder / DATA[0])
-    other, current_run = read_run(folder / DATA[1])
-    if other.shape != frequency.shape or not np.allclose(other, frequency):
-        raise BenchError("the two injection runs have different frequency points")
-    gain = loop.double_injection(voltage_run, current_run)
-    return loop.margins(frequency, gain)
 
 
 def run(folder, header, netlist, vdd):
@@ -172,7 +134,7 @@ def run(folder, header, netlist, vdd):
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {folder} ({errors[0].strip() if errors else done.returncode}); "
                          "see loop.log there")
-    return figures(folder)
+    return loop.folder_margins(folder)
 
 
 def main(argv=None, environment=None):
@@ -184,7 +146,7 @@ def main(argv=None, environment=None):
     args = parser.parse_args(argv)
     try:
         if args.read is not None:
-            result = figures(pathlib.Path(args.read))
+            result = loop.folder_margins(args.read)
         else:
             missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
                        if not environment.get(name)]

@@ -78,7 +78,7 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - Every bench ramps the supply in 0.2 us, and 50 fF of coupling into a bias node then injects about 0.3 uA, enough to lift the bias loop out of its zero-current state. A dead start-up circuit passes every row, while a supply that rises in 1 ms on a chip leaves the bias at zero and gives no tone. No run covers the slow, cold corner where leakage helps least.
      - serious
      - The bias gets its own start-up bench on the extracted netlist, with a 1 ms supply ramp, the clock stopped, ss at -40 °C and 0.9 times nominal supply, and the bias current must reach its normal value.
-     - the row bias_startup of ``signoff/tonegen_sky130.toml`` (run K1: 1.000 of the operating point's current on the schematic) and run B1; on the SKY130 extracted netlist run L1 gives 1.000 too
+     - the row bias_startup of ``signoff/tonegen_sky130.toml`` (run K1: 1.000 of the operating point's current on the schematic) and run B3; on the SKY130 extracted netlist run L1 gives 1.000 too
    * - T1
      - Every group has one 2/0.5 um switch whatever its unit count. On SG13G2 the tails of the 8-unit groups sit 35 mV lower, their units carry 0.43% less current, and HD3 of the extracted adder reads -65.7 dBc against the tool's -67.6 dBc (SKY130 0.9 dB apart).
      - serious
@@ -88,12 +88,12 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - The reference diode sits at VDS = VGS (0.47 V on SG13G2) while the units sit at 0.68 to 0.72 V, so every unit carries about 3% more than sized and the amplitude reads 0.382 against 0.371 Vpp.
      - serious
      - A replica switch, gated by VDD and sized at the switches' current density, holds the reference units at the tails' voltage, and a level shifter closes the loop from the replica's drain to VBIAS. The systematic error that remains, chiefly the PMOS mirror's output at a low VSD (-3.0% on SKY130), is carried into ``predict`` and ``yield`` through ``group_mv_pct``.
-     - ``tests/test_adder_extracted.py`` (run E1: amplitude -0.08% on SKY130 with the drawn bias cell, -0.15% on SG13G2 with the reference fed an ideal loop current) and run B1 (the units carry the reference's current per unit within 0.18% at every corner)
+     - ``tests/test_adder_extracted.py`` (run E1: amplitude -0.08% on SKY130 with the drawn bias cell, -0.15% on SG13G2 with the reference fed an ideal loop current) and run B3 (the units carry the reference's current per unit within 0.18% at every corner)
    * - T3
      - The SKY130 bias loop at tt and 1.62 V needs 0.706 V for the bias NMOS, 0.797 V for the follower with its bulk at ground and 0.287 V for a W 8 um PMOS, a margin of -83 mV against the tool's +57 mV, and its current falls 27.5% short. The tool took the follower without body effect and the PMOS at 0.2 V.
      - serious
      - An amplified loop replaces the follower: an NMOS amplifier drives a 1:1 PMOS mirror (W 32 L 1 um), with Miller compensation and a start-up circuit. The tool's loop model now reads the mirror PMOS and the amplifier from simulated diode curves at each corner, with every body effect.
-     - ``tests/test_bias.py::test_model_agrees_with_simulation`` (tt_low: loop current within 0.35%, margins within 8.1 mV) and run B1 (every loop device keeps 50 mV or more at tt_low, ss_hot and ff_cold)
+     - ``tests/test_bias.py::test_model_agrees_with_simulation`` (tt_low: loop current within 0.35%, margins within 8.1 mV) and run B3 (every loop device keeps 50 mV or more at tt_low, ss_hot and ff_cold)
    * - T4
      - A 40-sample Monte Carlo of the smallest retiming flop at 1.08 V gives 7.2 ps on the SG13G2 falling edge and 7.6 ps rise-fall, against the tool's 4.6 ps estimate (SKY130 3.4 against 3.8 ps).
      - minor
@@ -102,8 +102,8 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
    * - T5
      - After a 0.2 us supply ramp the SKY130 bias loop fell into a relaxation cycle. The first run of ``tests/test_tonegen.py``, at commit b912412, read 0.3247 against the tool's 0.3484 Vpp, and a rerun of its deck with the bias nodes saved (not kept) showed X swinging from 0.51 to 0.84 V about every 35 ns and the 5-unit group's current moving by 18% peak to peak. In scratch runs of the start-up at the four corners (not kept), the start-up pull-down sank 8 to 20 times the loop current, so its kick overshot, the Miller capacitor then dragged the amplifier off, and X fell below the start-up threshold, which lay only 90 to 140 mV under the operating point. Started from its operating point, the loop was stable, so the loop gain and the step run could not show it.
      - serious
-     - The start-up pull-down is held at 1.5 to 5.4 uA, below the loop current at every corner, and its threshold on X sits 150 to 230 mV under the operating point (the same scratch runs). The loop itself stays conditionally stable, which the pull-down's size now guards.
-     - ``tests/test_bias.py::test_cell_settles_after_supply_ramps`` (0.2 us and 1 ms ramps at the four corners and at ss, -40 °C, 1.62 V, static and with the adder switching), run B1, run G1 (0.3492 against 0.3484 Vpp) and the tone bench of run K1
+     - The start-up pull-down is held at 1.5 to 5.4 uA, below the loop current at every corner, and its threshold on X sits 150 to 230 mV under the operating point (the same scratch runs). Since row W1 the loop keeps 12.1 dB of gain margin or more at every corner, at -40 °C and 1.98 V and in 60 mismatch samples (run L2), and MSTART4 lifts the amplifier's gate during start-up, so the pull-down's size guards the start-up alone.
+     - ``tests/test_bias.py::test_cell_settles_after_supply_ramps`` (0.2 us and 1 ms ramps at the four corners and at ss, -40 °C, 1.62 V, static and with the adder switching), run B3, run G1 (0.3492 against 0.3484 Vpp) and the tone bench of run K1
    * - U1
      - At ss_hot the tone bench's window (1.7 to 2.7 us) opens while the output still drifts, because the bias needs 0.7 to 1 us to start after the 0.2 us ramp. The bench reads HD3 -65.83, HD7 -75.76 and HD2 -65.09 dBc, and the same deck run to 5.7 us reads -69.78, -90.81 and -96.16 dBc.
      - serious
@@ -165,6 +165,11 @@ Rows R1 to R12 come from the first review. Rows S1 onwards come from a second re
      - minor
      - The sizing step's operating point of the drawn cell carries the difference into every prediction. The model stays as it is, and the miss is listed.
      - ``tests/test_bias.py::test_model_agrees_with_simulation``, a listed miss on SG13G2
+   * - W1
+     - After 10 us off at -40 °C, 1.98 V, the SKY130 bias loop oscillated at 20 MHz (gain margin 0.4 to 5.2 dB).
+     - serious
+     - CAMP from A to VSS, larger CMILLER, start-up lift MSTART4.
+     - rows power_cycle_* and bias_*_margin* (run L2)
 
 Parts already covered
 ---------------------

@@ -53,7 +53,7 @@ def test_sg13g2_cell_takes_its_kit_devices():
     text = bias_cell.schematic_text(sizes, "sg13g2")
     print(f"bias: {text.count('sg13g2_pr/')} SG13G2 devices, shifter {sizes['shifter_w_um']:g}/{sizes['shifter_l_um']:g} um")
     assert "sky130" not in text and text.count("{sg13g2_pr/rppd.sym}") == 2 and "body=VSS" in text
-    assert text.count("{sg13g2_pr/cap_cmim.sym}") == 2 and "lRBIAS_bulk" not in text
+    assert text.count("{sg13g2_pr/cap_cmim.sym}") == 3 and "lRBIAS_bulk" not in text
     assert (sizes["shifter_w_um"], sizes["shifter_l_um"], sizes["shifter_fingers"], sizes["sink_units"]) == (0.5, 4.0, 4, 4)
     assert bias_cell.cell_parts("sky130")["shifter_w_um"] == 20.0
 
@@ -354,3 +354,24 @@ def test_device_margins_refuse_a_short_log(kit_name):
     other = next(name for name in kits.NAMES if name != kit_name)
     with pytest.raises(SizingError, match="lacks MBIAS"):
         adder_op.device_margins(kit_name, hand_log(other), 27.0)
+
+
+# Opening a loop for the bias bench
+OPENED_CELL = """.subckt bias VDD VSS VBIAS
+XMAMP G A VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=3
+XMBIAS A X VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8
+.ends"""
+
+
+def test_loop_opens_at_the_named_gate():
+    text = bias_bench.broken(OPENED_CELL, "MAMP", 2, "A")
+    print(text)
+    assert text.splitlines()[0] == ".subckt bias_open VDD VSS VBIAS A LOOP_B"
+    assert "XMAMP G LOOP_B VSS VSS" in text and "XMBIAS A X VSS VSS" in text
+
+
+@pytest.mark.parametrize("instance, node", [("MAMP", "X"), ("MNONE", "A")])
+def test_loop_refuses_a_gate_it_cannot_open(instance, node):
+    with pytest.raises(bias_bench.BenchError) as error:
+        bias_bench.broken(OPENED_CELL, instance, 2, node)
+    print(f"{instance} at {node}: {error.value}")

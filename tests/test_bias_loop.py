@@ -135,30 +135,14 @@ STAGE_R = 1e5
 INNER_C = 0.1e-12
 OUTER_C = 50e-12
 INPUT_C = 10e-12
-IDEAL_LOOP = f"""* ideal three-stage loop broken at the first stage's input
-g1 n1 0 loop_b 0 {INNER_GM}
-r1 n1 0 {STAGE_R}
-c1 n1 0 {INNER_C}
-g2 n2 0 n1 0 {INNER_GM}
-r2 n2 0 {STAGE_R}
-c2 n2 0 {INNER_C}
-g3 loop_a 0 n2 0 {OUTER_GM}
-r3 loop_a 0 {STAGE_R}
-c3 loop_a 0 {OUTER_C}
-cin loop_b 0 {INPUT_C}
-vprobe loop_b loop_a dc 0 ac 1
-iprobe 0 loop_a dc 0 ac 0
-.control
-set wr_singlescale
-ac dec 40 1k 10g
-wrdata voltage.txt v(loop_a) v(loop_b) i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 10g
-wrdata current.txt v(loop_a) v(loop_b) i(vprobe)
-.endc
-.end
-"""
+IDEAL_LOOP = "\n".join([
+    "* ideal three-stage loop broken at the first stage's input",
+    f"g1 n1 0 loop_b 0 {INNER_GM}", f"r1 n1 0 {STAGE_R}", f"c1 n1 0 {INNER_C}",
+    f"g2 n2 0 n1 0 {INNER_GM}", f"r2 n2 0 {STAGE_R}", f"c2 n2 0 {INNER_C}",
+    f"g3 loop_a 0 n2 0 {OUTER_GM}", f"r3 loop_a 0 {STAGE_R}", f"c3 loop_a 0 {OUTER_C}",
+    f"cin loop_b 0 {INPUT_C}",
+    *loop.probe_lines(),
+    ".control", *loop.control_lines(), ".endc", ".end"]) + "\n"
 
 
 def ideal_return_ratio(frequency, input_c=INPUT_C):
@@ -177,7 +161,7 @@ def test_double_injection_against_hand_calculation(tmp_path):
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout + done.stderr
-    simulated = bias_loop.figures(tmp_path)
+    simulated = loop.folder_margins(tmp_path)
     frequency = np.logspace(3, 10, 281)
     expected = loop.margins(frequency, ideal_return_ratio(frequency))
     naive = loop.margins(frequency, ideal_return_ratio(frequency, input_c=0.0))

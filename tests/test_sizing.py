@@ -260,7 +260,8 @@ def test_what_if_that_misses_lists_every_target(tmp_path, capsys):
 
 # Keep a unit in every sized key
 UNITLESS_KEYS = {"allocation", "dummy_ring", "mirror_ratio", "reference_units", "crossover",
-                 "r_bias_segments", "r1_segments", "r2_segments", "c1d_count", "shifter_fingers", "sink_units"}
+                 "r_bias_segments", "r1_segments", "r2_segments", "c1d_count", "shifter_fingers", "sink_units",
+                 "amplifier_cap_squares"}
 UNIT_ENDINGS = ("_um", "_ua", "_pf", "_ff", "_ohm", "_v", "_ps", "_pct", "_per_v")
 
 

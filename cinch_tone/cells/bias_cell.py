@@ -10,7 +10,7 @@ from cinch_tone.kits import ngspice
 # current.
 SHIFTER_LENGTH_UM = {"sky130": kits.minimum_um("sky130", "transistor", "length"), "sg13g2": 4.0}
 
-# Keep the start-up kick below the loop current
+# Keep the start-up pull-down below the loop current
 # A pull-down on G much stronger than the loop current drives X past its operating point, and the
 # Miller capacitor then drags node A down with the falling X until the loop latches off, so the
 # start-up fires again. The pull-down is therefore held below the loop current at every corner, and
@@ -18,16 +18,24 @@ SHIFTER_LENGTH_UM = {"sky130": kits.minimum_um("sky130", "transistor", "length")
 # It is 0.48 um wide, not 0.5, because with the kit's own ngspice set-up the 0.5 um pull-down
 # latched the loop off once at ff_cold after a 0.2 us ramp, which delayed its settling to 1.58 us.
 # At 0.46 um the loop current at ss and -40 C was still 1.1% off 1.3 us after a 0.2 us ramp.
+
+# Hold node A against VSS at high frequency
+# Above the Miller zero the loop gain stays flat near 0 dB, because MP1 feeds A directly while the
+# path through X and MBIAS falls off, and it crosses -180 degrees there. CAMP pulls that plateau down,
+# and the larger CMILLER takes back the phase margin. CAMP goes to VSS, where MAMP's source is, because
+# to VDD it let VDD through to the loop current. MSTART4 lifts A while the start-up is on, since the
+# loop current alone would take microseconds to charge it.
 CELL_PARTS = {
     "amplifier_w_um": 3.0, "amplifier_l_um": 8.0,
     "mirror_w_um": 32.0, "mirror_l_um": 1.0,
     "shifter_w_um": 20.0, "shifter_fingers": 4,
     "sink_units": 1,
-    "miller_side_um": 25.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
-    "hold_side_um": 20.0,
+    "miller_side_um": 30.0, "zero_w_um": 0.69, "zero_l_um": 76.0,
+    "amplifier_cap_side_um": 27.2, "amplifier_cap_squares": 2, "hold_side_um": 20.0,
     "start_pull_w_um": 0.48, "start_pull_l_um": 20.0,
     "start_sense_w_um": 8.0, "start_sense_l_um": 1.0,
     "start_load_w_um": 0.5, "start_load_l_um": 20.0,
+    "start_lift_w_um": 4.0, "start_lift_l_um": 1.0,
 }
 
 # Raise DTOP on SG13G2
@@ -37,7 +45,14 @@ CELL_PARTS = {
 # at ff_cold, where the supply is 1.32 V. Four fingers on four sink units keep that density at four
 # times the current, because one finger left VBIAS soft enough for the tails' kicks to lift HD3 of the
 # extracted adder by 4.5 dB.
-KIT_PARTS = {"sg13g2": {"shifter_w_um": 0.5, "shifter_fingers": 4, "sink_units": 4}}
+# Size CAMP on SG13G2 for its start-up
+# At 1.08 V and 125 C the start-up node only reaches about half the supply, so MSTART4 lifts A to
+# 0.3 V of its 0.47 V, and the loop charges CAMP the rest of the way. Squares of 31.6 um kept 11.6 dB
+# of gain margin but left the loop current 16% off 1.3 us after a 0.2 us ramp at ss_hot, so CAMP takes
+# 24 um squares and a wider lift, which settle within 0.6% and keep 8 dB at ff_cold. The zero resistor
+# is twice as long, because at 76 um the gain margin stayed near 7.4 dB with CAMP in place.
+KIT_PARTS = {"sg13g2": {"shifter_w_um": 0.5, "shifter_fingers": 4, "sink_units": 4, "zero_l_um": 150.0,
+                        "amplifier_cap_side_um": 24.0, "start_lift_w_um": 8.0}}
 
 
 def cell_parts(kit_name):
@@ -62,9 +77,11 @@ CELL_INSTANCES = {
     "CMILLER": {"W": "miller_side_um", "L": "miller_side_um", "MF": None},
     "RZERO": {"W": "zero_w_um", "L": "zero_l_um", "mult": None},
     "CHOLD": {"W": "hold_side_um", "L": "hold_side_um", "MF": None},
+    "CAMP": {"W": "amplifier_cap_side_um", "L": "amplifier_cap_side_um", "MF": "amplifier_cap_squares"},
     "MSTART1": {"W": "start_pull_w_um", "L": "start_pull_l_um", "mult": None},
     "MSTART2": {"W": "start_sense_w_um", "L": "start_sense_l_um", "mult": None},
     "MSTART3": {"W": "start_load_w_um", "L": "start_load_l_um", "mult": None},
+    "MSTART4": {"W": "start_lift_w_um", "L": "start_lift_l_um", "mult": None},
 }
 
 # Place each device and its nets
@@ -78,6 +95,7 @@ DEVICES = [
     ("MBIAS", "nfet", 200, -200, ("A", "X", "VSS", "VSS")),
     ("RBIAS", "res", 400, -200, ("X", "VSS", "VSS")),
     ("CMILLER", "cap", 200, -20, ("A", "AZ")),
+    ("CAMP", "cap", 0, -20, ("A", "VSS")),
     ("RZERO", "res", 400, -20, ("AZ", "X", "VSS")),
     ("MREP", "nfet", 600, -200, ("DTOP", "VDD", "TREF", "VSS")),
     ("MREF", "nfet", 600, -20, ("TREF", "VBIAS", "VSS", "VSS")),
@@ -87,6 +105,7 @@ DEVICES = [
     ("MSTART3", "pfet", 1200, -400, ("ST", "VSS", "VDD", "VDD")),
     ("MSTART2", "nfet", 1200, -200, ("ST", "X", "VSS", "VSS")),
     ("MSTART1", "nfet", 1400, -200, ("G", "ST", "VSS", "VSS")),
+    ("MSTART4", "nfet", 1400, -400, ("VDD", "ST", "A", "VSS")),
 ]
 PINS = {
     "nfet": ((20, -30, 1), (-20, 0, 0), (20, 30, 1), (20, 0, 1)),
@@ -109,7 +128,7 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("opin", "VBIAS")]
 # The reference branch holds the reference units' drain at the switch tails' voltage.
 LOOP_DEVICES = ("MBIAS", "MAMP", "MP0", "MP1", "MP2", "MP3", "MREP", "MREF", "MSHIFT", "MSINK")
 REFERENCE_DEVICES = ("MP3", "MREP", "MREF", "MSHIFT", "MSINK")
-START_DEVICES = ("MSTART1", "MSTART2", "MSTART3")
+START_DEVICES = ("MSTART1", "MSTART2", "MSTART3", "MSTART4")
 PMOS = ("MP0", "MP1", "MP2", "MP3", "MSTART3")
 
 
@@ -143,8 +162,10 @@ def resistor_text(label, size, body, kit="sky130"):
 
 def capacitor_text(name, size, kit="sky130"):
     if kit == "sg13g2":
-        return f"name={name}\nmodel=cap_cmim\nw={number(size['W'])}u\nl={number(size['L'])}u\nm=1\nspiceprefix=X\n"
-    return f"name={name}\nmodel=cap_mim_m3_1\nW={number(size['W'])}\nL={number(size['L'])}\nMF=1\nspiceprefix=X\n"
+        return (f"name={name}\nmodel=cap_cmim\nw={number(size['W'])}u\nl={number(size['L'])}u\nm={number(size['MF'])}\n"
+                "spiceprefix=X\n")
+    return (f"name={name}\nmodel=cap_mim_m3_1\nW={number(size['W'])}\nL={number(size['L'])}\nMF={number(size['MF'])}\n"
+            "spiceprefix=X\n")
 
 
 def resistor_nets(name, size, nets):

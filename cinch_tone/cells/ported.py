@@ -46,7 +46,7 @@ def device_text(symbol, body, bulk):
         if name.split("[")[0] not in bulk:
             raise PortError(f"resistor {name} has no labelled bulk pin")
         return bias_cell.resistor_text(name, {"W": 0.5, "L": 0.5}, bulk[name.split("[")[0]], TARGET_KIT)
-    return bias_cell.capacitor_text(name, {"W": 2.0, "L": 2.0}, TARGET_KIT)
+    return bias_cell.capacitor_text(name, {"W": 2.0, "L": 2.0, "MF": 1}, TARGET_KIT)
 
 
 def port_text(text):

@@ -12,6 +12,7 @@ from cinch_tone import design as design_file
 from cinch_tone.cells import schematic
 from cinch_tone.cells.bias_cell import LOOP_DEVICES, START_DEVICES, design_sizes, probe_name, schematic_text
 from cinch_tone.kits import corners, ngspice, setup
+from cinch_tone.model import loop
 from cinch_tone.sizing import adder_op
 from cinch_tone.sizing import bias as bias_model
 from cinch_tone.sizing.device_law import load_inputs
@@ -58,19 +59,19 @@ def subcircuit(text):
 
 def broken(cell, instance, pin_index, node):
     # Open one gate for the loop gain
-    # The gate is fed through 1 GH from its net and driven through 1 GF from the injection port INJ.
+    # The gate moves to port LOOP_B and its driving net becomes port LOOP_A, for the probe between them.
     lines = cell.splitlines()
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].upper() == f"X{instance}":
-            words[pin_index] = "BRK"
+            if words[pin_index].upper() != node.upper():
+                raise BenchError(f"X{instance} has pin {pin_index} on {words[pin_index]}, not on {node}")
+            words[pin_index] = "LOOP_B"
             lines[index] = " ".join(words)
             break
     else:
         raise BenchError(f"the bias netlist has no instance {instance}")
-    lines[0] = lines[0] + " INJ"
-    lines.insert(-1, f"LBRK {node} BRK 1e9")
-    lines.insert(-1, "CBRK BRK INJ 1e9")
+    lines[0] = lines[0] + f" {node} LOOP_B"
     return "\n".join(lines).replace(".subckt bias ", ".subckt bias_open ")
 
 
@@ -130,13 +131,9 @@ def operating_deck(kit, corner, cell, sizes, adder):
 def loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node):
     lines = deck_head(f"cinch-tone bias loop gain at the gate of {instance}", kit, corner,
                       broken(cell, instance, pin_index, node))
-    lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias inj bias_open", "vinj inj 0 dc 0 ac 1"]
+    lines += [f"vdd vdd 0 {corner['vdd']:g}", "xb vdd 0 vbias loop_a loop_b bias_open", *loop.probe_lines()]
     lines += adder_load(kit, sizes, adder)
-    lines += setup.control_start() + ["op", "ac dec 40 10 1e10",
-              f"let gain = -v(xb.{node.lower()})/v(xb.brk)", "let magnitude = db(gain)",
-              "let phase = 180/pi*cph(gain)", "meas ac unity when magnitude=0",
-              "meas ac unity_phase find phase when magnitude=0", "meas ac dc_gain find magnitude at=10",
-              "quit", ".endc", ".end"]
+    lines += setup.control_start() + loop.control_lines() + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -231,12 +228,13 @@ def operating_point(kit, corner, cell, sizes, adder, folder):
 
 
 def loop_gain(kit, corner, cell, sizes, adder, instance, pin_index, node, folder):
-    values = printed(run(kit, folder, loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node)))
+    run(kit, folder, loop_deck(kit, corner, cell, sizes, adder, instance, pin_index, node))
     try:
-        phase = values["unity_phase"]
-        return {"unity_hz": values["unity"], "dc_gain_db": values["dc_gain"], "phase_margin": 180 + phase}
-    except KeyError:
-        raise BenchError(f"the loop gain in {folder} never crosses 0 dB") from None
+        found = loop.folder_margins(folder)
+    except loop.LoopError as error:
+        raise BenchError(f"the loop gain in {folder}: {error}") from None
+    return {"unity_hz": found.unity_hz, "dc_gain_db": found.dc_gain_db, "phase_margin": found.phase_margin_deg,
+            "gain_margin": found.gain_margin_db}
 
 
 def read_columns(path):
@@ -471,12 +469,13 @@ def main(argv=None):
                                   work / f"{name}_loop_reference")
             step = step_response(kit, specified[name], cell, sizes, adder, work / f"{name}_step")
             rows.append([name, f"{main_loop['dc_gain_db']:.1f}", f"{main_loop['unity_hz'] / 1e6:.2f}",
-                         f"{main_loop['phase_margin']:.1f}", f"{reference['dc_gain_db']:.1f}",
-                         f"{reference['unity_hz'] / 1e6:.2f}", f"{reference['phase_margin']:.1f}",
+                         f"{main_loop['phase_margin']:.1f}", f"{main_loop['gain_margin']:.1f}",
+                         f"{reference['dc_gain_db']:.1f}", f"{reference['unity_hz'] / 1e6:.2f}",
+                         f"{reference['phase_margin']:.1f}", f"{reference['gain_margin']:.1f}",
                          f"{step['excursion_mv']:.2f}", f"{step['settling_us']:.2f}"])
             print(f"bench: {name} loops done", flush=True)
-        report(rows, ["corner", "main dc dB", "main unity MHz", "main PM deg", "ref dc dB", "ref unity MHz",
-                      "ref PM deg", "VBIAS overshoot mV", "settling us"])
+        report(rows, ["corner", "main dc dB", "main unity MHz", "main PM deg", "main GM dB", "ref dc dB",
+                      "ref unity MHz", "ref PM deg", "ref GM dB", "VBIAS overshoot mV", "settling us"])
 
         # Ramp the supply
         rows = []

@@ -1,8 +1,12 @@
 # Loop gain margins
 import dataclasses
 import math
+import pathlib
 
 import numpy as np
+
+SWEEP = "ac dec 40 1k 10g"
+RUNS = ("voltage.txt", "current.txt")
 
 
 class LoopError(ValueError):
@@ -41,6 +45,42 @@ def double_injection(voltage_run, current_run):
     voltage_ratio = -driving / loaded
     current_ratio = (1 + probe) / -probe
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def probe_lines():
+    # Insert the probe between the driving side loop_a and the opened gate loop_b
+    return ["vprobe loop_b loop_a dc 0 ac 1", "iprobe 0 loop_a dc 0 ac 0"]
+
+
+def control_lines():
+    # Inject a voltage, then a current, after the operating point
+    return ["set wr_singlescale", "op", SWEEP, f"wrdata {RUNS[0]} v(loop_a) v(loop_b) i(vprobe)",
+            "alter vprobe acmag=0", "alter iprobe acmag=1", SWEEP, f"wrdata {RUNS[1]} v(loop_a) v(loop_b) i(vprobe)"]
+
+
+def read_run(path):
+    # Read frequency and three complex vectors
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"{path} is garbled: {error}") from None
+    if table.shape[1] != 7 or table.shape[0] < 3:
+        raise LoopError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, "
+                        "not frequency and three complex vectors")
+    vectors = [table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index in range(3)]
+    return table[:, 0], vectors
+
+
+def folder_margins(folder):
+    # Read both injection runs of a folder
+    frequency, voltage_run = read_run(pathlib.Path(folder) / RUNS[0])
+    other, current_run = read_run(pathlib.Path(folder) / RUNS[1])
+    if other.shape != frequency.shape or not np.allclose(other, frequency):
+        raise LoopError("the two injection runs have different frequency points")
+    return margins(frequency, double_injection(voltage_run, current_run))
 
 
 def crossings(values, level):

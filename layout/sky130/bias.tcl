@@ -153,14 +153,15 @@ proc nfet {name instance x y} {
 }
 
 # Check the device table
-foreach name {MP0 MP1 MP2 MP3 MAMP MBIAS RBIAS CMILLER RZERO MREP MREF CHOLD MSHIFT MSINK MSTART1 MSTART2 MSTART3} {
+foreach name {MP0 MP1 MP2 MP3 MAMP MBIAS RBIAS CMILLER CAMP RZERO MREP MREF CHOLD MSHIFT MSINK MSTART1 MSTART2 MSTART3
+        MSTART4} {
     if {![dict exists $devices $name]} {
         puts stderr "bias: the parameters have no device $name"
         exit 1
     }
 }
 foreach name [dict keys $devices] {
-    if {[size $name count] > 1 && [size $name kind] ne "nfet" && $name ne "RBIAS"} {
+    if {[size $name count] > 1 && [size $name kind] ne "nfet" && $name ni {RBIAS CAMP}} {
         puts stderr "bias: $name is drawn as one device, not [size $name count]"
         exit 1
     }
@@ -253,7 +254,8 @@ set row_top $well_top
 # Draw the loop's nfets
 set loop_left $x
 set loop_top $y0
-foreach name {MAMP MBIAS MSTART2 MSTART1} {
+foreach name {MAMP MBIAS MSTART2 MSTART1 MSTART4} {
+    if {[net $name 2] ne "VSS"} { set x [expr {$x + $geo(lane_offset)}] }
     set right [nfet $name x[string tolower $name] $x $y0]
     set loop_top [expr {max($loop_top, $y0 + [size $name w] + $nfet_at(height_extra) + 0.5)}]
     set x [expr {$right + $device_gap}]
@@ -298,6 +300,8 @@ if {$segments % 2 == 1} {
     exit 1
 }
 set pitch [expr {$w + $resistor_gap}]
+set resistor_left $x
+set resistor_right [expr {$x + ($segments - 1) * $pitch + $w}]
 for {set index 0} {$index < $segments} {incr index} {
     generate sky130_fd_pr__res_high_po_2p85 xrbias$index [expr {$x + $index * $pitch}] $y0 \
         [list w $w l $l nx 1 guard 0 full_metal 1] $w [expr {$l + $res_at(height_extra)}]
@@ -332,17 +336,19 @@ set reference_right [expr {$x - $device_gap}]
 set row_top [expr {max($row_top, $reference_top)}]
 set inner_right [expr {$reference_right + $ring_gap}]
 
-# Lay each capacitor over a group of nfets
-# The Miller capacitor covers the loop's nfets and the hold capacitor the reference units. Each plate
-# reaches a lane above its capacitor, the top plate through metal4 off its right edge, and the
-# capacitor moves right until both lanes clear the nfets' lanes below.
+# Lay each capacitor over a group of devices
+# The Miller capacitor covers the loop's nfets, the hold capacitor the reference units and the
+# amplifier's gate capacitor the bias resistor, whose only metal below is metal1 at its heads. Each
+# plate reaches a lane above its capacitor, the top plate through metal4 off its right edge, and the
+# capacitor moves right until both lanes clear every lane drawn so far, since each runs up to the
+# channel.
 proc lanes_clear {candidates} {
     global lanes lane_pitch_min
     foreach candidate $candidates {
         lassign $candidate net x y
         foreach entry $lanes {
             lassign $entry other other_x other_y
-            if {$other_y < $y && abs($other_x - $x) < $lane_pitch_min} { return 0 }
+            if {abs($other_x - $x) < $lane_pitch_min} { return 0 }
         }
     }
     return 1
@@ -363,7 +369,7 @@ proc capacitor {name instance left right y} {
         if {[lanes_clear $wanted]} break
     }
     if {$x + $width > $right} {
-        puts stderr "bias: $name finds no place over its nfets whose lanes clear theirs"
+        puts stderr "bias: $name finds no place over its devices whose lanes clear theirs"
         exit 1
     }
     generate sky130_fd_pr__cap_mim_m3_1 $instance $x $y [list w $side l [size $name l] nx 1 ny 1] $width $height
@@ -378,12 +384,27 @@ proc capacitor {name instance left right y} {
     rect metal4 [expr {$top_x - $half}] [expr {$upper - 2 * $cap_at(top_inset)}] [expr {$top_x + $half}] $reach
     stack $top_x $reach 2 4
     lappend ::lanes {*}$wanted
+    set ::cap_right [expr {$x + $width}]
     return [expr {$reach + $geo(metal4_pad)}]
 }
 set top [capacitor CMILLER xcmiller $loop_left $loop_right [expr {$loop_top + $cap_gap}]]
 set row_top [expr {max($row_top, $top)}]
 set top [capacitor CHOLD xchold $reference_left $reference_right [expr {$reference_top + $cap_gap}]]
 set row_top [expr {max($row_top, $top)}]
+
+# Lay CAMP's squares side by side over the bias resistor, in a new row above when the next one does not fit
+set left $resistor_left
+set y $y0
+set square_width [expr {[size CAMP w] + $cap_at(width_extra)}]
+for {set index 0} {$index < [size CAMP count]} {incr index} {
+    if {$index > 0 && $left + $square_width > $resistor_right} {
+        set left $resistor_left
+        set y [expr {$top + $cap_gap}]
+    }
+    set top [capacitor CAMP xcamp$index $left $resistor_right $y]
+    set row_top [expr {max($row_top, $top)}]
+    set left [expr {$cap_right + $cap_gap}]
+}
 
 # Draw the p+ ring round the nfets and resistors
 set inner_top [expr {$row_top + $ring_gap}]

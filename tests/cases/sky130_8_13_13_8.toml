@@ -41,9 +41,11 @@ mirror_l_um = 1
 shifter_w_um = 20
 shifter_fingers = 4
 sink_units = 1
-miller_side_um = 25
+miller_side_um = 30
 zero_w_um = 0.69
 zero_l_um = 76
+amplifier_cap_side_um = 27.2
+amplifier_cap_squares = 2
 hold_side_um = 20
 start_pull_w_um = 0.48
 start_pull_l_um = 20
@@ -51,6 +53,8 @@ start_sense_w_um = 8
 start_sense_l_um = 1
 start_load_w_um = 0.5
 start_load_l_um = 20
+start_lift_w_um = 4
+start_lift_l_um = 1
 shifter_l_um = 0.15
 replica_w_um = 0.92
 replica_l_um = 0.5
@@ -107,7 +111,7 @@ yield_share = 1
 yield_interval = [0.9963, 1]
 spec_yield_share = 1
 spec_yield_interval = [0.9963, 1]
-area_um2 = 21235
+area_um2 = 23753
 hd3_p99_dbc = -61.21
 hd5_p99_dbc = -71.96
 hd7_p99_dbc = -81.34

@@ -91,16 +91,25 @@ C {lab_pin.sym} 400 -230 0 1 {name=lRBIAS_top sig_type=std_logic lab=X,rbias[8:0
 C {lab_pin.sym} 400 -170 0 1 {name=lRBIAS_bottom sig_type=std_logic lab=rbias[8:0],VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 -20 0 0 {name=CMILLER
 model=cap_cmim
-w=25u
-l=25u
+w=30u
+l=30u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -50 0 1 {name=lCMILLER_1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 200 10 0 1 {name=lCMILLER_2 sig_type=std_logic lab=AZ}
+C {sg13g2_pr/cap_cmim.sym} 0 -20 0 0 {name=CAMP
+model=cap_cmim
+w=24u
+l=24u
+m=2
+spiceprefix=X
+}
+C {lab_pin.sym} 0 -50 0 1 {name=lCAMP_1 sig_type=std_logic lab=A}
+C {lab_pin.sym} 0 10 0 1 {name=lCAMP_2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 -20 0 0 {name=RZERO
 w=0.69u
-l=76u
+l=150u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -202,6 +211,18 @@ C {lab_pin.sym} 1420 -230 0 1 {name=lMSTART1_1 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1380 -200 0 0 {name=lMSTART1_2 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 1420 -170 0 1 {name=lMSTART1_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 -200 0 1 {name=lMSTART1_4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MSTART4
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -430 0 1 {name=lMSTART4_1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 -400 0 0 {name=lMSTART4_2 sig_type=std_logic lab=ST}
+C {lab_pin.sym} 1420 -370 0 1 {name=lMSTART4_3 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1420 -400 0 1 {name=lMSTART4_4 sig_type=std_logic lab=VSS}
 C {iopin.sym} -200 -480 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -460 0 0 {name=p2 lab=VSS}
 C {opin.sym} -200 -440 0 0 {name=p3 lab=VBIAS}

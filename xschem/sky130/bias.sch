@@ -126,13 +126,22 @@ C {lab_pin.sym} 400 -170 0 1 {name=lRBIAS_bottom sig_type=std_logic lab=rbias[14
 C {lab_pin.sym} 380 -200 0 0 {name=lRBIAS_bulk sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -20 0 0 {name=CMILLER
 model=cap_mim_m3_1
-W=25
-L=25
+W=30
+L=30
 MF=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -50 0 1 {name=lCMILLER_1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 200 10 0 1 {name=lCMILLER_2 sig_type=std_logic lab=AZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -20 0 0 {name=CAMP
+model=cap_mim_m3_1
+W=27.2
+L=27.2
+MF=2
+spiceprefix=X
+}
+C {lab_pin.sym} 0 -50 0 1 {name=lCAMP_1 sig_type=std_logic lab=A}
+C {lab_pin.sym} 0 10 0 1 {name=lCAMP_2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 -20 0 0 {name=RZERO
 W=0.69
 L=76
@@ -278,6 +287,24 @@ C {lab_pin.sym} 1420 -230 0 1 {name=lMSTART1_1 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1380 -200 0 0 {name=lMSTART1_2 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 1420 -170 0 1 {name=lMSTART1_3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 -200 0 1 {name=lMSTART1_4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MSTART4
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -430 0 1 {name=lMSTART4_1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 -400 0 0 {name=lMSTART4_2 sig_type=std_logic lab=ST}
+C {lab_pin.sym} 1420 -370 0 1 {name=lMSTART4_3 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1420 -400 0 1 {name=lMSTART4_4 sig_type=std_logic lab=VSS}
 C {iopin.sym} -200 -480 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -460 0 0 {name=p2 lab=VSS}
 C {opin.sym} -200 -440 0 0 {name=p3 lab=VBIAS}

@@ -23,7 +23,7 @@ The whole generator is drawn at transistor level in xschem on both kits, under `
 | `switch_driver` | one per phase; its D and DB cross high, so that a switch pair is never off on both sides |
 | `steering_adder` | unit sources in four groups (5/8/8/5 on SKY130, 8/13/13/8 on SG13G2) and one switch pair a group, each pair as wide as its group's unit count asks |
 | `output_filter` | the load resistors R1, the differential capacitor C1 and the series resistors R2 |
-| `bias` | the VGS-referenced loop with its start-up circuit, and the reference held at the switch tails' voltage by a replica switch |
+| `bias` | the VGS-referenced loop with its Miller compensation, a capacitor from the amplifier's gate to VSS and its start-up circuit, and the reference held at the switch tails' voltage by a replica switch |
 
 tonegen labels the gate nets of every switch pair (D1 to D4, D1B to D4B) and both load nodes (OP, ON), so that they can be probed in an extracted netlist.
 
@@ -35,7 +35,7 @@ The output filter is laid out on SKY130. R1P and R1N share one row of resistor s
 
 The SKY130 digital cells (switch_driver, flop, johnson_counter and retimer) are laid out in rows of one height, 8.19 um at the committed sizes, so that any two of them abut. Each row has a VSS rail over p+ taps at the bottom and a VDD rail over n+ taps in the n-well at the top, so every cell passes DRC alone. Each NMOS sits on the VSS side with its PMOS partner above it in the same column. The nets between them run on metal1 tracks in the channel between the two device rows, reached by metal2 wires in slots of their own, and each port lands on a metal2 link that runs from rail to rail. The counter and the retimer place the flop's GDS as a subcell and join the flops' links with metal3 tracks, on which their ports are labelled. `cinch_tone/cells/logic_layout.py` places every device and wire from the sizes in `design/sky130.toml` and fits the row height to the cell that needs the most tracks, and `layout/logic_row.tcl` draws what it writes. All four cells pass DRC, LVS and extraction in `signoff`. The n-well guard ring around the digital cells is left to the top cell. On SG13G2 only the adder is drawn.
 
-The SKY130 top cell is assembled by `make build/sky130/tonegen.gds`, which places the built GDS of every other cell as a subcell. The bias, the adder and the filter stand in one row. The bias's VBIAS lines up with the adder's VBIAS on metal3, so it crosses the gap between them straight, and OP and ON cross from the adder to the filter side by side with one change of metal each, so both have the same length. The counter, the retimer and the four drivers stand in three abutting rows below the bias, the retimer flipped so that each pair of rows shares a rail, inside an n-well ring tapped to VDD. The counter's outputs rise to the retimer's inputs on metal4, and the retimer's outputs reach the drivers on metal3 tracks over the driver row. The switch gates run from the drivers up to a channel of metal3 tracks under the adder. The drivers are ordered and placed so that the eight gate wires differ in length by the least. `cinch_tone/cells/top_layout.py` measures every cell's outline and pins in its GDS and writes the places and wires, and `layout/sky130/tonegen.tcl` draws them. `make layout` builds it, and `signoff/tonegen_sky130.toml` names it with the netlist `build/sky130/tonegen.spice`, so the top cell passes DRC, LVS and extraction in `signoff` and every SKY130 specification row is judged on its extracted netlist (run L1 of `doc/characterisation.md`: every row met, 46,342 um2).
+The SKY130 top cell is assembled by `make build/sky130/tonegen.gds`, which places the built GDS of every other cell as a subcell. The bias, the adder and the filter stand in one row. The bias's VBIAS lines up with the adder's VBIAS on metal3, so it crosses the gap between them straight, and OP and ON cross from the adder to the filter side by side with one change of metal each, so both have the same length. The counter, the retimer and the four drivers stand in three abutting rows below the bias, the retimer flipped so that each pair of rows shares a rail, inside an n-well ring tapped to VDD. The counter's outputs rise to the retimer's inputs on metal4, and the retimer's outputs reach the drivers on metal3 tracks over the driver row. The switch gates run from the drivers up to a channel of metal3 tracks under the adder. The drivers are ordered and placed so that the eight gate wires differ in length by the least. `cinch_tone/cells/top_layout.py` measures every cell's outline and pins in its GDS and writes the places and wires, and `layout/sky130/tonegen.tcl` draws them. `make layout` builds it, and `signoff/tonegen_sky130.toml` names it with the netlist `build/sky130/tonegen.spice`, so the top cell passes DRC, LVS and extraction in `signoff` and every SKY130 specification row is judged on its extracted netlist (runs L1 and L2 of `doc/characterisation.md`: every row met, 46,833 um2 in run L2).
 
 The testbenches of tonegen are xschem schematics under `benches/`, shared by both kits, since they hold no kit device. `make benches` netlists each against each kit's tonegen symbol, and `benches/fft.py` reads their runs. `signoff run signoff/tonegen_<kit>.toml` simulates them at tt, ss_hot and ff_cold, and over 40 Monte Carlo samples, on the extracted netlist of tonegen on SKY130 and on its schematic on SG13G2, until tonegen has an SG13G2 layout. The power_cycle testbench switches the supply off for 10 us and judges the tone after it comes back, on SKY130. The bench command `benches/bias_loop.py` opens the bias loop at its amplifier's gate in a copy of the netlist that signoff hands it and prints the loop's gain and phase margins, on both kits. The figures and bench times are in `doc/characterisation.md`.
 
@@ -197,7 +197,7 @@ which writes `build/sizing/sky130/design_8_13_13_8.toml` unless you give `--outp
 
 The adder's pitches and each kit generator's offsets are held in `cinch_tone/cells/adder_layout.py`. The placement module writes them into the parameter file that the layout script reads, and the area estimate of the sizing step uses the same numbers, so the estimate equals the drawn cell. A test builds the adder with Magic for the committed and for a what-if design on both kits and holds its bounding box to the estimate within 0.1 um.
 
-The SKY130 bias cell is drawn by `layout/sky130/bias.tcl` (`make build/sky130/bias.gds`). It reads its sizes from `build/sky130/bias_params.tcl`, which `cinch_tone/cells/bias_layout.py` writes from the `[bias]` and `[adder]` tables and the device table of `cinch_tone/cells/bias_cell.py`, and the module also holds the cell's pitches. The mirror pfets MP0 to MP3 stand in one row between dummies, in an n-well ringed by n-taps. The nfets, resistors and capacitors sit inside a p+ ring tied to VSS, with the Miller capacitor over the loop's nfets and the hold capacitor over the reference units, which stand next to the bias resistor. VBIAS leaves on the right edge on metal3 between two VSS shields. The zero resistor is folded once, and each leg is drawn shorter by half the length that Magic counts for the bend, so the extracted length equals the design's. The bias cell has no SG13G2 layout yet.
+The SKY130 bias cell is drawn by `layout/sky130/bias.tcl` (`make build/sky130/bias.gds`). It reads its sizes from `build/sky130/bias_params.tcl`, which `cinch_tone/cells/bias_layout.py` writes from the `[bias]` and `[adder]` tables and the device table of `cinch_tone/cells/bias_cell.py`, and the module also holds the cell's pitches. The mirror pfets MP0 to MP3 stand in one row between dummies, in an n-well ringed by n-taps. The nfets, resistors and capacitors sit inside a p+ ring tied to VSS, with the Miller capacitor over the loop's nfets and the hold capacitor over the reference units, which stand next to the bias resistor. The two squares of the amplifier's gate capacitor CAMP lie over the bias resistor, whose only metal there is metal1 at its heads, so they take no area of their own. VBIAS leaves on the right edge on metal3 between two VSS shields. The zero resistor is folded once, and each leg is drawn shorter by half the length that Magic counts for the bend, so the extracted length equals the design's. The bias cell has no SG13G2 layout yet.
 
 ## Package
 

@@ -116,7 +116,7 @@ The SKY130 configuration names the layout of tonegen, so signoff simulates every
 | start-up periods (limit 10) | 1 | 1 | | 0 | 1 | | 1 | 1 | |
 | window settling dB | +0.00034 | -0.00009 | | +0.00021 | +0.00105 | | -0.00009 | -0.00003 | |
 
-The extracted amplitude lies 2.0 to 2.8% below the schematic's and 1.7 to 2.5% above the tool's. The extracted load nodes carry 0.237 and 0.238 pF each (53 and 54 fF to VSS and twice the 92 fF between OP and ON, most of it inside the filter), a little under the tool's 0.25 pF, and the outputs 0.016 pF against its 0.10 pF, so the tool's allowances are too large at the outputs. They are not corrected yet (row cinch:sizing:sky130:wiring_allowance of `signoff/pending`). HD2 rises by 10 to 13 dB against the schematic, because the layout is not exactly symmetric, and stays at least 25 dB under HD9. The supply current rises by 10 to 14% with the wiring that the counter and the drivers charge.
+Run L2, on the bias cell of the section Power cycle and bias loop, gives every extracted figure of this table again to the printed digit, but HD2 at ss_hot (-79.80 dBc) and the window settling at ss_hot (+0.00046 dB), with the layout area at 46,833 um2. The extracted amplitude lies 2.0 to 2.8% below the schematic's and 1.7 to 2.5% above the tool's. The extracted load nodes carry 0.237 and 0.238 pF each (53 and 54 fF to VSS and twice the 92 fF between OP and ON, most of it inside the filter), a little under the tool's 0.25 pF, and the outputs 0.016 pF against its 0.10 pF, so the tool's allowances are too large at the outputs. They are not corrected yet (row cinch:sizing:sky130:wiring_allowance of `signoff/pending`). HD2 rises by 10 to 13 dB against the schematic, because the layout is not exactly symmetric, and stays at least 25 dB under HD9. The supply current rises by 10 to 14% with the wiring that the counter and the drivers charge.
 
 Monte Carlo after extraction (run L1, 40 samples at tt and 1.62 V): 40 of 40 pass, SFDR mean 49.54 dBc and least 49.42 dBc, window settling -0.0029 to +0.0065 dB. The bias start-up share is 1.000. The third_units fault reads THD of -32.01, -33.66 and -30.14 dB and is caught by spec:thd. In run L1 the skip_retiming patch still moved only the schematic, so its extracted tone kept THD at -49.41 dB at tt and the fault was not caught; the patch now moves the top cell's routing too, and run F1 catches it (see Faults).
 
@@ -161,20 +161,23 @@ A chip is switched off and on again in normal use. The power_cycle bench powers 
 
 The bias_loop bench reads the bias loop's gain margin beside its phase margin. It opens the loop at the gate of the amplifier MAMP, in a copy of the netlist that signoff hands it (the extracted top cell on SKY130, the schematic on SG13G2), so the adder, the filter and the wiring stay on VBIAS. Two ac runs inject a voltage in series with the gate and a current into the node that drives it, and `cinch_tone.model.loop` combines them into the return ratio by Middlebrook's double injection, which counts the gate's own load. It reports the least margin over every 0 dB crossing and every crossing of -180°. The rows bias_gain_margin and bias_phase_margin hold at least 10 dB and 45° at the three corners, the rows ending in _cold at -40 °C and the highest supply with the tt and ss processes, and the rows ending in _mismatch in each of 20 mismatch samples at -40 °C and the highest supply with every process.
 
-Run P1 is `signoff sim signoff/tonegen_sky130.toml power_cycle bias_loop -j 8` on the extracted SKY130 tonegen, and run P2 is `signoff sim signoff/tonegen_sg13g2.toml bias_loop -j 4` on the SG13G2 schematic.
+The bias loop is compensated by the Miller capacitor with its zero resistor and by CAMP, two MiM squares from the amplifier's gate to VSS, which hold the loop gain down above the Miller zero, where the mirror output MP1 feeds the gate node directly (see the sizing guide, How it chooses, step 3, and Transistor checks). Run L2 is `signoff run signoff/tonegen_sky130.toml -j 8` on the extracted SKY130 tonegen with this bias cell, and run SG6 is `signoff run signoff/tonegen_sg13g2.toml -j 7` on the SG13G2 schematic.
 
-| row | tt | ss | ff | mismatch, least | run |
-|---|---|---|---|---|---|
-| SKY130 power_cycle_thd, -40 °C, 1.98 V (limit -45 dB) | -11.31 dB | -14.23 dB | -12.92 dB | | P1 |
-| SKY130 power_cycle_amplitude, -40 °C, 1.98 V (0.2 to 0.6 Vpp) | 0.1176 Vpp | 0.1540 Vpp | 0.1943 Vpp | | P1 |
-| SKY130 bias gain margin at the corners (at least 10 dB) | 3.20 dB | 5.20 dB | 1.27 dB | | P1 |
-| SKY130 bias gain margin, -40 °C, 1.98 V | 0.76 dB | 0.40 dB | 1.27 dB | 0.15 dB | P1 |
-| SKY130 bias phase margin at the corners (at least 45°) | 79.6° | 75.2° | 80.8° | | P1 |
-| SG13G2 bias gain margin at the corners | 4.02 dB | 3.83 dB | 3.46 dB | | P2 |
-| SG13G2 bias gain margin, -40 °C, 1.32 V | 3.85 dB | 3.78 dB | 3.46 dB | 3.44 dB | P2 |
-| SG13G2 bias phase margin at the corners | 41.6° | 41.9° | 38.6° | 38.1° | P2 |
+| row | limit | tt | ss | ff | mismatch, least | run |
+|---|---|---|---|---|---|---|
+| SKY130 power_cycle_thd, -40 °C, 1.98 V | at most -45 dB | -49.22 dB | -50.85 dB | -46.93 dB | | L2 |
+| SKY130 power_cycle_amplitude, -40 °C, 1.98 V | 0.2 to 0.6 Vpp | 0.3811 Vpp | 0.3197 Vpp | 0.4513 Vpp | | L2 |
+| SKY130 power_cycle_settled, -40 °C, 1.98 V | ±0.01 dB | under 0.00001 dB | under 0.00001 dB | under 0.00001 dB | | L2 |
+| SKY130 bias gain margin at the corners | at least 10 dB | 13.79 dB | 14.25 dB | 12.25 dB | | L2 |
+| SKY130 bias gain margin, -40 °C, 1.98 V | at least 10 dB | 12.66 dB | 13.06 dB | 12.25 dB | 12.09 dB | L2 |
+| SKY130 bias phase margin at the corners | at least 45° | 63.1° | 61.4° | 63.5° | | L2 |
+| SKY130 bias phase margin, -40 °C, 1.98 V | at least 45° | 66.4° | 69.1° | 63.5° | 61.8° | L2 |
+| SG13G2 bias gain margin at the corners | at least 10 dB | 10.55 dB | 10.56 dB | 8.03 dB | | SG6 |
+| SG13G2 bias gain margin, -40 °C, 1.32 V | at least 10 dB | 8.17 dB | 8.17 dB | 8.03 dB | 7.86 dB | SG6 |
+| SG13G2 bias phase margin at the corners | at least 45° | 63.4° | 61.0° | 61.7° | | SG6 |
+| SG13G2 bias phase margin, -40 °C, 1.32 V | at least 45° | 66.6° | 69.7° | 61.7° | 61.3° | SG6 |
 
-On SKY130 the phase margin looks healthy while the gain margin is almost gone. After the power cycle the loop sits in a 20 MHz oscillation and never leaves it, so the tone fails THD and amplitude at every process. These rows stand in `signoff/pending` until the bias is repaired.
+After the power cycle the SKY130 tone equals the tone bench's at ff_cold to 0.01 dB in THD, because the ff_cold corner already sits at -40 °C and 1.98 V. The SKY130 margins hold at the three corners, at -40 °C and 1.98 V with each process, and in every mismatch sample there. The SG13G2 gain margin misses 10 dB at ff_cold and at -40 °C, and those three rows stand in `signoff/pending` with what was tried. Larger CAMP squares there kept more gain margin, but the bias then settled too slowly after a fast supply ramp at ss_hot. In run L2 the three power-cycle runs took 192 to 218 s each and the 65 bias_loop runs 3.8 s each, 868 core-seconds in all, and the whole spec check 553 s on 8 cores; in run SG6 the 65 bias_loop runs took 1.8 s each. The power_cycle rows stand in the SKY130 configuration only. Run P3 ran the same bench once on the SG13G2 schematic, at -40 °C and 1.32 V with each process, with `signoff sim` and a copy of the configuration that names the bench: THD -48.21, -49.54 and -46.57 dB and 0.4024, 0.3896 and 0.4120 Vpp with tt, ss and ff, each window settled within 0.00001 dB.
 
 ## Faults
 

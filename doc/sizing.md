@@ -73,8 +73,12 @@ python -m cinch_tone.characterise.flop_timing --kit sg13g2 --write
 | Z9 | `cinch-tone size --kit sg13g2`, with the drawn SG13G2 bias cell, its shifter of four 0.5/4 um fingers on four sink units and the driver skew of five | 10.7 s | |
 | Z10 | `cinch-tone size --kit sky130`, which wrote run Z7's file again with `reference_margin_v` added | 8.3 s | |
 | W4 | `cinch-tone size --kit sky130 --allocation 8/13/13/8`, which wrote run W3's file again with `reference_margin_v` added | 14.0 s | |
+| Z11 | `cinch-tone size --kit sky130`, with the bias cell's CAMP, start-up lift MSTART4 and 30 um Miller capacitor | | 3.5 s |
+| Z12 | `cinch-tone size --kit sg13g2`, the same with its 35 um Miller capacitor and 150 um zero resistor | | 4.4 s |
+| W5 | `cinch-tone size --kit sky130 --allocation 8/13/13/8 --output tests/cases/sky130_8_13_13_8.toml`, as run Z11 | | 3.3 s |
+| SL1 | the SG13G2 bias loop's margins on the tonegen schematic at tt, ss_hot, ff_cold and at -40 °C and 1.32 V with tt and ss, by the method of `benches/bias_loop.py`, and the settling of the bias cell at ss_hot after a 0.2 us ramp, for 26 sets of CAMP squares (18 to 30 um), CMILLER (25 to 45 um), zero resistor (100 to 250 um) and MSTART4 width (4 to 16 um), from a scratch script that is not kept in the project | about 8 s a set | |
 
-Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z1 to Z6, W1, W2 and F1 ran before the kit set-up of the next section, so their SKY130 decks ran without the kit's start-up file, and their ladder left out the bodies of the resistors. Runs C3, C4, S2 of the Pelgrom guide, F3, Z7, Z8 and W3 ran under the new set-up. The SG13G2 runs F2 and G1 of the Pelgrom guide still hold, because that kit's set-up did not change. Runs Z8 and W3 also hold every unit to the minimum length of step 4 in "How it chooses". Run Z7 ran before that minimum, but its unit is longer, and its command run again under the minimum writes `design/sky130.toml` unchanged. The times of runs Z8 and W3 come from running their commands again on one core, which wrote `design/sg13g2.toml` and `tests/cases/sky130_8_13_13_8.toml` unchanged. Run Z7, run again in the same way, took 12.1 s, of which 9.7 s inside the tool. Runs Z9, Z10 and W4 ran on a machine shared with other runs, so their times are high. Runs Z7 (SKY130, which run Z10 confirmed) and Z9 (SG13G2) made the sizes and predictions that the tables below give. Where a table still shows an older run, it says so.
+Runs Z3 and Z4 wrote every size and prediction of runs Z1 and Z2 again, and only the area moved. Runs Z1 to Z6, W1, W2 and F1 ran before the kit set-up of the next section, so their SKY130 decks ran without the kit's start-up file, and their ladder left out the bodies of the resistors. Runs C3, C4, S2 of the Pelgrom guide, F3, Z7, Z8 and W3 ran under the new set-up. The SG13G2 runs F2 and G1 of the Pelgrom guide still hold, because that kit's set-up did not change. Runs Z8 and W3 also hold every unit to the minimum length of step 4 in "How it chooses". Run Z7 ran before that minimum, but its unit is longer, and its command run again under the minimum writes `design/sky130.toml` unchanged. The times of runs Z8 and W3 come from running their commands again on one core, which wrote `design/sg13g2.toml` and `tests/cases/sky130_8_13_13_8.toml` unchanged. Run Z7, run again in the same way, took 12.1 s, of which 9.7 s inside the tool. Runs Z9, Z10 and W4 ran on a machine shared with other runs, so their times are high. Runs Z11 and Z12 wrote every size and prediction of runs Z7 and Z9 again, and only the bias cell's new parts and the area moved; run W5 did the same to run W4's file. Runs Z7 (SKY130, which run Z10 confirmed) and Z9 (SG13G2) made the sizes and predictions that the tables below give. Where a table still shows an older run, it says so.
 
 ## Kit set-up
 
@@ -91,7 +95,7 @@ The tool tries the Fibonacci splits 5/8/8/5, 8/13/13/8, 13/21/21/13 and 21/34/34
 
 1. **Ladder.** C2 is the 1 pF load plus the extracted allowance, with no capacitor of its own. C1 is made of the differential capacitor C1d alone, which counts twice in the half circuit, on the kit's MIM in squares of at most 30 um. C1d is the smallest that keeps C2/C1 at 0.1 or less at the corner of lowest capacitance. The two time constants are then chosen on the ladder without resistor bodies so that HD9 at the low-RC corner lands at -47.05 dBc, and among those splits the tool takes the one with the least drop of the load nodes per volt of output. Every resistor is drawn at the width of the corner table (2.85 um on SKY130, 2 um on SG13G2) in segments of at most 50 um, each with its own heads, so that the table's sheet and end resistance hold at each corner. Every later step and every prediction then use the ladder as the kit draws it, with the body capacitance of each segment, half at each of its ends, chained segment by segment. The corner table gives that capacitance as a part per um of length and a part for each segment, 0.302 fF/um and 0.628 fF at SKY130 tt (run C3), and 0.23 fF/um and 0.298 fF at every SG13G2 corner (run C4). The bodies take a little more off HD9, so at the low-RC corner it lands below the aim of -47.05 dBc (see Binding constraints).
 2. **Mismatch.** The tool draws 1000 samples of unit, edge and load errors with the yield model and bisects the largest unit sigma(dI/I) for which HD3, HD5 and HD7 of 99% of samples stay at -60 dBc or lower at the output of the low-RC corner's ladder, the largest even harmonic at -65 dBc or lower, and THD <= -48 dB with SFDR >= 45 dBc at the low-supply point in a share whose 95% Clopper-Pearson interval starts at 99% or more. The ladder takes 11 to 13 dB more off 3f0 than off f0, and least at the low-RC corner, which is why HD3 is judged there.
-3. **Bias.** For each row of the corner table (W 1, 2, 4 and 8 um at L 4 um) and each mirror ratio 1/k, the tool centres the amplitude so that the lowest and highest corner lie equally far inside 0.2 and 0.6 Vpp in dB, solving I = VGS(I) / R_bias at each corner with the corner's own VGS, resistor and ladder. A bias qualifies when the switches and the bias loop keep 50 mV of headroom at every corner; among those, it takes the widest amplitude margin. Only the W 8 um row is tried, because the drawn loop has been simulated only there. The loop holds the VGS of the bias NMOS across R_bias through an NMOS amplifier (W 3 L 8 um) and a 1:1 PMOS mirror (W 32 L 1 um). Its margin at each corner is the least of the bias NMOS, the amplifier and the two mirror outputs, each read from ngspice sweeps of the mirror PMOS and the amplifier as diodes with the kit model and every body effect.
+3. **Bias.** For each row of the corner table (W 1, 2, 4 and 8 um at L 4 um) and each mirror ratio 1/k, the tool centres the amplitude so that the lowest and highest corner lie equally far inside 0.2 and 0.6 Vpp in dB, solving I = VGS(I) / R_bias at each corner with the corner's own VGS, resistor and ladder. A bias qualifies when the switches and the bias loop keep 50 mV of headroom at every corner; among those, it takes the widest amplitude margin. Only the W 8 um row is tried, because the drawn loop has been simulated only there. The loop holds the VGS of the bias NMOS across R_bias through an NMOS amplifier (W 3 L 8 um) and a 1:1 PMOS mirror (W 32 L 1 um). Its margin at each corner is the least of the bias NMOS, the amplifier and the two mirror outputs, each read from ngspice sweeps of the mirror PMOS and the amplifier as diodes with the kit model and every body effect. The loop is compensated by the Miller capacitor CMILLER with the zero resistor RZERO between the amplifier's gate A and the bias resistor's top X, and by CAMP, two MiM squares from A to VSS that keep the loop gain from levelling out near 0 dB above the Miller zero. These and the start-up devices are parts of the cell in `cinch_tone/cells/bias_cell.py`, which the tool copies into the design file without sizing them (runs B3 and B4 below give their margins).
 4. **Unit source.** It takes the unit of least adder area, with L from 3.75 um and W from 1 to 6 um in steps of 0.05 um, whose sigma(dI/I) meets the limit of step 2, with gm/I from an EKV-style law fitted to the corner table. The minimum length of 3.75 um holds on both kits and comes from `cinch_tone.cells.adder_layout.unit_l_min`, which rounds it up to the 0.05 um grid. In a shorter unit the drain metal comes within one metal1 space of the pad of the gate via on the adder's bias lane, which fails the kit's DRC, so the layout script refuses such a unit.
 5. **Flop.** It reads the edge spread of the smallest flop from the flop's own Monte Carlo, sizes the unit with three times that figure in the budget of step 2, and compares it with the edge sigma that the targets tolerate (see Yield).
 6. **Switch.** It sizes the largest group's pair. It keeps W 2 um L 0.5 um when that pair has 50 mV of margin past the edge of saturation at every corner, and otherwise takes the widest margin among W 2, 3 and 4 um and L 0.5 and 1 um. Every other pair is narrower in proportion to its unit count, on a 0.01 um grid, so that every switch carries the same current density and every tail sits at the same voltage (1.25 um for the 5-unit groups of 5/8/8/5, 1.23 um for the 8-unit groups of 8/13/13/8).
@@ -232,7 +236,7 @@ The edge sigma is the largest of the rise, fall and rise-fall-over-root-2 spread
 
 ## Area
 
-Made by runs Z7 and Z9. The adder outline comes from `cinch_tone.cells.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The SG13G2 adder now holds 42 units in 6 x 7 slots, 8 x 9 with its ring of dummies. The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square, the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
+Made by runs Z11 and Z12. The adder outline comes from `cinch_tone.cells.adder_layout`, which also feeds the layout script, and counts the p+ implant of the guard ring, which reaches 0.125 um past the tap on SKY130 and 0.03 um on SG13G2 (`tests/test_adder_layout.py`, which builds the adder with Magic). The SG13G2 adder now holds 42 units in 6 x 7 slots, 8 x 9 with its ring of dummies. The resistors count 1.5 um of spacing and 4 um of heads a segment, the capacitors 2 um of spacing a square (CAMP too, although the SKY130 layout lays it over the bias resistor), the bias devices and the digital cells' 290 transistors 1.5 um around each, and routing adds a quarter of the rest.
 
 | part | SKY130 um2 | IHP SG13G2 um2 |
 |---|---|---|
@@ -241,11 +245,11 @@ Made by runs Z7 and Z9. The adder outline comes from `cinch_tone.cells.adder_lay
 | series resistors R2 | 4265 | 2850 |
 | capacitors C1d | 3469 | 4560 |
 | bias resistor | 3703 | 1799 |
-| bias devices | 935 | 866 |
-| bias capacitors | 1213 | 1213 |
+| bias devices | 948 | 1042 |
+| bias capacitors | 3213 | 4111 |
 | counter, flops, drivers | 963 | 770 |
-| routing | 4162 | 3510 |
-| total | 20812 | 17550 |
+| routing | 4666 | 4278 |
+| total | 23329 | 21392 |
 | design target | 25000 | 25000 |
 | specification | 50000 | 50000 |
 
@@ -253,7 +257,7 @@ Made by runs Z7 and Z9. The adder outline comes from `cinch_tone.cells.adder_lay
 
 A what-if run sizes one split without the search and derives every size that depends on it again. Run W3 sized 8/13/13/8 on SKY130, and its design file is kept as `tests/cases/sky130_8_13_13_8.toml`, which the test suite rewrites and compares. The ladder does not change, because HD9 and C2/C1 do not depend on the split, but the unit current, the unit and the bias do.
 
-| quantity | 5/8/8/5 (run Z7) | 8/13/13/8 (run W3) |
+| quantity | 5/8/8/5 (run Z7, area run Z11) | 8/13/13/8 (run W3, area run W5) |
 |---|---|---|
 | unit source W/L | 1 / 4.8 um | 1 / 3.75 um |
 | unit current at tt | 1.9355 uA | 1.1964 uA |
@@ -263,7 +267,7 @@ A what-if run sizes one split without the search and derives every size that dep
 | amplitude at tt, ss_hot, ff_cold | 0.3487, 0.2545, 0.4439 Vpp | 0.3509, 0.2564, 0.4465 Vpp |
 | supply current at ff_cold | 0.1424 mA | 0.1390 mA |
 | bias loop margin at tt_low | 104 mV | 127 mV |
-| area | 20812 um2 | 21236 um2 |
+| area | 23329 um2 | 23753 um2 |
 
 The larger split also meets every target, with a shorter unit and more margin in the bias loop, but its adder is larger. The search keeps the first split that meets every target, which on SKY130 is 5/8/8/5.
 
@@ -297,6 +301,8 @@ These runs check the sizes on the drawn cells, at transistor level, against the 
 | C2 | `python3 -m pytest -s -m built tests/test_counter.py` | the johnson_counter of both kits at tt from each of its 22 illegal states |
 | B1 | `python -m cinch_tone.characterise.bias_bench design/sky130.toml` | the SKY130 bias cell at the four corners: operating point, loop gain, a 50 mV supply step, start-up and settling after 0.2 us and 1 ms supply ramps |
 | C1 | `python3 -m pytest -s -m built tests/test_counter.py` | the SKY130 johnson_counter at tt from each of its 22 illegal states |
+| B3 | `python -m cinch_tone.characterise.bias_bench design/sky130.toml` on the sizes of run Z11 | as run B1, with the loop opened at the gate by double injection and the gain margin beside the phase margin |
+| B4 | `python -m cinch_tone.characterise.bias_bench design/sg13g2.toml` on the sizes of run Z12 | the SG13G2 bias cell, as run B3 |
 | G1 | `make netlist`, then `python3 -m pytest -s -m built tests/test_tonegen.py` at commit 31d85d5 (the tone bench of the characterisation report has since taken its place) | the SKY130 tonegen schematic at tt, with the supply ramped in 0.2 us and EN high, over five periods |
 
 Run E1 holds HD3 within 1 dB and the amplitude within 1% of the tool on both kits.
@@ -320,21 +326,29 @@ Run E3 feeds the extracted adder of either kit from its drawn bias cell, on the 
 | SKY130 | -68.31 dBc | -68.41 dBc | 0.3484 Vpp | 0.3487 Vpp |
 | IHP SG13G2 | -74.02 dBc | -74.23 dBc | 0.3466 Vpp | 0.3472 Vpp |
 
-Run B1 keeps every loop device 96 mV or more past the edge of saturation (MP3 at tt_low the least), and the tool's loop current lies within +0.22 to +0.40% of the simulated one at every corner. The adder's units carry the reference's current per unit within 0.18%. The main loop's phase margin is 75.6 to 84.5 degrees and the reference loop's 60.2 to 65.6 degrees at tt_low, ss_hot and ff_cold. After every ramp, with the adder static or switching at 2 MHz, the loop current stays within 0.17% of its operating point over the last 300 ns and the start-up device is off.
+Run B3 keeps every loop device 94 mV or more past the edge of saturation (MP3 at tt_low the least), and the tool's loop current lies within +0.21 to +0.41% of the simulated one at every corner. The adder's units carry the reference's current per unit within 0.18%. The bench opens each loop at a gate, the main loop at MAMP's and the reference loop at MSHIFT's, and reads the return ratio by double injection with `cinch_tone.model.loop`, so the gate's own load stays on its net. After every ramp, with the adder static or switching at 2 MHz, the loop current stays within 0.41% of its operating point over the last 300 ns (ss_hot after a 0.2 us ramp the farthest) and the start-up devices are off.
+
+| corner | main loop dc gain | unity | phase margin | gain margin | reference loop dc gain | unity | phase margin | gain margin | VBIAS step overshoot | settling |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_low | 51.3 dB | 1.81 MHz | 64.7° | 14.7 dB | 30.8 dB | 5.86 MHz | 66.4° | 37.2 dB | 2.55 mV | 0.05 us |
+| ss_hot | 49.3 dB | 1.06 MHz | 62.6° | 15.0 dB | 33.8 dB | 3.67 MHz | 66.7° | 43.4 dB | 2.24 mV | 0.07 us |
+| ff_cold | 54.1 dB | 3.08 MHz | 65.3° | 13.0 dB | 40.9 dB | 9.23 MHz | 61.4° | 34.2 dB | 0.32 mV | 0.03 us |
+
+The bias cell alone carries the adder's units as its load. On the extracted top cell, with the filter and the wiring on VBIAS as well, the rows bias_gain_margin and bias_phase_margin of the sign-off hold the main loop at every corner, at -40 °C and the highest supply and in 20 mismatch samples there (see the characterisation report, Power cycle and bias loop).
 
 | start-up, 1 ms ramp, clock stopped | VDD | operating point | end of run | 98% reached |
 |---|---|---|---|---|
-| ss, -40 C | 1.62 V | 8.347 uA | 8.347 uA | 0.80 ms |
-| tt | 1.8 V | 7.551 uA | 7.551 uA | 0.68 ms |
-| ff_cold | 1.98 V | 9.434 uA | 9.434 uA | 0.65 ms |
+| ss, -40 C | 1.62 V | 8.525 uA | 8.525 uA | 0.80 ms |
+| tt | 1.8 V | 7.716 uA | 7.716 uA | 0.68 ms |
+| ff_cold | 1.98 V | 9.638 uA | 9.638 uA | 0.65 ms |
 
-Run B2 runs the same bench on the SG13G2 cell of run Z9. Every loop device but the replica keeps 50 mV past the edge at tt_low, ss_hot and ff_cold, MP3 with 83 mV at ss_hot the least, and the replica misses at ff_cold (see Headroom), so the bench ends with status 1 on that device alone. The tool's loop current lies 1.6 to 3.7% above the cell's (see Limits of the estimates), and the units carry the reference's current per unit within 0.5% at tt_low and ss_hot and 1.8% at ff_cold. After every ramp the loop current stays within 1% of its operating point over the last 300 ns, with ss_hot after a 0.2 us ramp the closest at 0.82%, and the start-up device is off.
+Run B4 runs the same bench on the SG13G2 cell of run Z12. Every loop device but the replica keeps 50 mV past the edge at tt_low, ss_hot and ff_cold, MP3 with 83 mV at ss_hot the least, and the replica misses at ff_cold (see Headroom), so the bench ends with status 1 on that device alone. The tool's loop current lies 1.6 to 3.7% above the cell's (see Limits of the estimates), and the units carry the reference's current per unit within 0.5% at tt_low and ss_hot and 1.8% at ff_cold. After every ramp the loop current stays within 0.56% of its operating point over the last 300 ns, with ss_hot after a 0.2 us ramp the farthest, and the start-up devices are off. The main loop keeps 60 degrees of phase margin or more but only 8.0 dB of gain margin at ff_cold, short of the sign-off rows' 10 dB. Larger CAMP squares raise it but slow the start at ss_hot, where the start-up node reaches only about half of the 1.08 V supply, past the settling that `tests/test_bias.py` allows (run SL1).
 
-| corner | main loop dc gain | unity | phase margin | reference loop dc gain | unity | phase margin | VBIAS step overshoot | settling |
-|---|---|---|---|---|---|---|---|---|
-| tt_low | 34.9 dB | 3.91 MHz | 45.1° | 26.5 dB | 4.32 MHz | 67.4° | 1.26 mV | 0.12 us |
-| ss_hot | 30.3 dB | 1.97 MHz | 42.7° | 25.5 dB | 2.62 MHz | 70.6° | 1.15 mV | 0.20 us |
-| ff_cold | 38.0 dB | 6.55 MHz | 43.7° | 26.4 dB | 6.29 MHz | 63.8° | 2.01 mV | 0.08 us |
+| corner | main loop dc gain | unity | phase margin | gain margin | reference loop dc gain | unity | phase margin | gain margin | VBIAS step overshoot | settling |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_low | 34.9 dB | 1.82 MHz | 63.7° | 10.6 dB | 26.5 dB | 4.05 MHz | 69.4° | 52.8 dB | 0.37 mV | 0.06 us |
+| ss_hot | 30.3 dB | 0.82 MHz | 61.0° | 10.6 dB | 25.5 dB | 2.50 MHz | 72.9° | 54.0 dB | 0.17 mV | 0.11 us |
+| ff_cold | 38.0 dB | 3.40 MHz | 61.7° | 8.0 dB | 26.4 dB | 5.84 MHz | 65.7° | 54.5 dB | 1.70 mV | 0.04 us |
 
 | start-up, 1 ms ramp, clock stopped | VDD | operating point | end of run | 98% reached |
 |---|---|---|---|---|
@@ -368,4 +382,4 @@ The adder built from the sizes of runs Z5 and Z6 by `make all` passes DRC, LVS a
 - The digital switched capacitance, the extracted allowance and the area allowances are stated estimates, not simulated. The tool's loop model covers the main loop only. The reference branch is not modelled, but the sizing step reads its margins from the operating point of the drawn cell (step 7).
 - The loop model takes the bias NMOS's VGS from a diode sweep, with its drain at its gate. In the cell its drain sits at node A, 0.46 V on SG13G2 against a VGS of 0.30 V, and the kit's short-channel output conductance then lets it carry more current at the same VGS. The model therefore puts the SG13G2 loop current 1.6 to 3.7% above the cell's (2.2% at tt_low, a listed miss of `tests/test_bias.py`), where SKY130 agrees within 0.4%. The operating point of the drawn cell carries the difference into every prediction.
 - The switch margin uses 2/(gm/I) as the edge of saturation, which is close to the EKV saturation voltage in moderate inversion. The SG13G2 model's own saturation voltage (vdss of PSP) is larger at these densities. With it, the SG13G2 switch of run Z6 kept about 38 mV at tt_low instead of 51 mV in a scratch ngspice run, which is not part of the sizing step and has not been repeated on the switch of run Z8. On SG13G2 the margin is thin because the switch gate swings to VDD and the kit's low VT leaves little between VGS - Vdsat and the load-node drop.
-- The bias loop is conditionally stable: a kick much larger than the loop current can latch it off, and the start-up then restarts it. The start-up pull-down is therefore kept below the loop current at every corner (run B1). Under the kit's own start-up settings the 0.5 um pull-down still latched the loop off once at ff_cold after a 0.2 us ramp, so it is now 0.48 um wide. `tests/test_bias.py::test_cell_settles_after_supply_ramps` then passes every case, with the loop current at ss and -40 °C, 1.3 us after a 0.2 us ramp with the adder switching, 0.86% off its operating point against the test's 1%, the thinnest of its margins.
+- The start-up pull-down is kept below the loop current at every corner, because a kick much larger than the loop current latched the loop off (design review row T5), and under the kit's own start-up settings the 0.5 um pull-down still did so once at ff_cold after a 0.2 us ramp, so it is now 0.48 um wide. The amplifier's gate A then charges through MSTART4, a follower from VDD whose gate is the start-up node ST, so A rises to about a threshold under ST, near its operating point, and MSTART4 turns off with the start-up. `tests/test_bias.py::test_cell_settles_after_supply_ramps` passes every case, with the loop current at ss_hot, 1.3 us after a 0.2 us ramp, 0.41% off its operating point against the test's 1%, the thinnest of its margins (run B3).
