@@ -13,7 +13,9 @@ The whole generator is drawn at transistor level in xschem on both kits, under `
 | VDD, VSS | supply | 1.8 V on SKY130, 1.2 V on SG13G2, and ground |
 | CLK | input | 20 MHz clock, rail to rail |
 | EN | input | high runs the tone, low holds the counter and the retiming flops in reset |
-| OUTP, OUTN | output | differential 2 MHz tone, for a load of 1 pF on each output |
+| OUTP, OUTN | output | differential 2 MHz tone, for a load of 1 pF from each output to VSS |
+
+The load is the output filter's last capacitor, so the specification's figures hold at 1 pF: a smaller load raises HD9 and THD, and a larger one lowers the amplitude.
 
 | cell | holds |
 |---|---|
