@@ -59,42 +59,41 @@ def shaped(magnitude_corners, phase_corners):
     return frequency, 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
 
 
-# Three unity crossings, at 10^4.33, 10^5.5 and 10^6.33 Hz, with the least margin first or last
+# Several crossings with the least margin first or last
+# Unity crossings at 10^4.33, 10^5.5 and 10^6.33 Hz; crossings of -180 degrees at 10^5.82, 10^6.5 and
+# 10^7.5 Hz. Each case gives the magnitude and phase corners, the margin read, its frequency and the
+# values expected.
 UNITY_MAGNITUDE = [(1e3, 40), (1e5, -20), (1e6, 20), (1e7, -40), (1e9, -80)]
-TWO_UNITY = {
-    "least margin first": ([(1e3, -10), (1e4, -150), (1e5, -150), (2e5, -100), (1e9, -100)], 30, 10 ** (3 + 4 / 3)),
-    "least margin last": ([(1e3, -10), (1e4, -100), (1e6, -100), (1.5e6, -150), (1e9, -150)], 30, 10 ** (6 + 1 / 3)),
-}
-
-
-@pytest.mark.parametrize("name", TWO_UNITY)
-def test_least_phase_margin_of_several_crossings(name):
-    phase_corners, margin, at = TWO_UNITY[name]
-    frequency, gain = shaped(UNITY_MAGNITUDE, phase_corners)
-    found = loop.margins(frequency, gain)
-    print(f"{name}: PM {found.phase_margin_deg:.2f} deg at {found.unity_hz:.4g} Hz, expected {margin} at {at:.4g}")
-    assert found.phase_margin_deg == pytest.approx(margin, abs=0.01)
-    assert found.unity_hz == pytest.approx(at, rel=0.01)
-
-
-# Three crossings of -180 degrees, at 10^5.82, 10^6.5 and 10^7.5 Hz, with the least margin first or last
 CROSSING_PHASE = [(1e3, -10), (1e5, -90), (1e6, -200), (1e7, -160), (1e8, -200), (1e9, -200)]
-TWO_PHASE = {
-    "least margin first": ([(1e3, 40), (1e5, 0), (3e5, -4), (2e6, -4), (2.5e6, -12), (1e9, -40)], 4,
-                           10 ** (5 + 9 / 11)),
-    "least margin last": ([(1e3, 40), (1e5, 0), (3e5, -12), (2e7, -12), (2.5e7, -4), (5e7, -4), (1e9, -40)], 4,
-                          10 ** 7.5),
+SEVERAL = {
+    "phase margin, least first": (UNITY_MAGNITUDE, [(1e3, -10), (1e4, -150), (1e5, -150), (2e5, -100), (1e9, -100)],
+                                  "phase_margin_deg", "unity_hz", 30, 10 ** (3 + 4 / 3)),
+    "phase margin, least last": (UNITY_MAGNITUDE, [(1e3, -10), (1e4, -100), (1e6, -100), (1.5e6, -150), (1e9, -150)],
+                                 "phase_margin_deg", "unity_hz", 30, 10 ** (6 + 1 / 3)),
+    "gain margin, least first": ([(1e3, 40), (1e5, 0), (3e5, -4), (2e6, -4), (2.5e6, -12), (1e9, -40)],
+                                 CROSSING_PHASE, "gain_margin_db", "phase_crossing_hz", 4, 10 ** (5 + 9 / 11)),
+    "gain margin, least last": ([(1e3, 40), (1e5, 0), (3e5, -12), (2e7, -12), (2.5e7, -4), (5e7, -4), (1e9, -40)],
+                                CROSSING_PHASE, "gain_margin_db", "phase_crossing_hz", 4, 10 ** 7.5),
 }
 
 
-@pytest.mark.parametrize("name", TWO_PHASE)
-def test_least_gain_margin_of_several_crossings(name):
-    magnitude_corners, margin, at = TWO_PHASE[name]
-    frequency, gain = shaped(magnitude_corners, CROSSING_PHASE)
-    found = loop.margins(frequency, gain)
-    print(f"{name}: GM {found.gain_margin_db:.2f} dB at {found.phase_crossing_hz:.4g} Hz, expected {margin} at {at:.4g}")
-    assert found.gain_margin_db == pytest.approx(margin, abs=0.01)
-    assert found.phase_crossing_hz == pytest.approx(at, rel=0.01)
+@pytest.mark.parametrize("name", SEVERAL)
+def test_least_margin_of_several_crossings(name):
+    magnitude_corners, phase_corners, margin_name, frequency_name, margin, at = SEVERAL[name]
+    found = loop.margins(*shaped(magnitude_corners, phase_corners))
+    read, where = getattr(found, margin_name), getattr(found, frequency_name)
+    print(f"{name}: {read:.2f} at {where:.4g} Hz, expected {margin} at {at:.4g}")
+    assert read == pytest.approx(margin, abs=0.01)
+    assert where == pytest.approx(at, rel=0.01)
+
+
+def test_phase_past_360_at_unity_reads_a_negative_margin():
+    # Cross 0 dB with the phase at -380 degrees, which must not wrap to +160
+    found = loop.margins(*shaped([(1e3, 40), (1e5, 10), (1e6, 0), (1e9, -60)],
+                                 [(1e3, -10), (1e5, -200), (1e6, -380), (1e9, -400)]))
+    print(f"PM {found.phase_margin_deg:.1f} deg, GM {found.gain_margin_db:.2f} dB")
+    assert found.phase_margin_deg == pytest.approx(-200, abs=0.01)
+    assert found.gain_margin_db < 0
 
 
 def test_phase_that_never_reaches_180_reads_the_last_point():

@@ -96,11 +96,6 @@ def interpolate(frequency, values, index, target, level):
     return 10 ** logf, target[index] + share * (target[index + 1] - target[index])
 
 
-def wrapped(degrees):
-    # Bring an angle into -180 to 180 degrees
-    return degrees - 360 * math.floor(degrees / 360 + 0.5)
-
-
 def margins(frequency, gain):
     # Read the margins of a return ratio
     # The phase is unwrapped from DC, where a negative feedback loop sits at 0 degrees. Every unity
@@ -126,7 +121,8 @@ def margins(frequency, gain):
     unity = [interpolate(frequency, magnitude, index, phase, 0.0) for index in crossings(magnitude, 0.0)]
     if not unity:
         raise LoopError(f"the loop gain never falls through 0 dB below {frequency[-1]:g} Hz")
-    unity_hz, phase_margin = min(((hz, wrapped(180 + at)) for hz, at in unity), key=lambda point: point[1])
+    # Keep the phase unwrapped, so a crossing past -360 degrees reads as a negative margin
+    unity_hz, phase_margin = min(((hz, 180 + at) for hz, at in unity), key=lambda point: point[1])
 
     # Gain margin at every crossing of -180 degrees
     found = []
@@ -135,7 +131,7 @@ def margins(frequency, gain):
         found += [interpolate(frequency, phase, index, magnitude, level) for index in crossings(phase, level)]
     at_end = not found
     if at_end:
-        # Bound the margin by the last point, where the phase has not yet reached -180 degrees
+        # Read the margin at the last point, where the phase has not yet reached -180 degrees
         found = [(frequency[-1], magnitude[-1])]
     crossing_hz, crossing_db = min(found, key=lambda point: -point[1])
     return Margins(dc_gain_db=float(magnitude[0]), unity_hz=float(unity_hz), phase_margin_deg=float(phase_margin),

@@ -347,7 +347,7 @@ proc lanes_clear {candidates} {
     foreach candidate $candidates {
         lassign $candidate net x y
         foreach entry $lanes {
-            lassign $entry other other_x other_y
+            lassign $entry other other_x
             if {abs($other_x - $x) < $lane_pitch_min} { return 0 }
         }
     }
